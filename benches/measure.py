@@ -1,0 +1,171 @@
+"""Waveform measurements for the loop benches.
+
+Times are in seconds and voltages in volts. Every function raises
+MeasureError rather than return a figure from a short, empty or garbled input.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = _trace(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = value[index], value[index + 1]
+    return time[index] + (level - start) / (stop - start) * (time[index + 1] - time[index])
+
+
+def window(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def mean_period(edges):
+    """Least-squares period of a train of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges are too few for a period")
+    slope, _ = np.polyfit(np.arange(edges.size), edges, 1)
+    if slope <= 0:
+        raise MeasureError("edges are not in order")
+    return slope
+
+
+def edges_per_cycle(reference, feedback):
+    """Feedback edges in each reference cycle [ref_k, ref_k+1)."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    return np.diff(np.searchsorted(np.asarray(feedback, dtype=float), reference))
+
+
+def phase_errors(reference, feedback):
+    """Delay from each reference edge to the first feedback edge at or after it.
+
+    Positive means the feedback lags. Reference edges with no later feedback
+    edge are left out, so the result can be shorter than reference.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to compare")
+    index = np.searchsorted(feedback, reference)
+    keep = index < feedback.size
+    return reference[keep], feedback[index[keep]] - reference[keep]
+
+
+def lock_test(reference, feedback, period, tolerance=0.02):
+    """Locked when every reference cycle holds exactly one feedback edge and the
+    phase error stays within tolerance of a period of its mean.
+
+    Returns (locked, mean error, largest deviation from the mean), times in seconds.
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    counts = edges_per_cycle(reference, feedback)
+    _, errors = phase_errors(reference[:-1], feedback)
+    if errors.size == 0:
+        raise MeasureError("no phase error in the window")
+    mean = float(np.mean(errors))
+    deviation = float(np.max(np.abs(errors - mean)))
+    locked = bool(np.all(counts == 1) and errors.size == reference.size - 1 and deviation <= tolerance * period)
+    return locked, mean, deviation
+
+
+def settle_time(times, errors, final, band):
+    """First time after which every error stays within band of final."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.shape != errors.shape:
+        raise MeasureError("no phase errors to settle")
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("the phase error has not settled by the end of the run")
+    return float(times[outside[-1] + 1])
+
+
+def spur_dbc(edges, offset):
+    """Sideband at the given offset from the phase modulation of an edge train.
+
+    The edges are fitted to a straight line, the residual is taken as phase
+    (2 pi per period), and its component at the offset frequency gives the peak
+    deviation beta. For small beta each sideband is beta/2 of the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 16:
+        raise MeasureError(f"{edges.size} edges are too few for a spur")
+    if offset <= 0:
+        raise MeasureError("offset must be positive")
+    count = np.arange(edges.size)
+    slope, intercept = np.polyfit(count, edges, 1)
+    if slope <= 0:
+        raise MeasureError("edges are not in order")
+    span = edges[-1] - edges[0]
+    if span * offset < 4:
+        raise MeasureError("the window holds fewer than four cycles of the offset")
+    phase = 2 * math.pi * (edges - (intercept + slope * count)) / slope
+    beta = 2 * abs(np.mean(phase * np.exp(-2j * math.pi * offset * edges)))
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+def average(time, value, start, stop):
+    """Time average of value over [start, stop], by the trapezoid rule."""
+    time, value = _trace(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (stop - start))

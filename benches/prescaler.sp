@@ -1,0 +1,193 @@
+prescaler testbench
+.options method=trap
+.csparam vsupply={vdd}
+.csparam ftop={vdd > 0.72 ? 9e9 : (vdd < 0.68 ? 6.5e9 : 8e9)}
+
+Vbench vdd 0 {vdd}
+Vblock vblock 0 {vdd}
+
+* clock through a kit inverter
+Vclk clkin 0 PULSE({vdd} 0 0 15p 15p 85p 200p)
+Nclkp clk clkin vdd vdd pmos_rvt nfin=2 l=20n
+Nclkn clk clkin 0 0 nmos_rvt nfin=2 l=20n
+Cclk clk 0 {cwire}
+
+* modulus control through a kit inverter
+Vmc mcin 0 PULSE({vdd} {vdd} 0 15p 15p 1 2)
+Nmcp mc mcin vdd vdd pmos_rvt nfin=2 l=20n
+Nmcn mc mcin 0 0 nmos_rvt nfin=2 l=20n
+Cmc mc 0 {cwire}
+
+Xdivider clk mc out vblock 0 prescaler
+
+* swallow counter input
+Cout out 0 2f
+Nloadp load out vdd vdd pmos_rvt nfin=2 l=20n
+Nloadn load out 0 0 nmos_rvt nfin=2 l=20n
+Cload load 0 {cwire}
+
+* pin the nodes that float at the operating point (clk low)
+* a1s and b2s sit between two off devices and drive the ff corner's operating point to nan
+.ic v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.a1s)=0 v(xdivider.b2s)=0
+
+.control
+set noaskquit
+let vmid = vsupply / 2
+set fmax = 0
+set failed = 0
+
+* ratio over 20 output cycles, from 2.5 GHz up until the first failure
+foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9 17e9 18e9 19e9 20e9
+  set fixed = 1
+  set tag = _2g5
+  if $f = 5e9
+    set tag = _5g
+  end
+  if abs($f - ftop) lt 1e6
+    set tag = _top
+  end
+  if $f ne 2.5e9 and $f ne 5e9 and abs($f - ftop) gt 1e6
+    set fixed = 0
+  end
+  if $failed = 1 and $f gt ftop
+    break
+  end
+  if $failed = 1 and $fixed = 0
+    continue
+  end
+  let period = 1 / $f
+  let high = period / 2 - 15p
+  * the step is capped off the picosecond grid, because a run whose steps land a few ulps
+  * short of a clock breakpoint aborts with timestep too small (2 ps did at 2.5 GHz)
+  let tmax = min(1.9p, period / 60)
+  set good = 1
+
+  foreach mcv 0 1
+    let tstop = (2 + $mcv) * 25 * period
+    let level = vsupply * (1 - $mcv)
+    reset
+    alter @vmc[pulse] = [ $&level $&level 0 15p 15p 1 2 ]
+    alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
+    tran $&tmax $&tstop 0 $&tmax
+    let first = -1
+    let last = -1
+    let low = 1
+    let top = -1
+    meas tran first when v(out)=$&vmid rise=3 > /dev/null
+    meas tran last when v(out)=$&vmid rise=23 > /dev/null
+    let ratio = -1
+    if first gt 0 and last gt first
+      let ratio = (last - first) / (20 * period)
+      meas tran low min v(out) from=$&first to=$&last > /dev/null
+      meas tran top max v(out) from=$&first to=$&last > /dev/null
+    end
+    if abs(ratio - 2 - $mcv) gt 0.01 or low gt 0.1 * vsupply or top lt 0.9 * vsupply
+      set good = 0
+    end
+    if $fixed = 1 and ratio gt 0
+      echo "ratio_mc$mcv$tag = $&ratio"
+    end
+
+    if $f = 5e9 and ratio gt 0
+      let current = 0
+      meas tran current avg i(vblock) from=$&first to=$&last > /dev/null
+      let power = -current * vsupply * 1e6
+      set suffix = _5g_uw
+      if current lt 0
+        echo "power_mc$mcv$suffix = $&power"
+      end
+      if $mcv = 0
+        let tout = -1
+        let tclk = -1
+        meas tran tout when v(out)=$&vmid rise=10 > /dev/null
+        let window = tout - period
+        meas tran tclk when v(clk)=$&vmid rise=1 td=$&window > /dev/null
+        if tout gt 0 and tclk gt window
+          let delay = (tout - tclk) * 1e12
+          echo "delay_ps = $&delay"
+        end
+      end
+    end
+    destroy all
+  end
+
+  if abs($f - ftop) lt 1e6
+    let topghz = $f / 1e9
+    echo "top_ghz = $&topghz"
+  end
+  if $good = 1 and $failed = 0
+    set fmax = $f
+  end
+  if $good = 0
+    set failed = 1
+  end
+end
+if $fmax gt 0
+  let fmaxghz = $fmax / 1e9
+  echo "fmax_ghz = $&fmaxghz"
+end
+
+* latest mc change after a rising out edge that still sets the next ratio, at the top frequency
+let period = 1 / ftop
+let high = period / 2 - 15p
+let tmax = min(1.9p, period / 60)
+let span = 2 * period
+set window = 1e6
+set found = 0
+foreach start 0 1
+  let level = vsupply * (1 - $start)
+  let other = vsupply * $start
+  let tstop = 30 * period
+  reset
+  alter @vmc[pulse] = [ $&level $&level 0 15p 15p 1 2 ]
+  alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
+  tran $&tmax $&tstop 0 $&tmax
+  let tout = -1
+  meas tran tout when v(out)=$&vmid rise=8 > /dev/null
+  set edge = $&tout
+  destroy all
+  set low = 0
+  set upper = $&span
+  set latest = -1
+  repeat 7
+    let middle = ($low + $upper) / 2
+    let change = $edge + middle
+    let tstop = $edge + 4 * period
+    reset
+    alter @vmc[pulse] = [ $&level $&other $&change 15p 15p 1 2 ]
+    alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
+    tran $&tmax $&tstop 0 $&tmax
+    let tnext = -1
+    let tmc = -1
+    meas tran tnext when v(out)=$&vmid rise=9 > /dev/null
+    meas tran tmc when v(mc)=$&vmid cross=1 > /dev/null
+    if $edge gt 0 and tnext gt 0 and tmc gt 0
+      let taken = tnext - $edge gt 2.5 * period
+      if $start = 1
+        let taken = not taken
+      end
+      if taken
+        set low = $&middle
+        let latest = (tmc - $edge) * 1e12
+        set latest = $&latest
+      else
+        set upper = $&middle
+      end
+    end
+    destroy all
+  end
+  if $latest gt 0
+    set found = 1
+    if $latest lt $window
+      set window = $latest
+    end
+  end
+end
+if $found = 1
+  let cycles = $window * 1e-12 * ftop
+  echo "mc_window_ps = $window"
+  echo "mc_window_cycles = $&cycles"
+end
+quit
+.endc
+.end

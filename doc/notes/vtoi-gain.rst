@@ -1,0 +1,10 @@
+V-to-I gain
+===========
+
+The degeneration resistor was first set to 8 kOhm from a bench of the pair on its own, which gave 123 uS for the drain current difference at tt.
+In the full block the output copies run at higher drain voltages than their references, so the gain past the pair is above one.
+In the schematic, benches/vtoi.sp then gave 170 uS at trim 16 at tt, against the 120 uS that was wanted.
+
+The resistor is now the subcircuit parameter rdeg with a default of 13 kOhm, which gives 122 uS at tt.
+The pair is only moderately degenerated, so the transconductance still follows the corner (92 uS at ss and 156 uS at ff).
+The fine-range gain is retuned through rdeg once the ring's sensitivity is known.

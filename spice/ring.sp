@@ -1,0 +1,70 @@
+.subckt ring vn vp band0 band1 band2 band3 band4 out div vdd vss
+
+* stages
+Xstage1 ring3 out vn vp band0 band1 band2 band3 band4 vdd vss ring_stage
+Xstage2 out ring2 vn vp band0 band1 band2 band3 band4 vdd vss ring_stage
+Xstage3 ring2 ring3 vn vp band0 band1 band2 band3 band4 vdd vss ring_stage
+Cout out vss {cwire}
+Cring2 ring2 vss {cwire}
+Cring3 ring3 vss {cwire}
+
+* divider tap
+* 2 fins: the same inverter that the output buffer places on out
+Ndivn div ring2 vss vss nmos_rvt nfin=2 l=20n
+Ndivp div ring2 vdd vdd pmos_rvt nfin=2 l=20n
+Cdiv div vss {cwire}
+
+* dummy tap
+* 2 fins: matches the div tap, so ring3 is loaded like out and ring2
+Ndummyn dummy ring3 vss vss nmos_rvt nfin=2 l=20n
+Ndummyp dummy ring3 vdd vdd pmos_rvt nfin=2 l=20n
+* 1 fF: stands in for the prescaler input on div
+Cdummy dummy vss {1f*cfactor}
+Cdummywire dummy vss {cwire}
+.ends ring
+
+.subckt ring_stage in out vn vp band0 band1 band2 band3 band4 vdd vss
+
+* starving devices
+* 1250 fins, 156 times the v-to-i diode: wide enough that the starving trims
+* the delay rather than sets it (sensitivity 0.23 in benches/ring.sp at tt,
+* schematic)
+Nfoot foot vn vss vss nmos_rvt nfin=1250 l=40n
+Nhead head vp vdd vdd pmos_rvt nfin=1250 l=40n
+Cfoot foot vss {cwire}
+Chead head vss {cwire}
+
+* inverter
+* 320 fins and 96 fF: puts the fastest band high enough for the slow corner
+Nn out in foot vss nmos_rvt nfin=320 l=40n
+Np out in head vdd pmos_rvt nfin=320 l=40n
+Cfixed out vss {96f*cfactor}
+
+* band bank
+* A low band bit closes its switch and puts the capacitor on the stage, so
+* code 31 is the fastest band. The resistors hold an open plate near vss,
+* where its switch cannot clamp it, and give every plate a dc path.
+* 15 slvt fins per 10 fF: about 5 ps switch time constant, well under an edge
+Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=15 l=20n
+Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=30 l=20n
+Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=60 l=20n
+Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=120 l=20n
+Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=240 l=20n
+* 10 fF unit: the largest step between bands stays under 6%
+Cband0 out plate0 {10f*cfactor}
+Cband1 out plate1 {20f*cfactor}
+Cband2 out plate2 {40f*cfactor}
+Cband3 out plate3 {80f*cfactor}
+Cband4 out plate4 {160f*cfactor}
+* 1 Mohm per 10 fF: an open plate settles in about 10 ns after a band change
+Rplate0 plate0 vss {1meg*rfactor}
+Rplate1 plate1 vss {500k*rfactor}
+Rplate2 plate2 vss {250k*rfactor}
+Rplate3 plate3 vss {125k*rfactor}
+Rplate4 plate4 vss {62.5k*rfactor}
+Cplate0 plate0 vss {cwire}
+Cplate1 plate1 vss {cwire}
+Cplate2 plate2 vss {cwire}
+Cplate3 plate3 vss {cwire}
+Cplate4 plate4 vss {cwire}
+.ends ring_stage

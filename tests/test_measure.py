@@ -1,0 +1,187 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREF = 312.5e6
+TREF = 1 / FREF
+
+
+def square(frequency, stop, delay=0.0, points_per_cycle=200, high=0.7):
+    time = np.arange(0, stop, 1 / (frequency * points_per_cycle))
+    value = np.where(((time - delay) * frequency) % 1.0 < 0.5, high, 0.0)
+    value[time < delay] = 0.0
+    return time, value
+
+
+# crossings
+
+def test_crossings_find_rising_edges_of_a_known_clock():
+    time, value = square(1e9, 10.05e-9, delay=0.25e-9)
+    edges = measure.crossings(time, value, 0.35)
+    assert edges.size == 10
+    assert edges[0] == pytest.approx(0.25e-9, abs=5e-12)
+    assert measure.mean_period(edges) == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_crossings_tell_rising_from_falling():
+    time, value = square(1e9, 5.05e-9, delay=0.25e-9)
+    rise = measure.crossings(time, value, 0.35, "rise")
+    fall = measure.crossings(time, value, 0.35, "fall")
+    assert fall[0] - rise[0] == pytest.approx(0.5e-9, abs=5e-12)
+
+
+def test_crossings_interpolate_between_points():
+    edges = measure.crossings([0.0, 1e-12], [0.0, 0.7], 0.175)
+    assert edges[0] == pytest.approx(0.25e-12)
+
+
+def test_crossings_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0], [0.0], 0.35)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="up")
+
+
+def test_mean_period_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.mean_period([1e-9, 2e-9])
+
+
+# phase error and lock
+
+def test_phase_error_sign_follows_which_edge_comes_first():
+    reference = np.arange(10) * TREF
+    lagging = reference + 0.3 * TREF
+    _, errors = measure.phase_errors(reference, lagging)
+    assert np.allclose(errors, 0.3 * TREF)
+    leading = reference[1:] - 0.3 * TREF
+    _, errors = measure.phase_errors(reference[:-1], leading)
+    assert np.allclose(errors, 0.7 * TREF)
+
+
+def test_lock_test_accepts_a_steady_loop():
+    reference = np.arange(65) * TREF
+    feedback = reference + 0.45 * TREF + 0.005 * TREF * np.sin(np.arange(65))
+    locked, mean, deviation = measure.lock_test(reference, feedback, TREF)
+    assert locked
+    assert mean == pytest.approx(0.45 * TREF, rel=0.02)
+    assert deviation < 0.02 * TREF
+
+
+def test_lock_test_rejects_a_slipping_loop():
+    # one percent fast: the feedback drifts a whole period in a hundred cycles
+    reference = np.arange(65) * TREF
+    feedback = 0.5 * TREF + np.arange(70) * TREF * 0.99
+    locked, _, deviation = measure.lock_test(reference, feedback, TREF)
+    assert not locked
+    assert deviation > 0.02 * TREF
+
+
+def test_lock_test_rejects_a_missing_and_a_doubled_edge():
+    reference = np.arange(65) * TREF
+    feedback = reference + 0.4 * TREF
+    assert not measure.lock_test(reference, np.delete(feedback, 30), TREF)[0]
+    assert not measure.lock_test(reference, np.sort(np.append(feedback, feedback[30] + 0.3 * TREF)), TREF)[0]
+
+
+def test_lock_test_rejects_a_wandering_phase_just_over_the_band():
+    reference = np.arange(65) * TREF
+    wander = np.where(np.arange(65) == 40, 0.05 * TREF, 0.0)
+    locked, _, _ = measure.lock_test(reference, reference + 0.4 * TREF + wander, TREF)
+    assert not locked
+
+
+def test_settle_time_is_the_last_excursion():
+    times = np.arange(10) * TREF
+    errors = np.array([0.3, 0.2, 0.1, 0.05, 0.01, 0.0, 0.0, 0.0, 0.0, 0.0]) * TREF
+    assert measure.settle_time(times, errors, 0.0, 0.02 * TREF) == pytest.approx(4 * TREF)
+    assert measure.settle_time(times, -errors, 0.0, 0.02 * TREF) == pytest.approx(4 * TREF)
+
+
+def test_settle_time_fails_when_never_settled():
+    times = np.arange(5) * TREF
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, np.array([0, 0, 0, 0, 0.1]) * TREF, 0.0, 0.02 * TREF)
+    with pytest.raises(MeasureError):
+        measure.settle_time([], [], 0.0, 1e-12)
+
+
+# spur
+
+def modulated_edges(beta, f0=5e9, offset=FREF, cycles=1024, tilt=0.0):
+    count = np.arange(cycles)
+    ideal = count / f0
+    return ideal * (1 + tilt) + beta / (2 * math.pi * f0) * np.sin(2 * math.pi * offset * ideal)
+
+
+@pytest.mark.parametrize("beta", [0.02, 0.002])
+def test_spur_of_a_known_phase_modulation(beta):
+    expected = 20 * math.log10(beta / 2)
+    assert measure.spur_dbc(modulated_edges(beta), FREF) == pytest.approx(expected, abs=0.3)
+
+
+def test_spur_ignores_a_frequency_offset():
+    edges = modulated_edges(0.02, tilt=1e-3)
+    assert measure.spur_dbc(edges, FREF) == pytest.approx(20 * math.log10(0.01), abs=0.3)
+
+
+def test_spur_does_not_read_another_offset():
+    edges = modulated_edges(0.02, offset=2 * FREF)
+    assert measure.spur_dbc(edges, FREF) < -80
+
+
+def test_spur_refuses_short_or_disordered_edges():
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.arange(8) * 2e-10, FREF)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.arange(64)[::-1] * 2e-10, FREF)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.arange(20) * 2e-10, FREF)
+
+
+# power
+
+def test_average_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 1e-3, 3e-3)
+    assert measure.average(time, current, 0, 10e-9) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.average(time, current, 6e-9, 10e-9) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_average_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 0, 20e-9)
+
+
+# waveform files
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) \n 0 0.1\n 1e-12 0.2\n 2e-12 0.3\n")
+    table = measure.read_table(path)
+    assert list(table) == ["time", "v(a)"]
+    assert table["v(a)"][2] == pytest.approx(0.3)
+
+
+def test_read_table_refuses_missing_or_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "short.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12\n 2e-12 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 abc\n 2e-12 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
