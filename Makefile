@@ -1,24 +1,38 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CORNER ?= tt
 CONFIG := signoff/sigwren.toml
 
-.PHONY: check test signoff loop deck clean
+.PHONY: setup check test signoff loop deck drift plots clean
+
+setup:
+	python3 -m pip install -q -r requirements.txt
 
 # the test command: unit tests, then the whole sign-off
 check: test signoff
 
-test:
+test: setup
 	python3 -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
 # the closed loop at one corner, by hand
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # one block bench at one corner: make deck BENCH=ring CORNER=ss
 deck:
 	python3 benches/deck.py benches/$(BENCH).sp --corner $(CORNER)
+
+# fine-range margin after calibrating at -40 C and 0.665 V, outside CI
+drift:
+	mkdir -p build
+	python3 benches/drift.py | tee build/drift.txt
+
+# tuning and lock plots from the last loop run: make plots CORNER=tt
+plots:
+	python3 benches/plots.py build/signoff/sigwren.sim.loop/spec/loop/$(CORNER) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -9,7 +9,10 @@ Vsupply supply 0 {vdd}
 Vblock blockvdd 0 {vdd}
 
 * fdiv through a kit inverter
-Vclock clock 0 PULSE({vdd} 0 {period/2} {edgetime} {edgetime} {period/2-edgetime} {period})
+* the source is rounded by 5 ps of rc because its sharp corners made the kit models stall the timestep
+Vclock source 0 PULSE({vdd} 0 {period/2} {edgetime} {edgetime} {period/2-edgetime} {period})
+Rsource source clock 1k
+Csource clock 0 5f
 Nclockp fdiv clock supply supply pmos_rvt nfin=1 l=20n $ 1 fin: gives fdiv edges near 30 ps
 Nclockn fdiv clock 0 0 nmos_rvt nfin=1 l=20n $ 1 fin: gives fdiv edges near 30 ps
 Cfdiv fdiv 0 {cwire}
@@ -40,6 +43,17 @@ Csync4 phase4 0 {0.5f*cfactor}
 .ic v(phase2)={vdd*(floor(start/4) - 2*floor(start/8))}
 .ic v(xcounter.state3)={vdd*(1 - floor(start/8) + 2*floor(start/16))}
 .ic v(phase4)={vdd*floor(start/16)}
+.ic v(phase1)={vdd*(floor(start/2) - 2*floor(start/4))}
+.ic v(phase3)={vdd*(floor(start/8) - 2*floor(start/16))}
+
+* the operating point fails at ff, so transients start from uic
+* and every node that is not driven while the clock is low is given here
+.ic v(clock)={vdd} v(fdiv)=0 v(xcounter.clockbar)={vdd} v(xcounter.clock)=0
+.ic v(xcounter.xflop0.dynamic)={vdd} v(xcounter.xflop0.hold)=0
+.ic v(xcounter.xflop1.dynamic)={vdd} v(xcounter.xflop1.hold)=0
+.ic v(xcounter.xflop2.dynamic)={vdd} v(xcounter.xflop2.hold)=0
+.ic v(xcounter.xflop3.dynamic)={vdd} v(xcounter.xflop3.hold)=0
+.ic v(xcounter.xflop4.dynamic)={vdd} v(xcounter.xflop4.hold)=0
 
 .control
 let legal = vector(32)*0
@@ -56,6 +70,8 @@ let slowest = 0
 let errors = 0
 let onebit = 1
 let cycle = 0
+let power_uw = 0
+let excursion = 0
 let good = 1
 let low = 0
 let high = 0
@@ -70,12 +86,12 @@ while stage lt 3
   save v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) i(vblock) v(supply)
   let tstop = 12.5*period
   let tmax = period/100
-  if tmax gt 4e-12
-    let tmax = 4e-12
+  if tmax gt 2e-12
+    let tmax = 2e-12
   end
   let ran = 0
-  tran $&dt $&tstop 0 $&tmax
-  let ran = length(time) gt 100
+  tran $&dt $&tstop 0 $&tmax uic
+  let ran = time[length(time)-1] ge 0.999*tstop
   if ran eq 0
     let broken = 1
     let stage = 3

@@ -30,11 +30,15 @@ TRIM_MID = 16
 SETTLE_CYCLES = 40
 TAIL_CYCLES = 64
 RESET_RELEASE = 10e-9
-STEP_SETTLE = 4e-12
-STEP_TAIL = 1e-12
-STEP_BAND = 2.5e-12
+# Steps are kept off round values: a round step that lands on a PULSE corner aborted the ff detector run
+# with "timestep too small". Settling at 50 steps a 5 GHz cycle, the tail at 200, the bands at 50 of the
+# fastest band at ff.
+STEP_SETTLE = 3.93e-12
+STEP_TAIL = 0.993e-12
+STEP_BAND = 1.67e-12
 BAND_START = 4e-9
-BAND_SLOT = 2e-9
+BAND_SLOT = 2.2e-9
+BAND_SETTLE = 0.9e-9
 FINE_SLOT = 6e-9
 ALPHA_SWING = 0.175
 ERROR_BAND = 0.02
@@ -143,14 +147,17 @@ Xref_rx2 ref_rx ref vbench 0 bench_inverter
 """
 
 
-def top_instance(band, trim, ratio, cal=0):
-    """band None leaves the band pins on nets band0 to band4 for the bench to drive."""
+def top_instance(band, trim, ratio, cal=0, fixed=None):
+    """band None leaves the band pins on nets band0 to band4 for the bench to drive. fixed ties
+    control pins (rst, loop_en, sel_lo, sel_mid, sel_hi) to a logic level; the others are nets of that name."""
+    fixed = fixed or {}
     ratio0, ratio1 = ratio_bits(ratio)
     pins = ["ref", "clk_p", "clk_n", "fdiv"] + [f"phase{i}" for i in range(5)]
     pins += [f"band{i}" for i in range(5)] if band is None else [level(b) for b in bits(band, 5)]
     pins += [level(b) for b in bits(trim, 5)]
-    pins += [level(ratio0), level(ratio1), level(cal), "rst", level(1), "loop_en"]
-    pins += ["sel_lo", "sel_mid", "sel_hi", "lead", "vdd", "0"]
+    controls = [level(fixed[pin]) if pin in fixed else pin for pin in ("rst", "loop_en", "sel_lo", "sel_mid", "sel_hi")]
+    pins += [level(ratio0), level(ratio1), level(cal), controls[0], level(1), controls[1]]
+    pins += controls[2:] + ["lead", "vdd", "0"]
     lines, line = [], "Xdut"
     for pin in pins + ["sigwren"]:
         if len(line) > 100:
@@ -188,9 +195,11 @@ def run(corner, name, body):
     return text
 
 
-def control(stop, step, vectors, table, state=None):
+def control(stop, step, vectors, table, state=None, uic=True):
+    """uic starts from the .ic values and zero elsewhere. Without it the operating point is solved with the
+    .ic nodes held, which a restart needs, since wrnodev leaves out the devices' internal nodes."""
     lines = [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+             f"tran {step:.3e} {stop:.6e} 0 {step:.3e}{' uic' if uic else ''}",
              f"wrdata {table} {' '.join(vectors)}"]
     if state:
         lines.append(f"wrnodev {state}")
@@ -208,8 +217,7 @@ def finished(table, stop):
 # block measurements
 
 def oscillator_body(corner, band, schedule):
-    body = supplies(ramp=True) + reference(None) + top_instance(band, TRIM_MID, RATIO)
-    body += stepped("rst", 1, 1, None) + stepped("loop_en", 0, 0, None)
+    body = supplies(ramp=True) + reference(None) + top_instance(band, TRIM_MID, RATIO, fixed={"rst": 1, "loop_en": 0})
     for select in ("sel_lo", "sel_mid", "sel_hi"):
         body += scheduled(select, select == "sel_mid", schedule.get(select, []))
     return body + loads() + ladder_ic(corner.vdd, "xdut.")
@@ -233,7 +241,7 @@ def band_table(corner):
     run(corner, name, body)
     data = finished(table, stop)
     ends = [BAND_START + (code + 1) * BAND_SLOT for code in range(32)]
-    return slot_frequencies(corner, data, ends, BAND_SLOT / 2)
+    return slot_frequencies(corner, data, ends, BAND_SLOT - BAND_SETTLE)
 
 
 def fine_range(corner, band):
@@ -275,7 +283,7 @@ def detector_point(corner, phase):
     stop = 2e-9 + 14 * TREF
     table = corner.folder / f"{name}.txt"
     body = detector_body(corner, phase, stop)
-    body += control(stop, 5e-12, ["v(vhold)", "v(vref)", "v(vmid)", "v(ref)", "v(xsampler.sample)"], table.name)
+    body += control(stop, 4.93e-12, ["v(vhold)", "v(vref)", "v(vmid)", "v(ref)", "v(xsampler.sample)"], table.name)
     run(corner, name, body)
     data = finished(table, stop)
     start = stop - 2 * TREF
@@ -301,7 +309,7 @@ def settle_fraction(corner):
     stop = 2e-9 + 12 * TREF
     table = corner.folder / f"{name}.txt"
     body = detector_body(corner, 0.0, stop, up_held=True, preset_release=stop - 1.6 * TREF)
-    body += control(stop, 2e-12, ["v(vhold)", "v(vrc)", "v(xsampler.sample)"], table.name)
+    body += control(stop, 1.97e-12, ["v(vhold)", "v(vrc)", "v(xsampler.sample)"], table.name)
     run(corner, name, body)
     data = finished(table, stop)
     release = stop - 1.6 * TREF + 40e-12
@@ -325,16 +333,17 @@ def settle_fraction(corner):
 
 def loop_body(corner, band, vhold, ramp, first_edge, rst_at, close_at, ic=""):
     """close_at: None leaves the loop open, 0 closed from the start, else the closing time."""
-    body = supplies(ramp) + reference(first_edge) + top_instance(band, TRIM_MID, RATIO)
-    body += stepped("rst", 1, 0, rst_at) if rst_at is not None else stepped("rst", 0, 0, None)
-    if close_at is None:
-        body += stepped("loop_en", 0, 0, None)
-    elif close_at == 0:
-        body += stepped("loop_en", 1, 1, None)
+    fixed = {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0}
+    drivers = ""
+    if rst_at is None:
+        fixed["rst"] = 0
     else:
-        body += stepped("loop_en", 0, 1, close_at)
-    for select in ("sel_lo", "sel_mid", "sel_hi"):
-        body += stepped(select, 0, 0, None)
+        drivers += stepped("rst", 1, 0, rst_at)
+    if close_at is None or close_at == 0:
+        fixed["loop_en"] = int(close_at == 0)
+    else:
+        drivers += stepped("loop_en", 0, 1, close_at)
+    body = supplies(ramp) + reference(first_edge) + top_instance(band, TRIM_MID, RATIO, fixed=fixed) + drivers
     body += loads()
     if ic:
         body += ic
@@ -389,11 +398,11 @@ def closed_loop(corner, band, vhold, lock_error):
 
     # tail run from that state, 1 ps steps for the spur
     next_edge = first_edge + math.ceil((split - first_edge) / TREF) * TREF - split
-    stop = (TAIL_CYCLES + 2.5) * TREF
+    stop = (TAIL_CYCLES + 2) * TREF
     table = corner.folder / "loop_tail.txt"
     ic = "\n".join(line for line in state.splitlines() if line.startswith(".ic")) + "\n"
     body = loop_body(corner, band, vhold, False, next_edge, None, 0, ic=ic)
-    body += control(stop, STEP_TAIL, vectors, table.name)
+    body += control(stop, STEP_TAIL, vectors, table.name, uic=False)
     run(corner, "loop_tail", body)
     tail = finished(table, stop)
 

@@ -71,7 +71,7 @@ def window(edges, start, stop):
 def mean_period(edges):
     """Least-squares period of a train of edges."""
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 3:
+    if edges.size < 2:
         raise MeasureError(f"{edges.size} edges are too few for a period")
     slope, _ = np.polyfit(np.arange(edges.size), edges, 1)
     if slope <= 0:

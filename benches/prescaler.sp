@@ -1,6 +1,7 @@
 prescaler testbench
 .options method=trap
 .csparam vsupply={vdd}
+* top frequency of the corner, told apart by its supply
 .csparam ftop={vdd > 0.72 ? 9e9 : (vdd < 0.68 ? 6.5e9 : 8e9)}
 
 Vbench vdd 0 {vdd}
@@ -11,6 +12,7 @@ Vclk clkin 0 PULSE({vdd} 0 0 15p 15p 85p 200p)
 Nclkp clk clkin vdd vdd pmos_rvt nfin=2 l=20n
 Nclkn clk clkin 0 0 nmos_rvt nfin=2 l=20n
 Cclk clk 0 {cwire}
+Vsense clk clkpin 0
 
 * modulus control through a kit inverter
 Vmc mcin 0 PULSE({vdd} {vdd} 0 15p 15p 1 2)
@@ -18,7 +20,7 @@ Nmcp mc mcin vdd vdd pmos_rvt nfin=2 l=20n
 Nmcn mc mcin 0 0 nmos_rvt nfin=2 l=20n
 Cmc mc 0 {cwire}
 
-Xdivider clk mc out vblock 0 prescaler
+Xdivider clkpin mc out vblock 0 prescaler
 
 * swallow counter input
 Cout out 0 2f
@@ -27,7 +29,7 @@ Nloadn load out 0 0 nmos_rvt nfin=2 l=20n
 Cload load 0 {cwire}
 
 * pin the nodes that float at the operating point (clk low)
-* a1s and b2s sit between two off devices and drive the ff corner's operating point to nan
+* a1s sits between two off devices, and left free it sends the ff operating point to nan
 .ic v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.a1s)=0 v(xdivider.b2s)=0
 
 .control
@@ -37,7 +39,7 @@ set fmax = 0
 set failed = 0
 
 * ratio over 20 output cycles, from 2.5 GHz up until the first failure
-foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9 17e9 18e9 19e9 20e9
+foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9 17e9 18e9 19e9 20e9 21e9 22e9 23e9 24e9 25e9 26e9
   set fixed = 1
   set tag = _2g5
   if $f = 5e9
@@ -97,6 +99,26 @@ foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 
         echo "power_mc$mcv$suffix = $&power"
       end
       if $mcv = 0
+        let rise = -1
+        let fall = -1
+        let charge = -1
+        let lowfrac = 0.2 * vsupply
+        let highfrac = 0.8 * vsupply
+        let from = 20 * period
+        let to = 20.5 * period
+        meas tran rise trig v(out) val=$&lowfrac rise=5 targ v(out) val=$&highfrac rise=5 > /dev/null
+        meas tran fall trig v(out) val=$&highfrac fall=5 targ v(out) val=$&lowfrac fall=5 > /dev/null
+        meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
+        if rise gt 0 and fall gt 0
+          let rise = rise * 1e12
+          let fall = fall * 1e12
+          echo "out_rise_ps = $&rise"
+          echo "out_fall_ps = $&fall"
+        end
+        if charge gt 0
+          let load = charge / vsupply * 1e15
+          echo "clk_load_ff = $&load"
+        end
         let tout = -1
         let tclk = -1
         meas tran tout when v(out)=$&vmid rise=10 > /dev/null
@@ -178,6 +200,11 @@ foreach start 0 1
   end
   if $latest gt 0
     set found = 1
+    if $start = 0
+      echo "mc_rise_window_ps = $latest"
+    else
+      echo "mc_fall_window_ps = $latest"
+    end
     if $latest lt $window
       set window = $latest
     end

@@ -92,19 +92,28 @@ Second reading
      - One calibration leaves too little fine range for drift: calibrated at -40 °C and 0.665 V, the chip then
        warms to 125 °C and the ring drifts out of the held voltage's range.
      - high
-     - To be decided from the measured drift.
-     - See the status below.
+     - Holds, and is open. ``make drift`` (``benches/drift.py``, schematic, typical process) calibrated band 21 at
+       -40 °C and 0.665 V (0.57% from 5 GHz). At 125 °C and the same supply that band's fine window reaches only
+       4.82 GHz, 3.7% short of 5 GHz, and at 0.735 V its lowest frequency is 5.25 GHz (-40 °C: 5.73 GHz). The
+       resistor-referenced bias lets the ring move about 8% over temperature and 26% over the supply range,
+       against a fine window of about ±7%. A fix needs a bias that tracks less and a tracking step in the
+       logic that re-centres the duty while locked.
+     - ``make drift`` (run outside CI). Listed in ``signoff/pending`` as ``drift_tracking``.
    * - 11
      - A ring slightly too fast to lock (0.8% fast with vhold pinned at its floor) advances by exactly one for
        about 120 cycles, so a 64-cycle lock test reports lock and loss is never flagged.
      - high
-     - The PFD samples dn on each reference edge (port ``lead``), and the logic withholds lock while it reads 1.
-     - ``benches/pfd.sp`` prints ``lead_ref_first`` and ``lead_fb_first``. The logic's use of it is pending
-       (``logic``).
+     - Holds for the plan. The PFD now samples dn on each reference edge and brings it out as ``lead``, which
+       reads 1 while the divided clock leads. The logic must withhold lock and set lost while it reads 1.
+     - ``benches/pfd.sp`` prints ``lead_ref_first = 0`` and ``lead_fb_first = 1`` at tt, ss and ff. The logic's
+       use of it is pending (``logic``).
    * - 12
      - The jitter budget and the noise model leave out the V-to-I converter and the bias mirror, whose noise
        enters after the sample-and-hold.
      - medium
-     - Add the V-to-I, bias and vref noise to the budget and the jitter figure.
-     - ``benches/vtoi.sp`` prints the output current noise density at 1 and 10 MHz. The jitter figure is pending
-       (``model``).
+     - Holds. ``benches/vtoi.sp`` reads 1.37e-11 A/√Hz at 1 MHz on the n output at tt (50 µA, thermal noise
+       only, since the kit's model cards carry no flicker parameters). With the ring's sensitivity of 0.23 this
+       is a frequency noise of about 1e5 Hz²/Hz, which integrated from a 14 MHz bandwidth to 100 MHz gives
+       about 2.5 ps by hand, half of the 5 ps limit. The jitter figure must include the V-to-I, bias and vref
+       sources.
+     - Pending (``sigwren:spec:jitter``, ``model``).

@@ -1,5 +1,6 @@
 .subckt johnson_flop d clock q vdd vss
 * sample while the clock is low
+* the clocked pmos sits next to latch, so a late change of d cannot share charge onto it
 Nsamplep1 top d vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow d
 Nsamplep2 latch clock top vdd pmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow d
 Nsamplen latch d vss vss nmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow d
@@ -24,6 +25,7 @@ Cq q vss {cwire}
 
 .subckt johnson_flop_oai a b c clock q vdd vss
 * sample not(a and (b or c)) while the clock is low
+* the clocked pmos sits next to latch, so a late input change cannot share charge onto it
 Nsamplep1 top a vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow the inputs
 Nsamplep2 series b vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow the inputs
 Nsamplep3 top c series vdd pmos_rvt nfin=1 l=20n $ 1 fin: has the whole low phase to follow the inputs
@@ -53,10 +55,9 @@ Cq q vss {cwire}
 .ends johnson_flop_oai
 
 .subckt johnson fdiv phase0 phase1 phase2 phase3 phase4 vdd vss
-* Each flop stores the inverse of its input, so flops 1 and 3 hold the complement
-* of their phase and drive it through an inverter. Flop 3 loads
-* phase2 and (phase1 or phase3) in place of phase2, which steers every one of
-* the 22 states off the cycle back onto it within 10 edges.
+* every flop inverts, so flops 1 and 3 hold the complement of their phase
+* flop 3 loads phase2 and (phase1 or phase3) in place of phase2, which brings
+* each of the 22 states off the cycle onto it within 10 edges
 Xflop0 phase4 clock phase0 vdd vss johnson_flop
 Xflop1 phase0 clock state1 vdd vss johnson_flop
 Xflop2 state1 clock phase2 vdd vss johnson_flop
@@ -70,10 +71,10 @@ Nclockp clock clockbar vdd vdd pmos_rvt nfin=3 l=20n $ 3 fins: sharpens the edge
 Nclockn clock clockbar vss vss nmos_rvt nfin=3 l=20n $ 3 fins: sharpens the edge on 25 fins of flop gates
 
 * odd phases
-Nphase1p phase1 state1 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and flop 2 input like the even phases
-Nphase1n phase1 state1 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and flop 2 input like the even phases
-Nphase3p phase3 state3 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate like the even phases
-Nphase3n phase3 state3 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate like the even phases
+Nphase1p phase1 state1 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate
+Nphase1n phase1 state1 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate
+Nphase3p phase3 state3 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate
+Nphase3n phase3 state3 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives a synchroniser and the flop 3 gate
 
 Cclockbar clockbar vss {cwire}
 Cclock clock vss {cwire}

@@ -5,7 +5,7 @@ Nevaluate1 dynamic sample stack vss nmos_rvt nfin=2 l=20n $ 2 fins: empties dyna
 Nevaluate2 stack clk vss vss nmos_rvt nfin=2 l=20n $ 2 fins: matches nevaluate1
 
 * output
-Npull q dynamic vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: rising edge of q within 15 ps at ss
+Npull q dynamic vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives the next stage and the output gates
 Nhold1 q clk hold vss nmos_rvt nfin=1 l=20n $ 1 fin: weaker than the evaluate pair to keep the edge dip small
 Nhold2 hold dynamic vss vss nmos_rvt nfin=1 l=20n $ 1 fin: matches nhold1
 
@@ -17,7 +17,8 @@ Cq q vss {cwire}
 
 .subckt swallow clk ratio0 ratio1 cal rst mc fdiv vdd vss
 * stage 1 samples not(cal & s1 + calb & q4 & (s3 + s2 & (ratio0 + ratio1)))
-* Without the s2 term the ring has a second, illegal cycle of eight, which is the pattern that cal leaves behind.
+* Every stage inverts, so s1 and s3 carry q1 and q3 while s2 and s4 carry the complements of q2 and q4.
+* The s2 term breaks the illegal cycle of eight that a plain twisted ring keeps and that cal mode leaves behind.
 * calb removes the ring term in cal mode, so the first period after rst is already four.
 Np1 top1 cal vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: static, on in every counting mode
 Np2 top1 s1 vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: the whole low phase to settle
@@ -39,7 +40,7 @@ Nn8 ratiosum ratio1 vss vss nmos_rvt nfin=1 l=20n $ 1 fin: static
 Xcapture1 sample1 clk s1 vdd vss swallow_capture
 
 * stage 2 samples not(s1 + rst)
-* Reset forces q2 high, so the ring flushes to state 0111 with q3 high and fdiv low.
+* Reset forces q2 high and the ring flushes to state 0111 with fdiv low. It is synchronous, so clk must run while rst is high.
 Np10 top2 rst vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: static
 Np11 mid2 s1 top2 vdd pmos_rvt nfin=1 l=20n $ 1 fin: the whole low phase to settle
 Np12 sample2 clk mid2 vdd pmos_rvt nfin=1 l=20n $ 1 fin: the whole low phase to settle
@@ -66,8 +67,8 @@ Np18 calb cal vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: static
 Nn14 calb cal vss vss nmos_rvt nfin=1 l=20n $ 1 fin: static
 
 * fdiv rises as q3 falls
-Np19 fdiv s3 vdd vdd pmos_rvt nfin=3 l=20n $ 3 fins: drives a 4/4 inverter and 1 fF in about 15 ps
-Nn15 fdiv s3 vss vss nmos_rvt nfin=3 l=20n $ 3 fins: drives a 4/4 inverter and 1 fF in about 15 ps
+Np19 fdiv s3 vdd vdd pmos_rvt nfin=3 l=20n $ 3 fins: drives the 4/4 inverter and 1 fF of the pfd and johnson inputs
+Nn15 fdiv s3 vss vss nmos_rvt nfin=3 l=20n $ 3 fins: drives the 4/4 inverter and 1 fF of the pfd and johnson inputs
 
 * mc is high in state 0001 when ratio0 and cal are low
 Np20 mctop ratio0 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: four in series must raise mc early in the cycle

@@ -53,9 +53,12 @@ def test_crossings_refuse_bad_input():
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="up")
 
 
-def test_mean_period_needs_edges():
+def test_mean_period_needs_two_edges():
+    assert measure.mean_period([1e-9, 2.5e-9]) == pytest.approx(1.5e-9)
     with pytest.raises(MeasureError):
-        measure.mean_period([1e-9, 2e-9])
+        measure.mean_period([1e-9])
+    with pytest.raises(MeasureError):
+        measure.mean_period([2e-9, 1e-9])
 
 
 # phase error and lock
