@@ -47,7 +47,7 @@ Csync4 phase4 0 {0.5f*cfactor}
 .ic v(phase3)={vdd*(floor(start/8) - 2*floor(start/16))}
 
 * the operating point fails at ff, so transients start from uic
-* and every node that is not driven while the clock is low is given here
+* precharged nodes start high and output stacks low to hold the start state
 .ic v(clock)={vdd} v(fdiv)=0 v(xcounter.clockbar)={vdd} v(xcounter.clock)=0
 .ic v(xcounter.xflop0.dynamic)={vdd} v(xcounter.xflop0.hold)=0
 .ic v(xcounter.xflop1.dynamic)={vdd} v(xcounter.xflop1.hold)=0
@@ -86,12 +86,20 @@ while stage lt 3
   save v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) i(vblock) v(supply)
   let tstop = 12.5*period
   let tmax = period/100
-  if tmax gt 2e-12
-    let tmax = 2e-12
+  if tmax gt 1.9e-12
+    let tmax = 1.9e-12
   end
   let ran = 0
   tran $&dt $&tstop 0 $&tmax uic
   let ran = time[length(time)-1] ge 0.999*tstop
+
+  * the kit models stall the timestep at random clock edges, one retry with a finer step
+  if ran eq 0
+    destroy all
+    let tmax = 0.7e-12
+    tran $&dt $&tstop 0 $&tmax uic
+    let ran = time[length(time)-1] ge 0.999*tstop
+  end
   if ran eq 0
     let broken = 1
     let stage = 3

@@ -41,6 +41,9 @@ BAND_SLOT = 2.2e-9
 BAND_SETTLE = 0.9e-9
 FINE_SLOT = 6e-9
 ALPHA_SWING = 0.175
+# Logic inputs switch in 100 ps at the source: a 20 ps reset edge stopped the ff pre-run with
+# "timestep too small" at the release, and the kit inverter that follows sharpens the edge anyway.
+LOGIC_EDGE = 100e-12
 ERROR_BAND = 0.02
 
 
@@ -95,9 +98,14 @@ Vbench vbench 0 {source}
 Nn out in vss vss nmos_rvt nfin=2 l=20n
 Np out in vdd vdd pmos_rvt nfin=2 l=20n
 .ends bench_inverter
-* fixed logic levels, each through a kit inverter
-Xlevel_hi 0 logic_hi vbench 0 bench_inverter
-Xlevel_lo vbench logic_lo vbench 0 bench_inverter
+* Fixed logic levels, each through a kit inverter. The inverter has 8 fins because it stands for the
+* logic's many output drivers at once, and a 2-fin one stopped the ff settling run with "timestep too small".
+.subckt bench_level in out vdd vss
+Nn out in vss vss nmos_rvt nfin=8 l=20n
+Np out in vdd vdd pmos_rvt nfin=8 l=20n
+.ends bench_level
+Xlevel_hi 0 logic_hi vbench 0 bench_level
+Xlevel_lo vbench logic_lo vbench 0 bench_level
 """
 
 
@@ -116,7 +124,7 @@ def stepped(name, before, after, at):
     source_before, source_after = (0 if before else "{vdd}"), (0 if after else "{vdd}")
     if at is None:
         return f"V{name}_in {name}_in 0 {source_before}\nX{name}_drive {name}_in {name} vbench 0 bench_inverter\n"
-    return (f"V{name}_in {name}_in 0 PWL(0 {source_before} {at:.6e} {source_before} {at + 20e-12:.6e} {source_after})\n"
+    return (f"V{name}_in {name}_in 0 PWL(0 {source_before} {at:.6e} {source_before} {at + LOGIC_EDGE:.6e} {source_after})\n"
             f"X{name}_drive {name}_in {name} vbench 0 bench_inverter\n")
 
 
@@ -127,7 +135,7 @@ def scheduled(name, start, changes):
     points = [f"0 {source(start)}"]
     level_now = start
     for at, bit in changes:
-        points.append(f"{at:.6e} {source(level_now)} {at + 20e-12:.6e} {source(bit)}")
+        points.append(f"{at:.6e} {source(level_now)} {at + LOGIC_EDGE:.6e} {source(bit)}")
         level_now = bit
     return f"V{name}_in {name}_in 0 PWL({' '.join(points)})\nX{name}_drive {name}_in {name} vbench 0 bench_inverter\n"
 
@@ -157,7 +165,7 @@ def top_instance(band, trim, ratio, cal=0, fixed=None):
     pins += [level(b) for b in bits(trim, 5)]
     controls = [level(fixed[pin]) if pin in fixed else pin for pin in ("rst", "loop_en", "sel_lo", "sel_mid", "sel_hi")]
     pins += [level(ratio0), level(ratio1), level(cal), controls[0], level(1), controls[1]]
-    pins += controls[2:] + ["lead", "vdd", "0"]
+    pins += controls[2:] + ["early", "vdd", "0"]
     lines, line = [], "Xdut"
     for pin in pins + ["sigwren"]:
         if len(line) > 100:
@@ -169,7 +177,7 @@ def top_instance(band, trim, ratio, cal=0, fixed=None):
 
 
 def loads():
-    return "Cload_p clk_p 0 20f\nCload_n clk_n 0 20f\nCload_lead lead 0 1f\n"
+    return "Cload_p clk_p 0 20f\nCload_n clk_n 0 20f\nCload_early early 0 1f\n"
 
 
 # ngspice
@@ -268,13 +276,13 @@ Rfb_source fb_source fb_pad 200
 Cfb_pad fb_pad 0 2f
 Xfb_rx1 fb_pad fb_rx vbench 0 bench_inverter
 Xfb_rx2 fb_rx fb vbench 0 bench_inverter
-Xpfd ref fb up dn lead vdd 0 pfd
+Xpfd ref fb up dn early vdd 0 pfd
 Xpwm up logic_hi vpwm vdd 0 pwm
 Xfilter vpwm vmid vrc vdd 0 filter
 Xladder vmid vref vlo vhi vdd 0 ladder
 Xsampler ref vrc vhold vlo vref vhi sel_lo logic_lo logic_lo logic_hi vdd 0 sampler
 Cvtoi_gate vhold 0 2f
-Cload_lead lead 0 1f
+Cload_early early 0 1f
 """ + ladder_ic(corner.vdd) + f".ic v(vhold)={corner.vdd / 2:.5f} v(vrc)={corner.vdd / 2:.5f}\n" + (stepped("sel_lo", 1, 0, preset_release) if preset_release else stepped("sel_lo", 0, 0, None))
 
 
@@ -288,18 +296,12 @@ def detector_point(corner, phase):
     data = finished(table, stop)
     start = stop - 2 * TREF
     inside = data["time"] >= start
-    hold = data["v(vhold)"][inside]
-    rise = measure.window(measure.crossings(data["time"], data["v(xsampler.sample)"], corner.vdd / 2, "rise"), start, stop)
-    fall = measure.window(measure.crossings(data["time"], data["v(xsampler.sample)"], corner.vdd / 2, "fall"), start, stop)
-    if rise.size == 0 or fall.size == 0:
-        raise BenchError(f"{name}: no sample pulse in the last two cycles")
-    width = float(np.min(fall[fall > rise[0]] - rise[0]))
     return {
         "vhold": measure.average(data["time"], data["v(vhold)"], start, stop),
-        "hold_ripple": float(np.ptp(hold)),
+        "hold_ripple": float(np.ptp(data["v(vhold)"][inside])),
         "vref_ripple": float(np.ptp(data["v(vref)"][inside])),
         "vmid_ripple": float(np.ptp(data["v(vmid)"][inside])),
-        "pulse": width,
+        "pulse": measure.pulse_width(data["time"], data["v(xsampler.sample)"], corner.vdd / 2, start, stop),
     }
 
 
@@ -312,21 +314,8 @@ def settle_fraction(corner):
     body += control(stop, 1.97e-12, ["v(vhold)", "v(vrc)", "v(xsampler.sample)"], table.name)
     run(corner, name, body)
     data = finished(table, stop)
-    release = stop - 1.6 * TREF + 40e-12
-    rise = measure.crossings(data["time"], data["v(xsampler.sample)"], corner.vdd / 2, "rise")
-    fall = measure.crossings(data["time"], data["v(xsampler.sample)"], corner.vdd / 2, "fall")
-    rise = rise[rise > release]
-    if rise.size == 0:
-        raise BenchError(f"{name}: no sample after the preset is released")
-    fall = fall[fall > rise[0]]
-    if fall.size == 0:
-        raise BenchError(f"{name}: the first sample never ends")
-    before = float(np.interp(rise[0] - 5e-12, data["time"], data["v(vhold)"]))
-    after = float(np.interp(fall[0] + 30e-12, data["time"], data["v(vhold)"]))
-    target = float(np.interp(rise[0], data["time"], data["v(vrc)"]))
-    if abs(target - before) < 0.05 * corner.vdd:
-        raise BenchError(f"{name}: the step is too small to read ({target - before:.3f} V)")
-    return (after - before) / (target - before)
+    return measure.first_sample_fraction(data["time"], data["v(vhold)"], data["v(vrc)"], data["v(xsampler.sample)"],
+                                         corner.vdd / 2, stop - 1.6 * TREF + 40e-12, least_step=0.05 * corner.vdd)
 
 
 # closed loop
@@ -412,7 +401,8 @@ def closed_loop(corner, band, vhold, lock_error):
     return edges, tail, split, close_at
 
 
-def analyse(corner, edges, tail, split, closed):
+def analyse(vdd, edges, tail, split, closed):
+    """Lock, settling, spur and power from the edges of the whole run and the tail's supply current."""
     reference_edges = edges["ref"]
     tail_start = split + TREF
     tail_ref = measure.window(reference_edges, tail_start, split + 1e-3)
@@ -431,7 +421,7 @@ def analyse(corner, edges, tail, split, closed):
 
     clock = measure.window(edges["clk_p"], tail_ref[0], tail_ref[-1])
     spur = measure.spur_dbc(clock, FREF)
-    power = -corner.vdd * measure.average(tail["time"] + split, tail["i(vdd)"], tail_ref[0], tail_ref[-1])
+    power = -vdd * measure.average(tail["time"] + split, tail["i(vdd)"], tail_ref[0], tail_ref[-1])
     frequency = 1 / measure.mean_period(clock)
     figures = {"locked": int(locked)}
     if settled is not None:
@@ -502,7 +492,7 @@ def main():
     figures.update(vlock_v=vlock, lock_phase_pct=100 * lock_phase)
 
     edges, tail, split, closed = closed_loop(corner, band, vlock, lock_phase * TREF)
-    figures.update(analyse(corner, edges, tail, split, closed))
+    figures.update(analyse(corner.vdd, edges, tail, split, closed))
     figures["cpu_s"] = corner.cpu + time.process_time() - started
 
     with open(corner.folder / "figures.txt", "w") as handle:

@@ -169,3 +169,39 @@ def average(time, value, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, value)
     return float(np.trapezoid(values, points) / (stop - start))
+
+
+def pulse_width(time, value, level, start, stop):
+    """Width of the first pulse that rises through level within [start, stop]."""
+    rise = window(crossings(time, value, level, "rise"), start, stop)
+    fall = crossings(time, value, level, "fall")
+    if rise.size == 0:
+        raise MeasureError("no pulse rises in the window")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise MeasureError("the pulse never falls")
+    return float(fall[0] - rise[0])
+
+
+def first_sample_fraction(time, held, source, gate, level, after, least_step=0.01):
+    """Share of the step from the held value to the source that the first sample after a time takes.
+
+    The held value is read just before the gate rises and just after it falls, and the
+    source at the gate's rising edge.
+    """
+    time, held = _trace(time, held)
+    _, source = _trace(time, source)
+    rise = crossings(time, gate, level, "rise")
+    rise = rise[rise > after]
+    if rise.size == 0:
+        raise MeasureError("no sample after the given time")
+    fall = crossings(time, gate, level, "fall")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise MeasureError("the first sample never ends")
+    before = float(np.interp(rise[0] - 5e-12, time, held))
+    later = float(np.interp(fall[0] + 30e-12, time, held))
+    target = float(np.interp(rise[0], time, source))
+    if abs(target - before) < least_step:
+        raise MeasureError(f"the step is too small to read ({target - before:.4f} V)")
+    return (later - before) / (target - before)

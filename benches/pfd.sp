@@ -1,4 +1,4 @@
-pfd testbench: up duty against phase, reset pulse, lead and power
+pfd testbench: up duty against phase, reset pulse, early and power
 
 .param period=3.2n start=3.5n pct=50
 .param route=1f
@@ -17,18 +17,18 @@ Nfbn fb fbclock 0 0 nmos_rvt nfin=1 l=20n
 Cref ref 0 {route*cfactor}
 Cfb fb 0 {route*cfactor}
 
-Xdut ref fb up dn lead vddblock 0 pfd
+Xdut ref fb up dn early vddblock 0 pfd
 
 * loads
 Nupp upload up vddbench vddbench pmos_rvt nfin=4 l=20n
 Nupn upload up 0 0 nmos_rvt nfin=4 l=20n
 Ndnp dnload dn vddbench vddbench pmos_rvt nfin=2 l=20n
 Ndnn dnload dn 0 0 nmos_rvt nfin=2 l=20n
-Nleadp leadload lead vddbench vddbench pmos_rvt nfin=2 l=20n
-Nleadn leadload lead 0 0 nmos_rvt nfin=2 l=20n
+Nearlyp earlyload early vddbench vddbench pmos_rvt nfin=2 l=20n
+Nearlyn earlyload early 0 0 nmos_rvt nfin=2 l=20n
 Cupload upload 0 {cwire}
 Cdnload dnload 0 {cwire}
-Cleadload leadload 0 {cwire}
+Cearlyload earlyload 0 {cwire}
 
 * Start with up and dn low. Either state is stable at dc, and up high would put
 * the fb-first runs into the ref-first regime.
@@ -51,8 +51,8 @@ set pcts = ( $fitted $edges $fbfirst )
 set duties = ( )
 set dnduties = ( )
 set resets = ( )
-set leadlows = ( )
-set leadhighs = ( )
+set earlylows = ( )
+set earlyhighs = ( )
 set passed = 0
 
 foreach pct $pcts
@@ -67,18 +67,18 @@ foreach pct $pcts
     set passed = "$&passed"
   end
 
-  linearize v(ref) v(up) v(dn) v(lead) v(xdut.reset) v(vddblock) vblock#branch
+  linearize v(ref) v(up) v(dn) v(early) v(xdut.reset) v(vddblock) vblock#branch
   let half = v(vddblock)[0]/2
   let duty = 100*mean(v(up)[first,last] gt half)
   let dnduty = 100*mean(v(dn)[first,last] gt half)
   let width = 1e12*period*mean(v(xdut.reset)[first,last] gt half)
-  let leadlow = vecmin(v(lead)[first,last])/v(vddblock)[0]
-  let leadhigh = vecmax(v(lead)[first,last])/v(vddblock)[0]
+  let earlylow = vecmin(v(early)[first,last])/v(vddblock)[0]
+  let earlyhigh = vecmax(v(early)[first,last])/v(vddblock)[0]
   set duties = ( $duties "$&duty" )
   set dnduties = ( $dnduties "$&dnduty" )
   set resets = ( $resets "$&width" )
-  set leadlows = ( $leadlows "$&leadlow" )
-  set leadhighs = ( $leadhighs "$&leadhigh" )
+  set earlylows = ( $earlylows "$&earlylow" )
+  set earlyhighs = ( $earlyhighs "$&earlyhigh" )
 
   * edge rate and power at the lock point
   if $pct = 50
@@ -100,8 +100,8 @@ let pct = vector(count)
 let duty = vector(count)
 let dnduty = vector(count)
 let width = vector(count)
-let leadlow = vector(count)
-let leadhigh = vector(count)
+let earlylow = vector(count)
+let earlyhigh = vector(count)
 let index = 0
 foreach value $pcts
   let pct[index] = $value
@@ -123,13 +123,13 @@ foreach value $resets
   let index = index+1
 end
 let index = 0
-foreach value $leadlows
-  let leadlow[index] = $value
+foreach value $earlylows
+  let earlylow[index] = $value
   let index = index+1
 end
 let index = 0
-foreach value $leadhighs
-  let leadhigh[index] = $value
+foreach value $earlyhighs
+  let earlyhigh[index] = $value
   let index = index+1
 end
 
@@ -173,14 +173,14 @@ let value = vecmin(width[0,10])
 echo "reset_min_ps = $&value"
 let value = vecmax(width[0,10])
 echo "reset_max_ps = $&value"
-let value = vecmax(leadhigh[0,10]) gt 0.5
-echo "lead_ref_first = $&value"
-let value = vecmin(leadlow[18,20]) gt 0.5
-echo "lead_fb_first = $&value"
-let value = 100*vecmax(leadhigh[0,10])
-echo "lead_peak_ref_first_pct = $&value"
-let value = 100*vecmin(leadlow[18,20])
-echo "lead_dip_fb_first_pct = $&value"
+let value = vecmax(earlyhigh[0,10]) gt 0.5
+echo "early_ref_first = $&value"
+let value = vecmin(earlylow[18,20]) gt 0.5
+echo "early_fb_first = $&value"
+let value = 100*vecmax(earlyhigh[0,10])
+echo "early_peak_ref_first_pct = $&value"
+let value = 100*vecmin(earlylow[18,20])
+echo "early_dip_fb_first_pct = $&value"
 echo "ref_edge_ps = $edgeps"
 echo "power_uw = $poweruw"
 .endc

@@ -33,7 +33,7 @@ Ports
    * - phase0 to phase4
      - out
      - self-correcting Johnson count of fdiv, for the logic's frequency count
-   * - lead
+   * - early
      - out
      - 1 after a reference edge at which the divided clock's edge came first
    * - band0 to band4
@@ -72,4 +72,30 @@ RESULTS
 Run cost
 --------
 
-RUNCOST
+The closed transistor loop has about 270 BSIM-CMG devices, and ngspice spends nearly all of its time loading
+them (about 1.6 ms a Newton iteration at tt). Before the run length was fixed, a 2 ns slice of the whole loop
+at ss with 1 ps steps was timed on one core: 11.5 s of CPU for 2015 time points and 5094 iterations, or
+5.7 ms a point (9.8 s at tt). The loop bench therefore runs in three parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Step
+     - Length
+   * - open-loop pre-run
+     - 3.93 ps
+     - 10 ns of reset plus 3.5 reference cycles, to find the divider's first edges
+   * - settling run
+     - 3.93 ps
+     - 40 reference cycles from loop close (50 steps a 5 GHz cycle)
+   * - tail run
+     - 0.993 ps
+     - 66 reference cycles, of which 64 are judged (200 steps a 5 GHz cycle, for the spur)
+
+The tail restarts from the settling run's node voltages (``wrnodev``) with an operating point solved around
+them. The tail is about 213,000 time points, about 20 minutes at ss, and the closed-loop parts together take
+about 26 minutes a corner, so the whole transistor loop fits the 30 minutes a corner that the specification
+allows and the two-run method with behavioural blocks is not used. The band table, fine window and detector
+runs add about 7 minutes. The loop bench prints its own CPU time as ``cpu_s``.

@@ -103,9 +103,9 @@ Second reading
      - A ring slightly too fast to lock (0.8% fast with vhold pinned at its floor) advances by exactly one for
        about 120 cycles, so a 64-cycle lock test reports lock and loss is never flagged.
      - high
-     - Holds for the plan. The PFD now samples dn on each reference edge and brings it out as ``lead``, which
+     - Holds for the plan. The PFD now samples dn on each reference edge and brings it out as ``early``, which
        reads 1 while the divided clock leads. The logic must withhold lock and set lost while it reads 1.
-     - ``benches/pfd.sp`` prints ``lead_ref_first = 0`` and ``lead_fb_first = 1`` at tt, ss and ff. The logic's
+     - ``benches/pfd.sp`` prints ``early_ref_first = 0`` and ``early_fb_first = 1`` at tt, ss and ff. The logic's
        use of it is pending (``logic``).
    * - 12
      - The jitter budget and the noise model leave out the V-to-I converter and the bias mirror, whose noise

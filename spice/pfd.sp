@@ -25,7 +25,7 @@ Cstack stack vss {cwire}
 Cout out vss {cwire}
 .ends pfd_edge
 
-.subckt pfd ref fb up dn lead vdd vss
+.subckt pfd ref fb up dn early vdd vss
 Xup ref reset up upbar vdd vss pfd_edge
 Xdn fb reset dn dnbar vdd vss pfd_edge
 
@@ -35,22 +35,22 @@ Nresetp2 reset dnbar resetstack vdd pmos_lvt nfin=2 l=20n $ 2 fins: series pair 
 Nresetn1 reset upbar vss vss nmos_lvt nfin=1 l=20n $ 1 fin: ending the pulse is not critical
 Nresetn2 reset dnbar vss vss nmos_lvt nfin=1 l=20n $ 1 fin: ending the pulse is not critical
 
-* lead flop, dn sampled on the ref edge
+* early flop, dn sampled on the ref edge
 Nsamplep1 samplehead dn vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: loads dn lightly
 Nsamplep2 sample ref samplehead vdd pmos_rvt nfin=1 l=20n $ 1 fin: loads ref lightly
 Nsamplen sample dn vss vss nmos_rvt nfin=1 l=20n $ 1 fin: loads dn lightly
 Nlatchp latch ref vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: precharge has the low phase
-Nlatchn1 latch sample latchstack vss nmos_rvt nfin=2 l=20n $ 2 fins: latch must fall before leadbar glitches
-Nlatchn2 latchstack ref vss vss nmos_rvt nfin=2 l=20n $ 2 fins: latch must fall before leadbar glitches
-Nholdp leadbar latch vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: lead only has to settle within a period
-Nholdn1 leadbar ref holdstack vss nmos_rvt nfin=2 l=20n $ 2 fins: stack must beat nleadkeepp
-Nholdn2 holdstack latch vss vss nmos_rvt nfin=2 l=20n $ 2 fins: stack must beat nleadkeepp
-Nleadp lead leadbar vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: drives a 2-fin inverter
-Nleadn lead leadbar vss vss nmos_rvt nfin=1 l=20n $ 1 fin: drives a 2-fin inverter
+Nlatchn1 latch sample latchstack vss nmos_rvt nfin=2 l=20n $ 2 fins: latch must fall before earlybar glitches
+Nlatchn2 latchstack ref vss vss nmos_rvt nfin=2 l=20n $ 2 fins: latch must fall before earlybar glitches
+Nholdp earlybar latch vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: early only has to settle within a period
+Nholdn1 earlybar ref holdstack vss nmos_rvt nfin=2 l=20n $ 2 fins: stack must beat nearlykeepp
+Nholdn2 holdstack latch vss vss nmos_rvt nfin=2 l=20n $ 2 fins: stack must beat nearlykeepp
+Nearlyp early earlybar vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: drives a 2-fin inverter
+Nearlyn early earlybar vss vss nmos_rvt nfin=1 l=20n $ 1 fin: drives a 2-fin inverter
 
-* keep leadbar through the low phase
-Nleadkeepp leadbar lead vdd vdd pmos_rvt nfin=1 l=40n $ long: weak against the hold stack
-Nleadkeepn leadbar lead vss vss nmos_rvt nfin=1 l=40n $ long: weak against nholdp
+* keep earlybar through the low phase
+Nearlykeepp earlybar early vdd vdd pmos_rvt nfin=1 l=40n $ long: weak against the hold stack
+Nearlykeepn earlybar early vss vss nmos_rvt nfin=1 l=40n $ long: weak against nholdp
 
 Cresetstack resetstack vss {cwire}
 Creset reset vss {cwire}
@@ -58,7 +58,7 @@ Csamplehead samplehead vss {cwire}
 Csample sample vss {cwire}
 Clatch latch vss {cwire}
 Clatchstack latchstack vss {cwire}
-Cleadbar leadbar vss {cwire}
+Cearlybar earlybar vss {cwire}
 Choldstack holdstack vss {cwire}
-Clead lead vss {cwire}
+Cearly early vss {cwire}
 .ends pfd

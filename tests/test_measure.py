@@ -188,3 +188,45 @@ def test_read_table_refuses_missing_or_garbled_files(tmp_path):
     path.write_text(" time v(a)\n 0 0.1\n 1e-12 abc\n 2e-12 0.3\n")
     with pytest.raises(MeasureError):
         measure.read_table(path)
+
+
+# sample pulse and settling
+
+def sample_trace(width=300e-12, tau=150e-12, start=0.2, source=0.5, after=1e-9):
+    time = np.arange(0, 3e-9, 1e-12)
+    gate = np.where((time >= after) & (time < after + width), 0.7, 0.0)
+    held = np.full_like(time, start)
+    inside = (time >= after) & (time < after + width)
+    held[inside] = source + (start - source) * np.exp(-(time[inside] - after) / tau)
+    final = source + (start - source) * math.exp(-width / tau)
+    held[time >= after + width] = final
+    return time, held, np.full_like(time, source), gate
+
+
+def test_pulse_width_of_a_known_pulse():
+    time, _, _, gate = sample_trace(width=300e-12)
+    assert measure.pulse_width(time, gate, 0.35, 0, 3e-9) == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_pulse_width_needs_a_whole_pulse():
+    time, _, _, gate = sample_trace()
+    with pytest.raises(MeasureError):
+        measure.pulse_width(time, gate, 0.35, 2e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.pulse_width(time[:1200], gate[:1200], 0.35, 0, 3e-9)
+
+
+@pytest.mark.parametrize("start,source", [(0.2, 0.5), (0.5, 0.2)])
+def test_first_sample_fraction_in_both_directions(start, source):
+    time, held, target, gate = sample_trace(width=300e-12, tau=150e-12, start=start, source=source)
+    expected = 1 - math.exp(-2)
+    assert measure.first_sample_fraction(time, held, target, gate, 0.35, 0) == pytest.approx(expected, abs=0.01)
+
+
+def test_first_sample_fraction_refuses_no_step_or_no_sample():
+    time, held, target, gate = sample_trace(start=0.5, source=0.5)
+    with pytest.raises(MeasureError):
+        measure.first_sample_fraction(time, held, target, gate, 0.35, 0)
+    time, held, target, gate = sample_trace()
+    with pytest.raises(MeasureError):
+        measure.first_sample_fraction(time, held, target, gate, 0.35, 2e-9)

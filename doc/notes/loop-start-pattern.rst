@@ -12,5 +12,5 @@ is meant to apply.
 The loop bench now starts the reference well before the divider's reset is released, so the last event the
 PFD sees before the first divider edge is a reference edge. It also checks that the first three divider edges
 fall one to a reference cycle, and fails otherwise. The same rule binds the start-up sequencer: at loop close
-the divider must leave reset after a reference edge, with no divider edge in between. The ``lead`` output of
+the divider must leave reset after a reference edge, with no divider edge in between. The ``early`` output of
 the PFD reads 1 in the wrong pattern, so the logic can also detect it.

@@ -14,6 +14,6 @@ evaluation. The reset pulse was 51.5 ps wide at ss.
 
 The reset is now a NOR of upbar and dnbar, the arm charge pair has 2 fins,
 the evaluate stack has 3 fins, and the edge flops and the NOR use lvt devices.
-The lead flop stays on rvt. In the schematic the reset pulse is now 21 ps at
+The early flop stays on rvt. In the schematic the reset pulse is now 21 ps at
 tt, 28 ps at ss and 16 ps at ff, and the up duty stays linear to 98% at tt
 and ff and to 97% at ss.

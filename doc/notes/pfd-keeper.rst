@@ -8,8 +8,8 @@ operating point of benches/pfd.sp at ff then failed with every node at NaN,
 while tt and ss converged after source stepping.
 
 A weak inverter (nfin=1, l=40n) now feeds each output back to its evaluation
-node, so upbar and dnbar are static. The same keeper was added on leadbar in
-the lead flop. The keepers also hold up high through the long pulses near 95%
+node, so upbar and dnbar are static. The same keeper was added on earlybar in
+the early flop. The keepers also hold up high through the long pulses near 95%
 duty, when the ref input has already fallen. They cost about 7 ps of reset
 width at tt in the schematic, which was recovered by the change in
 pfd-blind-zone.
