@@ -1,21 +1,23 @@
 Johnson counter recovery from every start state, count rate and power
 
-.options method=trap
+.options method=trap itl4=100
 .param period=3.2n
-.param edgetime=15p
 .param start=0
 
 Vsupply supply 0 {vdd}
 Vblock blockvdd 0 {vdd}
 
-* fdiv through a kit inverter
-* the source is rounded by 5 ps of rc because its sharp corners made the kit models stall the timestep
-Vclock source 0 PULSE({vdd} 0 {period/2} {edgetime} {edgetime} {period/2-edgetime} {period})
-Rsource source clock 1k
-Csource clock 0 5f
-Nclockp fdiv clock supply supply pmos_rvt nfin=1 l=20n $ 1 fin: gives fdiv edges near 30 ps
-Nclockn fdiv clock 0 0 nmos_rvt nfin=1 l=20n $ 1 fin: gives fdiv edges near 30 ps
+* fdiv from a sine squared by kit inverters
+* a sine source has no breakpoints, which stalled the timestep at ff with a pulse source
+Vclock source 0 SIN({vdd/2} {vdd/2} {1/period} {period/4} 0 90)
+Nshape1p shape source supply supply pmos_rvt nfin=1 l=20n
+Nshape1n shape source 0 0 nmos_rvt nfin=1 l=20n
+Nshape2p clock shape supply supply pmos_rvt nfin=1 l=20n
+Nshape2n clock shape 0 0 nmos_rvt nfin=1 l=20n
+Nclockp fdiv clock supply supply pmos_rvt nfin=1 l=20n
+Nclockn fdiv clock 0 0 nmos_rvt nfin=1 l=20n
 Cfdiv fdiv 0 {cwire}
+Croute fdiv 0 {1f*cfactor} $ sets fdiv edges near 30 ps at tt
 
 Xcounter fdiv phase0 phase1 phase2 phase3 phase4 blockvdd 0 johnson
 
@@ -48,7 +50,7 @@ Csync4 phase4 0 {0.5f*cfactor}
 
 * the operating point fails at ff, so transients start from uic
 * precharged nodes start high and output stacks low to hold the start state
-.ic v(clock)={vdd} v(fdiv)=0 v(xcounter.clockbar)={vdd} v(xcounter.clock)=0
+.ic v(shape)=0 v(clock)={vdd} v(fdiv)=0 v(xcounter.clockbar)={vdd} v(xcounter.clock)=0
 .ic v(xcounter.xflop0.dynamic)={vdd} v(xcounter.xflop0.hold)=0
 .ic v(xcounter.xflop1.dynamic)={vdd} v(xcounter.xflop1.hold)=0
 .ic v(xcounter.xflop2.dynamic)={vdd} v(xcounter.xflop2.hold)=0
@@ -93,13 +95,6 @@ while stage lt 3
   tran $&dt $&tstop 0 $&tmax uic
   let ran = time[length(time)-1] ge 0.999*tstop
 
-  * the kit models stall the timestep at random clock edges, one retry with a finer step
-  if ran eq 0
-    destroy all
-    let tmax = 0.7e-12
-    tran $&dt $&tstop 0 $&tmax uic
-    let ran = time[length(time)-1] ge 0.999*tstop
-  end
   if ran eq 0
     let broken = 1
     let stage = 3

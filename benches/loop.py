@@ -98,14 +98,17 @@ Vbench vbench 0 {source}
 Nn out in vss vss nmos_rvt nfin=2 l=20n
 Np out in vdd vdd pmos_rvt nfin=2 l=20n
 .ends bench_inverter
-* Fixed logic levels, each through a kit inverter. The inverter has 8 fins because it stands for the
-* logic's many output drivers at once, and a 2-fin one stopped the ff settling run with "timestep too small".
+* Fixed logic levels, each through a kit inverter. The inverter has 8 fins and its net 50 fF because it
+* stands for the logic's many output drivers and their wiring at once; a bare 2-fin one stopped the ff runs
+* with "timestep too small".
 .subckt bench_level in out vdd vss
 Nn out in vss vss nmos_rvt nfin=8 l=20n
 Np out in vdd vdd pmos_rvt nfin=8 l=20n
 .ends bench_level
 Xlevel_hi 0 logic_hi vbench 0 bench_level
 Xlevel_lo vbench logic_lo vbench 0 bench_level
+Clevel_hi logic_hi 0 50f
+Clevel_lo logic_lo 0 50f
 """
 
 

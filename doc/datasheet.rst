@@ -67,7 +67,119 @@ Ports
 Results
 -------
 
-RESULTS
+The loop bench (``benches/loop.py``, the ``loop`` bench of ``signoff/sigwren.toml``) measures the band table
+and the detector on the blocks, presets the held node near its lock voltage, closes the loop with the
+reference a quarter period early of its lock phase and runs it for 40 reference cycles and then a 66-cycle
+tail, of which 64 are judged. The figures below are from one run of it at each corner, ratio 16 and mid
+trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Locked over the tail
+     - 1
+     - 1
+     - stopped
+     - 1 (tt binds now, every corner later)
+   * - Reference spur (dBc)
+     - -60.5
+     - -59.9
+     - none
+     - at most -35
+   * - Power, locked (mW)
+     - 2.45
+     - 1.57
+     - none
+     - at most 12.5 at tt
+   * - Settling to 2% of a period (ns)
+     - 58
+     - 77
+     - none
+     -
+   * - Static phase error at lock (% of a period)
+     - 62.1
+     - 67.5
+     - none
+     -
+   * - Band chosen at vmid
+     - 19
+     - 29
+     - none
+     -
+   * - Band table at vmid (GHz)
+     - 2.93 to 8.23
+     - 1.82 to 5.44
+     - none
+     - 4.6 to 5.4 covered
+   * - Fine window of that band (GHz)
+     - 4.52 to 5.19
+     - 4.59 to 5.11
+     - none
+     -
+   * - Detector gain (mV/rad)
+     - 54.1
+     - 49.5
+     - none
+     -
+   * - Sample pulse (ps), C2 settle fraction
+     - 290, 0.76
+     - 442, 0.76
+     - none
+     - settle at least 0.70
+   * - Ripple on vref, vmid, vhold (mV p-p)
+     - 0.016, 0.69, 3.1
+     - 0.015, 0.51, 3.9
+     - none
+     -
+   * - CPU time of the bench (s)
+     - 1750
+     - 1701
+     - none
+     -
+
+At ff the closed-loop run stops with "timestep too small" just after the first divider edges reach the PFD,
+and the bench prints no figure from a run that did not finish, so the ff column is empty. The cause is
+described in the design notes and the rows stand open.
+
+The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail, which is run
+at 200 steps a 5 GHz cycle. The jitter, bandwidth, peaking, lock time and model-agreement rows, the duty cycle
+under mismatch and the logic's rows are not built yet and are listed in ``signoff/pending``.
+
+Block benches
+-------------
+
+Each block has its own bench in ``benches/``, run by ``make deck BENCH=NAME CORNER=tt``. Their figures are
+from the schematic and were run at tt, ss and ff when the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Figures (tt / ss / ff)
+   * - pfd
+     - UP duty gain 15.9 %/rad at every corner, linear from 5% to 95% of the period, reset pulse 21 / 28 / 16 ps,
+       ``early`` reads 0 when the reference comes first and 1 when the divided clock does
+   * - sampler
+     - pulse 291 / 442 / 190 ps, C2 settles 0.86 / 0.84 / 0.88 of a step within it
+   * - vtoi
+     - I_center 50.2 / 50.2 / 51.3 µA, gain at mid trim 122 / 92 / 156 µS, 0.18 mW
+   * - ring
+     - 32 bands, largest step 5.1 / 5.5 / 4.4%, 1.98 / 1.24 / 3.09 mW at 5 GHz
+   * - buffer
+     - duty 50.5 / 50.0 / 50.7%, 50 seeded mismatch samples within 48.1% to 51.9%, 0.14 mW
+   * - prescaler
+     - divides by 2 and 3 up to 26 / 19 / 26 GHz (the sweep's limit at tt and ff)
+   * - swallow
+     - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
+   * - johnson
+     - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step
 
 Run cost
 --------

@@ -29,24 +29,27 @@ Plan review
      - A plain 5-bit Johnson counter has 22 states off its cycle and no way back.
      - high
      - Self-correcting feedback, and the logic flags codes off the cycle.
-     - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max`` (at most 10). The logic
-       flag is pending (``logic``).
+     - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt and ss,
+       with a cycle of 10 states that change one bit a step (schematic). The logic's flag is pending
+       (``logic``).
    * - 3
      - The mid-rail tap is both R2's return and the V-to-I's reference, so PWM ripple reaches the ring without the
        sample-and-hold (about -24 dBc).
      - medium
      - Separate taps, each decoupled by 2 pF: a stiff vmid string for R2, a quiet vref string for the V-to-I and a
        preset string.
-     - Loop bench detector runs print ``vref_ripple_mv`` and ``vmid_ripple_mv``. The spur row reads the whole
-       transistor loop.
+     - The loop bench's detector runs print ``vref_ripple_mv``: 0.016 mV at tt and 0.015 mV at ss, against
+       0.69 and 0.51 mV on vmid (schematic). The spur row reads the whole transistor loop: -60.5 dBc at tt and
+       -59.9 dBc at ss.
    * - 4
      - The sample window trades spur against peaking (ff, 400 ps window: -35.3 dBc. ss, 200 ps with a small
        switch: 19% settling and 6.1 dB of peaking).
      - high
      - Delay-line pulse that tracks process, switch sized for 70% settling at ss, sample taken where vrc is
        flattest.
-     - Loop bench detector runs print ``sample_pulse_ps`` and ``settle_fraction`` at every corner, and
-       ``benches/sampler.sp`` prints the window, track time constant and ripple. Peaking waits for the model.
+     - The loop bench's detector runs print ``sample_pulse_ps`` and ``settle_fraction``: 290 ps and 0.76 at
+       tt, 442 ps and 0.76 at ss (schematic). ``benches/sampler.sp`` prints the window, track time constant and
+       ripple at every corner. Peaking waits for the model.
    * - 5
      - Lock and loss-of-lock accept a slipping loop (1.1% fast slips once in 91 cycles).
      - high
@@ -74,7 +77,9 @@ Plan review
      - The closed-loop run's CPU time is unproven.
      - medium
      - Time a 2 ns slice at ss before fixing the run length.
-     - The loop bench prints ``cpu_s``. The slice timing is recorded in the datasheet's section on run cost.
+     - A 2 ns slice of the whole loop at ss took 11.5 s of CPU at 1 ps steps, so the loop bench runs the
+       transistor loop itself (about 26 minutes a corner) and prints ``cpu_s``: 1750 s at tt and 1701 s at ss.
+       The datasheet's section on run cost gives the split.
 
 Second reading
 --------------

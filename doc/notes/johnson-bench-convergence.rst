@@ -7,15 +7,17 @@ source stepping, although one counter converged. The testbench now runs one
 counter and sets its start state through the ``start`` parameter in a control
 loop, so each of the 32 transients is small.
 
-The single-counter transients then stopped at random fdiv edges with a timestep
-too small, both with the kit inverter driver and with a 300 ohm source. The
-ideal pulse now reaches the driver through 1 kohm and 5 fF, which rounds its
-corners by about 5 ps, and the step is limited to 2 ps. Every transient must
-reach its stop time, or the testbench prints no figures.
+At ff (-40 °C) the operating point of a single counter failed with every node
+at NaN, also with .ic on the floating nodes, a larger gmin or rshunt. It
+converged at 25 °C with the same models. The transients therefore start with
+``uic``. The start state is given on the flop outputs and the odd phases, the
+precharged nodes start high and the output stacks start low, so that no output
+moves before the first fdiv edge.
 
-At ff (-40 °C) the operating point of the counter failed with every node at
-NaN, also with .ic on the floating nodes, a larger gmin or rshunt. It converged
-at 25 °C with the same models. The transients therefore start with ``uic``.
-The start state is given on the flop outputs and the odd phases, the precharged
-nodes start high and the stack nodes of the output stages start low, so that no
-output moves before the first fdiv edge.
+The transients also stopped at fdiv edges with a timestep too small. With a
+pulse source through a kit inverter this happened at tt with a 4 ps step cap,
+and at ff at the first edge of some start states with a 2 ps and a 1.9 ps cap,
+also when the pulse was rounded by 1 kohm and 5 fF. fdiv now comes from a sine
+source squared by two kit inverters ahead of the driver, so the source has no
+breakpoints. A 1 fF load on fdiv sets its edges near 30 ps at tt. Every
+transient must reach its stop time, or the testbench prints no figures.

@@ -70,9 +70,11 @@ clock returns, the counter is back on the cycle within 10 edges.
 Testbench
 ---------
 
-``benches/johnson.sp`` drives ``fdiv`` from a pulse with 15 ps edges, rounded by
-1 kohm and 5 fF, through a 1:1 kit inverter, which gives edges near 30 ps. Each
-phase carries a 2:2 inverter and 0.5 fF. The block has its own supply.
+``benches/johnson.sp`` drives ``fdiv`` from a sine source squared by kit
+inverters. The last one is a 1:1 inverter with 1 fF on ``fdiv``, which gives
+edges near 30 ps at tt. Each phase carries a 2:2 inverter and 0.5 fF. The block
+has its own supply. The transients start with ``uic`` from the start state (see
+``johnson-bench-convergence.rst``).
 
 A control loop sets the start state through the ``start`` parameter (bit i of
 ``start`` is ``phase<i>``) and runs 12 ``fdiv`` edges per start at 312.5 MHz.

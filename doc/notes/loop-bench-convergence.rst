@@ -15,3 +15,14 @@ at once. The product's blocks were not changed.
 With the stronger level driver the ff pre-run stopped at the reset release instead (10.01 ns). A reset edge of
 100 ps at the source, in place of 20 ps, ran through, while more Newton iterations a step did not help. Every
 logic input of the bench now switches in 100 ps at its source, ahead of its kit inverter.
+
+The ff settling run still stopped, at 23.9 ns, naming the same net, and looser tolerances, a damped
+trapezoidal rule (xmu = 0.45) and a larger gmin each failed at 10.8 to 23.9 ns. With 50 fF on each shared
+level net, standing for the logic's wiring, the run went through. The level nets now carry that load.
+
+The ff settling run still stops, now at 14.1 ns, and it stopped at 10.9 ns even with Gear integration, so
+trapezoidal ringing is not the cause. Each stop falls just after a divider edge. With the PFD's feedback input
+tied low, or with the divider held in reset, the same deck runs through, while removing the Johnson counter
+does not help. The cause lies in how the PFD answers the divider's edges at ff (-40 °C), although the PFD's own
+bench, fed from a kit inverter, runs at ff. It is open, so the spur and lock rows stand in the pending list
+for ff.

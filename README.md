@@ -29,7 +29,8 @@ connects them. The calibration logic and the Python loop model are not built yet
 
 The whole transistor loop locks at tt and ss. Every figure here is from the schematic (no block is drawn)
 and comes from the loop bench, `benches/loop.py`, run once at each corner with the blocks of this revision.
-The ff run is recorded in `doc/datasheet.rst`.
+At ff the closed-loop run stops with "timestep too small" once the divider's edges reach the PFD, which is
+open (`doc/notes/loop-bench-convergence.rst`).
 
 | Figure | tt | ss | Limit | Source |
 |---|---|---|---|---|
@@ -57,7 +58,15 @@ Two commands do all the set-up on a fresh machine and then the work:
 | `make loop CORNER=tt` | the closed transistor loop at one corner, by hand |
 
 `make check` is the test command: `pytest` on the measurement code, then `signoff run signoff/sigwren.toml`.
-`make deck BENCH=ring CORNER=ss` runs one block bench at one corner.
+`make deck BENCH=ring CORNER=ss` runs one block bench at one corner, `make drift` the temperature and
+supply drift study, and `make plots CORNER=tt` redraws the plots from the last loop run.
+
+## Known limitations
+
+A calibration holds only near the temperature and supply it was made at. Calibrated at -40 °C and 0.665 V,
+the chosen band can no longer reach 5 GHz at 125 °C (`make drift`, schematic), because the
+resistor-referenced bias lets the ring move by more than its fine window. The PFD's `early` output, which
+flags a ring too fast to lock, is built, and the logic that acts on it is not.
 
 ## Sign-off
 
