@@ -40,7 +40,7 @@ Plan review
        preset string.
      - The loop bench's detector runs print ``vref_ripple_mv``: 0.016 mV at tt and 0.015 mV at ss, against
        0.69 and 0.51 mV on vmid (schematic). The spur row reads the whole transistor loop: -60.5 dBc at tt and
-       -59.9 dBc at ss.
+       -59.7 dBc at ss.
    * - 4
      - The sample window trades spur against peaking (ff, 400 ps window: -35.3 dBc. ss, 200 ps with a small
        switch: 19% settling and 6.1 dB of peaking).
@@ -78,7 +78,8 @@ Plan review
      - medium
      - Time a 2 ns slice at ss before fixing the run length.
      - A 2 ns slice of the whole loop at ss took 11.5 s of CPU at 1 ps steps, so the loop bench runs the
-       transistor loop itself (about 26 minutes a corner) and prints ``cpu_s``: 1750 s at tt and 1701 s at ss.
+       transistor loop itself (about 26 minutes a corner) and prints ``cpu_s``: 1750 s at tt and 1701 s at ss run alone, 2205 and 2155 s with the three
+       corners side by side in the sign-off run.
        The datasheet's section on run cost gives the split.
 
 Second reading

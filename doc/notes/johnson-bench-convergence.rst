@@ -19,5 +19,8 @@ pulse source through a kit inverter this happened at tt with a 4 ps step cap,
 and at ff at the first edge of some start states with a 2 ps and a 1.9 ps cap,
 also when the pulse was rounded by 1 kohm and 5 fF. fdiv now comes from a sine
 source squared by two kit inverters ahead of the driver, so the source has no
-breakpoints. A 1 fF load on fdiv sets its edges near 30 ps at tt. Every
+breakpoints. A 1 fF load on fdiv sets its edges near 30 ps at tt. With the sine
+source and the 1.9 ps cap, ff still stalled at start 1 on the node between the
+squaring inverters, and only when the period had been set through alterparam,
+so the stall depends on the exact step sequence. The cap is now 1.3 ps. Every
 transient must reach its stop time, or the testbench prints no figures.

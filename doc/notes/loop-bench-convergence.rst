@@ -23,6 +23,8 @@ level net, standing for the logic's wiring, the run went through. The level nets
 The ff settling run still stops, now at 14.1 ns, and it stopped at 10.9 ns even with Gear integration, so
 trapezoidal ringing is not the cause. Each stop falls just after a divider edge. With the PFD's feedback input
 tied low, or with the divider held in reset, the same deck runs through, while removing the Johnson counter
-does not help. The cause lies in how the PFD answers the divider's edges at ff (-40 °C), although the PFD's own
-bench, fed from a kit inverter, runs at ff. It is open, so the spur and lock rows stand in the pending list
-for ff.
+does not help. A run to 14.104 ns shows the PFD working as it should up to the stop: up rises on the
+reference edge at 12.99 ns, dn on the divider edge at 14.08 ns, and the 16 ps reset pulse clears both by
+14.10 ns. The solver gives up a few ps after that pulse ends, so the stop is numerical and follows the
+PFD's short reset pulse at -40 °C, although the PFD's own bench runs at ff. It is open, so the spur and lock
+rows stand in the pending list for ff.

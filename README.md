@@ -28,20 +28,21 @@ connects them. The calibration logic and the Python loop model are not built yet
 ## Results
 
 The whole transistor loop locks at tt and ss. Every figure here is from the schematic (no block is drawn)
-and comes from the loop bench, `benches/loop.py`, run once at each corner with the blocks of this revision.
+and comes from the loop bench, `benches/loop.py`, in the whole sign-off run (`make check`) of this revision,
+with the three corners run side by side on one 8-core machine.
 At ff the closed-loop run stops with "timestep too small" once the divider's edges reach the PFD, which is
 open (`doc/notes/loop-bench-convergence.rst`).
 
 | Figure | tt | ss | Limit | Source |
 |---|---|---|---|---|
 | Transistor loop locked (64-cycle tail) | 1 | 1 | 1 | loop bench, closed loop |
-| Reference spur | -60.5 dBc | -59.9 dBc | at most -35 dBc | loop bench, tail run |
+| Reference spur | -60.5 dBc | -59.7 dBc | at most -35 dBc | loop bench, tail run |
 | Power, locked, buffer and loads included | 2.45 mW | 1.57 mW | at most 12.5 mW at tt | loop bench, tail run |
-| Settling from a quarter-period phase error | 58 ns | 77 ns | none | loop bench, settling run |
+| Settling from a quarter-period phase error | 61 ns | 77 ns | none | loop bench, settling run |
 | Band table at vmid, mid trim | 2.93 to 8.23 GHz | 1.82 to 5.44 GHz | covers 4.6 to 5.4 GHz | loop bench, band run |
 | Detector gain | 54.1 mV/rad | 49.5 mV/rad | none | loop bench, detector runs |
 | Oscillator gain, chosen band | 2.77 GHz/V | 2.25 GHz/V | none | loop bench, fine-window run |
-| CPU time of the loop bench, one core | 1750 s | 1701 s | none | loop bench |
+| CPU time of the loop bench, one core | 2205 s | 2155 s | none | loop bench |
 
 ![Closed transistor loop at tt](doc/plots/lock_tt.png)
 
