@@ -79,3 +79,5 @@ at ss gave a sigma of about 0.8% in a 30-sample run, against 0.72% for the
 whole buffer. The input-referred sensitivity is about 0.057% of duty cycle per
 millivolt of threshold offset, so any duty-cycle error of the ring node itself
 adds directly to these figures.
+
+Every run named here simulates the schematic.

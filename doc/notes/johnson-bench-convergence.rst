@@ -24,3 +24,5 @@ source and the 1.9 ps cap, ff still stalled at start 1 on the node between the
 squaring inverters, and only when the period had been set through alterparam,
 so the stall depends on the exact step sequence. The cap is now 1.3 ps. Every
 transient must reach its stop time, or the testbench prints no figures.
+
+Every run named here simulates the schematic.

@@ -98,3 +98,5 @@ RESULTS
 The sweep is limited by the 30 ps edges of the testbench clock, which no longer
 reach the rails near ``fmax_ghz``. The calibration rates (2 GHz at tt, 1.6 GHz
 at ss, 2.3 GHz at ff) are well inside it.
+
+Every run named here simulates the schematic.

@@ -28,3 +28,5 @@ reference edge at 12.99 ns, dn on the divider edge at 14.08 ns, and the 16 ps re
 14.10 ns. The solver gives up a few ps after that pulse ends, so the stop is numerical and follows the
 PFD's short reset pulse at -40 °C, although the PFD's own bench runs at ff. It is open, so the spur and lock
 rows stand in the pending list for ff.
+
+Every run named here simulates the schematic.

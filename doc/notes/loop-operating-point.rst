@@ -10,3 +10,5 @@ Every closed-loop and oscillator deck now starts from a supply ramp of 50 ps wit
 node, the filter node and the four ladder taps preset by ``.ic``. The ladder taps must be preset because
 their 2 pF decoupling charges through 10 to 20 kOhm, so they take 20 to 30 ns to settle after power-up. In
 the product that time is covered by the sequencer's bias-settle step of 24 reference cycles (77 ns).
+
+Every run named here simulates the schematic.

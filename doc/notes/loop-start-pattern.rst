@@ -14,3 +14,5 @@ PFD sees before the first divider edge is a reference edge. It also checks that 
 fall one to a reference cycle, and fails otherwise. The same rule binds the start-up sequencer: at loop close
 the divider must leave reset after a reference edge, with no divider edge in between. The ``early`` output of
 the PFD reads 1 in the wrong pattern, so the logic can also detect it.
+
+Every run named here simulates the schematic.

@@ -11,3 +11,5 @@ addition to q1 and q2. The operating point then converges at tt, ss and ff. At s
 ngspice still reports a singular matrix at an internal node of nn10 and clears it by gmin
 stepping. A deck that instantiates the prescaler and computes an operating point needs the
 same .ic on a1s.
+
+Every run named here simulates the schematic.

@@ -11,3 +11,5 @@ minimum. Gear integration failed at the same point.
 The cap is now 1.9 ps, which is not commensurate with the 15 ps edges and the half periods of
 the bench clock. Every run of the bench completes at tt, ss and ff with it. Other decks that
 drive ASAP7 devices from PULSE sources with a round maximum step can hit the same abort.
+
+Every run named here simulates the schematic.

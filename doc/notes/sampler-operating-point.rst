@@ -11,3 +11,5 @@ The bench now sets ``rshunt=1e10``, which places 10 GΩ from every node to groun
 35 pA at mid rail and moves a held vhold by less than 2 µV in a reference cycle. A shunt of 1 TΩ
 did not converge with the final preset switches. Any deck that contains the sampler, the closed
 loop included, can need the same option at ff.
+
+Every run named here simulates the schematic.
