@@ -29,7 +29,7 @@ Plan review
      - A plain 5-bit Johnson counter has 22 states off its cycle and no way back.
      - high
      - Self-correcting feedback, and the logic flags codes off the cycle.
-     - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt and ss,
+     - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt, ss and ff,
        with a cycle of 10 states that change one bit a step (schematic). The logic's flag is pending
        (``logic``).
    * - 3

@@ -93,7 +93,21 @@ Results
 
 Schematic results from ``benches/johnson.sp``:
 
-RESULTS
+======================  =======  =======  =======
+Figure                  tt       ss       ff
+======================  =======  =======  =======
+edges_to_legal_max      10       10       10
+slowest_start           9        9        9
+cycle_length            10       10       10
+one_bit_steps           1        1        1
+count_errors            0        0        0
+fmax_ghz                11.35    7.92     15.92
+power_uw                0.690    0.614    0.822
+hold_excursion_mv       127.7    112.6    152.6
+======================  =======  =======  =======
+
+``edges_to_legal_max`` must be at most 10, ``cycle_length`` must be 10 and
+``one_bit_steps`` must be 1.
 
 The sweep is limited by the 30 ps edges of the testbench clock, which no longer
 reach the rails near ``fmax_ghz``. The calibration rates (2 GHz at tt, 1.6 GHz
