@@ -88,8 +88,8 @@ while stage lt 3
   save v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) i(vblock) v(supply)
   let tstop = 12.5*period
   let tmax = period/100
-  if tmax gt 1.3e-12
-    let tmax = 1.3e-12
+  if tmax gt 0.99e-12
+    let tmax = 0.99e-12
   end
   let ran = 0
   tran $&dt $&tstop 0 $&tmax uic

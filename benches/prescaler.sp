@@ -61,7 +61,7 @@ foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 
   let high = period / 2 - 15p
   * the step is capped off the picosecond grid, because a run whose steps land a few ulps
   * short of a clock breakpoint aborts with timestep too small (2 ps did at 2.5 GHz)
-  let tmax = min(1.9p, period / 60)
+  let tmax = min(0.99p, period / 60)
   set good = 1
 
   foreach mcv 0 1
@@ -152,7 +152,7 @@ end
 * latest mc change after a rising out edge that still sets the next ratio, at the top frequency
 let period = 1 / ftop
 let high = period / 2 - 15p
-let tmax = min(1.9p, period / 60)
+let tmax = min(0.99p, period / 60)
 let span = 2 * period
 set window = 1e6
 set found = 0
