@@ -22,7 +22,9 @@ source squared by two kit inverters ahead of the driver, so the source has no
 breakpoints. A 1 fF load on fdiv sets its edges near 30 ps at tt. With the sine
 source and the 1.9 ps cap, ff still stalled at start 1 on the node between the
 squaring inverters, and only when the period had been set through alterparam,
-so the stall depends on the exact step sequence. The cap is now 1.3 ps. Every
-transient must reach its stop time, or the testbench prints no figures.
+so the stall depends on the exact step sequence. The cap was then 1.3 ps, and it is now 0.99 ps, since
+every transistor transient runs at a maximum step of 1 ps or less. The bench runs through at ff with it
+(10 edges to the legal cycle at the most, no count error, fmax 15.9 GHz). Every transient must reach its
+stop time, or the testbench prints no figures.
 
 Every run named here simulates the schematic.

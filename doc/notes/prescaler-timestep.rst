@@ -12,4 +12,8 @@ The cap is now 1.9 ps, which is not commensurate with the 15 ps edges and the ha
 the bench clock. Every run of the bench completes at tt, ss and ff with it. Other decks that
 drive ASAP7 devices from PULSE sources with a round maximum step can hit the same abort.
 
+Every transistor transient now runs at a maximum step of 1 ps or less, after a 3.93 ps step let one failed
+Newton iteration turn every node of the ff loop run into NaN. The cap here is 0.99 ps, and the bench runs
+through at ff with it (ratio 2 and 3 up to 9 GHz, fmax 26 GHz).
+
 Every run named here simulates the schematic.
