@@ -9,15 +9,15 @@ Cring2 ring2 vss {cwire}
 Cring3 ring3 vss {cwire}
 
 * divider tap
-* 2 fins: the same inverter that the output buffer places on out
-Ndivn div ring2 vss vss nmos_rvt nfin=2 l=20n
-Ndivp div ring2 vdd vdd pmos_rvt nfin=2 l=20n
+* 9:6 fins: the same inverter that the output buffer places on out
+Ndivn div ring2 vss vss nmos_rvt nfin=9 l=20n
+Ndivp div ring2 vdd vdd pmos_rvt nfin=6 l=20n
 Cdiv div vss {cwire}
 
 * dummy tap
-* 2 fins: matches the div tap, so ring3 is loaded like out and ring2
-Ndummyn dummy ring3 vss vss nmos_rvt nfin=2 l=20n
-Ndummyp dummy ring3 vdd vdd pmos_rvt nfin=2 l=20n
+* 9:6 fins: matches the div tap, so ring3 is loaded like out and ring2
+Ndummyn dummy ring3 vss vss nmos_rvt nfin=9 l=20n
+Ndummyp dummy ring3 vdd vdd pmos_rvt nfin=6 l=20n
 * 1 fF: stands in for the prescaler input on div
 Cdummy dummy vss {1f*cfactor}
 Cdummywire dummy vss {cwire}
