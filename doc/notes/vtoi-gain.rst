@@ -5,6 +5,7 @@ The degeneration resistor was first set to 8 kOhm from a bench of the pair on it
 In the full block the output copies run at higher drain voltages than their references, so the gain past the pair is above one.
 In the schematic, benches/vtoi.sp then gave 170 uS at trim 16 at tt, against the 120 uS that was wanted.
 
-The resistor is now the subcircuit parameter rdeg with a default of 13 kOhm, which gives 122 uS at tt.
-The pair is only moderately degenerated, so the transconductance still follows the corner (92 uS at ss and 156 uS at ff).
-The fine-range gain is retuned through rdeg once the ring's sensitivity is known.
+The resistor became the subcircuit parameter rdeg with a default of 13 kOhm, which gave 122 uS at tt.
+The pair is only moderately degenerated, so the transconductance still follows the corner (92 uS at ss and 156 uS at ff, with an ideal 20 uA bias).
+The fine-range gain is retuned through rdeg.
+Since the pair was scaled up for noise and given expansion devices, rdeg is 8 kOhm, which holds the gain at vref and trim 16 at 120 uS at tt (see the notes on V-to-I noise and the V-to-I tuning curve).
