@@ -1,0 +1,220 @@
+Calibration logic
+=================
+
+``sigwren_logic`` (``rtl/sigwren_logic.sv``) runs on the 312.5 MHz reference
+clock. After reset it settles the bias, presets the held node, searches the
+band at the calibration ratio of 4, trims the oscillator gain, closes the loop
+at the programmed ratio and watches for lock. Every output is a flop with an
+asynchronous active-low reset, and there are no latches. ``model/logic.py`` is
+its cycle-exact Python twin, which the loop model and the testbench use.
+
+Ports
+-----
+
+============  =========  ======================================================
+Port          Direction  Description
+============  =========  ======================================================
+clk           input      reference clock, rising edge
+rst_n         input      asynchronous reset, active low
+phase[4:0]    input      Johnson count of ``fdiv``, through two-flop synchronisers
+early         input      PFD flag, synchronous to the reference
+addr[1:0]     input      register address
+wdata[15:0]   input      write data, taken at the rising edge while ``we`` is high
+we            input      write enable
+rdata[15:0]   output     read data, combinational from ``addr``
+band[4:0]     output     capacitor bank code, 31 is the fastest band
+trim[4:0]     output     V-to-I scale s, 16 is mid-scale
+ratio[1:0]    output     ``ratio0`` and ``ratio1`` of the swallow counter
+cal           output     divide by 4
+div_rst       output     holds the divider in reset
+bias_en       output     bias and V-to-I enable
+loop_en       output     PWM driver and sampler
+sel_lo        output     held node to vlo
+sel_mid       output     held node to vref
+sel_hi        output     held node to vhi
+lock          output     loop locked
+lost          output     lock was lost, sticky
+cal_fail      output     the last calibration failed
+state[3:0]    output     sequencer state
+============  =========  ======================================================
+
+Sequence
+--------
+
+========  =====  ===========================================  =======================
+State     Code   Action                                       Cycles
+========  =====  ===========================================  =======================
+reset     0      codes at 16, ``div_rst`` and ``cal`` high    1
+bias      1      ``bias_en`` high, divider still in reset     24
+preset    2      ``sel_mid`` high, divider counting at N = 4  16
+search    3      five binary steps and one neighbour step     168
+trim      4      count at vref, then at the lock-side preset  204
+close     5      ``cal`` low, presets off, ``loop_en`` high   32
+watch     6      waits for 64 clean cycles                    64 or more
+locked    7      ``lock`` high                                until lost or restart
+========  =====  ===========================================  =======================
+
+From the release of reset the loop reads locked after 509 cycles (1.63 us)
+when every cycle of the watch is clean. The control outputs are decoded from
+the next state and registered with it, so they change on the same edge as
+``state``.
+
+Frequency count
+---------------
+
+The synchronised code is mapped to its index on the Johnson cycle, and each
+cycle's advance is the index difference modulo 10. The count is exact while
+the divided clock stays under 9 fref. A code changed by the logic's outputs at
+one edge reaches the advance three edges later (the plant's cycle, then two
+synchroniser flops), which the 4 settle cycles of every step cover. A code off
+the cycle reads as index 0.
+
+A ring at N fref gives 6N counts in a 24-cycle window at the calibration ratio
+(90, 96 and 102) and 24N in a 96-cycle window.
+
+Band search
+-----------
+
+The first step tries band 16. Each step counts 24 cycles and keeps the trial
+bit when the count is below 6N (the ring is slow). After the fifth step, the
+final trial band is counted against its neighbour on the other side of the
+target (one band up when it was slow, one down when it was fast), and the band
+with the smaller count error is kept. A tie keeps the searched band, and at
+band 31 the neighbour step counts band 31 again.
+
+``cal_fail`` is set when the kept band's error exceeds the fine window, taken
+as 6.5% of the target count, which is the one-sided fine range with the loop
+gain 8% low (the duty range of 15% to 85% gives 7.1% at nominal gain). An error
+of at most 5, 6 and 6 counts passes at N = 15, 16 and 17.
+
+Gain trim
+---------
+
+The held node stays at vref for a 96-cycle count (C_mid). That count then
+chooses the lock side: vhi when C_mid is below 24N (the band is slow at vref),
+vlo otherwise. The held node is moved to that preset for a second count
+(C_side) after 4 settle cycles. The measured difference is D = C_side − C_mid
+on the upper side and C_mid − C_side on the lower side. The trim becomes
+
+    s ← round(s · D_target / D)
+
+D_target is 27N/16 counts, held as an integer number of sixteenths of a count
+(405, 432 and 459), so the product s · 16 D_target fits 14 bits. The quotient
+is formed by restoring division, three bits a cycle, with one extra bit for
+rounding, which with the loading cycle and the rounding cycle takes the last 4
+cycles of the step. The held node is back at vref for those 4 cycles, so the
+loop closes from vref, which is nearer the lock point than the side preset.
+The trim starts from the code in use, which is 16 after reset and the previous
+result after a restart.
+
+When the chosen band is within a count of the target, the count decides the
+side and either half of the window can be measured. The lock point is then
+close to vref, where the local slope lies between the two half-window chords.
+
+``cal_fail`` is set and the code clamped when D is zero or negative or the
+rounded result leaves 1 to 31.
+
+Lock and loss of lock
+---------------------
+
+In the watch state a cycle is clean when its advance is exactly one and
+``early`` is low, and 64 clean cycles in a row set ``lock``. While locked,
+``lost`` is set by ``early`` reading 1 at any edge, or by a second cycle whose
+advance is not one within 64 cycles of the first. A loss clears ``lock``,
+sets ``lost`` and restarts the sequence from the preset state. ``lost`` stays
+set until a write to STATUS clears it.
+
+A loop at the end of its fine range 1.1% fast slips once in 91 cycles, which
+the 64-cycle rules alone would accept. Its divided clock leads the reference,
+so ``early`` reads 1 and it is never reported locked.
+
+Calibration failure
+-------------------
+
+``cal_fail`` is cleared on entry to the preset state and set by any of:
+
+* the band error beyond the fine window,
+* a trim result outside 1 to 31,
+* a Johnson code off the cycle at any edge of the search or trim states.
+
+The loop still closes on the codes found, and STATUS shows the flag.
+
+Registers
+---------
+
+=======  =======  ======  ====================================================
+Address  Name     Bits    Field
+=======  =======  ======  ====================================================
+0        CTRL     1:0     ratio: 0 for 15, 1 for 16 (reset value), 2 for 17, 3 divides by 16
+0        CTRL     2       band override enable
+0        CTRL     3       trim override enable
+0        CTRL     4       restart, write only, reads 0
+0        CTRL     5       reserved for step enable, reads 0
+1        BAND     4:0     band override value, reset 16
+1        BAND     12:8    band in use, read only
+2        TRIM     4:0     trim override value, reset 16
+2        TRIM     12:8    trim in use, read only
+3        STATUS   0       lock
+3        STATUS   1       lost, write 1 to clear
+3        STATUS   2       cal_fail
+3        STATUS   3       reserved for step pending, reads 0
+3        STATUS   7:4     sequencer state
+3        STATUS   15:8    reserved for the band step count, reads 0
+=======  =======  ======  ====================================================
+
+A write to CTRL restarts the sequence from the preset state when it changes the
+ratio or sets the restart bit, unless the sequence is still in reset or bias.
+A write that only changes the override enables takes effect at the next
+calibration. With band override enabled, the search state is skipped and the
+override value is used, so no band error is checked. With trim override
+enabled, the trim state is skipped in the same way.
+
+Verification
+------------
+
+The cocotb testbench (``tests/logic/cases.py``) runs the RTL on Icarus Verilog
+in a closed loop with the plant of the loop model (``model.plant.Plant``),
+built from the blocks record of each corner (``tests/cases/blocks_CORNER.json``).
+Every cycle the plant takes the RTL's outputs, the RTL and the twin take the
+plant's ``phase`` and ``early``, and every output of the RTL must equal the
+twin's. Each case also checks its own outcome.
+
+=====================  ====================================================================
+Case                   Outcome checked
+=====================  ====================================================================
+lock_N_CORNER          N = 15, 16, 17 at tt, ss and ff: lock within 625 cycles (2 us) of
+                       reset, no ``cal_fail`` or ``lost``, lock held for 200 more cycles
+unreachable_band       every band at half frequency: ``cal_fail``, band 31, no lock in
+                       1875 cycles
+slipping_fast          band 0 at mid trim scaled 1.1% fast at the lowest held voltage the
+                       loop reaches: 8 to 14 slips in 1000 cycles and never locked
+too_fast_early         ``early`` forced high after lock: lock clears, ``lost`` sets, no
+                       relock in 1875 cycles
+ratio_write            a write of ratio 17 while locked: preset state on the next cycle,
+                       relock within 625 cycles at 17, ``lost`` stays low
+frequency_jump         every band 25% faster while locked: ``lost``, then relock within
+                       625 cycles on a slower band, ``lost`` held until cleared
+johnson_off_cycle      code 01010 forced for 3 cycles during the search: ``cal_fail``
+                       within 6 cycles and kept after the loop closes
+trim_low_code          trim 8 with the upper-half gain 12% low and 12% high: the trim step
+                       brings the half-window count difference within 8% of D_target
+neighbour_midway       bands 2% slow and 4% fast, then 4% slow and 2% fast: the band
+                       nearer 5 GHz is kept in both orders
+=====================  ====================================================================
+
+A case that fails stays in the testbench and is listed with its reason in
+``tests/logic/misses.toml``. The reset test (``tests/logic/reset_test.sv``)
+holds ``rst_n`` low for three cycles with ``phase`` and ``early`` unknown,
+then counts every output bit that is not 0 or 1, at each read address, at
+reset and on the two cycles after its release.
+
+``benches/logic.py`` runs both and prints ``failures`` (failed or missing
+cases outside the listed misses), ``listed_misses`` and ``reset_unknowns``.
+It exits non-zero when a tool is missing, a simulation crashes or a result
+cannot be read.
+
+Synthesis
+---------
+
+Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
+block to 1652 generic cells, 140 of them flops, with no latches.

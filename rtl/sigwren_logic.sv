@@ -1,0 +1,465 @@
+module sigwren_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic [4:0]  phase,
+    input  logic        early,
+
+    input  logic [1:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    output logic [4:0]  band,
+    output logic [4:0]  trim,
+    output logic [1:0]  ratio,
+    output logic        cal,
+    output logic        div_rst,
+    output logic        bias_en,
+    output logic        loop_en,
+    output logic        sel_lo,
+    output logic        sel_mid,
+    output logic        sel_hi,
+
+    output logic        lock,
+    output logic        lost,
+    output logic        cal_fail,
+    output logic [3:0]  state
+);
+
+    localparam logic [3:0] RESET  = 4'd0;
+    localparam logic [3:0] BIAS   = 4'd1;
+    localparam logic [3:0] PRESET = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] TRIM   = 4'd4;
+    localparam logic [3:0] CLOSE  = 4'd5;
+    localparam logic [3:0] WATCH  = 4'd6;
+    localparam logic [3:0] LOCKED = 4'd7;
+
+    localparam logic [1:0] ADDR_CTRL   = 2'd0;
+    localparam logic [1:0] ADDR_BAND   = 2'd1;
+    localparam logic [1:0] ADDR_TRIM   = 2'd2;
+    localparam logic [1:0] ADDR_STATUS = 2'd3;
+
+    localparam int BIAS_CYCLES     = 24;
+    localparam int PRESET_CYCLES   = 16;
+    localparam int SETTLE_CYCLES   = 4;
+    localparam int SEARCH_STEP     = 28;
+    localparam int TRIM_SIDE_START = 100;
+    localparam int TRIM_COMPUTE    = 200;
+    localparam int TRIM_CYCLES     = 204;
+    localparam int CLOSE_CYCLES    = 32;
+    localparam int LOCK_RUN        = 64;
+    localparam int LOSS_SPAN       = 64;
+
+    // target count difference over the trim window in sixteenths of a count
+    localparam logic [8:0] D_TARGET_15 = 9'd405;
+    localparam logic [8:0] D_TARGET_16 = 9'd432;
+    localparam logic [8:0] D_TARGET_17 = 9'd459;
+
+    function automatic logic [3:0] johnson_index(input logic [4:0] code);
+        case (code)
+            5'b00000: johnson_index = 4'd0;
+            5'b00001: johnson_index = 4'd1;
+            5'b00011: johnson_index = 4'd2;
+            5'b00111: johnson_index = 4'd3;
+            5'b01111: johnson_index = 4'd4;
+            5'b11111: johnson_index = 4'd5;
+            5'b11110: johnson_index = 4'd6;
+            5'b11100: johnson_index = 4'd7;
+            5'b11000: johnson_index = 4'd8;
+            5'b10000: johnson_index = 4'd9;
+            default:  johnson_index = 4'd0;
+        endcase
+    endfunction
+
+    function automatic logic johnson_legal(input logic [4:0] code);
+        case (code)
+            5'b00000, 5'b00001, 5'b00011, 5'b00111, 5'b01111,
+            5'b11111, 5'b11110, 5'b11100, 5'b11000, 5'b10000: johnson_legal = 1'b1;
+            default: johnson_legal = 1'b0;
+        endcase
+    endfunction
+
+    // registers
+    logic [4:0]  sync1, sync2, previous;
+    logic [7:0]  timer;
+    logic [2:0]  step;
+    logic [9:0]  count, count_mid, count_final;
+    logic [4:0]  band_final;
+    logic        side_high;
+    logic [13:0] remainder;
+    logic [12:0] divisor;
+    logic [5:0]  quotient;
+    logic        overflow;
+    logic [5:0]  run, quiet;
+    logic        band_override_enable, trim_override_enable;
+    logic [4:0]  band_override, trim_override;
+
+    // next values
+    logic [3:0]  state_next;
+    logic [7:0]  timer_next;
+    logic [2:0]  step_next;
+    logic [9:0]  count_next, count_mid_next, count_final_next;
+    logic [4:0]  band_final_next;
+    logic        side_high_next;
+    logic [13:0] remainder_next;
+    logic [12:0] divisor_next;
+    logic [5:0]  quotient_next;
+    logic        overflow_next;
+    logic [5:0]  run_next, quiet_next;
+    logic [1:0]  ratio_next;
+    logic        band_override_enable_next, trim_override_enable_next;
+    logic [4:0]  band_override_next, trim_override_next;
+    logic [4:0]  band_next, trim_next;
+    logic        lost_next, cal_fail_next;
+
+    // frequency count
+    logic [3:0]  advance;
+    logic        legal;
+    logic [9:0]  total;
+    logic [7:0]  target;
+    logic [2:0]  fine_window;
+    logic [8:0]  d_target;
+
+    always_comb begin
+        logic [3:0] index_now, index_before;
+        index_now = johnson_index(sync2);
+        index_before = johnson_index(previous);
+        advance = (index_now >= index_before) ? index_now - index_before
+                                              : index_now + 4'd10 - index_before;
+        legal = johnson_legal(sync2);
+        total = count + {6'd0, advance};
+
+        case (ratio)
+            2'd0:    begin target = 8'd90;  fine_window = 3'd5; d_target = D_TARGET_15; end
+            2'd2:    begin target = 8'd102; fine_window = 3'd6; d_target = D_TARGET_17; end
+            default: begin target = 8'd96;  fine_window = 3'd6; d_target = D_TARGET_16; end
+        endcase
+    end
+
+    // sequencer and datapath
+    always_comb begin
+        logic restart, clear_lost, lose, slow, good, bad, use_neighbour;
+        logic [4:0] bit_mask, kept;
+        logic [9:0] error_final, error_neighbour, error;
+        logic signed [11:0] difference;
+        logic [19:0] trial_remainder;
+        logic [6:0] rounded;
+
+        state_next = state;
+        timer_next = timer + 8'd1;
+        step_next = step;
+        count_next = count;
+        count_mid_next = count_mid;
+        count_final_next = count_final;
+        band_final_next = band_final;
+        side_high_next = side_high;
+        remainder_next = remainder;
+        divisor_next = divisor;
+        quotient_next = quotient;
+        overflow_next = overflow;
+        run_next = run;
+        quiet_next = quiet;
+        ratio_next = ratio;
+        band_override_enable_next = band_override_enable;
+        trim_override_enable_next = trim_override_enable;
+        band_override_next = band_override;
+        trim_override_next = trim_override;
+        band_next = band;
+        trim_next = trim;
+        lost_next = lost;
+        cal_fail_next = cal_fail;
+
+        restart = 1'b0;
+        clear_lost = 1'b0;
+        lose = 1'b0;
+        slow = 1'b0;
+        good = 1'b0;
+        bad = 1'b0;
+        use_neighbour = 1'b0;
+        bit_mask = '0;
+        kept = '0;
+        error_final = '0;
+        error_neighbour = '0;
+        error = '0;
+        difference = '0;
+        trial_remainder = '0;
+        rounded = '0;
+
+        // register writes
+        if (we) begin
+            case (addr)
+                ADDR_CTRL: begin
+                    restart = (wdata[1:0] != ratio) || wdata[4];
+                    ratio_next = wdata[1:0];
+                    band_override_enable_next = wdata[2];
+                    trim_override_enable_next = wdata[3];
+                end
+                ADDR_BAND: band_override_next = wdata[4:0];
+                ADDR_TRIM: trim_override_next = wdata[4:0];
+                default:   clear_lost = wdata[1];
+            endcase
+        end
+
+        case (state)
+            RESET: begin
+                state_next = BIAS;
+                timer_next = '0;
+            end
+
+            BIAS: begin
+                if (timer == BIAS_CYCLES - 1) begin
+                    state_next = PRESET;
+                    timer_next = '0;
+                end
+            end
+
+            PRESET: begin
+                count_next = '0;
+                step_next = '0;
+                if (timer == PRESET_CYCLES - 1) begin
+                    timer_next = '0;
+                    if (trim_override_enable)
+                        trim_next = trim_override;
+                    if (band_override_enable) begin
+                        band_next = band_override;
+                        state_next = trim_override_enable ? CLOSE : TRIM;
+                    end else begin
+                        band_next = 5'd16;
+                        state_next = SEARCH;
+                    end
+                end
+            end
+
+            SEARCH: begin
+                count_next = (timer >= SETTLE_CYCLES) ? total : '0;
+                if (timer == SEARCH_STEP - 1) begin
+                    timer_next = '0;
+                    count_next = '0;
+                    step_next = step + 3'd1;
+                    slow = total < {2'd0, target};
+                    if (step < 3'd4) begin
+                        bit_mask = 5'd16 >> step;
+                        kept = slow ? band : band & ~bit_mask;
+                        band_next = kept | (bit_mask >> 1);
+                    end else if (step == 3'd4) begin
+                        count_final_next = total;
+                        band_final_next = band;
+                        if (slow)
+                            band_next = (band == 5'd31) ? band : band + 5'd1;
+                        else
+                            band_next = band - 5'd1;
+                    end else begin
+                        error_final = (count_final >= {2'd0, target}) ? count_final - {2'd0, target}
+                                                                     : {2'd0, target} - count_final;
+                        error_neighbour = (total >= {2'd0, target}) ? total - {2'd0, target}
+                                                                    : {2'd0, target} - total;
+                        use_neighbour = error_neighbour < error_final;
+                        error = use_neighbour ? error_neighbour : error_final;
+                        if (!use_neighbour)
+                            band_next = band_final;
+                        if (error > {7'd0, fine_window})
+                            cal_fail_next = 1'b1;
+                        if (trim_override_enable) begin
+                            trim_next = trim_override;
+                            state_next = CLOSE;
+                        end else begin
+                            state_next = TRIM;
+                        end
+                    end
+                end
+            end
+
+            TRIM: begin
+                if ((timer >= SETTLE_CYCLES && timer < TRIM_SIDE_START)
+                    || (timer >= TRIM_SIDE_START + SETTLE_CYCLES && timer < TRIM_COMPUTE))
+                    count_next = total;
+
+                if (timer == TRIM_SIDE_START - 1) begin
+                    count_mid_next = total;
+                    count_next = '0;
+                    side_high_next = total < {target, 2'd0};
+                end else if (timer == TRIM_COMPUTE) begin
+                    difference = side_high ? $signed({2'd0, count}) - $signed({2'd0, count_mid})
+                                           : $signed({2'd0, count_mid}) - $signed({2'd0, count});
+                    remainder_next = trim * d_target;
+                    divisor_next = (difference > 0) ? {difference[9:0], 3'd0} : '0;
+                    overflow_next = !(difference > 0);
+                    quotient_next = '0;
+                end else if (timer == TRIM_COMPUTE + 1) begin
+                    // restoring division, three quotient bits a cycle
+                    trial_remainder = {6'd0, remainder};
+                    if (trial_remainder >= ({7'd0, divisor} << 6))
+                        overflow_next = 1'b1;
+                    for (int position = 5; position >= 3; position--) begin
+                        if (trial_remainder >= ({7'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({7'd0, divisor} << position);
+                            quotient_next[position] = 1'b1;
+                        end
+                    end
+                    remainder_next = trial_remainder[13:0];
+                end else if (timer == TRIM_COMPUTE + 2) begin
+                    trial_remainder = {6'd0, remainder};
+                    for (int position = 2; position >= 0; position--) begin
+                        if (trial_remainder >= ({7'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({7'd0, divisor} << position);
+                            quotient_next[position] = 1'b1;
+                        end
+                    end
+                    remainder_next = trial_remainder[13:0];
+                end else if (timer == TRIM_CYCLES - 1) begin
+                    rounded = ({1'b0, quotient} + 7'd1) >> 1;
+                    if (overflow || rounded > 7'd31) begin
+                        trim_next = 5'd31;
+                        cal_fail_next = 1'b1;
+                    end else if (rounded < 7'd1) begin
+                        trim_next = 5'd1;
+                        cal_fail_next = 1'b1;
+                    end else begin
+                        trim_next = rounded[4:0];
+                    end
+                    state_next = CLOSE;
+                    timer_next = '0;
+                end
+            end
+
+            CLOSE: begin
+                if (timer == CLOSE_CYCLES - 1) begin
+                    state_next = WATCH;
+                    timer_next = '0;
+                    run_next = '0;
+                end
+            end
+
+            WATCH: begin
+                timer_next = '0;
+                good = (advance == 4'd1) && !early;
+                run_next = good ? run + 6'd1 : '0;
+                if (good && run == LOCK_RUN - 1) begin
+                    state_next = LOCKED;
+                    quiet_next = LOSS_SPAN - 1;
+                end
+            end
+
+            default: begin
+                timer_next = '0;
+                bad = advance != 4'd1;
+                if (early || (bad && quiet <= LOSS_SPAN - 2))
+                    lose = 1'b1;
+                else if (bad)
+                    quiet_next = '0;
+                else if (quiet != LOSS_SPAN - 1)
+                    quiet_next = quiet + 6'd1;
+            end
+        endcase
+
+        if ((state == SEARCH || state == TRIM) && !legal)
+            cal_fail_next = 1'b1;
+
+        // restart and loss of lock
+        if (clear_lost)
+            lost_next = 1'b0;
+        if (lose)
+            lost_next = 1'b1;
+        if (lose || (restart && state >= PRESET)) begin
+            state_next = PRESET;
+            timer_next = '0;
+            count_next = '0;
+            step_next = '0;
+        end
+        if (state_next == PRESET && timer_next == '0)
+            cal_fail_next = 1'b0;
+    end
+
+    // decoded outputs, registered with the state
+    logic side_next;
+    assign side_next = (state_next == TRIM) && (timer_next >= TRIM_SIDE_START)
+                       && (timer_next < TRIM_COMPUTE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync1 <= '0;
+            sync2 <= '0;
+            previous <= '0;
+            state <= RESET;
+            timer <= '0;
+            step <= '0;
+            count <= '0;
+            count_mid <= '0;
+            count_final <= '0;
+            band_final <= '0;
+            side_high <= 1'b0;
+            remainder <= '0;
+            divisor <= '0;
+            quotient <= '0;
+            overflow <= 1'b0;
+            run <= '0;
+            quiet <= '0;
+            ratio <= 2'd1;
+            band_override_enable <= 1'b0;
+            trim_override_enable <= 1'b0;
+            band_override <= 5'd16;
+            trim_override <= 5'd16;
+            band <= 5'd16;
+            trim <= 5'd16;
+            lost <= 1'b0;
+            cal_fail <= 1'b0;
+            div_rst <= 1'b1;
+            bias_en <= 1'b0;
+            cal <= 1'b1;
+            loop_en <= 1'b0;
+            sel_mid <= 1'b0;
+            sel_hi <= 1'b0;
+            sel_lo <= 1'b0;
+            lock <= 1'b0;
+        end else begin
+            sync1 <= phase;
+            sync2 <= sync1;
+            previous <= sync2;
+            state <= state_next;
+            timer <= timer_next;
+            step <= step_next;
+            count <= count_next;
+            count_mid <= count_mid_next;
+            count_final <= count_final_next;
+            band_final <= band_final_next;
+            side_high <= side_high_next;
+            remainder <= remainder_next;
+            divisor <= divisor_next;
+            quotient <= quotient_next;
+            overflow <= overflow_next;
+            run <= run_next;
+            quiet <= quiet_next;
+            ratio <= ratio_next;
+            band_override_enable <= band_override_enable_next;
+            trim_override_enable <= trim_override_enable_next;
+            band_override <= band_override_next;
+            trim_override <= trim_override_next;
+            band <= band_next;
+            trim <= trim_next;
+            lost <= lost_next;
+            cal_fail <= cal_fail_next;
+            div_rst <= (state_next == RESET) || (state_next == BIAS);
+            bias_en <= state_next != RESET;
+            cal <= state_next <= TRIM;
+            loop_en <= state_next >= CLOSE;
+            sel_mid <= (state_next == PRESET) || (state_next == SEARCH)
+                       || ((state_next == TRIM) && !side_next);
+            sel_hi <= side_next && side_high_next;
+            sel_lo <= side_next && !side_high_next;
+            lock <= state_next == LOCKED;
+        end
+    end
+
+    // register reads
+    always_comb begin
+        case (addr)
+            ADDR_CTRL:   rdata = {12'd0, trim_override_enable, band_override_enable, ratio};
+            ADDR_BAND:   rdata = {3'd0, band, 3'd0, band_override};
+            ADDR_TRIM:   rdata = {3'd0, trim, 3'd0, trim_override};
+            default:     rdata = {8'd0, state, 1'b0, cal_fail, lost, lock};
+        endcase
+    end
+
+endmodule

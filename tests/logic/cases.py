@@ -1,0 +1,273 @@
+import copy
+
+import cocotb
+
+from harness import LOCK_LIMIT_CYCLES, Harness, read_record
+from model.logic import (BAND, CTRL, D_TARGET_SIXTEENTHS, JOHNSON_INDEX, PRESET, SEARCH, STATUS,
+                         TRIM_REGISTER)
+from model.oscillator import Oscillator
+from model.params import load
+
+RATIO_FIELD = {15: 0, 16: 1, 17: 2}
+BAND_OVERRIDE = 1 << 2
+TRIM_OVERRIDE = 1 << 3
+RESTART = 1 << 4
+SETTLED_CYCLES = 200
+
+
+def locked(outputs):
+    return outputs["lock"] == 1
+
+
+def ratio_pins(outputs):
+    return {(0, 0): 15, (1, 0): 16, (0, 1): 17}.get((outputs["ratio0"], outputs["ratio1"]))
+
+
+async def start(dut, corner="tt", ratio=16, record=None):
+    harness = Harness(dut, record if record is not None else read_record(corner))
+    await harness.reset()
+    if ratio != 16:
+        harness.write(CTRL, RATIO_FIELD[ratio])
+    return harness
+
+
+async def lock_from_reset(harness, label):
+    reached = await harness.run(LOCK_LIMIT_CYCLES, until=locked)
+    assert reached, f"{label}: no lock within {LOCK_LIMIT_CYCLES} cycles of reset"
+    return harness.cycle_count
+
+
+def half_window_count(oscillator, params, band, trim, side_high):
+    """Count difference over the 96-cycle trim window between the lock-side preset and vref."""
+    side = params.vhi if side_high else params.vlo
+    spread = oscillator.frequency(band, trim, side) - oscillator.frequency(band, trim, params.vref)
+    return abs(spread) * 24 / params.fref
+
+
+# lock at every ratio and corner
+
+def lock_case(corner, ratio):
+    async def case(dut):
+        harness = await start(dut, corner, ratio)
+        cycles = await lock_from_reset(harness, f"ratio {ratio} at {corner}")
+        held = not await harness.run(SETTLED_CYCLES, until=lambda outputs: not locked(outputs))
+        outputs = harness.outputs
+        dut._log.info("lock at cycle %d (%.2f us), band %d, trim %d", cycles,
+                      cycles * harness.params.period * 1e6, outputs["band"], outputs["trim"])
+        assert held, "lock dropped after it was reached"
+        assert outputs["cal_fail"] == 0, "calibration flagged a failure"
+        assert outputs["lost"] == 0, "lost set without a loss of lock"
+        assert ratio_pins(outputs) == ratio, "ratio pins do not select the written ratio"
+        await harness.read(STATUS)
+        await harness.read(BAND)
+        await harness.read(TRIM_REGISTER)
+        harness.check_twin()
+    return cocotb.test(name=f"lock_{ratio}_{corner}")(case)
+
+
+for corner_name in ("tt", "ss", "ff"):
+    for ratio_value in (15, 16, 17):
+        globals()[f"lock_{ratio_value}_{corner_name}"] = lock_case(corner_name, ratio_value)
+
+
+# calibration that cannot succeed
+
+@cocotb.test()
+async def unreachable_band(dut):
+    harness = await start(dut)
+    harness.plant.frequency_scale = 0.5
+    reached = await harness.run(3 * LOCK_LIMIT_CYCLES, until=locked)
+    dut._log.info("band %d, trim %d, cal_fail %d", harness.outputs["band"], harness.outputs["trim"],
+                  harness.outputs["cal_fail"])
+    assert not reached, "locked with every band too slow"
+    assert harness.outputs["cal_fail"] == 1, "cal_fail not set"
+    assert harness.outputs["band"] == 31, "search did not end on the fastest band"
+    harness.check_twin()
+
+
+# slipping and too fast
+
+@cocotb.test()
+async def slipping_fast(dut):
+    record = read_record("tt")
+    params = load(record)
+    oscillator = Oscillator(params)
+    harness = await start(dut, record=record)
+
+    # band 0 at mid trim, 1.1 % fast at the lowest held voltage that the loop can reach
+    vrc_floor = (1 - params.alpha) * params.vmid
+    vhold_floor = vrc_floor + harness.plant.detector.offset(vrc_floor)
+    harness.plant.frequency_scale = 1.011 * 16 * params.fref / oscillator.frequency(0, 16, vhold_floor)
+    harness.write(BAND, 0)
+    await harness.cycle()
+    harness.write(TRIM_REGISTER, 16)
+    await harness.cycle()
+    harness.write(CTRL, RATIO_FIELD[16] | BAND_OVERRIDE | TRIM_OVERRIDE)
+
+    reached = await harness.run(4 * LOCK_LIMIT_CYCLES, until=locked)
+    codes = [JOHNSON_INDEX.get(phase, 0) for phase, _ in harness.history[-1000:]]
+    slips = sum(1 for before, after in zip(codes, codes[1:]) if (after - before) % 10 != 1)
+    early = sum(value for _, value in harness.history[-1000:])
+    dut._log.info("%d slips and %d cycles with early high in the last 1000 cycles", slips, early)
+    assert 8 <= slips <= 14, f"the plant slips {slips} times in 1000 cycles, not about once in 91"
+    assert not reached, "a slipping loop read locked"
+    harness.check_twin()
+
+
+@cocotb.test()
+async def too_fast_early(dut):
+    harness = await start(dut)
+    await lock_from_reset(harness, "ratio 16 at tt")
+    harness.plant.forced_early = 1
+    await harness.run(2)
+    assert harness.outputs["lock"] == 0, "lock held with early high"
+    assert harness.outputs["lost"] == 1, "lost not set with early high"
+    relocked = await harness.run(3 * LOCK_LIMIT_CYCLES, until=locked)
+    assert not relocked, "locked again with early high"
+    harness.check_twin()
+
+
+# restart and relock
+
+@cocotb.test()
+async def ratio_write(dut):
+    harness = await start(dut)
+    await lock_from_reset(harness, "ratio 16 at tt")
+    harness.write(CTRL, RATIO_FIELD[17])
+    await harness.cycle()
+    assert harness.outputs["state"] == PRESET and harness.outputs["lock"] == 0, \
+        "ratio write did not restart the sequence"
+    relocked = await harness.run(LOCK_LIMIT_CYCLES, until=locked)
+    assert relocked, "no relock at ratio 17"
+    assert ratio_pins(harness.outputs) == 17, "ratio pins do not select 17"
+    assert harness.outputs["lost"] == 0, "a restart set lost"
+    held = not await harness.run(SETTLED_CYCLES, until=lambda outputs: not locked(outputs))
+    assert held, "lock at ratio 17 dropped"
+    harness.check_twin()
+
+
+@cocotb.test()
+async def frequency_jump(dut):
+    harness = await start(dut)
+    await lock_from_reset(harness, "ratio 16 at tt")
+    band_before = harness.outputs["band"]
+    harness.plant.frequency_scale = 1.25
+    lost = await harness.run(200, until=lambda outputs: outputs["lost"] == 1)
+    assert lost, "a 25 % frequency jump did not lose lock"
+    assert harness.outputs["lock"] == 0, "lock held after the loss"
+    relocked = await harness.run(LOCK_LIMIT_CYCLES, until=locked)
+    dut._log.info("band %d before the jump, %d after", band_before, harness.outputs["band"])
+    assert relocked, "no relock after the jump"
+    assert harness.outputs["lost"] == 1, "lost did not stay set"
+    assert harness.outputs["band"] < band_before, "recalibration did not pick a slower band"
+    harness.write(STATUS, 1 << 1)
+    await harness.cycle()
+    assert harness.outputs["lost"] == 0, "writing lost did not clear it"
+    harness.check_twin()
+
+
+# calibration checks
+
+@cocotb.test()
+async def johnson_off_cycle(dut):
+    harness = await start(dut)
+    await harness.run(LOCK_LIMIT_CYCLES, until=lambda outputs: outputs["state"] == SEARCH)
+    await harness.run(40)
+    assert harness.outputs["cal_fail"] == 0, "cal_fail set before the fault"
+    harness.plant.forced_phase = 0b01010
+    await harness.run(3)
+    harness.plant.forced_phase = None
+    await harness.run(3)
+    assert harness.outputs["cal_fail"] == 1, "an off-cycle Johnson code was not flagged"
+    await harness.run(LOCK_LIMIT_CYCLES, until=lambda outputs: outputs["loop_en"] == 1)
+    assert harness.outputs["loop_en"] == 1, "the loop did not close after the fault"
+    assert harness.outputs["cal_fail"] == 1, "cal_fail cleared before the next calibration"
+    harness.check_twin()
+
+
+def steepened_record(record, band, trim, target):
+    """The record with every band's tuning scaled so that the lock-side count difference at trim is target."""
+    params = load(record)
+    side_high = Oscillator(params).frequency(band, trim, params.vref) < 16 * params.fref
+    factor = 1.0
+    for _ in range(8):
+        steep = copy.deepcopy(record)
+        steep["bands"]["hz"] = [[row[1] + factor * (row[0] - row[1]), row[1], row[1] + factor * (row[2] - row[1])]
+                                for row in record["bands"]["hz"]]
+        steep_params = load(steep)
+        measured = half_window_count(Oscillator(steep_params), steep_params, band, trim, side_high)
+        if abs(measured / target - 1) < 0.001:
+            break
+        factor *= target / measured
+    return steep, side_high
+
+
+@cocotb.test()
+async def trim_low_code(dut):
+    d_target = D_TARGET_SIXTEENTHS[16] / 16
+
+    # band 16 clearly slow at vref, so the trim reads the upper half window
+    spaced = spaced_record(read_record("tt"), 16, -0.02, 0.05)
+    for start_gain in (0.88, 1.12):
+        steep, side_high = steepened_record(spaced, 16, 8, start_gain * d_target)
+        assert side_high
+
+        # calibration with the trim held at code 8, then the trim step from code 8
+        harness = await start(dut, record=steep)
+        harness.write(TRIM_REGISTER, 8)
+        await harness.cycle()
+        harness.write(CTRL, RATIO_FIELD[16] | TRIM_OVERRIDE)
+        await lock_from_reset(harness, "trim override 8")
+        assert harness.outputs["trim"] == 8 and harness.outputs["band"] == 16
+        harness.write(CTRL, RATIO_FIELD[16] | RESTART)
+        await harness.cycle()
+        start_cycle = harness.cycle_count
+        upper = lower = False
+        for _ in range(LOCK_LIMIT_CYCLES):
+            outputs = await harness.cycle()
+            upper |= outputs["sel_hi"] == 1
+            lower |= outputs["sel_lo"] == 1
+            if locked(outputs):
+                break
+        assert locked(harness.outputs), "no relock after the trim step"
+        assert upper and not lower, "the trim did not measure the upper half window"
+
+        params = load(steep)
+        oscillator = Oscillator(params)
+        trim = harness.outputs["trim"]
+        before = half_window_count(oscillator, params, 16, 8, True) / d_target
+        after = half_window_count(oscillator, params, harness.outputs["band"], trim, True) / d_target
+        dut._log.info("band %d, trim 8 -> %d, gain %.3f -> %.3f of the target, relock in %d cycles",
+                      harness.outputs["band"], trim, before, after, harness.cycle_count - start_cycle)
+        assert abs(before - start_gain) < 0.005, "the case does not start 12 % off"
+        assert abs(after - 1) <= 0.08, f"gain {after:.3f} of the target after trim"
+        harness.check_twin()
+
+
+def spaced_record(record, lower_band, lower_error, upper_error):
+    """Bands spaced evenly in log so that lower_band and the next one miss 5 GHz by the given fractions."""
+    params = load(record)
+    target = 16 * params.fref
+    step = (1 + upper_error) / (1 + lower_error)
+    spaced = copy.deepcopy(record)
+    rows = []
+    for band, row in enumerate(record["bands"]["hz"]):
+        centre = target * (1 + lower_error) * step ** (band - lower_band)
+        rows.append([value * centre / row[1] for value in row])
+    spaced["bands"]["hz"] = rows
+    return spaced
+
+
+@cocotb.test()
+async def neighbour_midway(dut):
+    record = read_record("tt")
+    variants = ((20, -0.02, 0.04, 20), (19, -0.04, 0.02, 20))
+    for lower_band, lower_error, upper_error, nearer in variants:
+        harness = await start(dut, record=spaced_record(record, lower_band, lower_error, upper_error))
+        await lock_from_reset(harness, f"bands {lower_band} and {lower_band + 1}")
+        dut._log.info("errors %+.0f %% and %+.0f %%: band %d", 100 * lower_error, 100 * upper_error,
+                      harness.outputs["band"])
+        assert harness.outputs["band"] == nearer, \
+            f"kept band {harness.outputs['band']}, the nearer is {nearer}"
+        assert harness.outputs["cal_fail"] == 0
+        harness.check_twin()
