@@ -1,0 +1,25 @@
+import argparse
+import json
+import sys
+
+from .loop import evaluate, lines
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="Sigwren loop model figures")
+    parser.add_argument("record", help="blocks record (JSON) of one corner")
+    args = parser.parse_args()
+    try:
+        with open(args.record) as handle:
+            record = json.load(handle)
+        figures = evaluate(record)
+    except (OSError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    for line in lines(figures):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

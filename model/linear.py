@@ -1,0 +1,105 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal loop at a lock point, one state update per reference cycle.
+
+    kd is the detector's slope in V/rad, kvco the ring's local slope in Hz/V, pole the filter pole in
+    rad/s, sample the time after the reference edge at which the held node moves, lock the phase
+    error in seconds, settle the sampler's settle fraction and share the ratio C2/C1.
+    """
+    kd: float
+    kvco: float
+    ratio: int
+    fref: float
+    pole: float
+    sample: float
+    lock: float
+    settle: float = 1.0
+    share: float = 0.0
+
+    @property
+    def period(self):
+        return 1 / self.fref
+
+    def matrices(self):
+        """State x = (vrc after the window, vhold, divided edge time), input the reference edge time.
+
+        vrc at the next window decays by a = exp(-pole T) and takes b per second of phase error,
+        with b set so that the steady state reproduces the measured detector slope. The ring runs on
+        the old held voltage for T - (lock - sample) and on the new one for lock - sample.
+        """
+        period = self.period
+        if not 0 <= self.sample < self.lock < period:
+            raise ValueError(f"lock phase {self.lock / period:.3f} of a period precedes the sample instant")
+        a = math.exp(-self.pole * period)
+        b = (1 - a) * self.kd * 2 * math.pi / period
+        f0 = self.ratio * self.fref
+        old = self.kvco / f0 * (period - self.lock + self.sample)
+        new = self.kvco / f0 * (self.lock - self.sample)
+        f = self.settle
+
+        # rows over (vrc, vhold, edge, reference)
+        sampled = np.array([a, 0.0, b, -b])
+        vhold = f * sampled + np.array([0.0, 1 - f, 0.0, 0.0])
+        vrc = sampled - self.share * (vhold - np.array([0.0, 1.0, 0.0, 0.0]))
+        edge = np.array([0.0, -old, 1.0, 0.0]) - new * vhold
+        rows = np.vstack([vrc, vhold, edge])
+        return rows[:, :3], rows[:, 3:], np.array([[0.0, 0.0, 1.0]])
+
+    def transfer(self, hz):
+        """Output phase over reference phase at each frequency."""
+        a, b, c = self.matrices()
+        result = []
+        for frequency in np.atleast_1d(hz):
+            z = np.exp(2j * math.pi * frequency / self.fref)
+            result.append((c @ np.linalg.solve(z * np.eye(3) - a, b))[0, 0])
+        return np.array(result)
+
+    def stable(self):
+        return bool(np.all(np.abs(np.linalg.eigvals(self.matrices()[0])) < 1))
+
+    def response(self, error0, vrc0=0.0, vhold0=0.0, cycles=20):
+        """Phase error in seconds at each cycle, from deviations at the first divided edge."""
+        a, _, _ = self.matrices()
+        state = np.array([vrc0, vhold0, error0])
+        errors = []
+        for _ in range(cycles):
+            errors.append(state[2])
+            state = a @ state
+        return errors
+
+
+def figures(loop, points=4000):
+    """Closed-loop -3 dB bandwidth in Hz and peaking in dB, searched up to half the reference rate."""
+    if not loop.stable():
+        raise ValueError("the sampled loop is unstable")
+    hz = np.geomspace(loop.fref * 1e-5, loop.fref / 2, points)
+    gain = np.abs(loop.transfer(hz))
+    peaking = 20 * math.log10(max(float(gain.max()), 1.0))
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ValueError("the closed loop stays above -3 dB up to half the reference rate")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the closed loop starts below -3 dB")
+    low, high = hz[index - 1], hz[index]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(loop.transfer(middle)[0]) < 1 / math.sqrt(2):
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high), peaking
+
+
+def second_order(gain, pole):
+    """-3 dB bandwidth in Hz of K p / (s^2 + p s + K p), the continuous Type-I loop with one pole."""
+    wn2 = gain * pole
+    zeta2 = pole * pole / (4 * wn2)
+    x = 1 - 2 * zeta2
+    return math.sqrt(wn2 * (x + math.sqrt(x * x + 1))) / (2 * math.pi)
