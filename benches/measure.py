@@ -79,6 +79,16 @@ def mean_period(edges):
     return slope
 
 
+def window_period(rise, fall, start, stop):
+    """Mean period within a window from whichever edge train holds more edges there. A window of one and a
+    half periods always holds two edges of one kind."""
+    rise, fall = window(rise, start, stop), window(fall, start, stop)
+    edges = rise if rise.size >= fall.size else fall
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two edges of one kind between {start:.4g} and {stop:.4g} s")
+    return mean_period(edges)
+
+
 def edges_per_cycle(reference, feedback):
     """Feedback edges in each reference cycle [ref_k, ref_k+1)."""
     reference = np.asarray(reference, dtype=float)
@@ -205,3 +215,81 @@ def first_sample_fraction(time, held, source, gate, level, after, least_step=0.0
     if abs(target - before) < least_step:
         raise MeasureError(f"the step is too small to read ({target - before:.4f} V)")
     return (later - before) / (target - before)
+
+
+def sample_timing(time, reference, gate, level, start, stop):
+    """Delay from the first reference rising edge in [start, stop) to the gate's rise, and the gate's width."""
+    edges = window(crossings(time, reference, level, "rise"), start, stop)
+    if edges.size == 0:
+        raise MeasureError("no reference edge in the window")
+    rise = crossings(time, gate, level, "rise")
+    rise = rise[rise >= edges[0]]
+    if rise.size == 0 or (edges.size > 1 and rise[0] >= edges[1]):
+        raise MeasureError("the gate does not rise between two reference edges")
+    fall = crossings(time, gate, level, "fall")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise MeasureError("the gate never falls")
+    return float(rise[0] - edges[0]), float(fall[0] - rise[0])
+
+
+def hold_drift(time, value, start, stop):
+    """Change of a held value from start to stop."""
+    time, value = _trace(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    return float(np.interp(stop, time, value) - np.interp(start, time, value))
+
+
+def _band_table(hz):
+    table = np.asarray(hz, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 2:
+        raise MeasureError("a band table needs two or more bands of two or more frequencies")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("a band table holds a frequency that is not positive")
+    return table
+
+
+def ring_range(hz):
+    """Lowest and highest frequency that any band reaches, from rows of frequencies across the window."""
+    table = _band_table(hz)
+    return float(table.min()), float(table.max())
+
+
+def band_overlap(hz):
+    """Smallest overlap of the windows of two adjacent bands; negative is a gap."""
+    table = _band_table(hz)
+    low, high = table.min(axis=1), table.max(axis=1)
+    return float(np.min(np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])))
+
+
+def local_slope(volts, hz, at):
+    """Slope of a tuning curve at a voltage, from a parabola through the three nearest points. The voltage may
+    lie up to 2% of the span beyond the ends, since a held tap reads a few tenths of a mV off its preset."""
+    volts = np.asarray(volts, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if volts.ndim != 1 or volts.shape != hz.shape or volts.size < 3:
+        raise MeasureError("a tuning curve needs three or more points of voltage and frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hz))):
+        raise MeasureError("a tuning curve holds a value that is not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("tuning voltages must ascend")
+    span = volts[-1] - volts[0]
+    if not volts[0] - 0.02 * span <= at <= volts[-1] + 0.02 * span:
+        raise MeasureError(f"{at:.4f} V lies outside the tuning curve")
+    nearest = np.sort(np.argsort(np.abs(volts - at), kind="stable")[:3])
+    curve = np.polyfit(volts[nearest] - at, hz[nearest], 2)
+    return float(curve[1])
+
+
+def step_error(measured, modelled, error0, cycles):
+    """Largest difference of two phase-error sequences over their first cycles, in percent of error0."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.size < cycles or modelled.size < cycles:
+        raise MeasureError(f"the step comparison needs {cycles} cycles of each response")
+    if not (np.all(np.isfinite(measured[:cycles])) and np.all(np.isfinite(modelled[:cycles]))):
+        raise MeasureError("a step response holds a value that is not finite")
+    if not math.isfinite(error0) or error0 == 0:
+        raise MeasureError("the initial phase error must be finite and not zero")
+    return float(100 * np.max(np.abs(measured[:cycles] - modelled[:cycles])) / abs(error0))

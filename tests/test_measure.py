@@ -230,3 +230,129 @@ def test_first_sample_fraction_refuses_no_step_or_no_sample():
     time, held, target, gate = sample_trace()
     with pytest.raises(MeasureError):
         measure.first_sample_fraction(time, held, target, gate, 0.35, 2e-9)
+
+
+# sample timing and hold drift
+
+def test_sample_timing_reads_delay_and_width():
+    time = np.arange(0, 4e-9, 1e-12)
+    reference = np.where((time % TREF) < TREF / 2, 0.7, 0.0) * (time >= 1e-9)
+    reference[time < 1e-9] = 0.0
+    gate = np.where((time >= 1.08e-9) & (time < 1.38e-9), 0.7, 0.0)
+    delay, width = measure.sample_timing(time, reference, gate, 0.35, 0.5e-9, 4e-9)
+    assert delay == pytest.approx(80e-12, abs=2e-12)
+    assert width == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_sample_timing_refuses_a_gate_before_the_edge_or_none():
+    time = np.arange(0, 3e-9, 1e-12)
+    reference = np.where(time >= 1e-9, 0.7, 0.0)
+    early = np.where((time >= 0.5e-9) & (time < 0.8e-9), 0.7, 0.0)
+    with pytest.raises(MeasureError):
+        measure.sample_timing(time, reference, early, 0.35, 0, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.sample_timing(time, np.zeros_like(time), early, 0.35, 0, 3e-9)
+
+
+@pytest.mark.parametrize("slope", [2e6, -2e6])
+def test_hold_drift_keeps_its_sign(slope):
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.hold_drift(time, 0.3 + slope * time, 2e-9, 7e-9) == pytest.approx(slope * 5e-9)
+
+
+def test_hold_drift_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.hold_drift(time, time, 5e-9, 12e-9)
+
+
+# band table
+
+def bands(rows):
+    return [[low, (low + high) / 2, high] for low, high in rows]
+
+
+def test_ring_range_takes_the_extremes_of_every_band():
+    table = bands([(4.0e9, 4.5e9), (4.4e9, 4.9e9), (4.8e9, 5.6e9)])
+    assert measure.ring_range(table) == (4.0e9, 5.6e9)
+
+
+def test_band_overlap_is_the_smallest_of_the_adjacent_pairs():
+    table = bands([(4.0e9, 4.5e9), (4.4e9, 4.9e9), (4.85e9, 5.6e9)])
+    assert measure.band_overlap(table) == pytest.approx(50e6)
+    assert measure.band_overlap(table[::-1]) == pytest.approx(50e6)
+
+
+def test_band_overlap_is_negative_for_a_gap():
+    table = bands([(4.0e9, 4.5e9), (4.6e9, 4.9e9)])
+    assert measure.band_overlap(table) == pytest.approx(-100e6)
+
+
+def test_band_table_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.ring_range([[4e9, 5e9]])
+    with pytest.raises(MeasureError):
+        measure.band_overlap([[4e9, 5e9], [4.5e9, float("nan")]])
+    with pytest.raises(MeasureError):
+        measure.ring_range([[4e9, 5e9], [0.0, 5e9]])
+
+
+# tuning slope
+
+def test_local_slope_of_a_parabola():
+    volts = np.linspace(0.23, 0.47, 7)
+    hz = 5e9 + 3e9 * (volts - 0.35) - 8e9 * (volts - 0.35) ** 2
+    for at in (0.23, 0.35, 0.41, 0.47):
+        assert measure.local_slope(volts, hz, at) == pytest.approx(3e9 - 16e9 * (at - 0.35), rel=1e-6)
+
+
+def test_local_slope_follows_the_sign():
+    volts = np.linspace(0.23, 0.47, 7)
+    assert measure.local_slope(volts, 5e9 - 2e9 * volts, 0.3) == pytest.approx(-2e9)
+
+
+def test_local_slope_refuses_short_unordered_or_outside():
+    volts = np.linspace(0.23, 0.47, 7)
+    with pytest.raises(MeasureError):
+        measure.local_slope(volts[:2], volts[:2], 0.3)
+    with pytest.raises(MeasureError):
+        measure.local_slope(volts[::-1], volts, 0.3)
+    with pytest.raises(MeasureError):
+        measure.local_slope(volts, volts, 0.6)
+
+
+# step comparison
+
+def test_step_error_is_the_largest_difference_in_percent():
+    measured = 0.4e-9 * np.exp(-np.arange(25) / 4.0)
+    modelled = measured.copy()
+    modelled[7] += 0.04e-9
+    modelled[3] -= 0.02e-9
+    assert measure.step_error(measured, modelled, 0.4e-9, 20) == pytest.approx(10.0)
+    assert measure.step_error(modelled, measured, 0.4e-9, 20) == pytest.approx(10.0)
+    assert measure.step_error(measured, modelled, -0.4e-9, 20) == pytest.approx(10.0)
+
+
+def test_step_error_reads_only_the_first_cycles():
+    measured = np.zeros(30)
+    modelled = np.zeros(30)
+    modelled[25] = 1e-9
+    assert measure.step_error(measured, modelled, 0.4e-9, 20) == 0.0
+
+
+def test_step_error_refuses_short_or_bad_input():
+    with pytest.raises(MeasureError):
+        measure.step_error(np.zeros(10), np.zeros(30), 0.4e-9, 20)
+    with pytest.raises(MeasureError):
+        measure.step_error(np.zeros(30), np.zeros(30), 0.0, 20)
+    with pytest.raises(MeasureError):
+        measure.step_error(np.full(30, np.nan), np.zeros(30), 0.4e-9, 20)
+
+
+def test_window_period_falls_back_on_the_falling_edges():
+    rise = np.array([0.1, 0.5, 0.9]) * 1e-9
+    fall = rise + 0.2e-9
+    assert measure.window_period(rise, fall, 0.45e-9, 0.95e-9) == pytest.approx(0.4e-9)
+    assert measure.window_period(rise, fall, 0.55e-9, 1.15e-9) == pytest.approx(0.4e-9)
+    with pytest.raises(MeasureError):
+        measure.window_period(rise, fall, 0.55e-9, 0.85e-9)

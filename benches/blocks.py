@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Blocks bench: the blocks record of one corner on transistors, and the loop model's figures from it."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+import runs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from runs import RunError  # noqa: E402
+
+RATIO = 16
+
+
+def calibrated_band(record):
+    """The band that the model's calibration chooses at ratio 16 from the band table alone."""
+    import model
+    first = {key: value for key, value in record.items() if key != "tuning"}
+    return model.calibrate(first, RATIO)
+
+
+def oscillator_figures(record):
+    table = np.array(record["bands"]["hz"])
+    low, high = measure.ring_range(table)
+    figures = {"ring_low_ghz": low / 1e9, "ring_high_ghz": high / 1e9,
+               "band_overlap_mhz": measure.band_overlap(table) / 1e6}
+    largest = max(abs(table[code + 1, 1] / table[code, 1] - 1) for code in range(len(table) - 1))
+    figures["band_step_max_pct"] = 100 * largest
+    return figures
+
+
+def slope_figures(record, vlock):
+    """Local slope of the chosen band at mid trim, at the taps and the lock voltage."""
+    tuning = record["tuning"]
+    volts, hz = tuning["vhold_v"], tuning["hz"][str(runs.TRIM_MID)]
+    taps = record["taps_v"]
+    points = {"vlo": taps["vlo"], "vref": taps["vref"], "vhi": taps["vhi"], "vlock": vlock}
+    return {f"kvco_{name}_ghz_per_v": measure.local_slope(volts, hz, at) / 1e9 for name, at in points.items()}
+
+
+def measure_record(corner, band=None):
+    """Every measurement of the blocks at the corner, and the calibration that chose the tuned band."""
+    record, extras = runs.first_pass(corner)
+    calibration = calibrated_band(record)
+    chosen = calibration["band"] if band is None else band
+    record["tuning"], drift = runs.tuning_runs(corner, chosen, record["taps_v"])
+    extras["vhold_drift_mv"] = 1e3 * drift
+    return record, extras, calibration
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int, help="measure the tuning curve of this band in place of the model's")
+    args = parser.parse_args()
+    corner = runs.Corner()
+    record, extras, calibration = measure_record(corner, args.band)
+    (corner.folder / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    import model
+    evaluated = model.evaluate(record)
+    vlock = evaluated.get(f"vlock_v_{RATIO}", calibration["vlock_v"])
+    figures = oscillator_figures(record)
+    figures["band"] = record["tuning"]["band"]
+    figures.update(slope_figures(record, vlock))
+    figures["kd_v_per_rad"] = runs.detector_gain(record["detector"])
+    figures.update({"sample_delay_ps": record["sampler"]["delay_ps"], "sample_pulse_ps": record["sampler"]["pulse_ps"],
+                    "settle_fraction": record["sampler"]["settle_fraction"], "track_tau_ps": record["sampler"]["tau_ps"]})
+    figures.update(extras)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in model.lines(evaluated):
+        print(line)
+    print(f"cpu_s = {corner.cpu():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, MeasureError, ValueError, OSError, ImportError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
