@@ -23,15 +23,18 @@ Plan review
        that side (ss, N = 16, a 4-bit bank: band 0 is 8.8% fast and never locks).
      - high
      - 5-bit bank with every step under 6%, and one more count of the final band's neighbour.
-     - Band table printed by the loop bench at every corner (``band00_ghz`` to ``band31_ghz``). The search
-       itself waits for the model and the logic (pending ``model``, ``logic``).
+     - The blocks bench prints the band, trim and ``cal_fail`` that calibration reaches for N = 15, 16 and 17 at
+       every corner (model on the measured band table). The logic bench's cases ``lock_N_CORNER`` run the RTL
+       through calibration at each ratio and corner, and ``neighbour_midway`` puts the target midway between
+       two bands in both orders and checks that the nearer is kept.
    * - 2
      - A plain 5-bit Johnson counter has 22 states off its cycle and no way back.
      - high
      - Self-correcting feedback, and the logic flags codes off the cycle.
      - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt, ss and ff,
-       with a cycle of 10 states that change one bit a step (schematic). The logic's flag is pending
-       (``logic``).
+       with a cycle of 10 states that change one bit a step (schematic). The logic bench's case
+       ``johnson_off_cycle`` forces a code off the cycle during calibration and checks that ``cal_fail`` is
+       set.
    * - 3
      - The mid-rail tap is both R2's return and the V-to-I's reference, so PWM ripple reaches the ring without the
        sample-and-hold (about -24 dBc).
@@ -55,19 +58,22 @@ Plan review
      - high
      - Lock after 64 consecutive cycles of exactly one advance, lost on two bad cycles within 64, and a ratio
        write restarts the sequence.
-     - Pending (``logic``). The loop bench's own lock test already requires exactly one divider edge in every
-       reference cycle of a 64-cycle tail.
+     - The logic bench's cases ``slipping_fast`` (a loop 1.1% fast never reads locked), ``ratio_write`` (a
+       ratio write while locked restarts and relocks) and ``frequency_jump`` (lock is lost, then regained). The
+       loop bench's own lock test requires exactly one divider edge in every reference cycle of its tail.
    * - 6
      - The band floor ignores the -10% on the bank's capacitors at ff.
      - medium
      - Floor at 2.9 GHz at tt, cal_fail from the final band's measured error.
-     - Band table at ff from the loop bench. The ring_low row waits for the blocks bench (pending).
+     - ``ring_low`` at ff from the blocks bench, and ``cal_fail`` for N = 15 at ff from the model on the
+       measured band table.
    * - 7
      - The gain trim misses ±12% once the scale code falls low.
      - medium
      - Presets at the ends of the fine window and a 5-bit scale with 16 at mid-scale.
-     - ``benches/vtoi.sp`` prints the current at the ends of the window for trim 0, 16 and 31. The trim loop is
-       pending (``model``, ``logic``).
+     - The logic bench's case ``trim_low_code`` starts the trim 12% low and 12% high at code 8 and checks the
+       resulting gain within 8% of the target. The blocks bench prints the trim code for each ratio, and the
+       bandwidth and peaking rows judge the result at every corner.
    * - 8
      - The jitter budget's ring line assumes a near-ideal ring, and the filter and sampler line is low.
      - medium
@@ -111,15 +117,106 @@ Second reading
      - high
      - Holds for the plan. The PFD now samples dn on each reference edge and brings it out as ``early``, which
        reads 1 while the divided clock leads. The logic must withhold lock and set lost while it reads 1.
-     - ``benches/pfd.sp`` prints ``early_ref_first = 0`` and ``early_fb_first = 1`` at tt, ss and ff. The logic's
-       use of it is pending (``logic``).
+     - ``benches/pfd.sp`` prints ``early_ref_first = 0`` and ``early_fb_first = 1`` at tt, ss and ff. The logic
+       bench's case ``too_fast_early`` holds ``early`` high and checks that lock is never reported and that lost
+       is set once locked.
    * - 12
      - The jitter budget and the noise model leave out the V-to-I converter and the bias mirror, whose noise
        enters after the sample-and-hold.
      - medium
-     - Holds. ``benches/vtoi.sp`` reads 1.37e-11 A/√Hz at 1 MHz on the n output at tt (50 µA, thermal noise
-       only, since the kit's model cards carry no flicker parameters). With the ring's sensitivity of 0.23 this
-       is a frequency noise of about 1e5 Hz²/Hz, which integrated from a 14 MHz bandwidth to 100 MHz gives
-       about 2.5 ps by hand, half of the 5 ps limit. The jitter figure must include the V-to-I, bias and vref
-       sources.
-     - Pending (``sigwren:spec:jitter``, ``model``).
+     - Holds. The V-to-I's output noise at 1 MHz was 1.37e-11 A/√Hz on the n output at tt, read with an ideal
+       20 µA bias. Its flicker part comes from BSIM-CMG's default noise parameters, which apply because the
+       kit's model cards set none. With the ring's sensitivity of 0.23 this is about 2.5 ps by hand. The
+       V-to-I now carries four times the output current through replica diodes four times wider, and at ss
+       its noise on vn fell from 12.8 to 7.55 pA/√Hz at 1 MHz and from 12.0 to 6.74 pA/√Hz at 10 MHz
+       (``benches/vtoi.sp``, schematic, biased from the bias block, flicker from the model's default
+       parameters). The jitter figure must include the V-to-I, bias and vref sources.
+     - Pending (``sigwren:spec:jitter``, ``jitter_vtoi_noise``).
+
+Review after the first landing
+------------------------------
+
+The first landing (every block a first-cut transistor subcircuit, the loop locked at tt and ss) was read with
+short single-block runs. The findings and the changes of the plan that followed are below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ff loop run stopped at 14.1 ns with "timestep too small". With a 3.93 ps step one failed Newton
+       iteration turned every node into NaN, and ngspice named the first node in the deck's order, which was
+       innocent. A two-inverter deck with ff devices showed the same.
+     - high
+     - Every transistor transient runs at a maximum step of 1 ps or less, and the bench changes aimed at the
+       named net are taken out (``doc/notes/loop-bench-convergence.rst``).
+     - The rows ``lock`` and ``spur`` at ff in the sign-off run (RESULT_L1).
+   * - L2
+     - The ring and V-to-I benches ran from ideal 20 µA or 50 µA sources, while the bias mirror gives 13.6,
+       19.0 and 27.0 µA at ss, tt and ff. With the real chain at ff, band 0 ran at 4.32, 4.89 and 5.17 GHz at
+       vlo, vmid and vhi against 4.40 GHz at vmid in the ring bench.
+     - high
+     - Every bench biases from the bias block (``benches/ring.sp``, ``benches/vtoi.sp``,
+       ``benches/vtoi_ring.sp``, ``benches/buffer.sp``, the blocks and loop benches). The blocks bench
+       measures the band table on the oscillator path alone, with the real bias chain.
+     - ``ring_low``, ``ring_high`` and ``band_overlap`` at every corner (RESULT_L2).
+   * - L3
+     - The oscillator gain was the chord across the window. Band 19 at tt gave a local slope from 3.89 GHz/V
+       at vlo to 1.65 at vhi, so a trim on the chord set the loop gain 16 to 25% off at the lock point.
+     - high
+     - The trim measures on the lock side, the model uses the measured curve at the lock voltage and trim,
+       and the V-to-I straightens the curve with an undegenerated device beside each input of its pair
+       (``doc/notes/vtoi-tuning-curve.rst``). The local slope at trim 16 now stays within 13.2, 12.9 and 19.1%
+       of its value at vref over the window at tt, ss and ff, against 106, 74 and 138% before
+       (``benches/vtoi_ring.sp``, schematic).
+     - The blocks bench prints the local slope at vlo, vref, vhi and the lock voltage. ``bandwidth_low``,
+       ``bandwidth_high`` and ``peaking`` at every corner (RESULT_L3).
+   * - L4
+     - The buffer's bench drove an ideal 40 ps ramp. Driven by the ring at ss, clk_p and clk_n read 48.2% and
+       51.6%, and one sigma of one first-stage device moved the duty by 0.7 to 0.8%.
+     - high
+     - The buffer bench runs the bias block, the V-to-I and the ring, and the first stage is 6:9 fins, its trip
+       point below mid-rail (``doc/notes/buffer-ring-drive.rst``). At ss the duty is 50.00% and 49.84% with no
+       mismatch, and one sigma of a first-stage device moves it 0.36 to 0.37% (``benches/buffer.sp``,
+       schematic). The ring's divider and dummy taps match the new first stage.
+     - ``benches/buffer.sp`` at every corner. The duty rows over 30 seeds are pending (``duty_bench``).
+   * - L5
+     - The notes said that the kit has no flicker noise. The cards set no noise parameters, so BSIM-CMG's
+       defaults apply, and an 8-fin 40 nm rvt nmos at 22 µA has a 1/f corner near 300 kHz.
+     - medium
+     - The notes and row 12 are corrected, and every noise figure says that its flicker comes from the
+       model's default parameters.
+     - ``benches/vtoi.sp`` and ``benches/bias.sp`` print noise at 10 kHz, 1 MHz and 10 MHz
+       (``doc/notes/vtoi-noise.rst``).
+   * - L6
+     - Jitter at ss was led by the V-to-I (2.4 ps) and the bias mirror (1.2 ps), 2.8 ps in all at 14 MHz.
+     - medium
+     - The V-to-I carries four times the output current at the same gain and centre current, which cuts its
+       output noise at ss from 12.8 to 7.55 pA/√Hz at 1 MHz and from 12.0 to 6.74 pA/√Hz at 10 MHz on vn, and
+       its own share to about 1.1 ps by scaling (``doc/notes/vtoi-noise.rst``). An RC on the bias mirror's gate
+       was tried and removed, because its resistor's own noise raised the mirror's output noise at 1 MHz
+       (``doc/notes/bias-gate-filter.rst``).
+     - The jitter row at ss, which waits for the noise view of the model (pending ``sigwren:spec:jitter``).
+   * - L7
+     - The detector path's jitter line was low: kT/C2 with 0.76 settling about 0.9 ps, R1 and R2 about 0.5 ps,
+       the vref tap about 0.4 ps at ss.
+     - medium
+     - Budget line 1.1 ps, total 1.9 ps.
+     - The jitter row at ss (pending ``sigwren:spec:jitter``).
+   * - L8
+     - Every drift step moves the transmit clock by several UI (about 11.5 UI at 10 Gb/s within 60 ns).
+     - high
+     - A band step only while CTRL's step-enable bit is set, with step-pending in STATUS. The logic leaves room
+       for both.
+     - Pending (``drift_tracking``).
+   * - L9
+     - CI took about 41 minutes, and the band run on the whole top level 7.5 of the loop bench's.
+     - medium
+     - The band table runs on the oscillator path alone, runs ``save`` only what they read, and the loop's
+       settling and tail lengths come from a recorded comparison (``doc/notes/loop-run-length.rst``).
+     - ``.ci/run`` prints its wall time (RESULT_L9).
