@@ -1,5 +1,5 @@
 ring oscillator: band sweep, tuning sensitivity, power and swing
-.param icenter=50u iscale=1 code=31
+.param preset=0 code=31
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -11,13 +11,30 @@ Vsupply vdd 0 {vdd}
 * the ring has a supply of its own, so its power leaves out the bias and loads
 Vring vddring 0 {vdd}
 
-* tuning bias as the v-to-i outputs present it
-Ibiasn vdd vn {icenter*iscale}
-Nbiasn vn vn 0 0 nmos_rvt nfin=8 l=40n
-Ibiasp vp 0 {icenter*iscale}
-Nbiasp vp vp vdd vdd pmos_rvt nfin=8 l=40n
-Cvn vn 0 {5f*cfactor}
-Cvp vp vdd {5f*cfactor}
+* kit inverter for the static logic levels
+.subckt ring_bench_inv a y vdd vss
+Nn y a vss vss nmos_rvt nfin=3 l=20n
+Np y a vdd vdd pmos_rvt nfin=3 l=20n
+.ends ring_bench_inv
+
+* tuning chain: bias, v-to-i at mid trim, held node on a ladder tap through the sampler's presets
+* preset 0 holds vref, 1 vlo and 2 vhi
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Vsel_lo_in sel_lo_in 0 {preset == 1 ? 0 : vdd}
+Vsel_mid_in sel_mid_in 0 {preset == 0 ? 0 : vdd}
+Vsel_hi_in sel_hi_in 0 {preset == 2 ? 0 : vdd}
+Xsel_lo sel_lo_in sel_lo vdd 0 ring_bench_inv
+Xsel_mid sel_mid_in sel_mid vdd 0 ring_bench_inv
+Xsel_hi sel_hi_in sel_hi vdd 0 ring_bench_inv
+Xbias_en low bias_en vdd 0 ring_bench_inv
+Xsample_off high sample_en vdd 0 ring_bench_inv
+Xtrim_low high trim_low vdd 0 ring_bench_inv
+Xtrim_high low trim_high vdd 0 ring_bench_inv
+Xladder vmid vref vlo vhi vdd 0 ladder
+Xsampler low vmid vhold vlo vref vhi sel_lo sel_mid sel_hi sample_en vdd 0 sampler
+Xbias bias_en ibias vdd 0 bias
+Xvtoi vhold vref trim_low trim_low trim_low trim_low trim_high ibias bias_en vn vp vdd 0 vtoi
 
 * band code
 Vband0 level0 0 {vdd*bit0}
@@ -34,13 +51,17 @@ Rband4 level4 band4 {300*rfactor}
 Xring vn vp band0 band1 band2 band3 band4 out div vddring 0 ring
 
 * output buffer input and prescaler input
-Nloadn load out 0 0 nmos_rvt nfin=2 l=20n
-Nloadp load out vdd vdd pmos_rvt nfin=2 l=20n
+Nloadn load out 0 0 nmos_rvt nfin=9 l=20n
+Nloadp load out vdd vdd pmos_rvt nfin=6 l=20n
 Cload load 0 {1f*cfactor}
 Cdivload div 0 {1f*cfactor}
 
-* start-up kick, so that 4 cycles of start-up are enough at every band
-.ic v(out)=0
+* power-up state
+* Every run starts from these values with uic and no operating point, because at ff ngspice's operating
+* point search drove the device models to NaN on every node. The ladder taps start at their dc values,
+* since their 2 pF takes tens of ns to charge, and out starts low to kick the ring.
+.ic v(out)=0 v(vmid)={0.5*vdd} v(vref)={0.5*vdd} v(vlo)={0.325*vdd} v(vhi)={0.675*vdd}
++ v(vhold)={preset == 1 ? 0.325*vdd : (preset == 2 ? 0.675*vdd : 0.5*vdd)}
 
 .options method=trap
 
@@ -50,44 +71,45 @@ let ncode = 32
 let fband = vector(32)*0
 let flow = vector(32)*0
 let fhigh = vector(32)*0
+let supply = vector(2)*0
 let failures = 0
 
-* frequency is taken over 8 cycles after 4 cycles of start-up, with a step
-* of at most 1.5 ps (over 50 steps a cycle up to 13 GHz)
-let tstop = 8e-9
+* frequency is taken over 8 cycles after 6 cycles of start-up, with a step
+* of at most 1 ps, the limit for every transistor transient
+let tstop = 12e-9
 let pass = 0
 while pass < 3
   if pass = 0
-    let scale = 1
+    let scale = 0
   end
   if pass = 1
-    let scale = 0.7
+    let scale = 1
   end
   if pass = 2
-    let scale = 1.3
+    let scale = 2
   end
-  alterparam iscale = $&scale
+  alterparam preset = $&scale
   let code = 0
-  let tstop = 8e-9
+  let tstop = 12e-9
   while code < ncode
     alterparam code = $&code
     reset
-    tran 0.5p $&tstop 0 1.5p
+    tran 0.5p $&tstop 0 0.99p uic
     let half = v(vdd)[0]/2
     let tfirst = -1
     let tlast = -1
-    meas tran tfirst when v(out)=$&half rise=4 > /dev/null
-    meas tran tlast when v(out)=$&half rise=12 > /dev/null
+    meas tran tfirst when v(out)=$&half rise=6 > /dev/null
+    meas tran tlast when v(out)=$&half rise=14 > /dev/null
     let f = 0
     if tfirst > 0
       if tlast > tfirst
         let f = 8/(tlast-tfirst)
-        let tstop = 14/f
+        let tstop = 16/f + 1n
       end
     end
     if f = 0
       let failures = failures + 1
-      echo "ring: band $&code at iscale $&scale did not oscillate"
+      echo "ring: band $&code at preset $&scale did not oscillate"
     end
     if pass = 0
       let fband[code] = f
@@ -98,6 +120,7 @@ while pass < 3
     if pass = 2
       let fhigh[code] = f
     end
+    let supply[0] = v(vdd)[0]
     destroy all
     let code = code + 1
   end
@@ -169,28 +192,33 @@ if fband[best] > 0
       let fnom = fband[best]/1e9
       let flo = flow[best]/1e9
       let fhi = fhigh[best]/1e9
-      let sens = (fhigh[best] - flow[best])/fband[best]/0.6
+      let window = 0.35*supply[0]
+      let slope_lo = (4*fband[best] - 3*flow[best] - fhigh[best])/window/1e9
+      let slope_ref = (fhigh[best] - flow[best])/window/1e9
+      let slope_hi = (3*fhigh[best] + flow[best] - 4*fband[best])/window/1e9
       echo "band_5g = $&best"
       echo "f_5g_ghz = $&fnom"
       echo "f_lo_ghz = $&flo"
       echo "f_hi_ghz = $&fhi"
-      echo "sens = $&sens"
+      echo "slope_lo_ghz_per_v = $&slope_lo"
+      echo "slope_ref_ghz_per_v = $&slope_ref"
+      echo "slope_hi_ghz_per_v = $&slope_hi"
     end
   end
 end
 
 * power, swing and duty at that band
-alterparam iscale = 1
+alterparam preset = 0
 alterparam code = $&best
 reset
-tran 0.5p 4n 0 1.5p
+tran 0.5p 5n 0 0.99p uic
 let half = v(vdd)[0]/2
 let tfirst = -1
 let tlast = -1
 let thigh = -1
-meas tran tfirst when v(out)=$&half rise=4 > /dev/null
-meas tran tlast when v(out)=$&half rise=12 > /dev/null
-meas tran thigh when v(out)=$&half fall=4 > /dev/null
+meas tran tfirst when v(out)=$&half rise=6 > /dev/null
+meas tran tlast when v(out)=$&half rise=14 > /dev/null
+meas tran thigh when v(out)=$&half fall=6 > /dev/null
 let period = (tlast - tfirst)/8
 if tfirst > 0
   if tlast > tfirst
