@@ -31,7 +31,7 @@ The gates of the starving devices load vn with about 0.33 pF and vp with about 0
 Results
 -------
 
-The figures below are from benches/ring.sp (schematic). The bench drives vn and vp from ideal 50 uA sources into diodes of the v-to-i size, loads out with the buffer input inverter and 1 fF, and loads div with 1 fF. The ring is started by an initial condition of 0 V on out. Frequency is measured over 8 cycles after 4 cycles of start-up with a time step of at most 1.5 ps. Sensitivity is (df/f)/(dI/I) between 0.7 and 1.3 times the center current at the band nearest 5 GHz. Power is the ring supply alone at that band.
+The figures below are from the first version of benches/ring.sp (schematic), which drove vn and vp from ideal 50 uA sources into diodes of the v-to-i size, loads out with the buffer input inverter and 1 fF, and loads div with 1 fF. The ring is started by an initial condition of 0 V on out. Frequency is measured over 8 cycles after 4 cycles of start-up with a time step of at most 1.5 ps. The bench now biases the ring through the bias block and the V-to-I (``ring-bench-startup.rst``), and its figures are in the datasheet. Sensitivity is (df/f)/(dI/I) between 0.7 and 1.3 times the center current at the band nearest 5 GHz. Power is the ring supply alone at that band.
 
 ===========================  ========  ========  ========
 Figure                       tt        ss        ff
