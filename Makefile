@@ -51,6 +51,7 @@ drift:
 
 # tuning and lock plots from the last loop run: make plots CORNER=tt
 plots:
+	python3 -m pip install -q matplotlib
 	python3 benches/plots.py build/signoff/sigwren.sim.loop/spec/loop/$(CORNER) --corner $(CORNER)
 
 clean:

@@ -7,9 +7,10 @@ followed by a single-pole RC filter and a sample-and-hold clocked by the referen
 the loop's only integrator, so the loop locks with a static phase offset that absorbs the residual frequency
 error of the band that calibration selects.
 
-Every figure below is from the schematic (hand-written SPICE with junction models, 0.15 fF of wire load on
-every local net and ideal resistors and capacitors scaled by the corner), and names the run that made it. No
-block is drawn, so there is no extracted figure.
+Every figure below names the run that made it and says whether it comes from the schematic (hand-written
+SPICE with junction models, 0.15 fF of wire load on every local net and ideal resistors and capacitors scaled
+by the corner) or from the loop model on that corner's schematic measurements. No block is drawn, so there is
+no extracted figure.
 
 Ports
 -----
@@ -67,92 +68,149 @@ Ports
 Results
 -------
 
-The loop bench (``benches/loop.py``, the ``loop`` bench of ``signoff/sigwren.toml``) measures the band table
-and the detector on the blocks, presets the held node near its lock voltage, closes the loop with the
-reference a quarter period early of its lock phase and runs it for 40 reference cycles and then a 66-cycle
-tail, of which 64 are judged. The figures below are from the whole sign-off run (``make check``) of this
-revision, at ratio 16 and mid trim.
+Two command benches of ``signoff/sigwren.toml`` make the figures at each corner. The blocks bench
+(``benches/blocks.py``) measures the band table, the tuning curve of the chosen band and the detector on
+transistors and runs the loop model on them. The loop bench (``benches/loop.py``) makes the same
+measurements, presets the held node at the model's lock voltage for the model's band and trim, closes the
+whole transistor loop a quarter period off its lock phase for 26 reference cycles and reads lock, spur and
+power from a further 16-cycle tail. The figures below are from the whole sign-off run (``make check``) of this
+revision. The model rows give the worst of ratios 15, 16 and 17.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 30 12 12 12 16 18
 
    * - Figure
      - tt
      - ss
      - ff
      - Limit
-   * - Locked over the tail
-     - 1
-     - 1
-     - stopped
-     - 1 (tt binds now, every corner later)
-   * - Reference spur (dBc)
-     - -60.5
-     - -59.7
-     - none
-     - at most -35
-   * - Power, locked (mW)
-     - 2.45
-     - 1.57
-     - none
-     - at most 12.5 at tt
-   * - Settling to 2% of a period (ns)
-     - 61
-     - 77
-     - none
+     - Source
+   * - Lowest frequency any band reaches (GHz)
+     - 2.73
+     - 1.70
+     - 4.54
+     - at most 4.6
+     - blocks, schematic
+   * - Highest frequency any band reaches (GHz)
+     - 8.76
+     - 5.72
+     - 13.54
+     - at least 5.4
+     - blocks, schematic
+   * - Smallest overlap of adjacent bands (MHz)
+     - 333
+     - 162
+     - 648
+     - at least 0
+     - blocks, schematic
+   * - Largest step between adjacent bands (%)
+     - 5.1
+     - 6.1
+     - 4.4
      -
-   * - Static phase error at lock (% of a period)
-     - 62.0
-     - 67.6
-     - none
+     - blocks, schematic
+   * - Closed-loop bandwidth after gain trim (MHz)
+     - 14.7 to 15.8
+     - 14.3 to 14.8
+     - 13.5 to 17.7
+     - 8 to 25
+     - blocks, model
+   * - Closed-loop peaking (dB)
+     - 0.05
+     - 0.37
+     - 0
+     - at most 2
+     - blocks, model
+   * - Lock time from reset (µs)
+     - 1.63
+     - 1.63
+     - 1.63
+     - at most 2
+     - blocks, model
+   * - Band and trim for N = 15, 16, 17
+     - 17/16, 19/17, 21/16
+     - 28/20, 29/22, 31/20
+     - 0/15, 1/15, 4/16
      -
-   * - Band chosen at vmid
-     - 19
-     - 29
-     - none
+     - blocks, model
+   * - Oscillator gain at the lock voltage, N = 16 (GHz/V)
+     - 2.91
+     - 3.01
+     - 2.88
      -
-   * - Band table at vmid (GHz)
-     - 2.93 to 8.23
-     - 1.82 to 5.44
-     - none
-     - 4.6 to 5.4 covered
-   * - Fine window of that band (GHz)
-     - 4.52 to 5.19
-     - 4.59 to 5.11
-     - none
+     - blocks, model on the measured curve
+   * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
+     - 2.66, 2.76, 2.51
+     - 2.26, 2.43, 2.05
+     - 2.99, 3.08, 2.62
      -
+     - blocks, schematic
    * - Detector gain (mV/rad)
-     - 54.1
+     - 52.9
      - 49.5
-     - none
+     - 56.1
      -
+     - blocks, schematic
    * - Sample pulse (ps), C2 settle fraction
-     - 290, 0.76
-     - 442, 0.76
-     - none
+     - 290, 0.81
+     - 442, 0.83
+     - 190, 0.80
      - settle at least 0.70
-   * - Ripple on vref, vmid, vhold (mV p-p)
-     - 0.016, 0.69, 3.1
-     - 0.015, 0.51, 3.9
-     - none
+     - blocks, schematic
+   * - Transistor loop locked
+     - 1
+     - 1
+     - 1
+     - 1
+     - loop, schematic
+   * - Reference spur (dBc)
+     - -55.3
+     - -47.6
+     - -63.7
+     - at most -35
+     - loop, schematic
+   * - Power, locked (mW)
+     - 3.19
+     - 2.14
+     - 5.05
+     - at most 12.5 at tt
+     - loop, schematic
+   * - Settling from a quarter-period error (ns)
+     - 55
+     - 64
+     - 29
      -
-   * - CPU time of the bench (s)
-     - 2205
-     - 2155
-     - none
+     - loop, schematic
+   * - Static phase error at lock (% of a period)
+     - 61.8
+     - 64.9
+     - 57.0
+     -
+     - loop, schematic
+   * - Model against transistors, phase step (% of the initial error)
+     - 3.0
+     - 4.5
+     - 3.8
+     - at most 20
+     - loop, schematic and model
+   * - CPU time, blocks and loop benches (s)
+     - 642, 1974
+     - 643, 1921
+     - 658, 2051
+     -
      -
 
-At ff the closed-loop run stops with "timestep too small" just after the first divider edges reach the PFD,
-and the bench prints no figure from a run that did not finish, so the ff column is empty. The cause is
-described in the design notes and the rows stand open.
+The logic bench (``benches/logic.py``) runs the calibration logic on Icarus with cocotb around the model's
+analog part at each corner's measured records, and an Icarus reset test. It reports no failing case and no
+unknown output after reset. The whole CI run took 1957 s of wall time on 8 cores.
 
-The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail, which is run
-at 200 steps a 5 GHz cycle. The jitter, bandwidth, peaking, lock time and model-agreement rows, the duty cycle
-under mismatch and the logic's rows are not built yet and are listed in ``signoff/pending``.
+The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail. The jitter
+and duty-cycle rows and the logic's flow and slack are not built yet and are listed in ``signoff/pending``.
 
-The plots in ``doc/plots`` (band table and fine window, phase error and held voltage through lock, at tt
-and ss) are generated by ``benches/plots.py`` (``make plots``) from a loop bench run folder.
+The plots in ``doc/plots`` (band table and tuning curve, phase error and held voltage through lock, at tt, ss
+and ff) are generated by ``benches/plots.py`` (``make plots``) from the loop bench's run folders of that
+sign-off run.
 
 Block benches
 -------------
@@ -196,9 +254,8 @@ Run cost
 --------
 
 The closed transistor loop has about 270 BSIM-CMG devices, and ngspice spends nearly all of its time loading
-them (about 1.6 ms a Newton iteration at tt). Before the run length was fixed, a 2 ns slice of the whole loop
-at ss with 1 ps steps was timed on one core: 11.5 s of CPU for 2015 time points and 5094 iterations, or
-5.7 ms a point (9.8 s at tt). The loop bench therefore runs in three parts:
+them. Every transient runs at a 0.993 ps step, since a 3.93 ps step at ff let one failed Newton iteration turn
+every node into NaN. The loop bench runs in two parts after its block measurements:
 
 .. list-table::
    :header-rows: 1
@@ -208,19 +265,15 @@ at ss with 1 ps steps was timed on one core: 11.5 s of CPU for 2015 time points 
      - Step
      - Length
    * - open-loop pre-run
-     - 3.93 ps
-     - 10 ns of reset plus 3.5 reference cycles, to find the divider's first edges
-   * - settling run
-     - 3.93 ps
-     - 40 reference cycles from loop close (50 steps a 5 GHz cycle)
-   * - tail run
      - 0.993 ps
-     - 66 reference cycles, of which 64 are judged (200 steps a 5 GHz cycle, for the spur)
+     - reset plus a few reference cycles, to find the divider's first edges
+   * - closed loop
+     - 0.993 ps
+     - 26 reference cycles of settling from loop close and a 16-cycle tail (``doc/notes/loop-run-length.rst``)
 
-The tail restarts from the settling run's node voltages (``wrnodev``) with an operating point solved around
-them. The tail is about 213,000 time points, about 20 minutes at ss, and the closed-loop parts together take
-about 26 minutes a corner, so the whole transistor loop fits the 30 minutes a corner that the specification
-allows and the two-run method with behavioural blocks is not used. The band table, fine window and detector
-runs add about 7 minutes. The loop bench prints its own CPU time as ``cpu_s``: 2205 s at tt and 2155 s at ss
-in the sign-off run, where the three corners shared the machine with other work, and 1750 and 1701 s when
-run alone. The whole CI run took about 41 minutes.
+A closed-loop cycle costs about 20 s of CPU at tt and 30 s at ff. The block measurements run on the
+oscillator path alone, two ngspice runs at a time (``SIGWREN_WORKERS``), and take about 11 minutes of CPU a
+corner. In the sign-off run the loop bench printed ``cpu_s`` of 1974, 1921 and 2051 s at tt, ss and ff, over
+the 25 minutes aimed at, and the whole CI run took 1957 s of wall time on 8 cores. The closed loop stays under
+the 30 minutes a corner that the specification allows, so the two-run method with behavioural blocks is not
+used.

@@ -105,9 +105,9 @@ Second reading
        warms to 125 °C and the ring drifts out of the held voltage's range.
      - high
      - Holds, and is open. ``make drift`` (``benches/drift.py``, schematic, typical process) calibrated band 21 at
-       -40 °C and 0.665 V (0.57% from 5 GHz). At 125 °C and the same supply that band's fine window reaches only
-       4.82 GHz, 3.7% short of 5 GHz, and at 0.735 V its lowest frequency is 5.25 GHz (-40 °C: 5.73 GHz). The
-       resistor-referenced bias lets the ring move about 8% over temperature and 26% over the supply range,
+       -40 °C and 0.665 V (0.82% from 5 GHz). At 125 °C and the same supply that band's fine window reaches only
+       4.86 GHz, 2.8% short of 5 GHz, and at 0.735 V its lowest frequency is 5.22 GHz (-40 °C: 5.92 GHz). The
+       resistor-referenced bias lets the ring move about 9% over temperature and 26% over the supply range,
        against a fine window of about ±7%. A fix needs a bias that tracks less and a tracking step in the
        logic that re-centres the duty while locked.
      - ``make drift`` (run outside CI). Listed in ``signoff/pending`` as ``drift_tracking``.
@@ -155,7 +155,7 @@ short single-block runs. The findings and the changes of the plan that followed 
      - high
      - Every transistor transient runs at a maximum step of 1 ps or less, and the bench changes aimed at the
        named net are taken out (``doc/notes/loop-bench-convergence.rst``).
-     - The rows ``lock`` and ``spur`` at ff in the sign-off run (RESULT_L1).
+     - The rows ``lock`` and ``spur`` at ff in the sign-off run: locked, -63.7 dBc (loop bench, schematic).
    * - L2
      - The ring and V-to-I benches ran from ideal 20 µA or 50 µA sources, while the bias mirror gives 13.6,
        19.0 and 27.0 µA at ss, tt and ff. With the real chain at ff, band 0 ran at 4.32, 4.89 and 5.17 GHz at
@@ -164,7 +164,9 @@ short single-block runs. The findings and the changes of the plan that followed 
      - Every bench biases from the bias block (``benches/ring.sp``, ``benches/vtoi.sp``,
        ``benches/vtoi_ring.sp``, ``benches/buffer.sp``, the blocks and loop benches). The blocks bench
        measures the band table on the oscillator path alone, with the real bias chain.
-     - ``ring_low``, ``ring_high`` and ``band_overlap`` at every corner (RESULT_L2).
+     - ``ring_low``, ``ring_high`` and ``band_overlap`` at every corner in the sign-off run: 2.73, 1.70 and 4.54
+       GHz at tt, ss and ff against at most 4.6, 8.76, 5.72 and 13.54 GHz against at least 5.4, overlaps of at
+       least 162 MHz (blocks bench, schematic).
    * - L3
      - The oscillator gain was the chord across the window. Band 19 at tt gave a local slope from 3.89 GHz/V
        at vlo to 1.65 at vhi, so a trim on the chord set the loop gain 16 to 25% off at the lock point.
@@ -175,7 +177,8 @@ short single-block runs. The findings and the changes of the plan that followed 
        of its value at vref over the window at tt, ss and ff, against 106, 74 and 138% before
        (``benches/vtoi_ring.sp``, schematic).
      - The blocks bench prints the local slope at vlo, vref, vhi and the lock voltage. ``bandwidth_low``,
-       ``bandwidth_high`` and ``peaking`` at every corner (RESULT_L3).
+       ``bandwidth_high`` and ``peaking`` at every corner in the sign-off run: 13.5 to 17.7 MHz and at most
+       0.37 dB over the three ratios and corners (model on the measured curve).
    * - L4
      - The buffer's bench drove an ideal 40 ps ramp. Driven by the ring at ss, clk_p and clk_n read 48.2% and
        51.6%, and one sigma of one first-stage device moved the duty by 0.7 to 0.8%.
@@ -219,4 +222,5 @@ short single-block runs. The findings and the changes of the plan that followed 
      - medium
      - The band table runs on the oscillator path alone, runs ``save`` only what they read, and the loop's
        settling and tail lengths come from a recorded comparison (``doc/notes/loop-run-length.rst``).
-     - ``.ci/run`` prints its wall time (RESULT_L9).
+     - ``.ci/run`` prints its wall time: 1957 s on a clean clone with 8 cores. The loop bench still takes
+       1921 to 2051 s of CPU a corner, over the 25 minutes aimed at.

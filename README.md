@@ -22,52 +22,76 @@ ref ─►┌─────┐ up ┌─────┐ vpwm ┌─────
                        └─────────┘
 ```
 
-Every block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/sigwren.sp`
-connects them. The calibration logic and the Python loop model are not built yet.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/sigwren.sp`
+connects them. The calibration logic (`rtl/sigwren_logic.sv`, SystemVerilog on the reference clock) takes
+the loop from reset through bias settling, a binary band search and a gain trim to lock, and watches for loss
+of lock. The Python loop model (`model/`) runs the analog part edge by edge around a cycle-exact twin of the
+logic, gives the closed-loop bandwidth and peaking from a sampled linear model at the lock point, and gives
+the phase-step response that is compared with the transistor loop. Every view of the model takes its band
+table, tuning curves and detector gain from the blocks bench at the same corner.
 
 ## Results
 
-The whole transistor loop locks at tt and ss. Every figure here is from the schematic (no block is drawn)
-and comes from the loop bench, `benches/loop.py`, in the whole sign-off run (`make check`) of this revision,
-with the three corners run side by side on one 8-core machine.
-At ff the closed-loop run stops with "timestep too small" once the divider's edges reach the PFD, which is
-open (`doc/notes/loop-bench-convergence.rst`).
+Every figure below comes from the whole sign-off run (`make check`) of this revision, with the three corners
+run side by side on one 8-core machine. Transistor figures are from the schematic (no block is drawn).
+Model figures are from the model on that corner's schematic measurements. For the model rows the worst of
+ratios 15, 16 and 17 is given.
 
-| Figure | tt | ss | Limit | Source |
-|---|---|---|---|---|
-| Transistor loop locked (64-cycle tail) | 1 | 1 | 1 | loop bench, closed loop |
-| Reference spur | -60.5 dBc | -59.7 dBc | at most -35 dBc | loop bench, tail run |
-| Power, locked, buffer and loads included | 2.45 mW | 1.57 mW | at most 12.5 mW at tt | loop bench, tail run |
-| Settling from a quarter-period phase error | 61 ns | 77 ns | none | loop bench, settling run |
-| Band table at vmid, mid trim | 2.93 to 8.23 GHz | 1.82 to 5.44 GHz | covers 4.6 to 5.4 GHz | loop bench, band run |
-| Detector gain | 54.1 mV/rad | 49.5 mV/rad | none | loop bench, detector runs |
-| Oscillator gain, chosen band | 2.77 GHz/V | 2.25 GHz/V | none | loop bench, fine-window run |
-| CPU time of the loop bench, one core | 2205 s | 2155 s | none | loop bench |
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Lowest frequency any band reaches, vlo to vhi | 2.73 GHz | 1.70 GHz | 4.54 GHz | at most 4.6 GHz | blocks bench, schematic |
+| Highest frequency any band reaches | 8.76 GHz | 5.72 GHz | 13.54 GHz | at least 5.4 GHz | blocks bench, schematic |
+| Smallest overlap of adjacent bands | 333 MHz | 162 MHz | 648 MHz | at least 0 | blocks bench, schematic |
+| Closed-loop bandwidth after gain trim | 14.7 to 15.8 MHz | 14.3 to 14.8 MHz | 13.5 to 17.7 MHz | 8 to 25 MHz | blocks bench, model |
+| Closed-loop peaking | 0.05 dB | 0.37 dB | 0 dB | at most 2 dB | blocks bench, model |
+| Lock time from reset, search and trim included | 1.63 µs | 1.63 µs | 1.63 µs | at most 2 µs | blocks bench, model |
+| Band and trim chosen for N = 16 | 19, 17 | 29, 22 | 1, 15 | none | blocks bench, model |
+| Transistor loop locked | 1 | 1 | 1 | 1 | loop bench, schematic |
+| Reference spur, settled tail | -55.3 dBc | -47.6 dBc | -63.7 dBc | at most -35 dBc | loop bench, schematic |
+| Power, locked, buffer and loads included | 3.19 mW | 2.14 mW | 5.05 mW | at most 12.5 mW at tt | loop bench, schematic |
+| Model against transistors, phase step | 3.0% | 4.5% | 3.8% | at most 20% | loop bench, schematic and model |
+| Settling from a quarter-period phase error | 55 ns | 64 ns | 29 ns | none | loop bench, schematic |
+| Detector gain | 52.9 mV/rad | 49.5 mV/rad | 56.1 mV/rad | none | blocks bench, schematic |
+| Oscillator gain at the lock voltage, N = 16 | 2.91 GHz/V | 3.01 GHz/V | 2.88 GHz/V | none | blocks bench, model on the measured curve |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench (cocotb and Icarus) |
+| CPU time of the loop bench, one core | 1974 s | 1921 s | 2051 s | none | loop bench |
+
+The loop bench runs the closed transistor loop for 26 reference cycles from a quarter period off lock and
+reads lock, spur and power from a further 16-cycle tail. The shorter tail still holds the last of the
+settling, so its spur read 7.7 dB higher than a 64-cycle tail at tt (`doc/notes/loop-run-length.rst`).
+The whole CI run (`bash .ci/run` on a clean clone) took 1957 s of wall time.
 
 ![Closed transistor loop at tt](doc/plots/lock_tt.png)
 
-The rows that the model, the logic, the duty bench and the flow judge are not built yet, and stand in
-`signoff/pending` with the rest of the open work.
+Integrated jitter, duty cycle under mismatch, the logic's OpenROAD flow and its slack are not built yet and
+stand in `signoff/pending` with the rest of the open work.
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine and then the work:
-
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs what the project uses, runs the tests and the whole sign-off (`make check`) |
-| `make loop CORNER=tt` | the closed transistor loop at one corner, by hand |
+| `bash .ci/run` | installs what the project uses, runs the tests and the whole sign-off (`make check`), and prints its wall time |
+| `make loop CORNER=tt` | the blocks measurements and the closed transistor loop at one corner |
+| `make blocks CORNER=ss` | the blocks bench (band table, tuning curve, detector) and the model's figures at one corner |
+| `make model CORNER=ss` | the model alone on the last blocks run at that corner |
+| `make tables` | reruns the blocks bench at tt, ss and ff and writes the logic bench's records, `tests/cases/blocks_CORNER.json` |
+| `make logic` | the logic's cocotb bench on Icarus and its reset test |
 
-`make check` is the test command: `pytest` on the measurement code, then `signoff run signoff/sigwren.toml`.
-`make deck BENCH=ring CORNER=ss` runs one block bench at one corner, `make drift` the temperature and
-supply drift study, and `make plots CORNER=tt` redraws the plots from the last loop run.
+`make check` is the test command: `pytest` on the measurement code, the model and the logic's twin, then
+`signoff run signoff/sigwren.toml`. `make deck BENCH=ring CORNER=ss` runs one block bench at one corner,
+`make drift` the temperature and supply drift study, and `make plots CORNER=tt` redraws the plots from the
+last loop run. The records in `tests/cases/` are generated by `make tables` and committed with it.
 
 ## Known limitations
 
+The loop bench takes about 36 minutes of CPU at ff and the blocks bench about 11, against aims of 25 and 8, so
+the sign-off run is longer than the 30 minutes aimed at. Most of it is the closed loop on the whole top level
+at a 0.993 ps step (`doc/notes/loop-run-length.rst`).
+
 A calibration holds only near the temperature and supply it was made at. Calibrated at -40 °C and 0.665 V,
 the chosen band can no longer reach 5 GHz at 125 °C (`make drift`, schematic), because the
-resistor-referenced bias lets the ring move by more than its fine window. The PFD's `early` output, which
-flags a ring too fast to lock, is built, and the logic that acts on it is not.
+resistor-referenced bias lets the ring move by more than its fine window. The window comparators and the
+band step that track drift are not built yet.
 
 ## Sign-off
 
