@@ -37,13 +37,10 @@ module reset_test;
     endfunction
 
     int worst = 0;
-    int unknowns;
 
-    // the analog pins are unknown until the ring and the divider run, so phase and early stay x
-    // through reset and the first cycles after it
-    initial begin
-        repeat (3) @(posedge clk);
-        #0.5;
+    // worst count over the four read addresses
+    task automatic sweep_addresses();
+        int unknowns;
         for (int address = 0; address < 4; address++) begin
             addr = address;
             #0.1;
@@ -52,19 +49,20 @@ module reset_test;
                 worst = unknowns;
         end
         addr = 2'd0;
+    endtask
+
+    // the analog pins are unknown until the ring and the divider run, so phase and early stay x
+    // through reset and the first cycles after it
+    initial begin
+        repeat (3) @(posedge clk);
+        #0.5;
+        sweep_addresses();
 
         @(negedge clk);
         rst_n = 1'b1;
         repeat (2) begin
             @(negedge clk);
-            for (int address = 0; address < 4; address++) begin
-                addr = address;
-                #0.1;
-                unknowns = unknown_bits();
-                if (unknowns > worst)
-                    worst = unknowns;
-            end
-            addr = 2'd0;
+            sweep_addresses();
         end
 
         $display("reset_unknowns = %0d", worst);
