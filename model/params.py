@@ -4,6 +4,7 @@ from dataclasses import dataclass
 TAPS = ("vlo", "vmid", "vref", "vhi")
 BAND_COUNT = 32
 MEASURED_TRIMS = (8, 16, 31)
+WINDOW_FRACTION = 0.09
 
 
 @dataclass(frozen=True)
@@ -40,6 +41,15 @@ class Params:
     @property
     def alpha(self):
         return self.r2 / (self.r1 + self.r2)
+
+    @property
+    def window_low(self):
+        """Lower drift-tracking tap of the window comparators."""
+        return self.vmid - WINDOW_FRACTION * self.vdd
+
+    @property
+    def window_high(self):
+        return self.vmid + WINDOW_FRACTION * self.vdd
 
     @property
     def pole(self):

@@ -96,7 +96,9 @@ class Plant:
         loop = bool(outputs["loop_en"])
         running = not outputs["div_rst"]
 
-        # reference edge
+        # reference edge, where the window comparators decide
+        above = int(self.vhold > self.params.window_high)
+        below = int(self.vhold < self.params.window_low)
         self.early = int(self.dn)
         if self.dn:
             self.dn = False
@@ -138,4 +140,4 @@ class Plant:
         self.time += period
         early = self.early if self.forced_early is None else self.forced_early
         phase = self.johnson if self.forced_phase is None else self.forced_phase
-        return {"phase": phase, "early": early}
+        return {"phase": phase, "early": early, "above": above, "below": below}

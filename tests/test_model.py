@@ -188,7 +188,18 @@ def test_presets_hold_vhold_and_reset_or_no_bias_stop_the_divider():
 def test_the_forced_pins_reach_the_logic():
     plant = Plant(load(straight_record()))
     plant.forced_early, plant.forced_phase = 1, 0b10101
-    assert plant.cycle(fixed_codes(16, 16)) == {"phase": 0b10101, "early": 1}
+    pins = plant.cycle(fixed_codes(16, 16))
+    assert (pins["phase"], pins["early"]) == (0b10101, 1)
+
+
+@pytest.mark.parametrize("offset, above, below", [(0.1, 1, 0), (-0.1, 0, 1), (0.05, 0, 0), (-0.05, 0, 0)])
+def test_the_window_comparators_read_the_held_voltage_at_the_edge(offset, above, below):
+    params = load(straight_record())
+    plant = Plant(params, vhold=params.vmid + offset * params.vdd)
+    plant.forced_early, plant.forced_phase = 0, 0
+    pins = plant.cycle(fixed_codes(16, 16))
+    assert (pins["above"], pins["below"]) == (above, below)
+    assert params.window_high - params.window_low == pytest.approx(0.18 * params.vdd)
 
 
 # lock point and small-signal loop
