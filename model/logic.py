@@ -22,6 +22,10 @@ TRIM_CYCLES = TRIM_COMPUTE + 4
 CLOSE_CYCLES = 32
 LOCK_RUN = 64
 LOSS_SPAN = 64
+DRIFT_RUN = 32
+LOWEST_BAND = 0
+HIGHEST_BAND = 31
+STEP_COUNT_LIMIT = 255
 
 # ratio field as the divider pins read it, 3 divides by 16 like 1
 RATIO_N = {0: 15, 1: 16, 2: 17, 3: 16}
@@ -77,6 +81,15 @@ class Registers:
         self.trim = 16
         self.lost = 0
         self.cal_fail = 0
+        self.above_sync1 = 0
+        self.above_sync2 = 0
+        self.below_sync1 = 0
+        self.below_sync2 = 0
+        self.above_run = 0
+        self.below_run = 0
+        self.step_enable = 0
+        self.step_pending = 0
+        self.steps = 0
         self.decode(RESET, 0, 0)
 
     def decode(self, state, timer, side_high):
@@ -108,27 +121,34 @@ class Logic:
         r = self.registers
         address &= 3
         if address == CTRL:
-            return r.ratio | r.band_override_enable << 2 | r.trim_override_enable << 3
+            return (r.ratio | r.band_override_enable << 2 | r.trim_override_enable << 3
+                    | r.step_enable << 5)
         if address == BAND:
             return r.band_override | r.band << 8
         if address == TRIM_REGISTER:
             return r.trim_override | r.trim << 8
-        return r.lock | r.lost << 1 | r.cal_fail << 2 | r.state << 4
+        return (r.lock | r.lost << 1 | r.cal_fail << 2 | r.step_pending << 3 | r.state << 4
+                | r.steps << 8)
 
     def outputs(self):
         r = self.registers
         return {"band": r.band, "trim": r.trim, "ratio0": r.ratio & 1, "ratio1": r.ratio >> 1,
                 "cal": r.cal, "div_rst": r.div_rst, "bias_en": r.bias_en, "loop_en": r.loop_en,
                 "sel_lo": r.sel_lo, "sel_mid": r.sel_mid, "sel_hi": r.sel_hi, "lock": r.lock,
-                "lost": r.lost, "cal_fail": r.cal_fail, "state": r.state}
+                "lost": r.lost, "cal_fail": r.cal_fail, "state": r.state,
+                "step_pending": r.step_pending, "steps": r.steps}
 
-    def clock(self, phase, early):
+    def clock(self, phase, early, above=0, below=0):
         r = self.registers
         n = r.copy()
         early = int(early) & 1
         n.sync1 = int(phase) & 31
         n.sync2 = r.sync1
         n.previous = r.sync2
+        n.above_sync1 = int(above) & 1
+        n.above_sync2 = r.above_sync1
+        n.below_sync1 = int(below) & 1
+        n.below_sync2 = r.below_sync1
 
         # frequency count
         advance = (johnson_index(r.sync2) - johnson_index(r.previous)) % 10
@@ -149,6 +169,7 @@ class Logic:
                 n.ratio = ratio
                 n.band_override_enable = value >> 2 & 1
                 n.trim_override_enable = value >> 3 & 1
+                n.step_enable = value >> 5 & 1
             elif address == BAND:
                 n.band_override = value & 31
             elif address == TRIM_REGISTER:
@@ -284,6 +305,25 @@ class Logic:
             n.step = 0
         if state == PRESET and timer == 0:
             n.cal_fail = 0
+            n.steps = 0
+
+        # drift tracking
+        high = r.above_sync2 and not r.below_sync2
+        low = r.below_sync2 and not r.above_sync2
+        tracking = r.state == LOCKED and state == LOCKED
+        n.above_run = min(r.above_run + 1, DRIFT_RUN - 1) if tracking and high else 0
+        n.below_run = min(r.below_run + 1, DRIFT_RUN - 1) if tracking and low else 0
+        step_up = tracking and high and r.above_run == DRIFT_RUN - 1
+        step_down = tracking and low and r.below_run == DRIFT_RUN - 1
+        movable = r.step_enable and not r.band_override_enable
+        raise_band = step_up and movable and r.band != HIGHEST_BAND
+        lower_band = step_down and movable and r.band != LOWEST_BAND
+        n.step_pending = int((step_up or step_down) and not (raise_band or lower_band))
+        if raise_band or lower_band:
+            n.band = r.band + 1 if raise_band else r.band - 1
+            n.steps = min(r.steps + 1, STEP_COUNT_LIMIT)
+            n.above_run = 0
+            n.below_run = 0
 
         n.state = state
         n.timer = timer

@@ -8,6 +8,8 @@ module sigwren_logic #(
 
     input  logic [4:0]  phase,
     input  logic        early,
+    input  logic        above,
+    input  logic        below,
 
     input  logic [1:0]  addr,
     input  logic [15:0] wdata,
@@ -52,6 +54,7 @@ module sigwren_logic #(
     localparam int TRIM_CYCLES     = 204;
     localparam int LOCK_RUN        = 64;
     localparam int LOSS_SPAN       = 64;
+    localparam int DRIFT_RUN       = 32;
 
     // target count difference over the trim window in sixteenths of a count
     localparam logic [8:0] D_TARGET_15 = 9'd405;
@@ -96,6 +99,10 @@ module sigwren_logic #(
     logic [5:0]  run, quiet;
     logic        band_override_enable, trim_override_enable;
     logic [4:0]  band_override, trim_override;
+    logic        above_sync1, above_sync2, below_sync1, below_sync2;
+    logic [4:0]  above_run, below_run;
+    logic        step_enable, step_pending;
+    logic [7:0]  steps;
 
     // next values
     logic [3:0]  state_next;
@@ -114,6 +121,9 @@ module sigwren_logic #(
     logic [4:0]  band_override_next, trim_override_next;
     logic [4:0]  band_next, trim_next;
     logic        lost_next, cal_fail_next;
+    logic [4:0]  above_run_next, below_run_next;
+    logic        step_enable_next, step_pending_next;
+    logic [7:0]  steps_next;
 
     // frequency count
     logic [3:0]  advance;
@@ -142,6 +152,7 @@ module sigwren_logic #(
     // sequencer and datapath
     always_comb begin
         logic restart, clear_lost, lose, slow, good, bad, use_neighbour;
+        logic high, low, tracking, step_up, step_down, movable, raise_band, lower_band;
         logic [4:0] bit_mask, kept;
         logic [9:0] error_final, error_neighbour, error;
         logic signed [11:0] difference;
@@ -171,6 +182,11 @@ module sigwren_logic #(
         trim_next = trim;
         lost_next = lost;
         cal_fail_next = cal_fail;
+        above_run_next = '0;
+        below_run_next = '0;
+        step_enable_next = step_enable;
+        step_pending_next = 1'b0;
+        steps_next = steps;
 
         restart = 1'b0;
         clear_lost = 1'b0;
@@ -196,6 +212,7 @@ module sigwren_logic #(
                     ratio_next = wdata[1:0];
                     band_override_enable_next = wdata[2];
                     trim_override_enable_next = wdata[3];
+                    step_enable_next = wdata[5];
                 end
                 ADDR_BAND: band_override_next = wdata[4:0];
                 ADDR_TRIM: trim_override_next = wdata[4:0];
@@ -369,8 +386,34 @@ module sigwren_logic #(
             count_next = '0;
             step_next = '0;
         end
-        if (state_next == PRESET && timer_next == '0)
+        if (state_next == PRESET && timer_next == '0) begin
             cal_fail_next = 1'b0;
+            steps_next = '0;
+        end
+
+        // drift tracking
+        // A run holds at 31 while the held voltage stays outside, so a step that waited for step
+        // enable is taken on the edge after the enable is written.
+        high = above_sync2 && !below_sync2;
+        low = below_sync2 && !above_sync2;
+        tracking = (state == LOCKED) && (state_next == LOCKED);
+        if (tracking && high)
+            above_run_next = (above_run == DRIFT_RUN - 1) ? above_run : above_run + 5'd1;
+        if (tracking && low)
+            below_run_next = (below_run == DRIFT_RUN - 1) ? below_run : below_run + 5'd1;
+        step_up = tracking && high && (above_run == DRIFT_RUN - 1);
+        step_down = tracking && low && (below_run == DRIFT_RUN - 1);
+        movable = step_enable && !band_override_enable;
+        raise_band = step_up && movable && (band != 5'd31);
+        lower_band = step_down && movable && (band != 5'd0);
+        step_pending_next = (step_up || step_down) && !(raise_band || lower_band);
+        if (raise_band || lower_band) begin
+            band_next = raise_band ? band + 5'd1 : band - 5'd1;
+            if (steps != 8'd255)
+                steps_next = steps + 8'd1;
+            above_run_next = '0;
+            below_run_next = '0;
+        end
     end
 
     // decoded outputs, registered with the state
@@ -383,6 +426,15 @@ module sigwren_logic #(
             sync1 <= '0;
             sync2 <= '0;
             previous <= '0;
+            above_sync1 <= 1'b0;
+            above_sync2 <= 1'b0;
+            below_sync1 <= 1'b0;
+            below_sync2 <= 1'b0;
+            above_run <= '0;
+            below_run <= '0;
+            step_enable <= 1'b0;
+            step_pending <= 1'b0;
+            steps <= '0;
             state <= RESET;
             timer <= '0;
             step <= '0;
@@ -418,6 +470,15 @@ module sigwren_logic #(
             sync1 <= phase;
             sync2 <= sync1;
             previous <= sync2;
+            above_sync1 <= above;
+            above_sync2 <= above_sync1;
+            below_sync1 <= below;
+            below_sync2 <= below_sync1;
+            above_run <= above_run_next;
+            below_run <= below_run_next;
+            step_enable <= step_enable_next;
+            step_pending <= step_pending_next;
+            steps <= steps_next;
             state <= state_next;
             timer <= timer_next;
             step <= step_next;
@@ -456,10 +517,11 @@ module sigwren_logic #(
     // register reads
     always_comb begin
         case (addr)
-            ADDR_CTRL:   rdata = {12'd0, trim_override_enable, band_override_enable, ratio};
+            ADDR_CTRL:   rdata = {10'd0, step_enable, 1'b0, trim_override_enable, band_override_enable,
+                                  ratio};
             ADDR_BAND:   rdata = {3'd0, band, 3'd0, band_override};
             ADDR_TRIM:   rdata = {3'd0, trim, 3'd0, trim_override};
-            default:     rdata = {8'd0, state, 1'b0, cal_fail, lost, lock};
+            default:     rdata = {steps, state, step_pending, cal_fail, lost, lock};
         endcase
     end
 

@@ -4,7 +4,9 @@ Calibration logic
 ``sigwren_logic`` (``rtl/sigwren_logic.sv``) runs on the 312.5 MHz reference
 clock. After reset it settles the bias, presets the held node, searches the
 band at the calibration ratio of 4, trims the oscillator gain, closes the loop
-at the programmed ratio and watches for lock. Every output is a flop with an
+at the programmed ratio and watches for lock. While locked, it steps the band
+toward the centre when the held voltage drifts out of the comparator window.
+Every output is a flop with an
 asynchronous active-low reset, and there are no latches. ``model/logic.py`` is
 its cycle-exact Python twin, which the loop model and the testbench use.
 
@@ -18,6 +20,8 @@ clk           input      reference clock, rising edge
 rst_n         input      asynchronous reset, active low
 phase[4:0]    input      Johnson count of ``fdiv``, through two-flop synchronisers
 early         input      PFD flag, synchronous to the reference
+above         input      held voltage above vmid + 0.09 VDD, through two-flop synchronisers
+below         input      held voltage under vmid − 0.09 VDD, through two-flop synchronisers
 addr[1:0]     input      register address
 wdata[15:0]   input      write data, taken at the rising edge while ``we`` is high
 we            input      write enable
@@ -131,6 +135,50 @@ A loop at the end of its fine range 1.1% fast slips once in 91 cycles, which
 the 64-cycle rules alone would accept. Its divided clock leads the reference,
 so ``early`` reads 1 and it is never reported locked.
 
+Drift tracking
+--------------
+
+The window comparators decide at the reference edge, ``above`` while the held
+voltage is above vmid + 0.09 VDD and ``below`` while it is under
+vmid − 0.09 VDD. Both can change close to the clock edge, so each passes two
+synchroniser flops. In the locked state each side has its own counter of
+consecutive cycles outside. On the 32nd such cycle of ``above`` the band is
+stepped up by one (a held voltage above the window means the band is too
+slow), and on the 32nd of ``below`` it is stepped down by one. Because of the
+synchronisers, the band changes on the 34th reference edge counted from the
+first one at which a comparator reads outside. A step clears both counters, so
+the loop settles for at least 32 cycles before the window can cause another
+step. An excursion of 31 cycles takes no step. Both counters are held clear
+outside the locked state, and a loss of lock or a restart in the same cycle
+wins over a step.
+
+A step is taken only while step enable (CTRL bit 5, cleared at reset) is set.
+Otherwise step pending (STATUS bit 3) is set on the 32nd cycle outside. It
+stays set while the comparator keeps reading outside. It clears when the step
+is taken, or on the third edge counted from the first one at which the
+comparator reads inside again.
+A pending step is taken on the edge after step enable is written. The band is
+never stepped below 0 or above 31, and step pending is held there instead.
+
+A band set through the band override belongs to the user and is never
+stepped, although step pending still shows. The check uses the band override
+enable as it stands in CTRL, not as it stood at the last calibration.
+
+The number of steps taken is kept in STATUS bits 15:8. It saturates at 255 and
+is cleared on every entry to the preset state, so it counts the steps since
+the last calibration.
+
+A step moves the lock point toward vmid, and the output phase moves with it
+over about one settling time, which keeps every cycle's advance at one and
+``early`` low. In the logic bench (model plant on the blocks record of each
+corner), the tt case steps band 19 to 20 at a held voltage of 0.416 V
+(+0.094 VDD from vmid) and settles at 0.354 V (+0.006 VDD). The ss case steps
+band 29 to 28 at 0.270 V (−0.094 VDD) and settles at 0.346 V (+0.021 VDD).
+The divided edge moves from 0.738 to 0.561 of a reference period after the
+reference at tt (1.1 rad) and from 0.330 to 0.578 at ss (1.6 rad). It stays
+between 0.330 and 0.738 of a period throughout, far from a slip at 0 or 1, and
+lock holds through both.
+
 Calibration failure
 -------------------
 
@@ -152,7 +200,7 @@ Address  Name     Bits    Field
 0        CTRL     2       band override enable
 0        CTRL     3       trim override enable
 0        CTRL     4       restart, write only, reads 0
-0        CTRL     5       reserved for step enable, reads 0
+0        CTRL     5       step enable, reset 0
 1        BAND     4:0     band override value, reset 16
 1        BAND     12:8    band in use, read only
 2        TRIM     4:0     trim override value, reset 16
@@ -160,15 +208,15 @@ Address  Name     Bits    Field
 3        STATUS   0       lock
 3        STATUS   1       lost, write 1 to clear
 3        STATUS   2       cal_fail
-3        STATUS   3       reserved for step pending, reads 0
+3        STATUS   3       step pending
 3        STATUS   7:4     sequencer state
-3        STATUS   15:8    reserved for the band step count, reads 0
+3        STATUS   15:8    band steps since the last calibration, saturating at 255
 =======  =======  ======  ====================================================
 
 A write to CTRL restarts the sequence from the preset state when it changes the
 ratio or sets the restart bit, unless the sequence is still in reset or bias.
 A write that only changes the override enables takes effect at the next
-calibration. With band override enabled, the search state is skipped and the
+calibration, and one that only changes step enable takes effect at once. With band override enabled, the search state is skipped and the
 override value is used, so no band error is checked. With trim override
 enabled, the trim state is skipped in the same way.
 
@@ -179,7 +227,8 @@ The cocotb testbench (``tests/logic/cases.py``) runs the RTL on Icarus Verilog
 in a closed loop with the plant of the loop model (``model.plant.Plant``),
 built from the blocks record of each corner (``tests/cases/blocks_CORNER.json``).
 Every cycle the plant takes the RTL's outputs, the RTL and the twin take the
-plant's ``phase`` and ``early``, and every output of the RTL must equal the
+plant's ``phase``, ``early``, ``above`` and ``below``, and every output of the
+RTL, together with the step pending and step count flops, must equal the
 twin's. Each case also checks its own outcome.
 
 =====================  ====================================================================
@@ -203,11 +252,34 @@ trim_low_code          trim 8 with the upper-half gain 12% low and 12% high: the
                        brings the half-window count difference within 8% of D_target
 neighbour_midway       bands 2% slow and 4% fast, then 4% slow and 2% fast: the band
                        nearer 5 GHz is kept in both orders
+drift_step_up_tt       step enable set, every band slowed by 0.005% a cycle after lock:
+                       one step up after exactly 32 cycles of ``above``, step count 1,
+                       lock held, held voltage back inside the window 300 cycles later
+drift_step_down_ss     the same at ss with every band sped up: one step down after
+                       exactly 32 cycles of ``below``
+drift_pending          step enable clear, bands slowed until the held voltage is within
+                       20% of the distance from the upper tap to vhi: step pending from the
+                       32nd cycle outside and held, no step, lock held, then the step is
+                       taken after step enable is written and lock holds
+drift_band_31          bands spaced so that calibration keeps band 31, then slowed: step
+                       pending held, no step, lock held
+drift_band_0           bands spaced so that calibration keeps band 0, then sped up: step
+                       pending held, no step, lock held
+drift_excursion        ``above``, then ``below``, forced for 31 cycles: no step and no step
+                       pending, then ``above`` forced for 34 cycles: exactly one step
+drift_override         band 19 by override with step enable set, ``above`` forced for 40
+                       cycles: no step, step pending shown and cleared after the window
+drift_steps_saturate   step count loaded with 254, a step up and a step down: count 255
 =====================  ====================================================================
+
+The ramps of the drift cases use the plant's ``frequency_scale``. Forced
+window pins replace the plant's decisions for the logic only, so the plant's
+held voltage still follows the band.
 
 A case that fails stays in the testbench and is listed with its reason in
 ``tests/logic/misses.toml``. The reset test (``tests/logic/reset_test.sv``)
-holds ``rst_n`` low for three cycles with ``phase`` and ``early`` unknown,
+holds ``rst_n`` low for three cycles with ``phase``, ``early``, ``above``
+and ``below`` unknown,
 then counts every output bit that is not 0 or 1, at each read address, at
 reset and on the two cycles after its release.
 
@@ -220,4 +292,4 @@ Synthesis
 ---------
 
 Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
-block to 1652 generic cells, 140 of them flops, with no latches.
+block to 1795 generic cells, 164 of them flops, with no latches.

@@ -12,7 +12,11 @@ RATIO_FIELD = {15: 0, 16: 1, 17: 2}
 BAND_OVERRIDE = 1 << 2
 TRIM_OVERRIDE = 1 << 3
 RESTART = 1 << 4
+STEP_ENABLE = 1 << 5
 SETTLED_CYCLES = 200
+DRIFT_RUN = 32
+RAMP_RATE = 5e-5
+RAMP_LIMIT_CYCLES = 3000
 
 
 def locked(outputs):
@@ -52,8 +56,10 @@ def lock_case(corner, ratio):
         cycles = await lock_from_reset(harness, f"ratio {ratio} at {corner}")
         held = not await harness.run(SETTLED_CYCLES, until=lambda outputs: not locked(outputs))
         outputs = harness.outputs
-        dut._log.info("lock at cycle %d (%.2f us), band %d, trim %d", cycles,
-                      cycles * harness.params.period * 1e6, outputs["band"], outputs["trim"])
+        dut._log.info("lock at cycle %d (%.2f us), band %d, trim %d, vhold %+.3f VDD from vmid, "
+                      "step pending %d", cycles, cycles * harness.params.period * 1e6, outputs["band"],
+                      outputs["trim"], (harness.plant.vhold - harness.params.vmid) / harness.params.vdd,
+                      outputs["step_pending"])
         assert held, "lock dropped after it was reached"
         assert outputs["cal_fail"] == 0, "calibration flagged a failure"
         assert outputs["lost"] == 0, "lost set without a loss of lock"
@@ -271,3 +277,241 @@ async def neighbour_midway(dut):
             f"kept band {harness.outputs['band']}, the nearer is {nearer}"
         assert harness.outputs["cal_fail"] == 0
         harness.check_twin()
+
+
+# drift tracking
+
+class Drift:
+    """Window pins, outputs, held voltage and divided-edge lag at every cycle of a drift case."""
+
+    def __init__(self, harness):
+        self.harness = harness
+        self.cycles = []
+        self.lags = []
+
+    async def cycle(self, ramp=1.0):
+        harness = self.harness
+        plant = harness.plant
+        plant.frequency_scale *= ramp
+        start, edges = plant.time, len(plant.edges)
+        outputs = await harness.cycle()
+        self.cycles.append((dict(harness.window), dict(outputs), plant.vhold))
+        self.lags += [(edge - start) / plant.params.period for edge in plant.edges[edges:]]
+        return outputs
+
+    async def run(self, cycles, ramp=1.0, until=None):
+        for _ in range(cycles):
+            outputs = await self.cycle(ramp)
+            if until is not None and until(outputs):
+                return True
+        return False
+
+    def held(self):
+        return all(outputs["lock"] == 1 and outputs["lost"] == 0 for _, outputs, _ in self.cycles)
+
+    def run_before(self, index, pin):
+        """Consecutive cycles with pin high whose decision reaches the logic at cycle index."""
+        length = 0
+        for window, _, _ in reversed(self.cycles[:index - 1]):
+            if not window[pin]:
+                break
+            length += 1
+        return length
+
+    def steps(self):
+        """Cycle index and direction of every band change."""
+        changes = []
+        for index in range(1, len(self.cycles)):
+            before, after = self.cycles[index - 1][1]["band"], self.cycles[index][1]["band"]
+            if before != after:
+                changes.append((index, after - before))
+        return changes
+
+
+async def lock_for_drift(dut, record, enable=True, label="drift"):
+    harness = await start(dut, record=record)
+    await lock_from_reset(harness, label)
+    if enable:
+        harness.write(CTRL, RATIO_FIELD[16] | STEP_ENABLE)
+        await harness.cycle()
+        control = await harness.read(CTRL)
+        assert control & STEP_ENABLE, "CTRL does not read back step enable"
+    return harness, Drift(harness)
+
+
+def step_case(corner, direction):
+    async def case(dut):
+        harness, drift = await lock_for_drift(dut, read_record(corner), label=f"drift at {corner}")
+        band = harness.outputs["band"]
+        pin = "above" if direction > 0 else "below"
+
+        # the lock point crosses the tap, one step, then settles
+        stepped = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - direction * RAMP_RATE,
+                                  until=lambda outputs: outputs["band"] != band)
+        assert stepped, f"no band step within {RAMP_LIMIT_CYCLES} cycles of ramp"
+        step_index = len(drift.cycles) - 1
+        outside = drift.run_before(step_index, pin)
+        lags_before = len(drift.lags)
+        await drift.run(SETTLED_CYCLES + 100)
+        lags = drift.lags[lags_before - 1:]
+        dut._log.info("divided edge %.3f of a period after the reference at the step, %.3f to %.3f after it, "
+                      "%.3f at the end", lags[0], min(lags), max(lags), lags[-1])
+        window, outputs, vhold = drift.cycles[-1]
+        dut._log.info("band %d -> %d after %d cycles %s at vhold %.3f V, scale %.4f, vhold %.3f V at the end",
+                      band, outputs["band"], outside, pin, drift.cycles[step_index][2],
+                      harness.plant.frequency_scale, vhold)
+
+        assert outside == DRIFT_RUN, f"stepped after {outside} cycles outside, not {DRIFT_RUN}"
+        assert drift.steps() == [(step_index, direction)], f"band steps {drift.steps()}"
+        assert outputs["steps"] == 1, "STATUS does not count the step"
+        assert drift.held(), "lock did not hold through the step"
+        assert window == {"above": 0, "below": 0} and outputs["step_pending"] == 0, \
+            "the lock point did not settle inside the window after the step"
+        status = await harness.read(STATUS)
+        assert status >> 8 == 1 and status >> 3 & 1 == 0
+        await harness.read(BAND)
+        harness.check_twin()
+    return case
+
+
+drift_step_up_tt = cocotb.test(name="drift_step_up_tt")(step_case("tt", 1))
+drift_step_down_ss = cocotb.test(name="drift_step_down_ss")(step_case("ss", -1))
+
+
+@cocotb.test()
+async def drift_pending(dut):
+    harness, drift = await lock_for_drift(dut, read_record("tt"), enable=False)
+    params = harness.params
+    band = harness.outputs["band"]
+
+    # step enable clear, the lock point rises from the tap towards vhi
+    pending = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - RAMP_RATE,
+                              until=lambda outputs: outputs["step_pending"] == 1)
+    assert pending, "step pending never set"
+    outside = drift.run_before(len(drift.cycles) - 1, "above")
+    assert outside == DRIFT_RUN, f"step pending after {outside} cycles outside, not {DRIFT_RUN}"
+    first = len(drift.cycles)
+    margin = 0.2 * (params.vhi - params.window_high)
+    near = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - RAMP_RATE,
+                           until=lambda outputs: harness.plant.vhold > params.vhi - margin)
+    dut._log.info("pending from %.3f V to %.3f V, vhi %.3f V, band %d", drift.cycles[first - 1][2],
+                  harness.plant.vhold, params.vhi, harness.outputs["band"])
+    assert near, "the lock point did not reach vhi"
+    assert all(outputs["step_pending"] == 1 for _, outputs, _ in drift.cycles[first:]), \
+        "step pending dropped while the held voltage stayed outside"
+    assert not drift.steps() and harness.outputs["steps"] == 0, "a step was taken with step enable clear"
+    assert drift.held(), "lock dropped inside vlo to vhi"
+    status = await harness.read(STATUS)
+    assert status >> 3 & 1 == 1, "STATUS does not show step pending"
+
+    # enabling the step while it is pending takes it at once
+    harness.write(CTRL, RATIO_FIELD[16] | STEP_ENABLE)
+    await drift.run(3)
+    assert harness.outputs["band"] == band + 1, "the pending step was not taken on enable"
+    assert harness.outputs["step_pending"] == 0 and harness.outputs["steps"] == 1
+    await drift.run(SETTLED_CYCLES)
+    assert drift.held(), "lock dropped after the pending step"
+    assert len(drift.steps()) == 1, f"band steps {drift.steps()}"
+    await harness.read(STATUS)
+    harness.check_twin()
+
+
+def limit_case(band, direction):
+    async def case(dut):
+        if band == 31:
+            record = spaced_record(read_record("tt"), 30, -0.04, 0.01)
+        else:
+            record = spaced_record(read_record("tt"), 0, -0.01, 0.04)
+        harness, drift = await lock_for_drift(dut, record, label=f"band {band}")
+        assert harness.outputs["band"] == band, f"calibration chose band {harness.outputs['band']}"
+
+        pending = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - direction * RAMP_RATE,
+                                  until=lambda outputs: outputs["step_pending"] == 1)
+        assert pending, "step pending never set at the end band"
+        await drift.run(100)
+        dut._log.info("band %d, pending %d, vhold %.3f V", harness.outputs["band"],
+                      harness.outputs["step_pending"], harness.plant.vhold)
+        assert not drift.steps() and harness.outputs["steps"] == 0, f"stepped past band {band}"
+        assert harness.outputs["step_pending"] == 1, "step pending dropped at the end band"
+        assert drift.held(), "lock dropped at the end band"
+        await harness.read(STATUS)
+        harness.check_twin()
+    return case
+
+
+drift_band_31 = cocotb.test(name="drift_band_31")(limit_case(31, 1))
+drift_band_0 = cocotb.test(name="drift_band_0")(limit_case(0, -1))
+
+
+@cocotb.test()
+async def drift_excursion(dut):
+    harness, drift = await lock_for_drift(dut, read_record("tt"))
+    band = harness.outputs["band"]
+
+    # one cycle short of a step, either side
+    for pin in ("forced_above", "forced_below"):
+        setattr(harness, pin, 1)
+        await drift.run(DRIFT_RUN - 1)
+        setattr(harness, pin, None)
+        await drift.run(40)
+    assert not drift.steps(), f"a {DRIFT_RUN - 1}-cycle excursion stepped the band"
+    assert all(outputs["step_pending"] == 0 for _, outputs, _ in drift.cycles), \
+        f"a {DRIFT_RUN - 1}-cycle excursion set step pending"
+
+    # the full run steps once, then the step is disabled
+    harness.forced_above = 1
+    await drift.run(DRIFT_RUN + 2)
+    harness.forced_above = None
+    harness.write(CTRL, RATIO_FIELD[16])
+    await drift.run(SETTLED_CYCLES)
+    dut._log.info("band %d -> %d, pending %d, vhold %.3f V", band, harness.outputs["band"],
+                  harness.outputs["step_pending"], harness.plant.vhold)
+    assert drift.steps() == [(len(drift.cycles) - SETTLED_CYCLES - 1, 1)], f"band steps {drift.steps()}"
+    assert harness.outputs["steps"] == 1
+    assert drift.held(), "lock dropped after the step"
+    await harness.read(CTRL)
+    await harness.read(STATUS)
+    harness.check_twin()
+
+
+@cocotb.test()
+async def drift_override(dut):
+    record = read_record("tt")
+    harness = await start(dut, record=record)
+    harness.write(BAND, 19)
+    await harness.cycle()
+    harness.write(CTRL, RATIO_FIELD[16] | BAND_OVERRIDE | STEP_ENABLE)
+    await lock_from_reset(harness, "band override 19")
+    drift = Drift(harness)
+
+    harness.forced_above = 1
+    await drift.run(DRIFT_RUN + 8)
+    harness.forced_above = None
+    assert not drift.steps(), "an overridden band was stepped"
+    assert harness.outputs["step_pending"] == 1, "step pending not shown for an overridden band"
+    await harness.read(STATUS)
+    await drift.run(10)
+    assert harness.outputs["step_pending"] == 0, "step pending stayed after the window cleared"
+    assert drift.held() and harness.outputs["band"] == 19
+    harness.check_twin()
+
+
+@cocotb.test()
+async def drift_steps_saturate(dut):
+    harness, drift = await lock_for_drift(dut, read_record("tt"))
+    band = harness.outputs["band"]
+
+    # the count is loaded near its end in both the RTL and the twin to save 254 steps
+    dut.steps.value = 254
+    harness.twin.registers.steps = 254
+    for pin, expected_band in (("forced_above", band + 1), ("forced_below", band)):
+        setattr(harness, pin, 1)
+        await drift.run(DRIFT_RUN + 2)
+        setattr(harness, pin, None)
+        await drift.run(4)
+        assert harness.outputs["band"] == expected_band, f"band {harness.outputs['band']} after {pin}"
+        assert harness.outputs["steps"] == 255, f"step count {harness.outputs['steps']}, not 255"
+    status = await harness.read(STATUS)
+    assert status >> 8 == 255
+    assert drift.held(), "lock dropped"
+    harness.check_twin()

@@ -15,6 +15,9 @@ LOCK_LIMIT_CYCLES = 625
 SCALAR_OUTPUTS = ("cal", "div_rst", "bias_en", "loop_en", "sel_lo", "sel_mid", "sel_hi",
                   "lock", "lost", "cal_fail")
 
+# STATUS fields without a pin of their own, read from the flops behind them
+STATUS_FLOPS = ("step_pending", "steps")
+
 
 def record_path(corner):
     folder = os.environ.get("SIGWREN_BLOCKS_DIR", str(ROOT / "tests" / "cases"))
@@ -50,6 +53,9 @@ class Harness:
         self.history = []
         self.pending = None
         self.outputs = dict(self.expected)
+        self.forced_above = None
+        self.forced_below = None
+        self.window = {"above": 0, "below": 0}
 
     def rtl_outputs(self):
         dut = self.dut
@@ -57,6 +63,8 @@ class Harness:
         values["band"] = pin_value(dut.band)
         values["trim"] = pin_value(dut.trim)
         values["state"] = pin_value(dut.state)
+        for name in STATUS_FLOPS:
+            values[name] = pin_value(getattr(dut, name))
         ratio = pin_value(dut.ratio)
         values["ratio0"] = None if ratio is None else ratio & 1
         values["ratio1"] = None if ratio is None else ratio >> 1
@@ -75,6 +83,8 @@ class Harness:
         dut.rst_n.value = 0
         dut.phase.value = 0
         dut.early.value = 0
+        dut.above.value = 0
+        dut.below.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.we.value = 0
@@ -95,14 +105,21 @@ class Harness:
         dut = self.dut
         driven = self.outputs if None not in self.outputs.values() else self.expected
         pins = self.plant.cycle(driven)
+        if self.forced_above is not None:
+            pins["above"] = self.forced_above
+        if self.forced_below is not None:
+            pins["below"] = self.forced_below
+        self.window = {"above": pins["above"], "below": pins["below"]}
         dut.phase.value = pins["phase"]
         dut.early.value = pins["early"]
+        dut.above.value = pins["above"]
+        dut.below.value = pins["below"]
         if self.pending is not None:
             self.twin.write(*self.pending)
             dut.addr.value, dut.wdata.value = self.pending
             dut.we.value = 1
             self.pending = None
-        self.expected = self.twin.clock(pins["phase"], pins["early"])
+        self.expected = self.twin.clock(pins["phase"], pins["early"], pins["above"], pins["below"])
         self.cycle_count += 1
 
         await Timer(HALF_PERIOD_NS, unit="ns")

@@ -6,6 +6,8 @@ module reset_test;
     logic        rst_n = 1'b0;
     logic [4:0]  phase = 5'bx;
     logic        early = 1'bx;
+    logic        above = 1'bx;
+    logic        below = 1'bx;
     logic [1:0]  addr = 2'd0;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
@@ -51,8 +53,8 @@ module reset_test;
         addr = 2'd0;
     endtask
 
-    // the analog pins are unknown until the ring and the divider run, so phase and early stay x
-    // through reset and the first cycles after it
+    // the analog pins are unknown until the ring, the divider and the comparators run, so phase,
+    // early, above and below stay x through reset and the first cycles after it
     initial begin
         repeat (3) @(posedge clk);
         #0.5;

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model.logic import CTRL, JOHNSON, Logic, STATUS, TRIM_REGISTER
+from model.logic import BAND, CTRL, JOHNSON, Logic, STATUS, TRIM_REGISTER
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -125,6 +125,128 @@ def test_two_bad_cycles_within_64(spacing, lost):
         outputs = logic.clock(ring.cycle(outputs), 0)
     assert outputs["lost"] == lost
     assert outputs["lock"] == 1 - lost
+
+
+# twin, drift tracking
+
+def locked_logic(writes=()):
+    logic, ring = Logic(), SteadyRing(band_rate(0.21))
+    outputs = logic.outputs()
+    for _ in range(600):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["lock"] == 1 and outputs["band"] == 16
+    for address, value in writes:
+        logic.write(address, value)
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    return logic, ring, outputs
+
+
+def outside(logic, ring, cycles, above=0, below=0, then_inside=4):
+    """Window pins held for cycles, then inside; band and outputs after every cycle."""
+    history = []
+    outputs = logic.outputs()
+    for cycle in range(cycles + then_inside):
+        high = cycle < cycles
+        outputs = logic.clock(ring.cycle(outputs), 0, above and high, below and high)
+        history.append(outputs)
+    return history
+
+
+STEP_ENABLE = 1 << 5
+
+
+@pytest.mark.parametrize("above, below, step", [(1, 0, 1), (0, 1, -1)])
+def test_step_after_32_cycles_outside(above, below, step):
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    short = outside(logic, ring, 31, above, below, then_inside=40)
+    assert {outputs["band"] for outputs in short} == {16}
+    assert not any(outputs["step_pending"] for outputs in short)
+
+    history = outside(logic, ring, 32, above, below)
+    bands = [outputs["band"] for outputs in history]
+    assert bands.index(16 + step) == 33
+    assert bands[-1] == 16 + step
+    assert history[-1]["steps"] == 1 and history[-1]["lock"] == 1
+    assert logic.read(STATUS) >> 8 == 1
+
+
+def test_count_restarts_after_step():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    history = outside(logic, ring, 2 + 32 + 32, above=1)
+    bands = [outputs["band"] for outputs in history]
+    assert bands.index(17) == 33
+    assert bands.index(18) == 65
+
+
+def test_pending_without_enable():
+    logic, ring, _ = locked_logic()
+    history = outside(logic, ring, 50, below=1)
+    pending = [outputs["step_pending"] for outputs in history]
+    assert pending.index(1) == 33
+    assert all(pending[33:52]) and not any(pending[52:])
+    assert {outputs["band"] for outputs in history} == {16}
+    assert logic.read(CTRL) & STEP_ENABLE == 0
+
+    # the enable is written at one edge and the pending step taken at the next
+    outside(logic, ring, 40, below=1, then_inside=0)
+    assert logic.read(STATUS) & 1 << 3
+    logic.write(CTRL, 1 | STEP_ENABLE)
+    history = outside(logic, ring, 2, below=1, then_inside=0)
+    assert history[0]["band"] == 16 and history[0]["step_pending"] == 1
+    assert history[1]["band"] == 15 and history[1]["steps"] == 1
+    assert history[1]["step_pending"] == 0
+    assert logic.read(CTRL) & STEP_ENABLE
+
+
+@pytest.mark.parametrize("offset, band, above, below", [(-0.56, 31, 1, 0), (1.005, 0, 0, 1)])
+def test_no_step_past_end_band(offset, band, above, below):
+    logic, ring = Logic(), SteadyRing(band_rate(offset))
+    outputs = logic.outputs()
+    for _ in range(600):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["band"] == band and outputs["lock"] == 1
+    logic.write(CTRL, 1 | STEP_ENABLE)
+    logic.clock(ring.cycle(outputs), 0)
+    history = outside(logic, ring, 60, above, below)
+    assert {outputs["band"] for outputs in history} == {band}
+    assert history[59]["step_pending"] == 1 and history[59]["steps"] == 0
+
+
+def test_override_band_is_not_stepped():
+    logic, ring, _ = locked_logic([(BAND, 16), (CTRL, 1 | 1 << 2 | STEP_ENABLE)])
+    history = outside(logic, ring, 60, above=1)
+    assert {outputs["band"] for outputs in history} == {16}
+    assert history[59]["step_pending"] == 1 and history[-1]["step_pending"] == 0
+
+
+def test_step_count_saturates_and_clears():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    logic.registers.steps = 254
+    outside(logic, ring, 32, above=1)
+    assert logic.outputs()["steps"] == 255
+    outside(logic, ring, 32, below=1)
+    assert logic.outputs()["steps"] == 255 and logic.outputs()["band"] == 16
+    assert logic.read(STATUS) >> 8 == 255
+    logic.write(CTRL, 1 | 1 << 4)
+    logic.clock(0, 0)
+    assert logic.outputs()["steps"] == 0
+
+
+def test_no_tracking_outside_lock():
+    logic = Logic()
+    logic.write(CTRL, 1 | STEP_ENABLE)
+    history = [logic.clock(0, 0, 1, 0) for _ in range(300)]
+    assert not any(outputs["lock"] or outputs["step_pending"] or outputs["steps"] for outputs in history)
+
+
+def test_status_fields():
+    logic = Logic()
+    registers = logic.registers
+    registers.lock, registers.lost, registers.cal_fail, registers.step_pending = 1, 0, 1, 1
+    registers.state, registers.steps = 7, 0xA5
+    assert logic.read(STATUS) == 0xA57D
+    registers.step_enable, registers.ratio = 1, 2
+    assert logic.read(CTRL) == 0x22
 
 
 # bench readers
