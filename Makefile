@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/sigwren.toml
 SINGLE ?= build/signoff/sigwren/spec/values.csv
 
-.PHONY: setup check test signoff loop blocks logic model tables deck drift plots noise-plot wireload clean
+.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots plots noise-plot wireload results clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -45,10 +45,18 @@ tables: setup
 deck:
 	python3 benches/deck.py benches/$(BENCH).sp --corner $(CORNER)
 
-# fine-range margin after calibrating at -40 C and 0.665 V, outside CI
+# transistor records of the four extremes of temperature and supply on the typical process, outside CI
+drift-tables: setup
+	python3 benches/drift.py
+
+# the drift cases on the model, from the committed records
 drift:
 	mkdir -p build
-	python3 benches/drift.py | tee build/drift.txt
+	python3 benches/drift_bench.py | tee build/drift.txt
+
+drift-plots:
+	python3 -m pip install -q matplotlib
+	python3 benches/plot_drift.py
 
 # tuning and lock plots from the last loop run: make plots CORNER=tt
 plots:

@@ -36,11 +36,13 @@ def oscillator_figures(record):
 
 
 def slope_figures(record, vlock):
-    """Local slope of the chosen band at mid trim, at the taps and the lock voltage."""
+    """Local slope of the chosen band at mid trim, at the taps and at the lock voltage where there is one."""
     tuning = record["tuning"]
     volts, hz = tuning["vhold_v"], tuning["hz"][str(runs.TRIM_MID)]
     taps = record["taps_v"]
-    points = {"vlo": taps["vlo"], "vref": taps["vref"], "vhi": taps["vhi"], "vlock": vlock}
+    points = {"vlo": taps["vlo"], "vref": taps["vref"], "vhi": taps["vhi"]}
+    if vlock is not None:
+        points["vlock"] = vlock
     return {f"kvco_{name}_ghz_per_v": measure.local_slope(volts, hz, at) / 1e9 for name, at in points.items()}
 
 
@@ -91,9 +93,16 @@ def main():
     figures.update({"sample_delay_ps": record["sampler"]["delay_ps"], "sample_pulse_ps": record["sampler"]["pulse_ps"],
                     "settle_fraction": record["sampler"]["settle_fraction"], "track_tau_ps": record["sampler"]["tau_ps"]})
     figures.update(extras)
-    figures.update(noise_figures(corner, record, evaluated))
-    (corner.folder / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(model_noise.CAVEAT)
+
+    # A loop that never locks has no lock point for the noise view. Its lock rows fail on their own
+    # figures, and jitter_ps is left out so that its row fails too.
+    if evaluated.get(f"locked_{RATIO}"):
+        figures.update(noise_figures(corner, record, evaluated))
+        (corner.folder / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(model_noise.CAVEAT)
+    else:
+        print(f"blocks bench: the model does not lock at ratio {RATIO}, so the noise view was not run "
+              "and jitter_ps is not given", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for line in model.lines(evaluated):

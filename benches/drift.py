@@ -1,24 +1,28 @@
 #!/usr/bin/env python3
-"""Fine-range margin after the die moves away from the conditions it was calibrated at.
+"""Blocks record on transistors at one extreme of temperature and supply on the typical process.
 
-Calibrates on the typical process at one temperature and supply (the band nearest
-the target at vmid), then reads that band's fine range at the other extremes.
+The record feeds the model's drift case. Its tuning curve is measured on the band that the model's
+calibration picks at the same extreme, so the case can start there.
 """
 import argparse
+import json
 import os
+import subprocess
 import sys
+import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import blocks  # noqa: E402
 import deck  # noqa: E402
 import runs  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model.drift import record_name  # noqa: E402
 from runs import RunError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET = 16 * runs.FREF
+EXTREMES = ((-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735))
 
 
 def corner_at(folder, temp, vdd):
@@ -26,45 +30,84 @@ def corner_at(folder, temp, vdd):
     deck.spiceinit(folder)
     typical = deck.corner("tt")
     (folder / "header.spice").write_text(deck.header(typical, temp, vdd))
-    blocks = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem != "sigwren")
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in blocks))
+    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem != "sigwren")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
-                      SIGNOFF_RFACTOR=str(typical["params"]["rfactor"]), SIGNOFF_CFACTOR=str(typical["params"]["cfactor"]),
+                      SIGNOFF_RFACTOR=str(typical["params"]["rfactor"]),
+                      SIGNOFF_CFACTOR=str(typical["params"]["cfactor"]),
                       SIGNOFF_CWIRE=str(typical["params"]["cwire"]), SIGNOFF_CORNER=f"tt_{temp:g}C_{vdd:g}V",
                       SPICE_USERINIT_DIR=str(folder))
     return runs.Corner()
 
 
+def every_extreme(args):
+    """Each extreme in its own process, since a Corner reads its conditions from the environment.
+    Two run at once with one ngspice each."""
+    args.folder.mkdir(parents=True, exist_ok=True)
+    pending = list(EXTREMES)
+    running = []
+    failed = []
+    while pending or running:
+        while pending and len(running) < 2:
+            temp, vdd = pending.pop(0)
+            log = args.folder / f"{record_name(temp, vdd)}.txt"
+            command = [sys.executable, __file__, f"--temp={temp:g}", f"--vdd={vdd:g}",
+                       "--folder", str(args.folder), "--out", str(args.out)]
+            with open(log, "w") as handle:
+                process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT,
+                                           env={**os.environ, "SIGWREN_WORKERS": "1"})
+            running.append((process, log))
+        time.sleep(2)
+        for process, log in [job for job in running if job[0].poll() is not None]:
+            running.remove((process, log))
+            if process.returncode:
+                failed.append(log)
+            print(log.read_text(), end="")
+    if failed:
+        print(f"drift records failed: {', '.join(str(log) for log in failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--temp", type=float, help="temperature in C (default every extreme)")
+    parser.add_argument("--vdd", type=float, help="supply in V")
     parser.add_argument("--folder", type=Path, default=ROOT / "build/drift")
-    parser.add_argument("--calibrate", default="-40,0.665", help="temperature and supply of the calibration")
+    parser.add_argument("--out", type=Path, default=ROOT / "tests/cases")
     args = parser.parse_args()
-    temp, vdd = (float(value) for value in args.calibrate.split(","))
-    target = TARGET
+    if args.temp is None and args.vdd is None:
+        return every_extreme(args)
+    if args.temp is None or args.vdd is None:
+        parser.error("give both --temp and --vdd, or neither")
+    name = record_name(args.temp, args.vdd)
 
-    start = corner_at(args.folder / "calibrate", temp, vdd)
-    table = [row[1] for row in runs.band_runs(start)[0]["hz"]]
-    band = int(np.argmin([abs(frequency - target) for frequency in table]))
-    print(f"calibrated_band = {band}")
-    print(f"calibrated_error_pct = {100 * (table[band] / target - 1):.3f}")
+    corner = corner_at(args.folder / name, args.temp, args.vdd)
+    record, extras, calibration = blocks.measure_record(corner)
+    record["generator"] = (f"benches/drift.py --temp {args.temp:g} --vdd {args.vdd:g} "
+                           "(make drift-tables), typical process")
+    record["corner"] = corner.name
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    for temp_now, vdd_now in ((125, 0.665), (125, 0.735), (-40, 0.735), (temp, vdd)):
-        corner = corner_at(args.folder / f"t{temp_now:g}_v{vdd_now:g}", temp_now, vdd_now)
-        low, middle, high = runs.band_runs(corner)[0]["hz"][band]
-        name = f"t{temp_now:g}_v{vdd_now * 1000:.0f}".replace("-", "m")
-        margin = min(target - low, high - target) / target
-        print(f"{name}_low_ghz = {low / 1e9:.4f}")
-        print(f"{name}_mid_ghz = {middle / 1e9:.4f}")
-        print(f"{name}_high_ghz = {high / 1e9:.4f}")
-        print(f"{name}_margin_pct = {100 * margin:.2f}")
+    print(f"record {args.out / name}.json")
+    figures = blocks.oscillator_figures(record)
+    figures["band"] = record["tuning"]["band"]
+    figures["trim"] = calibration["trim"]
+    if calibration["vlock_v"] is not None:
+        figures["vlock_v"] = calibration["vlock_v"]
+    figures["kd_v_per_rad"] = runs.detector_gain(record["detector"])
+    figures.update(extras)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {corner.cpu():.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RunError, MeasureError, OSError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
+    except (RunError, MeasureError, ValueError, KeyError, OSError, ImportError) as error:
+        print(f"drift record failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -101,10 +101,10 @@ def table(limits, single, double, corners):
     return lines, lost
 
 
-def render(lines):
+def render(lines, header=HEADER):
     """An RST grid table."""
-    rows = [HEADER] + [tuple(line) for line in lines]
-    widths = [max(len(row[column]) for row in rows) for column in range(len(HEADER))]
+    rows = [header] + [tuple(line) for line in lines]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
 
     def text(row):

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Drift bench: the model's loop, calibrated at one extreme of temperature and supply, moved while locked
+to the opposite extreme on the committed transistor records of the typical process."""
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import drift  # noqa: E402
+
+DIAGONALS = (((-40, 0.665), (125, 0.735)), ((-40, 0.735), (125, 0.665)))
+SHOWN = ("held", "locked_end", "steps", "vhold_min_v", "vhold_max_v", "margin_vlo_v", "margin_vhi_v",
+         "step_phase_ui_max", "pending_us", "loss_us", "loss_vhold_v", "loss_band", "loss_temp_c", "loss_vdd_v")
+
+
+def cases():
+    for start, end in DIAGONALS:
+        yield start, end
+        yield end, start
+
+
+def case_name(start, end, steps):
+    first, second = (drift.record_name(*extreme).removeprefix("drift_") for extreme in (start, end))
+    return f"{first}_to_{second}_{'steps' if steps else 'fixed'}"
+
+
+def run(folder):
+    extremes = {extreme for pair in DIAGONALS for extreme in pair}
+    records = {extreme: drift.read_record(folder / f"{drift.record_name(*extreme)}.json", *extreme)
+               for extreme in sorted(extremes)}
+    results = {}
+    for steps in (True, False):
+        for start, end in cases():
+            results[case_name(start, end, steps)], _ = drift.run_case(records[start], records[end], steps)
+    return results
+
+
+def summary(results):
+    stepped = [result for name, result in results.items() if name.endswith("_steps")]
+    fixed = [result for name, result in results.items() if name.endswith("_fixed")]
+    figures = {"locked_with_steps": min(result["held"] for result in stepped),
+               "locked_without_steps": min(result["held"] for result in fixed),
+               "steps_max": max(result["steps"] for result in stepped)}
+
+    # a case that never locked at its start has no margin, so margin_v is left out and its row fails
+    if all(result["calibrated"] for result in stepped):
+        figures["margin_v"] = min(result["margin_v"] for result in stepped)
+        figures["step_phase_ui_max"] = max(result["step_phase_ui_max"] for result in stepped)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--records", type=Path, default=ROOT / "tests/cases")
+    parser.add_argument("--json", type=Path, help="write every case's figures here")
+    args = parser.parse_args()
+
+    results = run(args.records)
+    for name, result in results.items():
+        for key in SHOWN:
+            if key in result:
+                print(f"{name}_{key} = {result[key]:.6g}")
+    for name, value in summary(results).items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {time.process_time():.6g}")
+
+    target = args.json or (Path(os.environ["SIGNOFF_DIR"]) / "drift.json" if os.environ.get("SIGNOFF_DIR") else None)
+    if target:
+        target.write_text(json.dumps(results, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (drift.DriftError, ValueError, OSError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
