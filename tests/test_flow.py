@@ -1,0 +1,91 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+
+def timing_text():
+    return (CASES / "flow_timing_slow.txt").read_text()
+
+
+def test_known_report():
+    figures = flow.parse_timing(timing_text(), "slow")
+    assert figures["setup_ns"] == pytest.approx(0.177139)
+    assert figures["hold_ns"] == pytest.approx(0.057765)
+    assert figures["cells"] == 2192
+    assert figures["area_um2"] == pytest.approx(247.03)
+    assert flow.worst_slack(figures) == pytest.approx(0.057765)
+
+
+def test_report_in_ns_is_not_scaled():
+    text = timing_text().replace(" time 1ps", " time 1ns")
+    assert flow.parse_timing(text, "slow")["setup_ns"] == pytest.approx(177.139)
+
+
+def test_swapped_setup_and_hold_fail():
+    text = timing_text().replace("sigwren setup", "sigwren first").replace("sigwren hold", "sigwren setup")
+    with pytest.raises(flow.BenchError, match="slack not read"):
+        flow.parse_timing(text.replace("sigwren first", "sigwren hold"), "slow")
+
+
+@pytest.mark.parametrize("setup, hold, worst", [(0.3, -0.02, -0.02), (-0.02, 0.3, -0.02), (0.1, 0.2, 0.1)])
+def test_worst_of_setup_and_hold(setup, hold, worst):
+    assert flow.worst_slack({"setup_ns": setup, "hold_ns": hold}) == worst
+
+
+def test_other_corner_fails():
+    with pytest.raises(flow.BenchError, match="no report"):
+        flow.parse_timing(timing_text(), "fast")
+
+
+@pytest.mark.parametrize("section", ["sigwren setup", "sigwren hold", " time 1ps", "sigwren cells", "sigwren area"])
+def test_missing_section_fails(section):
+    text = "\n".join(line for line in timing_text().splitlines() if not line.startswith(section))
+    with pytest.raises(flow.BenchError):
+        flow.parse_timing(text, "slow")
+
+
+@pytest.mark.parametrize("old, new", [("worst slack max 177.139", "worst slack max INF"),
+                                      ("worst slack min 57.765", "worst slack min"),
+                                      (" time 1ps", " time 1fs"),
+                                      ("sigwren cells 2192", "sigwren cells many"),
+                                      ("sigwren area 247.03", "sigwren area -3")])
+def test_garbled_line_fails(old, new):
+    assert old in timing_text()
+    with pytest.raises(flow.BenchError):
+        flow.parse_timing(timing_text().replace(old, new), "slow")
+
+
+def test_route_count_is_the_last():
+    text = (CASES / "flow_route.log").read_text()
+    assert flow.parse_route(text) == 0
+    assert flow.parse_route(text.replace("Number of violations = 0.", "Number of violations = 3.")) == 3
+
+
+def test_unfinished_route_fails():
+    text = (CASES / "flow_route.log").read_text().replace(flow.ROUTED, "")
+    with pytest.raises(flow.BenchError, match="did not complete"):
+        flow.parse_route(text)
+
+
+def test_route_without_count_fails():
+    lines = (CASES / "flow_route.log").read_text().splitlines()
+    with pytest.raises(flow.BenchError, match="no violation count"):
+        flow.parse_route("\n".join(line for line in lines if "DRT-0199" not in line))
+
+
+def test_failed_step_fails(tmp_path):
+    with pytest.raises(flow.BenchError, match="failed with code 3"):
+        flow.run(["sh", "-c", "echo routing; exit 3"], tmp_path / "step.log", 10)
+
+
+def test_step_time_out_fails(tmp_path):
+    with pytest.raises(flow.BenchError, match="timed out"):
+        flow.run(["sleep", "5"], tmp_path / "step.log", 0.2)
