@@ -99,9 +99,9 @@ def logic_build(corner, band, trim, close_cycles, release):
 
 
 def logic_body(program):
-    """The logic on the reference, early and phase pins. Its STATUS byte drives nodes of its own, so the
+    """The logic on the reference, early, window and phase pins. Its STATUS byte drives nodes of its own, so the
     bench keeps the codes, loop_en and presets. Bridges and cosim run at 1 ps, since XSPICE defaults to 1 ns."""
-    inputs = ["ref", "early"] + [f"phase{bit}" for bit in reversed(range(5))]
+    inputs = ["ref", "early", "above", "below"] + [f"phase{bit}" for bit in reversed(range(5))]
     digital = [f"logic_{name}" for name in inputs]
     status = list(reversed(STATUS_NODES))
     return (f"alogic_in [{' '.join(inputs)}] [{' '.join(digital)}] logic_receiver\n"
@@ -152,9 +152,10 @@ def loop_body(corner, band, trim, vhold, first_edge, close_at, ratio=RATIO, logi
     body += runs.logic_pin("loop_en", 0, [] if close_at is None else [(close_at, 1)])
     pins = ["ref", "clk_p", "clk_n", "fdiv"] + [f"phase{i}" for i in range(5)] + [f"band{i}" for i in range(5)]
     pins += [f"trim{i}" for i in range(5)] + ["ratio0", "ratio1", "cal", "rst", "bias_en", "loop_en", "sel_lo",
-                                               "sel_mid", "sel_hi", "early", "vdd", "0", "sigwren"]
+                                               "sel_mid", "sel_hi", "early", "above", "below", "vdd", "0", "sigwren"]
     body += "Xdut " + " ".join(pins[:20]) + "\n+ " + " ".join(pins[20:]) + "\n"
     body += "Cload_p clk_p 0 20f\nCload_n clk_n 0 20f\nCload_early early 0 1f\n"
+    body += "Cload_above above 0 1f\nCload_below below 0 1f\n"
     body += "".join(f"Cload_phase{bit} phase{bit} 0 {{0.5f*cfactor}}\n" for bit in range(5))
     if logic is not None:
         body += logic_body(logic)

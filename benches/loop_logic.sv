@@ -9,7 +9,7 @@ module loop_logic #(
     parameter int CLOSE_CYCLES = 1,
     parameter int RELEASE_PS   = 100
 ) (
-    input  logic [6:0] pins,
+    input  logic [8:0] pins,
     output logic [7:0] status
 );
 
@@ -21,7 +21,7 @@ module loop_logic #(
     // ratio 16 with band and trim override
     localparam logic [15:0] CTRL_WORD = 16'h000d;
 
-    logic        clk, early;
+    logic        clk, early, above, below;
     logic [4:0]  phase;
     logic        rst_n;
     logic [1:0]  writes;
@@ -30,8 +30,10 @@ module loop_logic #(
     logic        we;
     logic [15:0] rdata;
 
-    assign clk = pins[6];
-    assign early = pins[5];
+    assign clk = pins[8];
+    assign early = pins[7];
+    assign above = pins[6];
+    assign below = pins[5];
     assign phase = pins[4:0];
     assign status = rdata[7:0];
 
@@ -70,6 +72,8 @@ module loop_logic #(
         .rst_n(rst_n),
         .phase(phase),
         .early(early),
+        .above(above),
+        .below(below),
         .addr(addr),
         .wdata(wdata),
         .we(we),

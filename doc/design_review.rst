@@ -109,13 +109,16 @@ Second reading
      - One calibration leaves too little fine range for drift: calibrated at -40 °C and 0.665 V, the chip then
        warms to 125 °C and the ring drifts out of the held voltage's range.
      - high
-     - Holds, and is open. ``make drift`` (``benches/drift.py``, schematic, typical process) calibrated band 21 at
-       -40 °C and 0.665 V (0.82% from 5 GHz). At 125 °C and the same supply that band's fine window reaches only
-       4.86 GHz, 2.8% short of 5 GHz, and at 0.735 V its lowest frequency is 5.22 GHz (-40 °C: 5.92 GHz). The
-       resistor-referenced bias lets the ring move about 9% over temperature and 26% over the supply range,
-       against a fine window of about ±7%. A fix needs a bias that tracks less and a tracking step in the
-       logic that re-centres the duty while locked.
-     - ``make drift`` (run outside CI). Listed in ``signoff/pending`` as ``drift_tracking``.
+     - Held. Band 21, calibrated at -40 °C and 0.665 V on the typical process, reaches only 4.86 GHz at 125 °C
+       (schematic). The records of the four extremes show the ring moving 21 to 26% with supply alone and 9 to
+       13% with temperature alone at a fixed band, against taps that leave about ±3 to ±4% of the fine
+       window, so a bias steady enough would need about seven times less supply sensitivity. The window block
+       (``spice/window.sp``) and the logic now step the band toward the centre after 32 cycles outside
+       vmid ± 0.09·VDD, while CTRL's step-enable bit is set (``doc/notes/drift-tracking.rst``).
+     - The drift bench (``benches/drift_bench.py``, model on the committed schematic records of the four
+       extremes) and the project's row ``drift_lock``: with steps every case of both diagonals in both
+       directions holds lock (``locked_with_steps`` 1, at most 9 steps), without them three of four lose it
+       (``locked_without_steps`` 0). The logic bench's ``drift_*`` cases run the RTL through steps.
    * - 11
      - A ring slightly too fast to lock (0.8% fast with vhold pinned at its floor) advances by exactly one for
        about 120 cycles, so a 64-cycle lock test reports lock and loss is never flagged.
@@ -231,9 +234,12 @@ short single-block runs. The findings and the changes of the plan that followed 
    * - L8
      - Every drift step moves the transmit clock by several UI (about 11.5 UI at 10 Gb/s within 60 ns).
      - high
-     - A band step only while CTRL's step-enable bit is set, with step-pending in STATUS. The logic leaves room
-       for both.
-     - Pending (``drift_tracking``).
+     - A band step only while CTRL's step-enable bit is set, with step-pending and the count of steps in
+       STATUS. The model moves the output by 3.4 to 7.2 UI a step on the drift records, less than the plan's
+       11 UI, because a step moves the lock point from the tap to about vmid rather than past it.
+     - The drift bench prints ``step_phase_ui_max`` (model), and the band-step bench (``make band-step``)
+       measures one step on transistors at ss. The logic bench's ``drift_pending`` case holds lock with
+       steps disabled.
    * - L9
      - CI took about 41 minutes, and the band run on the whole top level 7.5 of the loop bench's.
      - medium

@@ -1,6 +1,6 @@
 .subckt sigwren ref clk_p clk_n fdiv phase0 phase1 phase2 phase3 phase4
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 cal rst
-+ bias_en loop_en sel_lo sel_mid sel_hi early vdd vss
++ bias_en loop_en sel_lo sel_mid sel_hi early above below vdd vss
 
 * detector
 Xpfd ref fdiv up dn early vdd vss pfd
@@ -8,6 +8,9 @@ Xpwm up loop_en vpwm vdd vss pwm
 Xfilter vpwm vmid vrc vdd vss filter
 Xladder vmid vref vlo vhi vdd vss ladder
 Xsampler ref vrc vhold vlo vref vhi sel_lo sel_mid sel_hi loop_en vdd vss sampler
+
+* drift tracking
+Xwindow ref vhold above below vdd vss window
 
 * oscillator
 Xbias bias_en ibias vdd vss bias
