@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/sigwren.toml
 SINGLE ?= build/signoff/sigwren/spec/values.csv
 
-.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots plots noise-plot wireload results clean
+.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots band-step plots noise-plot wireload results clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -57,6 +57,11 @@ drift:
 drift-plots:
 	python3 -m pip install -q matplotlib
 	python3 benches/plot_drift.py
+
+# one band step of the closed transistor loop at ss, outside CI
+band-step: setup
+	mkdir -p build
+	python3 benches/band_step.py | tee build/band_step.txt
 
 # tuning and lock plots from the last loop run: make plots CORNER=tt
 plots:

@@ -160,8 +160,14 @@ def loop_body(corner, band, trim, vhold, first_edge, close_at, ratio=RATIO, logi
     if logic is not None:
         body += logic_body(logic)
     body += runs.ladder_ic(corner.vdd, "xdut.") + f".ic v(xdut.vhold)={vhold:.5f} v(xdut.vrc)={vhold:.5f}\n"
+    body += window_ic(corner.vdd)
     body += runs.sampler_ic(corner.vdd, "xdut.") + johnson_ic(corner.vdd)
     return body + runs.ring_kick(corner.vdd, "xdut.")
+
+
+def window_ic(vdd):
+    """The window comparators' own taps start charged, since from uic they take about 30 ns to settle."""
+    return f".ic v(xdut.xwindow.upper_tap)={0.59 * vdd:.5f} v(xdut.xwindow.lower_tap)={0.41 * vdd:.5f}\n"
 
 
 def johnson_ic(vdd):

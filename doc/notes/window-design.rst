@@ -1,0 +1,181 @@
+Window comparators
+==================
+
+The window block compares the held voltage with two taps at 0.41 and 0.59 of VDD (vmid ∓ 0.09 VDD)
+once a reference cycle, and holds each decision until the next. The logic reads ``above`` and
+``below`` on the reference clock and, while the step enable is set, steps the band one code toward the
+centre after 32 consecutive cycles outside the taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - reference clock, one minimum inverter of load
+   * - vhold
+     - in
+     - held voltage on C2, gates of one input device in each comparator
+   * - above
+     - out
+     - high while vhold is above 0.59 VDD
+   * - below
+     - out
+     - high while vhold is below 0.41 VDD
+   * - vdd, vss
+     - supply
+     -
+
+Design
+------
+
+The taps come from the block's own string of 82, 36 and 82 kOhm (scaled by rfactor), which draws 3.5
+uA at tt, and each tap is decoupled by 500 fF. The string's ratio sets the taps, so they track VDD as
+vmid does.
+
+Each comparator is a StrongARM latch followed by a pair of minimum inverters and an SR latch. The upper
+one has an nmos input pair, since 0.59 VDD leaves an nmos the larger overdrive, and the lower one a
+pmos pair, since 0.41 VDD leaves a pmos the larger overdrive. The input devices are 2-fin slvt
+devices. The inverters give both outputs of the StrongARM the same load whatever the latch holds,
+because a latch loaded straight onto them gave about 5 mV of hysteresis (see "Window comparator
+hysteresis from the latch load").
+
+Clock edge and kickback
+-----------------------
+
+The hazard is charge that a comparator kicks onto vhold while the sampler holds, because it stays on
+C2 until the next sample and moves the ring's frequency within the cycle. Both comparators therefore
+evaluate and reset within a pulse that opens on the rising edge of ref and closes about 110 ps later
+at tt. The sampler's track window opens about 20 ps after the same edge and lasts 190 to 440 ps (ff to
+ss), so the evaluation starts on the held value and every kick, at evaluation and at reset, lands
+while C2 is joined to C1 and is sampled again before the hold. The pulse is the nor of the inverted
+reference and a delayed copy whose first stage is a loaded 1-fin slvt inverter, the flavour of the
+sampler's delay line, so the pulse tracks the track window over corners. Its width was set by the
+pmos comparator (see "Window decision pulse too short for the lower comparator").
+
+The nmos pair pulls vhold down when it evaluates and the pmos pair pushes it up, so the two kicks
+partly cancel. The outputs change once a cycle shortly after the reference edge, as the PFD's early
+output does, and hold for the rest of the cycle.
+
+Results
+-------
+
+The window bench sweeps vhold through the real filter and sampler across each tap at 1.52 mV a cycle,
+out of the window and back. Each crossing is placed midway between the held voltages at the two
+reference edges around the output's change, so it is resolved to ±0.76 mV. The trip point is the mean
+of the two crossings and the offset is the trip point less the block's own tap. The hysteresis is the
+crossing on the way out less the crossing on the way back, measured away from vmid, so it is positive
+when a comparator favours the decision it holds. The delay runs from the reference edge to
+the output's mid-rail crossing at an overdrive under one sweep step. The kickback is the held voltage
+less that of a twin sampler without the window block, over the whole cycle (peak) and from 1 ns after
+the edge to the next edge (held). The V-to-I converter is left off vhold in this bench, so the kick in
+the top level is smaller. The table gives one window bench run at each corner, on the schematic with
+cwire on every local net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Upper trip point (V)
+     - 0.4131
+     - 0.3926
+     - 0.4336
+   * - Upper offset (mV)
+     - +0.11
+     - +0.24
+     - −0.08
+   * - Upper hysteresis (mV)
+     - +0.02
+     - +0.86
+     - −1.03
+   * - Upper delay, rising and falling (ps)
+     - 95, 110
+     - 127, 150
+     - 82, 82
+   * - Lower trip point (V)
+     - 0.2869
+     - 0.2732
+     - 0.3014
+   * - Lower offset (mV)
+     - −0.14
+     - +0.51
+     - +0.01
+   * - Lower hysteresis (mV)
+     - +0.16
+     - −0.45
+     - −0.96
+   * - Lower delay, rising and falling (ps)
+     - 125, 110
+     - 191, 150
+     - 97, 81
+   * - Kickback peak, upper and lower sweep (mV)
+     - 0.251, 0.259
+     - 0.196, 0.207
+     - 0.340, 0.337
+   * - Kickback held, upper and lower sweep (mV)
+     - 0.026, 0.029
+     - 0.012, 0.026
+     - 0.045, 0.037
+   * - Supply current (uA)
+     - 6.58
+     - 5.89
+     - 7.74
+
+Every offset and hysteresis lies within the sweep's resolution. The peak kick stays under 0.5 mV at
+every corner, and the held kick is under a twentieth of the 1 mV held-node ripple that the spur budget
+allows.
+
+The offsets above are systematic. ASAP7 has no mismatch models, and no seeded delvtrand run of this
+block has been made. At the 25 mV/√nfin that the duty bench uses, the 2-fin input pairs would give
+about 25 mV of input offset (one sigma, estimate). That moves each trip point by a large part of the
+0.09 VDD between tap and vmid, and larger pairs would raise the kick in proportion to their fins.
+
+Band step in the loop
+---------------------
+
+The band-step bench (make band-step) runs the whole IP on transistors at ss,
+the worst corner. The phase that one step moves is about the lock point's move over the detector gain,
+and ss has both the largest band step (6.1% against 5.1% at tt and 4.4% at ff) and the lowest detector
+gain (0.046 to 0.054 V/rad between 0.2 and 0.8 of a period, against 0.047 to 0.059 V/rad at tt and
+0.047 to 0.066 V/rad at ff). These figures come from the model on the blocks records. The model gives
+9.4 UI at ss, 5.3 UI at tt and 2.8 UI at ff for a step from a lock point just outside a tap.
+
+The bench keeps the calibrated trim (22), starts at band 30 (the fast neighbour of the calibrated
+band 29), and stands in for a drift of the ring by running the reference 2.16% slow (305.9 MHz), which
+puts band 30's lock point under the lower tap.
+After 30 reference cycles the bench steps the band pins to 29 on a reference edge, and the loop settles
+to its new lock point. The window block is the one in the top level, on the top level's vhold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the step
+     - After settling
+   * - vhold (V)
+     - 0.2630
+     - 0.3370
+   * - above, share of cycles high
+     - 0
+     - 0
+   * - below, share of cycles high
+     - 1
+     - 0
+   * - Divided edge after the reference edge (% of a period)
+     - 30.45
+     - 54.46
+   * - Output clock (GHz)
+     - 4.9016
+     - 4.8900
+
+The output clock's mean edge moves 7.86 UI later (100 ps a UI), and the divided edge 7.85 UI. The
+phase settles within 2% of a reference period 58.8 ns after the step. The figures are from the
+schematic (third band-step run, ss, 1720 s of CPU). The model put the two lock points at 0.248 and
+0.335 V and the move at 9.4 UI, because its lock point for band 30 lies about 15 mV under the
+transistor loop's (see "Band-step bench start point"). Before the step the loop was still settling by
+about 0.2% of a period a cycle, which is within the 2% that the bench takes as locked.
