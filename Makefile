@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/sigwren.toml
 SINGLE ?= build/signoff/sigwren/spec/values.csv
 
-.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots band-step plots noise-plot wireload results clean
+.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots band-step crossings window-offset plots noise-plot wireload results clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -57,6 +57,15 @@ drift:
 drift-plots:
 	python3 -m pip install -q matplotlib
 	python3 benches/plot_drift.py
+
+# every block deck and the blocks bench at the four crossings, outside CI; writes doc/crossings.rst
+crossings: setup
+	python3 benches/crossings.py
+
+# trip points of the window comparators under threshold mismatch, outside CI
+window-offset: setup
+	mkdir -p build
+	python3 benches/window_offset.py --corner $(CORNER) --seeds 8 | tee build/window_offset_$(CORNER).txt
 
 # one band step of the closed transistor loop at ss, outside CI
 band-step: setup

@@ -19,19 +19,27 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"no such command|unable to open|too (few|many) parameters", re.I)
 
 
+def corners():
+    return tomllib.loads((ROOT / "signoff/sigwren.limits.toml").read_text())["corner"]
+
+
 def corner(name):
-    limits = tomllib.loads((ROOT / "signoff/sigwren.limits.toml").read_text())
-    for entry in limits["corner"]:
+    for entry in corners():
         if entry["name"] == name:
             return entry
     raise SystemExit(f"deck: no corner {name}")
 
 
-def header(entry, temp=None, vdd=None):
+def header(entry, temp=None, vdd=None, rfactor=None, cfactor=None):
     models = Path(os.environ["PDK_ROOT"]) / f"asap7/models/ngspice/7nm_{entry['process'].upper()}.pm"
     lines = [f".include {models}", f".temp {entry['temp'] if temp is None else temp}",
              f".param vdd={entry['vdd'] if vdd is None else vdd}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    params = {**entry["params"]}
+    if rfactor is not None:
+        params["rfactor"] = rfactor
+    if cfactor is not None:
+        params["cfactor"] = cfactor
+    lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -42,37 +50,54 @@ def spiceinit(folder):
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
+def run(path, folder, head, blocks=None):
+    """Runs the deck under head in folder; returns its figures, its failure lines and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    body = Path(path).read_text().split("\n", 1)
+    paths = sorted((ROOT / "spice").glob("*.sp"))
+    if blocks is not None:
+        paths = [ROOT / "spice" / f"{name}.sp" for name in blocks]
+    included = "".join(f".include {block}\n" for block in paths)
+    deck = folder / "run.sp"
+    deck.write_text(f"{body[0]}\n{head}{included}{body[1] if len(body) > 1 else ''}")
+    out, err = folder / "run.out", folder / "run.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stdout, stderr=stderr,
+                                   env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    printed, warned = out.read_text(errors="replace"), err.read_text(errors="replace")
+    (folder / "run.log").write_text(printed + warned)
+    out.unlink()
+    err.unlink()
+    figures = [match.groups() for match in map(FIGURE.match, printed.splitlines()) if match]
+    failures = [line.strip() for line in (printed + warned).splitlines() if FAILURE.search(line)]
+    if code and not failures:
+        failures = [f"exit code {code}"]
+    return figures, failures, usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="corner, and the process of its devices")
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    parser.add_argument("--rfactor", type=float, help="override the corner's resistor scale")
+    parser.add_argument("--cfactor", type=float, help="override the corner's capacitor scale")
     parser.add_argument("--dir", type=Path, help="run folder (default build/deck/NAME/CORNER)")
     parser.add_argument("--blocks", help="comma-separated blocks to include (default every spice/*.sp)")
     args = parser.parse_args()
 
     entry = corner(args.corner)
     folder = args.dir or ROOT / "build/deck" / args.deck.stem / args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    body = args.deck.read_text().split("\n", 1)
-    paths = sorted((ROOT / "spice").glob("*.sp"))
-    if args.blocks:
-        paths = [ROOT / "spice" / f"{name}.sp" for name in args.blocks.split(",")]
-    blocks = "".join(f".include {path}\n" for path in paths)
-    deck = folder / "run.sp"
-    deck.write_text(f"{body[0]}\n{header(entry, args.temp, args.vdd)}{blocks}{body[1]}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    failures = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
-    for line in done.stdout.splitlines():
-        if FIGURE.match(line):
-            print(line.strip())
-    if failures or done.returncode:
-        print(f"deck: ngspice failed in {folder}: {(failures or ['exit code %d' % done.returncode])[0]}",
-              file=sys.stderr)
+    head = header(entry, args.temp, args.vdd, args.rfactor, args.cfactor)
+    figures, failures, _ = run(args.deck, folder, head, args.blocks.split(",") if args.blocks else None)
+    for name, value in figures:
+        print(f"{name} = {value}")
+    if failures:
+        print(f"deck: ngspice failed in {folder}: {failures[0]}", file=sys.stderr)
         return 1
     return 0
 
