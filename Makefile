@@ -94,5 +94,10 @@ wireload: setup
 	{ cat build/wireload.rst; echo; echo "Lines of the doubled run's log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' build/wireload.log | sed 's/^/    /'; } > doc/wireload.rst
 
+# the datasheet's results table from a sign-off run: make results RUN="the sign-off run of revision X"
+RUN ?= the sign-off run in $(SINGLE)
+results:
+	python3 benches/results.py $(SINGLE) --run "$(RUN)" > doc/results.rst
+
 clean:
 	rm -rf build

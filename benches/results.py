@@ -17,6 +17,7 @@ SOURCE = {
     "duty": "schematic, 30 mismatch seeds",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
+    "settle": "schematic",
     "drift": "model on schematic records",
 }
 # rows of the blocks bench that the loop model gives from the schematic measurements

@@ -61,177 +61,162 @@ Ports
    * - sel_lo, sel_mid, sel_hi
      - in
      - connect the held node to vmid - 0.175 VDD, VDD/2 or vmid + 0.175 VDD
+   * - above, below
+     - out
+     - window comparators, decided on each reference edge: held node over vmid + 0.09 VDD, or under
+       vmid - 0.09 VDD
    * - vdd, vss
      - supply
      - 0.7 V ±5%
 
-Results
--------
+Registers
+---------
 
-Two command benches of ``signoff/sigwren.toml`` make the figures at each corner. The blocks bench
-(``benches/blocks.py``) measures the band table, the tuning curve of the chosen band and the detector on
-transistors and runs the loop model on them. The loop bench (``benches/loop.py``) makes the same
-measurements, presets the held node at the model's lock voltage for the model's band and trim, closes the
-whole transistor loop a quarter period off its lock phase for 54 reference cycles and reads lock, spur and
-power from a further 16-cycle tail, while the product logic watches the run for lock. The duty bench
-(``benches/duty.py``) runs the clock path under mismatch. The figures below are from the whole sign-off run
-(``make check``) of CI on a clean clone of revision 6d2bb0f. The model rows give the worst of ratios 15, 16 and
-17.
+The calibration logic (``rtl/sigwren_logic.sv``) runs on the reference clock and has four 16-bit
+registers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 16 18
+   :widths: 10 12 10 68
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+   * - 0
+     - CTRL
+     - 1:0
+     - ratio: 0 for 15, 1 for 16 (reset value), 2 for 17, 3 divides by 16
+   * - 0
+     - CTRL
+     - 2, 3
+     - band override enable, trim override enable
+   * - 0
+     - CTRL
+     - 4
+     - restart, write only
+   * - 0
+     - CTRL
+     - 5
+     - step enable, reset 0
+   * - 1
+     - BAND
+     - 4:0, 12:8
+     - band override value (reset 16), band in use (read only)
+   * - 2
+     - TRIM
+     - 4:0, 12:8
+     - trim override value (reset 16), trim in use (read only)
+   * - 3
+     - STATUS
+     - 0, 1, 2
+     - lock, lost (write 1 to clear), cal_fail
+   * - 3
+     - STATUS
+     - 3
+     - step pending: 32 cycles outside the window with step enable clear, at band 0 or 31, or with the
+       band overridden
+   * - 3
+     - STATUS
+     - 7:4, 15:8
+     - sequencer state, band steps since the last calibration (saturating at 255)
+
+A write to CTRL that changes the ratio or sets restart starts the sequence again from the preset
+state. While locked, 32 consecutive reference cycles with ``above`` (or ``below``) set step the band
+by one toward the centre if step enable is set. A step moves the transmit clock's phase by several UI
+(see Drift after calibration), so it should be enabled only while the link is idle. An overridden
+band is never stepped.
+
+Results
+-------
+
+Seven command benches of ``signoff/sigwren.toml`` make the figures. The blocks bench
+(``benches/blocks.py``) measures the band table, the tuning curve of the chosen band, the detector and the
+sampler on transistors at each corner and runs the loop model on them. The loop bench (``benches/loop.py``)
+makes the same measurements, presets the held node at the model's lock voltage for the model's band and trim,
+closes the whole transistor loop a quarter period off its lock phase for 54 reference cycles and reads lock,
+spur and power from a further 16-cycle tail, while the product logic watches the run for lock. The duty bench
+(``benches/duty.py``) runs the clock path under mismatch, the settle bench (``benches/settle.py``) one sample
+of the sampler, the logic bench (``benches/logic.py``) the RTL around the model, the flow bench
+(``benches/flow.py``) the logic's OpenROAD flow, and the drift bench (``benches/drift_bench.py``) the drift
+cases on the model. The logic, flow and drift benches simulate no analog corner, and their rows stand under
+tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configuration.
+
+.. include:: results.rst
+
+.. list-table:: Other figures of the same run
+   :header-rows: 1
+   :widths: 34 14 14 14 24
 
    * - Figure
      - tt
      - ss
      - ff
-     - Limit
      - Source
-   * - Lowest frequency any band reaches (GHz)
-     - 2.73
-     - 1.70
-     - 4.54
-     - at most 4.6
-     - blocks, schematic
-   * - Highest frequency any band reaches (GHz)
-     - 8.76
-     - 5.72
-     - 13.54
-     - at least 5.4
-     - blocks, schematic
-   * - Smallest overlap of adjacent bands (MHz)
-     - 333
-     - 162
-     - 648
-     - at least 0
-     - blocks, schematic
    * - Largest step between adjacent bands (%)
      - 5.1
      - 6.1
      - 4.4
-     -
      - blocks, schematic
-   * - Closed-loop bandwidth after gain trim (MHz)
-     - 14.7 to 15.8
-     - 14.3 to 14.8
-     - 13.5 to 17.7
-     - 8 to 25
-     - blocks, model
-   * - Closed-loop peaking (dB)
-     - 0.05
-     - 0.37
-     - 0
-     - at most 2
-     - blocks, model
-   * - Lock time from reset (µs)
-     - 1.63
-     - 1.63
-     - 1.63
-     - at most 2
-     - blocks, model
-   * - Integrated random jitter, 1 to 100 MHz (ps)
-     - 2.17
-     - 2.27
-     - 2.05
-     - at most 5 at ss (stretch 4)
-     - blocks, model estimate from transistor sensitivities and .noise
-   * - Output duty cycle under mismatch, 30 seeds (%)
-     -
-     - 48.15 to 51.56
-     -
-     - 47 to 53 at ss
-     - duty, schematic
    * - Band and trim for N = 15, 16, 17
      - 17/16, 19/17, 21/16
      - 28/20, 29/22, 31/20
      - 0/15, 1/15, 4/16
-     -
      - blocks, model
    * - Oscillator gain at the lock voltage, N = 16 (GHz/V)
      - 2.91
      - 3.01
      - 2.88
-     -
      - blocks, model on the measured curve
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
      - 2.66, 2.76, 2.51
      - 2.26, 2.43, 2.05
      - 2.99, 3.08, 2.62
-     -
      - blocks, schematic
    * - Detector gain (mV/rad)
      - 52.9
      - 49.5
      - 56.1
-     -
      - blocks, schematic
-   * - Sample pulse (ps), C2 settle fraction
-     - 290, 0.81
-     - 442, 0.83
-     - 190, 0.80
-     - settle at least 0.70
+   * - Sample pulse (ps)
+     - 290
+     - 442
+     - 190
      - blocks, schematic
-   * - Transistor loop locked
-     - 1
-     - 1
-     - 1
-     - 1
-     - loop, schematic
+   * - Integrated random jitter, 1 to 100 MHz (ps)
+     - 2.17
+     - 2.27
+     - 2.05
+     - blocks, model estimate
    * - Logic's lock bit (STATUS) at the end of the tail
      - 1
      - 1
      - 1
-     - equal to locked
      - loop, schematic with the RTL through d_cosim
-   * - Reference spur (dBc)
-     - -63.4
-     - -60.4
-     - -66.2
-     - at most -35
-     - loop, schematic
    * - Power, locked (mW)
      - 3.19
      - 2.15
      - 5.06
-     - at most 12.5 at tt
      - loop, schematic
    * - Settling from a quarter-period error (ns)
      - 51
      - 64
      - 29
-     -
      - loop, schematic
    * - Static phase error at lock (% of a period)
      - 61.9
-     - 65.2
+     - 65.3
      - 57.0
-     -
      - loop, schematic
-   * - Model against transistors, phase step (% of the initial error)
-     - 3.0
-     - 4.5
-     - 3.8
-     - at most 20
-     - loop, schematic and model
-   * - CPU time, blocks, loop and duty benches (s)
-     - 812, 2505
-     - 812, 2394, 370
-     - 844, 2566
-     -
-     -
+   * - CPU time of the blocks and loop benches (s)
+     - 884, 3143
+     - 876, 3055
+     - 912, 3242
+     - ``cpu_s`` of each bench
 
-The logic bench (``benches/logic.py``) runs the calibration logic on Icarus with cocotb around the model's
-analog part at each corner's measured records, and an Icarus reset test. It reports no failing case and no
-unknown output after reset. The whole CI run took 2746 s of wall time on 8 cores.
-
-The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail, which now ends
-70 cycles after the loop closes, so it reads lower than the 42-cycle run before it (-55.3, -47.6 and -63.7
-dBc). The logic's flow and slack are not built yet and are listed in ``signoff/pending``.
-
-The plots in ``doc/plots`` (band table and tuning curve, phase error and held voltage through lock, at tt, ss
-and ff) are generated by ``benches/plots.py`` (``make plots``) from the loop bench's run folders of that
-sign-off run.
+The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
+The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail, 70 cycles after
+the loop closes.
 
 Random jitter
 -------------
@@ -249,7 +234,7 @@ kT/C of their switching nodes. Each source is shaped by the sampled linear loop 
 integrated from 1 to 100 MHz. Flicker comes from BSIM-CMG's default noise parameters, because the kit's
 model cards set none (``doc/notes/noise-view.rst``).
 
-.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements, blocks bench of the 6d2bb0f sign-off run)
+.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements, blocks bench of the sign-off run of revision 2787456)
    :header-rows: 1
    :widths: 40 15 15 15
 
@@ -316,7 +301,7 @@ over the root of its fin count, for 30 fixed seeds (1 to 30). The band, trim and
 the model's calibration chooses on the corner's committed blocks record (``tests/cases``), and the bench fails
 when its nominal ring runs more than 3% from 5 GHz, which would show a stale record.
 
-.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the 6d2bb0f sign-off run, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits, since the sign-off runs the bench only where its rows bind)
+.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 2787456, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits, since the sign-off runs the bench only where its rows bind)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -348,12 +333,232 @@ Logic in the loop
 -----------------
 
 The loop bench runs the product logic (``rtl/sigwren_logic.sv``) in the same ngspice run as the transistor
-loop, through XSPICE's ``d_cosim`` on Icarus. It reads ``ref``, ``early`` and ``phase[4:0]`` through
+loop, through XSPICE's ``d_cosim`` on Icarus. It reads ``ref``, ``early``, ``above``, ``below`` and ``phase[4:0]`` through
 ``adc_bridge`` inputs and drives only nodes of its own, so the bench keeps its codes, ``loop_en`` and presets.
 A wrapper (``benches/loop_logic.sv``) writes CTRL with both overrides and the model's band and trim, and
 shortens the sequencer's bias, preset and close waits so that WATCH begins a few cycles after the loop closes.
 The lock detector keeps its product settings (64 good cycles to lock, two bad cycles within 64 to lose it).
 ``logic_lock`` is the lock bit of STATUS at the end of the tail, and must agree with ``locked``.
+
+Logic implementation
+--------------------
+
+The calibration logic goes through the stock ASAP7 flow of the OpenROAD flow scripts with one short
+script (``flow/``, ``make -f flow/Makefile``). The constraint holds the 312.5 MHz reference clock and
+the logic's input and output delays to the analog pins, counted from the reference edge at the clock
+pin: ``early`` at 180 ps from the PFD's flop, ``above`` and ``below`` at 150 ps from the window
+comparators, and the presets and ``loop_en`` due before the sampler's window closes (460 ps after the
+edge at ss and 200 ps at ff). The Johnson count is asynchronous and only its skew is bound
+(``doc/notes/flow-design.rst``). The flow bench (``benches/flow.py``) runs the flow from an empty
+folder and times the routed block at the platform's slow and fast corners one at a time, with the
+parasitics extracted from the routing and a 5% derate.
+
+.. list-table:: Routed logic (flow bench, routed layout with extracted parasitics)
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst slack, slow corner (setup 0.177 ns, hold 0.041 ns)
+     - 0.041 ns
+     - at least 0
+   * - Worst slack, fast corner (setup 0.064 ns, hold 0.019 ns)
+     - 0.019 ns
+     - at least 0
+   * - Routing violations
+     - 0
+     - at most 0
+   * - Cell area, taps and fillers excluded
+     - 246.8 µm²
+     - reported only
+   * - Cells, taps and fillers excluded
+     - 2195
+     - reported only
+
+The worst setup path at both corners ends at ``loop_en`` against the sampler's window, and the worst
+hold check is the removal of ``rst_n``. ``doc/plots/logic_routed.png`` shows the routed block.
+
+Drift after calibration
+-----------------------
+
+One calibration holds only near its own temperature and supply. On the typical process the ring of
+one band moves 21 to 26% with supply alone and 9 to 13% with temperature alone (schematic records of
+the four extremes, ``make drift-tables``), while the window comparators' taps at vmid ± 0.09·VDD leave
+about ±3 to ±4% of the fine window. While locked, the window block (``spice/window.sp``, two clocked
+comparators against their own taps) reports the held node outside the taps, and the logic steps the
+band by one toward the centre after 32 consecutive cycles outside, if step enable is set.
+
+The drift bench (``benches/drift_bench.py``) runs the model from reset at one extreme and moves the
+die to the opposite extreme of both temperature and supply over 100 µs while locked, with every
+parameter on a straight line between the two extremes' records, along both diagonals and in both
+directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The model's comparators trip
+exactly at their taps.
+
+.. list-table:: Drift cases (model on schematic records, typical process, N = 16)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Step enable clear
+     - Step enable set
+   * - Cases that hold lock, of four
+     - 1 (three lose lock 33 to 83 µs into the move)
+     - 4
+   * - Steps taken
+     - none (step pending from 13 to 38 µs)
+     - 2 to 9
+   * - Least distance of the held node to vlo or vhi
+     - none (past a tap in every case)
+     - 55.9 mV
+   * - Output phase moved by one step
+     -
+     - 3.4 to 7.2 UI at 10 Gb/s
+
+The band steps were chosen over a steadier bias, because keeping the ring between the taps without
+steps would need about seven times less supply sensitivity, and nothing measured shows such a bias to
+be reachable in this architecture. Because each step moves the transmit clock by several UI within
+one settling time, a step is taken only while step enable is set, which the link sets while idle.
+
+One band step was run on the closed transistor loop at ss, where the band step is largest (6.1%) and the
+detector gain lowest (``make band-step``, ``benches/band_step.py``, schematic). The loop was locked on band
+30 at trim 22 with the reference 2.16% slow (305.9 MHz), which stands in for a drift and puts the held node
+under the lower tap, and the band pins were stepped to 29 on a reference edge 30 cycles after the loop
+closed.
+
+.. list-table:: One band step on transistors at ss (band-step bench, schematic, 1720 s of CPU)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before the step
+     - After settling
+   * - Held node
+     - 0.263 V
+     - 0.337 V
+   * - ``below``, share of cycles high
+     - 1
+     - 0
+   * - ``above``, share of cycles high
+     - 0
+     - 0
+   * - Locked
+     - 1
+     - 1
+
+The step moved clk_p by 7.86 UI at 10 Gb/s (7.85 UI on the divided clock), against 9.4 UI that the model
+gives for the same step, and the loop settled within 58.8 ns. Before the step the loop was still drifting
+by about 0.2% of a period a cycle, inside the bench's 2% lock band.
+
+The window block (``benches/window.sp``, schematic) trips within 0.51 mV of its taps at tt, ss and ff, with
+at most 1.03 mV of hysteresis, decides within 191 ps of the reference edge, and draws 5.9 to 7.7 µA. Under
+threshold mismatch of 25 mV/√nfin its trip points spread by 38 mV (upper) and 25 mV (lower) one sigma over
+8 seeds at tt (``make window-offset``, schematic), against 63 mV from a tap to vmid. The 2-fin input pairs
+are too small, and the fix is listed in ``signoff/pending``.
+
+Planted faults
+--------------
+
+Four slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
+sign-off to a copy of the project. Each turns a passing row into a failing one.
+
+.. list-table:: Planted faults (the sign-off's faults check on a clean clone, schematic and routed layout)
+   :header-rows: 1
+   :widths: 22 30 18 30
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the slip
+   * - ``sampler_switch_length_slip``
+     - the sampler's track switch drawn 200 nm long for 20 nm, in both devices
+     - ``sample_settle``, settle bench
+     - 0.33 to 0.37 against at least 0.7 (0.80 to 0.83 without it). The model's peaking rises to 2.87 dB at
+       ss, past its 2 dB limit (``doc/notes/faults-model-row.rst``).
+   * - ``buffer_input_ratio_slip``
+     - the buffer's input inverter with its fin counts swapped, 9:6 for 6:9
+     - ``duty_low``, duty bench at ss
+     - 44.41% against at least 47% (55.16% against at most 53% on the high side)
+   * - ``logic_drift_run_short``
+     - the logic's drift run one cycle short, 31 for 32
+     - ``logic_bench``, logic bench
+     - 9 failing cases against none
+   * - ``layout_window_units``
+     - the slow sampler window written in ns (0.46) in a constraint whose times are in ps
+     - ``slack_slow``, flow bench
+     - -0.288 ns against at least 0
+
+Crossings
+---------
+
+Each block deck and the blocks bench were run once, outside CI, at the four crossings of the
+specification's ranges (``make crossings``, schematic and model on schematic measurements). Every row of
+the specification is met at every crossing. ``doc/crossings.rst`` gives every deck's figures.
+
+.. list-table:: Rows at the crossings (blocks bench; the worst value where a row has several)
+   :header-rows: 1
+   :widths: 22 15 15 15 15 18
+
+   * - Row
+     - ss, -40 °C, 0.665 V, R×1.2, C×1.1
+     - ff, 125 °C, 0.665 V, R×0.8, C×0.9
+     - ff, -40 °C, 0.735 V, R×1.2, C×1.1
+     - ss, 125 °C, 0.665 V, R×0.8, C×0.9
+     - Worst margin
+   * - ring_low (GHz)
+     - 1.852
+     - 3.321
+     - 3.485
+     - 2.06
+     - 1.115
+   * - ring_high (GHz)
+     - 6.49
+     - 9.704
+     - 11.75
+     - 6.579
+     - 1.09
+   * - band_overlap (MHz)
+     - 247.2
+     - 331.5
+     - 744.3
+     - 199.6
+     - 199.6
+   * - bandwidth (MHz)
+     - 13.08 to 13.96
+     - 15.71 to 16.63
+     - 16.11 to 17.95
+     - 14.28 to 19.56
+     - 5.08
+   * - peaking (dB)
+     - 0.173
+     - 0
+     - 1.092
+     - 0.033
+     - 0.908
+   * - lock_time (µs)
+     - 1.626
+     - 1.626
+     - 1.626
+     - 1.626
+     - 0.374
+   * - jitter (ps)
+     - 2.53
+     - 2.06
+     - 3.65
+     - 2.04
+     - 1.35
+   * - band, trim at N = 16
+     - 27, 15
+     - 14, 21
+     - 11, 12
+     - 26, 23
+     -
+
+At the crossings three block decks stop on their own operating point at ss cold (buffer, prescaler and
+vtoi_ring, with NaN on clk), although the prescaler divides by 3 there from a uic start. At ff devices with
+slow passives the V-to-I's local slope strays 30.1% from its value at vref, against the block's 25%
+window, while bandwidth and peaking still meet their rows. Both are listed in ``signoff/pending``, with the
+decks that were not run.
 
 Doubled wire load
 -----------------
@@ -361,7 +566,9 @@ Doubled wire load
 Nothing analog is drawn on ASAP7, so the layout's part in Sigwren is its wire load. Every local net carries
 0.15 fF in the sign-off run. The table below gives each row's figure and margin at every corner with that load
 and with every wire load doubled to 0.30 fF (``make wireload``, schematic and model on schematic
-measurements). No row is missed with doubled wires. The largest moves are the highest band at ss, 22 MHz
+measurements, revision 6d2bb0f). That run predates the window block, the settle bench and the drift bench,
+and was not repeated for them. No row is missed with
+doubled wires. The largest moves are the highest band at ss, 22 MHz
 slower because the ring's stage nodes carry more wire, and the spur and step agreement, which move by at most
 0.6 dB and 2.1 points, because calibration picks a slightly different trim and lock voltage with the heavier
 load (trim 21 against 22 at ss). The ring's nodes are loaded mostly by device and bank
@@ -373,6 +580,38 @@ whose open plates settle over about 10 ns, so its reading carries that bias (des
 band that calibration chooses at ss is 29 in both runs.
 
 .. include:: wireload.rst
+
+Plots
+-----
+
+The plots in ``doc/plots`` are small PNGs, each made by the script named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Plot
+     - Content
+     - Made by
+   * - ``tuning_tt.png``, ``tuning_ss.png``, ``tuning_ff.png``
+     - band table and the chosen band's tuning curve at each corner (schematic)
+     - ``make plots``
+   * - ``lock_tt.png``, ``lock_ss.png``, ``lock_ff.png``
+     - phase error and held node of the transistor loop settling at each corner (schematic)
+     - ``make plots``
+   * - ``lock_model.png``
+     - the model's lock from reset at tt, N = 16: calibration states, band, trim and lock bit
+     - ``make drift-plots``
+   * - ``phase_noise_ss.png``
+     - phase noise by source, free-running and in the closed loop, at ss (model estimate)
+     - ``make noise-plot``
+   * - ``drift.png``
+     - held node, band and lock while the die drifts from -40 °C, 0.665 V to 125 °C, 0.735 V, with and
+       without band steps (model)
+     - ``make drift-plots``
+   * - ``logic_routed.png``
+     - the routed calibration logic
+     - ``make -f flow/Makefile image``
 
 Block benches
 -------------
@@ -411,11 +650,15 @@ from the schematic and were run at tt, ss and ff when the blocks were designed.
      - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
    * - johnson
      - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step
+   * - window
+     - upper trip 0.4131 / 0.3926 / 0.4336 V and lower trip 0.2869 / 0.2732 / 0.3014 V (0.59 and 0.41 of
+       VDD within 0.51 mV), decisions within 110 / 191 / 97 ps, peak kick on the held node 0.26 / 0.21 /
+       0.34 mV, 6.6 / 5.9 / 7.7 µA
 
 Run cost
 --------
 
-The closed transistor loop has about 270 BSIM-CMG devices, and ngspice spends nearly all of its time loading
+The closed transistor loop has about 330 BSIM-CMG devices, and ngspice spends nearly all of its time loading
 them. Every transient runs at a 0.993 ps step, since a 3.93 ps step at ff let one failed Newton iteration turn
 every node into NaN. The loop bench runs in two parts after its block measurements:
 
@@ -434,13 +677,16 @@ every node into NaN. The loop bench runs in two parts after its block measuremen
      - 54 reference cycles of settling from loop close and a 16-cycle tail, with the logic through d_cosim
        (``doc/notes/loop-run-length.rst``)
 
-The block measurements run on the oscillator path alone, two ngspice runs at a time (``SIGWREN_WORKERS``),
-and take about 11 minutes of CPU a corner, and the noise view adds about 150 s. In the sign-off run of
-revision 6d2bb0f the loop bench printed ``cpu_s`` of 2505, 2394 and 2566 s at tt, ss and ff, the blocks bench
-812 to 844 s and the duty bench 370 s at ss, over the aims of 25 and 8 minutes. The whole CI run took 2746 s
-of wall time on 8 cores, against the 30 minutes aimed at. On a 2-core machine the same work is about 10,400 s
-of CPU, so it should take 90 to 100 minutes of the 120 that a CI run has (an estimate, not a run). The closed
-loop itself, the loop bench's CPU less its block measurements, takes about 1730, 1850 and 1910 s at ss, tt and
-ff, at the 30 minutes a corner beyond which the specification lets two shorter runs serve. The loop settles
-within 21 cycles at every corner, and the rest of the run is the tail that the logic's lock detector needs, so
-the whole loop stays on transistors and the two-run method with behavioural blocks is not used.
+The block measurements run on the oscillator path alone, two ngspice runs at a time (``SIGWREN_WORKERS``).
+In the sign-off run of revision 2787456 the benches printed these ``cpu_s``: loop 3143, 3055 and 3242 s at tt,
+ss and ff, blocks 876 to 912 s, duty 350 s at ss, flow 578 s, settle 25 to 27 s a corner, drift 26 s and the
+logic bench under 30 s. The loop bench at ss alone on a quieter machine took 2699 s, so about a seventh of
+the figures above is the machine's contention, with 17 or more processes on 8 cores. Each planted fault
+reruns its own row once: the settle bench at three corners, the duty bench at ss, the logic bench and the
+flow, about 1030 s together. The whole CI run of revision 2787456 took 3920 s of wall time on 8 cores (part of it beside
+a two-job mismatch study of the window block), over the 30 minutes aimed at, because each corner's loop bench
+is one run of about 45 minutes. On a 2-core machine the
+same work is about 12,800 s of CPU at the quieter rate, so it should take about 110 of the 120 minutes that a
+CI run has (an estimate, not a run). The loop settles within 21 cycles at every corner, and the rest of the
+run is the tail that the logic's lock detector needs, so the whole loop stays on transistors and the two-run
+method with behavioural blocks is not used.

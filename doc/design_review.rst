@@ -302,3 +302,100 @@ These were found by reading the runs of the new benches. None changes the archit
        tail. The whole CI run took 2746 s on 8 cores, over the 30 minutes aimed at, and is estimated at 90 to
        100 minutes on 2 cores.
      - ``.ci/run`` prints its wall time, and the loop bench ``cpu_s``.
+
+Findings while building the flow, drift tracking, the crossings and the faults
+------------------------------------------------------------------------------
+
+These were found by reading the runs of the window block, the drift case, the flow and the crossings. None
+changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L15
+     - At ff and N = 15 calibration keeps band 0, whose lock point lies 0.103·VDD under vmid, below the lower
+       tap, so STATUS shows step pending from lock with no slower band to step to.
+     - low
+     - None needed. The ff corner is the fastest condition (-40 °C, 0.735 V), so drift can only slow the ring
+       and move the held node up into the window. The lock point is inside the fine window and cal_fail stays
+       clear.
+     - The logic bench's case ``lock_15_ff`` logs step pending, and ``ring_low`` at ff (4.54 GHz, 60 MHz of
+       margin).
+   * - L16
+     - The plan's band step moves the lock point from +0.09·VDD to about -0.06·VDD and the output by about
+       11 UI. On the model at tt the lock point moves from +0.094 to +0.006·VDD.
+     - low
+     - None. On transistors at ss one step moved the held node from 0.263 to 0.337 V and the output by
+       7.86 UI, and the loop settled in 58.8 ns (``make band-step``, schematic). The smaller move leaves more
+       room to the other tap.
+     - ``make band-step`` and the drift bench's ``step_phase_ui_max`` (7.2 UI, model).
+   * - L17
+     - The window comparators have 2-fin input pairs. With 25 mV/√nfin of threshold mismatch (8 seeds at tt,
+       ``make window-offset``, schematic) their trip points spread by 38 mV (upper) and 25 mV (lower) one
+       sigma, and seed 4 put the upper trip 70 mV low, under vmid, against 63 mV from a tap to vmid. Such a
+       part steps the band whenever the lock point sits above vmid, and a step can land past the other
+       comparator's trip and step back.
+     - high
+     - Open. The input pairs and the latch devices must be wider (16 fins for about a third of the spread),
+       which raises the kick onto the held node about eightfold and needs the window deck and the loop's
+       spur to be run again.
+     - ``signoff/pending`` (``window_offset``).
+   * - L18
+     - A clocked comparator on the held node kicks C2. A kick left in the hold phase moves the ring within
+       the cycle and raises the spur.
+     - medium
+     - The comparators evaluate and reset in a pulse inside the sampler's track window, so every kick is
+       shared with C1 and sampled again. The peak kick is at most 0.34 mV and the held part at most
+       0.045 mV (``benches/window.sp``, ff, schematic).
+     - The window deck's kick figures, and the spur row: -60.34 dBc at ss with the window block against
+       -60.35 dBc without it (``signoff sim`` loop at ss).
+   * - L19
+     - A NAND latch loading the comparator outputs gave about 5 mV of hysteresis.
+     - low
+     - Minimum inverters buffer both outputs (``doc/notes/window-latch-load.rst``).
+     - The window deck prints the hysteresis at each corner, within 1.03 mV.
+   * - L20
+     - After synthesis the flow writes the constraint back without ``set_timing_derate`` and
+       ``set_input_transition``, so its repairs saw no derate.
+     - medium
+     - The derate is applied again at every step that times the design, and driving cells replace the
+       input transitions (``doc/notes/flow-canonical-sdc.rst``).
+     - The flow bench times the routed block with the derate: 41 ps of slack at the slow corner and 19 ps at
+       the fast one.
+   * - L21
+     - Half the period on each side of the host port left the combinational read path from ``addr`` to
+       ``rdata`` 218 ps short.
+     - low
+     - A third of the period on each side (``doc/notes/flow-host-budget.rst``).
+     - The flow bench (setup slack 177 ps at the slow corner).
+   * - L22
+     - A fault on a row of the blocks bench reruns about 800 s of CPU at each corner. Aimed at the bandwidth or
+       peaking row, the model-row fault alone would add about 2,400 s and bring a 2-core CI run to about 115
+       of its 120 minutes.
+     - medium
+     - The sampler fault is aimed at the settle bench (about 20 s a corner), whose row ``sample_settle``
+       binds the plan's rule of 70% settling in one sample. The same patch moves the model's peaking to
+       2.87 dB at ss and 1.94 dB at tt (``signoff sim`` blocks on a patched copy, model on schematic
+       measurements).
+     - The sign-off's faults check (4 of 4 caught, 406 s) and ``.ci/run``'s wall time, 3920 s on 8 cores for
+       revision 2787456.
+   * - L23
+     - At ss cold the buffer, prescaler and vtoi_ring decks stop on their operating point with NaN on clk, and
+       at ff devices with slow passives the V-to-I's local slope strays 30.1% from its value at vref against the
+       block's 25% window.
+     - low
+     - Open. From uic the prescaler divides by 3 at ss cold, so the decks need a uic start. Every row of the
+       specification is met at every crossing.
+     - ``make crossings`` (``doc/crossings.rst``) and ``signoff/pending``.
+   * - L24
+     - From uic the window block's own taps charge for about 30 ns, so in the loop bench the comparators read
+       wrong taps for the first cycles.
+     - low
+     - The loop bench starts the taps at 0.59 and 0.41 of VDD.
+     - The loop bench at every corner.

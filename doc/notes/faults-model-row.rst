@@ -1,0 +1,42 @@
+Model-row fault
+===============
+
+The circuit fault that moves a row of the model had to fail a figure, not stop a bench, and it had to
+stay cheap, because the sign-off reruns a fault's row at every corner of the row. Four slips were tried
+on patched copies of the project, each with one ``signoff sim`` run of the blocks bench (schematic, model
+on the schematic measurements).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Slip
+     - Corner
+     - Outcome
+   * - R1 of the filter 120k for 12k
+     - ss
+     - The blocks bench stopped: the sampler's settling run saw a step of 22.8 mV, under the 33 mV it
+       needs to read one. A stop is no catch.
+   * - The V-to-I's degeneration 80k for 8k
+     - tt
+     - Caught by nothing. The converter's gain fell less than the resistor suggests, and the gain trim
+       brought the bandwidth back to 12.0 to 14.0 MHz.
+   * - R2 of the filter 4k for 12k
+     - tt
+     - The detector gain fell from 52.9 to 33.3 mV/rad and the bandwidth to 8.73 to 9.97 MHz, still above
+       8 MHz.
+   * - The sampler's track switch 200 nm long for 20 nm
+     - tt, ss
+     - The settle fraction fell to 0.34 and 0.33, and the model's peaking rose to 1.94 dB at tt and
+       2.87 dB at ss, so the peaking row fails at ss.
+
+The last slip was kept (``tests/faults/sampler_switch_length_slip.patch``). Aimed at the peaking row it
+would rerun the blocks bench at three corners, about 2,400 s of CPU, so it is aimed at the settle bench
+(``benches/settle.py``, about 20 s a corner). Its row ``sample_settle`` holds the plan's rule that one
+sample takes at least 70% of the step, which the peaking depends on. The settle bench reads 0.83 at ss on
+the clean design and 0.33 with the slip.
+
+A detector curve scaled to a fifth of its slope (the first slip's gain, applied to the ss record in the
+model alone) left the model unlocked at N = 16, and the blocks bench then stopped, because the noise view
+needs a lock point. The bench now prints its other figures, says on stderr that the noise view was not
+run, and leaves ``jitter_ps`` out, so the lock and jitter rows fail on their own figures.

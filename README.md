@@ -25,17 +25,20 @@ ref ─►┌─────┐ up ┌─────┐ vpwm ┌─────
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/sigwren.sp`
 connects them. The calibration logic (`rtl/sigwren_logic.sv`, SystemVerilog on the reference clock) takes
 the loop from reset through bias settling, a binary band search and a gain trim to lock, and watches for loss
-of lock. The Python loop model (`model/`) runs the analog part edge by edge around a cycle-exact twin of the
+of lock. While locked, two clocked comparators (the window block) report when the held voltage leaves
+vmid ± 0.09·VDD, and the logic can then step the band toward the centre. The logic goes through the stock
+ASAP7 OpenROAD flow to a routed block (`flow/`). The Python loop model (`model/`) runs the analog part edge by edge around a cycle-exact twin of the
 logic, gives the closed-loop bandwidth and peaking from a sampled linear model at the lock point, and gives
 the phase-step response that is compared with the transistor loop. Every view of the model takes its band
 table, tuning curves and detector gain from the blocks bench at the same corner.
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`make check`) of CI on a clean clone of revision 6d2bb0f,
-with the three corners run side by side on one 8-core machine. Transistor figures are from the schematic (no block is drawn).
-Model figures are from the model on that corner's schematic measurements. For the model rows the worst of
-ratios 15, 16 and 17 is given.
+Every figure below comes from the whole sign-off run (`make check`) of CI on a clean clone of revision 2787456,
+with the three corners run side by side on one 8-core machine. Transistor figures are from the schematic (no
+block is drawn). Model figures are from the model on that corner's schematic measurements. For the model rows
+the worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no analog corner (logic, flow,
+drift) stand under tt. `doc/results.rst` gives every row with its margin.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -47,29 +50,29 @@ ratios 15, 16 and 17 is given.
 | Lock time from reset, search and trim included | 1.63 µs | 1.63 µs | 1.63 µs | at most 2 µs | blocks bench, model |
 | Integrated random jitter, 1 to 100 MHz | 2.17 ps | 2.27 ps | 2.05 ps | at most 5 ps at ss (stretch 4 ps) | blocks bench, model estimate from transistor sensitivities and .noise |
 | Output duty cycle under mismatch, 30 seeds | | 48.15 to 51.56% | | 47 to 53% at ss | duty bench, schematic |
-| Band and trim chosen for N = 16 | 19, 17 | 29, 22 | 1, 15 | none | blocks bench, model |
+| One sample's share of the step on C2 | 0.81 | 0.83 | 0.80 | at least 0.7 (project row) | settle bench, schematic |
 | Transistor loop locked | 1 | 1 | 1 | 1 | loop bench, schematic |
 | Logic's lock bit at the end of the tail (RTL through d_cosim) | 1 | 1 | 1 | equal to locked | loop bench, schematic |
-| Reference spur, settled tail | -63.4 dBc | -60.4 dBc | -66.2 dBc | at most -35 dBc | loop bench, schematic |
+| Reference spur, settled tail | -63.3 dBc | -60.3 dBc | -66.2 dBc | at most -35 dBc | loop bench, schematic |
 | Power, locked, buffer and loads included | 3.19 mW | 2.15 mW | 5.06 mW | at most 12.5 mW at tt | loop bench, schematic |
-| Model against transistors, phase step | 3.0% | 4.5% | 3.8% | at most 20% | loop bench, schematic and model |
-| Settling from a quarter-period phase error | 51 ns | 64 ns | 29 ns | none | loop bench, schematic |
-| Detector gain | 52.9 mV/rad | 49.5 mV/rad | 56.1 mV/rad | none | blocks bench, schematic |
-| Oscillator gain at the lock voltage, N = 16 | 2.91 GHz/V | 3.01 GHz/V | 2.88 GHz/V | none | blocks bench, model on the measured curve |
+| Model against transistors, phase step | 3.0% | 4.6% | 3.8% | at most 20% | loop bench, schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench (cocotb and Icarus) |
-| CPU time of the loop bench, one core | 2505 s | 2394 s | 2566 s | none | loop bench |
+| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns | | | at least 0 | flow bench, routed logic |
+| Routing violations | 0 | | | 0 | flow bench, routed logic |
+| Logic area and cells (reported only) | 246.8 µm², 2195 | | | none | flow bench, routed logic |
+| Lock held through drift from one extreme to the other, with band steps | 1 | | | 1 (project row) | drift bench, model on schematic records |
+| Output phase moved by one band step | | 7.86 UI | | none | `make band-step`, schematic |
 
 The loop bench runs the closed transistor loop for 54 reference cycles from a quarter period off lock and
 reads lock, spur and power from a further 16-cycle tail, while the product logic runs in the same ngspice
 run and watches for lock. Random jitter is an estimate from simulated sensitivities and device noise, with
 flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst` gives it by source). With every wire
-load doubled no row is missed (`doc/wireload.rst`). The whole CI run (`bash .ci/run` on a clean clone) took
-2746 s of wall time.
+load doubled no row is missed (`doc/wireload.rst`, revision 6d2bb0f, before the window block). At the four
+crossings of the specification's ranges every row is met (`doc/crossings.rst`). Four planted faults, one
+in the sampler, one in the buffer, one in the logic and one in the flow's constraint, each fail their row
+in the sign-off. The whole CI run (`bash .ci/run` on a clean clone) took 3920 s of wall time and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`.
 
 ![Closed transistor loop at tt](doc/plots/lock_tt.png)
-
-The logic's OpenROAD flow and its slack, the planted faults, the crossings and drift tracking are not built
-yet and stand in `signoff/pending` with the rest of the open work.
 
 ## Running it
 
@@ -83,6 +86,13 @@ yet and stand in `signoff/pending` with the rest of the open work.
 | `make logic` | the logic's cocotb bench on Icarus and its reset test |
 | `make wireload` | every bench at tt, ss and ff with every wire load doubled, beside the last sign-off run, written to `doc/wireload.rst` |
 | `make noise-plot` | phase noise by source at ss (`doc/plots/phase_noise_ss.png`) from a blocks run at ss |
+| `make -f flow/Makefile` | the logic through the stock ASAP7 OpenROAD flow into `build/flow` (the flow bench runs it from an empty folder) |
+| `make drift-tables` | the transistor records of the four extremes of temperature and supply, `tests/cases/drift_*.json` |
+| `make drift` | the drift cases on the model from those records, with and without band steps |
+| `make band-step` | one band step of the closed transistor loop at ss |
+| `make crossings` | every block deck and the blocks bench at the four crossings, written to `doc/crossings.rst` |
+| `make window-offset CORNER=tt` | the window comparators' trip points over eight mismatch seeds |
+| `make results` | the datasheet's results table, `doc/results.rst`, from the last sign-off run |
 
 `make check` is the test command: `pytest` on the measurement code, the model and the logic's twin, then
 `signoff run signoff/sigwren.toml`. `make deck BENCH=ring CORNER=ss` runs one block bench at one corner,
@@ -91,15 +101,21 @@ last loop run. The records in `tests/cases/` are generated by `make tables` and 
 
 ## Known limitations
 
-The loop bench takes about 43 minutes of CPU at ff and the blocks bench about 14, against aims of 25 and 8, so
-the sign-off run is longer than the 30 minutes aimed at. Most of it is the closed loop on the whole top level
-at a 0.993 ps step, which runs 70 cycles so that the logic's lock detector sees 64 good ones
+The loop bench takes about 40 minutes of CPU a corner and the blocks bench about 13, so the sign-off run
+is longer than the 30 minutes aimed at. Most of it is the closed loop on the whole top level at a 0.993 ps
+step, which runs 70 cycles so that the logic's lock detector sees 64 good ones
 (`doc/notes/loop-run-length.rst`).
 
-A calibration holds only near the temperature and supply it was made at. Calibrated at -40 °C and 0.665 V,
-the chosen band can no longer reach 5 GHz at 125 °C (`make drift`, schematic), because the
-resistor-referenced bias lets the ring move by more than its fine window. The window comparators and the
-band step that track drift are not built yet.
+One calibration holds only near its own temperature and supply, because the ring of one band moves 21 to 26%
+with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
+of temperature and supply (model on transistor records, comparators at their nominal trip points), but each
+step moves the transmit clock by several UI, so steps are taken only while CTRL's step-enable bit is set.
+Under threshold mismatch the comparators' trip points spread by 25 to 38 mV one sigma against 63 mV from a
+tap to vmid (`make window-offset`), so their input pairs must be made wider.
+
+At the crossings of the specification's ranges every row is met, while three block decks stop on their own
+operating point at ss cold and the V-to-I's local slope leaves its 25% window at ff devices with slow
+passives (`doc/crossings.rst`).
 
 ## Sign-off
 
@@ -113,4 +129,6 @@ and CI prints that list.
 - `doc/datasheet.rst`: ports, figures with their source and corner, and the run cost
 - `doc/design_review.rst`: the review findings with the run that covers each
 - `doc/wireload.rst`: each row's margin at every corner with every wire load doubled, generated by `make wireload`
+- `doc/crossings.rst`: every block deck and row at the four crossings, generated by `make crossings`
+- `doc/results.rst`: every row at every corner with its margin and source, generated by `make results`
 - `doc/notes/`: design failures met on the way, with cause and fix
