@@ -76,13 +76,8 @@ def phase_moved(edges, period, before, after, least=4):
 
 def cycle_levels(time, value, edges, vdd, lead):
     """Logic level of value at lead before each edge. A level within a tenth of vdd of neither rail fails."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = measure._trace(time, value)
     edges = np.asarray(edges, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
     if edges.size == 0:
         raise MeasureError("no edges to sample at")
     instants = edges - lead
@@ -98,13 +93,8 @@ def cycle_levels(time, value, edges, vdd, lead):
 
 # scenario from the model
 
-def lock_point(params, plant, band, trim, fref, ratio=RATIO, steps=60):
-    """Held voltage at which the band runs at ratio times fref, None outside vlo to vhi."""
-    target = ratio * fref
-    low, high = params.vlo, params.vhi
-    error = lambda volts: plant.oscillator.frequency(band, trim, volts) - target  # noqa: E731
-    if error(low) * error(high) > 0:
-        return None
+def bisect(error, low, high, steps):
+    """Root of error between low and high, whose signs differ there."""
     for _ in range(steps):
         middle = (low + high) / 2
         if error(low) * error(middle) <= 0:
@@ -112,6 +102,15 @@ def lock_point(params, plant, band, trim, fref, ratio=RATIO, steps=60):
         else:
             low = middle
     return (low + high) / 2
+
+
+def lock_point(params, plant, band, trim, fref, ratio=RATIO, steps=60):
+    """Held voltage at which the band runs at ratio times fref, None outside vlo to vhi."""
+    target = ratio * fref
+    error = lambda volts: plant.oscillator.frequency(band, trim, volts) - target  # noqa: E731
+    if error(params.vlo) * error(params.vhi) > 0:
+        return None
+    return bisect(error, params.vlo, params.vhi, steps)
 
 
 def drift_for(params, plant, band, trim, level, ratio=RATIO, steps=50):
@@ -132,14 +131,7 @@ def drift_for(params, plant, band, trim, level, ratio=RATIO, steps=50):
             break
     if bracket is None:
         return None
-    low, high = bracket
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if error(low) * error(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return bisect(error, *bracket, steps)
 
 
 def scenario(record, ratio=RATIO):

@@ -353,7 +353,7 @@ edge at ss and 200 ps at ff). The Johnson count is asynchronous and only its ske
 folder and times the routed block at the platform's slow and fast corners one at a time, with the
 parasitics extracted from the routing and a 5% derate.
 
-.. list-table:: Routed logic (flow bench, routed layout with extracted parasitics)
+.. list-table:: Routed logic (flow bench of the sign-off run of revision 2787456, routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 40 20 20
 
@@ -395,7 +395,7 @@ parameter on a straight line between the two extremes' records, along both diago
 directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The model's comparators trip
 exactly at their taps.
 
-.. list-table:: Drift cases (model on schematic records, typical process, N = 16)
+.. list-table:: Drift cases (drift bench of the sign-off run of revision 2787456 and ``make drift``, model on schematic records, typical process, N = 16)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -462,7 +462,7 @@ Planted faults
 Four slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
 sign-off to a copy of the project. Each turns a passing row into a failing one.
 
-.. list-table:: Planted faults (the sign-off's faults check on a clean clone, schematic and routed layout)
+.. list-table:: Planted faults (the faults check of the sign-off run of revision 2787456, schematic and routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 22 30 18 30
 

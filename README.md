@@ -57,8 +57,8 @@ drift) stand under tt. `doc/results.rst` gives every row with its margin.
 | Power, locked, buffer and loads included | 3.19 mW | 2.15 mW | 5.06 mW | at most 12.5 mW at tt | loop bench, schematic |
 | Model against transistors, phase step | 3.0% | 4.6% | 3.8% | at most 20% | loop bench, schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench (cocotb and Icarus) |
-| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns | | | at least 0 | flow bench, routed logic |
-| Routing violations | 0 | | | 0 | flow bench, routed logic |
+| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns | | | at least 0 | flow bench, routed logic with extracted parasitics |
+| Routing violations | 0 | | | 0 | flow bench, routed logic with extracted parasitics |
 | Logic area and cells (reported only) | 246.8 µm², 2195 | | | none | flow bench, routed logic |
 | Lock held through drift from one extreme to the other, with band steps | 1 | | | 1 (project row) | drift bench, model on schematic records |
 | Output phase moved by one band step | | 7.86 UI | | none | `make band-step`, schematic |
