@@ -77,6 +77,8 @@ def measure_record(corner, band=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="measure the tuning curve of this band in place of the model's")
+    parser.add_argument("--noise-at", default="", help="comma-separated corners that run the noise view; "
+                                                        "every corner when not given")
     args = parser.parse_args()
     corner = runs.Corner()
     record, extras, calibration = measure_record(corner, args.band)
@@ -96,7 +98,11 @@ def main():
 
     # A loop that never locks has no lock point for the noise view. Its lock rows fail on their own
     # figures, and jitter_ps is left out so that its row fails too.
-    if evaluated.get(f"locked_{RATIO}"):
+    noise_corners = [name for name in args.noise_at.split(",") if name]
+    if noise_corners and corner.name not in noise_corners:
+        print(f"blocks bench: the noise view runs at {', '.join(noise_corners)} only, so jitter_ps is not given "
+              f"at {corner.name}")
+    elif evaluated.get(f"locked_{RATIO}"):
         figures.update(noise_figures(corner, record, evaluated))
         (corner.folder / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
         print(model_noise.CAVEAT)

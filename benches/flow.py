@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MAKEFILE = ROOT / "flow" / "Makefile"
 DESIGN = "sigwren_logic"
 CORNERS = ("slow", "fast")
+POWER_CORNER = "typical"
 NUM_CORES = 2
 FLOW_LIMIT_S = 2400
 TIMING_LIMIT_S = 300
@@ -24,6 +25,15 @@ COUNT = re.compile(r"^sigwren cells (\d+)$")
 AREA = re.compile(r"^sigwren area (\d+(?:\.\d+)?)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTED = "[INFO DRT-0198] Complete detail routing."
+
+UNIT_SCALE_MW = {"Watts": 1e3, "mW": 1.0, "uW": 1e-3}
+POWER_UNIT = re.compile(r"^\s+Power\s+Power\s+Power\s+Power\s+\((\S+)\)$")
+POWER_ROW = re.compile(r"^(Sequential|Combinational|Clock|Macro|Pad|Total)((?:\s+\S+){4})\s+\d+(?:\.\d+)?%$")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_PARTS = ("internal", "switching", "leakage")
+CLOCK = re.compile(r"^sigwren clock (\S+) period (\S+)$")
+ACTIVITY = re.compile(r"^sigwren activity (\S+) duty (\S+)$")
+UNMODELLED = re.compile(r"^sigwren cells without model (\d+)$")
 
 
 class BenchError(Exception):
@@ -83,6 +93,77 @@ def worst_slack(figures):
     return min(figures["setup_ns"], figures["hold_ns"])
 
 
+def parse_power(text, corner=POWER_CORNER):
+    """Power of the routed block in mW, by part, and the activity per reference cycle that it assumes."""
+    lines = text.splitlines()
+    if f"sigwren corner {corner}" not in lines:
+        raise BenchError(f"power at {corner}: no report for this corner")
+
+    time_units = [match.group(1) for match in map(UNIT.match, lines) if match]
+    clocks = [match.groups() for match in map(CLOCK.match, lines) if match]
+    if len(time_units) != 1 or time_units[0] not in UNIT_SCALE_NS or len(clocks) != 1:
+        raise BenchError(f"power at {corner}: clock period not read ({time_units}, {clocks})")
+    try:
+        period = float(clocks[0][1]) * UNIT_SCALE_NS[time_units[0]]
+    except ValueError:
+        period = math.nan
+    if not (math.isfinite(period) and period > 0):
+        raise BenchError(f"power at {corner}: clock period not read from {clocks[0]}")
+
+    activities = [match.groups() for match in map(ACTIVITY.match, lines) if match]
+    try:
+        (activity, duty), = activities
+        activity, duty = float(activity), float(duty)
+    except ValueError:
+        raise BenchError(f"power at {corner}: activity not read ({activities})")
+    if not (0 < activity <= 2 and 0 < duty < 1):
+        raise BenchError(f"power at {corner}: activity {activity} at duty {duty} is out of range")
+
+    counts = [int(match.group(1)) for match in map(UNMODELLED.match, lines) if match]
+    if len(counts) != 1:
+        raise BenchError(f"power at {corner}: count of cells without a model not read")
+    if counts[0]:
+        raise BenchError(f"power at {corner}: {counts[0]} cells have no model in the libraries")
+
+    try:
+        start = lines.index("sigwren power")
+    except ValueError:
+        raise BenchError(f"power at {corner}: no power section")
+    units = [match.group(1) for match in map(POWER_UNIT.match, lines[start + 1:]) if match]
+    if len(units) != 1 or units[0] not in UNIT_SCALE_MW:
+        raise BenchError(f"power at {corner}: power unit not read ({units})")
+    scale = UNIT_SCALE_MW[units[0]]
+
+    # every row of the table must read, and the groups must add up to the total
+    rows = {}
+    for line in lines[start + 1:]:
+        name = line.split(" ", 1)[0]
+        if name not in POWER_GROUPS + ("Total",):
+            continue
+        match = POWER_ROW.match(line)
+        try:
+            values = [float(value) * scale for value in match.group(2).split()]
+        except (AttributeError, ValueError):
+            raise BenchError(f"power at {corner}: row not read from {line!r}")
+        if name in rows or not all(math.isfinite(value) and value >= 0 for value in values):
+            raise BenchError(f"power at {corner}: row not read from {line!r}")
+        rows[name] = values
+    missing = [name for name in POWER_GROUPS + ("Total",) if name not in rows]
+    if missing:
+        raise BenchError(f"power at {corner}: no row for " + ", ".join(missing))
+
+    internal, switching, leakage, total = rows["Total"]
+    if total <= 0:
+        raise BenchError(f"power at {corner}: total power is not positive")
+    sums = [sum(rows[name][column] for name in POWER_GROUPS) for column in range(4)]
+    sums.append(internal + switching + leakage)
+    for value, expected in zip(sums, rows["Total"] + [total]):
+        if not math.isclose(value, expected, rel_tol=1e-3, abs_tol=1e-4 * total):
+            raise BenchError(f"power at {corner}: the power table does not add up")
+    return {"total_mw": total, "internal_mw": internal, "switching_mw": switching,
+            "leakage_mw": leakage, "activity": activity, "duty": duty, "period_ns": period}
+
+
 def parse_route(text):
     """The detailed router's last count of violations; a log that never finished routing fails."""
     if ROUTED not in text:
@@ -126,6 +207,9 @@ def main():
         text = run(make + [f"timing_{corner}"], work / f"timing_{corner}.log", TIMING_LIMIT_S)
         timing[corner] = parse_timing(text, corner)
 
+    text = run(make + [f"power_{POWER_CORNER}"], work / f"power_{POWER_CORNER}.log", TIMING_LIMIT_S)
+    power = parse_power(text)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow_wall_s = {time.monotonic() - start:.0f}")
     for corner in CORNERS:
@@ -136,6 +220,12 @@ def main():
     print(f"route_violations = {violations}")
     print(f"logic_area_um2 = {timing['slow']['area_um2']:.2f}")
     print(f"logic_cells = {timing['slow']['cells']}")
+    print(f"logic_power_mw = {power['total_mw']:.5f}")
+    for part in POWER_PARTS:
+        print(f"logic_power_{part}_mw = {power[part + '_mw']:.5f}")
+    print(f"logic_power_activity = {power['activity']:g}")
+    print(f"logic_power_duty = {power['duty']:g}")
+    print(f"logic_power_clock_ns = {power['period_ns']:.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 

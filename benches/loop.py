@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor bench of Sigwren at one corner, at the codes that the model's calibration chooses,
-with the product logic watching for lock."""
+"""Closed-loop bench of Sigwren at one corner, from the codes that the model's calibration chooses, with the
+product logic watching for lock. The settling runs on a behavioural ring and divider fitted to this corner's
+tuning runs, then two runs of ten reference cycles on the whole transistor loop start from its lock point."""
 import argparse
+import copy
 import json
 import math
 import re
@@ -24,13 +26,19 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIO = 16
 SETTLE_CYCLES = 54
 TAIL_CYCLES = 16
-STEP_CYCLES = 20
+CHECK_CYCLES = 10
+STEP_START = 0.25
+CLOSE_LEAD = 200e-12
+KICK_WINDOW = 0.5e-9
 RESET_RELEASE = 6.4e-9
+KICK_STOP = RESET_RELEASE + TREF
 ERROR_BAND = 0.02
+FIT_MISS = 0.005
 STATUS_BITS = 8
 STATUS_NODES = [f"logic_status{bit}" for bit in range(STATUS_BITS)]
-VECTORS = ["v(ref)", "v(fdiv)", "v(clk_p)", "v(xdut.vhold)", "v(xdut.vrc)", "i(vdd)"]
-VECTORS += [f"v({node})" for node in STATUS_NODES]
+SETTLE_VECTORS = ["v(ref)", "v(fdiv)", "v(xdut.vhold)", "v(xdut.vrc)"] + [f"v({node})" for node in STATUS_NODES]
+CHECK_VECTORS = SETTLE_VECTORS + ["v(clk_p)", "i(vdd)"]
+OSCILLATOR_BLOCKS = ("ring", "buffer", "prescaler", "swallow", "johnson")
 
 # logic in the loop
 LOGIC_SOURCES = [ROOT / "benches/loop_logic.sv", ROOT / "rtl/sigwren_logic.sv"]
@@ -54,15 +62,58 @@ def ratio_bits(ratio):
     return codes[ratio]
 
 
-def stand_in(corner, names):
-    """Swap blocks for their behavioural stand-ins, for a settling study by hand."""
-    for name in names:
-        block = re.compile(rf"^\.subckt {name}\b.*?^\.ends {name}\b[^\n]*\n", re.S | re.M | re.I)
-        if not block.search(corner.netlist):
-            raise BenchError(f"no block {name} to stand in for")
-        corner.netlist = block.sub("", corner.netlist)
-        corner.netlist += (ROOT / f"benches/behavioural/{name}.sp").read_text()
-        print(f"loop bench: {name} is a behavioural stand-in", file=sys.stderr)
+# behavioural ring and divider
+
+def oscillator_fit(tuning, ratio=RATIO):
+    """Cubic of the ring frequency in GHz against the starving gate voltage vn, over every slot of the tuning
+    runs of one band, and the largest miss of a measured slot as a share of its frequency."""
+    starving = tuning.get("starving")
+    if not starving:
+        raise BenchError("the tuning record holds no starving gate voltages")
+    vn = np.asarray(starving["vn_v"], dtype=float)
+    ghz = np.asarray(starving["hz"], dtype=float) / 1e9
+    if vn.size < 6 or vn.shape != ghz.shape or not (np.all(np.isfinite(vn)) and np.all(np.isfinite(ghz))):
+        raise BenchError(f"the tuning record holds {vn.size} unusable starving readings")
+    order = np.argsort(vn)
+    vn, ghz = vn[order], ghz[order]
+    if np.any(np.diff(ghz) <= 0):
+        raise BenchError("the ring frequency does not rise with vn over the tuning slots")
+    centre = float(np.mean(vn))
+    coefficients = np.polyfit(vn - centre, ghz, 3)[::-1]
+    fitted = np.polyval(coefficients[::-1], vn - centre)
+    miss = float(np.max(np.abs(fitted / ghz - 1)))
+    if miss > FIT_MISS:
+        raise BenchError(f"the cubic misses a tuning slot by {100 * miss:.2f}%, more than {100 * FIT_MISS:.1f}%")
+    ends = [float(vn[0]), float(vn[-1])]
+    slopes = [float(np.polyval(np.polyder(coefficients[::-1]), end - centre)) for end in ends]
+    parameters = {"ratio": ratio, "vn_low": ends[0], "vn_high": ends[1], "vn_centre": centre,
+                  "c0": coefficients[0], "c1": coefficients[1], "c2": coefficients[2], "c3": coefficients[3],
+                  "slope_low": slopes[0], "slope_high": slopes[1]}
+    return parameters, miss
+
+
+def behavioural_top(top, parameters):
+    """The top level with the ring, buffer and divider replaced by the behavioural oscillator."""
+    for name in OSCILLATOR_BLOCKS:
+        line = re.compile(rf"^X{name}\s[^\n]*\b{name}\s*\n", re.M | re.I)
+        if len(line.findall(top)) != 1:
+            raise BenchError(f"the top level does not hold exactly one instance of {name}")
+        top = line.sub("", top)
+    settings = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+    instance = ("Xoscillator vn vp rst fdiv phase0 phase1 phase2 phase3 phase4 clk_p clk_n vdd vss oscillator\n"
+                f"+ {settings}\n")
+    ending = re.compile(r"^\.ends sigwren\b", re.M | re.I)
+    if len(ending.findall(top)) != 1:
+        raise BenchError("the top level has no single .ends sigwren")
+    return ending.sub(lambda match: instance + match.group(0), top)
+
+
+def behavioural_corner(corner, parameters):
+    """A copy of the corner whose runs use the behavioural oscillator; its CPU counts with the corner's."""
+    stand_in = copy.copy(corner)
+    stand_in.top = behavioural_top(corner.top, parameters)
+    stand_in.netlist = corner.netlist + "\n" + (ROOT / "benches/behavioural/oscillator.sp").read_text()
+    return stand_in
 
 
 # logic in the loop
@@ -80,19 +131,20 @@ def logic_timing(first_owned):
     return close_cycles, first_judged + LOCK_RUN - 1 - first_owned
 
 
-def logic_build(corner, band, trim, close_cycles, release):
+def logic_build(corner, name, band, trim, close_cycles, release, warm):
     """Compile the wrapper and the product logic for d_cosim, with the codes and waits of this run. The
-    sequencer's waits are cut short because the bench holds the codes and closes the loop itself, while the
-    lock detector keeps its product settings."""
+    sequencer's waits are cut short because the bench holds the codes and closes the loop itself. A warm
+    start begins the lock detector's run one good cycle short of lock, for a run that starts in lock."""
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
-    target = corner.folder.resolve() / "loop_logic.vvp"
+    target = corner.folder.resolve() / f"{name}_logic.vvp"
     target.unlink(missing_ok=True)
-    settings = {"BAND": band, "TRIM": trim, "CLOSE_CYCLES": close_cycles, "RELEASE_PS": round(release * 1e12)}
+    settings = {"BAND": band, "TRIM": trim, "CLOSE_CYCLES": close_cycles, "RELEASE_PS": round(release * 1e12),
+                "WARM": int(warm)}
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target)]
-    command += [f"-Ploop_logic.{name}={value}" for name, value in settings.items()]
+    command += [f"-Ploop_logic.{key}={value}" for key, value in settings.items()]
     result = subprocess.run(command + [str(path) for path in LOGIC_SOURCES], capture_output=True, text=True)
-    (corner.folder / "loop_logic.log").write_text(result.stdout + result.stderr)
+    (corner.folder / f"{name}_logic.log").write_text(result.stdout + result.stderr)
     if result.returncode or not target.is_file():
         raise BenchError(f"iverilog failed on the loop logic: {(result.stderr.strip() or 'no output')[:300]}")
     return target
@@ -137,11 +189,11 @@ def logic_status(data, vdd):
 
 # top level
 
-def loop_body(corner, band, trim, vhold, first_edge, close_at, ratio=RATIO, logic=None):
+def loop_body(corner, band, trim, vhold, first_edge, close_at, vrc=None, logic=None, behavioural=False):
     """The whole IP from power-up at fixed codes. The divider leaves reset at RESET_RELEASE; close_at None
     leaves the loop open, and first_edge None holds the reference low. logic, when given, is the compiled
     logic that watches the run."""
-    ratio0, ratio1 = ratio_bits(ratio)
+    ratio0, ratio1 = ratio_bits(RATIO)
     static = dict(zip([f"band{i}" for i in range(5)], bits(band, 5)))
     static.update(zip([f"trim{i}" for i in range(5)], bits(trim, 5)))
     static.update(ratio0=ratio0, ratio1=ratio1, cal=0, bias_en=1, sel_lo=0, sel_mid=0, sel_hi=0)
@@ -159,10 +211,12 @@ def loop_body(corner, band, trim, vhold, first_edge, close_at, ratio=RATIO, logi
     body += "".join(f"Cload_phase{bit} phase{bit} 0 {{0.5f*cfactor}}\n" for bit in range(5))
     if logic is not None:
         body += logic_body(logic)
-    body += runs.ladder_ic(corner.vdd, "xdut.") + f".ic v(xdut.vhold)={vhold:.5f} v(xdut.vrc)={vhold:.5f}\n"
-    body += window_ic(corner.vdd)
-    body += runs.sampler_ic(corner.vdd, "xdut.") + johnson_ic(corner.vdd)
-    return body + runs.ring_kick(corner.vdd, "xdut.")
+    held = vhold if vrc is None else vrc
+    body += runs.ladder_ic(corner.vdd, "xdut.") + f".ic v(xdut.vhold)={vhold:.5f} v(xdut.vrc)={held:.5f}\n"
+    body += window_ic(corner.vdd) + runs.sampler_ic(corner.vdd, "xdut.")
+    if behavioural:
+        return body + ".ic v(xdut.xoscillator.phase)=0\n"
+    return body + johnson_ic(corner.vdd) + runs.ring_kick(corner.vdd, "xdut.")
 
 
 def window_ic(vdd):
@@ -194,100 +248,198 @@ def reference_start(fdiv, start_error):
     return first_edge, owner
 
 
-def closed_loop(corner, band, trim, vhold, lock_phase, cycles):
-    """Pre-run with the loop open, then the closed loop from a quarter period ahead of the lock phase."""
+def divider_edges(corner, name, band, trim, vhold, behavioural=False):
+    """The divider's first edges after reset with the loop open and the reference held low."""
     stop = RESET_RELEASE + 3 * TREF
-    data = corner.run("loop_pre", loop_body(corner, band, trim, vhold, None, None), ["v(fdiv)"], stop)
+    body = loop_body(corner, band, trim, vhold, None, None, behavioural=behavioural)
+    data = corner.run(name, body, ["v(fdiv)"], stop)
     fdiv = measure.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     fdiv = fdiv[fdiv > RESET_RELEASE]
     if fdiv.size < 3:
-        raise BenchError(f"loop_pre: the divider gave {fdiv.size} edges after reset, fewer than 3")
+        raise BenchError(f"{name}: the divider gave {fdiv.size} edges after reset, fewer than 3")
+    return fdiv
 
-    # The reference runs from before the release, so the PFD's last event ahead of the first divider edge
-    # is a reference edge and it starts on the UP side.
-    start_error = lock_phase * TREF - TREF / 4
-    if start_error < 0.05 * TREF:
-        raise BenchError(f"lock phase {lock_phase:.2f} of a period leaves no room for the start")
+
+def closed_job(corner, name, codes, start, fdiv, start_error, cycles, warm, behavioural=False):
+    """One closed-loop run: the reference placed to give start_error at the third divider edge, the loop closed
+    CLOSE_LEAD ahead of the reference edge that owns the first one, and the logic compiled for it."""
+    band, trim = codes
+    vhold, vrc = start
+    if not 0.05 * TREF <= start_error < 0.95 * TREF:
+        raise BenchError(f"{name}: a start error of {start_error / TREF:.2f} of a period leaves no room")
     first_edge, owner = reference_start(fdiv, start_error)
-    close_at = first_edge + owner[0] * TREF - 200e-12
-    stop = close_at + (cycles + 0.8) * TREF
-
-    # logic watching the closed loop
+    close_at = first_edge + owner[0] * TREF - CLOSE_LEAD
     close_cycles, lock_edge = logic_timing(int(owner[0]))
+    if warm:
+        lock_edge -= LOCK_RUN - 1
     if lock_edge >= cycles:
-        print(f"loop bench: the logic can show lock at reference edge {lock_edge} after closing at the "
-              f"earliest, past the run's {cycles}", file=sys.stderr)
-    program = logic_build(corner, band, trim, close_cycles, first_edge - RESET_LEAD)
-
-    body = loop_body(corner, band, trim, vhold, first_edge, close_at, logic=program)
-    data = corner.run("loop", body, VECTORS, stop)
-    logic_log_check((corner.folder / "loop.log").read_text())
-    half = corner.vdd / 2
-    edges = {name: measure.crossings(data["time"], data[f"v({name})"], half) for name in ("ref", "fdiv", "clk_p")}
-    return edges, data, close_at
+        raise BenchError(f"{name}: the logic can show lock at reference edge {lock_edge} after closing at the "
+                         f"earliest, past the run's {cycles}")
+    program = logic_build(corner, name, band, trim, close_cycles, first_edge - RESET_LEAD, warm)
+    body = loop_body(corner, band, trim, vhold, first_edge, close_at, vrc, program, behavioural)
+    vectors = SETTLE_VECTORS if behavioural else CHECK_VECTORS
+    return (name, body, vectors, close_at + (cycles + 0.8) * TREF), close_at
 
 
-def analyse(vdd, edges, supply, closed, settle_cycles=SETTLE_CYCLES, tail_cycles=TAIL_CYCLES):
-    """Lock, settling, spur and power. The tail is the tail_cycles that follow settle_cycles after closing."""
+def closed_edges(corner, name, data):
+    logic_log_check((corner.folder / f"{name}.log").read_text())
+    names = ("ref", "fdiv") + (() if "v(clk_p)" not in data else ("clk_p",))
+    return {edge: measure.crossings(data["time"], data[f"v({edge})"], corner.vdd / 2) for edge in names}
+
+
+def after_close(edges, closed, count):
     reference = edges["ref"][edges["ref"] > closed]
-    if reference.size < settle_cycles + tail_cycles + 1:
-        raise BenchError(f"the run holds {reference.size} reference edges after closing, "
-                         f"fewer than {settle_cycles + tail_cycles + 1}")
-    tail = reference[settle_cycles: settle_cycles + tail_cycles + 1]
+    if reference.size < count + 1:
+        raise BenchError(f"the run holds {reference.size} reference edges after closing, fewer than {count + 1}")
+    return reference[: count + 1]
+
+
+# settling run, behavioural ring and divider
+
+def settling_run(corner, calibration, parameters):
+    """From a quarter period ahead of the model's lock phase until the logic shows lock. Lock and the lock point
+    are read from the tail, the last TAIL_CYCLES cycles."""
+    stand_in = behavioural_corner(corner, parameters)
+    codes = (calibration["band"], calibration["trim"])
+    vlock = calibration["vlock_v"]
+    fdiv = divider_edges(stand_in, "settle_pre", *codes, vlock, behavioural=True)
+    start_error = calibration["lock_phase"] * TREF - TREF / 4
+    cycles = SETTLE_CYCLES + TAIL_CYCLES
+    job, closed = closed_job(stand_in, "settle", codes, (vlock, vlock), fdiv, start_error, cycles, False, True)
+    data = stand_in.run(*job)
+    edges = closed_edges(stand_in, "settle", data)
+    figures, start = settle_figures(data, edges, closed)
+    figures.update({f"settle_{name}": value for name, value in logic_status(data, corner.vdd).items()})
+    return figures, start
+
+
+def settle_figures(data, edges, closed):
+    """Lock and the lock point from the tail, the settling time from the whole run."""
+    reference = after_close(edges, closed, SETTLE_CYCLES + TAIL_CYCLES)
+    tail = reference[SETTLE_CYCLES:]
     locked, mean_error, deviation = measure.lock_test(tail, edges["fdiv"], TREF, ERROR_BAND)
-
-    times, errors = measure.phase_errors(reference[: settle_cycles + tail_cycles + 1], edges["fdiv"])
+    times, errors = measure.phase_errors(reference, edges["fdiv"])
+    figures = {"settle_locked": int(locked), "settle_lock_phase_pct": 100 * mean_error / TREF,
+               "settle_deviation_pct": 100 * deviation / TREF, "settle_initial_error_pct": 100 * errors[0] / TREF}
     try:
-        settled = measure.settle_time(times, errors, mean_error, ERROR_BAND * TREF) - closed
+        figures["settle_ns"] = (measure.settle_time(times, errors, mean_error, ERROR_BAND * TREF) - closed) * 1e9
     except MeasureError as error:
-        print(f"loop bench: no settle time ({error})", file=sys.stderr)
-        settled = None
+        print(f"loop bench: no settle time in the settling run ({error})", file=sys.stderr)
+    # vrc as it stands where a later run closes the loop, CLOSE_LEAD ahead of a reference edge
+    ahead = np.interp(tail[1:] - CLOSE_LEAD, data["time"], data["v(xdut.vrc)"])
+    start = {"vhold": measure.average(data["time"], data["v(xdut.vhold)"], tail[0], tail[-1]),
+             "vrc": float(np.mean(ahead)), "lock_error": mean_error}
+    figures.update(settle_vhold_v=start["vhold"], settle_vrc_v=start["vrc"])
+    return figures, start
 
-    clock = measure.window(edges["clk_p"], tail[0], tail[-1])
-    figures = {"locked": int(locked)}
-    if settled is not None:
-        figures["settle_ns"] = settled * 1e9
-    figures.update({
-        "spur_dbc": measure.spur_dbc(clock, FREF),
-        "power_mw": -vdd * measure.average(supply["time"], supply["i(vdd)"], tail[0], tail[-1]) * 1e3,
-        "lock_error_pct": 100 * mean_error / TREF,
-        "phase_deviation_pct": 100 * deviation / TREF,
-        "output_ghz": 1 / measure.mean_period(clock) / 1e9,
-        "initial_error_pct": 100 * errors[0] / TREF,
-    })
+
+# transistor runs
+
+def start_kick(corner, codes, vhold):
+    """How far the held node moves from its .ic by the time the loop closes, while the V-to-I converter powers
+    up from uic, read from an open-loop run. The input pair's gate charge lifts it by tens of mV within the
+    first nanosecond, and it drifts a few mV more as the bias settles."""
+    data = corner.run("check_kick", loop_body(corner, *codes, vhold, None, None), ["v(xdut.vhold)"], KICK_STOP)
+    return measure.average(data["time"], data["v(xdut.vhold)"], KICK_STOP - KICK_WINDOW, KICK_STOP) - vhold
+
+
+def check_runs(corner, calibration, start):
+    """Ten reference cycles of the whole transistor loop from the settling run's lock point: one at its lock
+    phase, for spur and power, and one a quarter period ahead of it, for the step response. The held node
+    starts low by its power-up kick, so that it reaches the lock point as the runs begin."""
+    codes = (calibration["band"], calibration["trim"])
+    kick = start_kick(corner, codes, start["vhold"])
+    held = (start["vhold"] - kick, start["vrc"])
+    fdiv = divider_edges(corner, "check_pre", *codes, held[0])
+    hold_job, hold_closed = closed_job(corner, "hold", codes, held, fdiv, start["lock_error"], CHECK_CYCLES, True)
+    step_error = start["lock_error"] - STEP_START * TREF
+    step_job, step_closed = closed_job(corner, "step", codes, held, fdiv, step_error, CHECK_CYCLES, True)
+    hold, step = corner.run_all([hold_job, step_job])
+    return kick, (hold, closed_edges(corner, "hold", hold), hold_closed), (step, closed_edges(corner, "step", step),
+                                                                            step_closed)
+
+
+def ring_counts(reference, fdiv, clock):
+    """Divider edges in each reference cycle, and ring edges in each whole divided period among them."""
+    per_cycle = measure.edges_per_cycle(reference, fdiv)
+    inside = measure.window(fdiv, reference[0], reference[-1])
+    if inside.size < 2:
+        raise BenchError("fewer than two divider edges in the checked cycles")
+    return per_cycle, np.diff(np.searchsorted(clock, inside))
+
+
+def check_figures(name, vdd, data, edges, closed, lock_error):
+    """Counts, the phase error against the settling run's lock phase, and the held node's move."""
+    reference = after_close(edges, closed, CHECK_CYCLES)
+    per_cycle, ring = ring_counts(reference, edges["fdiv"], edges["clk_p"])
+    _, errors = measure.phase_errors(reference[:-1], edges["fdiv"])
+    if errors.size != CHECK_CYCLES:
+        raise BenchError(f"{name}: {errors.size} phase errors in {CHECK_CYCLES} cycles")
+    first = float(np.interp(closed, data["time"], data["v(xdut.vhold)"]))
+    last = measure.average(data["time"], data["v(xdut.vhold)"], reference[-2], reference[-1])
+    counted = bool(np.all(per_cycle == 1) and np.all(ring == RATIO))
+    figures = {f"{name}_count_ok": int(counted), f"{name}_ring_edges_min": int(ring.min()),
+               f"{name}_ring_edges_max": int(ring.max()),
+               f"{name}_initial_error_pct": 100 * (errors[0] - lock_error) / TREF,
+               f"{name}_final_error_pct": 100 * (errors[-1] - lock_error) / TREF,
+               f"{name}_vhold_move_mv": 1e3 * (last - first)}
+    figures.update({f"{name}_{key}": value for key, value in logic_status(data, vdd).items()})
+    return figures, errors, reference
+
+
+def correction_right(errors, lock_error, vhold_move):
+    """The error shrinks toward the lock phase without crossing it, and the held node moves the ring the way
+    that shrinks it: up when the divided clock lags its lock phase."""
+    start, end = errors[0] - lock_error, errors[-1] - lock_error
+    return bool(abs(end) < abs(start) and start * end >= 0 and vhold_move * start > 0)
+
+
+def transistor_figures(corner, record, calibration, start, hold_run, step_run):
+    hold, hold_edges, hold_closed = hold_run
+    step, step_edges, step_closed = step_run
+    lock_error = start["lock_error"]
+    figures, hold_errors, reference = check_figures("hold", corner.vdd, hold, hold_edges, hold_closed, lock_error)
+    step_figures, step_errors, _ = check_figures("step", corner.vdd, step, step_edges, step_closed, lock_error)
+    figures.update(step_figures)
+
+    # hold run: in lock from start to end; spur and power over its last eight cycles
+    deviation = np.max(np.abs(hold_errors - lock_error))
+    figures["hold_deviation_pct"] = 100 * deviation / TREF
+    figures["hold_locked"] = int(figures["hold_count_ok"] and deviation <= ERROR_BAND * TREF)
+    window = reference[-9:]
+    clock = measure.window(hold_edges["clk_p"], window[0], window[-1])
+    figures["spur_dbc"] = measure.spur_dbc(clock, FREF, order=3)
+    figures["power_mw"] = -corner.vdd * measure.average(hold["time"], hold["i(vdd)"], window[0], window[-1]) * 1e3
+    figures["output_ghz"] = 1 / measure.mean_period(clock) / 1e9
+
+    # step run: the right count and a correction of the right sign, and the model from the same start
+    figures["step_correction_ok"] = int(correction_right(step_errors, lock_error, figures["step_vhold_move_mv"]))
+    import model
+    vhold, vrc = (float(np.interp(step_closed, step["time"], step[name])) for name in ("v(xdut.vhold)", "v(xdut.vrc)"))
+    modelled = model.step_response(record, calibration["band"], calibration["trim"], vhold, vrc,
+                                   float(step_errors[0]), CHECK_CYCLES)
+    size = float(step_errors[0]) - lock_error
+    figures["step_error_pct"] = measure.step_error(step_errors, modelled, size, CHECK_CYCLES)
+    figures["step_error_of_start_pct"] = measure.step_error(step_errors, modelled, float(step_errors[0]),
+                                                            CHECK_CYCLES)
+    figures.update(step_close_vhold_v=vhold, step_close_vrc_v=vrc)
     return figures
 
 
-def step_comparison(record, calibration, edges, data, closed):
-    """The model's response against the run's phase error, both started from the held node, C1 and the first
-    divided edge of the run as the loop closes. The largest difference is given in percent of the initial
-    error, and in percent of the step from it to the model's lock phase."""
-    import model
-    reference = edges["ref"][edges["ref"] > closed]
-    _, errors = measure.phase_errors(reference[: STEP_CYCLES + 1], edges["fdiv"])
-    vhold, vrc = (float(np.interp(closed, data["time"], data[name])) for name in ("v(xdut.vhold)", "v(xdut.vrc)"))
-    modelled = model.step_response(record, calibration["band"], calibration["trim"], vhold, vrc, float(errors[0]),
-                                   STEP_CYCLES)
-    step = float(errors[0]) - calibration["lock_phase"] * TREF
-    return {"step_error_pct": measure.step_error(errors, modelled, float(errors[0]), STEP_CYCLES),
-            "step_error_of_step_pct": measure.step_error(errors, modelled, step, STEP_CYCLES),
-            "close_vhold_v": vhold, "close_vrc_v": vrc}
+def verdict(figures):
+    """Locked only when every run agrees: the settling run and the logic in it, and both transistor runs with
+    the logic still locked at their ends."""
+    parts = ("settle_locked", "settle_logic_lock", "hold_locked", "hold_logic_lock", "step_count_ok",
+             "step_correction_ok", "step_logic_lock")
+    failed = [part for part in parts if not figures.get(part)]
+    failed += [part for part in ("settle_logic_lost", "hold_logic_lost", "step_logic_lost") if figures.get(part)]
+    return int(not failed), failed
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="", help="comma-separated blocks to replace by benches/behavioural/")
-    parser.add_argument("--cycles", default=f"{SETTLE_CYCLES},{TAIL_CYCLES}",
-                        help="settling and tail cycles; a longer run also reports the default split, "
-                             "and a shorter one is a check by hand")
-    args = parser.parse_args()
-    try:
-        settle_cycles, tail_cycles = (int(value) for value in args.cycles.split(","))
-    except ValueError:
-        raise BenchError(f"--cycles takes two counts, not {args.cycles!r}") from None
+    parser.parse_args()
     corner = runs.Corner()
-    if args.stand_in:
-        stand_in(corner, args.stand_in.split(","))
 
     # blocks at this corner and the model's codes
     import model
@@ -296,29 +448,35 @@ def main():
     calibration = model.calibrate(record, RATIO)
     if not calibration["locked"]:
         raise BenchError(f"the model does not lock at ratio {RATIO}: {calibration}")
+    if calibration["band"] != record["tuning"]["band"]:
+        raise BenchError(f"the model locks on band {calibration['band']}, not on the tuned band "
+                         f"{record['tuning']['band']}")
     figures = blocks.oscillator_figures(record)
     figures.update(band=calibration["band"], trim=calibration["trim"], vlock_v=calibration["vlock_v"],
                    lock_phase_pct=100 * calibration["lock_phase"], kd_v_per_rad=runs.detector_gain(record["detector"]))
     figures.update(extras)
 
-    # closed loop
-    cycles = settle_cycles + tail_cycles
-    edges, data, closed = closed_loop(corner, calibration["band"], calibration["trim"], calibration["vlock_v"],
-                                      calibration["lock_phase"], cycles)
-    figures.update(analyse(corner.vdd, edges, data, closed, settle_cycles, tail_cycles))
-    figures.update(logic_status(data, corner.vdd))
-    if cycles > SETTLE_CYCLES + TAIL_CYCLES:
-        short = analyse(corner.vdd, edges, data, closed)
-        figures.update({f"short_{name}": value for name, value in short.items()})
-    if cycles > STEP_CYCLES:
-        figures.update(step_comparison(record, calibration, edges, data, closed))
-    else:
-        print(f"loop bench: {cycles} cycles are too few for the step comparison", file=sys.stderr)
+    # settling run on the behavioural ring and divider
+    parameters, miss = oscillator_fit(record["tuning"])
+    figures["ring_fit_miss_pct"] = 100 * miss
+    settled, start = settling_run(corner, calibration, parameters)
+    figures.update(settled)
+
+    # transistor runs from the settling run's lock point
+    kick, hold_run, step_run = check_runs(corner, calibration, start)
+    figures["start_kick_mv"] = 1e3 * kick
+    figures.update(transistor_figures(corner, record, calibration, start, hold_run, step_run))
+    figures["locked"], failed = verdict(figures)
+    if failed:
+        print(f"loop bench: not locked, since {', '.join(failed)} failed", file=sys.stderr)
     figures["cpu_s"] = corner.cpu()
 
     with open(corner.folder / "figures.txt", "w") as handle:
         for name, value in figures.items():
             handle.write(f"{name} = {value:.6g}\n")
+    print("loop bench: settle_ figures come from the settling run (behavioural ring and divider), hold_, spur_dbc "
+          "and power_mw from the transistor hold run, step_ figures from the transistor step run, and locked "
+          "from all three")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

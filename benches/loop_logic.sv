@@ -2,12 +2,14 @@
 
 // The transistor loop bench holds the codes, loop_en and presets itself and closes the loop at a chosen
 // reference edge, so the sequencer's waits are cut to reach WATCH a few cycles after that edge. The lock
-// detector keeps its product settings.
+// detector keeps its product settings, except that a warm start begins its run of good cycles one short of
+// lock, for a run that starts at the lock point.
 module loop_logic #(
     parameter int BAND         = 16,
     parameter int TRIM         = 16,
     parameter int CLOSE_CYCLES = 1,
-    parameter int RELEASE_PS   = 100
+    parameter int RELEASE_PS   = 100,
+    parameter bit WARM         = 1'b0
 ) (
     input  logic [8:0] pins,
     output logic [7:0] status
@@ -42,6 +44,16 @@ module loop_logic #(
         rst_n = 1'b1;
         #1 rst_n = 1'b0;
         #(RELEASE_PS - 1) rst_n = 1'b1;
+    end
+
+    // warm start
+    // The run counter is forced while WATCH judges its first cycle and released before the next edge,
+    // so one good cycle takes the sequencer to LOCKED by its own transition.
+    initial if (WARM) begin
+        wait (logic_core.state == 4'd6);
+        force logic_core.run = 6'(logic_core.LOCK_RUN - 1);
+        @(negedge clk);
+        release logic_core.run;
     end
 
     // register writes on the first three edges, then STATUS is read

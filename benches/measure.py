@@ -144,27 +144,32 @@ def settle_time(times, errors, final, band):
     return float(times[outside[-1] + 1])
 
 
-def spur_dbc(edges, offset):
+def spur_dbc(edges, offset, order=1):
     """Sideband at the given offset from the phase modulation of an edge train.
 
-    The edges are fitted to a straight line, the residual is taken as phase
-    (2 pi per period), and its component at the offset frequency gives the peak
-    deviation beta. For small beta each sideband is beta/2 of the carrier.
+    A polynomial of the given order in the edge count and a tone at the offset are fitted together to the edge
+    times. The tone's peak deviation, as phase at 2 pi per mean period, is beta, and for small beta each
+    sideband is beta/2 of the carrier. Order 1 takes out the mean period, and a higher order also a slow drift
+    of it, as in a short run that still settles.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 16:
         raise MeasureError(f"{edges.size} edges are too few for a spur")
     if offset <= 0:
         raise MeasureError("offset must be positive")
-    count = np.arange(edges.size)
-    slope, intercept = np.polyfit(count, edges, 1)
-    if slope <= 0:
-        raise MeasureError("edges are not in order")
+    if order < 1 or edges.size < order + 8:
+        raise MeasureError(f"a polynomial of order {order} needs more than {edges.size} edges")
     span = edges[-1] - edges[0]
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
     if span * offset < 4:
         raise MeasureError("the window holds fewer than four cycles of the offset")
-    phase = 2 * math.pi * (edges - (intercept + slope * count)) / slope
-    beta = 2 * abs(np.mean(phase * np.exp(-2j * math.pi * offset * edges)))
+    count = np.arange(edges.size) / (edges.size - 1)
+    angle = 2 * math.pi * offset * edges
+    columns = [count ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)]
+    solution = np.linalg.lstsq(np.column_stack(columns), edges, rcond=None)[0]
+    period = span / (edges.size - 1)
+    beta = 2 * math.pi * math.hypot(solution[-2], solution[-1]) / period
     if beta == 0:
         return -math.inf
     return 20 * math.log10(beta / 2)

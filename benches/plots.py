@@ -41,22 +41,31 @@ def tuning(record, corner, out):
     plt.close(fig)
 
 
-def lock(folder, corner, out):
-    data = measure.read_table(folder / "loop.txt")
+def phase_track(folder, name):
+    """Phase error of each divided edge against its reference edge, in percent of the period, from one run."""
+    data = measure.read_table(folder / f"{name}.txt")
     half = data["v(ref)"].max() / 2
     reference = measure.crossings(data["time"], data["v(ref)"], half)
     divided = measure.crossings(data["time"], data["v(fdiv)"], half)
     times, errors = measure.phase_errors(reference, divided)
     closed = errors < TREF
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
-    top.plot(times[closed] * 1e9, 100 * errors[closed] / TREF, ".-", markersize=2)
-    top.set_ylabel("phase error (% of Tref)")
-    top.grid(alpha=0.3)
-    top.set_title(f"Closed transistor loop, {corner}, schematic", fontsize=9)
-    bottom.plot(data["time"] * 1e9, data["v(xdut.vhold)"], lw=0.8)
-    bottom.set_ylabel("vhold (V)")
-    bottom.set_xlabel("time (ns)")
-    bottom.grid(alpha=0.3)
+    return times[closed] * 1e9, 100 * errors[closed] / TREF
+
+
+def lock(folder, corner, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100)
+    top.plot(*phase_track(folder, "settle"), ".-", markersize=2)
+    top.set_title(f"Settling run, behavioural ring and divider, {corner}, schematic", fontsize=9)
+    top.set_xlabel("time (ns)")
+    for name, label in (("hold", "at the lock phase"), ("step", "a quarter period ahead")):
+        times, errors = phase_track(folder, name)
+        bottom.plot(times - times[0], errors, "o-", markersize=2.5, label=label)
+    bottom.set_title(f"Transistor loop from the lock point, {corner}, schematic", fontsize=9)
+    bottom.set_xlabel("time from the first divided edge (ns)")
+    bottom.legend(fontsize=8)
+    for axes in (top, bottom):
+        axes.set_ylabel("phase error (% of Tref)")
+        axes.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

@@ -18,7 +18,6 @@ TREF = 1 / FREF
 TRIM_MID = 16
 TUNING_TRIMS = (8, 16, 31)
 DETECTOR_PHASES = (0.2, 0.35, 0.5, 0.65, 0.8)
-ALPHA = 0.5
 LOGIC_EDGE = 20e-12
 WORKERS = int(os.environ.get("SIGWREN_WORKERS", "2"))
 
@@ -39,9 +38,7 @@ DETECTOR_CYCLES = 5
 HOLD_SPACING = 5e-3
 CHARGE_LOW = (0.2, 0.45)
 CHARGE_HIGH = (0.05, 0.35)
-MID_SHARE = 1 / 7
 HOLD_OFFSET = 8e-3
-FILTER = {"r1_ohm": 12e3, "r2_ohm": 12e3, "c1_f": 1e-12, "c2_f": 100e-15}
 FAILURE_WORDS = ("error", "fatal", "aborted", "timestep too small", "too few parameters", "too many parameters",
                  "could not find", "unknown subckt", "no such command", "is nan")
 
@@ -309,15 +306,17 @@ def tuning_runs(corner, band, taps):
     jobs = []
     for number, (preset, level) in enumerate(points):
         body = oscillator_body(corner, [(0.0, band)], schedule, preset, level)
-        jobs.append((f"tuning{number}", body, ["v(clk_p)", "v(vhold)"], stop))
+        jobs.append((f"tuning{number}", body, ["v(clk_p)", "v(vhold)", "v(vn)"], stop))
     tables = corner.run_all(jobs)
 
     volts = np.zeros((len(points), len(TUNING_TRIMS)))
     hz = np.zeros_like(volts)
+    starving = np.zeros_like(volts)
     drift = 0.0
     for number, ((preset, _), data) in enumerate(zip(points, tables)):
         for index, (frequency, held) in enumerate(slot_readings(corner, data, windows)):
             hz[number, index], volts[number, index] = frequency, held
+            starving[number, index] = measure.average(data["time"], data["v(vn)"], *windows[index])
         if preset is None:
             drift = max(drift, measure.hold_drift(data["time"], data["v(vhold)"], windows[0][0], windows[-1][1]),
                         key=abs)
@@ -331,18 +330,23 @@ def tuning_runs(corner, band, taps):
     for index, trim in enumerate(TUNING_TRIMS):
         order = np.argsort(volts[:, index])
         curves[str(trim)] = np.interp(grid, volts[order, index], hz[order, index]).tolist()
-    return {"band": int(band), "vhold_v": grid.tolist(), "hz": curves}, drift
+    # every slot's ring frequency against the starving gate voltage, for the loop bench's behavioural ring
+    starving = {"vn_v": starving[ascending].ravel().tolist(), "hz": hz.ravel().tolist()}
+    return {"band": int(band), "vhold_v": grid.tolist(), "hz": curves, "starving": starving}, drift
 
 
 # detector
 
-def detector_body(corner, phase, fb_held=False, release=None):
+def detector_body(corner, values, phase, fb_held=False, release=None):
     """PFD, PWM driver, filter, ladder and sampler, with the feedback clock phase of a period after ref.
 
     fb_held keeps the feedback low, so up stays high after the first ref edge. release, when given, is
-    the time at which the low preset lets go of vhold. vmid starts where R2's current moves it (the tap's
-    2 kOhm against R2's 12 kOhm), since it settles over several cycles from its own dc value."""
-    vrc = tap_values(corner.vdd)["vmid"] + ALPHA * (corner.vdd * phase - tap_values(corner.vdd)["vmid"])
+    the time at which the low preset lets go of vhold. values are the filter and tap values that the
+    netlist sets: vrc starts at its dc level for the phase, and vmid where R2's current moves it against
+    the tap's resistance, since both settle over several cycles."""
+    vmid = values["vmid_source_v"]
+    alpha = values["r2_ohm"] / (values["r1_ohm"] + values["r2_ohm"])
+    vrc = vmid + alpha * (corner.vdd * phase - vmid)
     body = supplies() + clock("ref", DETECTOR_START) + clock("fb", None if fb_held else DETECTOR_START + phase * TREF)
     body += """
 Xpfd ref fb up dn early vdd 0 pfd
@@ -358,20 +362,19 @@ Xvtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias bias_en vn vp vdd 0 vtoi
     body += logic_pin("loop_en", 1) + logic_pin("sel_mid", 0) + logic_pin("sel_hi", 0)
     body += logic_pin("sel_lo", 0) if release is None else logic_pin("sel_lo", 1, [(release, 0)])
     held = tap_values(corner.vdd)["vlo"] if release is not None else vrc - HOLD_OFFSET
-    vmid = tap_values(corner.vdd)["vmid"]
-    moved = vmid + (vrc - vmid) * MID_SHARE
+    moved = vmid + (vrc - vmid) * values["rmid_ohm"] / (values["r2_ohm"] + values["rmid_ohm"])
     return body + ladder_ic(corner.vdd, vmid=moved) + f".ic v(vhold)={held:.5f} v(vrc)={vrc:.5f}\n"
 
 
-def detector_runs(corner):
+def detector_runs(corner, values):
     """Held output against phase, and the sample pulse, its delay and the first sample's settling."""
     stop = DETECTOR_START + DETECTOR_CYCLES * TREF
     vectors = ["v(ref)", "v(xsampler.sample)", "v(vhold)", "v(vrc)", "v(vref)", "v(vmid)"]
-    jobs = [(f"detector{round(100 * phase):02d}", detector_body(corner, phase), vectors, stop)
+    jobs = [(f"detector{round(100 * phase):02d}", detector_body(corner, values, phase), vectors, stop)
             for phase in DETECTOR_PHASES]
     settle_stop = DETECTOR_START + 3 * TREF
     release = settle_stop - 1.6 * TREF
-    jobs.append(("detector_settle", detector_body(corner, 0.0, fb_held=True, release=release),
+    jobs.append(("detector_settle", detector_body(corner, values, 0.0, fb_held=True, release=release),
                  ["v(vhold)", "v(vrc)", "v(xsampler.sample)"], settle_stop))
     tables = corner.run_all(jobs)
 
@@ -415,17 +418,23 @@ def detector_gain(detector):
 
 def first_pass(corner):
     """The record without the tuning curve: band table, taps, detector, sampler and filter."""
+    values = filter_values(corner)
     bands, taps = band_runs(corner)
-    detector, sampler, extras = detector_runs(corner)
+    detector, sampler, extras = detector_runs(corner, values)
     record = {
         "generator": "benches/blocks.py (make tables)",
         "corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp, "rfactor": corner.rfactor,
         "cfactor": corner.cfactor, "cwire_f": corner.cwire, "fref_hz": FREF,
         "taps_v": taps, "bands": bands, "detector": detector, "sampler": sampler,
-        "filter": {"r1_ohm": FILTER["r1_ohm"] * corner.rfactor, "r2_ohm": FILTER["r2_ohm"] * corner.rfactor,
-                   "c1_f": FILTER["c1_f"] * corner.cfactor, "c2_f": FILTER["c2_f"] * corner.cfactor},
+        "filter": values,
     }
     return record, extras
+
+
+def filter_values(corner):
+    """R1, R2, C1, C2 and the vmid tap as the corner's netlist sets them, read by ngspice."""
+    import circuit_values
+    return circuit_values.read(corner.header, corner.netlist, corner.folder, f"filter values at {corner.name}")
 
 
 def nearest_band(record, ratio=16):

@@ -19,7 +19,7 @@ def main():
     # the detector path with the feedback held low, so vrc rises while the low preset holds vhold
     stop = runs.DETECTOR_START + 3 * TREF
     release = stop - 1.6 * TREF
-    body = runs.detector_body(corner, 0.0, fb_held=True, release=release)
+    body = runs.detector_body(corner, runs.filter_values(corner), 0.0, fb_held=True, release=release)
     data = corner.run("settle", body, VECTORS, stop)
 
     # first sample after the preset lets go

@@ -399,3 +399,150 @@ changes the architecture.
      - low
      - The loop bench starts the taps at 0.59 and 0.41 of VDD.
      - The loop bench at every corner.
+
+Review after the third landing
+------------------------------
+
+The landings that built the logic, the model, the corners, the jitter and duty views, the flow, the faults,
+the crossings and drift tracking were read by five reviewers side by side, each case worked or run. The plan's
+changes that followed were read once more by a reviewer given only the specification and the plan (P1 to P5).
+No limit was eased. Findings that are still open stand in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - No device line carries junction areas, so every junction capacitance is zero. With areas of
+       nfin·27 nm × 40 nm and BSIM-CMG's default coefficients, band 31 at vhi at ss falls from 5.70 to
+       4.89 GHz, under the 5.4 GHz row.
+     - high
+     - Open: areas and perimeters on every device from one per-fin rule, bands re-placed, every block run
+       again.
+     - ``signoff/pending`` (``junction_areas``).
+   * - R2
+     - The 8-fin bias mirror's mismatch moves band 0 at vlo at ff from 4.54 GHz to 3.92 to 5.26 GHz over 30
+       seeds, beyond what calibration can reach at N = 15 and 16.
+     - high
+     - Open: a mirror pair and V-to-I input copy for about 3 mV one sigma, and bands placed for the worst seed.
+     - ``signoff/pending`` (``reach_mismatch``).
+   * - R3
+     - The loop bench took 3143, 3055 and 3242 s of CPU at tt, ss and ff, over 30 minutes a corner, and on
+       two cores the sign-off's spec group alone took 7219 s.
+     - high
+     - The specification's two runs replace the single transistor run: the settling on a behavioural ring
+       and divider fitted to the corner's own tuning runs, with the logic in it, then ten reference cycles
+       of the whole transistor loop from its lock point, twice (``doc/notes/loop-bench-cpu.rst``).
+     - The loop bench's ``cpu_s`` at every corner, and ``.ci/run``'s wall time under ``taskset -c 0,1``,
+       both in the datasheet's run cost.
+   * - R4
+     - R1, R2, C1 and C2 were typed into the bench, so a changed C1 in the netlist left the model's peaking
+       at 0.37 dB at ss where the true C1 gave about 2.1 dB.
+     - high
+     - The blocks and loop benches read R1, R2, C1, C2 and the vmid tap's resistors and capacitor by ngspice
+       from the netlist that the sign-off hands them, with the corner's factors applied by the netlist
+       (``benches/circuit_values.py``). The model carries vmid as a second node through the tap's Thevenin
+       resistance.
+     - ``tests/test_circuit_values.py``: C1 changed from 1 to 4 pF in a copy of the netlist moves the model's
+       peaking at N = 16 on the ss record from 0.52 to 4.79 dB, and a missing or unreadable value fails.
+   * - R5
+     - No fault failed a row of the model. The sampler fault fails ``sample_settle``, a schematic row.
+     - high
+     - A fifth fault, ``sampler_hold_capacitor_slip``, writes C2 as 1 pF, and its row is ``peaking``.
+     - The sign-off's faults check.
+   * - R6
+     - The window comparators' 2-fin input pairs give 25 to 38 mV of trip offset one sigma, against 63 mV
+       from a tap to vmid.
+     - high
+     - Open: wider input pairs and latch, the kick onto the held node measured again.
+     - ``signoff/pending`` (``window_offset``).
+   * - R7
+     - A bank with band 20 at 0.997 of band 19 makes drift tracking hunt: 57 steps in 2600 cycles at N = 16.
+     - medium
+     - Open: the logic remembers the direction of its last step and answers a reversal with step-pending.
+     - ``signoff/pending`` (``drift_direction``).
+   * - R8
+     - Over the count phase the gain trim is good to -12.3% and +11.0% at ss and N = 17, not ±8%.
+     - medium
+     - Open: longer windows or a finer count with lock kept under 2 µs, and a logic case that sweeps the count
+       phase at every corner and ratio.
+     - ``signoff/pending`` (``trim_count_phase``).
+   * - R9
+     - A band just outside the fine window can lock past vlo or vhi with cal_fail clear (tt, evenly spaced
+       bands, N = 16: band 0 at +6.87% locks at 0.222 V against vlo at 0.227 V).
+     - medium
+     - Open: the fine-window test judges the kept band on its long count.
+     - ``signoff/pending`` (``fine_window_count``).
+   * - R10
+     - Model agreement was divided by the absolute initial error, not by the step, so 3.0 to 4.6% read low.
+     - medium
+     - ``step_error_pct`` is now the largest difference in percent of the step from the start to the lock
+       phase, which is the lock phase of the settling run.
+     - The ``model_agreement`` row at every corner.
+   * - R11
+     - The logic's lock bit was printed but never judged.
+     - medium
+     - ``locked`` reads 0 unless the settling run and both transistor runs read locked and the logic shows lock
+       without lost at the end of each of them.
+     - ``tests/test_loop_analysis.py`` and the ``lock`` and ``lock_typical`` rows.
+   * - R12
+     - The jitter estimate has four small errors (the sampler's kT/C on the held node, noise transients 28 mV
+       above the lock voltage, the vn and vp gain not anchored to the measured slope, 20 kicks over 1.6
+       cycles), and the reference branch under 10 µW gives more than half the ring's input noise at 1 MHz.
+     - medium
+     - Open: the four corrections, one end-to-end check of an injected noise current, and the reference
+       branch at about four times its current.
+     - ``signoff/pending`` (``jitter_estimate``).
+   * - R13
+     - The logic's 2195 cells drew nothing in the power figure.
+     - low
+     - The flow bench reports the routed logic's power at the typical corner (reported only).
+     - The flow bench's ``logic_power_mw`` and the datasheet's power table.
+   * - R14
+     - Three crossing decks stop on their operating point at ss cold, and the V-to-I's tail leaves saturation
+       there (s1 at 45 mV at vlo, tail current ratio 0.815).
+     - low
+     - Open: uic starts with every dynamic node set, and more headroom for the tail.
+     - ``signoff/pending`` (``crossings_deck_start``, ``vtoi_tail_cold``).
+   * - R15
+     - The README's diagram is wrong, there is no pin or hook-up table, the datasheet doubles as a verification
+       report, and notes and benches are mixed by kind.
+     - low
+     - Open: a reference manual and a verification report, notes folded by block, benches split by kind.
+     - ``signoff/pending`` (``documents_and_tree``).
+   * - P1
+     - R2 returning into a weak ladder tap would lift α to 0.63 and add a lag near 9 MHz.
+     - high as written
+     - The plan was stale: ``spice/ladder.sp`` gives vmid its own 4k/4k string (2 kΩ). The model now reads the
+       tap's resistance and capacitor from the netlist as well.
+     - ``tests/test_model.py``: a stiff tap matches an ideal one, and a weaker tap lowers the bandwidth and
+       raises the peaking.
+   * - P2
+     - D of 20 ± 2 counts gives ±10%, and ±8% needs about 35 counts, which 168-cycle windows give at 2.09 µs.
+     - medium
+     - Open: ±8% is the aim where lock stays within 2 µs (144-cycle windows with a 6-bit scale); the binding
+       need is that bandwidth and peaking hold at the worst measured trim error.
+     - ``signoff/pending`` (``trim_count_phase``).
+   * - P3
+     - A ring 0.5% slow might slip once in 200 cycles with early low and never read lost.
+     - high if true
+     - Refuted on the model (83 to 100 bad cycles a thousand at 0.5 to 1.7% beyond range). Logic cases 0.5% and
+       1.5% short on each side are still to be added.
+     - ``signoff/pending`` (``short_ring_cases``).
+   * - P4
+     - Direction memory held until the next calibration would block a real reversal of temperature.
+     - high
+     - Open: a reversal is taken once the held voltage has been inside both taps since the last step.
+     - ``signoff/pending`` (``drift_direction``).
+   * - P5
+     - After a full step the landing point is 21 mV from the far tap, so 12 mV comparators trip there on about
+       10% of parts.
+     - medium
+     - The 63 mV margin is the one for stepping at vmid. A trip at the landing point is to give step-pending
+       through P4's rule, never a step back.
+     - ``signoff/pending`` (``drift_direction``, ``window_offset``).

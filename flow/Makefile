@@ -4,7 +4,7 @@ NUM_CORES ?= 2
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(SIGWREN_ROOT)/flow/config.mk WORK_HOME=$(WORK) \
 	SIGWREN_ROOT=$(SIGWREN_ROOT) NUM_CORES=$(NUM_CORES)
 
-.PHONY: all timing_slow timing_fast image clean
+.PHONY: all timing_slow timing_fast power_typical image clean
 
 all:
 	$(ORFS) finish
@@ -12,6 +12,10 @@ all:
 # one corner at a time on the routed block
 timing_slow timing_fast: timing_%:
 	SIGWREN_CORNER=$* $(ORFS) run RUN_SCRIPT=$(SIGWREN_ROOT)/flow/timing.tcl RUN_LOG_NAME_STEM=timing_$*
+
+# power of the routed block at the typical corner
+power_typical: power_%:
+	SIGWREN_CORNER=$* $(ORFS) run RUN_SCRIPT=$(SIGWREN_ROOT)/flow/power.tcl RUN_LOG_NAME_STEM=power_$*
 
 # doc/plots/logic_routed.png from the last run
 image:

@@ -12,6 +12,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# the typical library for the power report alone
+export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
+
 # floorplan
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from .curve import Curve, solve
+from .network import Network
 
 
 def sample_instant(params):
@@ -18,19 +19,16 @@ def sample_instant(params):
     return params.delay + tau - width * (1 - fraction) / fraction
 
 
-def vrc_at_sample(params, phase):
+def vrc_at_sample(params, phase, network=None):
     """vrc at the sample instant in the periodic steady state of a fixed UP width."""
-    period, pole = params.period, params.pole
+    network = network or Network(params, True)
+    period = params.period
     width = min(max(phase, 0.0), 1.0) * period
-    high = params.alpha * params.vdd + (1 - params.alpha) * params.vmid
-    low = (1 - params.alpha) * params.vmid
-    decay_up, decay_down = math.exp(-pole * width), math.exp(-pole * (period - width))
-    start = (low * (1 - decay_down) + high * (1 - decay_up) * decay_down) / (1 - decay_up * decay_down)
+    start, end, high, low = network.periodic(params.vdd, width, period)
     instant = sample_instant(params)
     if instant <= width:
-        return high + (start - high) * math.exp(-pole * instant)
-    end = high + (start - high) * decay_up
-    return low + (end - low) * math.exp(-pole * (instant - width))
+        return float((high + np.array(network.matrix(instant)) @ (start - high))[0])
+    return float((low + np.array(network.matrix(instant - width)) @ (end - low))[0])
 
 
 class Detector:
@@ -43,7 +41,8 @@ class Detector:
         # The pedestal follows the curve's straight continuation past the measured phases, so the
         # plant's static curve and the small-signal loop agree out there too.
         grid = np.linspace(0.02, 0.98, 193)
-        ideal = np.array([vrc_at_sample(params, p) for p in grid])
+        network = Network(params, True)
+        ideal = np.array([vrc_at_sample(params, p, network) for p in grid])
         if np.any(np.diff(ideal) <= 0):
             raise ValueError("the filter model's sampled vrc does not rise with phase")
         self.pedestal_vrc = ideal

@@ -20,7 +20,7 @@ UI = 100e-12
 PHASE_AVERAGE = 64
 PHASE_SETTLE = 256
 BLENDED = ("vdd", "vlo", "vmid", "vref", "vhi", "delay", "pulse", "settle_fraction", "track_tau",
-           "r1", "r2", "c1", "c2")
+           "r1", "r2", "c1", "c2", "rmid", "vmid_source", "cmid")
 
 
 class DriftError(ValueError):

@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from . import linear
+from .network import Network
 from .params import load
 from .plant import Plant
 
@@ -69,10 +70,11 @@ def calibrate(record, ratio):
 
 
 def small_signal(params, plant, ratio, band, trim, vlock, lock_phase):
+    (vrc_rate, into_vrc), (into_vmid, vmid_rate) = Network(params, True).rates
     return linear.Loop(kd=plant.detector.gain(lock_phase), kvco=plant.oscillator.gain(band, trim, vlock),
-                       ratio=ratio, fref=params.fref, pole=params.pole, sample=plant.instant,
+                       ratio=ratio, fref=params.fref, pole=-vrc_rate, sample=plant.instant,
                        lock=lock_phase * params.period, settle=params.settle_fraction,
-                       share=params.c2 / params.c1)
+                       share=params.c2 / params.c1, tap=(into_vrc, into_vmid, -vmid_rate))
 
 
 def evaluate(record):

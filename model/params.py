@@ -33,6 +33,9 @@ class Params:
     r2: float
     c1: float
     c2: float
+    rmid: float
+    vmid_source: float
+    cmid: float
 
     @property
     def period(self):
@@ -53,7 +56,7 @@ class Params:
 
     @property
     def pole(self):
-        """Filter pole in rad/s with the PWM driver on."""
+        """Rate of vrc in 1/s with the PWM driver on and vmid held still."""
         return (self.r1 + self.r2) / (self.r1 * self.r2 * self.c1)
 
 
@@ -148,6 +151,11 @@ def load(record):
     _rising(detector_vhold, "detector.vhold_v")
     detector_vrc = _numbers(record, "detector", "vrc_v", length=len(phase))
 
+    vdd = _number(record, "vdd_v", positive=True)
+    vmid_source = _number(record, "filter", "vmid_source_v", positive=True)
+    if vmid_source >= vdd:
+        raise ValueError(f"blocks record: filter.vmid_source_v {vmid_source!r} lies above vdd_v")
+
     settle = _number(record, "sampler", "settle_fraction", positive=True)
     if settle > 1:
         raise ValueError(f"blocks record: sampler.settle_fraction {settle!r} exceeds 1")
@@ -155,7 +163,7 @@ def load(record):
 
     return Params(
         corner=corner,
-        vdd=_number(record, "vdd_v", positive=True),
+        vdd=vdd,
         fref=_number(record, "fref_hz", positive=True),
         band_trim=int(trim), band_vhold=band_vhold, band_hz=band_hz,
         tuning_band=tuning_band, tuning_vhold=tuning_vhold, tuning_hz=tuning_hz,
@@ -168,5 +176,8 @@ def load(record):
         r2=_number(record, "filter", "r2_ohm", positive=True),
         c1=_number(record, "filter", "c1_f", positive=True),
         c2=_number(record, "filter", "c2_f", positive=True),
+        rmid=_number(record, "filter", "rmid_ohm", positive=True),
+        vmid_source=vmid_source,
+        cmid=_number(record, "filter", "cmid_f", positive=True),
         **taps,
     )

@@ -1,6 +1,7 @@
 import math
 
 from .detector import Detector, sample_instant
+from .network import Network
 from .oscillator import Oscillator
 
 
@@ -20,10 +21,6 @@ def johnson_step(code):
     return sum(bit << index for index, bit in enumerate(following))
 
 
-def relax(value, target, tau, time):
-    return target + (value - target) * math.exp(-time / tau)
-
-
 class Plant:
     """The analog part of Sigwren, one reference cycle a call.
 
@@ -31,13 +28,15 @@ class Plant:
     replace the pins that the logic reads, and next_edge_at places the next divided edge.
     """
 
-    def __init__(self, params, phase_code=0, vhold=None, vrc=None):
+    def __init__(self, params, phase_code=0, vhold=None, vrc=None, vmid=None):
         self.params = params
         self.oscillator = Oscillator(params)
         self.detector = Detector(params)
         self.instant = sample_instant(params)
+        self.filters_of = None
         self.vhold = params.vmid if vhold is None else vhold
         self.vrc = params.vmid if vrc is None else vrc
+        self.vmid = self.filters_now()[0].settled_vmid(self.vrc) if vmid is None else vmid
         self.up = False
         self.dn = False
         self.early = 0
@@ -56,17 +55,19 @@ class Plant:
         hz = self.oscillator.frequency(outputs["band"], outputs["trim"], self.vhold)
         return self.frequency_scale * hz
 
+    def filters_now(self):
+        """The filter with the PWM driver off and on, rebuilt whenever params is replaced."""
+        if self.filters_of is not self.params:
+            self.filters = (Network(self.params, False), Network(self.params, True))
+            self.filters_of = self.params
+        return self.filters
+
     # filter between events
     def advance_filter(self, driven, duration):
-        params = self.params
         if duration <= 0:
             return
-        if driven:
-            vpwm = params.vdd if self.up else 0.0
-            target = params.alpha * vpwm + (1 - params.alpha) * params.vmid
-            self.vrc = relax(self.vrc, target, 1 / params.pole, duration)
-        else:
-            self.vrc = relax(self.vrc, params.vmid, params.r2 * params.c1, duration)
+        vpwm = self.params.vdd if driven and self.up else 0.0
+        self.vrc, self.vmid = self.filters_now()[int(driven)].advance(self.vrc, self.vmid, vpwm, duration)
 
     # track switch, C2 sharing charge with C1
     def sample(self):

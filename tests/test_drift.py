@@ -46,7 +46,8 @@ def straight_record(scale=1.0, vdd=VDD, temp=25):
         "detector": {"phase": phases, "vhold_v": [ratio * (0.33 + SLOPE * (p - 0.5)) for p in phases],
                      "vrc_v": [ratio * (0.175 + 0.35 * p) for p in phases]},
         "sampler": {"delay_ps": 20.0, "pulse_ps": 290.0, "settle_fraction": 0.76, "tau_ps": 203.0},
-        "filter": {"r1_ohm": 12e3, "r2_ohm": 12e3, "c1_f": 1e-12, "c2_f": 1e-13},
+        "filter": {"r1_ohm": 12e3, "r2_ohm": 12e3, "c1_f": 1e-12, "c2_f": 1e-13, "rmid_ohm": 2e3,
+                   "vmid_source_v": 0.35 * ratio, "cmid_f": 2e-12},
         "tuning": {"band": 15, "vhold_v": volts, "hz": {
             str(trim): [scale * (centres[15] + KVCO * trim / 16 * (v - vref)) for v in volts]
             for trim in (8, 16, 31)}},

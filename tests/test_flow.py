@@ -89,3 +89,67 @@ def test_failed_step_fails(tmp_path):
 def test_step_time_out_fails(tmp_path):
     with pytest.raises(flow.BenchError, match="timed out"):
         flow.run(["sleep", "5"], tmp_path / "step.log", 0.2)
+
+
+def power_text():
+    return (CASES / "flow_power_typical.txt").read_text()
+
+
+def test_known_power_report():
+    figures = flow.parse_power(power_text())
+    assert figures["total_mw"] == pytest.approx(0.17437, rel=1e-4)
+    assert figures["internal_mw"] == pytest.approx(0.11277, rel=1e-4)
+    assert figures["switching_mw"] == pytest.approx(0.061461, rel=1e-4)
+    assert figures["leakage_mw"] == pytest.approx(1.3951e-4, rel=1e-4)
+    assert figures["activity"] == 0.1
+    assert figures["duty"] == 0.5
+    assert figures["period_ns"] == pytest.approx(3.2)
+
+
+def test_power_in_milliwatts_is_not_scaled():
+    figures = flow.parse_power(power_text().replace("(Watts)", "(mW)"))
+    assert figures["total_mw"] == pytest.approx(1.7437e-4, rel=1e-4)
+    assert figures["leakage_mw"] == pytest.approx(1.3951e-7, rel=1e-4)
+
+
+def test_clock_period_in_ns_is_not_scaled():
+    assert flow.parse_power(power_text().replace(" time 1ps", " time 1ns"))["period_ns"] == pytest.approx(3200)
+
+
+def test_other_power_corner_fails():
+    with pytest.raises(flow.BenchError, match="no report"):
+        flow.parse_power(power_text(), "slow")
+
+
+@pytest.mark.parametrize("section", ["sigwren corner", " time 1ps", "sigwren clock", "sigwren activity",
+                                     "sigwren cells without model", "sigwren power", "     ", "Sequential",
+                                     "Clock", "Total"])
+def test_missing_power_section_fails(section):
+    text = "\n".join(line for line in power_text().splitlines() if not line.startswith(section))
+    with pytest.raises(flow.BenchError):
+        flow.parse_power(text)
+
+
+@pytest.mark.parametrize("old, new", [("(Watts)", "(fW)"),
+                                      ("(Watts)", ""),
+                                      ("period 3200.000", "period -3200"),
+                                      ("activity 0.1 duty", "activity high duty"),
+                                      ("duty 0.5", "duty 1.5"),
+                                      ("without model 0", "without model 3"),
+                                      ("1.7437e-04 100.0%", "NaN 100.0%"),
+                                      ("1.7437e-04 100.0%", "3.4874e-04 100.0%"),
+                                      ("5.0555e-05  29.0%", "5.0555e-05"),
+                                      ("Combinational        2.0614e-05", "Combinational        2.0614e-08"),
+                                      ("Total                1.1277e-04", "Total                2.2554e-04"),
+                                      ("Pad                  0.0000e+00", "Pad                  -1.000e-04")])
+def test_garbled_power_line_fails(old, new):
+    assert old in power_text()
+    with pytest.raises(flow.BenchError):
+        flow.parse_power(power_text().replace(old, new))
+
+
+def test_repeated_power_table_fails():
+    lines = power_text().splitlines()
+    table = lines[lines.index("sigwren power") + 1:]
+    with pytest.raises(flow.BenchError):
+        flow.parse_power("\n".join(lines + table))

@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -13,61 +12,180 @@ T = loop.TREF
 CLOSED = -0.2 * T
 
 
-def run(lock_error=0.6, step=0.0, slip=0.0, beta=0.0, current=-3e-3, cycles=None):
-    """Edges and supply current of a synthetic run whose loop closes just before the first reference edge."""
+def run(lock_error=0.6, step=0.0, slip=0.0, cycles=None):
+    """Edges and held-node traces of a synthetic settling run whose loop closes just before the first
+    reference edge."""
     cycles = cycles or loop.SETTLE_CYCLES + loop.TAIL_CYCLES + 4
     reference = np.arange(cycles) * T
     error = lock_error + step * np.exp(-np.arange(cycles) / 5.0)
     divided = reference + error * T + slip * T * np.arange(cycles)
-    clock = np.arange(cycles * 16) * T / 16
-    clock = clock + beta / (2 * math.pi * 5e9) * np.sin(2 * math.pi * clock / T)
-    supply = {"time": np.linspace(CLOSED, cycles * T, 2001)}
-    supply["i(vdd)"] = np.full_like(supply["time"], current)
-    return {"ref": reference, "fdiv": divided, "clk_p": clock}, supply
+    data = {"time": np.linspace(CLOSED, cycles * T, 2001)}
+    data["v(xdut.vhold)"] = np.full_like(data["time"], 0.35)
+    data["v(xdut.vrc)"] = np.full_like(data["time"], 0.36)
+    return data, {"ref": reference, "fdiv": divided}
 
 
-def test_a_settled_loop_reads_locked_with_its_spur_and_power():
-    edges, supply = run(step=-0.25, beta=0.02)
-    figures = loop.analyse(0.7, edges, supply, CLOSED)
-    assert figures["locked"] == 1
-    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.5)
-    assert figures["power_mw"] == pytest.approx(2.1, rel=1e-3)
-    assert figures["lock_error_pct"] == pytest.approx(60, abs=0.1)
-    assert figures["initial_error_pct"] == pytest.approx(35, abs=0.1)
+def test_a_settled_loop_reads_locked_with_its_lock_point():
+    data, edges = run(step=-0.25)
+    figures, start = loop.settle_figures(data, edges, CLOSED)
+    assert figures["settle_locked"] == 1
+    assert figures["settle_lock_phase_pct"] == pytest.approx(60, abs=0.1)
+    assert figures["settle_initial_error_pct"] == pytest.approx(35, abs=0.1)
     assert 0 < figures["settle_ns"] < 20 * T * 1e9
+    assert start["lock_error"] == pytest.approx(0.6 * T, rel=1e-3)
+    assert (start["vhold"], start["vrc"]) == (pytest.approx(0.35), pytest.approx(0.36))
 
 
 def test_settling_reads_the_same_for_a_step_of_either_sign():
-    up = loop.analyse(0.7, *run(step=0.25), CLOSED)
-    down = loop.analyse(0.7, *run(step=-0.25), CLOSED)
+    up, _ = loop.settle_figures(*run(step=0.25), CLOSED)
+    down, _ = loop.settle_figures(*run(step=-0.25), CLOSED)
     assert up["settle_ns"] == pytest.approx(down["settle_ns"])
-    assert up["initial_error_pct"] == pytest.approx(85, abs=0.1)
+    assert up["settle_initial_error_pct"] == pytest.approx(85, abs=0.1)
 
 
 def test_a_slipping_loop_is_not_locked():
-    edges, supply = run(slip=0.004)
-    assert loop.analyse(0.7, edges, supply, CLOSED)["locked"] == 0
-    edges, supply = run(slip=0.002, cycles=110)
-    assert loop.analyse(0.7, edges, supply, CLOSED, 40, 64)["locked"] == 0
-
-
-def test_a_longer_split_reads_a_later_tail():
-    edges, supply = run(step=-0.25, cycles=110)
-    figures = loop.analyse(0.7, edges, supply, CLOSED, 40, 64)
-    assert figures["locked"] == 1
+    assert loop.settle_figures(*run(slip=0.004), CLOSED)[0]["settle_locked"] == 0
 
 
 def test_a_short_run_fails():
-    edges, supply = run(cycles=30)
     with pytest.raises(loop.BenchError):
-        loop.analyse(0.7, edges, supply, CLOSED)
+        loop.settle_figures(*run(cycles=30), CLOSED)
 
 
-def test_a_tail_with_no_clock_fails():
-    edges, supply = run()
-    edges["clk_p"] = edges["clk_p"][:10]
-    with pytest.raises(MeasureError):
-        loop.analyse(0.7, edges, supply, CLOSED)
+# transistor check runs
+
+def check_run(lock_error=0.6, error0=0.6, decay=4.0, vhold=(0.35, 0.36), ratio=16, drop=None, extra=None,
+              status=0x71):
+    """A ten-cycle run: reference, divided and ring edges, the held node and the STATUS byte."""
+    cycles = loop.CHECK_CYCLES + 3
+    reference = np.arange(cycles) * T
+    error = lock_error + (error0 - lock_error) * np.exp(-np.arange(cycles) / decay)
+    divided = reference + error * T
+    ring = np.concatenate([divided[k] + (np.arange(ratio) - ratio + 1) * (divided[k + 1] - divided[k]) / ratio
+                           for k in range(cycles - 1)])
+    if drop is not None:
+        ring = np.delete(ring, drop)
+    if extra is not None:
+        divided = np.sort(np.append(divided, divided[extra] + 0.3 * T))
+    data = {"time": np.linspace(CLOSED, cycles * T, 4001)}
+    data["v(xdut.vhold)"] = np.interp(data["time"], [CLOSED, cycles * T], vhold)
+    for bit in range(loop.STATUS_BITS):
+        vector = np.zeros(data["time"].size)
+        vector[-1] = 0.7 * ((status >> bit) & 1)
+        data[f"v(logic_status{bit})"] = vector
+    return data, {"ref": reference, "fdiv": divided, "clk_p": ring}
+
+
+def test_a_run_in_lock_counts_one_divided_edge_a_cycle_and_sixteen_ring_edges():
+    data, edges = check_run()
+    figures, errors, reference = loop.check_figures("hold", 0.7, data, edges, CLOSED, 0.6 * T)
+    assert figures["hold_count_ok"] == 1
+    assert (figures["hold_ring_edges_min"], figures["hold_ring_edges_max"]) == (16, 16)
+    assert figures["hold_logic_lock"] == 1 and figures["hold_logic_lost"] == 0
+    assert errors.size == loop.CHECK_CYCLES and reference.size == loop.CHECK_CYCLES + 1
+    assert figures["hold_vhold_move_mv"] == pytest.approx(10 * (loop.CHECK_CYCLES - 0.5 + 0.2) / 13.2, rel=1e-3)
+
+
+def test_a_dropped_ring_edge_or_a_second_divided_edge_spoils_the_count():
+    data, edges = check_run(drop=40)
+    figures, _, _ = loop.check_figures("hold", 0.7, data, edges, CLOSED, 0.6 * T)
+    assert figures["hold_count_ok"] == 0 and figures["hold_ring_edges_min"] == 15
+    data, edges = check_run(ratio=17)
+    assert loop.check_figures("hold", 0.7, data, edges, CLOSED, 0.6 * T)[0]["hold_ring_edges_max"] == 17
+    data, edges = check_run(extra=4)
+    assert loop.check_figures("hold", 0.7, data, edges, CLOSED, 0.6 * T)[0]["hold_count_ok"] == 0
+
+
+def test_the_step_run_errors_are_read_against_the_lock_phase():
+    data, edges = check_run(error0=0.35)
+    figures, errors, _ = loop.check_figures("step", 0.7, data, edges, CLOSED, 0.6 * T)
+    assert figures["step_initial_error_pct"] == pytest.approx(-25, abs=0.01)
+    assert -25 < figures["step_final_error_pct"] < -0.5
+
+
+def test_a_correction_of_the_right_sign():
+    lock = 0.6 * T
+    leading = np.array([0.35, 0.45, 0.5]) * T
+    lagging = np.array([0.85, 0.75, 0.7]) * T
+    assert loop.correction_right(leading, lock, -5.0)
+    assert loop.correction_right(lagging, lock, 5.0)
+    assert not loop.correction_right(leading, lock, 5.0)
+    assert not loop.correction_right(lagging, lock, -5.0)
+    assert not loop.correction_right(np.array([0.35, 0.5, 0.7]) * T, lock, -5.0)
+    assert not loop.correction_right(np.array([0.45, 0.4, 0.35]) * T, lock, -5.0)
+
+
+def test_locked_needs_every_run_and_the_logic_to_agree():
+    good = {"settle_locked": 1, "settle_logic_lock": 1, "hold_locked": 1, "hold_logic_lock": 1,
+            "step_count_ok": 1, "step_correction_ok": 1, "step_logic_lock": 1, "settle_logic_lost": 0,
+            "hold_logic_lost": 0, "step_logic_lost": 0}
+    assert loop.verdict(good) == (1, [])
+    for part in ("settle_logic_lock", "hold_locked", "step_correction_ok", "step_logic_lock"):
+        assert loop.verdict({**good, part: 0}) == (0, [part])
+    assert loop.verdict({**good, "hold_logic_lost": 1}) == (0, ["hold_logic_lost"])
+    missing = dict(good)
+    del missing["step_count_ok"]
+    assert loop.verdict(missing)[0] == 0
+
+
+# behavioural ring and divider
+
+def tuning_slots(noise=0.0, flat=False):
+    vn = np.linspace(0.42, 0.53, 21)
+    ghz = 5.0 + 14.0 * (vn - 0.47) - 40.0 * (vn - 0.47) ** 2 + 200 * (vn - 0.47) ** 3
+    if flat:
+        ghz[10] = ghz[9]
+    ghz = ghz * (1 + noise * np.where(np.arange(vn.size) % 2, 1, -1))
+    return {"starving": {"vn_v": list(vn[::-1]), "hz": list(ghz[::-1] * 1e9)}}
+
+
+def test_the_ring_fit_recovers_a_known_cubic():
+    parameters, miss = loop.oscillator_fit(tuning_slots())
+    assert miss < 1e-9
+    at = 0.47 - parameters["vn_centre"]
+    cubic = [parameters[f"c{k}"] for k in range(4)]
+    assert np.polyval(cubic[::-1], at) == pytest.approx(5.0, rel=1e-9)
+    assert parameters["vn_low"] == pytest.approx(0.42) and parameters["vn_high"] == pytest.approx(0.53)
+    assert parameters["slope_low"] == pytest.approx(14.0 - 80 * -0.05 + 600 * 0.0025, rel=1e-6)
+    assert parameters["ratio"] == 16
+
+
+def test_a_ring_fit_that_misses_or_has_no_slots_fails():
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit(tuning_slots(noise=0.01))
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit(tuning_slots(flat=True))
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit({})
+    short = tuning_slots()
+    short["starving"]["hz"] = short["starving"]["hz"][:-1]
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit(short)
+
+
+TOP = """.subckt sigwren ref fdiv vdd vss
+Xpfd ref fdiv up dn early vdd vss pfd
+Xring vn vp band0 band1 band2 band3 band4 ring_out ring_tap vdd vss ring
+Xbuffer ring_out clk_p clk_n vdd vss buffer
+Xprescaler ring_tap mc prescaled vdd vss prescaler
+Xswallow prescaled ratio0 ratio1 cal rst mc fdiv vdd vss swallow
+Xjohnson fdiv phase0 phase1 phase2 phase3 phase4 vdd vss johnson
+.ends sigwren
+"""
+
+
+def test_the_behavioural_top_keeps_the_detector_and_drops_the_ring_and_divider():
+    top = loop.behavioural_top(TOP, {"ratio": 16, "c0": 5.0})
+    assert "Xpfd ref fdiv" in top
+    for name in loop.OSCILLATOR_BLOCKS:
+        assert f"X{name} " not in top
+    assert top.index("Xoscillator vn vp rst fdiv") < top.index(".ends sigwren")
+    assert "ratio=16 c0=5" in top
+
+
+def test_a_top_without_one_of_the_blocks_fails():
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_top(TOP.replace("Xjohnson", "* Xjohnson"), {"ratio": 16})
 
 
 def test_the_reference_is_placed_a_chosen_error_ahead_of_the_third_divider_edge():
@@ -125,6 +243,7 @@ def test_the_lock_detector_judges_only_closed_cycles():
     assert loop.logic_timing(1) == (1, 67)
     assert loop.logic_timing(3) == (2, 66)
     assert loop.logic_timing(1)[1] < loop.SETTLE_CYCLES + loop.TAIL_CYCLES
+    assert loop.logic_timing(1)[1] - (loop.LOCK_RUN - 1) < loop.CHECK_CYCLES
     with pytest.raises(loop.BenchError):
         loop.logic_timing(0)
 

@@ -144,6 +144,16 @@ def test_spur_does_not_read_another_offset():
     assert measure.spur_dbc(edges, FREF) < -80
 
 
+def test_spur_of_a_short_settling_run_needs_the_drift_taken_out():
+    edges = modulated_edges(0.004, cycles=160)
+    settling = edges + 30e-12 * np.exp(-np.arange(edges.size) / 64.0)
+    expected = 20 * math.log10(0.002)
+    assert measure.spur_dbc(settling, FREF, order=3) == pytest.approx(expected, abs=0.5)
+    assert measure.spur_dbc(settling, FREF) > expected + 3
+    assert measure.spur_dbc(modulated_edges(0.008, cycles=160), FREF, order=3) == pytest.approx(expected + 6.02,
+                                                                                                 abs=0.3)
+
+
 def test_spur_refuses_short_or_disordered_edges():
     with pytest.raises(MeasureError):
         measure.spur_dbc(np.arange(8) * 2e-10, FREF)

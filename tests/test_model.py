@@ -1,10 +1,12 @@
 import copy
+import dataclasses
 import json
 import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from model import linear  # noqa: E402
+from model.detector import sample_instant, vrc_at_sample  # noqa: E402
 from model.loop import RATIO_FIELD, small_signal  # noqa: E402
+from model.network import Network  # noqa: E402
 from model.params import load  # noqa: E402
 from model.plant import Plant, divide_ratio, johnson_step  # noqa: E402
 
@@ -39,11 +43,18 @@ def straight_record(kvco=KVCO, tuning=True):
         "detector": {"phase": phases, "vhold_v": [0.33 + SLOPE * (p - 0.5) for p in phases],
                      "vrc_v": [0.175 + 0.35 * p for p in phases]},
         "sampler": {"delay_ps": 20.0, "pulse_ps": 290.0, "settle_fraction": 0.76, "tau_ps": 203.0},
-        "filter": {"r1_ohm": 12e3, "r2_ohm": 12e3, "c1_f": 1e-12, "c2_f": 1e-13},
+        "filter": {"r1_ohm": 12e3, "r2_ohm": 12e3, "c1_f": 1e-12, "c2_f": 1e-13, "rmid_ohm": 2e3,
+                   "vmid_source_v": 0.35, "cmid_f": 2e-12},
     }
     if tuning:
         record["tuning"] = {"band": 19, "vhold_v": volts, "hz": {
             str(trim): [centres[19] + kvco * trim / 16 * (v - VREF) for v in volts] for trim in (8, 16, 31)}}
+    return record
+
+
+def tap_record(rmid):
+    record = straight_record()
+    record["filter"]["rmid_ohm"] = rmid
     return record
 
 
@@ -95,6 +106,23 @@ def test_a_garbled_record_fails(change):
     record = straight_record()
     change(record)
     with pytest.raises(ValueError):
+        load(record)
+
+
+@pytest.mark.parametrize("key", ["rmid_ohm", "vmid_source_v", "cmid_f"])
+def test_a_record_without_the_vmid_tap_fails(key):
+    record = straight_record()
+    del record["filter"][key]
+    with pytest.raises(ValueError, match=key):
+        load(record)
+
+
+@pytest.mark.parametrize("key, value", [("rmid_ohm", 0.0), ("cmid_f", -2e-12), ("vmid_source_v", 0.75),
+                                        ("vmid_source_v", float("nan")), ("rmid_ohm", "2k")])
+def test_a_bad_vmid_tap_fails(key, value):
+    record = straight_record()
+    record["filter"][key] = value
+    with pytest.raises(ValueError, match=key):
         load(record)
 
 
@@ -241,8 +269,9 @@ def test_the_bandwidth_follows_the_loop_gain():
     assert 1.5 < high / low < 2.5
 
 
-def test_the_linear_loop_follows_a_small_step_of_the_edge_model():
-    record = straight_record()
+@pytest.mark.parametrize("rmid", [2e3, 2e4])
+def test_the_linear_loop_follows_a_small_step_of_the_edge_model(rmid):
+    record = tap_record(rmid)
     params = load(record)
     band, trim, ratio = 16, 20, 16
     vlock, phase = closed_form_lock(record, band, trim, ratio)
@@ -261,6 +290,102 @@ def test_the_linear_loop_follows_a_small_step_of_the_edge_model():
     expected = small_signal(params, plant, ratio, band, trim, vlock, phase).response(step, cycles=20)
     assert max(abs(a - b) for a, b in zip(moved, expected)) < 0.02 * step
     assert min(expected) < 0.1 * step
+
+
+# vmid tap
+
+class IdealTapPlant(Plant):
+    """vrc on C1 alone, R2 returning to a source at vmid_source_v."""
+
+    def advance_filter(self, driven, duration):
+        params = self.params
+        if driven:
+            target = params.alpha * (params.vdd if self.up else 0.0) + (1 - params.alpha) * params.vmid_source
+            tau = 1 / params.pole
+        else:
+            target, tau = params.vmid_source, params.r2 * params.c1
+        self.vrc = target + (self.vrc - target) * math.exp(-duration / tau)
+
+
+def ideal_vrc_at_sample(params, phase):
+    period, pole = params.period, params.pole
+    width = phase * period
+    high = params.alpha * params.vdd + (1 - params.alpha) * params.vmid_source
+    low = (1 - params.alpha) * params.vmid_source
+    rise, fall = math.exp(-pole * width), math.exp(-pole * (period - width))
+    start = (low * (1 - fall) + high * (1 - rise) * fall) / (1 - rise * fall)
+    instant = sample_instant(params)
+    if instant <= width:
+        return high + (start - high) * math.exp(-pole * instant)
+    end = high + (start - high) * rise
+    return low + (end - low) * math.exp(-pole * (instant - width))
+
+
+def test_the_filter_steps_exactly_between_events():
+    record = straight_record()
+    record["filter"].update(r2_ohm=15e3, rmid_ohm=3e3, cmid_f=2.5e-12)
+    params = load(record)
+    vrc, vmid = 0.5, 0.3
+    for driven, vpwm in ((True, VDD), (True, 0.0), (False, 0.0)):
+        network = Network(params, driven)
+
+        # slopes from the node currents
+        into_vrc = (vmid - vrc) / 15e3 + ((vpwm - vrc) / 12e3 if driven else 0.0)
+        into_vmid = (vrc - vmid) / 15e3 + (0.35 - vmid) / 3e3
+        moved = np.array(network.advance(vrc, vmid, vpwm, 1e-15)) - [vrc, vmid]
+        assert moved / 1e-15 == pytest.approx([into_vrc / 1e-12, into_vmid / 2.5e-12], rel=1e-6)
+
+        # whole steps against the eigenvectors
+        values, vectors = np.linalg.eig(np.array(network.rates))
+        steady = np.array(network.steady(vpwm))
+        for duration in (1e-12, 0.3e-9, 3.2e-9, 40e-9):
+            exact = vectors @ np.diag(np.exp(values * duration)) @ np.linalg.inv(vectors)
+            expected = steady + exact @ (np.array([vrc, vmid]) - steady)
+            assert network.advance(vrc, vmid, vpwm, duration) == pytest.approx(expected, abs=1e-12)
+        assert network.advance(vrc, vmid, vpwm, 1e-6) == pytest.approx(steady, abs=1e-12)
+    assert Network(params, True).steady(VDD)[0] == pytest.approx(
+        (VDD / 12e3 + 0.35 / (15e3 + 3e3)) / (1 / 12e3 + 1 / (15e3 + 3e3)), rel=1e-12)
+    assert Network(params, False).steady(VDD) == pytest.approx((0.35, 0.35), rel=1e-12)
+
+
+def test_a_stiff_tap_gives_the_figures_of_an_ideal_one():
+    record = tap_record(1e-3)
+    params = load(record)
+    for phase in (0.05, 0.3, 0.5, 0.7, 0.95):
+        assert vrc_at_sample(params, phase) == pytest.approx(ideal_vrc_at_sample(params, phase), abs=1e-7)
+
+    # the plant, edge by edge
+    band, trim = 16, 20
+    vlock, phase = closed_form_lock(record, band, trim, 16)
+    plants = [kind(params, vhold=vlock + 0.01, vrc=vlock - 0.02) for kind in (Plant, IdealTapPlant)]
+    for plant in plants:
+        plant.next_edge_at = (phase + 0.05) * T
+        for _ in range(200):
+            plant.cycle(fixed_codes(band, trim))
+    stiff, ideal = plants
+    assert len(stiff.edges) == len(ideal.edges) == 200
+    assert max(abs(a - b) for a, b in zip(stiff.edges, ideal.edges)) < 1e-15
+    assert stiff.vmid == pytest.approx(params.vmid_source, abs=1e-7)
+
+    # the sampled loop
+    result = model.calibrate(record, 16)
+    loop = small_signal(params, Plant(params), 16, result["band"], result["trim"], result["vlock_v"],
+                        result["lock_phase"])
+    bandwidth, peaking = linear.figures(loop)
+    ideal_bandwidth, ideal_peaking = linear.figures(dataclasses.replace(loop, tap=None))
+    assert bandwidth == pytest.approx(ideal_bandwidth, rel=1e-6)
+    assert peaking == pytest.approx(ideal_peaking, abs=1e-4)
+
+
+def test_a_weaker_tap_narrows_the_loop():
+    # vmid follows vrc through R2 below the tap's corner, so against the measured dc slope the filter
+    # gives less gain near the loop bandwidth, and the bandwidth falls while the peaking rises
+    figures = [model.evaluate(tap_record(rmid)) for rmid in (1e-3, 2e3, 2e4, 2e5)]
+    bandwidths = [figure["bandwidth_mhz_16"] for figure in figures]
+    peakings = [figure["peaking_db_16"] for figure in figures]
+    assert all(b < a for a, b in zip(bandwidths, bandwidths[1:]))
+    assert all(b > a for a, b in zip(peakings, peakings[1:]))
+    assert bandwidths[-1] < 0.7 * bandwidths[0]
 
 
 def test_a_lock_before_the_sample_instant_is_refused():

@@ -5,6 +5,7 @@ import cocotb
 from harness import LOCK_LIMIT_CYCLES, Harness, read_record
 from model.logic import (BAND, CTRL, D_TARGET_SIXTEENTHS, JOHNSON_INDEX, PRESET, SEARCH, STATUS,
                          TRIM_REGISTER)
+from model.network import Network
 from model.oscillator import Oscillator
 from model.params import load
 
@@ -101,7 +102,7 @@ async def slipping_fast(dut):
     harness = await start(dut, record=record)
 
     # band 0 at mid trim, 1.1 % fast at the lowest held voltage that the loop can reach
-    vrc_floor = (1 - params.alpha) * params.vmid
+    vrc_floor = Network(params, True).steady(0.0)[0]
     vhold_floor = vrc_floor + harness.plant.detector.offset(vrc_floor)
     harness.plant.frequency_scale = 1.011 * 16 * params.fref / oscillator.frequency(0, 16, vhold_floor)
     harness.write(BAND, 0)
