@@ -65,30 +65,39 @@ def ratio_bits(ratio):
 # behavioural ring and divider
 
 def oscillator_fit(tuning, ratio=RATIO):
-    """Cubic of the ring frequency in GHz against the starving gate voltage vn, over every slot of the tuning
-    runs of one band, and the largest miss of a measured slot as a share of its frequency."""
+    """The ring frequency in GHz over every slot of the tuning runs of one band, as a cubic in the nmos starving
+    gate voltage vn plus a quadratic in the pmos one, vp, and the largest miss of a measured slot as a share of
+    its frequency. vp enters because the V-to-I's two output copies track each other a little differently at
+    each trim."""
     starving = tuning.get("starving")
     if not starving:
         raise BenchError("the tuning record holds no starving gate voltages")
-    vn = np.asarray(starving["vn_v"], dtype=float)
-    ghz = np.asarray(starving["hz"], dtype=float) / 1e9
-    if vn.size < 6 or vn.shape != ghz.shape or not (np.all(np.isfinite(vn)) and np.all(np.isfinite(ghz))):
+    try:
+        vn, vp, ghz = (np.asarray(starving[key], dtype=float) for key in ("vn_v", "vp_v", "hz"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the tuning record's starving readings are unusable ({error})") from None
+    ghz = ghz / 1e9
+    if vn.size < 8 or not vn.shape == vp.shape == ghz.shape or not np.all(np.isfinite([vn, vp, ghz])):
         raise BenchError(f"the tuning record holds {vn.size} unusable starving readings")
-    order = np.argsort(vn)
-    vn, ghz = vn[order], ghz[order]
-    if np.any(np.diff(ghz) <= 0):
-        raise BenchError("the ring frequency does not rise with vn over the tuning slots")
-    centre = float(np.mean(vn))
-    coefficients = np.polyfit(vn - centre, ghz, 3)[::-1]
-    fitted = np.polyval(coefficients[::-1], vn - centre)
-    miss = float(np.max(np.abs(fitted / ghz - 1)))
+    centre = {"vn": float(np.mean(vn)), "vp": float(np.mean(vp))}
+    x, y = vn - centre["vn"], vp - centre["vp"]
+    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, y, y ** 2])
+    coefficients = np.linalg.lstsq(columns, ghz, rcond=None)[0]
+    miss = float(np.max(np.abs(columns @ coefficients / ghz - 1)))
     if miss > FIT_MISS:
-        raise BenchError(f"the cubic misses a tuning slot by {100 * miss:.2f}%, more than {100 * FIT_MISS:.1f}%")
-    ends = [float(vn[0]), float(vn[-1])]
-    slopes = [float(np.polyval(np.polyder(coefficients[::-1]), end - centre)) for end in ends]
-    parameters = {"ratio": ratio, "vn_low": ends[0], "vn_high": ends[1], "vn_centre": centre,
-                  "c0": coefficients[0], "c1": coefficients[1], "c2": coefficients[2], "c3": coefficients[3],
-                  "slope_low": slopes[0], "slope_high": slopes[1]}
+        raise BenchError(f"the fit misses a tuning slot by {100 * miss:.2f}%, more than {100 * FIT_MISS:.1f}%")
+    c0, c1, c2, c3, d1, d2 = (float(value) for value in coefficients)
+    ends = {gate: (float(values.min()), float(values.max())) for gate, values in (("vn", vn), ("vp", vp))}
+    slope_vn = [c1 + 2 * c2 * (end - centre["vn"]) + 3 * c3 * (end - centre["vn"]) ** 2 for end in ends["vn"]]
+    slope_vp = [d1 + 2 * d2 * (end - centre["vp"]) for end in ends["vp"]]
+    grid = np.linspace(*ends["vn"], 200) - centre["vn"]
+    if np.any(c1 + 2 * c2 * grid + 3 * c3 * grid ** 2 <= 0):
+        raise BenchError("the fitted ring does not speed up with vn over the tuning slots")
+    parameters = {"ratio": ratio, "vn_low": ends["vn"][0], "vn_high": ends["vn"][1], "vn_centre": centre["vn"],
+                  "vp_low": ends["vp"][0], "vp_high": ends["vp"][1], "vp_centre": centre["vp"],
+                  "c0": c0, "c1": c1, "c2": c2, "c3": c3, "d1": d1, "d2": d2,
+                  "slope_low": slope_vn[0], "slope_high": slope_vn[1],
+                  "vp_slope_low": slope_vp[0], "vp_slope_high": slope_vp[1]}
     return parameters, miss
 
 

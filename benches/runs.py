@@ -306,17 +306,18 @@ def tuning_runs(corner, band, taps):
     jobs = []
     for number, (preset, level) in enumerate(points):
         body = oscillator_body(corner, [(0.0, band)], schedule, preset, level)
-        jobs.append((f"tuning{number}", body, ["v(clk_p)", "v(vhold)", "v(vn)"], stop))
+        jobs.append((f"tuning{number}", body, ["v(clk_p)", "v(vhold)", "v(vn)", "v(vp)"], stop))
     tables = corner.run_all(jobs)
 
     volts = np.zeros((len(points), len(TUNING_TRIMS)))
     hz = np.zeros_like(volts)
-    starving = np.zeros_like(volts)
+    starving = {"vn": np.zeros_like(volts), "vp": np.zeros_like(volts)}
     drift = 0.0
     for number, ((preset, _), data) in enumerate(zip(points, tables)):
         for index, (frequency, held) in enumerate(slot_readings(corner, data, windows)):
             hz[number, index], volts[number, index] = frequency, held
-            starving[number, index] = measure.average(data["time"], data["v(vn)"], *windows[index])
+            for gate in starving:
+                starving[gate][number, index] = measure.average(data["time"], data[f"v({gate})"], *windows[index])
         if preset is None:
             drift = max(drift, measure.hold_drift(data["time"], data["v(vhold)"], windows[0][0], windows[-1][1]),
                         key=abs)
@@ -330,8 +331,9 @@ def tuning_runs(corner, band, taps):
     for index, trim in enumerate(TUNING_TRIMS):
         order = np.argsort(volts[:, index])
         curves[str(trim)] = np.interp(grid, volts[order, index], hz[order, index]).tolist()
-    # every slot's ring frequency against the starving gate voltage, for the loop bench's behavioural ring
-    starving = {"vn_v": starving[ascending].ravel().tolist(), "hz": hz.ravel().tolist()}
+    # every slot's ring frequency against the starving gate voltages, for the loop bench's behavioural ring
+    starving = {f"{gate}_v": starving[gate][ascending].ravel().tolist() for gate in starving}
+    starving["hz"] = hz.ravel().tolist()
     return {"band": int(band), "vhold_v": grid.tolist(), "hz": curves, "starving": starving}, drift
 
 

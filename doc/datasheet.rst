@@ -332,13 +332,16 @@ and seed 11 the highest at every corner.
 Logic in the loop
 -----------------
 
-The loop bench runs the product logic (``rtl/sigwren_logic.sv``) in the same ngspice run as the transistor
-loop, through XSPICE's ``d_cosim`` on Icarus. It reads ``ref``, ``early``, ``above``, ``below`` and ``phase[4:0]`` through
-``adc_bridge`` inputs and drives only nodes of its own, so the bench keeps its codes, ``loop_en`` and presets.
-A wrapper (``benches/loop_logic.sv``) writes CTRL with both overrides and the model's band and trim, and
-shortens the sequencer's bias, preset and close waits so that WATCH begins a few cycles after the loop closes.
-The lock detector keeps its product settings (64 good cycles to lock, two bad cycles within 64 to lose it).
-``logic_lock`` is the lock bit of STATUS at the end of the tail, and must agree with ``locked``.
+The loop bench runs the product logic (``rtl/sigwren_logic.sv``) in the same ngspice run as each of its three
+closed-loop runs, through XSPICE's ``d_cosim`` on Icarus. It reads ``ref``, ``early``, ``above``, ``below`` and
+``phase[4:0]`` through ``adc_bridge`` inputs and drives only nodes of its own, so the bench keeps its codes,
+``loop_en`` and presets. A wrapper (``benches/loop_logic.sv``) writes CTRL with both overrides and the model's
+band and trim, and shortens the sequencer's bias, preset and close waits so that WATCH begins a few cycles
+after the loop closes. In the settling run the lock detector keeps its product settings (64 good cycles to
+lock, two bad cycles within 64 to lose it). The two ten-cycle transistor runs start at the lock point, so the
+wrapper starts the detector's run one good cycle short of lock, and STATUS must then show lock without
+``lost`` to the end. ``locked`` is 1 only when the settling run and both transistor runs read locked and
+the logic shows lock at the end of all three.
 
 Logic implementation
 --------------------

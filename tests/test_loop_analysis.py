@@ -130,23 +130,30 @@ def test_locked_needs_every_run_and_the_logic_to_agree():
 
 # behavioural ring and divider
 
-def tuning_slots(noise=0.0, flat=False):
+def tuning_slots(noise=0.0, falling=False):
+    """21 slots over three trims: vp falls with vn, a little differently at each trim."""
     vn = np.linspace(0.42, 0.53, 21)
-    ghz = 5.0 + 14.0 * (vn - 0.47) - 40.0 * (vn - 0.47) ** 2 + 200 * (vn - 0.47) ** 3
-    if flat:
-        ghz[10] = ghz[9]
+    vp = 0.71 - vn + 0.004 * np.where(np.arange(vn.size) % 3 == 0, 1, -0.5)
+    x, y = vn - 0.47, vp - 0.24
+    ghz = 5.0 + 14.0 * x - 40.0 * x ** 2 + 200 * x ** 3 - 3.0 * y + 20 * y ** 2
+    if falling:
+        ghz = ghz[::-1]
     ghz = ghz * (1 + noise * np.where(np.arange(vn.size) % 2, 1, -1))
-    return {"starving": {"vn_v": list(vn[::-1]), "hz": list(ghz[::-1] * 1e9)}}
+    return {"starving": {"vn_v": list(vn[::-1]), "vp_v": list(vp[::-1]), "hz": list(ghz[::-1] * 1e9)}}
 
 
-def test_the_ring_fit_recovers_a_known_cubic():
-    parameters, miss = loop.oscillator_fit(tuning_slots())
+def test_the_ring_fit_recovers_a_known_surface():
+    slots = tuning_slots()
+    parameters, miss = loop.oscillator_fit(slots)
     assert miss < 1e-9
-    at = 0.47 - parameters["vn_centre"]
-    cubic = [parameters[f"c{k}"] for k in range(4)]
-    assert np.polyval(cubic[::-1], at) == pytest.approx(5.0, rel=1e-9)
+    x = 0.47 - parameters["vn_centre"]
+    y = 0.24 - parameters["vp_centre"]
+    surface = (parameters["c0"] + x * (parameters["c1"] + x * (parameters["c2"] + x * parameters["c3"]))
+               + y * (parameters["d1"] + y * parameters["d2"]))
+    assert surface == pytest.approx(5.0, rel=1e-9)
     assert parameters["vn_low"] == pytest.approx(0.42) and parameters["vn_high"] == pytest.approx(0.53)
     assert parameters["slope_low"] == pytest.approx(14.0 - 80 * -0.05 + 600 * 0.0025, rel=1e-6)
+    assert parameters["vp_slope_high"] == pytest.approx(-3.0 + 40 * (parameters["vp_high"] - 0.24), rel=1e-6)
     assert parameters["ratio"] == 16
 
 
@@ -154,13 +161,17 @@ def test_a_ring_fit_that_misses_or_has_no_slots_fails():
     with pytest.raises(loop.BenchError):
         loop.oscillator_fit(tuning_slots(noise=0.01))
     with pytest.raises(loop.BenchError):
-        loop.oscillator_fit(tuning_slots(flat=True))
+        loop.oscillator_fit(tuning_slots(falling=True))
     with pytest.raises(loop.BenchError):
         loop.oscillator_fit({})
     short = tuning_slots()
     short["starving"]["hz"] = short["starving"]["hz"][:-1]
     with pytest.raises(loop.BenchError):
         loop.oscillator_fit(short)
+    missing = tuning_slots()
+    del missing["starving"]["vp_v"]
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit(missing)
 
 
 TOP = """.subckt sigwren ref fdiv vdd vss

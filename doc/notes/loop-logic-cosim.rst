@@ -73,6 +73,17 @@ read 00000 at the first two reference edges and one advance at every edge
 from the third on, with ``early`` low. WATCH then judges every cycle good from
 its first, and STATUS shows lock at reference edge 67 after closing.
 
+Warm start in the transistor runs
+---------------------------------
+
+The loop bench's settling run lets the lock detector count its 64 good cycles. The two transistor runs
+that follow hold ten reference cycles only, and start at the settling run's lock point, so the wrapper's
+``WARM`` parameter forces the detector's run counter to one short of lock while WATCH judges its first
+cycle, and releases it before the next edge. One good cycle then takes the sequencer to LOCKED by its own
+transition, and a cycle with no advance or with ``early`` high keeps it out, or sets ``lost`` once it is
+there. A 14-edge Icarus run of the wrapper with a Johnson code that advances once a cycle read LOCKED from
+the eighth edge with ``WARM`` set and WATCH to the end without it.
+
 d_cosim
 -------
 
