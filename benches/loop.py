@@ -66,9 +66,10 @@ def ratio_bits(ratio):
 
 def oscillator_fit(tuning, ratio=RATIO):
     """The ring frequency in GHz over every slot of the tuning runs of one band, as a cubic in the nmos starving
-    gate voltage vn plus a quadratic in the pmos one, vp, and the largest miss of a measured slot as a share of
-    its frequency. vp enters because the V-to-I's two output copies track each other a little differently at
-    each trim."""
+    gate voltage vn plus a term in vp's departure from its straight-line tracking of vn, and the largest miss of
+    a measured slot as a share of its frequency. The departure enters because the V-to-I's two output copies
+    track each other a little differently at each trim. Fitting vp itself would not do, since it moves almost
+    exactly against vn and the two terms would trade off."""
     starving = tuning.get("starving")
     if not starving:
         raise BenchError("the tuning record holds no starving gate voltages")
@@ -79,26 +80,25 @@ def oscillator_fit(tuning, ratio=RATIO):
     ghz = ghz / 1e9
     if vn.size < 8 or not vn.shape == vp.shape == ghz.shape or not np.all(np.isfinite([vn, vp, ghz])):
         raise BenchError(f"the tuning record holds {vn.size} unusable starving readings")
-    centre = {"vn": float(np.mean(vn)), "vp": float(np.mean(vp))}
-    x, y = vn - centre["vn"], vp - centre["vp"]
-    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, y, y ** 2])
+    track = np.polyfit(vn, vp, 1)
+    departure = vp - np.polyval(track, vn)
+    centre = float(np.mean(vn))
+    x = vn - centre
+    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, departure])
     coefficients = np.linalg.lstsq(columns, ghz, rcond=None)[0]
     miss = float(np.max(np.abs(columns @ coefficients / ghz - 1)))
     if miss > FIT_MISS:
         raise BenchError(f"the fit misses a tuning slot by {100 * miss:.2f}%, more than {100 * FIT_MISS:.1f}%")
-    c0, c1, c2, c3, d1, d2 = (float(value) for value in coefficients)
-    ends = {gate: (float(values.min()), float(values.max())) for gate, values in (("vn", vn), ("vp", vp))}
-    slope_vn = [c1 + 2 * c2 * (end - centre["vn"]) + 3 * c3 * (end - centre["vn"]) ** 2 for end in ends["vn"]]
-    slope_vp = [d1 + 2 * d2 * (end - centre["vp"]) for end in ends["vp"]]
-    grid = np.linspace(*ends["vn"], 200) - centre["vn"]
+    c0, c1, c2, c3, d1 = (float(value) for value in coefficients)
+    ends = (float(vn.min()), float(vn.max()))
+    slopes = [c1 + 2 * c2 * (end - centre) + 3 * c3 * (end - centre) ** 2 for end in ends]
+    grid = np.linspace(*ends, 200) - centre
     if np.any(c1 + 2 * c2 * grid + 3 * c3 * grid ** 2 <= 0):
         raise BenchError("the fitted ring does not speed up with vn over the tuning slots")
-    parameters = {"ratio": ratio, "vn_low": ends["vn"][0], "vn_high": ends["vn"][1], "vn_centre": centre["vn"],
-                  "vp_low": ends["vp"][0], "vp_high": ends["vp"][1], "vp_centre": centre["vp"],
-                  "c0": c0, "c1": c1, "c2": c2, "c3": c3, "d1": d1, "d2": d2,
-                  "slope_low": slope_vn[0], "slope_high": slope_vn[1],
-                  "vp_slope_low": slope_vp[0], "vp_slope_high": slope_vp[1]}
-    return parameters, miss
+    return {"ratio": ratio, "vn_low": ends[0], "vn_high": ends[1], "vn_centre": centre,
+            "c0": c0, "c1": c1, "c2": c2, "c3": c3, "slope_low": slopes[0], "slope_high": slopes[1],
+            "track0": float(track[1]), "track1": float(track[0]), "d1": d1,
+            "departure_low": float(departure.min()), "departure_high": float(departure.max())}, miss
 
 
 def behavioural_top(top, parameters):

@@ -133,9 +133,12 @@ Results
 Seven command benches of ``signoff/sigwren.toml`` make the figures. The blocks bench
 (``benches/blocks.py``) measures the band table, the tuning curve of the chosen band, the detector and the
 sampler on transistors at each corner and runs the loop model on them. The loop bench (``benches/loop.py``)
-makes the same measurements, presets the held node at the model's lock voltage for the model's band and trim,
-closes the whole transistor loop a quarter period off its lock phase for 54 reference cycles and reads lock,
-spur and power from a further 16-cycle tail, while the product logic watches the run for lock. The duty bench
+makes the same measurements and then the specification's two runs at the model's band and trim. The settling
+run closes the loop a quarter period off the model's lock phase with the ring, buffer and divider replaced by a
+behavioural oscillator fitted to the corner's own tuning runs, and runs 70 reference cycles while the product
+logic watches for lock. Two runs of ten reference cycles on the whole transistor loop then start at its lock
+point: the hold run at its lock phase gives the count, spur and power, and the step run a quarter period ahead
+gives the count, the sign of the correction and the comparison with the model. The duty bench
 (``benches/duty.py``) runs the clock path under mismatch, the settle bench (``benches/settle.py``) one sample
 of the sampler, the logic bench (``benches/logic.py``) the RTL around the model, the flow bench
 (``benches/flow.py``) the logic's OpenROAD flow, and the drift bench (``benches/drift_bench.py``) the drift
@@ -215,8 +218,9 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - ``cpu_s`` of each bench
 
 The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
-The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the tail, 70 cycles after
-the loop closes.
+The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the last eight cycles of
+the hold run, with a cubic in the edge count fitted beside the tone so that the last of the run's settling is
+taken out.
 
 Random jitter
 -------------
@@ -600,7 +604,8 @@ The plots in ``doc/plots`` are small PNGs, each made by the script named.
      - band table and the chosen band's tuning curve at each corner (schematic)
      - ``make plots``
    * - ``lock_tt.png``, ``lock_ss.png``, ``lock_ff.png``
-     - phase error and held node of the transistor loop settling at each corner (schematic)
+     - phase error of the settling run (behavioural ring and divider) and of the two ten-cycle transistor runs
+       at each corner (schematic)
      - ``make plots``
    * - ``lock_model.png``
      - the model's lock from reset at tt, N = 16: calibration states, band, trim and lock bit

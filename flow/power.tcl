@@ -1,12 +1,4 @@
-set corner $::env(SIGWREN_CORNER)
-set ::sigwren_corner $corner
-
-# one corner alone, on the routed layout and its extracted parasitics
-foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty $lib }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_sdc $::env(SIGWREN_ROOT)/flow/constraint.sdc
-read_spef $::env(RESULTS_DIR)/6_final.spef
-set_propagated_clock [all_clocks]
+source $::env(SIGWREN_ROOT)/flow/routed.tcl
 
 # Every net but the clock tree is taken to toggle once in ten reference cycles, and the clock
 # tree toggles twice a cycle. The activity is set globally rather than propagated from the inputs,

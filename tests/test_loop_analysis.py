@@ -131,11 +131,13 @@ def test_locked_needs_every_run_and_the_logic_to_agree():
 # behavioural ring and divider
 
 def tuning_slots(noise=0.0, falling=False):
-    """21 slots over three trims: vp falls with vn, a little differently at each trim."""
+    """21 slots over three trims: vp tracks vn on a line, off it by a few mV that differ with the trim."""
     vn = np.linspace(0.42, 0.53, 21)
-    vp = 0.71 - vn + 0.004 * np.where(np.arange(vn.size) % 3 == 0, 1, -0.5)
-    x, y = vn - 0.47, vp - 0.24
-    ghz = 5.0 + 14.0 * x - 40.0 * x ** 2 + 200 * x ** 3 - 3.0 * y + 20 * y ** 2
+    departure = 0.004 * np.where(np.arange(vn.size) % 3 == 0, 1.0, -0.5)
+    departure -= np.polyval(np.polyfit(vn, departure, 1), vn)
+    vp = 0.71 - vn + departure
+    x = vn - 0.47
+    ghz = 5.0 + 14.0 * x - 40.0 * x ** 2 + 200 * x ** 3 - 3.0 * departure
     if falling:
         ghz = ghz[::-1]
     ghz = ghz * (1 + noise * np.where(np.arange(vn.size) % 2, 1, -1))
@@ -143,17 +145,16 @@ def tuning_slots(noise=0.0, falling=False):
 
 
 def test_the_ring_fit_recovers_a_known_surface():
-    slots = tuning_slots()
-    parameters, miss = loop.oscillator_fit(slots)
+    parameters, miss = loop.oscillator_fit(tuning_slots())
     assert miss < 1e-9
     x = 0.47 - parameters["vn_centre"]
-    y = 0.24 - parameters["vp_centre"]
-    surface = (parameters["c0"] + x * (parameters["c1"] + x * (parameters["c2"] + x * parameters["c3"]))
-               + y * (parameters["d1"] + y * parameters["d2"]))
-    assert surface == pytest.approx(5.0, rel=1e-9)
+    cubic = parameters["c0"] + x * (parameters["c1"] + x * (parameters["c2"] + x * parameters["c3"]))
+    assert cubic == pytest.approx(5.0, rel=1e-9)
+    assert parameters["d1"] == pytest.approx(-3.0, rel=1e-6)
+    assert (parameters["track0"], parameters["track1"]) == (pytest.approx(0.71), pytest.approx(-1.0))
     assert parameters["vn_low"] == pytest.approx(0.42) and parameters["vn_high"] == pytest.approx(0.53)
     assert parameters["slope_low"] == pytest.approx(14.0 - 80 * -0.05 + 600 * 0.0025, rel=1e-6)
-    assert parameters["vp_slope_high"] == pytest.approx(-3.0 + 40 * (parameters["vp_high"] - 0.24), rel=1e-6)
+    assert parameters["departure_low"] < 0 < parameters["departure_high"]
     assert parameters["ratio"] == 16
 
 

@@ -1,6 +1,6 @@
 .subckt oscillator vn vp rst fdiv phase0 phase1 phase2 phase3 phase4 clk_p clk_n vdd vss
-+ params: ratio=16 vn_low=0.4 vn_high=0.5 vn_centre=0.45 vp_low=0.2 vp_high=0.3 vp_centre=0.25
-+ c0=5 c1=0 c2=0 c3=0 d1=0 d2=0 slope_low=0 slope_high=0 vp_slope_low=0 vp_slope_high=0
++ params: ratio=16 vn_low=0.4 vn_high=0.5 vn_centre=0.45 c0=5 c1=0 c2=0 c3=0 slope_low=0 slope_high=0
++ track0=0.7 track1=-1 d1=0 departure_low=0 departure_high=0
 
 * starving gates of the three stages
 Nfoot1 foot vn vss vss nmos_rvt nfin=1250 l=40n
@@ -12,13 +12,12 @@ Nhead3 head vp vdd vdd pmos_rvt nfin=1250 l=40n
 Bfoot foot vss V=v(vdd)/4
 Bhead head vss V=3*v(vdd)/4
 
-* frequency in GHz, a cubic in vn and a quadratic in vp fitted to the tuning runs, straight beyond them
-Bclamped_n clamped_n vss V=min(max(v(vn),{vn_low}),{vn_high})-{vn_centre}
-Bclamped_p clamped_p vss V=min(max(v(vp),{vp_low}),{vp_high})-{vp_centre}
-Bfrequency frequency vss V={c0}+v(clamped_n)*({c1}+v(clamped_n)*({c2}+v(clamped_n)*{c3}))
-+ +v(clamped_p)*({d1}+v(clamped_p)*{d2})
+* frequency in GHz fitted to the tuning runs: a cubic in vn, straight beyond the fitted range, and a term
+* in the departure of vp from its tracking of vn, held to the fitted range
+Bclamped clamped vss V=min(max(v(vn),{vn_low}),{vn_high})-{vn_centre}
+Bdeparture departure vss V=min(max(v(vp)-{track0}-{track1}*v(vn),{departure_low}),{departure_high})
+Bfrequency frequency vss V={c0}+v(clamped)*({c1}+v(clamped)*({c2}+v(clamped)*{c3}))+{d1}*v(departure)
 + +{slope_low}*min(v(vn)-{vn_low},0)+{slope_high}*max(v(vn)-{vn_high},0)
-+ +{vp_slope_low}*min(v(vp)-{vp_low},0)+{vp_slope_high}*max(v(vp)-{vp_high},0)
 
 * divided phase in cycles, held at zero through reset
 Bphase vss phase I=1e9*v(frequency)/{ratio}*(v(rst)<v(vdd)/2)

@@ -30,7 +30,9 @@ vmid ± 0.09·VDD, and the logic can then step the band toward the centre. The l
 ASAP7 OpenROAD flow to a routed block (`flow/`). The Python loop model (`model/`) runs the analog part edge by edge around a cycle-exact twin of the
 logic, gives the closed-loop bandwidth and peaking from a sampled linear model at the lock point, and gives
 the phase-step response that is compared with the transistor loop. Every view of the model takes its band
-table, tuning curves and detector gain from the blocks bench at the same corner.
+table, tuning curves and detector gain from the transistor runs of the bench at the same corner, and R1, R2,
+C1, C2 and the vmid tap from the netlist that the sign-off hands that bench, as ngspice evaluates them at the
+corner.
 
 ## Results
 
@@ -63,16 +65,19 @@ drift) stand under tt. `doc/results.rst` gives every row with its margin.
 | Lock held through drift from one extreme to the other, with band steps | 1 | | | 1 (project row) | drift bench, model on schematic records |
 | Output phase moved by one band step | | 7.86 UI | | none | `make band-step`, schematic |
 
-The loop bench runs the closed transistor loop for 54 reference cycles from a quarter period off lock and
-reads lock, spur and power from a further 16-cycle tail, while the product logic runs in the same ngspice
-run and watches for lock. Random jitter is an estimate from simulated sensitivities and device noise, with
-flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst` gives it by source). With every wire
-load doubled no row is missed (`doc/wireload.rst`, revision 6d2bb0f, before the window block). At the four
-crossings of the specification's ranges every row is met (`doc/crossings.rst`). Four planted faults, one
-in the sampler, one in the buffer, one in the logic and one in the flow's constraint, each fail their row
-in the sign-off. The whole CI run (`bash .ci/run` on a clean clone) took 3920 s of wall time and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`.
+The loop bench makes the specification's two runs at each corner. The settling run closes the loop a quarter
+period off the model's lock phase with every block on transistors except the ring, buffer and divider, which a
+behavioural oscillator fitted to the corner's own tuning runs replaces, and runs until the product logic shows
+lock. Two runs of ten reference cycles on the whole transistor loop then start from its lock point: one at the
+lock phase, which gives the count, spur and power, and one a quarter period ahead, which gives the count, the
+sign of the correction and the comparison with the model. Random jitter is an estimate from simulated
+sensitivities and device noise, with flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst`
+gives it by source). With every wire load doubled no row is missed (`doc/wireload.rst`, revision 6d2bb0f,
+before the window block). At the four crossings of the specification's ranges every row is met
+(`doc/crossings.rst`). Five planted faults, two in the sampler, one in the buffer, one in the logic and one in
+the flow's constraint, each fail their row in the sign-off. RESULTS_RUN_SENTENCE
 
-![Closed transistor loop at tt](doc/plots/lock_tt.png)
+![Loop at tt: settling run and the two transistor runs](doc/plots/lock_tt.png)
 
 ## Running it
 
