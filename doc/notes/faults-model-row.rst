@@ -36,6 +36,38 @@ would rerun the blocks bench at three corners, about 2,400 s of CPU, so it is ai
 sample takes at least 70% of the step, which the peaking depends on. The settle bench reads 0.83 at ss on
 the clean design and 0.33 with the slip.
 
+Peaking row
+-----------
+
+With the noise view run at ss alone, the blocks bench took 361, 447 and 372 s of CPU at tt, ss and ff when
+the committed records were last made, three runs side by side, so a fault on a model row every corner now fits a two-core CI run. Three
+more slips were tried, each with one ``signoff sim`` run of the blocks bench on a patched copy (schematic,
+model on the schematic measurements).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Slip
+     - Corner
+     - Outcome
+   * - C1 of the filter 10p for 1p
+     - ss
+     - The blocks bench stopped at the sampler's settling run: vrc rose ten times slower and stood 21 mV
+       from vlo at the release, under the 33 mV needed. A stop is no catch.
+   * - R2 of the filter 120k for 12k
+     - ss
+     - The same stop, 28.5 mV from vlo, although the detector runs now start vrc from the divider ratio
+       that the netlist sets.
+   * - C2 of the sampler 1p for 100f, copied from C1's line
+     - tt, ss, ff
+     - Peaking 5.00, 6.05 and 4.77 dB against at most 2 dB, with bandwidth and lock time still met.
+
+The last slip is kept as ``tests/faults/sampler_hold_capacitor_slip.patch`` with ``peaking`` as its row.
+
+Unlocked model
+--------------
+
 A detector curve scaled to a fifth of its slope (the first slip's gain, applied to the ss record in the
 model alone) left the model unlocked at N = 16, and the blocks bench then stopped, because the noise view
 needs a lock point. The bench now prints its other figures, says on stderr that the noise view was not

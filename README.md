@@ -84,7 +84,7 @@ the flow's constraint, each fail their row in the sign-off. RESULTS_RUN_SENTENCE
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs what the project uses, runs the tests and the whole sign-off (`make check`), and prints its wall time |
-| `make loop CORNER=tt` | the blocks measurements and the closed transistor loop at one corner |
+| `make loop CORNER=tt` | the blocks measurements, the settling run and the two transistor runs at one corner |
 | `make blocks CORNER=ss` | the blocks bench (band table, tuning curve, detector) and the model's figures at one corner |
 | `make model CORNER=ss` | the model alone on the last blocks run at that corner |
 | `make tables` | reruns the blocks bench at tt, ss and ff and writes the logic bench's records, `tests/cases/blocks_CORNER.json` |
