@@ -13,13 +13,15 @@ HEADER = ("Row", "Limit", "tt", "ss", "ff", "Worst margin", "Source")
 # what each bench's figures come from
 SOURCE = {
     "blocks": "schematic",
-    "loop": "schematic, whole loop",
+    "loop": "schematic, settling run and both transistor runs",
     "duty": "schematic, 30 mismatch seeds",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
     "settle": "schematic",
     "drift": "model on schematic records",
 }
+# rows of the loop bench that come from one of its runs
+LOOP_ROWS = {"spur": "schematic, transistor hold run", "power": "schematic, transistor hold run"}
 # rows of the blocks bench that the loop model gives from the schematic measurements
 MODEL_ROWS = {"bandwidth_low", "bandwidth_high", "peaking", "lock_time", "jitter", "jitter_stretch", "drift_lock"}
 
@@ -46,7 +48,9 @@ def source(name, bench):
     if name in MODEL_ROWS:
         return "model on schematic measurements" if bench == "blocks" else SOURCE[bench]
     if name == "model_agreement":
-        return "model against the schematic loop"
+        return "model against the schematic step run"
+    if bench == "loop" and name in LOOP_ROWS:
+        return LOOP_ROWS[name]
     return SOURCE[bench]
 
 

@@ -187,40 +187,77 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 190
      - blocks, schematic
    * - Integrated random jitter, 1 to 100 MHz (ps)
-     - 2.17
-     - 2.27
-     - 2.05
-     - blocks, model estimate
-   * - Logic's lock bit (STATUS) at the end of the tail
-     - 1
-     - 1
-     - 1
-     - loop, schematic with the RTL through d_cosim
-   * - Power, locked (mW)
-     - 3.19
-     - 2.15
-     - 5.06
-     - loop, schematic
+     -
+     - 2.31
+     -
+     - blocks, model estimate (the noise view runs where the row binds)
+   * - Largest miss of the behavioural ring's fit to the tuning slots (%)
+     - 0.09
+     - 0.35
+     - 0.16
+     - loop, settling run's fit to the schematic tuning runs
    * - Settling from a quarter-period error (ns)
      - 51
      - 64
      - 29
-     - loop, schematic
+     - loop, settling run (behavioural ring and divider)
    * - Static phase error at lock (% of a period)
-     - 61.9
-     - 65.3
-     - 57.0
-     - loop, schematic
+     - 61.5
+     - 65.1
+     - 56.6
+     - loop, settling run
+   * - Logic's lock bit at the end of the settling, hold and step runs
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - loop, RTL through d_cosim
+   * - Largest phase error of the hold run from the lock phase (% of a period)
+     - 0.52
+     - 1.57
+     - 1.36
+     - loop, hold run, schematic
+   * - Power, locked (mW)
+     - 3.19
+     - 2.15
+     - 5.05
+     - loop, hold run, schematic
    * - CPU time of the blocks and loop benches (s)
-     - 884, 3143
-     - 876, 3055
-     - 912, 3242
+     - 361, 1518
+     - 452, 1492
+     - 349, 1422
      - ``cpu_s`` of each bench
 
 The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
 The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the last eight cycles of
 the hold run, with a cubic in the edge count fitted beside the tone so that the last of the run's settling is
 taken out.
+
+Power
+~~~~~
+
+The analog power is the supply current of the whole transistor top level, buffer and loads included, over the
+last eight cycles of the loop bench's hold run. The calibration logic draws nothing in that run, since it runs
+in Icarus through ``d_cosim``, so its power comes from the flow bench: OpenSTA's power report on the routed
+block with the typical libraries and its extracted parasitics, the reference clock at 3.2 ns, and every net but
+the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the two-core
+CI run of revision a17519d.
+
+.. list-table:: Power at the typical corner
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Part
+     - mW
+     - Source
+   * - Analog, locked at N = 16
+     - 3.19
+     - loop bench, hold run, schematic
+   * - Calibration logic
+     - 0.174
+     - flow bench, routed logic (internal 0.113, switching 0.061, leakage 0.0001)
+   * - Sum
+     - 3.36
+     - against at most 12.5 mW
 
 Random jitter
 -------------
@@ -287,8 +324,11 @@ model cards set none (``doc/notes/noise-view.rst``).
      - -98.8, -98.7, -121.2
      - -99.3, -100.6, -120.8
 
-The row binds at ss, where 2.27 ps meets the limit of 5 ps by 2.73 ps and the stretch limit of 4 ps by
-1.73 ps. With every flicker density doubled the total at ss is 2.29 ps, and without flicker 2.25 ps
+The model now carries the vmid tap as a second filter node, and the noise view runs at ss alone, where the
+row binds. In the two-core CI run of revision a17519d the total at ss is 2.31 ps (ring 0.54, V-to-I 1.43, bias
+mirror 1.24, vref tap 0.34, R1, R2, PWM driver and vmid tap 0.53, kT/C2 1.04, edges 0.12, buffer 0.03), which
+meets the limit of 5 ps by 2.69 ps and the stretch limit of 4 ps by 1.69 ps. In the run of revision 2787456
+above, with an ideal vmid tap, the total at ss was 2.27 ps. With every flicker density doubled the total at ss is 2.29 ps, and without flicker 2.25 ps
 (``python3 -m model.noise --flicker-scale`` on the ss blocks record of a ``signoff sim`` blocks run of the same
 circuits, model), so the
 figure leans little on the model's default flicker parameters. The V-to-I converter and the bias mirror lead,
@@ -466,10 +506,10 @@ are too small, and the fix is listed in ``signoff/pending``.
 Planted faults
 --------------
 
-Four slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
+Five slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
 sign-off to a copy of the project. Each turns a passing row into a failing one.
 
-.. list-table:: Planted faults (the faults check of the sign-off run of revision 2787456, schematic and routed layout with extracted parasitics)
+.. list-table:: Planted faults (the faults check of the two-core CI run of revision a17519d, schematic, model on schematic measurements, and routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 22 30 18 30
 
@@ -482,6 +522,10 @@ sign-off to a copy of the project. Each turns a passing row into a failing one.
      - ``sample_settle``, settle bench
      - 0.33 to 0.37 against at least 0.7 (0.80 to 0.83 without it). The model's peaking rises to 2.87 dB at
        ss, past its 2 dB limit (``doc/notes/faults-model-row.rst``).
+   * - ``sampler_hold_capacitor_slip``
+     - the sampler's hold capacitor C2 written as 1 pF for 100 fF, copied from C1's line
+     - ``peaking``, blocks bench at every corner
+     - 5.00, 6.05 and 4.77 dB at tt, ss and ff against at most 2 dB (0.16, 0.58 and 0.02 dB without it)
    * - ``buffer_input_ratio_slip``
      - the buffer's input inverter with its fin counts swapped, 9:6 for 6:9
      - ``duty_low``, duty bench at ss
@@ -666,35 +710,73 @@ from the schematic and were run at tt, ss and ff when the blocks were designed.
 Run cost
 --------
 
-The closed transistor loop has about 330 BSIM-CMG devices, and ngspice spends nearly all of its time loading
-them. Every transient runs at a 0.993 ps step, since a 3.93 ps step at ff let one failed Newton iteration turn
-every node into NaN. The loop bench runs in two parts after its block measurements:
+Every transient runs at a 0.993 ps step, since a 3.93 ps step at ff let one failed Newton iteration turn every
+node into NaN, and a 3.97 ps step stopped the settling run at ff. ngspice spends nearly all of its time in the
+BSIM-CMG devices, about 4.9 s of CPU for each nanosecond of the whole top level at ff and 1.7 s with the ring,
+buffer and divider behavioural (``doc/notes/loop-bench-cpu.rst``). The loop bench runs these parts at each
+corner, two ngspice runs at a time (``SIGWREN_WORKERS``):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 70
 
    * - Part
-     - Step
      - Length
-   * - open-loop pre-run
-     - 0.993 ps
-     - reset plus a few reference cycles, to find the divider's first edges
-   * - closed loop
-     - 0.993 ps
-     - 54 reference cycles of settling from loop close and a 16-cycle tail, with the logic through d_cosim
-       (``doc/notes/loop-run-length.rst``)
+   * - block measurements
+     - the blocks bench's band, detector and tuning runs, and the filter values read from the netlist
+   * - settling run
+     - an open-loop pre-run to find the divider's first edges, then 70 reference cycles from a quarter period
+       off the model's lock phase, behavioural ring and divider, logic through d_cosim
+   * - transistor runs
+     - a 9.6 ns open-loop run that measures the held node's power-up kick, a pre-run for the divider's edges,
+       then the hold and step runs of ten reference cycles side by side, logic through d_cosim
 
-The block measurements run on the oscillator path alone, two ngspice runs at a time (``SIGWREN_WORKERS``).
-In the sign-off run of revision 2787456 the benches printed these ``cpu_s``: loop 3143, 3055 and 3242 s at tt,
-ss and ff, blocks 876 to 912 s, duty 350 s at ss, flow 578 s, settle 25 to 27 s a corner, drift 26 s and the
-logic bench under 30 s. The loop bench at ss alone on a quieter machine took 2699 s, so about a seventh of
-the figures above is the machine's contention, with 17 or more processes on 8 cores. Each planted fault
-reruns its own row once: the settle bench at three corners, the duty bench at ss, the logic bench and the
-flow, about 1030 s together. The whole CI run of revision 2787456 took 3920 s of wall time on 8 cores (part of it beside
-a two-job mismatch study of the window block), over the 30 minutes aimed at, because each corner's loop bench
-is one run of about 45 minutes. On a 2-core machine the
-same work is about 12,800 s of CPU at the quieter rate, so it should take about 110 of the 120 minutes that a
-CI run has (an estimate, not a run). The loop settles within 21 cycles at every corner, and the rest of the
-run is the tail that the logic's lock detector needs, so the whole loop stays on transistors and the two-run
-method with behavioural blocks is not used.
+The whole CI run of revision a17519d was made on a clean clone with an empty HOME under ``taskset -c 0,1``, so
+that the sign-off had two cores (``.ci/run`` with CI set, a read-only copy of shared/ beside the clone). Its
+benches printed these ``cpu_s``:
+
+.. list-table:: CPU of each bench in the two-core CI run of revision a17519d (s)
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Runs at
+   * - loop
+     - 1518
+     - 1492
+     - 1422
+     - every corner
+   * - blocks
+     - 361
+     - 452
+     - 349
+     - every corner, the noise view at ss alone
+   * - duty
+     -
+     - 199
+     -
+     - ss, where its rows bind
+   * - settle
+     - 12
+     - 12
+     - 12
+     - every corner
+   * - flow
+     - 338
+     -
+     -
+     - no analog corner
+   * - drift
+     - 14
+     -
+     -
+     - no analog corner
+
+The logic bench prints no ``cpu_s``; its cocotb run and reset test take well under a minute. Each planted
+fault reruns its own row once: the blocks bench at three corners for ``sampler_hold_capacitor_slip``, the
+settle bench at three corners, the duty bench at ss, the logic bench and the flow. The sign-off's spec group took 3281 s and its faults
+check 1013 s, and the whole CI run 4313 s of wall time on the two cores, inside the 90 minutes that a two-core
+machine allows. It ended SIGNOFF PASS with 346 unit tests passed, every row met and the five faults caught.

@@ -439,7 +439,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        and divider fitted to the corner's own tuning runs, with the logic in it, then ten reference cycles
        of the whole transistor loop from its lock point, twice (``doc/notes/loop-bench-cpu.rst``).
      - The loop bench's ``cpu_s`` at every corner, and ``.ci/run``'s wall time under ``taskset -c 0,1``,
-       both in the datasheet's run cost.
+       both in the datasheet's run cost: 1518, 1492 and 1422 s at tt, ss and ff, and 4313 s for the whole
+       two-core CI run of revision a17519d.
    * - R4
      - R1, R2, C1 and C2 were typed into the bench, so a changed C1 in the netlist left the model's peaking
        at 0.37 dB at ss where the true C1 gave about 2.1 dB.
@@ -454,7 +455,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - No fault failed a row of the model. The sampler fault fails ``sample_settle``, a schematic row.
      - high
      - A fifth fault, ``sampler_hold_capacitor_slip``, writes C2 as 1 pF, and its row is ``peaking``.
-     - The sign-off's faults check.
+     - The sign-off's faults check: peaking 6.05 dB at ss against at most 2 dB, with every corner outside
+       (two-core CI run of revision a17519d).
    * - R6
      - The window comparators' 2-fin input pairs give 25 to 38 mV of trip offset one sigma, against 63 mV
        from a tap to vmid.
@@ -483,7 +485,7 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - medium
      - ``step_error_pct`` is now the largest difference in percent of the step from the start to the lock
        phase, which is the lock phase of the settling run.
-     - The ``model_agreement`` row at every corner.
+     - The ``model_agreement`` row at every corner: 4.9, 6.3 and 6.7% of the step at tt, ss and ff.
    * - R11
      - The logic's lock bit was printed but never judged.
      - medium

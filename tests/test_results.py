@@ -54,7 +54,9 @@ def test_the_value_nearest_a_lower_limit_is_given_in_either_order(tmp_path, caps
 def test_a_negative_margin_on_an_upper_limit_is_listed_as_unmet(tmp_path, capsys):
     out = run(tmp_path, capsys, "spur,tt,-60,dBc,schematic\nspur,ss,-30,dBc,schematic\n")
     row = next(line for line in out.splitlines() if line.startswith("| spur"))
-    assert [cell.strip() for cell in row.strip("|").split("|")][5] == "-5"
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[5] == "-5"
+    assert cells[6] == "schematic, transistor hold run"
     assert "Rows not met: spur." in out
 
 

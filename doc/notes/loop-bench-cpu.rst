@@ -58,3 +58,8 @@ both transistor runs start the held node lower by it.
 
 A 3.97 ps step on the settling deck at ff stopped at 12.8 ns with "timestep too small", so every run keeps
 the 0.993 ps step.
+
+In the two-core CI run of revision a17519d (``.ci/run`` under ``taskset -c 0,1``, schematic) the loop bench
+took 1518, 1492 and 1422 s of CPU at tt, ss and ff, and the whole run 4313 s of wall time. The same bench at
+ff took 1282 s on a lightly loaded machine, so about a sixth of the two-core figure is the contention of four
+ngspice runs on two cores.
