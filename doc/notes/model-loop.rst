@@ -46,7 +46,11 @@ events every node moves by an exact exponential.
    * - PWM driver
      - vpwm at VDD while UP is high and at 0 otherwise, open while loop_en is low.
    * - Filter
-     - R1 from vpwm and R2 to vmid into C1. With the driver open, vrc relaxes to vmid through R2.
+     - R1 from vpwm and R2 to vmid into C1, and vmid on Cmid through the tap's Thevenin resistance to its
+       open-circuit voltage, solved as one two-node network between events (``model/network.py``). With
+       the driver open, vrc and vmid relax together through R2 and the tap. R1, R2, C1, C2 and the tap's
+       resistors and capacitor come from the netlist that the sign-off hands the bench, as ngspice
+       evaluates them at the corner (``benches/circuit_values.py``).
    * - Sampler
      - one charge transfer a cycle while loop_en is high. vhold moves by the settle fraction of
        its distance to vrc plus the pedestal, and C1 gives up the charge that C2 takes.
