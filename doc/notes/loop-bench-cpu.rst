@@ -57,7 +57,7 @@ lock phase and read a spur of -47.4 dBc on the way back. A 2 ns open-loop run no
 both transistor runs start the held node lower by it.
 
 The first behavioural ring took its frequency from vn alone, which met the ff tuning slots within 0.16% but
-missed the ss slots by 0.71%, and a check that the measured frequency rise with vn stopped the bench at ss,
+missed the ss slots by 0.71%, and a check that the measured frequency rises with vn stopped the bench at ss,
 because the V-to-I's two output copies track each other a little differently at each trim. A cubic in vn with
 a quadratic in vp then stopped it at tt: vp moves almost exactly against vn, so the two terms traded off and
 the cubic fell with vn near one end. The fit now takes a cubic in vn and a straight term in vp's departure
