@@ -345,9 +345,9 @@ def settle_figures(data, edges, closed):
 # transistor runs
 
 def start_kick(corner, codes, vhold):
-    """How far the held node moves from its .ic by the time the loop closes, while the V-to-I converter powers
-    up from uic, read from an open-loop run. The input pair's gate charge lifts it by tens of mV within the
-    first nanosecond, and it drifts a few mV more as the bias settles."""
+    """How far the held node moves from its .ic while the V-to-I converter powers up from uic, read from an
+    open-loop run as long as the wait before the loop closes. The input pair's gate charge lifts it by tens of
+    mV within the first nanosecond."""
     data = corner.run("check_kick", loop_body(corner, *codes, vhold, None, None), ["v(xdut.vhold)"], KICK_STOP)
     return measure.average(data["time"], data["v(xdut.vhold)"], KICK_STOP - KICK_WINDOW, KICK_STOP) - vhold
 
