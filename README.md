@@ -125,6 +125,13 @@ At the crossings of the specification's ranges every row is met, while three blo
 operating point at ss cold and the V-to-I's local slope leaves its 25% window at ff devices with slow
 passives (`doc/crossings.rst`).
 
+The schematic is lighter and better matched than the circuit it stands for. No device line carries junction
+areas, so every junction capacitance is zero, and with areas of nfin·27 nm × 40 nm band 31 at vhi at ss would
+fall under the 5.4 GHz row. The 8-fin bias mirror's threshold mismatch can move the slowest and fastest bands
+beyond what calibration reaches. The jitter estimate carries four known small errors, the gain trim is good to
+about ±12% over the count phase, and a band just outside the fine window can lock with cal_fail clear. Each of
+these stands in `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15).
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine and judges every figure
