@@ -52,19 +52,19 @@ The loop bench now makes the specification's two runs, each in the same bench at
   unless a cycle goes wrong.
 
 The held node rises by tens of mV from its .ic while the V-to-I converter powers up from uic, because of
-the input pair's gate charge, and the first ff run of the hold run therefore started 5% of a period from its
-lock phase and read a spur of -47.4 dBc on the way back. A 2 ns open-loop run now measures that kick, and
+the input pair's gate charge, and the first hold run at ff (loop bench run by hand, schematic) therefore started 5% of a period
+from its lock phase and read a spur of -47.4 dBc on the way back. A 2 ns open-loop run now measures that kick, and
 both transistor runs start the held node lower by it.
 
 The first behavioural ring took its frequency from vn alone, which met the ff tuning slots within 0.16% but
-missed the ss slots by 0.71%, and a check that the measured frequency rises with vn stopped the bench at ss,
+missed the ss slots by 0.71% (``signoff sim`` loop at ss, schematic tuning runs), and a check that the measured frequency rises with vn stopped the bench at ss,
 because the V-to-I's two output copies track each other a little differently at each trim. A cubic in vn with
 a quadratic in vp then stopped it at tt: vp moves almost exactly against vn, so the two terms traded off and
 the cubic fell with vn near one end. The fit now takes a cubic in vn and a straight term in vp's departure
 from its line against vn, which meets every slot within 0.09, 0.35 and 0.16% at tt, ss and ff and rises with
 vn across the whole range.
 
-A 3.97 ps step on the settling deck at ff stopped at 12.8 ns with "timestep too small", so every run keeps
+A 3.97 ps step on the settling deck at ff (run by hand, schematic) stopped at 12.8 ns with "timestep too small", so every run keeps
 the 0.993 ps step.
 
 In the two-core CI run of revision a17519d (``.ci/run`` under ``taskset -c 0,1``, schematic) the loop bench

@@ -71,7 +71,8 @@ The loaded tap lowers the floor of vrc with the driver low to about 0.46 of vmid
 ideal tap gives half of it. The logic bench's ``slipping_fast`` case sets the ring 1.1% fast at the held
 voltage of that floor, so it takes the floor from the same network. With the ideal-tap floor the case set the
 ring less than 1.1% fast at the floor that the loop can reach, and it slipped 4 times in 1000 cycles against
-the 8 to 14 that the case expects.
+the 8 to 14 that the case expects (logic bench on the records of each corner with the tap's values added,
+model).
 
 The held node moves exponentially through the sample window of width P. A step of the same area
 falls tau - P (1 - f)/f into the window, where tau = P / -ln(1 - f) and f is the settle fraction,
