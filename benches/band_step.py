@@ -181,7 +181,7 @@ def corner_at(name, folder):
     deck.spiceinit(folder)
     entry = deck.corner(name)
     (folder / "header.spice").write_text(deck.header(entry))
-    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem != "sigwren")
+    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem not in ("sigwren", "junction"))
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     params = entry["params"]
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),

@@ -1,8 +1,8 @@
 bias mirror: start-up, settled current and output noise
 
 .subckt bias_bench_inv a y vdd vss
-Nn y a vss vss nmos_rvt nfin=3 l=20n
-Np y a vdd vdd pmos_rvt nfin=3 l=20n
+Nn y a vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Np y a vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 .ends bias_bench_inv
 
 * Sparse 1.3 rather than KLU, because KLU breaks .noise.
@@ -21,7 +21,7 @@ Xbias en ibias vdd 0 bias
 
 * load: the v-to-i's input diode, current read through a 0 V source
 Vsense vdd sense 0
-Nload ibias ibias sense sense pmos_rvt nfin=4 l=40n
+Nload ibias ibias sense sense pmos_rvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Hnoise noise 0 Vsense 1
 
 .control

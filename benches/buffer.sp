@@ -58,8 +58,8 @@ Xring vn vp band0 band1 band2 band3 band4 ring div vdd 0 ring
 Xprescaler div mc prescaled vdd 0 prescaler
 
 * swallow counter input
-Nswallowp swallow prescaled vdd vdd pmos_rvt nfin=2 l=20n
-Nswallown swallow prescaled 0 0 nmos_rvt nfin=2 l=20n
+Nswallowp swallow prescaled vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nswallown swallow prescaled 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cprescaled prescaled 0 {2f*cfactor}
 Cswallow swallow 0 {cwire}
 
@@ -68,10 +68,10 @@ Xbuffer ring clk_p clk_n vbuffer 0 buffer
 * serializer clock load
 Cloadp clk_p 0 20f
 Cloadn clk_n 0 20f
-Nloadpp sinkp clk_p vload vload pmos_rvt nfin=2 l=20n
-Nloadpn sinkp clk_p 0 0 nmos_rvt nfin=2 l=20n
-Nloadnp sinkn clk_n vload vload pmos_rvt nfin=2 l=20n
-Nloadnn sinkn clk_n 0 0 nmos_rvt nfin=2 l=20n
+Nloadpp sinkp clk_p vload vload pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nloadpn sinkp clk_p 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nloadnp sinkn clk_n vload vload pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nloadnn sinkn clk_n 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Csinkp sinkp 0 {cwire}
 Csinkn sinkn 0 {cwire}
 

@@ -55,7 +55,7 @@ def run_blocks(name, crossing, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck.spiceinit(folder)
     (folder / "header.spice").write_text(crossing_header(crossing))
-    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem != "sigwren")
+    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem not in ("sigwren", "junction"))
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     environment = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),

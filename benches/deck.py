@@ -55,9 +55,10 @@ def run(path, folder, head, blocks=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     body = Path(path).read_text().split("\n", 1)
-    paths = sorted((ROOT / "spice").glob("*.sp"))
+    rule = ROOT / "spice/junction.sp"
+    paths = [rule] + sorted(set((ROOT / "spice").glob("*.sp")) - {rule})
     if blocks is not None:
-        paths = [ROOT / "spice" / f"{name}.sp" for name in blocks]
+        paths = [rule] + [ROOT / "spice" / f"{name}.sp" for name in blocks]
     included = "".join(f".include {block}\n" for block in paths)
     deck = folder / "run.sp"
     deck.write_text(f"{body[0]}\n{head}{included}{body[1] if len(body) > 1 else ''}")

@@ -30,7 +30,7 @@ def corner_at(folder, temp, vdd):
     deck.spiceinit(folder)
     typical = deck.corner("tt")
     (folder / "header.spice").write_text(deck.header(typical, temp, vdd))
-    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem != "sigwren")
+    cells = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem not in ("sigwren", "junction"))
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),

@@ -124,11 +124,11 @@ def mismatched_copy(cells, name, copy, draw):
     return "".join(inner) + "\n".join(lines) + "\n.ends\n"
 
 
-def seed_netlist(netlist, seed):
+def seed_netlist(netlist, seed, blocks=MISMATCHED):
     """Copies of the mismatched blocks for one seed, and the name of each copy."""
     cells = subcircuits(netlist)
     generator = np.random.default_rng(seed)
-    names = {name: f"{name}_seed{seed}" for name in MISMATCHED}
+    names = {name: f"{name}_seed{seed}" for name in blocks}
     text = "".join(mismatched_copy(cells, name, copy, lambda sigma: generator.normal(0.0, sigma))
                    for name, copy in names.items())
     return text, names

@@ -10,28 +10,28 @@ Vblock blockvdd 0 {vdd}
 * fdiv from a sine squared by kit inverters
 * a sine source has no breakpoints, which stalled the timestep at ff with a pulse source
 Vclock source 0 SIN({vdd/2} {vdd/2} {1/period} {period/4} 0 90)
-Nshape1p shape source supply supply pmos_rvt nfin=1 l=20n
-Nshape1n shape source 0 0 nmos_rvt nfin=1 l=20n
-Nshape2p clock shape supply supply pmos_rvt nfin=1 l=20n
-Nshape2n clock shape 0 0 nmos_rvt nfin=1 l=20n
-Nclockp fdiv clock supply supply pmos_rvt nfin=1 l=20n
-Nclockn fdiv clock 0 0 nmos_rvt nfin=1 l=20n
+Nshape1p shape source supply supply pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nshape1n shape source 0 0 nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nshape2p clock shape supply supply pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nshape2n clock shape 0 0 nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nclockp fdiv clock supply supply pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nclockn fdiv clock 0 0 nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 Cfdiv fdiv 0 {cwire}
 Croute fdiv 0 {1f*cfactor} $ sets fdiv edges near 30 ps at tt
 
 Xcounter fdiv phase0 phase1 phase2 phase3 phase4 blockvdd 0 johnson
 
 * synchroniser inputs
-Nsync0p sync0 phase0 supply supply pmos_rvt nfin=2 l=20n
-Nsync0n sync0 phase0 0 0 nmos_rvt nfin=2 l=20n
-Nsync1p sync1 phase1 supply supply pmos_rvt nfin=2 l=20n
-Nsync1n sync1 phase1 0 0 nmos_rvt nfin=2 l=20n
-Nsync2p sync2 phase2 supply supply pmos_rvt nfin=2 l=20n
-Nsync2n sync2 phase2 0 0 nmos_rvt nfin=2 l=20n
-Nsync3p sync3 phase3 supply supply pmos_rvt nfin=2 l=20n
-Nsync3n sync3 phase3 0 0 nmos_rvt nfin=2 l=20n
-Nsync4p sync4 phase4 supply supply pmos_rvt nfin=2 l=20n
-Nsync4n sync4 phase4 0 0 nmos_rvt nfin=2 l=20n
+Nsync0p sync0 phase0 supply supply pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync0n sync0 phase0 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync1p sync1 phase1 supply supply pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync1n sync1 phase1 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync2p sync2 phase2 supply supply pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync2n sync2 phase2 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync3p sync3 phase3 supply supply pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync3n sync3 phase3 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync4p sync4 phase4 supply supply pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nsync4n sync4 phase4 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Csync0 phase0 0 {0.5f*cfactor}
 Csync1 phase1 0 {0.5f*cfactor}
 Csync2 phase2 0 {0.5f*cfactor}

@@ -10,22 +10,22 @@ Vbench vddbench 0 {vdd}
 * clocks, fb delayed by pct of a period
 Vrefclock refclock 0 PULSE({vdd} 0 {start} 20p 20p {period/2-20p} {period})
 Vfbclock fbclock 0 PULSE({vdd} 0 {start+pct/100*period} 20p 20p {period/2-20p} {period})
-Nrefp ref refclock vddbench vddbench pmos_rvt nfin=1 l=20n
-Nrefn ref refclock 0 0 nmos_rvt nfin=1 l=20n
-Nfbp fb fbclock vddbench vddbench pmos_rvt nfin=1 l=20n
-Nfbn fb fbclock 0 0 nmos_rvt nfin=1 l=20n
+Nrefp ref refclock vddbench vddbench pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nrefn ref refclock 0 0 nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nfbp fb fbclock vddbench vddbench pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nfbn fb fbclock 0 0 nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 Cref ref 0 {route*cfactor}
 Cfb fb 0 {route*cfactor}
 
 Xdut ref fb up dn early vddblock 0 pfd
 
 * loads
-Nupp upload up vddbench vddbench pmos_rvt nfin=4 l=20n
-Nupn upload up 0 0 nmos_rvt nfin=4 l=20n
-Ndnp dnload dn vddbench vddbench pmos_rvt nfin=2 l=20n
-Ndnn dnload dn 0 0 nmos_rvt nfin=2 l=20n
-Nearlyp earlyload early vddbench vddbench pmos_rvt nfin=2 l=20n
-Nearlyn earlyload early 0 0 nmos_rvt nfin=2 l=20n
+Nupp upload up vddbench vddbench pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nupn upload up 0 0 nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Ndnp dnload dn vddbench vddbench pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Ndnn dnload dn 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nearlyp earlyload early vddbench vddbench pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nearlyn earlyload early 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cupload upload 0 {cwire}
 Cdnload dnload 0 {cwire}
 Cearlyload earlyload 0 {cwire}

@@ -9,23 +9,23 @@ Vblock vblock 0 {vdd}
 
 * clock through a kit inverter
 Vclk clkin 0 PULSE({vdd} 0 0 15p 15p 85p 200p)
-Nclkp clk clkin vdd vdd pmos_rvt nfin=2 l=20n
-Nclkn clk clkin 0 0 nmos_rvt nfin=2 l=20n
+Nclkp clk clkin vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nclkn clk clkin 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cclk clk 0 {cwire}
 Vsense clk clkpin 0
 
 * modulus control through a kit inverter
 Vmc mcin 0 PULSE({vdd} {vdd} 0 15p 15p 1 2)
-Nmcp mc mcin vdd vdd pmos_rvt nfin=2 l=20n
-Nmcn mc mcin 0 0 nmos_rvt nfin=2 l=20n
+Nmcp mc mcin vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nmcn mc mcin 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cmc mc 0 {cwire}
 
 Xdivider clkpin mc out vblock 0 prescaler
 
 * swallow counter input
 Cout out 0 2f
-Nloadp load out vdd vdd pmos_rvt nfin=2 l=20n
-Nloadn load out 0 0 nmos_rvt nfin=2 l=20n
+Nloadp load out vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nloadn load out 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cload load 0 {cwire}
 
 * pin the nodes that float at the operating point (clk low)

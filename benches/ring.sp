@@ -13,8 +13,8 @@ Vring vddring 0 {vdd}
 
 * kit inverter for the static logic levels
 .subckt ring_bench_inv a y vdd vss
-Nn y a vss vss nmos_rvt nfin=3 l=20n
-Np y a vdd vdd pmos_rvt nfin=3 l=20n
+Nn y a vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Np y a vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 .ends ring_bench_inv
 
 * tuning chain: bias, v-to-i at mid trim, held node on a ladder tap through the sampler's presets
@@ -51,8 +51,8 @@ Rband4 level4 band4 {300*rfactor}
 Xring vn vp band0 band1 band2 band3 band4 out div vddring 0 ring
 
 * output buffer input and prescaler input
-Nloadn load out 0 0 nmos_rvt nfin=9 l=20n
-Nloadp load out vdd vdd pmos_rvt nfin=6 l=20n
+Nloadn load out 0 0 nmos_rvt nfin=9 l=20n asej={fin_area(9)} adej={fin_area(9)} psej={fin_perimeter(9)} pdej={fin_perimeter(9)}
+Nloadp load out vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
 Cload load 0 {1f*cfactor}
 Cdivload div 0 {1f*cfactor}
 

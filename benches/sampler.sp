@@ -9,8 +9,8 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
 .subckt bench_inverter a y vdd vss
-Nn y a vss vss nmos_rvt nfin=3 l=20n
-Np y a vdd vdd pmos_rvt nfin=3 l=20n
+Nn y a vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Np y a vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 .ends bench_inverter
 
 * reference clock, one kit inverter per instance
@@ -44,7 +44,7 @@ Rsel_hi_a sel_hi_a vss 300
 Ren_a en_a vdd 300
 Xsampler_a ref_a vrc_a vhold_a lo_a tap_a hi_a sel_lo_a sel_mid_a sel_hi_a en_a vdd vss sampler
 * v-to-i input as load
-Nload_a load_a vhold_a vss vss nmos_rvt nfin=4 l=40n
+Nload_a load_a vhold_a vss vss nmos_rvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Rload_a vdd load_a 10k
 Cload_a vhold_a vss 2f
 
@@ -72,7 +72,7 @@ Rsel_hi_b sel_hi_b vss 300
 Ren_b en_b vdd 300
 Xsampler_b ref_b vrc_b vhold_b lo_b tap_b hi_b sel_lo_b sel_mid_b sel_hi_b en_b vdd vss sampler
 * v-to-i input as load
-Nload_b load_b vhold_b vss vss nmos_rvt nfin=4 l=40n
+Nload_b load_b vhold_b vss vss nmos_rvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Rload_b vdd load_b 10k
 Cload_b vhold_b vss 2f
 
@@ -102,7 +102,7 @@ Xsel_lo_c sel_lo_src_c sel_lo_c vdd vss bench_inverter
 Xsel_mid_c sel_mid_src_c sel_mid_c vdd vss bench_inverter
 Xsampler_c ref_c vrc_c vhold_c lo_c tap_c hi_c sel_lo_c sel_mid_c sel_hi_c en_c vdd vss sampler
 * v-to-i input as load
-Nload_c load_c vhold_c vss vss nmos_rvt nfin=4 l=40n
+Nload_c load_c vhold_c vss vss nmos_rvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Rload_c vdd load_c 10k
 Cload_c vhold_c vss 2f
 

@@ -9,40 +9,40 @@ Swallow counter testbench
 .param trst=3n
 
 .subckt bench_inverter in out vdd vss
-Nn out in vss vss nmos_rvt nfin=3 l=20n $ 3 fins: kit INVx1
-Np out in vdd vdd pmos_rvt nfin=3 l=20n $ 3 fins: kit INVx1
+Nn out in vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)} $ 3 fins: kit INVx1
+Np out in vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)} $ 3 fins: kit INVx1
 .ends bench_inverter
 
 * stand-in 2/3 prescaler, q1 <= not(q1 + q2 & mc) and q2 <= q1
 .subckt bench_divider vco mc clk vdd vss
-Np1 a1t q1 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np2 a1m q2 a1t vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np3 a1m mc a1t vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np4 a1 vco a1m vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn2 a1 q2 a1s vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn3 a1s mc vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np5 b1 vco vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn4 b1 a1 b1s vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn5 b1s vco vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np6 q1 b1 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn6 q1 vco q1s vss nmos_rvt nfin=1 l=20n $ 1 fin: weak hold pair keeps the edge dip small
-Nn7 q1s b1 vss vss nmos_rvt nfin=1 l=20n $ 1 fin: weak hold pair keeps the edge dip small
+Np1 a1t q1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np2 a1m q2 a1t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np3 a1m mc a1t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np4 a1 vco a1m vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn2 a1 q2 a1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn3 a1s mc vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np5 b1 vco vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn4 b1 a1 b1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn5 b1s vco vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np6 q1 b1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn6 q1 vco q1s vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
+Nn7 q1s b1 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
 
-Np7 a2t q1b vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np8 a2 vco a2t vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn8 a2 q1b vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np9 b2 vco vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn9 b2 a2 b2s vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn10 b2s vco vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np10 q2 b2 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn11 q2 vco q2s vss nmos_rvt nfin=1 l=20n $ 1 fin: weak hold pair keeps the edge dip small
-Nn12 q2s b2 vss vss nmos_rvt nfin=1 l=20n $ 1 fin: weak hold pair keeps the edge dip small
+Np7 a2t q1b vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np8 a2 vco a2t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn8 a2 q1b vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np9 b2 vco vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn9 b2 a2 b2s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn10 b2s vco vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np10 q2 b2 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn11 q2 vco q2s vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
+Nn12 q2s b2 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
 
-Np11 q1b q1 vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Nn13 q1b q1 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: 9 GHz at ff
-Np12 clk q1b vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: drives the counter clock
-Nn14 clk q1b vss vss nmos_rvt nfin=4 l=20n $ 4 fins: drives the counter clock
+Np11 q1b q1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Nn13 q1b q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+Np12 clk q1b vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: drives the counter clock
+Nn14 clk q1b vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: drives the counter clock
 
 Ca1t a1t vss {cwire}
 Ca1m a1m vss {cwire}
@@ -88,8 +88,8 @@ Crst rst 0 {cwire}
 * prescaler, counter and the fdiv load
 Xdivider vco mc clk vdd 0 bench_divider
 Xswallow clk ratio0 ratio1 cal rst mc fdiv vblock 0 swallow
-Nloadn fdivb fdiv 0 0 nmos_rvt nfin=4 l=20n $ 4 fins: pfd and johnson input
-Nloadp fdivb fdiv vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: pfd and johnson input
+Nloadn fdivb fdiv 0 0 nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: pfd and johnson input
+Nloadp fdivb fdiv vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: pfd and johnson input
 Cload fdiv 0 1f
 Cfdivb fdivb 0 {cwire}
 

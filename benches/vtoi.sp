@@ -2,8 +2,8 @@ vtoi testbench: transfer, trim, mismatch, power and output noise, biased from th
 
 * kit inverter (INVx1 sizing)
 .subckt vtoi_bench_inv a y vdd vss
-Nn y a vss vss nmos_rvt nfin=3 l=20n
-Np y a vdd vdd pmos_rvt nfin=3 l=20n
+Nn y a vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Np y a vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 .ends vtoi_bench_inv
 
 * Sparse 1.3 rather than KLU, because KLU breaks .noise.
@@ -48,9 +48,9 @@ Xvtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd 0 vtoi
 
 * ring load replicas, drains held at vdd/2
 Vsense_n mid drain_n 0
-Nring_n drain_n vn 0 0 nmos_rvt nfin=8 l=40n
+Nring_n drain_n vn 0 0 nmos_rvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
 Vsense_p drain_p mid 0
-Nring_p drain_p vp vring vring pmos_rvt nfin=8 l=40n
+Nring_p drain_p vp vring vring pmos_rvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
 
 * noiseless transimpedance of 1 V/A, so .noise can read the replica currents
 Hnoise_n noise_n 0 Vsense_n 1

@@ -2,8 +2,8 @@ vtoi and ring chain: tuning curve and local slope across the fine window
 
 * kit inverter (INVx1 sizing)
 .subckt chain_inv a y vdd vss
-Nn y a vss vss nmos_rvt nfin=3 l=20n
-Np y a vdd vdd pmos_rvt nfin=3 l=20n
+Nn y a vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Np y a vdd vdd pmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 .ends chain_inv
 
 .options method=trap
@@ -58,12 +58,12 @@ Xvtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd 0 vtoi
 Xring vn vp band0 band1 band2 band3 band4 out div vdd 0 ring
 
 * loads: the buffer's first inverter on out, the prescaler on div
-Nbuffer_n buffer out 0 0 nmos_rvt nfin=9 l=20n
-Nbuffer_p buffer out vdd vdd pmos_rvt nfin=6 l=20n
+Nbuffer_n buffer out 0 0 nmos_rvt nfin=9 l=20n asej={fin_area(9)} adej={fin_area(9)} psej={fin_perimeter(9)} pdej={fin_perimeter(9)}
+Nbuffer_p buffer out vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
 Cbuffer buffer 0 {1f*cfactor}
 Xprescaler div mc prescaled vdd 0 prescaler
-Ncounter_n counter prescaled 0 0 nmos_rvt nfin=2 l=20n
-Ncounter_p counter prescaled vdd vdd pmos_rvt nfin=2 l=20n
+Ncounter_n counter prescaled 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Ncounter_p counter prescaled vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cprescaled prescaled 0 {cwire}
 Ccounter counter 0 {1f*cfactor}
 

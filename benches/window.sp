@@ -16,8 +16,8 @@ Vwindow_a vdd_window_a 0 {vdd}
 Vwindow_b vdd_window_b 0 {vdd}
 
 .subckt bench_inverter in out vdd vss
-Nn out in vss vss nmos_rvt nfin=2 l=20n
-Np out in vdd vdd pmos_rvt nfin=2 l=20n
+Nn out in vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Np out in vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 .ends bench_inverter
 
 * reference clock

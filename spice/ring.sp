@@ -10,14 +10,14 @@ Cring3 ring3 vss {cwire}
 
 * divider tap
 * 9:6 fins: the same inverter that the output buffer places on out
-Ndivn div ring2 vss vss nmos_rvt nfin=9 l=20n
-Ndivp div ring2 vdd vdd pmos_rvt nfin=6 l=20n
+Ndivn div ring2 vss vss nmos_rvt nfin=9 l=20n asej={fin_area(9)} adej={fin_area(9)} psej={fin_perimeter(9)} pdej={fin_perimeter(9)}
+Ndivp div ring2 vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
 Cdiv div vss {cwire}
 
 * dummy tap
 * 9:6 fins: matches the div tap, so ring3 is loaded like out and ring2
-Ndummyn dummy ring3 vss vss nmos_rvt nfin=9 l=20n
-Ndummyp dummy ring3 vdd vdd pmos_rvt nfin=6 l=20n
+Ndummyn dummy ring3 vss vss nmos_rvt nfin=9 l=20n asej={fin_area(9)} adej={fin_area(9)} psej={fin_perimeter(9)} pdej={fin_perimeter(9)}
+Ndummyp dummy ring3 vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
 * 1 fF: stands in for the prescaler input on div
 Cdummy dummy vss {1f*cfactor}
 Cdummywire dummy vss {cwire}
@@ -29,15 +29,15 @@ Cdummywire dummy vss {cwire}
 * 1250 fins, 156 times the v-to-i diode: wide enough that the starving trims
 * the delay rather than sets it (sensitivity 0.23 in benches/ring.sp at tt,
 * schematic)
-Nfoot foot vn vss vss nmos_rvt nfin=1250 l=40n
-Nhead head vp vdd vdd pmos_rvt nfin=1250 l=40n
+Nfoot foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nhead head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Cfoot foot vss {cwire}
 Chead head vss {cwire}
 
 * inverter
 * 320 fins and 96 fF: puts the fastest band high enough for the slow corner
-Nn out in foot vss nmos_rvt nfin=320 l=40n
-Np out in head vdd pmos_rvt nfin=320 l=40n
+Nn out in foot vss nmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
+Np out in head vdd pmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 Cfixed out vss {96f*cfactor}
 
 * band bank
@@ -45,11 +45,11 @@ Cfixed out vss {96f*cfactor}
 * code 31 is the fastest band. The resistors hold an open plate near vss,
 * where its switch cannot clamp it, and give every plate a dc path.
 * 15 slvt fins per 10 fF: about 5 ps switch time constant, well under an edge
-Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=15 l=20n
-Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=30 l=20n
-Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=60 l=20n
-Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=120 l=20n
-Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=240 l=20n
+Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=15 l=20n asej={fin_area(15)} adej={fin_area(15)} psej={fin_perimeter(15)} pdej={fin_perimeter(15)}
+Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=30 l=20n asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
+Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=60 l=20n asej={fin_area(60)} adej={fin_area(60)} psej={fin_perimeter(60)} pdej={fin_perimeter(60)}
+Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=120 l=20n asej={fin_area(120)} adej={fin_area(120)} psej={fin_perimeter(120)} pdej={fin_perimeter(120)}
+Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=240 l=20n asej={fin_area(240)} adej={fin_area(240)} psej={fin_perimeter(240)} pdej={fin_perimeter(240)}
 * 10 fF unit: the largest step between bands stays under 6%
 Cband0 out plate0 {10f*cfactor}
 Cband1 out plate1 {20f*cfactor}

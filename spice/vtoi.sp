@@ -5,20 +5,20 @@
 * that feed them are scaled to match. Output noise power falls as the inverse of that current, while the
 * ring sees the same bias.
 * slvt at 60 nm runs the input diode at a higher overdrive than rvt at the same vsg, for less noise.
-Nbias ibias ibias vdd vdd pmos_slvt nfin=2 l=60n
-Nbias_copy nbias ibias vdd vdd pmos_slvt nfin=8 l=60n
-Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n
+Nbias ibias ibias vdd vdd pmos_slvt nfin=2 l=60n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nbias_copy nbias ibias vdd vdd pmos_slvt nfin=8 l=60n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_nbias nbias vss {cwire}
 
 * degenerated pair
 * The wide slvt inputs hold s1 up at vlo, so the tail stays saturated at the bottom of the window.
-Ntail1 s1 nbias vss vss nmos_rvt nfin=256 l=40n
-Ntail2 s2 nbias vss vss nmos_rvt nfin=256 l=40n
-Nin1 d1 vhold s1 vss nmos_slvt nfin=256 l=20n
-Nin2 d2 vref s2 vss nmos_slvt nfin=256 l=20n
+Ntail1 s1 nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Ntail2 s2 nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nin1 d1 vhold s1 vss nmos_slvt nfin=256 l=20n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nin2 d2 vref s2 vss nmos_slvt nfin=256 l=20n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Rdeg s1 s2 {rdeg*rfactor}
-Nload1 d1 d1 vdd vdd pmos_slvt nfin=128 l=40n
-Nload2 d2 d2 vdd vdd pmos_slvt nfin=128 l=40n
+Nload1 d1 d1 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nload2 d2 d2 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_d1 d1 vss {cwire}
@@ -29,25 +29,25 @@ Cw_d2 d2 vss {cwire}
 * where the ring's frequency compresses with current. The term is zero at vhold = vref, so the trim
 * scales it with the rest and the centre frequency stays independent of trim.
 * The switches stop the devices drawing current from vhold while the block is disabled.
-Nexp1 d1 vhold exp1 vss nmos_rvt nfin=11 l=40n
-Nexp2 d2 vref exp2 vss nmos_rvt nfin=11 l=40n
-Nexp_en1 exp1 en vss vss nmos_slvt nfin=16 l=20n
-Nexp_en2 exp2 en vss vss nmos_slvt nfin=16 l=20n
+Nexp1 d1 vhold exp1 vss nmos_rvt nfin=11 l=40n asej={fin_area(11)} adej={fin_area(11)} psej={fin_perimeter(11)} pdej={fin_perimeter(11)}
+Nexp2 d2 vref exp2 vss nmos_rvt nfin=11 l=40n asej={fin_area(11)} adej={fin_area(11)} psej={fin_perimeter(11)} pdej={fin_perimeter(11)}
+Nexp_en1 exp1 en vss vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nexp_en2 exp2 en vss vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Cw_exp1 exp1 vss {cwire}
 Cw_exp2 exp2 vss {cwire}
 
 * trim legs on the vhold side
 * The bank passes trim/16 of the drain current, so the sum runs at full scale.
-Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=8 l=40n
-Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=16 l=40n
-Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=32 l=40n
-Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=64 l=40n
-Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=128 l=40n
-Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=8 l=20n
-Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=16 l=20n
-Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=32 l=20n
-Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=64 l=20n
-Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=128 l=20n
+Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Cw_plus0 plus0 vss {cwire}
 Cw_plus1 plus1 vss {cwire}
 Cw_plus2 plus2 vss {cwire}
@@ -55,18 +55,18 @@ Cw_plus3 plus3 vss {cwire}
 Cw_plus4 plus4 vss {cwire}
 
 * trim legs on the vref side
-Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=8 l=40n
-Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=16 l=40n
-Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=32 l=40n
-Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=64 l=40n
-Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=128 l=40n
-Nswm0 fold trim0 minus0 vss nmos_slvt nfin=8 l=20n
-Nswm1 fold trim1 minus1 vss nmos_slvt nfin=16 l=20n
-Nswm2 fold trim2 minus2 vss nmos_slvt nfin=32 l=20n
-Nswm3 fold trim3 minus3 vss nmos_slvt nfin=64 l=20n
-Nswm4 fold trim4 minus4 vss nmos_slvt nfin=128 l=20n
-Nfold fold fold vss vss nmos_slvt nfin=512 l=40n
-Nfold_copy sum_n fold vss vss nmos_slvt nfin=512 l=40n
+Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nswm0 fold trim0 minus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nswm1 fold trim1 minus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nswm2 fold trim2 minus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nswm3 fold trim3 minus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nswm4 fold trim4 minus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nfold fold fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nfold_copy sum_n fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Cw_minus0 minus0 vss {cwire}
 Cw_minus1 minus1 vss {cwire}
 Cw_minus2 minus2 vss {cwire}
@@ -77,33 +77,33 @@ Cw_fold fold vss {cwire}
 * sum
 * The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
 * nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-Ncentre sum_n ibias vdd vdd pmos_slvt nfin=20 l=60n
-Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n
-Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n
-Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n
-Nsum_cascode sum_p nbias sum_cascode vss nmos_slvt nfin=256 l=40n
-Nsum_p sum_p sum_p vdd vdd pmos_slvt nfin=512 l=40n
+Ncentre sum_n ibias vdd vdd pmos_slvt nfin=20 l=60n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_cascode sum_p nbias sum_cascode vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nsum_p sum_p sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Cw_sum_n sum_n vss {cwire}
 Cw_sum_ref sum_ref vss {cwire}
 Cw_sum_cascode sum_cascode vss {cwire}
 Cw_sum_p sum_p vss {cwire}
 
 * outputs, each diode four replicas of the ring's starving device
-Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n
-Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n
-Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n
-Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n
+Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 
 * enable
-Nen_inv_p enb en vdd vdd pmos_rvt nfin=1 l=20n
-Nen_inv_n enb en vss vss nmos_rvt nfin=1 l=20n
-Noff_bias ibias en vdd vdd pmos_rvt nfin=2 l=20n
-Noff_p vp en vdd vdd pmos_rvt nfin=2 l=20n
-Noff_n vn enb vss vss nmos_rvt nfin=2 l=20n
-Noff_nbias nbias enb vss vss nmos_rvt nfin=2 l=20n
-Noff_sum_n sum_n enb vss vss nmos_rvt nfin=2 l=20n
-Noff_sum_p sum_p en vdd vdd pmos_rvt nfin=2 l=20n
+Nen_inv_p enb en vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Nen_inv_n enb en vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Noff_bias ibias en vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Noff_p vp en vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Noff_n vn enb vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Noff_nbias nbias enb vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Noff_sum_n sum_n enb vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Noff_sum_p sum_p en vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cw_enb enb vss {cwire}
 .ends vtoi

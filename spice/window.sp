@@ -11,83 +11,83 @@ Clower lower_tap vss {500f*cfactor} $ same as cupper
 * The comparators evaluate and reset inside the first part of the sampler's track window, so any
 * charge that they kick onto vhold is shared with c1 and sampled over again before vhold is held.
 * A comparator clocked for the whole high phase of ref would reset in the hold phase instead.
-Nrefn ref_b ref vss vss nmos_rvt nfin=1 l=20n $ 1 fin: loads ref lightly
-Nrefp ref_b ref vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: loads ref lightly
-Nd1n late1 ref_b vss vss nmos_slvt nfin=1 l=20n $ slvt: tracks the sampler's delay line over corners
-Nd1p late1 ref_b vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: weakest stage
+Nrefn ref_b ref vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: loads ref lightly
+Nrefp ref_b ref vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: loads ref lightly
+Nd1n late1 ref_b vss vss nmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ slvt: tracks the sampler's delay line over corners
+Nd1p late1 ref_b vdd vdd pmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weakest stage
 Cd1 late1 vss {8f*cfactor} $ 8 fF: a 110 ps pulse at tt, long enough for the pmos comparator to resolve 0.5 mV
-Nd2n late2 late1 vss vss nmos_rvt nfin=1 l=20n $ sharpens the slow edge of late1
-Nd2p late2 late1 vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Nd3n late3 late2 vss vss nmos_rvt nfin=1 l=20n $ minimum inverter
-Nd3p late3 late2 vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Npa1 pulse ref_b vss vss nmos_rvt nfin=2 l=20n $ nor of ref_b and late3, high while ref is new
-Npa2 pulse late3 vss vss nmos_rvt nfin=2 l=20n $ 2 fins: ends the pulse fast
-Npb1 pulse_top ref_b vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: two-high stack drives both tails and the resets
-Npb2 pulse late3 pulse_top vdd pmos_rvt nfin=4 l=20n $ 4 fins: two-high stack
-Npulse_n pulse_b pulse vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives the pmos comparator's tail and resets
-Npulse_p pulse_b pulse vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives the pmos comparator's tail and resets
+Nd2n late2 late1 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ sharpens the slow edge of late1
+Nd2p late2 late1 vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nd3n late3 late2 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nd3p late3 late2 vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Npa1 pulse ref_b vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ nor of ref_b and late3, high while ref is new
+Npa2 pulse late3 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: ends the pulse fast
+Npb1 pulse_top ref_b vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: two-high stack drives both tails and the resets
+Npb2 pulse late3 pulse_top vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: two-high stack
+Npulse_n pulse_b pulse vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the pmos comparator's tail and resets
+Npulse_p pulse_b pulse vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the pmos comparator's tail and resets
 
 * upper comparator, nmos input
 * The upper tap leaves an nmos pair the larger overdrive, and the pmos pair of the lower comparator
 * kicks vhold with the opposite sign, so the two kicks partly cancel.
-Nup_tail up_tail pulse vss vss nmos_rvt nfin=2 l=20n $ 2 fins: as wide as one input, which keeps the pair's current and kick small
-Nup_in_hold up_x_hold vhold up_tail vss nmos_slvt nfin=2 l=20n $ 2 fins: small kick onto c2, slvt for headroom at 0.39 V
-Nup_in_tap up_x_tap upper_tap up_tail vss nmos_slvt nfin=2 l=20n $ matches up_in_hold
-Nup_latch_hold up_hold up_tap up_x_hold vss nmos_rvt nfin=1 l=20n $ 1 fin: regeneration is fast against the pulse
-Nup_latch_tap up_tap up_hold up_x_tap vss nmos_rvt nfin=1 l=20n $ matches up_latch_hold
-Nup_load_hold up_hold up_tap vdd vdd pmos_rvt nfin=1 l=20n $ minimum cross-coupled load
-Nup_load_tap up_tap up_hold vdd vdd pmos_rvt nfin=1 l=20n $ minimum cross-coupled load
-Nup_reset1 up_hold pulse vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: precharge has the rest of the cycle
-Nup_reset2 up_tap pulse vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: precharge has the rest of the cycle
-Nup_reset3 up_x_hold pulse vdd vdd pmos_rvt nfin=1 l=20n $ clears the pair's drains so no decision is remembered
-Nup_reset4 up_x_tap pulse vdd vdd pmos_rvt nfin=1 l=20n $ clears the pair's drains so no decision is remembered
+Nup_tail up_tail pulse vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: as wide as one input, which keeps the pair's current and kick small
+Nup_in_hold up_x_hold vhold up_tail vss nmos_slvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: small kick onto c2, slvt for headroom at 0.39 V
+Nup_in_tap up_x_tap upper_tap up_tail vss nmos_slvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ matches up_in_hold
+Nup_latch_hold up_hold up_tap up_x_hold vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: regeneration is fast against the pulse
+Nup_latch_tap up_tap up_hold up_x_tap vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ matches up_latch_hold
+Nup_load_hold up_hold up_tap vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum cross-coupled load
+Nup_load_tap up_tap up_hold vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum cross-coupled load
+Nup_reset1 up_hold pulse vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: precharge has the rest of the cycle
+Nup_reset2 up_tap pulse vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: precharge has the rest of the cycle
+Nup_reset3 up_x_hold pulse vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ clears the pair's drains so no decision is remembered
+Nup_reset4 up_x_tap pulse vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ clears the pair's drains so no decision is remembered
 
 * upper decision latch
 * Inverters buffer the comparator's outputs, so their load does not change with the latch's state.
 * A nand latch loaded them straight and gave the comparator 5 mV of hysteresis.
-Nup_set_n up_set up_hold vss vss nmos_rvt nfin=1 l=20n $ minimum inverter, same load on both outputs
-Nup_set_p up_set up_hold vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Nup_clear_n up_clear up_tap vss vss nmos_rvt nfin=1 l=20n $ minimum inverter, same load on both outputs
-Nup_clear_p up_clear up_tap vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Nup_qb_p1 up_qb_stack up_set vdd vdd pmos_rvt nfin=1 l=20n $ minimum nor
-Nup_qb_p2 up_qb up_q up_qb_stack vdd pmos_rvt nfin=1 l=20n $ minimum nor
-Nup_qb_n1 up_qb up_set vss vss nmos_rvt nfin=1 l=20n $ minimum nor
-Nup_qb_n2 up_qb up_q vss vss nmos_rvt nfin=1 l=20n $ minimum nor
-Nup_q_p1 up_q_stack up_clear vdd vdd pmos_rvt nfin=1 l=20n $ minimum nor
-Nup_q_p2 up_q up_qb up_q_stack vdd pmos_rvt nfin=1 l=20n $ minimum nor
-Nup_q_n1 up_q up_clear vss vss nmos_rvt nfin=1 l=20n $ minimum nor
-Nup_q_n2 up_q up_qb vss vss nmos_rvt nfin=1 l=20n $ minimum nor
-Nabove_n above up_qb vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives the logic's input and wire
-Nabove_p above up_qb vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives the logic's input and wire
+Nup_set_n up_set up_hold vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter, same load on both outputs
+Nup_set_p up_set up_hold vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nup_clear_n up_clear up_tap vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter, same load on both outputs
+Nup_clear_p up_clear up_tap vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nup_qb_p1 up_qb_stack up_set vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_qb_p2 up_qb up_q up_qb_stack vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_qb_n1 up_qb up_set vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_qb_n2 up_qb up_q vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_q_p1 up_q_stack up_clear vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_q_p2 up_q up_qb up_q_stack vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_q_n1 up_q up_clear vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nup_q_n2 up_q up_qb vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nor
+Nabove_n above up_qb vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the logic's input and wire
+Nabove_p above up_qb vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the logic's input and wire
 
 * lower comparator, pmos input
-Nlow_tail low_tail pulse_b vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: as wide as one input, which keeps the pair's current and kick small
-Nlow_in_hold low_x_hold vhold low_tail vdd pmos_slvt nfin=2 l=20n $ 2 fins: kick opposite to up_in_hold, slvt for headroom at 0.27 V
-Nlow_in_tap low_x_tap lower_tap low_tail vdd pmos_slvt nfin=2 l=20n $ matches low_in_hold
-Nlow_latch_hold low_hold low_tap low_x_hold vdd pmos_rvt nfin=1 l=20n $ 1 fin: regeneration is fast against the pulse
-Nlow_latch_tap low_tap low_hold low_x_tap vdd pmos_rvt nfin=1 l=20n $ matches low_latch_hold
-Nlow_load_hold low_hold low_tap vss vss nmos_rvt nfin=1 l=20n $ minimum cross-coupled load
-Nlow_load_tap low_tap low_hold vss vss nmos_rvt nfin=1 l=20n $ minimum cross-coupled load
-Nlow_reset1 low_hold pulse_b vss vss nmos_rvt nfin=1 l=20n $ 1 fin: discharge has the rest of the cycle
-Nlow_reset2 low_tap pulse_b vss vss nmos_rvt nfin=1 l=20n $ 1 fin: discharge has the rest of the cycle
-Nlow_reset3 low_x_hold pulse_b vss vss nmos_rvt nfin=1 l=20n $ clears the pair's drains so no decision is remembered
-Nlow_reset4 low_x_tap pulse_b vss vss nmos_rvt nfin=1 l=20n $ clears the pair's drains so no decision is remembered
+Nlow_tail low_tail pulse_b vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: as wide as one input, which keeps the pair's current and kick small
+Nlow_in_hold low_x_hold vhold low_tail vdd pmos_slvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: kick opposite to up_in_hold, slvt for headroom at 0.27 V
+Nlow_in_tap low_x_tap lower_tap low_tail vdd pmos_slvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ matches low_in_hold
+Nlow_latch_hold low_hold low_tap low_x_hold vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: regeneration is fast against the pulse
+Nlow_latch_tap low_tap low_hold low_x_tap vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ matches low_latch_hold
+Nlow_load_hold low_hold low_tap vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum cross-coupled load
+Nlow_load_tap low_tap low_hold vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum cross-coupled load
+Nlow_reset1 low_hold pulse_b vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: discharge has the rest of the cycle
+Nlow_reset2 low_tap pulse_b vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: discharge has the rest of the cycle
+Nlow_reset3 low_x_hold pulse_b vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ clears the pair's drains so no decision is remembered
+Nlow_reset4 low_x_tap pulse_b vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ clears the pair's drains so no decision is remembered
 
 * lower decision latch
-Nlow_set_n low_set_b low_hold vss vss nmos_rvt nfin=1 l=20n $ minimum inverter, same load on both outputs
-Nlow_set_p low_set_b low_hold vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Nlow_clear_n low_clear_b low_tap vss vss nmos_rvt nfin=1 l=20n $ minimum inverter, same load on both outputs
-Nlow_clear_p low_clear_b low_tap vdd vdd pmos_rvt nfin=1 l=20n $ minimum inverter
-Nlow_q_n1 low_q low_set_b low_q_stack vss nmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_q_n2 low_q_stack low_qb vss vss nmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_q_p1 low_q low_set_b vdd vdd pmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_q_p2 low_q low_qb vdd vdd pmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_qb_n1 low_qb low_clear_b low_qb_stack vss nmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_qb_n2 low_qb_stack low_q vss vss nmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_qb_p1 low_qb low_clear_b vdd vdd pmos_rvt nfin=1 l=20n $ minimum nand
-Nlow_qb_p2 low_qb low_q vdd vdd pmos_rvt nfin=1 l=20n $ minimum nand
-Nbelow_n below low_qb vss vss nmos_rvt nfin=2 l=20n $ 2 fins: drives the logic's input and wire
-Nbelow_p below low_qb vdd vdd pmos_rvt nfin=2 l=20n $ 2 fins: drives the logic's input and wire
+Nlow_set_n low_set_b low_hold vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter, same load on both outputs
+Nlow_set_p low_set_b low_hold vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nlow_clear_n low_clear_b low_tap vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter, same load on both outputs
+Nlow_clear_p low_clear_b low_tap vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
+Nlow_q_n1 low_q low_set_b low_q_stack vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_q_n2 low_q_stack low_qb vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_q_p1 low_q low_set_b vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_q_p2 low_q low_qb vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_qb_n1 low_qb low_clear_b low_qb_stack vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_qb_n2 low_qb_stack low_q vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_qb_p1 low_qb low_clear_b vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nlow_qb_p2 low_qb low_q vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum nand
+Nbelow_n below low_qb vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the logic's input and wire
+Nbelow_p below low_qb vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: drives the logic's input and wire
 
 * wire loads
 Cw_upper upper_tap vss {cwire}

@@ -22,11 +22,12 @@ SS_VALUES = {"r1_ohm": 14.4e3, "r2_ohm": 14.4e3, "c1_f": 1.1e-12, "c2_f": 110e-1
 def ss_header():
     models = Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice/7nm_SS.pm"
     return (f".include {models}\n.temp 125\n.param vdd=0.665\n.param rfactor=1.2\n.param cfactor=1.1\n"
-            ".param cwire=0.15e-15\n")
+            ".param cwire=0.15e-15\n" + (ROOT / "spice/junction.sp").read_text())
 
 
 def cells(c1_line=C1_LINE):
-    text = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")) if path.stem != "sigwren")
+    text = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))
+                   if path.stem not in ("sigwren", "junction"))
     assert text.count(C1_LINE) == 1
     return text.replace(C1_LINE, c1_line)
 

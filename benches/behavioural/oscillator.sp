@@ -3,12 +3,12 @@
 + track0=0.7 track1=-1 d1=0 departure_low=0 departure_high=0
 
 * starving gates of the three stages
-Nfoot1 foot vn vss vss nmos_rvt nfin=1250 l=40n
-Nfoot2 foot vn vss vss nmos_rvt nfin=1250 l=40n
-Nfoot3 foot vn vss vss nmos_rvt nfin=1250 l=40n
-Nhead1 head vp vdd vdd pmos_rvt nfin=1250 l=40n
-Nhead2 head vp vdd vdd pmos_rvt nfin=1250 l=40n
-Nhead3 head vp vdd vdd pmos_rvt nfin=1250 l=40n
+Nfoot1 foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nfoot2 foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nfoot3 foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nhead1 head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nhead2 head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
+Nhead3 head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Bfoot foot vss V=v(vdd)/4
 Bhead head vss V=3*v(vdd)/4
 

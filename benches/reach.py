@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Reach bench: the two end bands of the table on transistors under threshold mismatch of the bias mirror,
+the V-to-I converter and the ring."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import duty  # noqa: E402
+import measure  # noqa: E402
+import runs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from runs import RunError  # noqa: E402
+
+# mismatch
+# delvtrand on every transistor of these blocks, 25 mV for one fin, scaled as 1/sqrt(nfin)
+MISMATCHED = ("bias", "vtoi", "ring")
+SEEDS = tuple(range(101, 117))
+
+# the ends of the band table, each where it binds: (figure, band, preset, which seed is worst)
+ENDS = {"ff": [("band0_vlo", 0, "lo", max)], "ss": [("band31_vhi", 31, "hi", min)]}
+ENDS["tt"] = ENDS["ff"] + ENDS["ss"]
+TRIM = runs.TRIM_MID
+
+# run length
+# the bias and V-to-I settle within 1.1 ns of the start; the count takes 8 periods
+SETTLE = 1.1e-9
+CYCLES = 8
+SPARE_PERIODS = 2.5
+GUESS_HZ = 4.0e9
+
+# open plates
+# A high band bit opens its switch, and the open plate settles over 10 ns through its resistor and the
+# switch's leakage. Two nominal runs and one secant step find plate starts that leave them settled.
+PLATE_GUESSES = (0.0, 0.6)
+
+
+def stop_time(frequency):
+    return SETTLE + (CYCLES + SPARE_PERIODS) / frequency
+
+
+def job(corner, name, band, preset, plates, stop, seed=None):
+    taps = runs.tap_values(corner.vdd)
+    body = runs.oscillator_body(corner, [(0.0, band)], [(0.0, TRIM)], preset, taps["vhi" if preset == "hi" else "vlo"])
+    body += "".join(f".ic v({plate})={voltage:.5f}\n" for plate, voltage in plates.items())
+    if seed is not None:
+        copies, names = duty.seed_netlist(corner.netlist, seed, MISMATCHED)
+        body = copies + duty.renamed(body, names)
+    vectors = ["v(clk_p)", "v(vhold)"] + [f"v({plate})" for plate in plates]
+    return name, body, vectors, stop
+
+
+def reading(corner, data, plates=()):
+    """Frequency over CYCLES periods after SETTLE, the mean held voltage, and each plate's mean and drift."""
+    time = data["time"]
+    edges = measure.crossings(time, data["v(clk_p)"], corner.vdd / 2, "rise")
+    edges = edges[edges >= SETTLE][:CYCLES + 1]
+    if edges.size < CYCLES + 1:
+        raise MeasureError(f"{edges.size} rising edges after {SETTLE:.3g} s, short of {CYCLES + 1}")
+    result = {"hz": 1 / measure.mean_period(edges),
+              "held": measure.average(time, data["v(vhold)"], edges[0], edges[-1]), "plates": {}}
+    for plate in plates:
+        middles, means = measure.cycle_means(time, data[f"v({plate})"], edges)
+        result["plates"][plate] = (float(np.mean(means)), float(np.polyfit(middles, means, 1)[0]))
+    return result
+
+
+def settled_plates(corner, name, band, preset):
+    """Plate starts of the nominal ring at this end that leave its open plates settled, and the stop time."""
+    stop = stop_time(GUESS_HZ)
+    guesses = [duty.plate_starts(corner.vdd, band, level) for level in PLATE_GUESSES]
+    if not guesses[0]:
+        return {}, stop
+    jobs = [job(corner, f"{name}_plates{index}", band, preset, starts, stop) for index, starts in enumerate(guesses)]
+    (first, second) = [reading(corner, data, starts) for starts, data in zip(guesses, corner.run_all(jobs))]
+    plates = {plate: duty.secant((guesses[0][plate], *first["plates"][plate]),
+                                 (guesses[1][plate], *second["plates"][plate])) for plate in guesses[0]}
+    return plates, stop_time(min(first["hz"], second["hz"]))
+
+
+def end_figures(corner, name, band, preset, worst):
+    plates, stop = settled_plates(corner, name, band, preset)
+    jobs = [job(corner, f"{name}_nominal", band, preset, plates, stop)]
+    jobs += [job(corner, f"{name}_seed{seed}", band, preset, plates, stop, seed) for seed in SEEDS]
+    tables = corner.run_all(jobs)
+    nominal = reading(corner, tables[0], plates)
+    samples = {seed: reading(corner, data)["hz"] for seed, data in zip(SEEDS, tables[1:])}
+    low_seed, low, high_seed, high = measure.extremes(samples)
+    worst_seed, worst_hz = (high_seed, high) if worst is max else (low_seed, low)
+    spread = np.array(list(samples.values())) / nominal["hz"] - 1
+    drift = max((abs(slope) for _, slope in nominal["plates"].values()), default=0.0)
+    return {f"{name}_ghz": worst_hz / 1e9, f"{name}_seed": worst_seed, f"{name}_nominal_ghz": nominal["hz"] / 1e9,
+            f"{name}_low_ghz": low / 1e9, f"{name}_high_ghz": high / 1e9,
+            f"{name}_sigma_pct": float(np.std(spread, ddof=1) * 100), f"{name}_held_v": nominal["held"],
+            f"{name}_plate_drift_mv_per_ns": drift * 1e-6}
+
+
+def main():
+    corner = runs.Corner()
+    if corner.name not in ENDS:
+        raise RunError(f"no band-table end is judged at corner {corner.name}")
+    print(f"mismatch: delvtrand {duty.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin) on {', '.join(MISMATCHED)}, "
+          f"seeds {SEEDS[0]} to {SEEDS[-1]}, trim {TRIM}")
+    figures = {"seeds": len(SEEDS)}
+    for name, band, preset, worst in ENDS[corner.name]:
+        figures.update(end_figures(corner, name, band, preset, worst))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {corner.cpu():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, MeasureError, ValueError, OSError) as error:
+        print(f"reach bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,6 @@
+* junction areas and perimeters, one rule for every device
+* Each fin owns one fin pitch (27 nm) of diffusion width, and each source or drain runs 40 nm from the gate
+* edge to the diffusion break. The gate edge stays out of the perimeter, because BSIM-CMG counts it apart.
+* The kit's cards set no junction coefficients, so BSIM-CMG's defaults apply (CJS 5e-4 F/m2, CJSWS 5e-10 F/m).
+.func fin_area(fins) {fins*27n*40n}
+.func fin_perimeter(fins) {fins*27n+80n}
