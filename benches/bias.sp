@@ -21,7 +21,7 @@ Xbias en ibias vdd 0 bias
 
 * load: the v-to-i's input diode, current read through a 0 V source
 Vsense vdd sense 0
-Nload ibias ibias sense sense pmos_rvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nload ibias ibias sense sense pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
 Hnoise noise 0 Vsense 1
 
 .control

@@ -4,9 +4,10 @@
 * The output diodes are four ring replicas wide and carry four times the replica current, and the branches
 * that feed them are scaled to match. Output noise power falls as the inverse of that current, while the
 * ring sees the same bias.
-* slvt at 60 nm runs the input diode at a higher overdrive than rvt at the same vsg, for less noise.
-Nbias ibias ibias vdd vdd pmos_slvt nfin=2 l=60n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Nbias_copy nbias ibias vdd vdd pmos_slvt nfin=8 l=60n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+* The input diode and its copies are 64 fins or more, for about 3 mV of threshold spread one sigma, since the
+* centre current sets every band of the ring. The 160 nm gate keeps gm/id near 20/V at this current.
+Nbias ibias ibias vdd vdd pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nbias_copy nbias ibias vdd vdd pmos_slvt nfin=256 l=160n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_nbias nbias vss {cwire}
 
@@ -77,7 +78,7 @@ Cw_fold fold vss {cwire}
 * sum
 * The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
 * nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-Ncentre sum_n ibias vdd vdd pmos_slvt nfin=20 l=60n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Ncentre sum_n ibias vdd vdd pmos_slvt nfin=640 l=160n asej={fin_area(640)} adej={fin_area(640)} psej={fin_perimeter(640)} pdej={fin_perimeter(640)}
 Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
