@@ -29,6 +29,8 @@ SETTLE = 1.1e-9
 CYCLES = 8
 SPARE_PERIODS = 2.5
 GUESS_HZ = 4.0e9
+# a seed's run is long enough for a ring this far below the nominal one
+SLOWEST_SHARE = 0.6
 
 # open plates
 # A high band bit opens its switch, and the open plate settles over 10 ns through its resistor and the
@@ -81,11 +83,10 @@ def settled_plates(corner, name, band, preset):
 
 def end_figures(corner, name, band, preset, worst):
     plates, stop = settled_plates(corner, name, band, preset)
-    jobs = [job(corner, f"{name}_nominal", band, preset, plates, stop)]
-    jobs += [job(corner, f"{name}_seed{seed}", band, preset, plates, stop, seed) for seed in SEEDS]
-    tables = corner.run_all(jobs)
-    nominal = reading(corner, tables[0], plates)
-    samples = {seed: reading(corner, data)["hz"] for seed, data in zip(SEEDS, tables[1:])}
+    nominal = reading(corner, corner.run(*job(corner, f"{name}_nominal", band, preset, plates, stop)), plates)
+    stop = stop_time(SLOWEST_SHARE * nominal["hz"])
+    jobs = [job(corner, f"{name}_seed{seed}", band, preset, plates, stop, seed) for seed in SEEDS]
+    samples = {seed: reading(corner, data)["hz"] for seed, data in zip(SEEDS, corner.run_all(jobs))}
     low_seed, low, high_seed, high = measure.extremes(samples)
     worst_seed, worst_hz = (high_seed, high) if worst is max else (low_seed, low)
     spread = np.array(list(samples.values())) / nominal["hz"] - 1

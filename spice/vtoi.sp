@@ -1,13 +1,16 @@
 .subckt vtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd vss params: rdeg=8k
 
 * bias
-* The output diodes are four ring replicas wide and carry four times the replica current, and the branches
-* that feed them are scaled to match. Output noise power falls as the inverse of that current, while the
-* ring sees the same bias.
-* The input diode and its copies are 64 fins or more, for about 3 mV of threshold spread one sigma, since the
-* centre current sets every band of the ring. The 160 nm gate keeps gm/id near 20/V at this current.
-Nbias ibias ibias vdd vdd pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nbias_copy nbias ibias vdd vdd pmos_slvt nfin=256 l=160n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+* The centre current sets every band of the ring, so its copies are 64 fins or more (about 3 mV one sigma)
+* and each source carries 100 mV of degeneration. That cuts the current error of this mirror by about three
+* against the bare weak-inversion mirror, whose gm/id is near 38/V at -40 C.
+* 100 mV at 19.5 uA
+Rbias_deg vdd bias_deg {5.1k*rfactor}
+Cw_bias_deg bias_deg vss {cwire}
+Nbias ibias ibias bias_deg vdd pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Rbias_copy_deg vdd bias_copy_deg {1.28k*rfactor}
+Cw_bias_copy_deg bias_copy_deg vss {cwire}
+Nbias_copy nbias ibias bias_copy_deg vdd pmos_slvt nfin=256 l=160n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_nbias nbias vss {cwire}
 
@@ -78,7 +81,11 @@ Cw_fold fold vss {cwire}
 * sum
 * The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
 * nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-Ncentre sum_n ibias vdd vdd pmos_slvt nfin=640 l=160n asej={fin_area(640)} adej={fin_area(640)} psej={fin_perimeter(640)} pdej={fin_perimeter(640)}
+* 708 fins and 510 ohm: eleven times the input diode, which restores the centre current that the
+* degeneration of the nbias copy takes from the tails
+Rcentre_deg vdd centre_deg {510*rfactor}
+Cw_centre_deg centre_deg vss {cwire}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=160n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
 Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
@@ -89,7 +96,8 @@ Cw_sum_ref sum_ref vss {cwire}
 Cw_sum_cascode sum_cascode vss {cwire}
 Cw_sum_p sum_p vss {cwire}
 
-* outputs, each diode four replicas of the ring's starving device
+* outputs
+* The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
 Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
