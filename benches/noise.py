@@ -19,10 +19,17 @@ KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
 KICK_START = 1.5e-9
-# Kicks come every 2 + 1/20 periods, so that 20 kicks walk once through the cycle, and each kick's phase
-# shift is read from the edges more than 1.2 periods after it, when the ring's amplitude has recovered.
+# Kicks come every 2 + 1/20 of the period measured at the lock point, so that 20 kicks walk exactly once
+# through the cycle, and each kick's phase shift is read from the edges more than 1.2 periods after it,
+# when the ring's amplitude has recovered.
 KICK_SPACING = 2 + 1 / KICKS
 KICK_RECOVERY = 1.2
+WALK_TOLERANCE = 0.05
+# The held node floats in these runs and rises by about 28 mV while the V-to-I converter powers up, so two
+# short runs from below the lock voltage find the start that leaves it there.
+HOLD_DROPS = (0.020, 0.036)
+HOLD_PROBE = 1.0e-9
+HOLD_TOLERANCE = 2e-3
 PERTURB_CURRENT = 8e-6
 PERTURB_SETTLE = 0.8e-9
 PERTURB_MEASURE = 0.6e-9
@@ -209,6 +216,53 @@ def frequency_sensitivity(readings):
     return float(slopes[0]), float(slopes[1])
 
 
+def instant_frequency(edges):
+    """Frequency of each cycle of an edge train, Hz, at the middle of the cycle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge train needs three or more finite edges")
+    periods = np.diff(edges)
+    if np.any(periods <= 0) or periods.max() > 1.25 * np.median(periods) or periods.min() < 0.75 * np.median(periods):
+        raise MeasureError("an edge is missing or extra in the train")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / periods
+
+
+def tone_deviation(edges, reference, tone_hz, origin, start, stop):
+    """Complex amplitude, Hz, of the frequency modulation at tone_hz that separates an edge train from its
+    unmodulated reference over [start, stop), as the phasor against cos(2 pi tone_hz (t - origin))."""
+    if not tone_hz > 0 or not stop > start:
+        raise MeasureError("a tone needs a positive frequency and a window")
+    times, frequency = instant_frequency(edges)
+    reference_times, reference_frequency = instant_frequency(reference)
+    inside = (times >= start) & (times < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"fewer than eight cycles between {start:.4g} and {stop:.4g} s")
+    if reference_times[0] > start or reference_times[-1] < stop:
+        raise MeasureError("the reference train does not cover the window")
+    times = times[inside]
+    deviation = frequency[inside] - np.interp(times, reference_times, reference_frequency)
+    angle = 2 * np.pi * tone_hz * (times - origin)
+    basis = np.column_stack([np.cos(angle), np.sin(angle)])
+    (cosine, sine), *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    return complex(cosine, -sine)
+
+
+def lock_start(points, target):
+    """Start of the held node that leaves it at target, and the ring's period there, interpolated between two
+    probe runs, each (start, held, period)."""
+    points = np.asarray(points, dtype=float)
+    if points.shape != (2, 3) or not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
+        raise MeasureError("the lock start needs two (start, held, period) readings with positive periods")
+    (start1, held1, period1), (start2, held2, period2) = points
+    if abs(held2 - held1) < 1e-4 or (held2 - held1) * (start2 - start1) <= 0:
+        raise MeasureError("the held voltage did not follow its start in the probe runs")
+    share = (target - held1) / (held2 - held1)
+    if not -1 <= share <= 2:
+        raise MeasureError(f"the lock voltage {target:.4f} V lies far outside the probe runs' "
+                           f"{held1:.4f} and {held2:.4f} V")
+    return float(start1 + share * (start2 - start1)), float(period1 + share * (period2 - period1))
+
+
 def cycle_instants(rise, before, count):
     """count instants spread evenly over the last whole clk_p cycle that ends before a time."""
     rise = np.asarray(rise, dtype=float)
@@ -241,7 +295,7 @@ def perturb_sources(windows):
     return text
 
 
-def frozen_body(corner, band, trim, vlock, ring_volts, kn=0.0, kp=0.0):
+def frozen_body(corner, band, trim, vlock, ring_volts, kn=0.0, kp=0.0, hold_ac=1):
     """Bias, V-to-I, ring and ladder at one instant of the cycle, the ring nodes held by sources whose current
     is the noise that reaches each node. The held node sits on a source, since its own noise belongs to the
     detector path."""
@@ -251,7 +305,7 @@ Xvtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias bias_en vn vp vdd 0 vtoi
 Xring vn vp band0 band1 band2 band3 band4 ring_out ring_tap vdd 0 ring
 Cring_tap ring_tap 0 {{1f*cfactor}}
 Xladder vmid vref vlo vhi vdd 0 ladder
-Vhold vhold 0 DC {vlock:.6f} AC 1
+Vhold vhold 0 DC {vlock:.6f} AC {hold_ac}
 Efrequency_n frequency_n 0 vn 0 {kn:.6e}
 Efrequency frequency frequency_n vp 0 {kp:.6e}
 """
@@ -303,17 +357,31 @@ def run_noise(corner, name, body, analyses):
 
 # runs
 
+def hold_probe(corner, band, trim, vlock):
+    """The held node's start for the lock voltage and the ring's period there, from two short runs."""
+    stop = KICK_START + HOLD_PROBE
+    jobs = [(f"noise_hold{index}", lock_body(corner, band, trim, vlock - drop), ["v(clk_p)", "v(vhold)"], stop)
+            for index, drop in enumerate(HOLD_DROPS)]
+    points = []
+    for drop, data in zip(HOLD_DROPS, corner.run_all(jobs)):
+        rise, fall = (measure.crossings(data["time"], data["v(clk_p)"], corner.vdd / 2, edge) for edge in ("rise", "fall"))
+        points.append((vlock - drop, measure.average(data["time"], data["v(vhold)"], KICK_START, stop),
+                       measure.window_period(rise, fall, KICK_START, stop)))
+    return lock_start(points, vlock)
+
+
 def transient_runs(corner, band, trim, vlock):
-    period = 1 / (RATIO * runs.FREF)
-    kicks = [KICK_START + index * KICK_SPACING * period for index in range(KICKS)]
-    kicked_stop = KICK_START + KICKS * KICK_SPACING * period
+    start, period = hold_probe(corner, band, trim, vlock)
+    spacing = KICK_SPACING * period
+    kicks = [KICK_START + index * spacing for index in range(KICKS)]
+    kicked_stop = KICK_START + KICKS * spacing
     windows = [(kicked_stop, kicked_stop + PERTURB_SETTLE + PERTURB_MEASURE)]
     windows.append((windows[0][1], windows[0][1] + PERTURB_SETTLE + PERTURB_MEASURE))
     stop = windows[1][1]
 
     # The kicks and the perturbing currents are probes on the nodes, like a tester's, and carry no bias.
-    body = lock_body(corner, band, trim, vlock)
-    vectors = ["v(clk_p)", "v(vn)", "v(vp)", "v(prescaled)"] + [f"v({node})" for node in RING_NODES]
+    body = lock_body(corner, band, trim, start)
+    vectors = ["v(clk_p)", "v(vn)", "v(vp)", "v(vhold)", "v(prescaled)"] + [f"v({node})" for node in RING_NODES]
     jobs = [("noise_unkicked", body + perturb_sources(windows), vectors, stop)]
     for index, node in enumerate(RING_NODES):
         jobs.append((f"noise_kick{index}", body + kick_source(node, kicks, KICK_CHARGE), ["v(clk_p)"], kicked_stop))
@@ -324,17 +392,27 @@ def transient_runs(corner, band, trim, vlock):
     def edges(data):
         return {edge: measure.crossings(data["time"], data["v(clk_p)"], half, edge) for edge in ("rise", "fall")}
     reference = edges(tables[0])
+    data = tables[0]
+
+    # lock point as run
+    held = measure.average(data["time"], data["v(vhold)"], KICK_START, kicked_stop)
+    if abs(held - vlock) > HOLD_TOLERANCE:
+        raise RunError(f"the held node sits at {held:.4f} V during the kicks, not at the lock voltage {vlock:.4f} V")
+    measured = measure.window_period(reference["rise"], reference["fall"], KICK_START, kicked_stop)
+    walk = KICKS * (spacing / measured - 2)
+    if abs(walk - 1) > WALK_TOLERANCE:
+        raise RunError(f"the kicks walk {walk:.3f} cycles through the ring's period, not one")
+
     isf = {"nodes": list(RING_NODES), "charge_c": KICK_CHARGE, "phase": [], "s_per_c": []}
-    for data in tables[1:]:
-        phase, seconds = impulse_sensitivity(reference, edges(data), kicks, KICK_CHARGE, period)
+    for kicked in tables[1:]:
+        phase, seconds = impulse_sensitivity(reference, edges(kicked), kicks, KICK_CHARGE, measured)
         isf["phase"].append(phase)
         isf["s_per_c"].append(seconds)
 
-    data = tables[0]
     readings = []
-    for start, stop_at in [(KICK_START, kicked_stop)] + [(start + PERTURB_SETTLE, end) for start, end in windows]:
-        hz = 1 / measure.window_period(reference["rise"], reference["fall"], start, stop_at)
-        readings.append([hz] + [measure.average(data["time"], data[f"v({node})"], start, stop_at) for node in ("vn", "vp")])
+    for begin, end in [(KICK_START, kicked_stop)] + [(begin + PERTURB_SETTLE, end) for begin, end in windows]:
+        hz = 1 / measure.window_period(reference["rise"], reference["fall"], begin, end)
+        readings.append([hz] + [measure.average(data["time"], data[f"v({node})"], begin, end) for node in ("vn", "vp")])
     kn, kp = frequency_sensitivity(readings)
 
     times, phases = cycle_instants(reference["rise"], kicked_stop, INSTANTS)
@@ -344,7 +422,7 @@ def transient_runs(corner, band, trim, vlock):
     output_slew = slowest_slew(data["time"][inside], data["v(clk_p)"][inside], half)
     return {"isf": isf, "ring_hz": readings[0][0], "vn_v": readings[0][1], "vp_v": readings[0][2],
             "kn_hz_per_v": kn, "kp_hz_per_v": kp, "phases": phases, "volts": volts, "slew_v_per_s": slew,
-            "output_slew_v_per_s": output_slew}
+            "output_slew_v_per_s": output_slew, "hold_start_v": start, "held_v": held, "kick_walk": walk}
 
 
 def slowest_slew(time, value, level):
@@ -410,7 +488,13 @@ def device_runs(corner, band, trim, vlock, lock_phase, point):
                 entry[key] += value / len(spectra)
     if sorted(vco) != sorted(GROUPS.values()):
         raise MeasureError(f"the V-to-I noise names the groups {sorted(vco)}, not {sorted(GROUPS.values())}")
-    vco_input = {"hz": hz.tolist()}
+    # gain from the held node to frequency, which the model anchors to the tuning slope
+    gains = []
+    for vectors in spectra:
+        if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors or np.any(vectors["inoise_spectrum"] <= 0):
+            raise MeasureError("the V-to-I noise table lacks its output or input noise")
+        gains.append(vectors["onoise_spectrum"] / vectors["inoise_spectrum"])
+    vco_input = {"hz": hz.tolist(), "hold_hz_per_v": np.mean(gains, axis=0).tolist()}
     for name, parts in vco.items():
         vco_input[name] = {f"{key}_hz2_per_hz": value.tolist() for key, value in parts.items()}
 
@@ -435,7 +519,8 @@ def device_runs(corner, band, trim, vlock, lock_phase, point):
 
     return {
         "flicker": "BSIM-CMG default noise parameters (the kit's model cards set none)",
-        "band": int(band), "trim": int(trim), "vhold_v": vlock, "ring_hz": point["ring_hz"],
+        "band": int(band), "trim": int(trim), "vhold_v": vlock, "hold_start_v": point["hold_start_v"],
+        "held_v": point["held_v"], "kick_walk": point["kick_walk"], "ring_hz": point["ring_hz"],
         "vn_v": point["vn_v"], "vp_v": point["vp_v"],
         "sensitivity": {"vn_hz_per_v": point["kn_hz_per_v"], "vp_hz_per_v": point["kp_hz_per_v"]},
         "isf": point["isf"], "ring": ring, "vco_input": vco_input, "vrc": vrc,

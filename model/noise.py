@@ -114,12 +114,30 @@ def timing_from_rate(rate, hz):
 def sampled_kt_c(temp_k, c1, c2, settle):
     """Variance of the switch noise left on the held node when the track window closes, V^2.
 
-    The switch's noise charges C2 in series with C1; starting from an earlier sample, the window settles the
-    fraction settle of the way, so the fresh noise has the variance kT/C (1 - (1 - settle)^2)."""
+    The switch's noise moves charge between C1 and C2, so it has kT/Cs of C1 and C2 in series across the
+    switch, and C2 keeps the share C1/(C1 + C2) of it. That difference settles (1 + C2/C1) times faster
+    than the held node follows vrc, so settle, the held node's fraction, is converted before the old noise
+    is let decay."""
     if temp_k <= 0 or c1 <= 0 or c2 <= 0 or not 0 < settle <= 1:
         raise ValueError("kT/C needs a positive temperature and capacitances and a settle fraction in (0, 1]")
-    series = c1 * c2 / (c1 + c2)
-    return BOLTZMANN * temp_k / series * (1 - (1 - settle) ** 2)
+    share = c1 / (c1 + c2)
+    # a measured fraction beyond charge sharing's limit is read as a settled difference
+    across = min(settle / share, 1.0)
+    return BOLTZMANN * temp_k / c2 * share * (1 - (1 - across) ** 2)
+
+
+def gain_scale(noise, kvco):
+    """Factor on the frozen decks' gain from the held node to frequency that brings it onto the tuning
+    slope at the lock voltage, taken at the lowest frequency of the noise grid."""
+    try:
+        gains = np.asarray(noise["vco_input"]["hold_hz_per_v"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("blocks record: the noise entry lacks the held node's gain to frequency") from None
+    if gains.ndim != 1 or gains.size == 0 or not np.isfinite(gains[0]) or gains[0] <= 0:
+        raise ValueError("blocks record: the held node's gain to frequency must be a list of positive numbers")
+    if not math.isfinite(kvco) or kvco == 0:
+        raise ValueError("the tuning slope at the lock voltage must be finite and nonzero")
+    return abs(kvco) / float(gains[0])
 
 
 def edge_variance(temp_k, gates, node_f, slew):
@@ -167,8 +185,9 @@ def spectra(record, loop, hz, flicker_scale=1.0):
         result["ring"] = (ring, ring * error)
 
         grid = noise["vco_input"]["hz"]
+        anchor = gain_scale(noise, loop.kvco) ** 2
         for name in ("vtoi", "bias", "vref"):
-            frequency = loglog(grid, _density(noise["vco_input"][name], "hz2_per_hz", flicker_scale), hz)
+            frequency = anchor * loglog(grid, _density(noise["vco_input"][name], "hz2_per_hz", flicker_scale), hz)
             free = timing_from_rate(frequency / carrier ** 2, hz)
             result[name] = (free, free * error)
 
@@ -225,6 +244,7 @@ def figures(record, flicker_scale=1.0, loop=None, points=400):
         result[f"jitter_{name}_ps"] = 1e12 * math.sqrt(variance)
         total += variance
     result["jitter_ps"] = 1e12 * math.sqrt(total)
+    result["noise_gain_scale"] = gain_scale(record["noise"], loop.kvco)
     carrier = RATIO * loop.fref
     closed = sum(parts[name][1] for name in SOURCES)
     for name, offset in OFFSETS.items():

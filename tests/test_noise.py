@@ -149,6 +149,59 @@ def test_frequency_sensitivity_solves_both_nodes():
         noise.frequency_sensitivity([base, base])
 
 
+def test_lock_start_interpolates_the_start_and_the_period():
+    points = [(0.36, 0.388, 201e-12), (0.376, 0.404, 199e-12)]
+    start, period = noise.lock_start(points, 0.400)
+    assert start == pytest.approx(0.372)
+    assert period == pytest.approx(199.5e-12)
+    assert noise.lock_start(points[::-1], 0.400) == pytest.approx((start, period))
+    with pytest.raises(MeasureError):
+        noise.lock_start([(0.36, 0.39, 2e-10), (0.376, 0.39, 2e-10)], 0.4)
+    with pytest.raises(MeasureError):
+        noise.lock_start([(0.36, 0.388, 2e-10), (0.376, float("nan"), 2e-10)], 0.4)
+    with pytest.raises(MeasureError):
+        noise.lock_start(points[:1], 0.4)
+    with pytest.raises(MeasureError):
+        noise.lock_start(points, 0.6)
+
+
+def modulated_edges(deviation, tone_hz=10e6, origin=2e-9, stop=62e-9, carrier=5e9, drift=2e15):
+    """Rising edges of a clock whose frequency is carrier + drift t + Re(deviation exp(j w (t - origin))) after
+    origin."""
+    time = np.arange(0.0, stop, 0.05e-12)
+    omega = 2 * math.pi * tone_hz
+    after = np.clip(time - origin, 0.0, None)
+    phase = carrier * time + drift * time ** 2 / 2
+    phase += (deviation.real * np.sin(omega * after) + deviation.imag * (np.cos(omega * after) - 1)) / omega
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_tone_deviation_reads_size_and_sign_of_the_modulation():
+    reference = modulated_edges(0j)
+    for deviation in (20e6 * np.exp(0.7j), -8e6 + 3e6j):
+        edges = modulated_edges(deviation)
+        found = noise.tone_deviation(edges, reference, 10e6, 2e-9, 4e-9, 60e-9)
+        assert abs(found - deviation) < 0.005 * abs(deviation)
+    slow = modulated_edges(15e6j, tone_hz=1e6)
+    found = noise.tone_deviation(slow, reference, 1e6, 2e-9, 4e-9, 60e-9)
+    assert abs(found - 15e6j) < 0.01 * 15e6
+
+
+def test_tone_deviation_refuses_short_or_broken_trains():
+    reference = modulated_edges(0j)
+    edges = modulated_edges(20e6 + 0j)
+    with pytest.raises(MeasureError):
+        noise.tone_deviation(edges, reference[:2], 10e6, 2e-9, 4e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        noise.tone_deviation(np.delete(edges, 150), reference, 10e6, 2e-9, 4e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        noise.tone_deviation(edges, reference[reference > 10e-9], 10e6, 2e-9, 4e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        noise.tone_deviation(edges, reference, 10e6, 2e-9, 4e-9, 4.5e-9)
+    with pytest.raises(MeasureError):
+        noise.tone_deviation(edges, reference, 0.0, 2e-9, 4e-9, 60e-9)
+
+
 def test_cycle_instants_spread_over_the_last_whole_cycle():
     times, phases = noise.cycle_instants([0.0, 1e-9, 2e-9, 3e-9], 2.5e-9, 4)
     assert times == pytest.approx([1e-9, 1.25e-9, 1.5e-9, 1.75e-9])
@@ -232,12 +285,29 @@ def test_ring_noise_refuses_mismatched_entries():
         model_noise.ring_coefficients(isf, ring)
 
 
-def test_sampled_kt_c():
-    full = model_noise.sampled_kt_c(300.0, 1e-12, 1e-13, 1.0)
-    assert full == pytest.approx(1.380649e-23 * 300 / (1e-25 / 1.1e-12))
-    assert model_noise.sampled_kt_c(300.0, 1e-12, 1e-13, 0.5) == pytest.approx(0.75 * full)
+def test_sampled_kt_c_keeps_the_held_share_of_the_switch_noise():
+    c1, c2 = 1e-12, 1e-13
+    full = model_noise.sampled_kt_c(300.0, c1, c2, c1 / (c1 + c2))
+    assert full == pytest.approx(1.380649e-23 * 300 / c2 * c1 / (c1 + c2))
+    assert model_noise.sampled_kt_c(300.0, c1, c2, 0.99) == pytest.approx(full)
+    assert model_noise.sampled_kt_c(300.0, c1, c2, 0.5 * c1 / (c1 + c2)) == pytest.approx(0.75 * full)
+    assert model_noise.sampled_kt_c(300.0, 1e-9, c2, 0.5) == pytest.approx(0.75 * 1.380649e-23 * 300 / c2, rel=1e-3)
     with pytest.raises(ValueError):
-        model_noise.sampled_kt_c(300.0, 1e-12, 1e-13, 0.0)
+        model_noise.sampled_kt_c(300.0, c1, c2, 0.0)
+    with pytest.raises(ValueError):
+        model_noise.sampled_kt_c(300.0, c1, -c2, 0.5)
+
+
+def test_gain_scale_anchors_the_held_node_gain_to_the_slope():
+    entry = {"vco_input": {"hold_hz_per_v": [2.5e9, 2.4e9]}}
+    assert model_noise.gain_scale(entry, 3e9) == pytest.approx(1.2)
+    assert model_noise.gain_scale(entry, -3e9) == pytest.approx(1.2)
+    for broken in ({"vco_input": {}}, {"vco_input": {"hold_hz_per_v": []}}, {"vco_input": {"hold_hz_per_v": [0.0]}},
+                   {"vco_input": {"hold_hz_per_v": ["x"]}}):
+        with pytest.raises(ValueError):
+            model_noise.gain_scale(broken, 3e9)
+    with pytest.raises(ValueError):
+        model_noise.gain_scale(entry, 0.0)
 
 
 def test_edge_variance():
@@ -267,7 +337,10 @@ def record_with_noise(flicker=0.0):
     vrc = {"thermal_v2_per_hz": [1.6e-16 / (1 + (f / 20e6) ** 2) for f in hz], "flicker_n_v2_per_hz": [0.0] * 51,
            "flicker_p_v2_per_hz": [0.0] * 51}
     zero = {key: [0.0] * 51 for key in vrc}
-    record["noise"] = {"isf": isf, "ring": ring, "vco_input": {"hz": hz, "vtoi": flat, "bias": flat, "vref": flat},
+    loop, _ = model_noise.lock_loop(record)
+    gain = [loop.kvco] * 51
+    record["noise"] = {"isf": isf, "ring": ring,
+                       "vco_input": {"hz": hz, "hold_hz_per_v": gain, "vtoi": flat, "bias": flat, "vref": flat},
                        "vrc": {"hz": hz, "filter": vrc, "pwm": zero, "vmid": zero},
                        "edges": {"reference_dbc_hz": -150.0, "gates": 12, "node_f": 2e-15, "slew_v_per_s": 2e10,
                                  "buffer_gates": 5, "buffer_slew_v_per_s": 4e10}}
@@ -300,6 +373,21 @@ def test_flicker_scale_moves_only_the_flicker_parts():
     assert twice["jitter_ring_ps"] > once["jitter_ring_ps"]
     assert twice["jitter_vtoi_ps"] > once["jitter_vtoi_ps"]
     assert twice["jitter_sampler_ps"] == pytest.approx(once["jitter_sampler_ps"])
+
+
+def test_converter_noise_follows_the_anchored_gain():
+    record = record_with_noise()
+    loop, _ = model_noise.lock_loop(record)
+    base = model_noise.figures(record, loop=loop)
+    assert base["noise_gain_scale"] == pytest.approx(1.0)
+    record["noise"]["vco_input"]["hold_hz_per_v"] = [loop.kvco / 2] * 51
+    doubled = model_noise.figures(record, loop=loop)
+    assert doubled["noise_gain_scale"] == pytest.approx(2.0)
+    assert doubled["jitter_vtoi_ps"] == pytest.approx(2 * base["jitter_vtoi_ps"], rel=1e-6)
+    assert doubled["jitter_ring_ps"] == pytest.approx(base["jitter_ring_ps"])
+    del record["noise"]["vco_input"]["hold_hz_per_v"]
+    with pytest.raises(ValueError):
+        model_noise.figures(record, loop=loop)
 
 
 def test_sampler_share_follows_kt_over_c():
