@@ -16,11 +16,19 @@ prints the same figures.
 Ring
 ----
 
+Every transient of the view starts from uic with the held node floating, as in the tuning runs, and the
+held node rises by about 28 mV while the V-to-I converter powers up. Two short runs therefore start the held
+node 20 mV and 36 mV below the lock voltage and read its mean and the ring's period from 1.5 to 2.5 ns. The
+start that leaves the held node at the lock voltage, and the period there, are interpolated between them. The
+unkicked run must then hold the lock voltage within 2 mV over the kicks, or the bench fails. The start is kept
+in the record as ``hold_start_v`` and the held voltage over the kicks as ``held_v``.
+
 The impulse sensitivity of each stage node (ring_out, xring.ring2, xring.ring3) is read from one transient
-per node with 20 charge kicks of 1 fC, against a run without kicks. The kicks come every 2.05 periods, so
-they walk once through the cycle, and the shift of the clk_p edges is read from 1.2 periods after each kick
-up to the next one. The result is kept as seconds of output delay per coulomb at each kick's phase, taken
-from the last rising clk_p edge of the unkicked run.
+per node with 20 charge kicks of 1 fC, against a run without kicks. The kicks come every 2.05 periods of the
+ring's period at the lock point, so they walk exactly once through the cycle, and the shift of the clk_p
+edges is read from 1.2 periods after each kick up to the next one. The unkicked run's period over the kicks
+must give a walk within 0.05 cycle of one (``kick_walk`` in the record). The result is kept as seconds of
+output delay per coulomb at each kick's phase, taken from the last rising clk_p edge of the unkicked run.
 
 The device noise of the ring is taken at 16 instants of one cycle of the unkicked run. Each instant is a
 ``.noise`` run of the bias block, the V-to-I converter, the ring and the ladder with the three stage nodes
@@ -37,7 +45,11 @@ V-to-I converter, bias mirror and reference tap
 
 The ring's frequency sensitivity to vn and to vp is measured at the end of the unkicked run. An 8 uA
 probe current moves first vn and then vp, and the two slopes are solved from the three readings of
-frequency, vn and vp. At ss they are 3.09 GHz/V on vn and −2.46 GHz/V on vp.
+frequency, vn and vp. These large, slow probes fix the ratio of the two slopes well but not their common
+scale. The frozen decks' gain from the held node to frequency (``hold_hz_per_v``, the output noise over the
+input-referred noise at 100 kHz) is therefore brought onto the slope of the tuning curve at the lock voltage
+and lock trim, the oscillator gain that the loop model uses. The model multiplies every V-to-I, bias and
+vref density by the square of that ratio, which it prints as ``noise_gain_scale``.
 
 The frozen decks then run ``.noise`` on one output, the ring's frequency sensitivity to vn times v(vn)
 plus that to vp times v(vp), so the correlation of the two outputs is kept. The ring's starving devices are
@@ -68,10 +80,16 @@ for which UP is high. The groups are R1 and R2 (filter), the PWM driver's device
 resistors (vmid). The sampler takes vrc once a cycle, so the density is folded about the reference rate and
 enters the held node scaled by the measured settle fraction.
 
-The track switch leaves kT/C of C2 in series with C1 on the held node each time the window closes. With a
-settle fraction f the fresh part has the variance kT/C (1 − (1 − f)²). At ss this is 231 uV rms per
-sample. Both held-node sources take the loop's own transfer from the held node, with the charge that C2
-gains taken from C1.
+The track switch's noise moves charge between C1 and C2, so across the switch it has the variance kT/Cs
+of the two in series, and the held node keeps the share C1/(C1 + C2) of that difference. Its variance on the
+held node is therefore kT/C2 · C1/(C1 + C2) once the window has settled, a little under kT/C2 because C1
+follows. The difference across the switch settles faster than the held node follows vrc, by the factor
+1 + C2/C1, so the measured settle fraction f gives the fresh part
+
+   kT/C2 · C1/(C1 + C2) · (1 − (1 − f (1 + C2/C1))²),
+
+and a fraction beyond C1/(C1 + C2) counts as fully settled. Both held-node sources take the loop's own
+transfer from the held node, with the charge that C2 gains taken from C1.
 
 Reference, PFD, divider and buffer edges
 ----------------------------------------
@@ -109,7 +127,9 @@ Results
 -------
 
 Model estimates from the blocks bench on the schematic, ``signoff sim signoff/sigwren.toml blocks --corner
-CORNER --out build/noise/sim_CORNER``. Jitter is rms over 1 to 100 MHz. The budget column is each source's
+CORNER --out build/noise/sim_CORNER``, made before the view took the held node's share of kT/C, the lock
+voltage and period as run and the anchored converter gain (see Corrections at ss below). Jitter is rms over
+1 to 100 MHz. The budget column is each source's
 line in the random jitter budget of Sigwren architecture (Budgets), which is set at ss.
 
 .. list-table::
@@ -198,12 +218,98 @@ they may add to the blocks bench.
 ``doc/plots/phase_noise_ss.png`` shows the densities by source, free-running and closed-loop, from the ss
 record (``python3 benches/plot_noise.py build/noise/sim_ss/spec/blocks/ss/blocks.json``).
 
+Corrections at ss
+-----------------
+
+The view's four corrections were taken one at a time at ss on the schematic before junction areas, that is
+with the junction rule's areas and perimeters set to zero, because at revision 460755d the ring at ss no longer
+reaches 5 GHz and the blocks bench stops in its band runs. Every figure is a model estimate, and flicker comes
+from the BSIM-CMG model's default noise parameters. The band table, tuning curve and detector are those of
+one blocks run (``/tmp/sigwren-noise/base0``, revision 460755d), and the lock point is band 29, trim 22 and
+0.3691 V. The noise runs of the first two columns are those of that run, the third column's are
+``/tmp/sigwren-noise/hold1`` (revision c8ca549, the measured lock start with the kicks still spaced by the
+nominal 200 ps) and the last column's are ``/tmp/sigwren-noise/fix1`` (revision c8ca549). Each column adds one
+correction to the one before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - As before
+     - Held share of kT/C
+     - Lock voltage as run
+     - Anchored gain
+     - Kicks by measured period
+   * - jitter_ring_ps
+     - 0.542
+     - 0.542
+     - 0.545
+     - 0.545
+     - 0.552
+   * - jitter_vtoi_ps
+     - 1.428
+     - 1.428
+     - 1.614
+     - 1.559
+     - 1.559
+   * - jitter_bias_ps
+     - 1.236
+     - 1.236
+     - 1.396
+     - 1.349
+     - 1.349
+   * - jitter_vref_ps
+     - 0.341
+     - 0.341
+     - 0.385
+     - 0.372
+     - 0.372
+   * - jitter_filter_ps
+     - 0.529
+     - 0.529
+     - 0.529
+     - 0.529
+     - 0.529
+   * - jitter_sampler_ps
+     - 1.042
+     - 0.957
+     - 0.957
+     - 0.957
+     - 0.957
+   * - jitter_edges_ps
+     - 0.116
+     - 0.116
+     - 0.116
+     - 0.116
+     - 0.116
+   * - jitter_buffer_ps
+     - 0.029
+     - 0.029
+     - 0.029
+     - 0.029
+     - 0.029
+   * - jitter_ps
+     - 2.314
+     - 2.278
+     - 2.492
+     - 2.428
+     - 2.430
+
+Plain kT/C2 with the same settling would give the sampler 0.993 ps, so the held node's share removes another
+3.6%. Before the correction the noise transients started the held node at the lock voltage, and it rose by
+about 26 mV (26.5 mV from the probe runs' start), where the ring ran at 5.074 GHz. At the lock voltage it runs
+at 4.987 GHz, within 0.3% of the target, and the held node stays at 0.3691 V over the kicks. There the frozen
+decks' gain from the held node is 3.109 GHz/V against the tuning slope of 3.014 GHz/V at trim 22
+(``noise_gain_scale`` 0.969), while 26 mV higher it read 2.763 GHz/V. Spaced by the nominal period the kicks
+walked 0.89 cycle at the lock voltage and 1.60 cycles 26 mV above it, and spaced by the measured period they
+walk 1.02 cycles. The ring's share moves by 1% with the spacing.
+
 Flicker
 -------
 
 The record keeps the thermal part and the n-side and p-side flicker parts of every density apart, so
 ``python3 -m model.noise PATH/blocks.json --flicker-scale 2`` doubles every flicker density and nothing
-else. On the ss record:
+else. On the ss record of the Results table:
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +352,5 @@ by less than 1.1% between the three charges, so the white part is linear in the 
 cycle, which sets the flicker part, rose with the charge (37.7, 43.1 and 53.9 s/C at 1, 2 and 4 fC), so the
 ring's flicker figure at 1 fC is an overestimate of perhaps 20% in amplitude. This does not move the row.
 
-The model's calibration puts the lock voltage where its tuning fit gives 5.00 GHz at trim 22, but the ring
-runs at 5.07 GHz there on transistors at ss. The noise view works at that point, and the 1.5% difference in
-frequency changes the sensitivities by about as much.
+The chain from a current at the V-to-I's output to the ring's frequency is checked against a transistor
+transient with FM tones injected at vn (``make noise-check``), recorded in Noise view check.
