@@ -232,15 +232,17 @@ def tone_deviation(edges, reference, tone_hz, origin, start, stop):
     unmodulated reference over [start, stop), as the phasor against cos(2 pi tone_hz (t - origin))."""
     if not tone_hz > 0 or not stop > start:
         raise MeasureError("a tone needs a positive frequency and a window")
-    times, frequency = instant_frequency(edges)
-    reference_times, reference_frequency = instant_frequency(reference)
-    inside = (times >= start) & (times < stop)
-    if np.count_nonzero(inside) < 8:
+    edges, reference = np.asarray(edges, dtype=float), np.asarray(reference, dtype=float)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size < 9:
         raise MeasureError(f"fewer than eight cycles between {start:.4g} and {stop:.4g} s")
-    if reference_times[0] > start or reference_times[-1] < stop:
+    times, frequency = instant_frequency(edges)
+    margin = 2 / frequency.min()
+    reference_times, reference_frequency = instant_frequency(
+        reference[(reference >= edges[0] - margin) & (reference <= edges[-1] + margin)])
+    if reference_times[0] > times[0] or reference_times[-1] < times[-1]:
         raise MeasureError("the reference train does not cover the window")
-    times = times[inside]
-    deviation = frequency[inside] - np.interp(times, reference_times, reference_frequency)
+    deviation = frequency - np.interp(times, reference_times, reference_frequency)
     angle = 2 * np.pi * tone_hz * (times - origin)
     basis = np.column_stack([np.cos(angle), np.sin(angle)])
     (cosine, sine), *_ = np.linalg.lstsq(basis, deviation, rcond=None)

@@ -32,18 +32,19 @@ def tone_source(tone_hz):
 
 
 def transfer(corner, name, body, hz):
-    """Complex v(frequency) per ampere of Iinject at each frequency of an AC run."""
+    """Complex v(frequency) per ampere of Iinject at each frequency of an AC run. An AC run names its scale
+    frequency, which hides the node of that name, so the node is read through a copy."""
     table = corner.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     points = " ".join(f"{value:.6e}" for value in hz)
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
-               + "".join(f"ac lin 1 {value:.6e} {value:.6e}\nlet real{index} = real(v(frequency))\n"
-                         f"let imag{index} = imag(v(frequency))\nwrdata {name}_{index}.txt real{index} imag{index}\n"
+               + "".join(f"ac lin 1 {value:.6e} {value:.6e}\nlet real{index} = real(v(copy))\n"
+                         f"let imag{index} = imag(v(copy))\nwrdata {name}_{index}.txt real{index} imag{index}\n"
                          for index, value in enumerate(hz))
                + "echo sigwren-finished\n.endc\n")
     deck = corner.folder / f"{name}.sp"
     deck.write_text(f"* sigwren {name} at {corner.name} ({points} Hz)\n{corner.header}{corner.netlist}\n{corner.top}\n"
-                    f"{body}\n{control}.end\n")
+                    f"{body}Ecopy copy 0 frequency 0 1\n{control}.end\n")
     log = corner.folder / f"{name}.log"
     with open(log, "w") as handle:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
@@ -112,7 +113,7 @@ def main():
     print(f"blocks record {args.record}: band {band}, trim {trim}, lock voltage {vlock:.4f} V, held "
           f"{min(held):.4f} to {max(held):.4f} V, gain scale {scale:.4f}")
     for tone, rise, raw in zip(TONES, rises[1:], unanchored):
-        measured = noise.tone_deviation(rise, rises[0], tone, TONE_START, TONE_START + SETTLE, STOP)
+        measured = noise.tone_deviation(rise, rises[0], tone, TONE_START, TONE_START + SETTLE, STOP - SETTLE)
         predicted = scale * raw * phasor
         ratio = measured / predicted
         row = {"tone_hz": tone, "measured_hz": abs(measured), "predicted_hz": abs(predicted),

@@ -182,6 +182,8 @@ def test_tone_deviation_reads_size_and_sign_of_the_modulation():
         edges = modulated_edges(deviation)
         found = noise.tone_deviation(edges, reference, 10e6, 2e-9, 4e-9, 60e-9)
         assert abs(found - deviation) < 0.005 * abs(deviation)
+    started = np.delete(modulated_edges(20e6 + 0j), 5)
+    assert abs(noise.tone_deviation(started, reference, 10e6, 2e-9, 4e-9, 60e-9) - 20e6) < 0.1e6
     slow = modulated_edges(15e6j, tone_hz=1e6)
     found = noise.tone_deviation(slow, reference, 1e6, 2e-9, 4e-9, 60e-9)
     assert abs(found - 15e6j) < 0.01 * 15e6
