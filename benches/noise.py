@@ -222,7 +222,8 @@ def instant_frequency(edges):
     if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
         raise MeasureError("an edge train needs three or more finite edges")
     periods = np.diff(edges)
-    if np.any(periods <= 0) or periods.max() > 1.25 * np.median(periods) or periods.min() < 0.75 * np.median(periods):
+    typical = np.median(periods)
+    if typical <= 0 or periods.max() > 1.25 * typical or periods.min() < 0.75 * typical:
         raise MeasureError("an edge is missing or extra in the train")
     return 0.5 * (edges[1:] + edges[:-1]), 1 / periods
 
@@ -366,7 +367,8 @@ def hold_probe(corner, band, trim, vlock):
             for index, drop in enumerate(HOLD_DROPS)]
     points = []
     for drop, data in zip(HOLD_DROPS, corner.run_all(jobs)):
-        rise, fall = (measure.crossings(data["time"], data["v(clk_p)"], corner.vdd / 2, edge) for edge in ("rise", "fall"))
+        rise, fall = (measure.crossings(data["time"], data["v(clk_p)"], corner.vdd / 2, edge)
+                      for edge in ("rise", "fall"))
         points.append((vlock - drop, measure.average(data["time"], data["v(vhold)"], KICK_START, stop),
                        measure.window_period(rise, fall, KICK_START, stop)))
     return lock_start(points, vlock)

@@ -120,9 +120,9 @@ def main():
                "unanchored_hz": abs(raw * phasor), "ratio": abs(ratio),
                "phase_deg": math.degrees(math.atan2(ratio.imag, ratio.real))}
         result["tones"].append(row)
-        print(f"tone {tone / 1e6:g} MHz: measured {abs(measured) / 1e6:.4f} MHz, predicted {abs(predicted) / 1e6:.4f} MHz "
-              f"(unanchored {row['unanchored_hz'] / 1e6:.4f} MHz), ratio {row['ratio']:.4f}, "
-              f"phase {row['phase_deg']:+.2f} deg")
+        print(f"tone {tone / 1e6:g} MHz: measured {abs(measured) / 1e6:.4f} MHz, "
+              f"predicted {abs(predicted) / 1e6:.4f} MHz (unanchored {row['unanchored_hz'] / 1e6:.4f} MHz), "
+              f"ratio {row['ratio']:.4f}, phase {row['phase_deg']:+.2f} deg")
     (corner.folder / "noise_check.json").write_text(json.dumps(result, indent=1) + "\n")
     return 0
 

@@ -114,10 +114,10 @@ def timing_from_rate(rate, hz):
 def sampled_kt_c(temp_k, c1, c2, settle):
     """Variance of the switch noise left on the held node when the track window closes, V^2.
 
-    The switch's noise moves charge between C1 and C2, so it has kT/Cs of C1 and C2 in series across the
-    switch, and C2 keeps the share C1/(C1 + C2) of it. That difference settles (1 + C2/C1) times faster
-    than the held node follows vrc, so settle, the held node's fraction, is converted before the old noise
-    is let decay."""
+    The switch's noise moves charge between C1 and C2, so across the switch it has the variance kT/Cs of
+    the two in series, and the held node keeps the share C1/(C1 + C2) of it. While the held node moves the
+    fraction settle of the way to vrc, the difference across the switch settles settle (1 + C2/C1), and
+    that fraction sets how much of the old sample's noise is replaced."""
     if temp_k <= 0 or c1 <= 0 or c2 <= 0 or not 0 < settle <= 1:
         raise ValueError("kT/C needs a positive temperature and capacitances and a settle fraction in (0, 1]")
     share = c1 / (c1 + c2)

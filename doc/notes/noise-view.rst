@@ -83,12 +83,12 @@ enters the held node scaled by the measured settle fraction.
 The track switch's noise moves charge between C1 and C2, so across the switch it has the variance kT/Cs
 of the two in series, and the held node keeps the share C1/(C1 + C2) of that difference. Its variance on the
 held node is therefore kT/C2 · C1/(C1 + C2) once the window has settled, a little under kT/C2 because C1
-follows. The difference across the switch settles faster than the held node follows vrc, by the factor
-1 + C2/C1, so the measured settle fraction f gives the fresh part
+follows. While the held node moves the measured fraction f of the way to vrc, the difference across the
+switch settles the fraction f (1 + C2/C1), so the fresh part is
 
    kT/C2 · C1/(C1 + C2) · (1 − (1 − f (1 + C2/C1))²),
 
-and a fraction beyond C1/(C1 + C2) counts as fully settled. Both held-node sources take the loop's own
+and a fraction f beyond C1/(C1 + C2) counts as fully settled. Both held-node sources take the loop's own
 transfer from the held node, with the charge that C2 gains taken from C1.
 
 Reference, PFD, divider and buffer edges
