@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/sigwren.toml
 SINGLE ?= build/signoff/sigwren/spec/values.csv
 
-.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots band-step crossings window-offset plots noise-plot wireload results clean
+.PHONY: setup check test signoff loop blocks logic model tables deck drift drift-tables drift-plots band-step crossings window-offset plots noise-plot noise-check reach wireload results clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -82,6 +82,15 @@ RECORD ?= build/signoff/sigwren.sim.blocks/spec/blocks/ss/blocks.json
 noise-plot:
 	python3 -m pip install -q matplotlib
 	python3 benches/plot_noise.py $(RECORD)
+
+# the noise view against FM tones injected at vn on transistors at ss, outside CI: make noise-check RECORD=PATH
+noise-check: setup
+	mkdir -p build
+	python3 benches/noise_check.py $(RECORD) --out build/noise_check | tee build/noise_check.txt
+
+# the end bands of the table under mismatch at one corner, by hand: make reach CORNER=ff
+reach: setup
+	signoff sim $(CONFIG) reach --corner $(CORNER)
 
 # every bench at every corner with each wire load doubled, beside the last sign-off run, outside CI.
 # The sim's failures are kept in the record, since a bench that fails at 2x is a result.
