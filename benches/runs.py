@@ -28,9 +28,13 @@ STEP = 0.993e-12
 OSCILLATOR_START = 0.8e-9
 BAND_SETTLE = 0.2e-9
 BAND_SETTLE_LONG = 0.8e-9
-BAND_WINDOW_SLOWEST = 0.95e-9
+# band windows
+# The bank adds capacitance linearly with the code, so a window is sized from the period of that model
+# between the slowest band seen (band 0 at vlo at ss) and the table's span, with margin on both.
+BAND_SLOWEST_HZ = 1.5e9
+BAND_SPAN = 3.0
+BAND_PERIODS = 1.6
 BAND_WINDOW_FASTEST = 0.35e-9
-BAND_SPAN = 2.8
 TRIM_SETTLE = 1.2e-9
 TRIM_MEASURE = 0.8e-9
 DETECTOR_START = 1e-9
@@ -251,13 +255,17 @@ def stepped_windows(settles, lengths):
 def band_order():
     """Band codes in Gray order, so each step switches one bank, with the settling time and window of each.
     A step of the two largest banks settles longer, since a 2-fin driver slews their switch gates slowly.
-    The window shrinks with the band's expected period, so that it always holds 1.5 periods (band 0 at vlo
-    runs at 1.76 GHz at ss)."""
+    The window shrinks with the band's expected period, so that it always holds BAND_PERIODS periods."""
     order = [code ^ (code >> 1) for code in range(32)]
     settles = [0.0] + [BAND_SETTLE_LONG if order[index] ^ order[index - 1] >= 8 else BAND_SETTLE
                        for index in range(1, 32)]
-    lengths = [max(BAND_WINDOW_FASTEST, BAND_WINDOW_SLOWEST * BAND_SPAN ** (-code / 31)) for code in order]
+    lengths = [max(BAND_WINDOW_FASTEST, BAND_PERIODS / slowest_band_hz(code)) for code in order]
     return order, settles, lengths
+
+
+def slowest_band_hz(code):
+    """Lowest frequency that band code is expected to run at, from a bank linear in capacitance."""
+    return BAND_SLOWEST_HZ * BAND_SPAN / (1 + (31 - code) * (BAND_SPAN - 1) / 31)
 
 
 def band_runs(corner, trim=TRIM_MID):

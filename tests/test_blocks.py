@@ -62,10 +62,20 @@ def test_bands_step_in_gray_order_through_every_code():
     assert sorted(order) == list(range(32))
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
     assert settles.count(runs.BAND_SETTLE_LONG) == 3
-    assert lengths[0] == pytest.approx(runs.BAND_WINDOW_SLOWEST)
+    assert lengths[0] == pytest.approx(runs.BAND_PERIODS / runs.BAND_SLOWEST_HZ)
     assert lengths[order.index(31)] < lengths[order.index(1)]
-    # a window holds 1.5 periods of the slowest band seen (1.76 GHz at ss), scaled along the bank
-    assert min(length * 1.76e9 * runs.BAND_SPAN ** (code / 31) for code, length in zip(order, lengths)) > 1.5
+    assert runs.slowest_band_hz(0) == pytest.approx(runs.BAND_SLOWEST_HZ)
+    assert runs.slowest_band_hz(31) == pytest.approx(runs.BAND_SLOWEST_HZ * runs.BAND_SPAN)
+
+
+def test_band_windows_hold_one_and_a_half_periods_of_a_linear_bank():
+    # rings 5% under the expected floor, with the expected span and a wider one
+    order, _, lengths = runs.band_order()
+    floor = 0.95 * runs.BAND_SLOWEST_HZ
+    for span in (runs.BAND_SPAN, 1.3 * runs.BAND_SPAN):
+        for code, length in zip(order, lengths):
+            frequency = floor * span / (1 + (31 - code) * (span - 1) / 31)
+            assert length * frequency > 1.5
 
 
 def test_code_pins_switch_only_the_bits_that_change():
