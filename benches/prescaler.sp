@@ -75,9 +75,17 @@ foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 
     let last = -1
     let low = 1
     let top = -1
-    meas tran first when v(out)=$&vmid rise=3 > /dev/null
-    meas tran last when v(out)=$&vmid rise=23 > /dev/null
     let ratio = -1
+
+    * count the rising edges of out first, because a when measure past the last edge
+    * is an ngspice error and a divider that drops edges is an expected end of the sweep
+    let above = v(out) gt vmid
+    let samples = length(above)
+    let edges = mean(above[1,samples-1] gt above[0,samples-2]) * (samples - 1)
+    if edges gt 22.5
+      meas tran first when v(out)=$&vmid rise=3 > /dev/null
+      meas tran last when v(out)=$&vmid rise=23 > /dev/null
+    end
     if first gt 0 and last gt first
       let ratio = (last - first) / (20 * period)
       meas tran low min v(out) from=$&first to=$&last > /dev/null
@@ -165,7 +173,12 @@ foreach start 0 1
   alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
   tran $&tmax $&tstop 0 $&tmax
   let tout = -1
-  meas tran tout when v(out)=$&vmid rise=8 > /dev/null
+  let above = v(out) gt vmid
+  let samples = length(above)
+  let edges = mean(above[1,samples-1] gt above[0,samples-2]) * (samples - 1)
+  if edges gt 7.5
+    meas tran tout when v(out)=$&vmid rise=8 > /dev/null
+  end
   set edge = $&tout
   destroy all
   set low = 0
@@ -181,8 +194,13 @@ foreach start 0 1
     tran $&tmax $&tstop 0 $&tmax
     let tnext = -1
     let tmc = -1
-    meas tran tnext when v(out)=$&vmid rise=9 > /dev/null
-    meas tran tmc when v(mc)=$&vmid cross=1 > /dev/null
+    let above = v(out) gt vmid
+    let samples = length(above)
+    let edges = mean(above[1,samples-1] gt above[0,samples-2]) * (samples - 1)
+    if $edge gt 0 and edges gt 8.5
+      meas tran tnext when v(out)=$&vmid rise=9 > /dev/null
+      meas tran tmc when v(mc)=$&vmid cross=1 > /dev/null
+    end
     if $edge gt 0 and tnext gt 0 and tmc gt 0
       let taken = tnext - $edge gt 2.5 * period
       if $start = 1
