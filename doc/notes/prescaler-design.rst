@@ -29,7 +29,7 @@ Ports
 ========  =========  ===========================================================
 Port      Direction  Description
 ========  =========  ===========================================================
-clk       input      ring clock from the tap inverter, 0.57 to 0.73 fF of load
+clk       input      ring clock from the tap inverter, 0.61 to 0.80 fF of load
 mc        input      modulus control from the swallow counter, high for 3
 out       output     divided clock to the swallow counter, rises with ``q1``
 vdd       supply     0.70 V nominal
@@ -53,9 +53,12 @@ Testbench
 The block has its own supply, so the power covers the block and the charging of ``out``.
 Ratios are taken from the rising edges 3 and 23 of ``out``, and a ratio only counts as right
 when ``out`` also swings to within 10% of both rails. ``fmax_ghz`` is the last point of a
-sweep from 2.5 GHz upward that stops at the first failure. ``clk_load_ff`` is the charge
-drawn through ``clk`` on one rising edge divided by VDD. ``mc_window_ps`` is found by
-bisection at the top frequency, with ``mc`` stepped after the eighth rising edge of ``out``.
+sweep from 2.5 GHz upward that stops at the first failure. The bench counts the rising edges
+of ``out`` before it measures any of them, so a point where the divider drops edges fails
+without an ngspice error. ``clk_load_ff`` is the charge drawn through ``clk`` on one rising
+edge divided by VDD. ``mc_window_ps`` is found by bisection at the top frequency, with ``mc``
+stepped after the eighth rising edge of ``out``. Seven steps over two periods resolve the
+window to 1/64 of a cycle.
 
 The bench gives an .ic to ``q1``, ``q2``, ``a1s`` and ``b2s``, because these nodes float at
 the operating point. Without it the ff operating point fails.
@@ -63,7 +66,9 @@ the operating point. Without it the ff operating point fails.
 Results
 -------
 
-Schematic results from ``benches/prescaler.sp``:
+The figures below come from the schematic with BSIM-CMG's default junction coefficients, at
+revision 886223b, each from ``python3 benches/deck.py benches/prescaler.sp --corner C`` with C
+set to tt, ss or ff.
 
 ===================  =======  =======  =======
 Figure               tt       ss       ff
@@ -75,21 +80,25 @@ ratio_mc0_5g         2        2        2
 ratio_mc1_5g         3        3        3
 ratio_mc0_top        2        2        2
 ratio_mc1_top        3        3        3
-fmax_ghz             26       19       26
-delay_ps             35.9     50.2     26.4
-mc_rise_window_ps    217.0    260.2    198.8
-mc_fall_window_ps    198.8    237.9    184.2
-mc_window_ps         198.8    237.9    184.2
-mc_window_cycles     1.59     1.55     1.66
-power_mc0_5g_uw      8.31     7.25     9.69
-power_mc1_5g_uw      5.86     5.14     6.82
-out_rise_ps          11.9     18.2     8.1
-out_fall_ps          9.9      14.3     7.2
-clk_load_ff          0.63     0.57     0.73
+fmax_ghz             21       15       26
+delay_ps             30.8     43.5     22.3
+mc_rise_window_ps    222.6    267.1    201.9
+mc_fall_window_ps    202.0    241.7    187.0
+mc_window_ps         202.0    241.7    187.0
+mc_window_cycles     1.62     1.57     1.68
+power_mc0_5g_uw      11.19    9.82     12.97
+power_mc1_5g_uw      7.95     7.02     9.18
+out_rise_ps          8.5      13.0     5.8
+out_fall_ps          11.1     16.1     7.9
+clk_load_ff          0.68     0.61     0.80
 ===================  =======  =======  =======
 
-The sweep ends at 26 GHz, so ``fmax_ghz`` is a lower bound at tt and ff. Above about 20 GHz
-the 15 ps edges of the bench clock take up most of each half period.
+The sweep ends at 26 GHz, so ``fmax_ghz`` is a lower bound at ff. Above about 20 GHz the 15 ps
+edges of the bench clock take up most of each half period.
+
+The devices on the path of the rising ``out`` edge and the upper two devices of the first
+stage's pull-up are wider than the rest, because the mc window is two clk periods less the
+clk-to-out delay and the setup of the first stage.
 
 Dynamic nodes
 -------------
