@@ -26,37 +26,37 @@ Cdummywire dummy vss {cwire}
 .subckt ring_stage in out vn vp band0 band1 band2 band3 band4 vdd vss
 
 * starving devices
-* 1250 fins, 156 times the v-to-i diode: wide enough that the starving trims
-* the delay rather than sets it (sensitivity 0.23 in benches/ring.sp at tt,
-* schematic)
+* 1250 fins, about 39 times the 32-fin output diode of the v-to-i: wide enough that the starving trims the
+* delay rather than sets it
 Nfoot foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Nhead head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Cfoot foot vss {cwire}
 Chead head vss {cwire}
 
 * inverter
-* 320 fins and 96 fF: puts the fastest band high enough for the slow corner
 Nn out in foot vss nmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 Np out in head vdd pmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
-Cfixed out vss {96f*cfactor}
+* 82 fF: with the junctions of the inverter, the next gate and the open plates, it sets the fastest band,
+* which must clear 5.4 GHz at ss under mismatch
+Cfixed out vss {82f*cfactor}
 
 * band bank
 * A low band bit closes its switch and puts the capacitor on the stage, so
 * code 31 is the fastest band. The resistors hold an open plate near vss,
 * where its switch cannot clamp it, and give every plate a dc path.
-* 15 slvt fins per 10 fF: about 5 ps switch time constant, well under an edge
-Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=15 l=20n asej={fin_area(15)} adej={fin_area(15)} psej={fin_perimeter(15)} pdej={fin_perimeter(15)}
-Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=30 l=20n asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
-Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=60 l=20n asej={fin_area(60)} adej={fin_area(60)} psej={fin_perimeter(60)} pdej={fin_perimeter(60)}
-Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=120 l=20n asej={fin_area(120)} adej={fin_area(120)} psej={fin_perimeter(120)} pdej={fin_perimeter(120)}
-Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=240 l=20n asej={fin_area(240)} adej={fin_area(240)} psej={fin_perimeter(240)} pdej={fin_perimeter(240)}
-* 10 fF unit: the largest step between bands stays under 6%
-Cband0 out plate0 {10f*cfactor}
-Cband1 out plate1 {20f*cfactor}
-Cband2 out plate2 {40f*cfactor}
-Cband3 out plate3 {80f*cfactor}
-Cband4 out plate4 {160f*cfactor}
-* 1 Mohm per 10 fF: an open plate settles in about 10 ns after a band change
+* 16 slvt fins per 11 fF: about 5 ps switch time constant, well under an edge
+Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=256 l=20n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+* 11 fF unit: the widest table whose step at the fast end stays under 6% at ss
+Cband0 out plate0 {11f*cfactor}
+Cband1 out plate1 {22f*cfactor}
+Cband2 out plate2 {44f*cfactor}
+Cband3 out plate3 {88f*cfactor}
+Cband4 out plate4 {176f*cfactor}
+* 1 Mohm per 11 fF: an open plate settles in about 11 ns after a band change
 Rplate0 plate0 vss {1meg*rfactor}
 Rplate1 plate1 vss {500k*rfactor}
 Rplate2 plate2 vss {250k*rfactor}
