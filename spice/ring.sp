@@ -34,29 +34,31 @@ Cfoot foot vss {cwire}
 Chead head vss {cwire}
 
 * inverter
+* 320 fins, a quarter of the starving devices
 Nn out in foot vss nmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 Np out in head vdd pmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
-* 82 fF: with the junctions of the inverter, the next gate and the open plates, it sets the fastest band,
+* 84 fF: with the junctions of the inverter, the next gate and the open plates, it sets the fastest band,
 * which must clear 5.4 GHz at ss under mismatch
-Cfixed out vss {82f*cfactor}
+Cfixed out vss {84f*cfactor}
 
 * band bank
 * A low band bit closes its switch and puts the capacitor on the stage, so
 * code 31 is the fastest band. The resistors hold an open plate near vss,
 * where its switch cannot clamp it, and give every plate a dc path.
-* 16 slvt fins per 11 fF: about 5 ps switch time constant, well under an edge
-Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=256 l=20n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-* 11 fF unit: the widest table whose step at the fast end stays under 6% at ss
-Cband0 out plate0 {11f*cfactor}
-Cband1 out plate1 {22f*cfactor}
-Cband2 out plate2 {44f*cfactor}
-Cband3 out plate3 {88f*cfactor}
-Cband4 out plate4 {176f*cfactor}
-* 1 Mohm per 11 fF: an open plate settles in about 11 ns after a band change
+* 12 slvt fins per 12 fF: about 7.5 ps switch time constant. A closed bank then adds a little less than
+* its full capacitance at the fast end, which trims the largest band steps.
+Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=12 l=20n asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=24 l=20n asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)}
+Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=48 l=20n asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=96 l=20n asej={fin_area(96)} adej={fin_area(96)} psej={fin_perimeter(96)} pdej={fin_perimeter(96)}
+Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=192 l=20n asej={fin_area(192)} adej={fin_area(192)} psej={fin_perimeter(192)} pdej={fin_perimeter(192)}
+* 12 fF unit: the widest table whose largest step stays under 6% at ss
+Cband0 out plate0 {12f*cfactor}
+Cband1 out plate1 {24f*cfactor}
+Cband2 out plate2 {48f*cfactor}
+Cband3 out plate3 {96f*cfactor}
+Cband4 out plate4 {192f*cfactor}
+* 1 Mohm per 12 fF: an open plate settles in about 12 ns after a band change
 Rplate0 plate0 vss {1meg*rfactor}
 Rplate1 plate1 vss {500k*rfactor}
 Rplate2 plate2 vss {250k*rfactor}
