@@ -4,11 +4,11 @@ Ring oscillator
 Design
 ------
 
-The ring (spice/ring.sp) is three inverting stages in a loop. Every stage is an inverter of 320 fins (rvt, l=40n) between an NMOS starving device gated by vn and a PMOS starving device gated by vp, each of 1250 fins (rvt, l=40n). The starving devices mirror the 8-fin diodes of the v-to-i at a ratio of 156, so they are wide enough to trim the stage delay rather than set it. Rise and fall are starved alike, and the duty cycle at out stays near 49%.
+The ring (spice/ring.sp) is three inverting stages in a loop. Every stage is an inverter of 320 fins (rvt, l=40n) between an NMOS starving device gated by vn and a PMOS starving device gated by vp, each of 1250 fins (rvt, l=40n). The starving devices mirror the 32-fin output diodes of the v-to-i at a ratio of about 39, so they are wide enough to trim the stage delay rather than set it. Rise and fall are starved alike, and the duty cycle at out stays near 49%.
 
-Every stage node carries a 96 fF fixed capacitor and a bank of five binary-weighted capacitors (10 fF to 160 fF). Each bank capacitor runs from the stage node to a plate, and a PMOS switch (slvt, 15 fins per 10 fF) ties the plate to vdd. A low band bit closes the switch and adds the capacitor, so band code 31 is the fastest and the frequency rises with the code without any inversion of the bits. A resistor from every plate to vss (1 Mohm per 10 fF) gives an open plate a dc path and holds it near vss, where the switch cannot clamp its swing.
+Every stage node carries an 84 fF fixed capacitor and a bank of five binary-weighted capacitors (12 fF to 192 fF). Each bank capacitor runs from the stage node to a plate, and a PMOS switch (slvt, 12 fins per 12 fF) ties the plate to vdd. The switch time constant of about 7.5 ps lets a closed bank add a little less than its full capacitance at the fast end, which keeps the largest band step under 6% with the wider unit (``ring-junction-bands.rst``). A low band bit closes the switch and adds the capacitor, so band code 31 is the fastest and the frequency rises with the code without any inversion of the bits. A resistor from every plate to vss (1 Mohm per 12 fF) gives an open plate a dc path and holds it near vss, where the switch cannot clamp its swing.
 
-The three nodes are loaded alike. Node 1 is out and drives the output buffer. Nodes 2 and 3 each drive an inverter of the same size (2 fins, l=20n). The one on node 2 is the div output, and the one on node 3 drives a dummy load of 1 fF.
+The three nodes are loaded alike. Node 1 is out and drives the output buffer. Nodes 2 and 3 each drive an inverter of the same size as the buffer's input (9 and 6 fins, l=20n). The one on node 2 is the div output, and the one on node 3 drives a dummy load of 1 fF.
 
 The block contains 31 transistors, 15 resistors and 19 design capacitors besides the wire loads.
 
@@ -31,29 +31,34 @@ The gates of the starving devices load vn with about 0.33 pF and vp with about 0
 Results
 -------
 
-The figures below are from the first version of benches/ring.sp (schematic), which drove vn and vp from ideal 50 uA sources into diodes of the v-to-i size, loads out with the buffer input inverter and 1 fF, and loads div with 1 fF. The ring is started by an initial condition of 0 V on out. Frequency is measured over 8 cycles after 4 cycles of start-up with a time step of at most 1.5 ps. The bench now biases the ring through the bias block and the V-to-I (``ring-bench-startup.rst``), and its figures are in the datasheet. Sensitivity is (df/f)/(dI/I) between 0.7 and 1.3 times the center current at the band nearest 5 GHz. Power is the ring supply alone at that band.
+The figures below are from benches/ring.sp run by benches/deck.py (schematic, with junction areas and BSIM-CMG's default junction coefficients), in runs ``/tmp/sigwren-ring/deck1_tt``, ``deck1_ss`` and ``deck1_ff``. The ring is biased through the bias block and the V-to-I at trim 16, with the held node on a ladder tap through the sampler's presets. The lowest figure is band 0 at vlo and the highest is band 31 at vhi. Steps are read at vref, and the overlap is the smallest of band n at vhi less band n+1 at vlo. Power is the ring supply alone at the band nearest 5 GHz.
 
 ===========================  ========  ========  ========
 Figure                       tt        ss        ff
 ===========================  ========  ========  ========
-slowest band (GHz)           2.921     1.906     4.396
-fastest band (GHz)           8.207     5.695     11.385
-lowest with 0.7 I (GHz)      2.666     1.793     3.734
-highest with 1.3 I (GHz)     8.617     5.897     12.309
-largest band step (%)        5.06      5.46      4.44
-smallest overlap (MHz)       347       143       958
-band nearest 5 GHz           19        29        6
-frequency there (GHz)        4.914     5.122     5.014
-with 0.7 I (GHz)             4.487     4.823     4.261
-with 1.3 I (GHz)             5.167     5.308     5.440
-sensitivity                  0.231     0.158     0.392
-power (mW)                   1.98      1.24      3.09
-out minimum (V)              -0.001    0.000     -0.001
-out maximum (V)              0.690     0.652     0.728
-duty cycle at out (%)        49.0      49.3      48.8
+ring_low_ghz                 2.526     1.624     4.113
+ring_high_ghz                8.623     5.778     12.858
+band 0 at vref (GHz)         2.679     1.695     4.437
+band 31 at vref (GHz)        8.050     5.501     11.769
+step_max_pct                 5.19      5.49      4.25
+band_overlap_mhz             264       104       591
+band nearest 5 GHz           20        29        5
+frequency there (GHz)        4.918     4.952     4.986
+slope at vref (GHz/V)        2.41      2.01      2.98
+power_mw                     2.03      1.22      3.46
+duty cycle at out (%)        49.5      51.1      49.1
 ===========================  ========  ========  ========
 
-The frequency rises monotonically with the band code at every corner.
+The frequency rises monotonically with the band code at every corner, and the steps grow toward the fast end.
+
+The ends of the table under threshold mismatch (25 mV for one fin, scaled as one over the root of the fin count, on the bias, the V-to-I and the ring) are read by the reach bench over 16 seeds at trim 16 (schematic).
+
+=====================  ============  =========  ==========  ==============================
+End                    Worst (GHz)   Nominal    One sigma   Run
+=====================  ============  =========  ==========  ==============================
+band 0 at vlo, ff      4.507         4.031      5.99%       ``/tmp/sigwren-ring/reach3``
+band 31 at vhi, ss     5.680         5.779      0.93%       ``/tmp/sigwren-ring/reach4``
+=====================  ============  =========  ==========  ==============================
 
 Start-up
 --------
@@ -68,4 +73,4 @@ A band change settles within the first few cycles. A step from code 15 to 16, an
 Caveats
 -------
 
-The tuning sensitivity varies from 0.16 at ss to 0.39 at ff, so the loop gain spans a factor of 2.5 across corners before the gain trim. At ss the fine range is about 4.7% each way, so the overlap of adjacent bands there is only 143 MHz.
+The table is placed lower than one that balances the nominal ends, because the spread under mismatch is about six times wider at ff (cold) than at ss (hot). At ss the overlap of adjacent bands is only 104 MHz, since the largest step (5.5%) takes most of the fine range there.
