@@ -26,37 +26,39 @@ Cdummywire dummy vss {cwire}
 .subckt ring_stage in out vn vp band0 band1 band2 band3 band4 vdd vss
 
 * starving devices
-* 1250 fins, 156 times the v-to-i diode: wide enough that the starving trims
-* the delay rather than sets it (sensitivity 0.23 in benches/ring.sp at tt,
-* schematic)
+* 1250 fins, about 39 times the 32-fin output diode of the v-to-i: wide enough that the starving trims the
+* delay rather than sets it
 Nfoot foot vn vss vss nmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Nhead head vp vdd vdd pmos_rvt nfin=1250 l=40n asej={fin_area(1250)} adej={fin_area(1250)} psej={fin_perimeter(1250)} pdej={fin_perimeter(1250)}
 Cfoot foot vss {cwire}
 Chead head vss {cwire}
 
 * inverter
-* 320 fins and 96 fF: puts the fastest band high enough for the slow corner
+* 320 fins, a quarter of the starving devices
 Nn out in foot vss nmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 Np out in head vdd pmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
-Cfixed out vss {96f*cfactor}
+* 84 fF: with the junctions of the inverter, the next gate and the open plates, it sets the fastest band,
+* which must clear 5.4 GHz at ss under mismatch
+Cfixed out vss {84f*cfactor}
 
 * band bank
 * A low band bit closes its switch and puts the capacitor on the stage, so
 * code 31 is the fastest band. The resistors hold an open plate near vss,
 * where its switch cannot clamp it, and give every plate a dc path.
-* 15 slvt fins per 10 fF: about 5 ps switch time constant, well under an edge
-Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=15 l=20n asej={fin_area(15)} adej={fin_area(15)} psej={fin_perimeter(15)} pdej={fin_perimeter(15)}
-Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=30 l=20n asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
-Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=60 l=20n asej={fin_area(60)} adej={fin_area(60)} psej={fin_perimeter(60)} pdej={fin_perimeter(60)}
-Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=120 l=20n asej={fin_area(120)} adej={fin_area(120)} psej={fin_perimeter(120)} pdej={fin_perimeter(120)}
-Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=240 l=20n asej={fin_area(240)} adej={fin_area(240)} psej={fin_perimeter(240)} pdej={fin_perimeter(240)}
-* 10 fF unit: the largest step between bands stays under 6%
-Cband0 out plate0 {10f*cfactor}
-Cband1 out plate1 {20f*cfactor}
-Cband2 out plate2 {40f*cfactor}
-Cband3 out plate3 {80f*cfactor}
-Cband4 out plate4 {160f*cfactor}
-* 1 Mohm per 10 fF: an open plate settles in about 10 ns after a band change
+* 12 slvt fins per 12 fF: about 7.5 ps switch time constant. A closed bank then adds a little less than
+* its full capacitance at the fast end, which trims the largest band steps.
+Nswitch0 plate0 band0 vdd vdd pmos_slvt nfin=12 l=20n asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nswitch1 plate1 band1 vdd vdd pmos_slvt nfin=24 l=20n asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)}
+Nswitch2 plate2 band2 vdd vdd pmos_slvt nfin=48 l=20n asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nswitch3 plate3 band3 vdd vdd pmos_slvt nfin=96 l=20n asej={fin_area(96)} adej={fin_area(96)} psej={fin_perimeter(96)} pdej={fin_perimeter(96)}
+Nswitch4 plate4 band4 vdd vdd pmos_slvt nfin=192 l=20n asej={fin_area(192)} adej={fin_area(192)} psej={fin_perimeter(192)} pdej={fin_perimeter(192)}
+* 12 fF unit: the widest table whose largest step stays under 6% at ss
+Cband0 out plate0 {12f*cfactor}
+Cband1 out plate1 {24f*cfactor}
+Cband2 out plate2 {48f*cfactor}
+Cband3 out plate3 {96f*cfactor}
+Cband4 out plate4 {192f*cfactor}
+* 1 Mohm per 12 fF: an open plate settles in about 12 ns after a band change
 Rplate0 plate0 vss {1meg*rfactor}
 Rplate1 plate1 vss {500k*rfactor}
 Rplate2 plate2 vss {250k*rfactor}
