@@ -34,8 +34,8 @@ RECORD = "tests/cases/blocks_{corner}.json"
 FREQUENCY_TOLERANCE = 0.03
 
 # run length
-# the ring settles within 1.1 ns of the kick; 6 periods are whole periods of the prescaler at either modulus
-SETTLE = 1.1e-9
+# the bias and V-to-I settle within 1.6 ns of the kick; 6 periods are whole periods of the prescaler at either modulus
+SETTLE = 1.6e-9
 CYCLES = 6
 SPARE_PERIODS = 2.2
 

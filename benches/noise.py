@@ -18,7 +18,7 @@ RING_NODES = ("ring_out", "xring.ring2", "xring.ring3")
 KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
-KICK_START = 1.5e-9
+KICK_START = 2.0e-9
 # Kicks come every 2 + 1/20 of the period measured at the lock point, so that 20 kicks walk exactly once
 # through the cycle, and each kick's phase shift is read from the edges more than 1.2 periods after it,
 # when the ring's amplitude has recovered.

@@ -24,8 +24,8 @@ ENDS["tt"] = ENDS["ff"] + ENDS["ss"]
 TRIM = runs.TRIM_MID
 
 # run length
-# the bias and V-to-I settle within 1.1 ns of the start; the count takes 8 periods
-SETTLE = 1.1e-9
+# the bias and V-to-I settle within 0.2% 1.5 ns after the start; the count takes 8 periods
+SETTLE = 1.6e-9
 CYCLES = 8
 SPARE_PERIODS = 2.5
 GUESS_HZ = 4.0e9

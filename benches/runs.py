@@ -25,7 +25,8 @@ WORKERS = int(os.environ.get("SIGWREN_WORKERS", "2"))
 # every node into NaN, while a step under 1 ps ran the same decks through.
 STEP = 0.993e-12
 
-OSCILLATOR_START = 0.8e-9
+# the V-to-I's input copy settles within 0.2% of its current 1.5 ns after power-up (ss)
+OSCILLATOR_START = 1.5e-9
 BAND_SETTLE = 0.2e-9
 BAND_SETTLE_LONG = 0.8e-9
 # band windows

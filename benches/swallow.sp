@@ -22,6 +22,8 @@ Np4 a1 vco a1m vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} p
 Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
 Nn2 a1 q2 a1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
 Nn3 a1s mc vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
+* 2 more fins on mc: the prescaler's mc input is 4 pmos and 2 nmos fins
+Nmc_load vdd mc vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Np5 b1 vco vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
 Nn4 b1 a1 b1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
 Nn5 b1s vco vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff

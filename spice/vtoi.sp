@@ -7,10 +7,10 @@
 * 100 mV at 19.5 uA
 Rbias_deg vdd bias_deg {5.1k*rfactor}
 Cw_bias_deg bias_deg vss {cwire}
-Nbias ibias ibias bias_deg vdd pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nbias ibias ibias bias_deg vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
 Rbias_copy_deg vdd bias_copy_deg {1.28k*rfactor}
 Cw_bias_copy_deg bias_copy_deg vss {cwire}
-Nbias_copy nbias ibias bias_copy_deg vdd pmos_slvt nfin=256 l=160n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nbias_copy nbias ibias bias_copy_deg vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_nbias nbias vss {cwire}
 
@@ -86,7 +86,7 @@ Cw_fold fold vss {cwire}
 * degeneration of the nbias copy takes from the tails
 Rcentre_deg vdd centre_deg {510*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
-Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=160n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=40n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
 Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
