@@ -18,9 +18,10 @@ from runs import RunError  # noqa: E402
 MISMATCHED = ("bias", "vtoi", "ring")
 SEEDS = tuple(range(101, 117))
 
-# the ends of the band table, each where it binds: (figure, band, preset, which seed is worst)
-ENDS = {"ff": [("band0_vlo", 0, "lo", max)], "ss": [("band31_vhi", 31, "hi", min)]}
-ENDS["tt"] = ENDS["ff"] + ENDS["ss"]
+# the ends of the band table, each where it binds: (figure, band, preset, which sample is worst)
+ENDS = {"ff": [("band0_vlo", 0, "lo", "highest")], "ss": [("band31_vhi", 31, "hi", "lowest")]}
+# no end binds at tt, where the bench gives both ends of the nominal ring alone
+NOMINAL_ONLY = {"tt": ENDS["ff"] + ENDS["ss"]}
 TRIM = runs.TRIM_MID
 
 # run length
@@ -81,31 +82,52 @@ def settled_plates(corner, name, band, preset):
     return plates, stop_time(min(first["hz"], second["hz"]))
 
 
-def end_figures(corner, name, band, preset, worst):
+def nominal_figures(corner, name, band, preset):
     plates, stop = settled_plates(corner, name, band, preset)
     nominal = reading(corner, corner.run(*job(corner, f"{name}_nominal", band, preset, plates, stop)), plates)
+    drift = max((abs(slope) for _, slope in nominal["plates"].values()), default=0.0)
+    return plates, nominal, {f"{name}_nominal_ghz": nominal["hz"] / 1e9, f"{name}_held_v": nominal["held"],
+                             f"{name}_plate_drift_mv_per_ns": drift * 1e-6}
+
+
+def worst_sample(samples, worst):
+    """Seed and frequency of the highest or the lowest sample."""
+    low_seed, low, high_seed, high = measure.extremes(samples)
+    if worst == "highest":
+        return high_seed, high
+    if worst == "lowest":
+        return low_seed, low
+    raise ValueError(f"worst must be highest or lowest, not {worst!r}")
+
+
+def end_figures(corner, name, band, preset, worst):
+    plates, nominal, figures = nominal_figures(corner, name, band, preset)
     stop = stop_time(SLOWEST_SHARE * nominal["hz"])
     jobs = [job(corner, f"{name}_seed{seed}", band, preset, plates, stop, seed) for seed in SEEDS]
     samples = {seed: reading(corner, data)["hz"] for seed, data in zip(SEEDS, corner.run_all(jobs))}
     low_seed, low, high_seed, high = measure.extremes(samples)
-    worst_seed, worst_hz = (high_seed, high) if worst is max else (low_seed, low)
+    worst_seed, worst_hz = worst_sample(samples, worst)
     spread = np.array(list(samples.values())) / nominal["hz"] - 1
-    drift = max((abs(slope) for _, slope in nominal["plates"].values()), default=0.0)
-    return {f"{name}_ghz": worst_hz / 1e9, f"{name}_seed": worst_seed, f"{name}_nominal_ghz": nominal["hz"] / 1e9,
+    return {f"{name}_ghz": worst_hz / 1e9, f"{name}_seed": worst_seed, **figures,
             f"{name}_low_ghz": low / 1e9, f"{name}_high_ghz": high / 1e9,
-            f"{name}_sigma_pct": float(np.std(spread, ddof=1) * 100), f"{name}_held_v": nominal["held"],
-            f"{name}_plate_drift_mv_per_ns": drift * 1e-6}
+            f"{name}_sigma_pct": float(np.std(spread, ddof=1) * 100)}
 
 
 def main():
     corner = runs.Corner()
-    if corner.name not in ENDS:
+    if corner.name in NOMINAL_ONLY:
+        print(f"no end binds at {corner.name}: nominal ring only, no mismatch seeds, trim {TRIM}")
+        figures = {}
+        for name, band, preset, _ in NOMINAL_ONLY[corner.name]:
+            figures.update(nominal_figures(corner, name, band, preset)[2])
+    elif corner.name in ENDS:
+        print(f"mismatch: delvtrand {duty.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin) on {', '.join(MISMATCHED)}, "
+              f"seeds {SEEDS[0]} to {SEEDS[-1]}, trim {TRIM}")
+        figures = {"seeds": len(SEEDS)}
+        for name, band, preset, worst in ENDS[corner.name]:
+            figures.update(end_figures(corner, name, band, preset, worst))
+    else:
         raise RunError(f"no band-table end is judged at corner {corner.name}")
-    print(f"mismatch: delvtrand {duty.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin) on {', '.join(MISMATCHED)}, "
-          f"seeds {SEEDS[0]} to {SEEDS[-1]}, trim {TRIM}")
-    figures = {"seeds": len(SEEDS)}
-    for name, band, preset, worst in ENDS[corner.name]:
-        figures.update(end_figures(corner, name, band, preset, worst))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"cpu_s = {corner.cpu():.6g}")

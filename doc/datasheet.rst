@@ -8,9 +8,14 @@ the loop's only integrator, so the loop locks with a static phase offset that ab
 error of the band that calibration selects.
 
 Every figure below names the run that made it and says whether it comes from the schematic (hand-written
-SPICE with junction models, 0.15 fF of wire load on every local net and ideal resistors and capacitors scaled
-by the corner) or from the loop model on that corner's schematic measurements. No block is drawn, so there is
-no extracted figure.
+SPICE, 0.15 fF of wire load on every local net and ideal resistors and capacitors scaled by the corner) or from
+the loop model on that corner's schematic measurements. No block is drawn, so there is no extracted figure.
+
+Every transistor carries its source and drain junction areas and perimeters from one rule per fin
+(``spice/junction.sp``): nfin·27 nm × 40 nm of area and nfin·27 nm + 80 nm of perimeter, the gate edge left
+out. The ASAP7 model cards set no junction coefficients, so BSIM-CMG's defaults apply to every figure (CJS
+5e-4 F/m² and CJSWS 5e-10 F/m, with CJSWGS at zero). Flicker noise likewise comes from BSIM-CMG's default
+noise parameters.
 
 Ports
 -----

@@ -422,15 +422,18 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        nfin·27 nm × 40 nm and BSIM-CMG's default coefficients, band 31 at vhi at ss falls from 5.70 to
        4.89 GHz, under the 5.4 GHz row.
      - high
-     - Open: areas and perimeters on every device from one per-fin rule, bands re-placed, every block run
-       again.
-     - ``signoff/pending`` (``junction_areas``).
+     - Every device line carries asej, adej, psej and pdej from one per-fin rule (``spice/junction.sp``),
+       BSIM-CMG's default coefficients apply, the bands were placed again (84 fF fixed load, 12 fF unit) and
+       the prescaler was resized. Every block deck was run at tt, ss and ff (``doc/notes/junction-areas.rst``).
+     - ``tests/test_netlists.py`` and every row of the sign-off.
    * - R2
      - The 8-fin bias mirror's mismatch moves band 0 at vlo at ff from 4.54 GHz to 3.92 to 5.26 GHz over 30
        seeds, beyond what calibration can reach at N = 15 and 16.
      - high
-     - Open: a mirror pair and V-to-I input copy for about 3 mV one sigma, and bands placed for the worst seed.
-     - ``signoff/pending`` (``reach_mismatch``).
+     - The bias mirror's output device has 256 fins and its diode 1024 at 640 nm, the V-to-I's input copy has
+       64 fins or more with 100 mV of source degeneration, and the bands are placed for the worst seed
+       (``doc/notes/reach-mismatch.rst``).
+     - The ``reach_band0_vlo`` and ``reach_band31_vhi`` rows (``benches/reach.py``, 16 seeds).
    * - R3
      - The loop bench took 3143, 3055 and 3242 s of CPU at tt, ss and ff, over 30 minutes a corner, and on
        two cores the sign-off's spec group alone took 7219 s.
@@ -497,9 +500,11 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        above the lock voltage, the vn and vp gain not anchored to the measured slope, 20 kicks over 1.6
        cycles), and the reference branch under 10 µW gives more than half the ring's input noise at 1 MHz.
      - medium
-     - Open: the four corrections, one end-to-end check of an injected noise current, and the reference
-       branch at about four times its current.
-     - ``signoff/pending`` (``jitter_estimate``).
+     - The held node's sampled kT/C, the noise runs at the measured lock voltage, the vn and vp gain scaled to
+       the tuning slope at the lock point, and kicks spaced by the measured period. FM tones injected at vn on
+       transistors agree with the noise view within 3.1% (``doc/noise-check.rst``). The bias mirror's
+       reference branch runs at four times the output current through a 4:1 mirror.
+     - The ``jitter`` row and ``tests/test_noise.py``.
    * - R13
      - The logic's 2195 cells drew nothing in the power figure.
      - low
@@ -509,7 +514,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - Three crossing decks stop on their operating point at ss cold, and the V-to-I's tail leaves saturation
        there (s1 at 45 mV at vlo, tail current ratio 0.815).
      - low
-     - Open: uic starts with every dynamic node set, and more headroom for the tail.
+     - Open: uic starts with every dynamic node set. Three changes to the tail's headroom were run and none
+       kept (``doc/notes/vtoi-tail-cold.rst``).
      - ``signoff/pending`` (``crossings_deck_start``, ``vtoi_tail_cold``).
    * - R15
      - The README's diagram is wrong, there is no pin or hook-up table, the datasheet doubles as a verification
