@@ -66,6 +66,44 @@ held node at the lock voltage (3.109 GHz/V) lies that much above the slope of th
 quadratic in the trim, so its slope at trim 22 carries the fit's error. The loop model takes its bandwidth
 from the same slope.
 
+With junction areas and the resized bias, V-to-I and ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same check on the circuits of the sign-off, schematic at ss, revision 961d0d5, with every junction term in
+place, ``make noise-check RECORD=tests/cases/blocks_ss.json`` (record from the blocks bench at that revision:
+band 29, trim 25, 0.3208 V, ``noise_gain_scale`` 0.975). The held node stayed at 0.3208 V in all three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Measured deviation
+     - Predicted deviation
+     - Measured over predicted
+     - Phase, measured against predicted
+     - Predicted without the gain scale
+   * - 1 MHz
+     - 21.20 MHz
+     - 17.80 MHz
+     - 1.191
+     - +0.08°
+     - 18.26 MHz
+   * - 10 MHz
+     - 20.76 MHz
+     - 17.80 MHz
+     - 1.167
+     - −0.03°
+     - 18.26 MHz
+
+Here the view under-predicts the ring's response to a current at vn by 17 to 19%, and the frozen decks alone by
+14 to 16%, while the phase still agrees. The gain scale cannot account for it, since it corrects the common
+scale of the vn and vp sensitivities from the held node, which moves both, and this check moves vn alone. The
+probable cause is the split between the two sensitivities, which the view solves from 8 uA probes on vn and vp
+and which moved with the resized ring (the vp sensitivity rose from -2.46 to -3.32 GHz/V at ss). If every
+V-to-I, bias and vref share is raised by 19%, the jitter at ss of the same record rises from 2.95 ps to about
+3.4 ps. The error stays open in ``signoff/pending`` until the view's split is checked on vp as well and
+corrected.
+
 Running
 -------
 
