@@ -269,18 +269,21 @@ Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an
 estimate from simulated sensitivities and device noise, made by the noise view of the blocks bench
-(``benches/noise.py`` on transistors, ``model/noise.py`` for the loop) at the lock point of N = 16. The
-ring's impulse sensitivity comes from 20 charge kicks of 1 fC on each stage node in one transient, and its
-device noise from ``.noise`` at 16 instants of one cycle, with n-side and p-side flicker kept as separate
-processes. The V-to-I converter, the bias mirror and the vref tap share one ``.noise`` output weighted by the
-ring's measured frequency sensitivity to vn and vp, so their correlation is kept. The detector path adds R1,
-R2, the PWM driver and the vmid tap on vrc, folded by the sampler, and kT/C of C2 with the measured settle
-fraction. The reference is a -150 dBc/Hz white source, and the PFD and divider edges are an estimate from the
-kT/C of their switching nodes. Each source is shaped by the sampled linear loop after gain trim and
-integrated from 1 to 100 MHz. Flicker comes from BSIM-CMG's default noise parameters, because the kit's
-model cards set none (``doc/notes/noise-view.rst``).
+(``benches/noise.py`` on transistors, ``model/noise.py`` for the loop) at the lock point of N = 16. Every
+transient of the view starts its held node so that it sits at the lock voltage during the kicks, within 2 mV.
+The ring's impulse sensitivity comes from 20 charge kicks of 1 fC on each stage node in one transient, spaced
+by the period measured at the lock point so that they walk once through the cycle, and its device noise from
+``.noise`` at 16 instants of one cycle, with n-side and p-side flicker kept as separate processes. The V-to-I
+converter, the bias mirror and the vref tap share one ``.noise`` output weighted by the ring's measured
+frequency sensitivity to vn and vp, scaled onto the tuning slope at the lock voltage and trim, so their
+correlation is kept. The detector path adds R1, R2, the PWM driver and the vmid tap on vrc, folded by the
+sampler, and the held node's own sampled kT/C with the measured settle fraction. The reference is a
+-150 dBc/Hz white source, and the PFD and divider edges are an estimate from the kT/C of their switching nodes.
+Each source is shaped by the sampled linear loop after gain trim and integrated from 1 to 100 MHz. Flicker
+comes from BSIM-CMG's default noise parameters, because the kit's model cards set none
+(``doc/notes/noise-view.rst``).
 
-.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements, blocks bench of the sign-off run of revision 2787456)
+.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the sign-off run, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 961d0d5)
    :header-rows: 1
    :widths: 40 15 15 15
 
@@ -289,56 +292,58 @@ model cards set none (``doc/notes/noise-view.rst``).
      - ss
      - ff
    * - Ring devices
-     - 0.36
-     - 0.53
-     - 0.24
-   * - V-to-I converter
-     - 1.31
-     - 1.40
-     - 1.23
-   * - Bias mirror
-     - 1.36
-     - 1.21
-     - 1.36
-   * - vref tap
-     - 0.27
-     - 0.33
-     - 0.25
-   * - R1, R2, PWM driver and vmid tap
      - 0.39
-     - 0.52
+     - 0.60
+     - 0.26
+   * - V-to-I converter
+     - 1.50
+     - 2.04
+     - 1.38
+   * - Bias mirror
+     - 1.43
+     - 1.67
+     - 1.44
+   * - vref tap
+     - 0.30
+     - 0.48
+     - 0.26
+   * - R1, R2, PWM driver and vmid tap
+     - 0.40
+     - 0.53
      - 0.31
    * - kT/C2, sampled
-     - 0.86
-     - 1.02
-     - 0.77
+     - 0.80
+     - 0.95
+     - 0.71
    * - Reference, PFD and divider edges
      - 0.10
-     - 0.12
+     - 0.11
      - 0.10
    * - Output buffer
      - 0.02
      - 0.03
      - 0.01
    * - Total (``jitter_ps``)
+     - 2.31
+     - 2.95
      - 2.17
-     - 2.27
-     - 2.05
    * - Phase noise at 1, 10 and 100 MHz (dBc/Hz)
-     - -99.0, -99.6, -120.8
-     - -98.8, -98.7, -121.2
-     - -99.3, -100.6, -120.8
+     - -99.2, -98.8, -120.2
+     - -96.7, -96.0, -119.0
+     - -99.9, -100.0, -120.0
 
-The model now carries the vmid tap as a second filter node, and the noise view runs at ss alone, where the
-row binds. In the two-core CI run of revision a17519d the total at ss is 2.31 ps (ring 0.54, V-to-I 1.43, bias
-mirror 1.24, vref tap 0.34, R1, R2, PWM driver and vmid tap 0.53, kT/C2 1.04, edges 0.12, buffer 0.03), which
-meets the limit of 5 ps by 2.69 ps and the stretch limit of 4 ps by 1.69 ps. In the run of revision 2787456
-above, with an ideal vmid tap, the total at ss was 2.27 ps. With every flicker density doubled the total at ss is 2.29 ps, and without flicker 2.25 ps
-(``python3 -m model.noise --flicker-scale`` on the ss blocks record of a ``signoff sim`` blocks run of the same
-circuits, model), so the
-figure leans little on the model's default flicker parameters. The V-to-I converter and the bias mirror lead,
-both high-passed by the loop like the ring, and the sampled kT/C of C2 follows. ``doc/plots/phase_noise_ss.png``
-shows each source free-running and in the closed loop at ss (``make noise-plot``).
+The total at ss meets the limit of 5 ps by 2.05 ps and the stretch limit of 4 ps by 1.05 ps. It rose from
+2.31 ps in the run of revision a17519d, although the bias mirror's reference branch now runs at four times the
+output current through a 4:1 mirror and its flicker at 1 MHz fell from 1210 to 20 Hz²/Hz of ring frequency.
+Three changes raised it. The four corrections of the view together add about 0.1 ps (2.31 to 2.43 ps on the
+circuits without junction areas). With junction capacitance the ring at band 29 is more starved on its p
+side, so its sensitivity to vp rose from -2.46 to -3.32 GHz/V and every thermal share that reaches vp rose
+with it. The gain trim at ss now settles at 25 in place of 22, which raises the V-to-I's and the vref tap's
+shares. The end-to-end check of the view (``doc/noise-check.rst``) drives vn with FM tones on transistors and
+finds the view 17 to 19% low there, so the V-to-I, bias and vref shares are likely that much higher and the
+total at ss about 3.4 ps, still under the stretch limit. That error is open in ``signoff/pending``.
+``doc/plots/phase_noise_ss.png`` shows each source free-running and in the closed loop at ss
+(``make noise-plot``).
 
 Duty cycle under mismatch
 -------------------------
@@ -674,7 +679,7 @@ Block benches
 -------------
 
 Each block has its own bench in ``benches/``, run by ``make deck BENCH=NAME CORNER=tt``. Their figures are
-from the schematic and were run at tt, ss and ff when the blocks were designed.
+from the schematic with every junction term in place, run at tt, ss and ff on the circuits of revision 5738844.
 
 .. list-table::
    :header-rows: 1
@@ -683,34 +688,36 @@ from the schematic and were run at tt, ss and ff when the blocks were designed.
    * - Block
      - Figures (tt / ss / ff)
    * - pfd
-     - UP duty gain 15.9 %/rad at every corner, linear from 5% to 95% of the period, reset pulse 21 / 28 / 16 ps,
+     - UP duty gain 15.9 %/rad at every corner, linear from 5% to 95% of the period, reset pulse 27 / 37 / 20 ps,
        ``early`` reads 0 when the reference comes first and 1 when the divided clock does
    * - sampler
-     - pulse 291 / 442 / 190 ps, C2 settles 0.86 / 0.84 / 0.88 of a step within it
+     - pulse 299 / 456 / 195 ps, C2 settles 0.87 / 0.85 / 0.89 of a step within it
    * - bias
-     - 18.95 / 13.59 / 27.03 µA, settled within 1% in 0.05 ns, output noise 2.68 / 2.33 / 3.11 pA/√Hz at 1 MHz
-       (flicker from the model's default parameters)
+     - 19.5 / 15.3 / 26.3 µA, settled within 1% in 1.07 / 1.17 / 0.97 ns, output noise 2.32 / 2.14 / 2.59
+       pA/√Hz at 1 MHz (flicker from the model's default parameters)
    * - vtoi
-     - biased from the bias block: I_center 48.0 / 36.2 / 68.6 µA, gain at vref and mid trim 120 / 90 / 175 µS,
-       0.86 / 0.60 / 1.29 mW with the bias. With the ring, the local slope at trim 16 stays within 13.2 / 12.9 /
-       19.1% of its value at vref from vlo to vhi (``benches/vtoi_ring.sp``)
+     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 121 / 90 / 176 µS,
+       0.90 / 0.71 / 1.26 mW with the bias. With the ring, the local slope at trim 16 stays within 13.3 / 12.1 /
+       18.9% of its value at vref from vlo to vhi (``benches/vtoi_ring.sp``)
    * - ring
-     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.74 / 1.72 / 4.55 GHz at vlo
-       to 8.77 / 5.72 / 13.55 GHz at vhi, largest step 5.0 / 5.4 / 4.3%, adjacent windows overlapping by at least
-       329 / 168 / 646 MHz, 1.99 / 1.19 / 3.45 mW at the band nearest 5 GHz
+     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.51 / 1.62 / 4.08 GHz at vlo
+       to 8.78 / 5.83 / 13.26 GHz at vhi, largest step 5.6 / 5.6 / 5.2%, adjacent windows overlapping by at least
+       273 / 107 / 620 MHz, 2.03 / 1.23 / 3.45 mW at the band nearest 5 GHz
    * - buffer
-     - driven by the ring: duty of clk_p 50.08 / 50.00 / 50.26% and of clk_n 50.14 / 49.84 / 50.05%, one sigma
-       of a first-stage device moves it 0.36 to 0.37% at ss, edges 12.2 / 18.1 / 8.7 ps into 20 fF, 0.14 mW
+     - driven by the ring: duty of clk_p 49.99 / 50.00 / 50.19% and of clk_n 50.13 / 49.72 / 50.02%, edges
+       12.6 / 18.7 / 8.9 ps into 20 fF, 0.14 mW
    * - prescaler
-     - divides by 2 and 3 up to 26 / 19 / 26 GHz (the sweep's limit at tt and ff)
+     - divides by 2 and 3 up to 21 / 15 / 26 GHz (the sweep's limit at ff), mc window 1.62 / 1.57 / 1.68 clk
+       cycles at 8 / 6.5 / 9 GHz
    * - swallow
      - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
    * - johnson
-     - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step
+     - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step, no
+       count error up to 9.6 / 6.5 / 13.5 GHz
    * - window
-     - upper trip 0.4131 / 0.3926 / 0.4336 V and lower trip 0.2869 / 0.2732 / 0.3014 V (0.59 and 0.41 of
-       VDD within 0.51 mV), decisions within 110 / 191 / 97 ps, peak kick on the held node 0.26 / 0.21 /
-       0.34 mV, 6.6 / 5.9 / 7.7 µA
+     - upper trip 0.4131 / 0.3926 / 0.4336 V and lower trip 0.2868 / 0.2731 / 0.3013 V (0.59 and 0.41 of VDD),
+       decisions within 167 / 257 / 126 ps, peak kick on the held node 0.22 / 0.17 / 0.30 mV, 7.1 / 6.4 /
+       8.2 µA
 
 Run cost
 --------
