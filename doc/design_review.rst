@@ -501,10 +501,11 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        cycles), and the reference branch under 10 µW gives more than half the ring's input noise at 1 MHz.
      - medium
      - The held node's sampled kT/C, the noise runs at the measured lock voltage, the vn and vp gain scaled to
-       the tuning slope at the lock point, and kicks spaced by the measured period. FM tones injected at vn on
-       transistors agree with the noise view within 3.1% (``doc/noise-check.rst``). The bias mirror's
-       reference branch runs at four times the output current through a 4:1 mirror.
-     - The ``jitter`` row and ``tests/test_noise.py``.
+       the tuning slope at the lock point, and kicks spaced by the measured period. The bias mirror's
+       reference branch runs at four times the output current through a 4:1 mirror. Open in part: FM tones
+       injected at vn on transistors agreed with the view within 3.1% before junction areas, and on the final
+       circuits find it 17 to 19% low (``doc/noise-check.rst``).
+     - The ``jitter`` row, ``tests/test_noise.py`` and ``signoff/pending`` (``jitter_estimate``).
    * - R13
      - The logic's 2195 cells drew nothing in the power figure.
      - low
