@@ -82,8 +82,7 @@ Cw_fold fold vss {cwire}
 * sum
 * The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
 * nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-* 708 fins and 510 ohm: eleven times the input diode, which restores the centre current that the
-* degeneration of the nbias copy takes from the tails
+* 708 fins and 510 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
 Rcentre_deg vdd centre_deg {510*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
 Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=40n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
