@@ -1,4 +1,4 @@
-.subckt vtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd vss params: rdeg=8k
+.subckt vtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd vss params: rdeg=4.8k
 
 * bias
 * The centre current sets every band of the ring, so its copies are 64 fins or more (about 3 mV one sigma)

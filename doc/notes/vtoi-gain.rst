@@ -9,3 +9,9 @@ The resistor became the subcircuit parameter rdeg with a default of 13 kOhm, whi
 The pair is only moderately degenerated, so the transconductance still follows the corner (92 uS at ss and 156 uS at ff, with an ideal 20 uA bias).
 The fine-range gain is retuned through rdeg.
 Since the pair was scaled up for noise and given expansion devices, rdeg is 8 kOhm, which holds the gain at vref and trim 16 at 120 uS at tt (see the notes on V-to-I noise and the V-to-I tuning curve).
+
+With junction capacitance on every device the ring's own gain at the top of the table at ss fell, and the
+gain trim for N = 17 at ss reached its end code, 31, so the logic set cal_fail there (logic bench case
+lock_17_ss, on the blocks record of revision 961d0d5: band 30, trim 31). rdeg is now 4.8 kOhm, which raises
+the gain at vref and trim 16 by about a quarter, to 151 / 112 / 216 uS at tt / ss / ff (``benches/vtoi.sp``,
+schematic), so the trim codes fall by about a fifth at every corner.

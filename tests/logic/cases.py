@@ -5,6 +5,7 @@ import cocotb
 from harness import LOCK_LIMIT_CYCLES, Harness, read_record
 from model.logic import (BAND, CTRL, D_TARGET_SIXTEENTHS, JOHNSON_INDEX, PRESET, SEARCH, STATUS,
                          TRIM_REGISTER)
+from model.loop import calibrate
 from model.network import Network
 from model.oscillator import Oscillator
 from model.params import load
@@ -477,12 +478,14 @@ async def drift_excursion(dut):
 
 @cocotb.test()
 async def drift_override(dut):
+    # the band that calibration keeps at tt, so the lock sits inside both taps
     record = read_record("tt")
+    band = calibrate(record, 16)["band"]
     harness = await start(dut, record=record)
-    harness.write(BAND, 19)
+    harness.write(BAND, band)
     await harness.cycle()
     harness.write(CTRL, RATIO_FIELD[16] | BAND_OVERRIDE | STEP_ENABLE)
-    await lock_from_reset(harness, "band override 19")
+    await lock_from_reset(harness, f"band override {band}")
     drift = Drift(harness)
 
     harness.forced_above = 1
@@ -493,7 +496,7 @@ async def drift_override(dut):
     await harness.read(STATUS)
     await drift.run(10)
     assert harness.outputs["step_pending"] == 0, "step pending stayed after the window cleared"
-    assert drift.held() and harness.outputs["band"] == 19
+    assert drift.held() and harness.outputs["band"] == band
     harness.check_twin()
 
 
