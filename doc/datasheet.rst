@@ -696,13 +696,14 @@ from the schematic with every junction term in place, run at tt, ss and ff on th
      - 19.5 / 15.3 / 26.3 µA, settled within 1% in 1.07 / 1.17 / 0.97 ns, output noise 2.32 / 2.14 / 2.59
        pA/√Hz at 1 MHz (flicker from the model's default parameters)
    * - vtoi
-     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 121 / 90 / 176 µS,
-       0.90 / 0.71 / 1.26 mW with the bias. With the ring, the local slope at trim 16 stays within 13.3 / 12.1 /
-       18.9% of its value at vref from vlo to vhi (``benches/vtoi_ring.sp``)
+     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 151 / 112 / 216 µS,
+       0.90 / 0.71 / 1.26 mW with the bias. With the ring, the local slope at trim 16 departs from its value at
+       vref by up to 27 / 27 / 35% from vlo to vhi (``benches/vtoi_ring.sp``, revision 0ceb9f3), beyond the
+       block's 25% window (``signoff/pending``)
    * - ring
-     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.51 / 1.62 / 4.08 GHz at vlo
-       to 8.78 / 5.83 / 13.26 GHz at vhi, largest step 5.6 / 5.6 / 5.2%, adjacent windows overlapping by at least
-       273 / 107 / 620 MHz, 2.03 / 1.23 / 3.45 mW at the band nearest 5 GHz
+     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.45 / 1.59 / 3.92 GHz at vlo
+       to 8.85 / 5.86 / 13.38 GHz at vhi, largest step 5.6 / 5.6 / 5.2%, adjacent windows overlapping by at least
+       364 / 146 / 817 MHz, 2.03 / 1.23 / 3.45 mW at the band nearest 5 GHz (revision 0ceb9f3)
    * - buffer
      - driven by the ring: duty of clk_p 49.99 / 50.00 / 50.19% and of clk_n 50.13 / 49.72 / 50.02%, edges
        12.6 / 18.7 / 8.9 ps into 20 fF, 0.14 mW

@@ -15,3 +15,9 @@ gain trim for N = 17 at ss reached its end code, 31, so the logic set cal_fail t
 lock_17_ss, on the blocks record of revision 961d0d5: band 30, trim 31). rdeg is now 4.8 kOhm, which raises
 the gain at vref and trim 16 by about a quarter, to 151 / 112 / 216 uS at tt / ss / ff (``benches/vtoi.sp``,
 schematic), so the trim codes fall by about a fifth at every corner.
+
+The lower rdeg also moved the shape of the tuning curve. The expansion devices were sized against the pair at
+8 kOhm, and at 4.8 kOhm they no longer offset the ring's compression toward vhi, so the local slope at trim 16
+departs from its value at vref by 27, 27 and 35% at tt, ss and ff (``benches/vtoi_ring.sp``, revision
+0ceb9f3), against 13, 12 and 19% before. The loop model takes the measured curve, and bandwidth and peaking
+still meet their rows. Resizing the expansion devices to the new pair is open in ``signoff/pending``.

@@ -125,12 +125,13 @@ At the crossings of the specification's ranges every row is met, while three blo
 operating point at ss cold and the V-to-I's local slope leaves its 25% window at ff devices with slow
 passives (`doc/crossings.rst`).
 
-The schematic is lighter and better matched than the circuit it stands for. No device line carries junction
-areas, so every junction capacitance is zero, and with areas of nfin·27 nm × 40 nm band 31 at vhi at ss would
-fall under the 5.4 GHz row. The 8-fin bias mirror's threshold mismatch can move the slowest and fastest bands
-beyond what calibration reaches. The jitter estimate carries four known small errors, the gain trim is good to
-about ±12% over the count phase, and a band just outside the fine window can lock with cal_fail clear. Each of
-these stands in `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15).
+Every device carries its junction areas and perimeters from one per-fin rule, and BSIM-CMG's default junction
+coefficients apply, because the kit's cards set none. The band table is placed for the worst of 16 seeds of
+threshold mismatch at each end (the reach rows). The noise view's end-to-end check finds it 17 to 19% low for a
+current at vn on these circuits, so the jitter at ss is likely about 0.4 ps above `jitter_ps`
+(`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. The gain trim is good
+to about ±12% over the count phase, and a band just outside the fine window can lock with cal_fail clear.
+Each of these stands in `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15).
 
 ## Sign-off
 
