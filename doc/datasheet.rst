@@ -679,7 +679,8 @@ Block benches
 -------------
 
 Each block has its own bench in ``benches/``, run by ``make deck BENCH=NAME CORNER=tt``. Their figures are
-from the schematic with every junction term in place, run at tt, ss and ff on the circuits of revision 5738844.
+from the schematic with every junction term in place, run at tt, ss and ff on the circuits of revision 5738844,
+and for the V-to-I and the ring again at revision 0ceb9f3, after the V-to-I's rdeg changed.
 
 .. list-table::
    :header-rows: 1

@@ -69,9 +69,10 @@ from the same slope.
 With junction areas and the resized bias, V-to-I and ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same check on the circuits of the sign-off, schematic at ss, revision 961d0d5, with every junction term in
+The same check on the circuits of the sign-off, schematic at ss, revision 0ceb9f3, with every junction term in
 place, ``make noise-check RECORD=tests/cases/blocks_ss.json`` (record from the blocks bench at that revision:
-band 29, trim 25, 0.3208 V, ``noise_gain_scale`` 0.975). The held node stayed at 0.3208 V in all three runs.
+band 29, trim 19, 0.3222 V, ``noise_gain_scale`` 0.973). The held node stayed at 0.3222 V in all three runs.
+Revision 961d0d5, with rdeg at 8 kOhm, gave ratios of 1.191 and 1.167.
 
 .. list-table::
    :header-rows: 1
@@ -83,25 +84,25 @@ band 29, trim 25, 0.3208 V, ``noise_gain_scale`` 0.975). The held node stayed at
      - Phase, measured against predicted
      - Predicted without the gain scale
    * - 1 MHz
-     - 21.20 MHz
-     - 17.80 MHz
-     - 1.191
-     - +0.08°
-     - 18.26 MHz
+     - 21.15 MHz
+     - 17.71 MHz
+     - 1.194
+     - +0.07°
+     - 18.20 MHz
    * - 10 MHz
-     - 20.76 MHz
-     - 17.80 MHz
-     - 1.167
-     - −0.03°
-     - 18.26 MHz
+     - 20.71 MHz
+     - 17.71 MHz
+     - 1.170
+     - −0.02°
+     - 18.20 MHz
 
 Here the view under-predicts the ring's response to a current at vn by 17 to 19%, and the frozen decks alone by
 14 to 16%, while the phase still agrees. The gain scale cannot account for it, since it corrects the common
 scale of the vn and vp sensitivities from the held node, which moves both, and this check moves vn alone. The
 probable cause is the split between the two sensitivities, which the view solves from 8 uA probes on vn and vp
 and which moved with the resized ring (the vp sensitivity rose from -2.46 to -3.32 GHz/V at ss). If every
-V-to-I, bias and vref share is raised by 19%, the jitter at ss of the same record rises from 2.95 ps to about
-3.4 ps. The error stays open in ``signoff/pending`` until the view's split is checked on vp as well and
+V-to-I, bias and vref share is raised by 19%, the jitter at ss of the same record rises from 2.83 ps to about
+3.3 ps. The error stays open in ``signoff/pending`` until the view's split is checked on vp as well and
 corrected.
 
 Running
