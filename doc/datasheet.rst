@@ -283,7 +283,7 @@ Each source is shaped by the sampled linear loop after gain trim and integrated 
 comes from BSIM-CMG's default noise parameters, because the kit's model cards set none
 (``doc/notes/noise-view.rst``).
 
-.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the sign-off run, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 961d0d5)
+.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the sign-off run, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 0ceb9f3)
    :header-rows: 1
    :widths: 40 15 15 15
 
@@ -294,27 +294,27 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
    * - Ring devices
      - 0.39
      - 0.60
-     - 0.26
+     - 0.25
    * - V-to-I converter
-     - 1.50
-     - 2.04
-     - 1.38
+     - 1.44
+     - 1.86
+     - 1.33
    * - Bias mirror
-     - 1.43
+     - 1.44
      - 1.67
      - 1.44
    * - vref tap
-     - 0.30
-     - 0.48
-     - 0.26
+     - 0.31
+     - 0.47
+     - 0.27
    * - R1, R2, PWM driver and vmid tap
      - 0.40
-     - 0.53
-     - 0.31
+     - 0.52
+     - 0.32
    * - kT/C2, sampled
-     - 0.80
-     - 0.95
-     - 0.71
+     - 0.81
+     - 0.93
+     - 0.73
    * - Reference, PFD and divider edges
      - 0.10
      - 0.11
@@ -324,24 +324,23 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
      - 0.03
      - 0.01
    * - Total (``jitter_ps``)
-     - 2.31
-     - 2.95
-     - 2.17
+     - 2.28
+     - 2.83
+     - 2.15
    * - Phase noise at 1, 10 and 100 MHz (dBc/Hz)
-     - -99.2, -98.8, -120.2
-     - -96.7, -96.0, -119.0
-     - -99.9, -100.0, -120.0
+     - -99.4, -99.0, -120.3
+     - -97.0, -96.5, -119.4
+     - -100.2, -100.2, -120.0
 
-The total at ss meets the limit of 5 ps by 2.05 ps and the stretch limit of 4 ps by 1.05 ps. It rose from
+The total at ss meets the limit of 5 ps by 2.17 ps and the stretch limit of 4 ps by 1.17 ps. It rose from
 2.31 ps in the run of revision a17519d, although the bias mirror's reference branch now runs at four times the
 output current through a 4:1 mirror and its flicker at 1 MHz fell from 1210 to 20 Hz²/Hz of ring frequency.
-Three changes raised it. The four corrections of the view together add about 0.1 ps (2.31 to 2.43 ps on the
+Two changes raised it. The four corrections of the view together add about 0.1 ps (2.31 to 2.43 ps on the
 circuits without junction areas). With junction capacitance the ring at band 29 is more starved on its p
 side, so its sensitivity to vp rose from -2.46 to -3.32 GHz/V and every thermal share that reaches vp rose
-with it. The gain trim at ss now settles at 25 in place of 22, which raises the V-to-I's and the vref tap's
-shares. The end-to-end check of the view (``doc/noise-check.rst``) drives vn with FM tones on transistors and
+with it. The end-to-end check of the view (``doc/noise-check.rst``) drives vn with FM tones on transistors and
 finds the view 17 to 19% low there, so the V-to-I, bias and vref shares are likely that much higher and the
-total at ss about 3.4 ps, still under the stretch limit. That error is open in ``signoff/pending``.
+total at ss about 3.3 ps, still under the stretch limit. That error is open in ``signoff/pending``.
 ``doc/plots/phase_noise_ss.png`` shows each source free-running and in the closed loop at ss
 (``make noise-plot``).
 

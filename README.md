@@ -128,7 +128,7 @@ passives (`doc/crossings.rst`).
 Every device carries its junction areas and perimeters from one per-fin rule, and BSIM-CMG's default junction
 coefficients apply, because the kit's cards set none. The band table is placed for the worst of 16 seeds of
 threshold mismatch at each end (the reach rows). The noise view's end-to-end check finds it 17 to 19% low for a
-current at vn on these circuits, so the jitter at ss is likely about 0.4 ps above `jitter_ps`
+current at vn on these circuits, so the jitter at ss is likely about 0.45 ps above `jitter_ps`
 (`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. The gain trim is good
 to about ±12% over the count phase, and a band just outside the fine window can lock with cal_fail clear.
 Each of these stands in `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15).
