@@ -451,7 +451,7 @@ parameter on a straight line between the two extremes' records, along both diago
 directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The model's comparators trip
 exactly at their taps.
 
-.. list-table:: Drift cases (drift bench of the sign-off run of revision 2787456 and ``make drift``, model on schematic records, typical process, N = 16)
+.. list-table:: Drift cases (``make drift`` at revision 0ceb9f3 on the records of ``make drift-tables`` at that revision, model on schematic records, typical process, N = 16)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -459,17 +459,17 @@ exactly at their taps.
      - Step enable clear
      - Step enable set
    * - Cases that hold lock, of four
-     - 1 (three lose lock 33 to 83 µs into the move)
+     - 1 (three lose lock 29 to 93 µs into the move)
      - 4
    * - Steps taken
-     - none (step pending from 13 to 38 µs)
+     - none (step pending from 13 to 37 µs)
      - 2 to 9
    * - Least distance of the held node to vlo or vhi
      - none (past a tap in every case)
-     - 55.9 mV
+     - 52.4 mV
    * - Output phase moved by one step
      -
-     - 3.4 to 7.2 UI at 10 Gb/s
+     - 4.5 to 11.6 UI at 10 Gb/s
 
 The band steps were chosen over a steadier bias, because keeping the ring between the taps without
 steps would need about seven times less supply sensitivity, and nothing measured shows such a bias to
@@ -480,7 +480,8 @@ One band step was run on the closed transistor loop at ss, where the band step i
 detector gain lowest (``make band-step``, ``benches/band_step.py``, schematic). The loop was locked on band
 30 at trim 22 with the reference 2.16% slow (305.9 MHz), which stands in for a drift and puts the held node
 under the lower tap, and the band pins were stepped to 29 on a reference edge 30 cycles after the loop
-closed.
+closed. This run was made on the circuits before junction areas, the resized bias and V-to-I and the
+re-placed bands, and was not repeated on the present ones.
 
 .. list-table:: One band step on transistors at ss (band-step bench, schematic, 1720 s of CPU)
    :header-rows: 1
