@@ -397,10 +397,12 @@ def check_figures(name, vdd, data, edges, closed, lock_error):
 
 
 def correction_right(errors, lock_error, vhold_move):
-    """The error shrinks toward the lock phase without crossing it, and the held node moves the ring the way
-    that shrinks it: up when the divided clock lags its lock phase."""
+    """The error shrinks toward the lock phase, and the held node moves the ring the way that shrinks it: up
+    when the divided clock lags its lock phase. The loop peaks a little, so it may overshoot the lock phase,
+    but never by more than the lock band."""
     start, end = errors[0] - lock_error, errors[-1] - lock_error
-    return bool(abs(end) < abs(start) and start * end >= 0 and vhold_move * start > 0)
+    overshoot = -end if start > 0 else end
+    return bool(abs(end) < abs(start) and overshoot <= ERROR_BAND * TREF and vhold_move * start > 0)
 
 
 def transistor_figures(corner, record, calibration, start, hold_run, step_run):

@@ -115,6 +115,18 @@ def test_a_correction_of_the_right_sign():
     assert not loop.correction_right(np.array([0.45, 0.4, 0.35]) * T, lock, -5.0)
 
 
+def test_an_overshoot_inside_the_lock_band_is_a_right_correction():
+    # 0.1% past the lock phase after a quarter-period step, from either side
+    lock = 0.6 * T
+    assert loop.correction_right(np.array([0.35, 0.55, 0.601]) * T, lock, -5.0)
+    assert loop.correction_right(np.array([0.85, 0.65, 0.599]) * T, lock, 5.0)
+    # past the lock band of 2% on either side
+    assert not loop.correction_right(np.array([0.35, 0.55, 0.63]) * T, lock, -5.0)
+    assert not loop.correction_right(np.array([0.85, 0.65, 0.57]) * T, lock, 5.0)
+    # inside the band but driven the wrong way
+    assert not loop.correction_right(np.array([0.35, 0.55, 0.601]) * T, lock, 5.0)
+
+
 def test_locked_needs_every_run_and_the_logic_to_agree():
     good = {"settle_locked": 1, "settle_logic_lock": 1, "hold_locked": 1, "hold_logic_lock": 1,
             "step_count_ok": 1, "step_correction_ok": 1, "step_logic_lock": 1, "settle_logic_lost": 0,
