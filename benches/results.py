@@ -19,6 +19,7 @@ SOURCE = {
     "flow": "routed logic, OpenROAD",
     "settle": "schematic",
     "drift": "model on schematic records",
+    "reach": "schematic, 16 mismatch seeds",
 }
 # rows of the loop bench that come from one of its runs
 LOOP_ROWS = {"spur": "schematic, transistor hold run", "power": "schematic, transistor hold run"}

@@ -162,24 +162,24 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - ff
      - Source
    * - Largest step between adjacent bands (%)
-     - 5.1
-     - 6.1
-     - 4.4
+     - 5.4
+     - 5.9
+     - 4.7
      - blocks, schematic
    * - Band and trim for N = 15, 16, 17
-     - 17/16, 19/17, 21/16
-     - 28/20, 29/22, 31/20
-     - 0/15, 1/15, 4/16
+     - 19/14, 20/15, 22/13
+     - 28/18, 29/19, 30/23
+     - 3/10, 5/12, 7/12
      - blocks, model
    * - Oscillator gain at the lock voltage, N = 16 (GHz/V)
-     - 2.91
-     - 3.01
-     - 2.88
+     - 2.93
+     - 2.81
+     - 3.03
      - blocks, model on the measured curve
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
-     - 2.66, 2.76, 2.51
-     - 2.26, 2.43, 2.05
-     - 2.99, 3.08, 2.62
+     - 3.92, 3.23, 2.56
+     - 2.74, 2.37, 1.73
+     - 5.14, 4.03, 2.84
      - blocks, schematic
    * - Detector gain (mV/rad)
      - 52.9
@@ -187,29 +187,29 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 56.1
      - blocks, schematic
    * - Sample pulse (ps)
-     - 290
-     - 442
-     - 190
+     - 299
+     - 456
+     - 195
      - blocks, schematic
    * - Integrated random jitter, 1 to 100 MHz (ps)
      -
-     - 2.31
+     - 2.83
      -
      - blocks, model estimate (the noise view runs where the row binds)
    * - Largest miss of the behavioural ring's fit to the tuning slots (%)
-     - 0.09
-     - 0.35
-     - 0.16
+     - 0.15
+     - 0.13
+     - 0.30
      - loop, settling run's fit to the schematic tuning runs
    * - Settling from a quarter-period error (ns)
      - 51
-     - 64
-     - 29
+     - 71
+     - 26
      - loop, settling run (behavioural ring and divider)
    * - Static phase error at lock (% of a period)
-     - 61.5
-     - 65.1
-     - 56.6
+     - 60.6
+     - 49.8
+     - 58.7
      - loop, settling run
    * - Logic's lock bit at the end of the settling, hold and step runs
      - 1, 1, 1
@@ -217,20 +217,20 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 1, 1, 1
      - loop, RTL through d_cosim
    * - Largest phase error of the hold run from the lock phase (% of a period)
-     - 0.52
-     - 1.57
-     - 1.36
+     - 1.18
+     - 0.61
+     - 1.01
      - loop, hold run, schematic
    * - Power, locked (mW)
-     - 3.19
-     - 2.15
-     - 5.05
+     - 3.31
+     - 2.21
+     - 5.10
      - loop, hold run, schematic
-   * - CPU time of the blocks and loop benches (s)
-     - 361, 1518
-     - 452, 1492
-     - 349, 1422
-     - ``cpu_s`` of each bench
+   * - CPU time of the blocks, loop and reach benches (s)
+     - 395, 1428
+     - 510, 1431, 168
+     - 406, 1437, 200
+     - ``cpu_s`` of each bench (reach runs at ss and ff only)
 
 The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
 The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the last eight cycles of
@@ -244,8 +244,8 @@ The analog power is the supply current of the whole transistor top level, buffer
 last eight cycles of the loop bench's hold run. The calibration logic draws nothing in that run, since it runs
 in Icarus through ``d_cosim``, so its power comes from the flow bench: OpenSTA's power report on the routed
 block with the typical libraries and its extracted parasitics, the reference clock at 3.2 ns, and every net but
-the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the two-core
-CI run of revision a17519d.
+the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the CI run of
+revision 683f1f1.
 
 .. list-table:: Power at the typical corner
    :header-rows: 1
@@ -255,13 +255,13 @@ CI run of revision a17519d.
      - mW
      - Source
    * - Analog, locked at N = 16
-     - 3.19
+     - 3.31
      - loop bench, hold run, schematic
    * - Calibration logic
      - 0.174
      - flow bench, routed logic (internal 0.113, switching 0.061, leakage 0.0001)
    * - Sum
-     - 3.36
+     - 3.48
      - against at most 12.5 mW
 
 Random jitter
@@ -354,7 +354,7 @@ over the root of its fin count, for 30 fixed seeds (1 to 30). The band, trim and
 the model's calibration chooses on the corner's committed blocks record (``tests/cases``), and the bench fails
 when its nominal ring runs more than 3% from 5 GHz, which would show a stale record.
 
-.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 2787456, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits, since the sign-off runs the bench only where its rows bind)
+.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 683f1f1, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits at revision 0ceb9f3, since the sign-off runs the bench only where its rows bind)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -364,22 +364,22 @@ when its nominal ring runs more than 3% from 5 GHz, which would show a stale rec
      - ff
      - Limit
    * - Lowest duty (%)
-     - 48.55
-     - 48.15
-     - 48.97
+     - 48.34
+     - 48.00
+     - 48.82
      - at least 47 at ss
    * - Highest duty (%)
-     - 51.59
-     - 51.56
-     - 51.25
+     - 51.69
+     - 51.57
+     - 51.33
      - at most 53 at ss
    * - Without offsets, clk_p and clk_n (%)
-     - 50.02, 50.21
-     - 49.88, 49.98
-     - 50.26, 50.04
+     - 49.94, 50.19
+     - 49.87, 49.87
+     - 50.21, 50.02
      -
 
-At ss the lowest duty has a margin of 1.15 points and the highest 1.44 points. Seed 29 gives the lowest duty
+At ss the lowest duty has a margin of 1.00 point and the highest 1.43 points. Seed 29 gives the lowest duty
 and seed 11 the highest at every corner.
 
 Logic in the loop

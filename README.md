@@ -37,33 +37,35 @@ corner.
 ## Results
 
 Every figure below comes from the whole sign-off run (`make check`) of `.ci/run` on a clean clone of revision
-a17519d, with an empty HOME, under `taskset -c 0,1` so that the sign-off had two cores. Transistor figures are
-from the schematic (no block is drawn). Model figures are from the model on that corner's schematic
-measurements. For the model rows the worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no
-analog corner (logic, flow, drift) stand under tt. `doc/results.rst` gives every row with its margin.
+683f1f1, with an empty HOME, under `taskset -c 2-7` so that the sign-off had six cores. Transistor figures are
+from the schematic (no block is drawn), with every device's junction areas and BSIM-CMG's default junction
+coefficients. Model figures are from the model on that corner's schematic measurements. For the model rows the
+worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no analog corner (logic, flow, drift)
+stand under tt. `doc/results.rst` gives every row with its margin.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency any band reaches, vlo to vhi | 2.73 GHz | 1.70 GHz | 4.54 GHz | at most 4.6 GHz | blocks bench, schematic |
-| Highest frequency any band reaches | 8.76 GHz | 5.72 GHz | 13.54 GHz | at least 5.4 GHz | blocks bench, schematic |
-| Smallest overlap of adjacent bands | 333 MHz | 162 MHz | 648 MHz | at least 0 | blocks bench, schematic |
-| Closed-loop bandwidth after gain trim | 14.6 to 15.6 MHz | 14.0 to 14.5 MHz | 13.6 to 17.6 MHz | 8 to 25 MHz | blocks bench, model |
-| Closed-loop peaking | 0.16 dB | 0.58 dB | 0.02 dB | at most 2 dB | blocks bench, model |
+| Lowest frequency any band reaches, vlo to vhi | 2.43 GHz | 1.58 GHz | 3.92 GHz | at most 4.6 GHz | blocks bench, schematic |
+| Highest frequency any band reaches | 8.89 GHz | 5.88 GHz | 13.57 GHz | at least 5.4 GHz | blocks bench, schematic |
+| Smallest overlap of adjacent bands | 364 MHz | 148 MHz | 817 MHz | at least 0 | blocks bench, schematic |
+| Band 0 at vlo on the fastest of 16 mismatch seeds |  |  | 4.30 GHz | at most 4.6875 GHz at ff (project row) | reach bench, schematic |
+| Band 31 at vhi on the slowest of 16 mismatch seeds |  | 5.78 GHz |  | at least 5.3125 GHz at ss (project row) | reach bench, schematic |
+| Closed-loop bandwidth after gain trim | 13.8 to 15.7 MHz | 13.2 to 15.0 MHz | 14.1 to 18.0 MHz | 8 to 25 MHz | blocks bench, model |
+| Closed-loop peaking | 0.17 dB | 0.72 dB | 0.02 dB | at most 2 dB | blocks bench, model |
 | Lock time from reset, search and trim included | 1.63 µs | 1.63 µs | 1.63 µs | at most 2 µs | blocks bench, model |
-| Integrated random jitter, 1 to 100 MHz | | 2.31 ps | | at most 5 ps at ss (stretch 4 ps) | blocks bench, model estimate from transistor sensitivities and .noise |
-| Output duty cycle under mismatch, 30 seeds | | 48.15 to 51.56% | | 47 to 53% at ss | duty bench, schematic |
+| Integrated random jitter, 1 to 100 MHz |  | 2.83 ps |  | at most 5 ps at ss (stretch 4 ps) | blocks bench, model estimate from transistor sensitivities and .noise |
+| Output duty cycle under mismatch, 30 seeds |  | 48.00 to 51.57% |  | 47 to 53% at ss | duty bench, schematic |
 | One sample's share of the step on C2 | 0.81 | 0.83 | 0.80 | at least 0.7 (project row) | settle bench, schematic |
 | Loop locked: settling run, both transistor runs and the logic's lock bit in each | 1 | 1 | 1 | 1 | loop bench, schematic with the RTL through d_cosim |
-| Reference spur | -63.5 dBc | -53.2 dBc | -78.4 dBc | at most -35 dBc | loop bench, transistor hold run, schematic |
-| Power, locked, buffer and loads included | 3.19 mW | 2.15 mW | 5.05 mW | at most 12.5 mW at tt | loop bench, transistor hold run, schematic |
-| Logic power at the typical corner (reported only) | 0.174 mW | | | none | flow bench, routed logic, stated activity |
-| Model against transistors, share of a quarter-period phase step | 4.9% | 6.3% | 6.7% | at most 20% | loop bench, transistor step run and model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench (cocotb and Icarus) |
-| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns | | | at least 0 | flow bench, routed logic with extracted parasitics |
-| Routing violations | 0 | | | 0 | flow bench, routed logic with extracted parasitics |
+| Reference spur | -55.4 dBc | -59.3 dBc | -55.8 dBc | at most -35 dBc | loop bench, transistor hold run, schematic |
+| Power, locked, buffer and loads included | 3.31 mW | 2.21 mW | 5.10 mW | at most 12.5 mW at tt | loop bench, transistor hold run, schematic |
+| Logic power at the typical corner (reported only) | 0.174 mW |  |  | none | flow bench, routed logic, stated activity |
+| Model against transistors, share of a quarter-period phase step | 3.5% | 2.3% | 2.4% | at most 20% | loop bench, transistor step run and model |
+| Logic bench failures, unknown outputs after reset | 0, 0 |  |  | 0, 0 | logic bench (cocotb and Icarus) |
+| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns |  |  | at least 0 | flow bench, routed logic with extracted parasitics |
+| Routing violations | 0 |  |  | 0 | flow bench, routed logic with extracted parasitics |
+| Lock held through drift from one extreme to the other, with band steps | 1 |  |  | 1 (project row) | drift bench, model on schematic records |
 | Logic area and cells (reported only) | 246.8 µm², 2195 | | | none | flow bench, routed logic |
-| Lock held through drift from one extreme to the other, with band steps | 1 | | | 1 (project row) | drift bench, model on schematic records |
-| Output phase moved by one band step | | 7.86 UI | | none | `make band-step`, schematic |
 
 The loop bench makes the specification's two runs at each corner. The settling run closes the loop a quarter
 period off the model's lock phase with every block on transistors except the ring, buffer and divider, which a
@@ -72,10 +74,10 @@ lock. Two runs of ten reference cycles on the whole transistor loop then start f
 lock phase, which gives the count, spur and power, and one a quarter period ahead, which gives the count, the
 sign of the correction and the comparison with the model. Random jitter is an estimate from simulated
 sensitivities and device noise, with flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst`
-gives it by source). With every wire load doubled no row is missed (`doc/wireload.rst`, revision 6d2bb0f,
-before the window block). At the four crossings of the specification's ranges every row is met
-(`doc/crossings.rst`). Five planted faults, two in the sampler, one in the buffer, one in the logic and one in
-the flow's constraint, each fail their row in the sign-off. The whole CI run took 4313 s of wall time on two cores and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`.
+gives it by source). The doubled wire loads (`doc/wireload.rst`, revision 6d2bb0f) and the four crossings of the
+specification's ranges (`doc/crossings.rst`) were last run on circuits without junction areas, and both are to
+be run again. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
+flow's constraint, each fail their row in the sign-off. WALLTIME
 
 ![Loop at tt: settling run and the two transistor runs](doc/plots/lock_tt.png)
 
@@ -111,8 +113,8 @@ the loop bench settles the loop on a behavioural ring and divider fitted to the 
 runs the whole transistor loop for ten reference cycles twice from that lock point
 (`doc/notes/loop-bench-cpu.rst`). The transistor loop itself therefore never runs the 64 cycles that the
 logic's lock detector counts, which it does only in the settling run, and the hold run's spur is read over
-eight cycles. The loop bench took 1518, 1492 and 1422 s of CPU at tt, ss and ff in the two-core CI run, under the
-30 minutes a corner by 282 s at the least.
+eight cycles. The loop bench took 1501, 1531 and 1446 s of CPU at tt, ss and ff in the two-core CI run of
+revision 0ceb9f3, under the 30 minutes a corner by 269 s at the least.
 
 One calibration holds only near its own temperature and supply, because the ring of one band moves 21 to 26%
 with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
