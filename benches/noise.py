@@ -250,9 +250,9 @@ def tone_deviation(edges, reference, tone_hz, origin, start, stop):
     return complex(cosine, -sine)
 
 
-def lock_start(points, target):
-    """Start of the held node that leaves it at target, and the ring's period there, interpolated between two
-    probe runs, each (start, held, period)."""
+def lock_line(points, target):
+    """Share of the way from the first probe run to the second at which the held node reaches target, with the
+    start and the ring's period on the line through the two, each run (start, held, period)."""
     points = np.asarray(points, dtype=float)
     if points.shape != (2, 3) or not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
         raise MeasureError("the lock start needs two (start, held, period) readings with positive periods")
@@ -260,10 +260,18 @@ def lock_start(points, target):
     if abs(held2 - held1) < 1e-4 or (held2 - held1) * (start2 - start1) <= 0:
         raise MeasureError("the held voltage did not follow its start in the probe runs")
     share = (target - held1) / (held2 - held1)
+    return float(share), float(start1 + share * (start2 - start1)), float(period1 + share * (period2 - period1))
+
+
+def lock_start(points, target):
+    """Start of the held node that leaves it at target, and the ring's period there, interpolated between two
+    probe runs, each (start, held, period)."""
+    share, start, period = lock_line(points, target)
     if not -1 <= share <= 2:
+        held = np.asarray(points, dtype=float)[:, 1]
         raise MeasureError(f"the lock voltage {target:.4f} V lies far outside the probe runs' "
-                           f"{held1:.4f} and {held2:.4f} V")
-    return float(start1 + share * (start2 - start1)), float(period1 + share * (period2 - period1))
+                           f"{held[0]:.4f} and {held[1]:.4f} V")
+    return start, period
 
 
 def cycle_instants(rise, before, count):
@@ -365,12 +373,21 @@ def hold_probe(corner, band, trim, vlock):
     stop = KICK_START + HOLD_PROBE
     jobs = [(f"noise_hold{index}", lock_body(corner, band, trim, vlock - drop), ["v(clk_p)", "v(vhold)"], stop)
             for index, drop in enumerate(HOLD_DROPS)]
-    points = []
-    for drop, data in zip(HOLD_DROPS, corner.run_all(jobs)):
+    def reading(start, data):
         rise, fall = (measure.crossings(data["time"], data["v(clk_p)"], corner.vdd / 2, edge)
                       for edge in ("rise", "fall"))
-        points.append((vlock - drop, measure.average(data["time"], data["v(vhold)"], KICK_START, stop),
-                       measure.window_period(rise, fall, KICK_START, stop)))
+        return (start, measure.average(data["time"], data["v(vhold)"], KICK_START, stop),
+                measure.window_period(rise, fall, KICK_START, stop))
+    points = [reading(vlock - drop, data) for drop, data in zip(HOLD_DROPS, corner.run_all(jobs))]
+
+    # A held node that rises much less than usual during power-up (a larger hold capacitor does) puts the
+    # lock voltage beyond the two probes, so a third probe starts on their line and the nearer one is kept.
+    share, start, _ = lock_line(points, vlock)
+    if not -1 <= share <= 2:
+        third = reading(start, corner.run("noise_hold2", lock_body(corner, band, trim, start),
+                                          ["v(clk_p)", "v(vhold)"], stop))
+        nearer = min(points, key=lambda point: abs(point[1] - vlock))
+        points = [third, nearer]
     return lock_start(points, vlock)
 
 

@@ -165,6 +165,17 @@ def test_lock_start_interpolates_the_start_and_the_period():
         noise.lock_start(points, 0.6)
 
 
+def test_lock_line_extrapolates_beyond_the_probes():
+    points = [(0.36, 0.388, 201e-12), (0.376, 0.404, 199e-12)]
+    share, start, period = noise.lock_line(points, 0.356)
+    assert share == pytest.approx(-2.0)
+    assert start == pytest.approx(0.328)
+    assert period == pytest.approx(205e-12)
+    assert noise.lock_line(points[::-1], 0.356)[1:] == pytest.approx((start, period))
+    with pytest.raises(MeasureError):
+        noise.lock_line([(0.36, 0.39, 2e-10), (0.376, 0.39, 2e-10)], 0.4)
+
+
 def modulated_edges(deviation, tone_hz=10e6, origin=2e-9, stop=62e-9, carrier=5e9, drift=2e15):
     """Rising edges of a clock whose frequency is carrier + drift t + Re(deviation exp(j w (t - origin))) after
     origin."""
