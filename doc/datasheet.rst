@@ -745,11 +745,12 @@ corner, two ngspice runs at a time (``SIGWREN_WORKERS``):
      - a 9.6 ns open-loop run that measures the held node's power-up kick, a pre-run for the divider's edges,
        then the hold and step runs of ten reference cycles side by side, logic through d_cosim
 
-The whole CI run of revision a17519d was made on a clean clone with an empty HOME under ``taskset -c 0,1``, so
-that the sign-off had two cores (``.ci/run`` with CI set, a read-only copy of shared/ beside the clone). Its
-benches printed these ``cpu_s``:
+The two-core timing comes from the CI run of revision 0ceb9f3, made on a clean clone with an empty HOME under
+``taskset -c 0,1`` so that the sign-off had two cores (``.ci/run`` with CI set, a read-only copy of shared/
+beside the clone). Its code differs from the final revision only in the loop bench's check of the step run and
+in the noise view's hold probe, neither of which changes a run's length. Its benches printed these ``cpu_s``:
 
-.. list-table:: CPU of each bench in the two-core CI run of revision a17519d (s)
+.. list-table:: CPU of each bench in the two-core CI run of revision 0ceb9f3 (s)
    :header-rows: 1
    :widths: 30 14 14 14 28
 
@@ -759,18 +760,23 @@ benches printed these ``cpu_s``:
      - ff
      - Runs at
    * - loop
-     - 1518
-     - 1492
-     - 1422
+     - 1501
+     - 1531
+     - 1446
      - every corner
    * - blocks
-     - 361
-     - 452
-     - 349
+     - 424
+     - 536
+     - 414
      - every corner, the noise view at ss alone
+   * - reach
+     -
+     - 177
+     - 207
+     - ss and ff, where its rows bind
    * - duty
      -
-     - 199
+     - 204
      -
      - ss, where its rows bind
    * - settle
@@ -779,18 +785,21 @@ benches printed these ``cpu_s``:
      - 12
      - every corner
    * - flow
-     - 338
+     - 332
      -
      -
      - no analog corner
    * - drift
-     - 14
+     - 12
      -
      -
      - no analog corner
 
 The logic bench prints no ``cpu_s``; its cocotb run and reset test take well under a minute. Each planted
 fault reruns its own row once: the blocks bench at three corners for ``sampler_hold_capacitor_slip``, the
-settle bench at three corners, the duty bench at ss, the logic bench and the flow. The sign-off's spec group took 3281 s and its faults
-check 1013 s, and the whole CI run 4313 s of wall time on the two cores, inside the 90 minutes that a two-core
-machine allows. It ended SIGNOFF PASS with 346 unit tests passed, every row met and the five faults caught.
+settle bench at three corners, the duty bench at ss, the logic bench and the flow. The sign-off's spec group
+took 3432 s and its faults check 940 s, and the whole CI run 4393 s of wall time on the two cores, inside the 90
+minutes that a two-core machine allows. That run ended SIGNOFF FAIL: the loop bench's step run at tt read a
+0.10% overshoot of the lock phase as a wrong correction (``doc/notes/loop-step-overshoot.rst``), and the noise
+view stopped on the faulted hold capacitor at ss, so that fault's row gave no value there. Both were mended in
+the bench code, and the final run is named in the results.
