@@ -227,9 +227,9 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 5.10
      - loop, hold run, schematic
    * - CPU time of the blocks, loop and reach benches (s)
-     - 395, 1428
-     - 510, 1431, 168
-     - 406, 1437, 200
+     - 415, 1402
+     - 504, 1380, 152
+     - 420, 1404, 202
      - ``cpu_s`` of each bench (reach runs at ss and ff only)
 
 The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
@@ -245,7 +245,7 @@ last eight cycles of the loop bench's hold run. The calibration logic draws noth
 in Icarus through ``d_cosim``, so its power comes from the flow bench: OpenSTA's power report on the routed
 block with the typical libraries and its extracted parasitics, the reference clock at 3.2 ns, and every net but
 the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the CI run of
-revision 683f1f1.
+revision 488f1d2.
 
 .. list-table:: Power at the typical corner
    :header-rows: 1
@@ -354,7 +354,7 @@ over the root of its fin count, for 30 fixed seeds (1 to 30). The band, trim and
 the model's calibration chooses on the corner's committed blocks record (``tests/cases``), and the bench fails
 when its nominal ring runs more than 3% from 5 GHz, which would show a stale record.
 
-.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 683f1f1, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits at revision 0ceb9f3, since the sign-off runs the bench only where its rows bind)
+.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 488f1d2, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits at revision 0ceb9f3, since the sign-off runs the bench only where its rows bind)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -519,7 +519,7 @@ Planted faults
 Five slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
 sign-off to a copy of the project. Each turns a passing row into a failing one.
 
-.. list-table:: Planted faults (the faults check of the two-core CI run of revision a17519d, schematic, model on schematic measurements, and routed layout with extracted parasitics)
+.. list-table:: Planted faults (the faults check of the CI run of revision 488f1d2, schematic, model on schematic measurements, and routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 22 30 18 30
 
@@ -530,20 +530,20 @@ sign-off to a copy of the project. Each turns a passing row into a failing one.
    * - ``sampler_switch_length_slip``
      - the sampler's track switch drawn 200 nm long for 20 nm, in both devices
      - ``sample_settle``, settle bench
-     - 0.33 to 0.37 against at least 0.7 (0.80 to 0.83 without it). The model's peaking rises to 2.87 dB at
-       ss, past its 2 dB limit (``doc/notes/faults-model-row.rst``).
+     - 0.33 to 0.37 against at least 0.7 (0.80 to 0.83 without it). In an earlier run the model's peaking
+       rose to 2.87 dB at ss, past its 2 dB limit (``doc/notes/faults-model-row.rst``).
    * - ``sampler_hold_capacitor_slip``
      - the sampler's hold capacitor C2 written as 1 pF for 100 fF, copied from C1's line
      - ``peaking``, blocks bench at every corner
-     - 5.00, 6.05 and 4.77 dB at tt, ss and ff against at most 2 dB (0.16, 0.58 and 0.02 dB without it)
+     - 5.05, 6.46 and 4.74 dB at tt, ss and ff against at most 2 dB (0.17, 0.72 and 0.02 dB without it)
    * - ``buffer_input_ratio_slip``
      - the buffer's input inverter with its fin counts swapped, 9:6 for 6:9
      - ``duty_low``, duty bench at ss
-     - 44.41% against at least 47% (55.16% against at most 53% on the high side)
+     - 43.83% against at least 47% (55.56% against at most 53% on the high side)
    * - ``logic_drift_run_short``
      - the logic's drift run one cycle short, 31 for 32
      - ``logic_bench``, logic bench
-     - 9 failing cases against none
+     - 8 failing cases against none
    * - ``layout_window_units``
      - the slow sampler window written in ns (0.46) in a constraint whose times are in ps
      - ``slack_slow``, flow bench

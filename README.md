@@ -37,7 +37,7 @@ corner.
 ## Results
 
 Every figure below comes from the whole sign-off run (`make check`) of `.ci/run` on a clean clone of revision
-683f1f1, with an empty HOME, under `taskset -c 2-7` so that the sign-off had six cores. Transistor figures are
+488f1d2, with an empty HOME, on all eight cores of the build machine. Transistor figures are
 from the schematic (no block is drawn), with every device's junction areas and BSIM-CMG's default junction
 coefficients. Model figures are from the model on that corner's schematic measurements. For the model rows the
 worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no analog corner (logic, flow, drift)
@@ -77,7 +77,9 @@ sensitivities and device noise, with flicker from BSIM-CMG's default noise param
 gives it by source). The doubled wire loads (`doc/wireload.rst`, revision 6d2bb0f) and the four crossings of the
 specification's ranges (`doc/crossings.rst`) were last run on circuits without junction areas, and both are to
 be run again. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
-flow's constraint, each fail their row in the sign-off. WALLTIME
+flow's constraint, each fail their row in the sign-off. The CI run of revision 488f1d2 took 1982 s of wall time on
+eight cores and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`. The two-core run of
+revision 0ceb9f3, whose benches run as long, took 4393 s (`doc/datasheet.rst`, Run cost).
 
 ![Loop at tt: settling run and the two transistor runs](doc/plots/lock_tt.png)
 
