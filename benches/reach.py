@@ -105,7 +105,7 @@ def end_figures(corner, name, band, preset, worst):
     stop = stop_time(SLOWEST_SHARE * nominal["hz"])
     jobs = [job(corner, f"{name}_seed{seed}", band, preset, plates, stop, seed) for seed in SEEDS]
     samples = {seed: reading(corner, data)["hz"] for seed, data in zip(SEEDS, corner.run_all(jobs))}
-    low_seed, low, high_seed, high = measure.extremes(samples)
+    _, low, _, high = measure.extremes(samples)
     worst_seed, worst_hz = worst_sample(samples, worst)
     spread = np.array(list(samples.values())) / nominal["hz"] - 1
     return {f"{name}_ghz": worst_hz / 1e9, f"{name}_seed": worst_seed, **figures,

@@ -31,34 +31,34 @@ The gates of the starving devices load vn with about 0.33 pF and vp with about 0
 Results
 -------
 
-The figures below are from benches/ring.sp run by benches/deck.py (schematic, with junction areas and BSIM-CMG's default junction coefficients), in runs ``/tmp/sigwren-ring/deck1_tt``, ``deck1_ss`` and ``deck1_ff``. The ring is biased through the bias block and the V-to-I at trim 16, with the held node on a ladder tap through the sampler's presets. The lowest figure is band 0 at vlo and the highest is band 31 at vhi. Steps are read at vref, and the overlap is the smallest of band n at vhi less band n+1 at vlo. Power is the ring supply alone at the band nearest 5 GHz.
+The figures below are from benches/ring.sp run by benches/deck.py at revision 0ceb9f3 (schematic, with junction areas and BSIM-CMG's default junction coefficients). The ring is biased through the bias block and the V-to-I at trim 16, with the held node on a ladder tap through the sampler's presets. The lowest figure is band 0 at vlo and the highest is band 31 at vhi. Steps are read at vref, and the overlap is the smallest of band n at vhi less band n+1 at vlo. Power is the ring supply alone at the band nearest 5 GHz.
 
 ===========================  ========  ========  ========
 Figure                       tt        ss        ff
 ===========================  ========  ========  ========
-ring_low_ghz                 2.526     1.624     4.113
-ring_high_ghz                8.623     5.778     12.858
-band 0 at vref (GHz)         2.679     1.695     4.437
-band 31 at vref (GHz)        8.050     5.501     11.769
-step_max_pct                 5.19      5.49      4.25
-band_overlap_mhz             264       104       591
+ring_low_ghz                 2.446     1.592     3.923
+ring_high_ghz                8.853     5.860     13.382
+band 0 at vref (GHz)         2.671     1.692     4.417
+band 31 at vref (GHz)        8.230     5.573     12.189
+step_max_pct                 5.60      5.61      5.25
+band_overlap_mhz             364       146       817
 band nearest 5 GHz           20        29        5
-frequency there (GHz)        4.918     4.952     4.986
-slope at vref (GHz/V)        2.41      2.01      2.98
-power_mw                     2.03      1.22      3.46
-duty cycle at out (%)        49.5      51.1      49.1
+frequency there (GHz)        4.916     5.003     4.967
+slope at vref (GHz/V)        3.23      2.42      3.96
+power_mw                     2.03      1.23      3.45
+duty cycle at out (%)        49.3      50.0      48.8
 ===========================  ========  ========  ========
 
 The frequency rises monotonically with the band code at every corner, and the steps grow toward the fast end.
 
-The ends of the table under threshold mismatch (25 mV for one fin, scaled as one over the root of the fin count, on the bias, the V-to-I and the ring) are read by the reach bench over 16 seeds at trim 16 (schematic).
+The ends of the table under threshold mismatch (25 mV for one fin, scaled as one over the root of the fin count, on the bias, the V-to-I and the ring) are read by the reach bench over 16 seeds at trim 16 (schematic, reach bench of the CI run of revision 488f1d2).
 
-=====================  ============  =========  ==========  ==============================
-End                    Worst (GHz)   Nominal    One sigma   Run
-=====================  ============  =========  ==========  ==============================
-band 0 at vlo, ff      4.507         4.031      5.99%       ``/tmp/sigwren-ring/reach3``
-band 31 at vhi, ss     5.680         5.779      0.93%       ``/tmp/sigwren-ring/reach4``
-=====================  ============  =========  ==========  ==============================
+=====================  ============  =========  ==========
+End                    Worst (GHz)   Nominal    One sigma
+=====================  ============  =========  ==========
+band 0 at vlo, ff      4.300         3.922     6.79%
+band 31 at vhi, ss     5.778         5.868     0.68%
+=====================  ============  =========  ==========
 
 Start-up
 --------
