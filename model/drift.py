@@ -179,12 +179,14 @@ class DriftPlant(Plant):
         self.detector.move(x, self.params)
 
 
-def run_case(start, end, steps, ratio=16, drift_cycles=DRIFT_CYCLES):
-    """Calibrate at the start record's extreme, then drift to the end record's while locked.
+def run_case(start, end, steps, ratio=16, drift_cycles=DRIFT_CYCLES, trips=(0.0, 0.0)):
+    """Calibrate at the start record's extreme, then drift to the end record's while locked. trips holds
+    the upper and lower comparators' trip points less their taps, in volts.
 
     Returns the case's figures and a trace of every cycle from reset."""
     drift = Drift(start, end)
     plant = DriftPlant(drift)
+    plant.trip_upper, plant.trip_lower = trips
     logic = Logic()
     logic.write(CTRL, RATIO_FIELD[ratio] | (STEP_ENABLE if steps else 0))
     pins = {"phase": plant.johnson, "early": 0, "above": 0, "below": 0}

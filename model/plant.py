@@ -26,6 +26,7 @@ class Plant:
 
     Test hooks: frequency_scale multiplies every band's frequency, forced_early and forced_phase
     replace the pins that the logic reads, and next_edge_at places the next divided edge.
+    trip_upper and trip_lower move the window comparators' trip points from their taps, as mismatch does.
     """
 
     def __init__(self, params, phase_code=0, vhold=None, vrc=None, vmid=None):
@@ -48,6 +49,8 @@ class Plant:
         self.forced_early = None
         self.forced_phase = None
         self.next_edge_at = None
+        self.trip_upper = 0.0
+        self.trip_lower = 0.0
 
     def ring_frequency(self, outputs):
         if not outputs["bias_en"]:
@@ -98,8 +101,8 @@ class Plant:
         running = not outputs["div_rst"]
 
         # reference edge, where the window comparators decide
-        above = int(self.vhold > self.params.window_high)
-        below = int(self.vhold < self.params.window_low)
+        above = int(self.vhold > self.params.window_high + self.trip_upper)
+        below = int(self.vhold < self.params.window_low + self.trip_lower)
         self.early = int(self.dn)
         if self.dn:
             self.dn = False

@@ -224,3 +224,44 @@ def test_the_committed_records_load_at_their_extremes(temp, vdd):
     path = ROOT / "tests/cases" / f"{drift.record_name(temp, vdd)}.json"
     record = drift.read_record(path, temp, vdd)
     assert "make drift-tables" in record["generator"]
+
+
+# trip points from the window-offset study
+
+def study(corners):
+    return {"generator": "tests/test_drift.py", "corners": {
+        corner: {"seeds": [{"seed": seed, "upper_v": upper, "lower_v": lower} for seed, upper, lower in rows]}
+        for corner, rows in corners.items()}}
+
+
+def test_the_worst_seeds_are_the_ends_of_each_spread_in_either_order(tmp_path):
+    rows = [(1, -0.010, 0.004), (2, 0.012, -0.002), (3, 0.001, 0.009), (4, 0.003, -0.011)]
+    for order in (rows, rows[::-1]):
+        path = write(tmp_path, "window_offset", study({"tt": order}))
+        chosen = drift_bench.worst_trips(path)
+        assert chosen == {"_tt_seed1": (-0.010, 0.004), "_tt_seed2": (0.012, -0.002),
+                          "_tt_seed4": (0.003, -0.011), "_tt_seed3": (0.001, 0.009)}
+
+
+def test_a_missing_or_garbled_study_fails(tmp_path):
+    with pytest.raises(drift.DriftError, match="cannot read"):
+        drift_bench.worst_trips(tmp_path / "window_offset.json")
+    for garbled in ("{", study({"tt": [(1, -0.01, 0.0)]}), {"corners": {"tt": {"seeds": [{"seed": 1}]}}},
+                    study({"tt": [(1, -10.0, 0.0), (2, 12.0, 1.0)]})):
+        path = write(tmp_path, "window_offset", garbled)
+        with pytest.raises(drift.DriftError):
+            drift_bench.worst_trips(path)
+
+
+def test_a_trip_offset_moves_the_comparator_decision():
+    plant = drift.DriftPlant(drift.Drift(straight_record(), straight_record(temp=125)))
+    outputs = {"loop_en": 0, "div_rst": 1, "cal": 1, "ratio0": 0, "ratio1": 0, "bias_en": 0, "band": 16,
+               "trim": 16, "sel_lo": 0, "sel_mid": 0, "sel_hi": 0}
+    plant.vhold = plant.params.window_high - 0.005
+    assert plant.cycle(outputs)["above"] == 0
+    plant.trip_upper = -0.010
+    assert plant.cycle(outputs)["above"] == 1
+    plant.vhold = plant.params.window_low + 0.005
+    assert plant.cycle(outputs)["below"] == 0
+    plant.trip_lower = 0.010
+    assert plant.cycle(outputs)["below"] == 1
