@@ -36,8 +36,10 @@ def worst_trips(path):
         study = json.loads(Path(path).read_text())
         chosen = {}
         for corner, result in sorted(study["corners"].items()):
-            seeds = {int(entry["seed"]): (float(entry["upper_v"]), float(entry["lower_v"]))
-                     for entry in result["seeds"]}
+            numbers, upper, lower = result["seeds"], result["upper_offset_v"], result["lower_offset_v"]
+            if not len(numbers) == len(upper) == len(lower):
+                raise ValueError(f"{corner} lists {len(numbers)} seeds, {len(upper)} upper and {len(lower)} lower")
+            seeds = {int(number): (float(first), float(second)) for number, first, second in zip(numbers, upper, lower)}
             if len(seeds) < 2:
                 raise ValueError(f"{corner} holds {len(seeds)} seeds")
             for side in (0, 1):

@@ -230,7 +230,8 @@ def test_the_committed_records_load_at_their_extremes(temp, vdd):
 
 def study(corners):
     return {"generator": "tests/test_drift.py", "corners": {
-        corner: {"seeds": [{"seed": seed, "upper_v": upper, "lower_v": lower} for seed, upper, lower in rows]}
+        corner: {"seeds": [row[0] for row in rows], "upper_offset_v": [row[1] for row in rows],
+                 "lower_offset_v": [row[2] for row in rows]}
         for corner, rows in corners.items()}}
 
 
@@ -246,7 +247,8 @@ def test_the_worst_seeds_are_the_ends_of_each_spread_in_either_order(tmp_path):
 def test_a_missing_or_garbled_study_fails(tmp_path):
     with pytest.raises(drift.DriftError, match="cannot read"):
         drift_bench.worst_trips(tmp_path / "window_offset.json")
-    for garbled in ("{", study({"tt": [(1, -0.01, 0.0)]}), {"corners": {"tt": {"seeds": [{"seed": 1}]}}},
+    for garbled in ("{", study({"tt": [(1, -0.01, 0.0)]}), {"corners": {"tt": {"seeds": [1, 2], "upper_offset_v": [0.0, 0.01]}}},
+                    {"corners": {"tt": {"seeds": [1, 2], "upper_offset_v": [0.0], "lower_offset_v": [0.0]}}},
                     study({"tt": [(1, -10.0, 0.0), (2, 12.0, 1.0)]})):
         path = write(tmp_path, "window_offset", garbled)
         with pytest.raises(drift.DriftError):
