@@ -19,7 +19,9 @@ CASES = [f"lock_{ratio}_{corner}" for corner in CORNERS for ratio in (15, 16, 17
     "unreachable_band", "slipping_fast", "too_fast_early", "ratio_write", "frequency_jump",
     "johnson_off_cycle", "trim_low_code", "neighbour_midway", "drift_step_up_tt", "drift_step_down_ss",
     "drift_pending", "drift_band_31", "drift_band_0", "drift_excursion", "drift_override",
-    "drift_steps_saturate"]
+    "drift_steps_saturate", "drift_carry_error", "drift_reversal", "trim_count_phase", "trim_worst_loop",
+    "fine_window_ends", "short_ring_slow_05", "short_ring_slow_15", "short_ring_fast_05", "short_ring_fast_15",
+    "override_timing"]
 
 
 class BenchError(Exception):

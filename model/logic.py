@@ -12,17 +12,18 @@ CTRL, BAND, TRIM_REGISTER, STATUS = range(4)
 BIAS_CYCLES = 24
 PRESET_CYCLES = 16
 SETTLE_CYCLES = 4
-SEARCH_WINDOW = 24
+SEARCH_WINDOW = 16
 SEARCH_STEP = SETTLE_CYCLES + SEARCH_WINDOW
 SEARCH_STEPS = 6
-TRIM_WINDOW = 96
+TRIM_WINDOW = 144
 TRIM_SIDE_START = SETTLE_CYCLES + TRIM_WINDOW
 TRIM_COMPUTE = 2 * TRIM_SIDE_START
-TRIM_CYCLES = TRIM_COMPUTE + 4
+TRIM_CYCLES = TRIM_COMPUTE + 6
 CLOSE_CYCLES = 32
 LOCK_RUN = 64
 LOSS_SPAN = 64
 DRIFT_RUN = 32
+INSIDE_RUN = 64
 LOWEST_BAND = 0
 HIGHEST_BAND = 31
 STEP_COUNT_LIMIT = 255
@@ -30,11 +31,11 @@ STEP_COUNT_LIMIT = 255
 # ratio field as the divider pins read it, 3 divides by 16 like 1
 RATIO_N = {0: 15, 1: 16, 2: 17, 3: 16}
 
-# target count difference over the trim window in sixteenths of a count (27 N / 16 counts)
-D_TARGET_SIXTEENTHS = {15: 405, 16: 432, 17: 459}
+# target count difference over the trim window in 32nds of a count (81 N / 32 counts)
+D_TARGET_32NDS = {15: 1215, 16: 1296, 17: 1377}
 
-# largest accepted band error in counts of the 24-cycle window, floor(0.065 * 6 N)
-FINE_WINDOW = {15: 5, 16: 6, 17: 6}
+# largest accepted band error in counts of the trim window at vref, floor(0.92 * 81 N / 32)
+FINE_WINDOW = {15: 34, 16: 37, 17: 39}
 
 
 def johnson_index(code):
@@ -42,7 +43,14 @@ def johnson_index(code):
 
 
 def search_target(ratio):
-    return 6 * RATIO_N[ratio]
+    return 4 * RATIO_N[ratio]
+
+
+def trim_numerator(d_target, difference, side_high):
+    """128 times the new-to-old scale ratio times the difference: 3/2 of the correction on the upper side, 3/4 on the lower."""
+    if side_high:
+        return 6 * d_target - 64 * difference
+    return 3 * d_target + 32 * difference
 
 
 def divide_bits(remainder, quotient, divisor, first_bit, last_bit):
@@ -66,6 +74,7 @@ class Registers:
         self.count_final = 0
         self.band_final = 0
         self.side_high = 0
+        self.numerator = 0
         self.remainder = 0
         self.divisor = 0
         self.quotient = 0
@@ -75,6 +84,8 @@ class Registers:
         self.ratio = 1
         self.band_override_enable = 0
         self.trim_override_enable = 0
+        self.band_override_active = 0
+        self.trim_override_active = 0
         self.band_override = 16
         self.trim_override = 16
         self.band = 16
@@ -90,6 +101,8 @@ class Registers:
         self.step_enable = 0
         self.step_pending = 0
         self.steps = 0
+        self.last_up = 0
+        self.inside_run = INSIDE_RUN
         self.decode(RESET, 0, 0)
 
     def decode(self, state, timer, side_high):
@@ -195,6 +208,8 @@ class Logic:
             n.step = 0
             if r.timer == PRESET_CYCLES - 1:
                 timer = 0
+                n.band_override_active = r.band_override_enable
+                n.trim_override_active = r.trim_override_enable
                 if r.trim_override_enable:
                     n.trim = r.trim_override
                 if r.band_override_enable:
@@ -221,20 +236,9 @@ class Logic:
                     n.band_final = r.band
                     n.band = min(r.band + 1, 31) if slow else r.band - 1
                 else:
-                    error_final = abs(r.count_final - target)
-                    error_neighbour = abs(total - target)
-                    if error_neighbour < error_final:
-                        error = error_neighbour
-                    else:
-                        error = error_final
+                    if abs(total - target) >= abs(r.count_final - target):
                         n.band = r.band_final
-                    if error > FINE_WINDOW[number]:
-                        n.cal_fail = 1
-                    if r.trim_override_enable:
-                        n.trim = r.trim_override
-                        state = CLOSE
-                    else:
-                        state = TRIM
+                    state = TRIM
 
         elif r.state == TRIM:
             if SETTLE_CYCLES <= r.timer < TRIM_SIDE_START or \
@@ -243,19 +247,29 @@ class Logic:
             if r.timer == TRIM_SIDE_START - 1:
                 n.count_mid = total
                 n.count = 0
-                n.side_high = int(total < 4 * target)
+                n.side_high = int(total < 9 * target)
+                if not r.band_override_active and abs(total - 9 * target) > FINE_WINDOW[number]:
+                    n.cal_fail = 1
+                if r.trim_override_active:
+                    n.trim = r.trim_override
+                    state, timer = CLOSE, 0
             elif r.timer == TRIM_COMPUTE:
                 difference = r.count - r.count_mid if r.side_high else r.count_mid - r.count
-                n.remainder = r.trim * D_TARGET_SIXTEENTHS[number]
-                n.divisor = 8 * difference if difference > 0 else 0
+                numerator = trim_numerator(D_TARGET_32NDS[number], difference, r.side_high)
+                n.numerator = numerator if difference > 0 and numerator > 0 else 0
+                n.divisor = 64 * difference if difference > 0 else 0
                 n.overflow = int(difference <= 0)
                 n.quotient = 0
             elif r.timer == TRIM_COMPUTE + 1:
+                n.remainder = r.trim * r.numerator
+            elif r.timer == TRIM_COMPUTE + 2:
                 if r.remainder >= r.divisor << 6:
                     n.overflow = 1
-                n.remainder, n.quotient = divide_bits(r.remainder, r.quotient, r.divisor, 5, 3)
-            elif r.timer == TRIM_COMPUTE + 2:
-                n.remainder, n.quotient = divide_bits(r.remainder, r.quotient, r.divisor, 2, 0)
+                n.remainder, n.quotient = divide_bits(r.remainder, r.quotient, r.divisor, 5, 4)
+            elif r.timer == TRIM_COMPUTE + 3:
+                n.remainder, n.quotient = divide_bits(r.remainder, r.quotient, r.divisor, 3, 2)
+            elif r.timer == TRIM_COMPUTE + 4:
+                n.remainder, n.quotient = divide_bits(r.remainder, r.quotient, r.divisor, 1, 0)
             elif r.timer == TRIM_CYCLES - 1:
                 rounded = (r.quotient + 1) >> 1
                 if r.overflow or rounded > 31:
@@ -277,7 +291,7 @@ class Logic:
             timer = 0
             good = advance == 1 and not early
             n.run = (r.run + 1) & 63 if good else 0
-            if good and r.run == LOCK_RUN - 1:
+            if good and r.run == LOCK_RUN - 1 and not r.cal_fail:
                 state = LOCKED
                 n.quiet = LOSS_SPAN - 1
 
@@ -306,6 +320,7 @@ class Logic:
         if state == PRESET and timer == 0:
             n.cal_fail = 0
             n.steps = 0
+            n.inside_run = INSIDE_RUN
 
         # drift tracking
         high = r.above_sync2 and not r.below_sync2
@@ -315,15 +330,20 @@ class Logic:
         n.below_run = min(r.below_run + 1, DRIFT_RUN - 1) if tracking and low else 0
         step_up = tracking and high and r.above_run == DRIFT_RUN - 1
         step_down = tracking and low and r.below_run == DRIFT_RUN - 1
-        movable = r.step_enable and not r.band_override_enable
-        raise_band = step_up and movable and r.band != HIGHEST_BAND
-        lower_band = step_down and movable and r.band != LOWEST_BAND
+        movable = r.step_enable and not r.band_override_active
+        settled = r.inside_run == INSIDE_RUN
+        raise_band = step_up and movable and r.band != HIGHEST_BAND and (settled or r.last_up)
+        lower_band = step_down and movable and r.band != LOWEST_BAND and (settled or not r.last_up)
         n.step_pending = int((step_up or step_down) and not (raise_band or lower_band))
+        if r.inside_run != INSIDE_RUN and not (state == PRESET and timer == 0):
+            n.inside_run = r.inside_run + 1 if not (r.above_sync2 or r.below_sync2) else 0
         if raise_band or lower_band:
             n.band = r.band + 1 if raise_band else r.band - 1
             n.steps = min(r.steps + 1, STEP_COUNT_LIMIT)
             n.above_run = 0
             n.below_run = 0
+            n.last_up = int(raise_band)
+            n.inside_run = 0
 
         n.state = state
         n.timer = timer

@@ -48,18 +48,19 @@ module sigwren_logic #(
     localparam logic [1:0] ADDR_STATUS = 2'd3;
 
     localparam int SETTLE_CYCLES   = 4;
-    localparam int SEARCH_STEP     = 28;
-    localparam int TRIM_SIDE_START = 100;
-    localparam int TRIM_COMPUTE    = 200;
-    localparam int TRIM_CYCLES     = 204;
+    localparam int SEARCH_STEP     = 20;
+    localparam int TRIM_SIDE_START = 148;
+    localparam int TRIM_COMPUTE    = 296;
+    localparam int TRIM_CYCLES     = 302;
     localparam int LOCK_RUN        = 64;
     localparam int LOSS_SPAN       = 64;
     localparam int DRIFT_RUN       = 32;
+    localparam int INSIDE_RUN      = 64;
 
-    // target count difference over the trim window in sixteenths of a count
-    localparam logic [8:0] D_TARGET_15 = 9'd405;
-    localparam logic [8:0] D_TARGET_16 = 9'd432;
-    localparam logic [8:0] D_TARGET_17 = 9'd459;
+    // target count difference over the trim window in 32nds of a count
+    localparam logic [10:0] D_TARGET_15 = 11'd1215;
+    localparam logic [10:0] D_TARGET_16 = 11'd1296;
+    localparam logic [10:0] D_TARGET_17 = 11'd1377;
 
     function automatic logic [3:0] johnson_index(input logic [4:0] code);
         case (code)
@@ -87,51 +88,60 @@ module sigwren_logic #(
 
     // registers
     logic [4:0]  sync1, sync2, previous;
-    logic [7:0]  timer;
+    logic [8:0]  timer;
     logic [2:0]  step;
-    logic [9:0]  count, count_mid, count_final;
+    logic [10:0] count, count_mid, count_final;
     logic [4:0]  band_final;
     logic        side_high;
-    logic [13:0] remainder;
-    logic [12:0] divisor;
+    logic [17:0] numerator;
+    logic [22:0] remainder;
+    logic [16:0] divisor;
     logic [5:0]  quotient;
     logic        overflow;
     logic [5:0]  run, quiet;
     logic        band_override_enable, trim_override_enable;
+    logic        band_override_active, trim_override_active;
     logic [4:0]  band_override, trim_override;
     logic        above_sync1, above_sync2, below_sync1, below_sync2;
     logic [4:0]  above_run, below_run;
     logic        step_enable, step_pending;
     logic [7:0]  steps;
+    logic        last_up;
+    logic [6:0]  inside_run;
 
     // next values
     logic [3:0]  state_next;
-    logic [7:0]  timer_next;
+    logic [8:0]  timer_next;
     logic [2:0]  step_next;
-    logic [9:0]  count_next, count_mid_next, count_final_next;
+    logic [10:0] count_next, count_mid_next, count_final_next;
     logic [4:0]  band_final_next;
     logic        side_high_next;
-    logic [13:0] remainder_next;
-    logic [12:0] divisor_next;
+    logic [17:0] numerator_next;
+    logic [22:0] remainder_next;
+    logic [16:0] divisor_next;
     logic [5:0]  quotient_next;
     logic        overflow_next;
     logic [5:0]  run_next, quiet_next;
     logic [1:0]  ratio_next;
     logic        band_override_enable_next, trim_override_enable_next;
+    logic        band_override_active_next, trim_override_active_next;
     logic [4:0]  band_override_next, trim_override_next;
     logic [4:0]  band_next, trim_next;
     logic        lost_next, cal_fail_next;
     logic [4:0]  above_run_next, below_run_next;
     logic        step_enable_next, step_pending_next;
     logic [7:0]  steps_next;
+    logic        last_up_next;
+    logic [6:0]  inside_run_next;
 
     // frequency count
     logic [3:0]  advance;
     logic        legal;
-    logic [9:0]  total;
-    logic [7:0]  target;
-    logic [2:0]  fine_window;
-    logic [8:0]  d_target;
+    logic [10:0] total;
+    logic [6:0]  target;
+    logic [9:0]  long_target;
+    logic [5:0]  fine_window;
+    logic [10:0] d_target;
 
     always_comb begin
         logic [3:0] index_now, index_before;
@@ -140,33 +150,35 @@ module sigwren_logic #(
         advance = (index_now >= index_before) ? index_now - index_before
                                               : index_now + 4'd10 - index_before;
         legal = johnson_legal(sync2);
-        total = count + {6'd0, advance};
+        total = count + {7'd0, advance};
 
         case (ratio)
-            2'd0:    begin target = 8'd90;  fine_window = 3'd5; d_target = D_TARGET_15; end
-            2'd2:    begin target = 8'd102; fine_window = 3'd6; d_target = D_TARGET_17; end
-            default: begin target = 8'd96;  fine_window = 3'd6; d_target = D_TARGET_16; end
+            2'd0:    begin target = 7'd60; long_target = 10'd540; fine_window = 6'd34; d_target = D_TARGET_15; end
+            2'd2:    begin target = 7'd68; long_target = 10'd612; fine_window = 6'd39; d_target = D_TARGET_17; end
+            default: begin target = 7'd64; long_target = 10'd576; fine_window = 6'd37; d_target = D_TARGET_16; end
         endcase
     end
 
     // sequencer and datapath
     always_comb begin
         logic restart, clear_lost, lose, slow, good, bad, use_neighbour;
-        logic high, low, tracking, step_up, step_down, movable, raise_band, lower_band;
+        logic high, low, tracking, step_up, step_down, movable, settled, raise_band, lower_band;
         logic [4:0] bit_mask, kept;
-        logic [9:0] error_final, error_neighbour, error;
+        logic [10:0] error_final, error_neighbour, error_mid;
         logic signed [11:0] difference;
-        logic [19:0] trial_remainder;
+        logic signed [19:0] signed_numerator;
+        logic [28:0] trial_remainder;
         logic [6:0] rounded;
 
         state_next = state;
-        timer_next = timer + 8'd1;
+        timer_next = timer + 9'd1;
         step_next = step;
         count_next = count;
         count_mid_next = count_mid;
         count_final_next = count_final;
         band_final_next = band_final;
         side_high_next = side_high;
+        numerator_next = numerator;
         remainder_next = remainder;
         divisor_next = divisor;
         quotient_next = quotient;
@@ -176,6 +188,8 @@ module sigwren_logic #(
         ratio_next = ratio;
         band_override_enable_next = band_override_enable;
         trim_override_enable_next = trim_override_enable;
+        band_override_active_next = band_override_active;
+        trim_override_active_next = trim_override_active;
         band_override_next = band_override;
         trim_override_next = trim_override;
         band_next = band;
@@ -187,6 +201,8 @@ module sigwren_logic #(
         step_enable_next = step_enable;
         step_pending_next = 1'b0;
         steps_next = steps;
+        last_up_next = last_up;
+        inside_run_next = inside_run;
 
         restart = 1'b0;
         clear_lost = 1'b0;
@@ -199,8 +215,9 @@ module sigwren_logic #(
         kept = '0;
         error_final = '0;
         error_neighbour = '0;
-        error = '0;
+        error_mid = '0;
         difference = '0;
+        signed_numerator = '0;
         trial_remainder = '0;
         rounded = '0;
 
@@ -238,6 +255,8 @@ module sigwren_logic #(
                 step_next = '0;
                 if (timer == PRESET_CYCLES - 1) begin
                     timer_next = '0;
+                    band_override_active_next = band_override_enable;
+                    trim_override_active_next = trim_override_enable;
                     if (trim_override_enable)
                         trim_next = trim_override;
                     if (band_override_enable) begin
@@ -256,7 +275,7 @@ module sigwren_logic #(
                     timer_next = '0;
                     count_next = '0;
                     step_next = step + 3'd1;
-                    slow = total < {2'd0, target};
+                    slow = total < {4'd0, target};
                     if (step < 3'd4) begin
                         bit_mask = 5'd16 >> step;
                         kept = slow ? band : band & ~bit_mask;
@@ -269,22 +288,14 @@ module sigwren_logic #(
                         else
                             band_next = band - 5'd1;
                     end else begin
-                        error_final = (count_final >= {2'd0, target}) ? count_final - {2'd0, target}
-                                                                     : {2'd0, target} - count_final;
-                        error_neighbour = (total >= {2'd0, target}) ? total - {2'd0, target}
-                                                                    : {2'd0, target} - total;
+                        error_final = (count_final >= {4'd0, target}) ? count_final - {4'd0, target}
+                                                                     : {4'd0, target} - count_final;
+                        error_neighbour = (total >= {4'd0, target}) ? total - {4'd0, target}
+                                                                    : {4'd0, target} - total;
                         use_neighbour = error_neighbour < error_final;
-                        error = use_neighbour ? error_neighbour : error_final;
                         if (!use_neighbour)
                             band_next = band_final;
-                        if (error > {7'd0, fine_window})
-                            cal_fail_next = 1'b1;
-                        if (trim_override_enable) begin
-                            trim_next = trim_override;
-                            state_next = CLOSE;
-                        end else begin
-                            state_next = TRIM;
-                        end
+                        state_next = TRIM;
                     end
                 end
             end
@@ -297,35 +308,60 @@ module sigwren_logic #(
                 if (timer == TRIM_SIDE_START - 1) begin
                     count_mid_next = total;
                     count_next = '0;
-                    side_high_next = total < {target, 2'd0};
+                    side_high_next = total < {1'b0, long_target};
+                    error_mid = (total >= {1'b0, long_target}) ? total - {1'b0, long_target}
+                                                               : {1'b0, long_target} - total;
+                    if (!band_override_active && error_mid > {5'd0, fine_window})
+                        cal_fail_next = 1'b1;
+                    if (trim_override_active) begin
+                        trim_next = trim_override;
+                        state_next = CLOSE;
+                        timer_next = '0;
+                    end
                 end else if (timer == TRIM_COMPUTE) begin
-                    difference = side_high ? $signed({2'd0, count}) - $signed({2'd0, count_mid})
-                                           : $signed({2'd0, count_mid}) - $signed({2'd0, count});
-                    remainder_next = trim * d_target;
-                    divisor_next = (difference > 0) ? {difference[9:0], 3'd0} : '0;
+                    difference = side_high ? $signed({1'b0, count}) - $signed({1'b0, count_mid})
+                                           : $signed({1'b0, count_mid}) - $signed({1'b0, count});
+                    // 3/2 of the proportional correction on the upper side and 3/4 on the lower,
+                    // because the half-window count grows slower than the scale above vref and faster below
+                    signed_numerator = side_high
+                        ? $signed({9'd0, d_target} * 20'd6) - ($signed({{8{difference[11]}}, difference}) <<< 6)
+                        : $signed({9'd0, d_target} * 20'd3) + ($signed({{8{difference[11]}}, difference}) <<< 5);
+                    numerator_next = (difference > 0 && signed_numerator > 0) ? signed_numerator[17:0] : '0;
+                    divisor_next = (difference > 0) ? {difference[10:0], 6'd0} : '0;
                     overflow_next = !(difference > 0);
                     quotient_next = '0;
                 end else if (timer == TRIM_COMPUTE + 1) begin
-                    // restoring division, three quotient bits a cycle
-                    trial_remainder = {6'd0, remainder};
-                    if (trial_remainder >= ({7'd0, divisor} << 6))
-                        overflow_next = 1'b1;
-                    for (int position = 5; position >= 3; position--) begin
-                        if (trial_remainder >= ({7'd0, divisor} << position)) begin
-                            trial_remainder = trial_remainder - ({7'd0, divisor} << position);
-                            quotient_next[position] = 1'b1;
-                        end
-                    end
-                    remainder_next = trial_remainder[13:0];
+                    remainder_next = trim * numerator;
                 end else if (timer == TRIM_COMPUTE + 2) begin
+                    // restoring division, two quotient bits a cycle
                     trial_remainder = {6'd0, remainder};
-                    for (int position = 2; position >= 0; position--) begin
-                        if (trial_remainder >= ({7'd0, divisor} << position)) begin
-                            trial_remainder = trial_remainder - ({7'd0, divisor} << position);
+                    if (trial_remainder >= ({12'd0, divisor} << 6))
+                        overflow_next = 1'b1;
+                    for (int position = 5; position >= 4; position--) begin
+                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
                             quotient_next[position] = 1'b1;
                         end
                     end
-                    remainder_next = trial_remainder[13:0];
+                    remainder_next = trial_remainder[22:0];
+                end else if (timer == TRIM_COMPUTE + 3) begin
+                    trial_remainder = {6'd0, remainder};
+                    for (int position = 3; position >= 2; position--) begin
+                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
+                            quotient_next[position] = 1'b1;
+                        end
+                    end
+                    remainder_next = trial_remainder[22:0];
+                end else if (timer == TRIM_COMPUTE + 4) begin
+                    trial_remainder = {6'd0, remainder};
+                    for (int position = 1; position >= 0; position--) begin
+                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
+                            quotient_next[position] = 1'b1;
+                        end
+                    end
+                    remainder_next = trial_remainder[22:0];
                 end else if (timer == TRIM_CYCLES - 1) begin
                     rounded = ({1'b0, quotient} + 7'd1) >> 1;
                     if (overflow || rounded > 7'd31) begin
@@ -354,7 +390,7 @@ module sigwren_logic #(
                 timer_next = '0;
                 good = (advance == 4'd1) && !early;
                 run_next = good ? run + 6'd1 : '0;
-                if (good && run == LOCK_RUN - 1) begin
+                if (good && run == LOCK_RUN - 1 && !cal_fail) begin
                     state_next = LOCKED;
                     quiet_next = LOSS_SPAN - 1;
                 end
@@ -389,6 +425,7 @@ module sigwren_logic #(
         if (state_next == PRESET && timer_next == '0) begin
             cal_fail_next = 1'b0;
             steps_next = '0;
+            inside_run_next = INSIDE_RUN;
         end
 
         // drift tracking
@@ -403,16 +440,21 @@ module sigwren_logic #(
             below_run_next = (below_run == DRIFT_RUN - 1) ? below_run : below_run + 5'd1;
         step_up = tracking && high && (above_run == DRIFT_RUN - 1);
         step_down = tracking && low && (below_run == DRIFT_RUN - 1);
-        movable = step_enable && !band_override_enable;
-        raise_band = step_up && movable && (band != 5'd31);
-        lower_band = step_down && movable && (band != 5'd0);
+        movable = step_enable && !band_override_active;
+        settled = inside_run == INSIDE_RUN;
+        raise_band = step_up && movable && (band != 5'd31) && (settled || last_up);
+        lower_band = step_down && movable && (band != 5'd0) && (settled || !last_up);
         step_pending_next = (step_up || step_down) && !(raise_band || lower_band);
+        if (!settled && !(state_next == PRESET && timer_next == '0))
+            inside_run_next = (above_sync2 || below_sync2) ? '0 : inside_run + 7'd1;
         if (raise_band || lower_band) begin
             band_next = raise_band ? band + 5'd1 : band - 5'd1;
             if (steps != 8'd255)
                 steps_next = steps + 8'd1;
             above_run_next = '0;
             below_run_next = '0;
+            last_up_next = raise_band;
+            inside_run_next = '0;
         end
     end
 
@@ -435,6 +477,8 @@ module sigwren_logic #(
             step_enable <= 1'b0;
             step_pending <= 1'b0;
             steps <= '0;
+            last_up <= 1'b0;
+            inside_run <= INSIDE_RUN;
             state <= RESET;
             timer <= '0;
             step <= '0;
@@ -443,6 +487,7 @@ module sigwren_logic #(
             count_final <= '0;
             band_final <= '0;
             side_high <= 1'b0;
+            numerator <= '0;
             remainder <= '0;
             divisor <= '0;
             quotient <= '0;
@@ -452,6 +497,8 @@ module sigwren_logic #(
             ratio <= 2'd1;
             band_override_enable <= 1'b0;
             trim_override_enable <= 1'b0;
+            band_override_active <= 1'b0;
+            trim_override_active <= 1'b0;
             band_override <= 5'd16;
             trim_override <= 5'd16;
             band <= 5'd16;
@@ -479,6 +526,8 @@ module sigwren_logic #(
             step_enable <= step_enable_next;
             step_pending <= step_pending_next;
             steps <= steps_next;
+            last_up <= last_up_next;
+            inside_run <= inside_run_next;
             state <= state_next;
             timer <= timer_next;
             step <= step_next;
@@ -487,6 +536,7 @@ module sigwren_logic #(
             count_final <= count_final_next;
             band_final <= band_final_next;
             side_high <= side_high_next;
+            numerator <= numerator_next;
             remainder <= remainder_next;
             divisor <= divisor_next;
             quotient <= quotient_next;
@@ -496,6 +546,8 @@ module sigwren_logic #(
             ratio <= ratio_next;
             band_override_enable <= band_override_enable_next;
             trim_override_enable <= trim_override_enable_next;
+            band_override_active <= band_override_active_next;
+            trim_override_active <= trim_override_active_next;
             band_override <= band_override_next;
             trim_override <= trim_override_next;
             band <= band_next;

@@ -1,11 +1,14 @@
 import copy
+import dataclasses
+import tomllib
 
 import cocotb
+import numpy as np
 
-from harness import LOCK_LIMIT_CYCLES, Harness, read_record
-from model.logic import (BAND, CTRL, D_TARGET_SIXTEENTHS, JOHNSON_INDEX, PRESET, SEARCH, STATUS,
-                         TRIM_REGISTER)
-from model.loop import calibrate
+from harness import LOCK_LIMIT_CYCLES, ROOT, Harness, read_record
+from model import linear
+from model.logic import BAND, CLOSE, CTRL, JOHNSON_INDEX, PRESET, SEARCH, STATUS, TRIM_REGISTER
+from model.loop import AVERAGE_CYCLES, SETTLE_AFTER_LOCK, calibrate, errors_per_cycle, small_signal
 from model.network import Network
 from model.oscillator import Oscillator
 from model.params import load
@@ -17,8 +20,10 @@ RESTART = 1 << 4
 STEP_ENABLE = 1 << 5
 SETTLED_CYCLES = 200
 DRIFT_RUN = 32
+INSIDE_RUN = 64
 RAMP_RATE = 5e-5
 RAMP_LIMIT_CYCLES = 3000
+CARRY_RUN_CYCLES = 2600
 
 
 def locked(outputs):
@@ -212,7 +217,7 @@ def steepened_record(record, band, trim, target):
 
 @cocotb.test()
 async def trim_low_code(dut):
-    d_target = D_TARGET_SIXTEENTHS[16] / 16
+    d_target = 27.0
 
     # band 16 clearly slow at vref, so the trim reads the upper half window
     spaced = spaced_record(read_record("tt"), 16, -0.02, 0.05)
@@ -514,8 +519,297 @@ async def drift_steps_saturate(dut):
         setattr(harness, pin, None)
         await drift.run(4)
         assert harness.outputs["band"] == expected_band, f"band {harness.outputs['band']} after {pin}"
+
+        # inside both taps long enough for the reverse step to be taken
+        harness.forced_above = harness.forced_below = 0
+        await drift.run(INSIDE_RUN)
+        harness.forced_above = harness.forced_below = None
         assert harness.outputs["steps"] == 255, f"step count {harness.outputs['steps']}, not 255"
     status = await harness.read(STATUS)
     assert status >> 8 == 255
     assert drift.held(), "lock dropped"
+    harness.check_twin()
+
+
+@cocotb.test()
+async def drift_carry_error(dut):
+    # band 20 a little slower than band 19, so the step past it lands under the lower tap
+    record = copy.deepcopy(read_record("tt"))
+    record["bands"]["hz"][20] = [0.997 * value for value in record["bands"]["hz"][19]]
+    params = load(record)
+    harness = await start(dut, record=record)
+    harness.plant.frequency_scale = 16 * params.fref / Oscillator(params).frequency(20, 16, params.vref)
+    await lock_from_reset(harness, "carry-error bank")
+    harness.write(CTRL, RATIO_FIELD[16] | STEP_ENABLE)
+    await harness.cycle()
+    drift = Drift(harness)
+    band = harness.outputs["band"]
+
+    stepped = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - RAMP_RATE,
+                              until=lambda outputs: outputs["band"] != band)
+    assert stepped, f"no band step within {RAMP_LIMIT_CYCLES} cycles of ramp"
+    first = len(drift.cycles)
+    await drift.run(CARRY_RUN_CYCLES)
+    steps = drift.steps()
+    window, outputs, vhold = drift.cycles[-1]
+    dut._log.info("bands %d to %d, %d steps in %d cycles after the first, vhold %.3f V against taps %.3f "
+                  "and %.3f V, step pending %d", band, outputs["band"], len(steps) - 1, CARRY_RUN_CYCLES,
+                  vhold, params.window_low, params.window_high, outputs["step_pending"])
+    assert all(direction == 1 for _, direction in steps), f"the band reversed: {steps}"
+    assert len(steps) <= 2, f"band steps {steps}"
+    assert outputs["step_pending"] == 1 and window["below"] == 1, "the blocked reversal is not shown"
+    assert all(item[1]["step_pending"] == 1 for item in drift.cycles[-CARRY_RUN_CYCLES // 2:]), \
+        "step pending dropped while the reversal was held"
+    assert drift.held(), "lock dropped on the carry-error bank"
+    assert first > 0
+    harness.check_twin()
+
+
+@cocotb.test()
+async def drift_reversal(dut):
+    harness, drift = await lock_for_drift(dut, read_record("tt"), label="drift reversal")
+    band = harness.outputs["band"]
+
+    # cooled until one step down, then heated until the step back up
+    cooled = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 + RAMP_RATE,
+                             until=lambda outputs: outputs["band"] != band)
+    assert cooled, "no step down while cooling"
+    heated = await drift.run(2 * RAMP_LIMIT_CYCLES, ramp=1 - RAMP_RATE,
+                             until=lambda outputs: outputs["band"] == band)
+    await drift.run(SETTLED_CYCLES)
+    steps = drift.steps()
+    dut._log.info("band steps %s, scale %.4f at the end, vhold %.3f V", steps, harness.plant.frequency_scale,
+                  harness.plant.vhold)
+    assert heated, "the step back up was not taken"
+    assert [direction for _, direction in steps] == [-1, 1], f"band steps {steps}"
+    assert harness.outputs["steps"] == 2
+    assert drift.held(), "lock dropped through the reversal"
+    harness.check_twin()
+
+
+# gain trim over the count phase
+
+COUNT_PHASE_SCALES = [0.990 + 0.0005 * k for k in range(41)]
+TRIM_AIM = 0.08
+trim_sweep = {}
+
+
+def trim_error(oscillator, params, ratio, band, trim, side_high, scale):
+    """The lock-side half-window frequency step over its aim of 27 N fref / 384, less one."""
+    side = params.vhi if side_high else params.vlo
+    spread = abs(oscillator.frequency(band, trim, side) - oscillator.frequency(band, trim, params.vref))
+    return scale * spread / (27 * ratio * params.fref / 384) - 1
+
+
+async def calibrate_to_close(harness):
+    """Steps to the close state; returns the outputs there and whether the trim read the upper side."""
+    side_high = None
+    for _ in range(LOCK_LIMIT_CYCLES):
+        outputs = await harness.cycle()
+        if outputs["sel_hi"] or outputs["sel_lo"]:
+            side_high = outputs["sel_hi"] == 1
+        if outputs["state"] == CLOSE:
+            return outputs, side_high
+    raise AssertionError(f"the sequence did not reach the close state in {LOCK_LIMIT_CYCLES} cycles")
+
+
+@cocotb.test()
+async def trim_count_phase(dut):
+    trim_sweep.clear()
+    misses = []
+    for corner in ("tt", "ss", "ff"):
+        record = read_record(corner)
+        params = load(record)
+        oscillator = Oscillator(params)
+        for ratio in (15, 16, 17):
+            runs = []
+            for scale in COUNT_PHASE_SCALES:
+                harness = await start(dut, corner, ratio, record=record)
+                harness.plant.frequency_scale = scale
+                outputs, side_high = await calibrate_to_close(harness)
+                harness.check_twin()
+                assert side_high is not None, "the trim measured no side"
+                error = trim_error(oscillator, params, ratio, outputs["band"], outputs["trim"], side_high, scale)
+                runs.append((error, scale, outputs["band"], outputs["trim"], outputs["cal_fail"]))
+            low, high = min(runs), max(runs)
+            dut._log.info("%s N = %d: trim error %+.2f %% (scale %.4f, band %d, trim %d) to %+.2f %% "
+                          "(scale %.4f, band %d, trim %d)", corner, ratio, 100 * low[0], low[1], low[2], low[3],
+                          100 * high[0], high[1], high[2], high[3])
+            trim_sweep[(corner, ratio, "low")] = low
+            trim_sweep[(corner, ratio, "high")] = high
+            if any(run[4] for run in runs):
+                misses.append(f"{corner} N = {ratio}: cal_fail set")
+            if max(abs(low[0]), abs(high[0])) > TRIM_AIM:
+                misses.append(f"{corner} N = {ratio}: {100 * low[0]:+.2f} % to {100 * high[0]:+.2f} %")
+    assert not misses, "gain trim beyond 8 % over the count phase: " + "; ".join(misses)
+
+
+def limit(rows, name, bound):
+    for row in rows:
+        if row.get("name") == name:
+            return row[bound]
+    raise AssertionError(f"the specification has no row {name} with {bound}")
+
+
+@cocotb.test()
+async def trim_worst_loop(dut):
+    rows = tomllib.loads((ROOT / "signoff" / "sigwren.limits.toml").read_text())["spec"]
+    lowest = limit(rows, "bandwidth_low", "min")
+    highest = limit(rows, "bandwidth_high", "max")
+    peaking_limit = limit(rows, "peaking", "max")
+    assert len(trim_sweep) == 18, "the count-phase sweep of trim_count_phase did not complete"
+
+    misses = []
+    for (corner, ratio, _), (error, scale, band, trim, _) in sorted(trim_sweep.items()):
+        record = read_record(corner)
+        harness = await start(dut, corner, ratio, record=record)
+        harness.plant.frequency_scale = scale
+        lock_cycle = await lock_from_reset(harness, f"{corner} N = {ratio} at scale {scale:.4f}")
+        vhold = []
+        for _ in range(SETTLE_AFTER_LOCK):
+            await harness.cycle()
+            vhold.append(harness.plant.vhold)
+        outputs, params, plant = harness.outputs, harness.params, harness.plant
+        assert outputs["lock"] == 1 and (outputs["band"], outputs["trim"]) == (band, trim), \
+            "the rerun did not repeat the sweep's codes"
+        errors = errors_per_cycle(plant.edges, params.period, lock_cycle + SETTLE_AFTER_LOCK - AVERAGE_CYCLES,
+                                  AVERAGE_CYCLES)
+        assert None not in errors, "a cycle without one divided edge after lock"
+        vlock = float(np.mean(vhold[-AVERAGE_CYCLES:]))
+        phase = float(np.mean(errors)) / params.period
+        loop = small_signal(params, plant, ratio, band, trim, vlock, phase)
+        loop = dataclasses.replace(loop, kvco=scale * loop.kvco)
+        bandwidth, peaking = linear.figures(loop)
+        dut._log.info("%s N = %d: trim error %+.2f %% (band %d, trim %d, scale %.4f), lock at %.3f V, "
+                      "bandwidth %.2f MHz, peaking %.2f dB", corner, ratio, 100 * error, band, trim, scale, vlock,
+                      bandwidth / 1e6, peaking)
+        if not lowest <= bandwidth / 1e6 <= highest or peaking > peaking_limit:
+            misses.append(f"{corner} N = {ratio}: {bandwidth / 1e6:.2f} MHz, {peaking:.2f} dB")
+        harness.check_twin()
+    assert not misses, "loop rows missed at the worst trim: " + "; ".join(misses)
+
+
+# band error judged on the long count
+
+COUNT_PHASES = [0.5 * k for k in range(8)]
+
+
+async def run_at_phase(dut, record, phase, scale=1.0, cycles=3 * LOCK_LIMIT_CYCLES):
+    """Reset with the divider released phase ring cycles along; returns the harness and the first lock cycle."""
+    harness = await start(dut, record=record)
+    harness.divider_phase = phase
+    harness.plant.frequency_scale = scale
+    lock_cycle = None
+    for _ in range(cycles):
+        outputs = await harness.cycle()
+        if locked(outputs) and lock_cycle is None:
+            lock_cycle = harness.cycle_count
+    return harness, lock_cycle
+
+
+@cocotb.test()
+async def fine_window_ends(dut):
+    record = read_record("tt")
+    band_step = 1.04
+    variants = []
+    for error in (0.0687, 0.0700):
+        variants.append((0, spaced_record(record, 0, error, (1 + error) * band_step - 1)))
+        variants.append((31, spaced_record(record, 30, (1 - error) / band_step - 1, -error)))
+    past = []
+    for end_band, spaced in variants:
+        params = load(spaced)
+        for phase in COUNT_PHASES:
+            harness, lock_cycle = await run_at_phase(dut, spaced, phase)
+            outputs = harness.outputs
+            assert outputs["band"] == end_band, f"calibration kept band {outputs['band']}, not {end_band}"
+            outside = not params.vlo <= harness.plant.vhold <= params.vhi
+            dut._log.info("band %d, count phase %.1f: cal_fail %d, lock %s, vhold %.3f V (vlo %.3f, vhi %.3f)",
+                          end_band, phase, outputs["cal_fail"], lock_cycle, harness.plant.vhold, params.vlo,
+                          params.vhi)
+            if outside and outputs["cal_fail"] == 0:
+                past.append(f"band {end_band} at phase {phase}: {harness.plant.vhold:.3f} V")
+            if lock_cycle is not None and outside:
+                past.append(f"band {end_band} at phase {phase}: locked at {harness.plant.vhold:.3f} V")
+            harness.check_twin()
+    assert not past, "a band outside the fine window passed: " + "; ".join(past)
+
+
+# ring short of its range
+
+def short_ring_case(slow, shortfall):
+    async def case(dut):
+        record = read_record("tt")
+        params = load(record)
+        oscillator = Oscillator(params)
+        band, tap = (31, params.vhi) if slow else (0, params.vlo)
+        aim = 16 * params.fref * (1 - shortfall if slow else 1 + shortfall)
+
+        # scale and trim settled together, so the shortfall holds at the trim that calibration finds
+        trim = 16
+        for _ in range(4):
+            scale = aim / oscillator.frequency(band, trim, tap)
+            harness = await start(dut, record=record)
+            harness.plant.frequency_scale = scale
+            outputs, _ = await calibrate_to_close(harness)
+            harness.check_twin()
+            if outputs["trim"] == trim:
+                break
+            trim = outputs["trim"]
+
+        locks = []
+        for phase in COUNT_PHASES:
+            harness, lock_cycle = await run_at_phase(dut, record, phase, scale)
+            outputs = harness.outputs
+            reach = scale * oscillator.frequency(outputs["band"], outputs["trim"], tap) / (16 * params.fref) - 1
+            dut._log.info("count phase %.1f: band %d, trim %d, band at the tap %+.2f %% from the target, "
+                          "cal_fail %d, lock %s, vhold %.3f V", phase, outputs["band"], outputs["trim"],
+                          100 * reach, outputs["cal_fail"], lock_cycle, harness.plant.vhold)
+            if lock_cycle is not None:
+                locks.append(f"phase {phase} at cycle {lock_cycle}")
+            harness.check_twin()
+        assert not locks, "a ring short of its range read locked: " + "; ".join(locks)
+    return case
+
+
+short_ring_slow_05 = cocotb.test(name="short_ring_slow_05")(short_ring_case(True, 0.005))
+short_ring_slow_15 = cocotb.test(name="short_ring_slow_15")(short_ring_case(True, 0.015))
+short_ring_fast_05 = cocotb.test(name="short_ring_fast_05")(short_ring_case(False, 0.005))
+short_ring_fast_15 = cocotb.test(name="short_ring_fast_15")(short_ring_case(False, 0.015))
+
+
+# override enables
+
+@cocotb.test()
+async def override_timing(dut):
+    harness, drift = await lock_for_drift(dut, read_record("tt"), label="override timing")
+    band, trim = harness.outputs["band"], harness.outputs["trim"]
+
+    # enables written while locked: codes and drift tracking keep the calibration's
+    harness.write(BAND, band)
+    await drift.run(1)
+    harness.write(TRIM_REGISTER, trim + 1)
+    await drift.run(1)
+    enables = RATIO_FIELD[16] | BAND_OVERRIDE | TRIM_OVERRIDE | STEP_ENABLE
+    harness.write(CTRL, enables)
+    await drift.run(1)
+    harness.forced_above = 1
+    await drift.run(DRIFT_RUN + 2)
+    harness.forced_above = None
+    await drift.run(4)
+    assert harness.outputs["band"] == band + 1, "a step was refused before the next calibration"
+    assert harness.outputs["trim"] == trim, "the trim override acted before the next calibration"
+
+    # the next calibration takes both
+    harness.write(CTRL, enables | RESTART)
+    relocked = await harness.run(LOCK_LIMIT_CYCLES, until=locked)
+    assert relocked, "no relock on the override codes"
+    assert (harness.outputs["band"], harness.outputs["trim"]) == (band, trim + 1), \
+        "the next calibration did not take the override values"
+    drift = Drift(harness)
+    harness.forced_above = 1
+    await drift.run(DRIFT_RUN + 8)
+    harness.forced_above = None
+    assert not drift.steps(), "an overridden band was stepped"
+    assert harness.outputs["step_pending"] == 1
+    assert drift.held()
     harness.check_twin()

@@ -56,6 +56,8 @@ class Harness:
         self.forced_above = None
         self.forced_below = None
         self.window = {"above": 0, "below": 0}
+        self.divider_phase = 0.0
+        self.divider_held = True
 
     def rtl_outputs(self):
         dut = self.dut
@@ -104,6 +106,10 @@ class Harness:
     async def cycle(self):
         dut = self.dut
         driven = self.outputs if None not in self.outputs.values() else self.expected
+        if self.divider_held and not driven["div_rst"]:
+            # count phase: the divider leaves reset this many ring cycles along
+            self.plant.count = self.divider_phase
+        self.divider_held = bool(driven["div_rst"])
         pins = self.plant.cycle(driven)
         if self.forced_above is not None:
             pins["above"] = self.forced_above

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model.logic import BAND, CTRL, JOHNSON, Logic, STATUS, TRIM_REGISTER
+from model.logic import BAND, CTRL, INSIDE_RUN, JOHNSON, Logic, STATUS, TRIM_REGISTER
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -58,7 +58,46 @@ def test_search_keeps_nearer_band(offset, nearer):
     assert outputs["band"] == nearer
     assert abs(outputs["trim"] - 16) <= 1
     assert outputs["cal_fail"] == 0
-    assert lock_cycle == 509
+    assert lock_cycle == 559
+
+
+@pytest.mark.parametrize("error, cal_fail", [(-0.063, 0), (-0.068, 1), (0.063, 0), (0.068, 1)])
+def test_fine_window_on_long_count(error, cal_fail):
+    """Band 16 at 6.3 % and 6.8 % off the target, either side of 0.92 of the 7.03 % half window."""
+    def rate(outputs):
+        if outputs["loop_en"]:
+            return 1.0
+        if not outputs["cal"] or outputs["div_rst"]:
+            return 0.0
+        side = outputs["sel_hi"] - outputs["sel_lo"]
+        spacing = 1.2 ** min(max(outputs["band"] - 16, -2), 2)
+        return 4 * (1 + error) * spacing + side * 27 / 96 / 16 * outputs["trim"]
+
+    outputs, lock_cycle = calibrate(rate)
+    assert outputs["band"] == 16
+    assert outputs["cal_fail"] == cal_fail
+    assert outputs["loop_en"] == 1
+    assert (lock_cycle is None) == bool(cal_fail)
+
+
+def test_trim_override_still_judges_band():
+    def rate(outputs):
+        if outputs["loop_en"]:
+            return 1.0
+        return 0.0 if outputs["div_rst"] else 4 * 0.925 * 1.2 ** (outputs["band"] - 16)
+
+    logic, ring = Logic(), SteadyRing(rate)
+    logic.write(TRIM_REGISTER, 12)
+    logic.clock(0, 0)
+    logic.write(CTRL, 1 | 1 << 3)
+    logic.clock(0, 0)
+    outputs, sides = logic.outputs(), set()
+    for _ in range(700):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+        sides.add((outputs["sel_lo"], outputs["sel_hi"]))
+    assert outputs["band"] == 16 and outputs["trim"] == 12
+    assert sides == {(0, 0)}
+    assert outputs["cal_fail"] == 1 and outputs["lock"] == 0
 
 
 def test_search_flags_unreachable_target():
@@ -73,12 +112,13 @@ def test_search_flags_unreachable_target():
     assert outputs["loop_en"] == 1
 
 
+@pytest.mark.parametrize("offset, law", [(0.21, 0.75), (0.19, 1.5)])
 @pytest.mark.parametrize("start, ratio_to_target", [(16, 0.9), (16, 1.25), (8, 0.88)])
-def test_trim_scales_to_target(start, ratio_to_target):
+def test_trim_scales_to_target(offset, law, start, ratio_to_target):
     d_target = 27.0
     spread = ratio_to_target * d_target / 96 / start
 
-    rate = band_rate(0.21, spread)
+    rate = band_rate(offset, spread)
     writes = [(TRIM_REGISTER, start), (CTRL, 1 | 1 << 3)] if start != 16 else []
     logic, ring = Logic(), SteadyRing(rate)
     for address, value in writes:
@@ -92,7 +132,7 @@ def test_trim_scales_to_target(start, ratio_to_target):
         logic.write(CTRL, 1 | 1 << 4)
         for _ in range(600):
             outputs = logic.clock(ring.cycle(outputs), 0)
-    expected = start / ratio_to_target
+    expected = start + law * (start / ratio_to_target - start)
     assert abs(outputs["trim"] - expected) <= 1, (outputs["trim"], expected)
     assert outputs["lock"] == 1
 
@@ -213,16 +253,29 @@ def test_no_step_past_end_band(offset, band, above, below):
 
 
 def test_override_band_is_not_stepped():
-    logic, ring, _ = locked_logic([(BAND, 16), (CTRL, 1 | 1 << 2 | STEP_ENABLE)])
+    logic, ring, _ = locked_logic([(BAND, 20), (CTRL, 1 | 1 << 2 | STEP_ENABLE)])
+
+    # the enable written while locked waits for the next calibration
+    history = outside(logic, ring, 34, above=1)
+    assert history[-1]["band"] == 17 and history[-1]["steps"] == 1
+
+    logic.write(CTRL, 1 | 1 << 2 | 1 << 4 | STEP_ENABLE)
+    outputs = logic.clock(0, 0)
+    for _ in range(500):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["band"] == 20 and outputs["lock"] == 1
+    logic.write(CTRL, 1 | 1 << 2 | STEP_ENABLE)
+    logic.clock(ring.cycle(outputs), 0)
     history = outside(logic, ring, 60, above=1)
-    assert {outputs["band"] for outputs in history} == {16}
+    assert {outputs["band"] for outputs in history} == {20}
+    assert not any(outputs["steps"] for outputs in history)
     assert history[59]["step_pending"] == 1 and history[-1]["step_pending"] == 0
 
 
 def test_step_count_saturates_and_clears():
     logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
     logic.registers.steps = 254
-    outside(logic, ring, 32, above=1)
+    outside(logic, ring, 32, above=1, then_inside=INSIDE_RUN + 4)
     assert logic.outputs()["steps"] == 255
     outside(logic, ring, 32, below=1)
     assert logic.outputs()["steps"] == 255 and logic.outputs()["band"] == 16
@@ -230,6 +283,29 @@ def test_step_count_saturates_and_clears():
     logic.write(CTRL, 1 | 1 << 4)
     logic.clock(0, 0)
     assert logic.outputs()["steps"] == 0
+
+
+def test_reversal_waits_for_inside_run():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    history = outside(logic, ring, 34, above=1, then_inside=INSIDE_RUN - 1)
+    assert history[-1]["band"] == 17
+
+    # below too soon after the step up, so the step down is held as pending
+    history = outside(logic, ring, 80, below=1, then_inside=0)
+    assert {outputs["band"] for outputs in history} == {17}
+    assert all(outputs["step_pending"] for outputs in history[33:])
+
+    # a full inside run frees the reversal
+    outside(logic, ring, 0, then_inside=INSIDE_RUN)
+    history = outside(logic, ring, 34, below=1, then_inside=0)
+    assert history[-1]["band"] == 16 and history[-1]["steps"] == 2
+
+
+def test_same_direction_needs_no_inside_run():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    history = outside(logic, ring, 2 + 32 + 32, below=1, then_inside=0)
+    assert [outputs["band"] for outputs in history][-1] == 14
+    assert not any(outputs["step_pending"] for outputs in history)
 
 
 def test_no_tracking_outside_lock():
