@@ -61,9 +61,9 @@ def test_a_changed_c1_reaches_the_record_and_the_peaking(tmp_path):
     assert {key: value for key, value in changed.items() if key != "c1_f"} == \
         {key: value for key, value in original.items() if key != "c1_f"}
 
-    # the pole falls by four, so the peaking at ratio 16 rises from about 0.52 dB to about 4.8 dB
-    assert ss_peaking(original) == pytest.approx(0.52, abs=0.15)
-    assert ss_peaking(changed) == pytest.approx(4.8, abs=0.4)
+    # the pole falls by four, so the peaking at ratio 16 rises from about 0.26 dB to about 4.2 dB
+    assert ss_peaking(original) == pytest.approx(0.26, abs=0.1)
+    assert ss_peaking(changed) == pytest.approx(4.2, abs=0.4)
 
 
 @pytest.mark.parametrize("c1_line", ["", "C1 vrc vss {1p*cspare}", "C1 vrc vss 1q", "C1 vrc vss {-1p*cfactor}",

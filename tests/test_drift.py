@@ -54,8 +54,8 @@ def straight_record(scale=1.0, vdd=VDD, temp=25):
     }
 
 
-def lock_voltage(band, scale):
-    return VREF + (16 * FREF / scale - 3.0e9 * BAND_RATIO ** band) / KVCO
+def lock_voltage(band, scale, trim=16):
+    return VREF + (16 * FREF / scale - 3.0e9 * BAND_RATIO ** band) / (KVCO * trim / 16)
 
 
 # blending two records
@@ -117,7 +117,7 @@ def test_without_step_enable_no_step_is_taken_and_the_step_shows_pending():
     assert result["steps"] == 0
     assert set(trace["band"][-CYCLES:]) == {15}
     assert "pending_us" in result
-    assert result["vhold_max_v"] == pytest.approx(lock_voltage(15, 0.96), abs=4e-3)
+    assert result["vhold_max_v"] == pytest.approx(lock_voltage(15, 0.96, result["calibrated_trim"]), abs=4e-3)
 
 
 def test_a_step_moves_the_output_phase_by_the_lock_point_over_the_detector_slope():
@@ -126,7 +126,8 @@ def test_a_step_moves_the_output_phase_by_the_lock_point_over_the_detector_slope
     step = result["step_cycles"][0]
     before = 1 + 0.5 * (2 * step - drift.PHASE_AVERAGE - 1) / CYCLES * (0.96 - 1)
     after = 1 + (step + drift.PHASE_SETTLE + 0.5 * (drift.PHASE_AVERAGE - 1)) / CYCLES * (0.96 - 1)
-    moved = (lock_voltage(16, after) - lock_voltage(15, before)) / SLOPE * T / drift.UI
+    trim = result["calibrated_trim"]
+    moved = (lock_voltage(16, after, trim) - lock_voltage(15, before, trim)) / SLOPE * T / drift.UI
     assert moved < -3
     assert result["step_phase_ui"][0] == pytest.approx(moved, rel=0.05)
 
