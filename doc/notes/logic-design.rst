@@ -51,15 +51,17 @@ State     Code   Action                                       Cycles
 reset     0      codes at 16, ``div_rst`` and ``cal`` high    1
 bias      1      ``bias_en`` high, divider still in reset     24
 preset    2      ``sel_mid`` high, divider counting at N = 4  16
-search    3      five binary steps and one neighbour step     168
-trim      4      count at vref, then at the lock-side preset  204
+search    3      five binary steps and one neighbour step     120
+trim      4      count at vref, then at the lock-side preset  302
 close     5      ``cal`` low, presets off, ``loop_en`` high   32
 watch     6      waits for 64 clean cycles                    64 or more
 locked    7      ``lock`` high                                until lost or restart
 ========  =====  ===========================================  =======================
 
-From the release of reset the loop reads locked after 509 cycles (1.63 us)
-when every cycle of the watch is clean. The waits of the bias, preset and close
+From the release of reset the loop reads locked after 559 cycles (1.79 us)
+when every cycle of the watch is clean. The loop model gives 1.7856 us at
+every corner and ratio (``python3 -m model tests/cases/blocks_CORNER.json``
+at tt, ss and ff, revision 97fbf60). The waits of the bias, preset and close
 states are module parameters (``BIAS_CYCLES``, ``PRESET_CYCLES`` and
 ``CLOSE_CYCLES``, 24, 16 and 32 by default). Only the transistor loop bench sets
 them shorter, because it holds the codes and closes the loop itself. The control outputs are decoded from
@@ -76,56 +78,80 @@ one edge reaches the advance three edges later (the plant's cycle, then two
 synchroniser flops), which the 4 settle cycles of every step cover. A code off
 the cycle reads as index 0.
 
-A ring at N fref gives 6N counts in a 24-cycle window at the calibration ratio
-(90, 96 and 102) and 24N in a 96-cycle window.
+A ring at N fref gives 4N counts in a 16-cycle search window at the
+calibration ratio (60, 64 and 68) and 36N in a 144-cycle trim window (540, 576
+and 612). Each count carries up to one count of phase error at each end.
 
 Band search
 -----------
 
-The first step tries band 16. Each step counts 24 cycles and keeps the trial
-bit when the count is below 6N (the ring is slow). After the fifth step, the
-final trial band is counted against its neighbour on the other side of the
-target (one band up when it was slow, one down when it was fast), and the band
-with the smaller count error is kept. A tie keeps the searched band, and at
-band 31 the neighbour step counts band 31 again.
-
-``cal_fail`` is set when the kept band's error exceeds the fine window, taken
-as 6.5% of the target count, which is the one-sided fine range with the loop
-gain 8% low (the duty range of 15% to 85% gives 7.1% at nominal gain). An error
-of at most 5, 6 and 6 counts passes at N = 15, 16 and 17.
+The first step tries band 16. Each step counts 16 cycles after 4 settle
+cycles and keeps the trial bit when the count is below 4N (the ring is slow).
+After the fifth step, the final trial band is counted against its neighbour on
+the other side of the target (one band up when it was slow, one down when it
+was fast), and the band with the smaller count error is kept. A tie keeps the
+searched band, and at band 31 the neighbour step counts band 31 again. The
+search only chooses the band. Whether the band can reach the target is judged
+on the longer count of the trim state.
 
 Gain trim
 ---------
 
-The held node stays at vref for a 96-cycle count (C_mid). That count then
-chooses the lock side: vhi when C_mid is below 24N (the band is slow at vref),
-vlo otherwise. The held node is moved to that preset for a second count
-(C_side) after 4 settle cycles. The measured difference is D = C_side − C_mid
-on the upper side and C_mid − C_side on the lower side. The trim becomes
+The held node stays at vref for a 144-cycle count (C_mid). That count then
+chooses the lock side: vhi when C_mid is below 36N (the band is slow at vref),
+vlo otherwise. The held node is moved to that preset for a second 144-cycle
+count (C_side) after 4 settle cycles. The measured difference is
+D = C_side − C_mid on the upper side and C_mid − C_side on the lower side.
+The trim becomes
 
-    s ← round(s · D_target / D)
+    s ← round(s + k · (s · D_target / D − s))
 
-D_target is 27N/16 counts, held as an integer number of sixteenths of a count
-(405, 432 and 459), so the product s · 16 D_target fits 14 bits. The quotient
-is formed by restoring division, three bits a cycle, with one extra bit for
-rounding, which with the loading cycle and the rounding cycle takes the last 4
-cycles of the step. The held node is back at vref for those 4 cycles, so the
-loop closes from vref, which is nearer the lock point than the side preset.
-The trim starts from the code in use, which is 16 after reset and the previous
-result after a restart.
+with k = 3/2 on the upper side and k = 3/4 on the lower side. The half-window
+count does not grow in proportion to s. Over the tuning curves measured at
+trims 8, 16 and 31 at tt, ss and ff it grows about as s^0.7 above vref and
+s^1.2 to s^1.5 below it, so the proportional step is stretched on the upper
+side and shortened on the lower side. A ring whose half window is exactly
+proportional to s is therefore over-corrected on the upper side, by up to one
+code for a 2.5% error at s = 16.
+
+D_target is 81N/32 counts, held as an integer number of 32nds of a count (1215,
+1296 and 1377). The numerator M = 6 D_target − 64 D (upper side) or
+3 D_target + 32 D (lower side) is formed in the first cycle after the side
+count, s · M in the second, and the quotient s · M / (64 D) by restoring
+division, two bits a cycle, in the next three. The last cycle rounds the
+quotient's extra bit, so the step takes 6 cycles. The held node is back at
+vref for those cycles, so the loop closes from vref, which is nearer the lock
+point than the side preset. The trim starts from the code in use, which is 16
+after reset and the previous result after a restart.
 
 When the chosen band is within a count of the target, the count decides the
 side and either half of the window can be measured. The lock point is then
 close to vref, where the local slope lies between the two half-window chords.
 
-``cal_fail`` is set and the code clamped when D is zero or negative or the
-rounded result leaves 1 to 31.
+``cal_fail`` is set and the code clamped when D is zero or negative, M is zero
+or negative, or the rounded result leaves 1 to 31.
+
+Fine-window check
+-----------------
+
+At the end of the count at vref, ``cal_fail`` is set when C_mid differs from
+36N by more than 34, 37 and 39 counts at N = 15, 16 and 17. These limits are
+0.92 D_target rounded down, the trimmed half window less the trim's 8% error.
+A band beyond them cannot reach the target inside vlo to vhi at the lowest
+gain that the trim can leave. A band that lies within the last 8% of its half
+window, about 0.5% of the target, is refused although its lock point would
+fall just inside the presets, because the logic cannot tell it from one
+that falls just outside. The check is made when the band was searched, also
+with the trim override enabled, in which case the trim state ends after the
+count at vref. A band set through the band override is not checked.
 
 Lock and loss of lock
 ---------------------
 
 In the watch state a cycle is clean when its advance is exactly one and
-``early`` is low, and 64 clean cycles in a row set ``lock``. While locked,
+``early`` is low, and 64 clean cycles in a row set ``lock``. While ``cal_fail``
+is set, the watch never ends, so a ring that cannot reach the target inside
+vlo to vhi never reads locked, even when the loop settles beyond a preset. While locked,
 ``lost`` is set by ``early`` reading 1 at any edge, or by a second cycle whose
 advance is not one within 64 cycles of the first. A loss clears ``lock``,
 sets ``lost`` and restarts the sequence from the preset state. ``lost`` stays
@@ -162,11 +188,21 @@ never stepped below 0 or above 31, and step pending is held there instead.
 
 A band set through the band override belongs to the user and is never
 stepped, although step pending still shows. The check uses the band override
-enable as it stands in CTRL, not as it stood at the last calibration.
+enable that the last calibration took from CTRL.
 
 The number of steps taken is kept in STATUS bits 15:8. It saturates at 255 and
 is cleared on every entry to the preset state, so it counts the steps since
 the last calibration.
+
+The logic keeps the direction of its last step. A step in the other direction
+is taken only after the held voltage has read inside both taps (neither
+``above`` nor ``below``) for 64 consecutive cycles since that step. Until then
+the 32nd cycle outside in the other direction sets step pending and takes no
+step. This stops hunting on a bank where one band is slower than the band below
+it, where a step lands beyond the opposite tap. A step in the same direction
+needs no such wait. The settling that follows a step crosses the window in a
+few cycles (7 on the carry-error bank of the testbench), well short of 64.
+The direction is forgotten on every entry to the preset state.
 
 A step moves the lock point toward vmid, and the output phase moves with it
 over about one settling time, which keeps every cycle's advance at one and
@@ -184,11 +220,12 @@ Calibration failure
 
 ``cal_fail`` is cleared on entry to the preset state and set by any of:
 
-* the band error beyond the fine window,
+* the band's count at vref beyond the fine window,
 * a trim result outside 1 to 31,
 * a Johnson code off the cycle at any edge of the search or trim states.
 
-The loop still closes on the codes found, and STATUS shows the flag.
+The loop still closes on the codes found, so that the part still has a clock,
+and STATUS shows the flag, but ``lock`` stays low until the next calibration.
 
 Registers
 ---------
@@ -215,10 +252,12 @@ Address  Name     Bits    Field
 
 A write to CTRL restarts the sequence from the preset state when it changes the
 ratio or sets the restart bit, unless the sequence is still in reset or bias.
-A write that only changes the override enables takes effect at the next
-calibration, and one that only changes step enable takes effect at once. With band override enabled, the search state is skipped and the
-override value is used, so no band error is checked. With trim override
-enabled, the trim state is skipped in the same way.
+The band and trim override enables and values are read on the last cycle of
+the preset state, and a write to them takes effect there and nowhere else.
+A write that only changes step enable takes effect at once. With band override
+enabled, the search state is skipped and the override value is used, so no
+band error is checked. With trim override enabled, the trim state ends after
+its count at vref and the override value is used.
 
 Verification
 ------------
@@ -269,8 +308,38 @@ drift_excursion        ``above``, then ``below``, forced for 31 cycles: no step 
                        pending, then ``above`` forced for 34 cycles: exactly one step
 drift_override         band 19 by override with step enable set, ``above`` forced for 40
                        cycles: no step, step pending shown and cleared after the window
-drift_steps_saturate   step count loaded with 254, a step up and a step down: count 255
+drift_steps_saturate   step count loaded with 254, a step up and, after 64 cycles inside, a
+                       step down: count 255
+drift_carry_error      tt, band 20 at 0.997 of band 19, every band scaled so that band 20
+                       meets the target at vref, slowed by 0.005% a cycle until the first
+                       step and then held for 2600 cycles: steps upward only and at most
+                       two, step pending held with ``below`` high, lock held
+drift_reversal         tt, every band sped up by 0.005% a cycle until one step down, then
+                       slowed until the step back up: one step down, one up, lock held
+trim_count_phase       every corner and ratio, every band scaled 0.990 to 1.010 in 41 steps:
+                       lock-side half window within 8% of 27N fref/384 after the trim, no
+                       ``cal_fail``
+trim_worst_loop        the runs at both ends of each sweep of trim_count_phase, run to lock:
+                       model bandwidth and peaking at the lock point within the
+                       specification's rows, read from ``signoff/sigwren.limits.toml``
+fine_window_ends       tt, bands evenly spaced 4% apart, band 0 at +6.87% and +7.00% or
+                       band 31 at −6.87% and −7.00% at vref, 8 count phases: never a lock
+                       past vlo or vhi, never a held voltage past them with ``cal_fail``
+                       clear
+short_ring_slow_05,    tt, every band scaled so that band 31 at vhi is 0.5% (1.5%) under
+short_ring_slow_15     the target at the trim that calibration finds, 8 count phases:
+                       never locked
+short_ring_fast_05,    the same with band 0 at vlo 0.5% (1.5%) over the target
+short_ring_fast_15
+override_timing        band and trim override written while locked with step enable set:
+                       a forced run of ``above`` still steps the band and the trim is kept;
+                       after a restart both override values are in use and no step is taken
 =====================  ====================================================================
+
+A count phase is set by releasing the divider from reset 0 to 3.5 ring cycles
+along, in steps of 0.5, which moves every count window by up to seven eighths
+of a count at N = 4. The trim sweep scales the ring instead, which moves the
+phase and the band error together.
 
 The ramps of the drift cases use the plant's ``frequency_scale``. Forced
 window pins replace the plant's decisions for the logic only, so the plant's
