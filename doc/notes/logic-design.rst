@@ -361,4 +361,4 @@ Synthesis
 ---------
 
 Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
-block to 1795 generic cells, 164 of them flops, with no latches.
+block to 2584 generic cells, 202 of them flops, with no latches (revision 97fbf60).
