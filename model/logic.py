@@ -251,7 +251,6 @@ class Logic:
                 if not r.band_override_active and abs(total - 9 * target) > FINE_WINDOW[number]:
                     n.cal_fail = 1
                 if r.trim_override_active:
-                    n.trim = r.trim_override
                     state, timer = CLOSE, 0
             elif r.timer == TRIM_COMPUTE:
                 difference = r.count - r.count_mid if r.side_high else r.count_mid - r.count

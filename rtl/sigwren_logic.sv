@@ -314,7 +314,6 @@ module sigwren_logic #(
                     if (!band_override_active && error_mid > {5'd0, fine_window})
                         cal_fail_next = 1'b1;
                     if (trim_override_active) begin
-                        trim_next = trim_override;
                         state_next = CLOSE;
                         timer_next = '0;
                     end

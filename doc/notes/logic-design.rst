@@ -151,9 +151,10 @@ Lock and loss of lock
 In the watch state a cycle is clean when its advance is exactly one and
 ``early`` is low, and 64 clean cycles in a row set ``lock``. While ``cal_fail``
 is set, the watch never ends, so a ring that cannot reach the target inside
-vlo to vhi never reads locked, even when the loop settles beyond a preset. While locked,
-``lost`` is set by ``early`` reading 1 at any edge, or by a second cycle whose
-advance is not one within 64 cycles of the first. A loss clears ``lock``,
+vlo to vhi never reads locked, even when the loop settles beyond a preset.
+
+While locked, ``lost`` is set by ``early`` reading 1 at any edge, or by a
+second cycle whose advance is not one within 64 cycles of the first. A loss clears ``lock``,
 sets ``lost`` and restarts the sequence from the preset state. ``lost`` stays
 set until a write to STATUS clears it.
 
@@ -186,6 +187,17 @@ comparator reads inside again.
 A pending step is taken on the edge after step enable is written. The band is
 never stepped below 0 or above 31, and step pending is held there instead.
 
+The logic keeps the direction of its last step. A step in the other direction
+is taken only after the held voltage has read inside both taps (neither
+``above`` nor ``below``) for 64 consecutive cycles since that step. Until then
+the 32nd cycle outside in the other direction sets step pending and takes no
+step. This stops hunting on a bank where one band is slower than the band below
+it, where a step lands beyond the opposite tap. A step in the same direction
+needs no such wait. The settling that follows a step crosses the window in a
+few cycles (7 on the bank of ``drift_carry_error``, model plant at tt), well
+short of 64.
+The direction is forgotten on every entry to the preset state.
+
 A band set through the band override belongs to the user and is never
 stepped, although step pending still shows. The check uses the band override
 enable that the last calibration took from CTRL.
@@ -194,26 +206,16 @@ The number of steps taken is kept in STATUS bits 15:8. It saturates at 255 and
 is cleared on every entry to the preset state, so it counts the steps since
 the last calibration.
 
-The logic keeps the direction of its last step. A step in the other direction
-is taken only after the held voltage has read inside both taps (neither
-``above`` nor ``below``) for 64 consecutive cycles since that step. Until then
-the 32nd cycle outside in the other direction sets step pending and takes no
-step. This stops hunting on a bank where one band is slower than the band below
-it, where a step lands beyond the opposite tap. A step in the same direction
-needs no such wait. The settling that follows a step crosses the window in a
-few cycles (7 on the carry-error bank of the testbench), well short of 64.
-The direction is forgotten on every entry to the preset state.
-
 A step moves the lock point toward vmid, and the output phase moves with it
 over about one settling time, which keeps every cycle's advance at one and
 ``early`` low. In the logic bench (model plant on the blocks record of each
-corner), the tt case steps band 19 to 20 at a held voltage of 0.416 V
-(+0.094 VDD from vmid) and settles at 0.354 V (+0.006 VDD). The ss case steps
-band 29 to 28 at 0.270 V (−0.094 VDD) and settles at 0.346 V (+0.021 VDD).
-The divided edge moves from 0.738 to 0.561 of a reference period after the
-reference at tt (1.1 rad) and from 0.330 to 0.578 at ss (1.6 rad). It stays
-between 0.330 and 0.738 of a period throughout, far from a slip at 0 or 1, and
-lock holds through both.
+corner, revision 97fbf60), the tt case steps band 20 to 21 at a held voltage
+of 0.416 V (+0.094 VDD from vmid) and is at 0.349 V (−0.001 VDD) 300 cycles
+later. The ss case steps band 29 to 28 at 0.270 V (−0.094 VDD) and is at
+0.371 V (+0.058 VDD) 300 cycles later. The divided edge moves from 0.736 to
+0.545 of a reference period after the reference at tt (1.2 rad) and from 0.326
+to 0.653 at ss (2.1 rad). It stays between 0.326 and 0.736 of a period
+throughout, far from a slip at 0 or 1, and lock holds through both.
 
 Calibration failure
 -------------------

@@ -548,7 +548,6 @@ async def drift_carry_error(dut):
     stepped = await drift.run(RAMP_LIMIT_CYCLES, ramp=1 - RAMP_RATE,
                               until=lambda outputs: outputs["band"] != band)
     assert stepped, f"no band step within {RAMP_LIMIT_CYCLES} cycles of ramp"
-    first = len(drift.cycles)
     await drift.run(CARRY_RUN_CYCLES)
     steps = drift.steps()
     window, outputs, vhold = drift.cycles[-1]
@@ -561,7 +560,6 @@ async def drift_carry_error(dut):
     assert all(item[1]["step_pending"] == 1 for item in drift.cycles[-CARRY_RUN_CYCLES // 2:]), \
         "step pending dropped while the reversal was held"
     assert drift.held(), "lock dropped on the carry-error bank"
-    assert first > 0
     harness.check_twin()
 
 

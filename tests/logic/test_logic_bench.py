@@ -100,6 +100,20 @@ def test_trim_override_still_judges_band():
     assert outputs["cal_fail"] == 1 and outputs["lock"] == 0
 
 
+def test_override_values_read_once_at_the_end_of_preset():
+    logic, ring = Logic(), SteadyRing(band_rate(0.21))
+    logic.write(TRIM_REGISTER, 12)
+    logic.clock(0, 0)
+    logic.write(CTRL, 1 | 1 << 3)
+    outputs = logic.clock(0, 0)
+    for cycle in range(700):
+        if cycle == 100:
+            logic.write(TRIM_REGISTER, 20)
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["trim"] == 12 and outputs["lock"] == 1
+    assert logic.read(TRIM_REGISTER) & 31 == 20
+
+
 def test_search_flags_unreachable_target():
     def slow(outputs):
         if outputs["loop_en"]:
