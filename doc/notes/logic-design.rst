@@ -61,7 +61,7 @@ locked    7      ``lock`` high                                until lost or rest
 From the release of reset the loop reads locked after 559 cycles (1.79 us)
 when every cycle of the watch is clean. The loop model gives 1.7856 us at
 every corner and ratio (``python3 -m model tests/cases/blocks_CORNER.json``
-at tt, ss and ff, revision 97fbf60). The waits of the bias, preset and close
+at tt, ss and ff, revision bc39529). The waits of the bias, preset and close
 states are module parameters (``BIAS_CYCLES``, ``PRESET_CYCLES`` and
 ``CLOSE_CYCLES``, 24, 16 and 32 by default). Only the transistor loop bench sets
 them shorter, because it holds the codes and closes the loop itself. The control outputs are decoded from
@@ -123,6 +123,24 @@ quotient's extra bit, so the step takes 6 cycles. The held node is back at
 vref for those cycles, so the loop closes from vref, which is nearer the lock
 point than the side preset. The trim starts from the code in use, which is 16
 after reset and the previous result after a restart.
+
+The loop model calibrates from reset with the twin on the blocks record of
+each corner (``python3 -m model tests/cases/blocks_CORNER.json``, revision
+bc39529) and gives the codes and loop figures below.
+
+======  ===  ====  ====  ===============  ============
+Corner  N    Band  Trim  Bandwidth (MHz)  Peaking (dB)
+======  ===  ====  ====  ===============  ============
+tt      15   19    14    14.90            0.13
+tt      16   20    16    16.58            0.29
+tt      17   22    14    14.94            0.13
+ss      15   28    18    13.25            0.38
+ss      16   29    18    12.71            0.26
+ss      17   30    20    13.29            0.35
+ff      15   3     11    15.89            0.00
+ff      16   5     10    14.85            0.00
+ff      17   7     11    16.63            0.00
+======  ===  ====  ====  ===============  ============
 
 When the chosen band is within a count of the target, the count decides the
 side and either half of the window can be measured. The lock point is then
@@ -209,7 +227,7 @@ the last calibration.
 A step moves the lock point toward vmid, and the output phase moves with it
 over about one settling time, which keeps every cycle's advance at one and
 ``early`` low. In the logic bench (model plant on the blocks record of each
-corner, revision 97fbf60), the tt case steps band 20 to 21 at a held voltage
+corner, revision bc39529), the tt case steps band 20 to 21 at a held voltage
 of 0.416 V (+0.094 VDD from vmid) and is at 0.349 V (−0.001 VDD) 300 cycles
 later. The ss case steps band 29 to 28 at 0.270 V (−0.094 VDD) and is at
 0.371 V (+0.058 VDD) 300 cycles later. The divided edge moves from 0.736 to
@@ -363,4 +381,4 @@ Synthesis
 ---------
 
 Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
-block to 2584 generic cells, 202 of them flops, with no latches (revision 97fbf60).
+block to 2579 generic cells, 202 of them flops, with no latches (revision bc39529).

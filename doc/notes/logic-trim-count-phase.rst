@@ -38,7 +38,7 @@ The fix lengthens both trim counts to 144 cycles, which raises the difference
 to 38 to 43 counts, and shortens the search counts from 24 to 16 cycles to pay
 for it. The trim step is stretched by 3/2 on the upper side and shortened to
 3/4 on the lower side. Lock now reads after 559 cycles (1.79 us) instead of
-509. The logic bench case ``trim_count_phase`` (revision 97fbf60) gives the
+509. The logic bench case ``trim_count_phase`` (revision bc39529) gives the
 figures below.
 
 .. list-table:: Trim error after the fix, lowest and highest over 41 count phases
