@@ -47,7 +47,7 @@ def search_target(ratio):
 
 
 def trim_numerator(d_target, difference, side_high):
-    """128 times the new-to-old scale ratio times the difference: 3/2 of the correction on the upper side, 3/4 on the lower."""
+    """128 D times the ratio of new to old scale, with 3/2 of the proportional step above vref and 3/4 below."""
     if side_high:
         return 6 * d_target - 64 * difference
     return 3 * d_target + 32 * difference

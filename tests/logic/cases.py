@@ -644,7 +644,7 @@ async def trim_count_phase(dut):
 
 def limit(rows, name, bound):
     for row in rows:
-        if row.get("name") == name:
+        if row.get("name") == name and bound in row:
             return row[bound]
     raise AssertionError(f"the specification has no row {name} with {bound}")
 

@@ -1,6 +1,9 @@
+import importlib
 import importlib.util
 import math
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -337,6 +340,48 @@ def test_status_fields():
     assert logic.read(STATUS) == 0xA57D
     registers.step_enable, registers.ratio = 1, 2
     assert logic.read(CTRL) == 0x22
+
+
+# case measurements
+
+def bench_cases():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    try:
+        return importlib.import_module("cases")
+    finally:
+        sys.path.remove(str(ROOT / "tests" / "logic"))
+
+
+class LinearRing:
+    """f = 5 GHz + slope (vhold - 0.35 V), with the upper half steeper than the lower one."""
+
+    def __init__(self, lower, upper):
+        self.lower, self.upper = lower, upper
+
+    def frequency(self, band, trim, vhold):
+        slope = self.upper if vhold > 0.35 else self.lower
+        return 5e9 + slope * (vhold - 0.35)
+
+
+def test_trim_error_known_answer():
+    cases = bench_cases()
+    params = SimpleNamespace(vlo=0.25, vref=0.35, vhi=0.45, fref=312.5e6)
+    aim = 27 * 16 * params.fref / 384
+    ring = LinearRing(lower=1.1 * aim / 0.1, upper=0.5 * aim / 0.1)
+    assert cases.trim_error(ring, params, 16, 0, 16, False, 1.0) == pytest.approx(0.1)
+    assert cases.trim_error(ring, params, 16, 0, 16, True, 1.0) == pytest.approx(-0.5)
+    assert cases.trim_error(ring, params, 16, 0, 16, True, 1.02) == pytest.approx(0.51 - 1)
+    assert cases.trim_error(ring, params, 17, 0, 16, False, 1.0) == pytest.approx(1.1 * 16 / 17 - 1)
+
+
+def test_limit_rows():
+    cases = bench_cases()
+    rows = [{"name": "peaking", "max": 2}, {"name": "bandwidth_low", "min": 8}]
+    assert cases.limit(rows, "peaking", "max") == 2
+    assert cases.limit(rows, "bandwidth_low", "min") == 8
+    for name, bound in (("peaking", "min"), ("bandwidth_high", "max")):
+        with pytest.raises(AssertionError):
+            cases.limit(rows, name, bound)
 
 
 # bench readers
