@@ -64,7 +64,11 @@ figures below.
 The aim of 8% is still missed at ff, N = 16 and 17, where the trim ends on
 code 10 of the upper side. There one code moves the half window by about 7% of
 its aim, so the 5-bit trim's rounding and the count's phase error together
-reach beyond 8%. The case stays in the bench as a listed miss. At both ends of
+reach beyond 8%. Longer counts do not remove it. A variant of the twin with
+160-cycle trim counts (lock after 591 cycles, run in Python on the model plant)
+gave −8.01% to +7.57% at ff, N = 16 and −7.57% to +6.93% at N = 17, so the
+code step, not the count, now sets the worst case. The case stays in the bench
+as a listed miss. At both ends of
 every sweep the loop model's bandwidth stays within 13.2 to 17.6 MHz and its
 peaking at or under 1.23 dB (case ``trim_worst_loop``), inside the
 specification's rows.
