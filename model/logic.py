@@ -47,10 +47,12 @@ def search_target(ratio):
 
 
 def trim_numerator(d_target, difference, side_high):
-    """128 D times the ratio of new to old scale, with 3/2 of the proportional step above vref and 3/4 below."""
+    """256 D times the ratio of new to old scale: the proportional step times 11/8 (down) or 3/2 (up) above vref, 3/4 below."""
+    if side_high and 32 * difference > d_target:
+        return 11 * d_target - 96 * difference
     if side_high:
-        return 6 * d_target - 64 * difference
-    return 3 * d_target + 32 * difference
+        return 12 * d_target - 128 * difference
+    return 6 * d_target + 64 * difference
 
 
 def divide_bits(remainder, quotient, divisor, first_bit, last_bit):
@@ -256,7 +258,7 @@ class Logic:
                 difference = r.count - r.count_mid if r.side_high else r.count_mid - r.count
                 numerator = trim_numerator(D_TARGET_32NDS[number], difference, r.side_high)
                 n.numerator = numerator if difference > 0 and numerator > 0 else 0
-                n.divisor = 64 * difference if difference > 0 else 0
+                n.divisor = 128 * difference if difference > 0 else 0
                 n.overflow = int(difference <= 0)
                 n.quotient = 0
             elif r.timer == TRIM_COMPUTE + 1:

@@ -95,7 +95,7 @@ module sigwren_logic #(
     logic        side_high;
     logic [17:0] numerator;
     logic [22:0] remainder;
-    logic [16:0] divisor;
+    logic [17:0] divisor;
     logic [5:0]  quotient;
     logic        overflow;
     logic [5:0]  run, quiet;
@@ -118,7 +118,7 @@ module sigwren_logic #(
     logic        side_high_next;
     logic [17:0] numerator_next;
     logic [22:0] remainder_next;
-    logic [16:0] divisor_next;
+    logic [17:0] divisor_next;
     logic [5:0]  quotient_next;
     logic        overflow_next;
     logic [5:0]  run_next, quiet_next;
@@ -166,7 +166,7 @@ module sigwren_logic #(
         logic [4:0] bit_mask, kept;
         logic [10:0] error_final, error_neighbour, error_mid;
         logic signed [11:0] difference;
-        logic signed [19:0] signed_numerator;
+        logic signed [19:0] signed_numerator, wide_difference;
         logic [28:0] trial_remainder;
         logic [6:0] rounded;
 
@@ -218,6 +218,7 @@ module sigwren_logic #(
         error_mid = '0;
         difference = '0;
         signed_numerator = '0;
+        wide_difference = '0;
         trial_remainder = '0;
         rounded = '0;
 
@@ -320,13 +321,18 @@ module sigwren_logic #(
                 end else if (timer == TRIM_COMPUTE) begin
                     difference = side_high ? $signed({1'b0, count}) - $signed({1'b0, count_mid})
                                            : $signed({1'b0, count_mid}) - $signed({1'b0, count});
-                    // 3/2 of the proportional correction on the upper side and 3/4 on the lower,
-                    // because the half-window count grows slower than the scale above vref and faster below
-                    signed_numerator = side_high
-                        ? $signed({9'd0, d_target} * 20'd6) - ($signed({{8{difference[11]}}, difference}) <<< 6)
-                        : $signed({9'd0, d_target} * 20'd3) + ($signed({{8{difference[11]}}, difference}) <<< 5);
+                    // The proportional step is scaled by 11/8 (down) or 3/2 (up) on the upper side and by
+                    // 3/4 on the lower, because the half-window count grows as about s^0.7 above vref and
+                    // s^1.3 below it.
+                    wide_difference = {{8{difference[11]}}, difference};
+                    if (side_high && ({wide_difference[14:0], 5'd0} > {9'd0, d_target}))
+                        signed_numerator = $signed({9'd0, d_target} * 20'd11) - wide_difference * 20'sd96;
+                    else if (side_high)
+                        signed_numerator = $signed({9'd0, d_target} * 20'd12) - (wide_difference <<< 7);
+                    else
+                        signed_numerator = $signed({9'd0, d_target} * 20'd6) + (wide_difference <<< 6);
                     numerator_next = (difference > 0 && signed_numerator > 0) ? signed_numerator[17:0] : '0;
-                    divisor_next = (difference > 0) ? {difference[10:0], 6'd0} : '0;
+                    divisor_next = (difference > 0) ? {difference[10:0], 7'd0} : '0;
                     overflow_next = !(difference > 0);
                     quotient_next = '0;
                 end else if (timer == TRIM_COMPUTE + 1) begin
@@ -334,11 +340,11 @@ module sigwren_logic #(
                 end else if (timer == TRIM_COMPUTE + 2) begin
                     // restoring division, two quotient bits a cycle
                     trial_remainder = {6'd0, remainder};
-                    if (trial_remainder >= ({12'd0, divisor} << 6))
+                    if (trial_remainder >= ({11'd0, divisor} << 6))
                         overflow_next = 1'b1;
                     for (int position = 5; position >= 4; position--) begin
-                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
-                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
+                        if (trial_remainder >= ({11'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({11'd0, divisor} << position);
                             quotient_next[position] = 1'b1;
                         end
                     end
@@ -346,8 +352,8 @@ module sigwren_logic #(
                 end else if (timer == TRIM_COMPUTE + 3) begin
                     trial_remainder = {6'd0, remainder};
                     for (int position = 3; position >= 2; position--) begin
-                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
-                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
+                        if (trial_remainder >= ({11'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({11'd0, divisor} << position);
                             quotient_next[position] = 1'b1;
                         end
                     end
@@ -355,8 +361,8 @@ module sigwren_logic #(
                 end else if (timer == TRIM_COMPUTE + 4) begin
                     trial_remainder = {6'd0, remainder};
                     for (int position = 1; position >= 0; position--) begin
-                        if (trial_remainder >= ({12'd0, divisor} << position)) begin
-                            trial_remainder = trial_remainder - ({12'd0, divisor} << position);
+                        if (trial_remainder >= ({11'd0, divisor} << position)) begin
+                            trial_remainder = trial_remainder - ({11'd0, divisor} << position);
                             quotient_next[position] = 1'b1;
                         end
                     end

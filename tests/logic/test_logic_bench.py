@@ -129,9 +129,9 @@ def test_search_flags_unreachable_target():
     assert outputs["loop_en"] == 1
 
 
-@pytest.mark.parametrize("offset, law", [(0.21, 0.75), (0.19, 1.5)])
+@pytest.mark.parametrize("offset, upper", [(0.21, False), (0.19, True)])
 @pytest.mark.parametrize("start, ratio_to_target", [(16, 0.9), (16, 1.25), (8, 0.88)])
-def test_trim_scales_to_target(offset, law, start, ratio_to_target):
+def test_trim_scales_to_target(offset, upper, start, ratio_to_target):
     d_target = 27.0
     spread = ratio_to_target * d_target / 96 / start
 
@@ -149,6 +149,7 @@ def test_trim_scales_to_target(offset, law, start, ratio_to_target):
         logic.write(CTRL, 1 | 1 << 4)
         for _ in range(600):
             outputs = logic.clock(ring.cycle(outputs), 0)
+    law = (1.375 if ratio_to_target > 1 else 1.5) if upper else 0.75
     expected = start + law * (start / ratio_to_target - start)
     assert abs(outputs["trim"] - expected) <= 1, (outputs["trim"], expected)
     assert outputs["lock"] == 1
