@@ -61,7 +61,7 @@ locked    7      ``lock`` high                                until lost or rest
 From the release of reset the loop reads locked after 559 cycles (1.79 us)
 when every cycle of the watch is clean. The loop model gives 1.7856 us at
 every corner and ratio (``python3 -m model tests/cases/blocks_CORNER.json``
-at tt, ss and ff, revision bc39529). The waits of the bias, preset and close
+at tt, ss and ff, revision 520fa28). The waits of the bias, preset and close
 states are module parameters (``BIAS_CYCLES``, ``PRESET_CYCLES`` and
 ``CLOSE_CYCLES``, 24, 16 and 32 by default). Only the transistor loop bench sets
 them shorter, because it holds the codes and closes the loop itself. The control outputs are decoded from
@@ -106,19 +106,21 @@ The trim becomes
 
     s ← round(s + k · (s · D_target / D − s))
 
-with k = 3/2 on the upper side and k = 3/4 on the lower side. The half-window
-count does not grow in proportion to s. Over the tuning curves measured at
-trims 8, 16 and 31 at tt, ss and ff it grows about as s^0.7 above vref and
-s^1.2 to s^1.5 below it, so the proportional step is stretched on the upper
-side and shortened on the lower side. A ring whose half window is exactly
-proportional to s is therefore over-corrected on the upper side, by up to one
-code for a 2.5% error at s = 16.
+with k = 3/4 on the lower side and, on the upper side, k = 11/8 when the step
+lowers the code (D above D_target) and k = 3/2 when it raises it. The
+half-window count does not grow in proportion to s. Over the tuning curves
+measured at trims 8, 16 and 31 at tt, ss and ff it grows about as s^0.7 above
+vref and s^1.2 to s^1.5 below it, so the proportional step is stretched on the
+upper side and shortened on the lower side. A straight step toward a power law
+falls short by more for a rise than for a fall, hence the two factors on the
+upper side. A ring whose half window is exactly proportional to s is
+over-corrected on the upper side, by up to one code for a 2.5% error at s = 16.
 
 D_target is 81N/32 counts, held as an integer number of 32nds of a count (1215,
-1296 and 1377). The numerator M = 6 D_target − 64 D (upper side) or
-3 D_target + 32 D (lower side) is formed in the first cycle after the side
-count, s · M in the second, and the quotient s · M / (64 D) by restoring
-division, two bits a cycle, in the next three. The last cycle rounds the
+1296 and 1377). The numerator M = 11 D_target − 96 D or 12 D_target − 128 D
+(upper side) or 6 D_target + 64 D (lower side) is formed in the first cycle
+after the side count, s · M in the second, and the quotient s · M / (128 D) by
+restoring division, two bits a cycle, in the next three. The last cycle rounds the
 quotient's extra bit, so the step takes 6 cycles. The held node is back at
 vref for those cycles, so the loop closes from vref, which is nearer the lock
 point than the side preset. The trim starts from the code in use, which is 16
@@ -126,7 +128,7 @@ after reset and the previous result after a restart.
 
 The loop model calibrates from reset with the twin on the blocks record of
 each corner (``python3 -m model tests/cases/blocks_CORNER.json``, revision
-bc39529) and gives the codes and loop figures below.
+520fa28) and gives the codes and loop figures below.
 
 ======  ===  ====  ====  ===============  ============
 Corner  N    Band  Trim  Bandwidth (MHz)  Peaking (dB)
@@ -138,7 +140,7 @@ ss      15   28    18    13.25            0.38
 ss      16   29    18    12.71            0.26
 ss      17   30    20    13.29            0.35
 ff      15   3     11    15.89            0.00
-ff      16   5     10    14.85            0.00
+ff      16   5     11    16.40            0.00
 ff      17   7     11    16.63            0.00
 ======  ===  ====  ====  ===============  ============
 
@@ -227,7 +229,7 @@ the last calibration.
 A step moves the lock point toward vmid, and the output phase moves with it
 over about one settling time, which keeps every cycle's advance at one and
 ``early`` low. In the logic bench (model plant on the blocks record of each
-corner, revision bc39529), the tt case steps band 20 to 21 at a held voltage
+corner, revision 520fa28), the tt case steps band 20 to 21 at a held voltage
 of 0.416 V (+0.094 VDD from vmid) and is at 0.349 V (−0.001 VDD) 300 cycles
 later. The ss case steps band 29 to 28 at 0.270 V (−0.094 VDD) and is at
 0.371 V (+0.058 VDD) 300 cycles later. The divided edge moves from 0.736 to
@@ -381,4 +383,4 @@ Synthesis
 ---------
 
 Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
-block to 2579 generic cells, 202 of them flops, with no latches (revision bc39529).
+block to 2579 generic cells, 202 of them flops, with no latches (revision 520fa28).

@@ -20,6 +20,6 @@ the held voltage has read inside both taps for 64 consecutive cycles since
 that step, and until then STATUS shows step pending. The settling after the
 step to band 21 spends 7 cycles inside the window on its way to the lower tap,
 well short of 64. With the fix, the logic bench case ``drift_carry_error``
-(revision bc39529) takes the two steps upward and then holds band 21 with step
+(revision 520fa28) takes the two steps upward and then holds band 21 with step
 pending for the 2600 cycles, locked. The case ``drift_reversal`` shows that a
 real reversal is still taken once the lock point has settled inside the window.

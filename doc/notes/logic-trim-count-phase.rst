@@ -36,10 +36,18 @@ tt, N = 15 and −14.4% at ff, N = 15 after a proportional step from 16.
 
 The fix lengthens both trim counts to 144 cycles, which raises the difference
 to 38 to 43 counts, and shortens the search counts from 24 to 16 cycles to pay
-for it. The trim step is stretched by 3/2 on the upper side and shortened to
-3/4 on the lower side. Lock now reads after 559 cycles (1.79 us) instead of
-509. The logic bench case ``trim_count_phase`` (revision bc39529) gives the
-figures below.
+for it. Lock now reads after 559 cycles (1.79 us) instead of 509. The trim step
+is shortened to 3/4 on the lower side and stretched on the upper side.
+
+A first version stretched every upper-side step by 3/2. It left −8.01% at ff,
+N = 16 and −8.67% at N = 17 (logic bench, revision 97fbf60), both on trim 10
+after a step down from 16. A twin with 160-cycle counts, run in Python on the
+model plant, gave the same −8.01% at N = 16, so the count was not the cause.
+A straight step toward a half window that grows as s^0.7 needs a factor of
+about 1.36 for a fall of a quarter and about 1.5 for a rise of a third, and 3/2
+overshot the fall. The upper-side step is now stretched by 11/8 when it lowers
+the code and by 3/2 when it raises it. The logic bench case
+``trim_count_phase`` (revision 520fa28) gives the figures below.
 
 .. list-table:: Trim error after the fix, lowest and highest over 41 count phases
    :header-rows: 1
@@ -51,24 +59,16 @@ figures below.
    * - tt
      - −0.65% to +1.30%
      - −1.74% to +3.78%
-     - −5.10% to +1.57%
+     - −0.37% to +4.29%
    * - ss
      - −4.48% to +4.97%
      - −6.71% to +2.77%
      - −7.09% to −0.09%
    * - ff
-     - −7.76% to +7.12%
-     - −8.01% to +7.57%
-     - −8.67% to +6.35%
+     - −6.46% to +7.12%
+     - −5.12% to +7.57%
+     - −5.22% to +6.35%
 
-The aim of 8% is still missed at ff, N = 16 and 17, where the trim ends on
-code 10 of the upper side. There one code moves the half window by about 7% of
-its aim, so the 5-bit trim's rounding and the count's phase error together
-reach beyond 8%. Longer counts do not remove it. A variant of the twin with
-160-cycle trim counts (lock after 591 cycles, run in Python on the model plant)
-gave −8.01% to +7.57% at ff, N = 16 and −7.57% to +6.93% at N = 17, so the
-code step, not the count, now sets the worst case. The case stays in the bench
-as a listed miss. At both ends of
-every sweep the loop model's bandwidth stays within 13.2 to 17.6 MHz and its
-peaking at or under 1.23 dB (case ``trim_worst_loop``), inside the
-specification's rows.
+At both ends of every sweep the loop model's bandwidth lies between 13.24 and
+17.63 MHz and its peaking is at most 1.23 dB (case ``trim_worst_loop``), inside
+the specification's rows.
