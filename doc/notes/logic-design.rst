@@ -383,4 +383,4 @@ Synthesis
 ---------
 
 Yosys (``read_slang rtl/sigwren_logic.sv; synth -top sigwren_logic``) maps the
-block to 2579 generic cells, 202 of them flops, with no latches (revision 520fa28).
+block to 2740 generic cells, 202 of them flops, with no latches (revision 520fa28).
