@@ -1,10 +1,13 @@
+import importlib
 import importlib.util
 import math
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from model.logic import BAND, CTRL, JOHNSON, Logic, STATUS, TRIM_REGISTER
+from model.logic import BAND, CTRL, INSIDE_RUN, JOHNSON, Logic, STATUS, TRIM_REGISTER
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -58,7 +61,60 @@ def test_search_keeps_nearer_band(offset, nearer):
     assert outputs["band"] == nearer
     assert abs(outputs["trim"] - 16) <= 1
     assert outputs["cal_fail"] == 0
-    assert lock_cycle == 509
+    assert lock_cycle == 559
+
+
+@pytest.mark.parametrize("error, cal_fail", [(-0.063, 0), (-0.068, 1), (0.063, 0), (0.068, 1)])
+def test_fine_window_on_long_count(error, cal_fail):
+    """Band 16 at 6.3 % and 6.8 % off the target, either side of 0.92 of the 7.03 % half window."""
+    def rate(outputs):
+        if outputs["loop_en"]:
+            return 1.0
+        if not outputs["cal"] or outputs["div_rst"]:
+            return 0.0
+        side = outputs["sel_hi"] - outputs["sel_lo"]
+        spacing = 1.2 ** min(max(outputs["band"] - 16, -2), 2)
+        return 4 * (1 + error) * spacing + side * 27 / 96 / 16 * outputs["trim"]
+
+    outputs, lock_cycle = calibrate(rate)
+    assert outputs["band"] == 16
+    assert outputs["cal_fail"] == cal_fail
+    assert outputs["loop_en"] == 1
+    assert (lock_cycle is None) == bool(cal_fail)
+
+
+def test_trim_override_still_judges_band():
+    def rate(outputs):
+        if outputs["loop_en"]:
+            return 1.0
+        return 0.0 if outputs["div_rst"] else 4 * 0.925 * 1.2 ** (outputs["band"] - 16)
+
+    logic, ring = Logic(), SteadyRing(rate)
+    logic.write(TRIM_REGISTER, 12)
+    logic.clock(0, 0)
+    logic.write(CTRL, 1 | 1 << 3)
+    logic.clock(0, 0)
+    outputs, sides = logic.outputs(), set()
+    for _ in range(700):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+        sides.add((outputs["sel_lo"], outputs["sel_hi"]))
+    assert outputs["band"] == 16 and outputs["trim"] == 12
+    assert sides == {(0, 0)}
+    assert outputs["cal_fail"] == 1 and outputs["lock"] == 0
+
+
+def test_override_values_read_once_at_the_end_of_preset():
+    logic, ring = Logic(), SteadyRing(band_rate(0.21))
+    logic.write(TRIM_REGISTER, 12)
+    logic.clock(0, 0)
+    logic.write(CTRL, 1 | 1 << 3)
+    outputs = logic.clock(0, 0)
+    for cycle in range(700):
+        if cycle == 100:
+            logic.write(TRIM_REGISTER, 20)
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["trim"] == 12 and outputs["lock"] == 1
+    assert logic.read(TRIM_REGISTER) & 31 == 20
 
 
 def test_search_flags_unreachable_target():
@@ -73,12 +129,13 @@ def test_search_flags_unreachable_target():
     assert outputs["loop_en"] == 1
 
 
+@pytest.mark.parametrize("offset, upper", [(0.21, False), (0.19, True)])
 @pytest.mark.parametrize("start, ratio_to_target", [(16, 0.9), (16, 1.25), (8, 0.88)])
-def test_trim_scales_to_target(start, ratio_to_target):
+def test_trim_scales_to_target(offset, upper, start, ratio_to_target):
     d_target = 27.0
     spread = ratio_to_target * d_target / 96 / start
 
-    rate = band_rate(0.21, spread)
+    rate = band_rate(offset, spread)
     writes = [(TRIM_REGISTER, start), (CTRL, 1 | 1 << 3)] if start != 16 else []
     logic, ring = Logic(), SteadyRing(rate)
     for address, value in writes:
@@ -92,7 +149,8 @@ def test_trim_scales_to_target(start, ratio_to_target):
         logic.write(CTRL, 1 | 1 << 4)
         for _ in range(600):
             outputs = logic.clock(ring.cycle(outputs), 0)
-    expected = start / ratio_to_target
+    law = (1.375 if ratio_to_target > 1 else 1.5) if upper else 0.75
+    expected = start + law * (start / ratio_to_target - start)
     assert abs(outputs["trim"] - expected) <= 1, (outputs["trim"], expected)
     assert outputs["lock"] == 1
 
@@ -213,16 +271,29 @@ def test_no_step_past_end_band(offset, band, above, below):
 
 
 def test_override_band_is_not_stepped():
-    logic, ring, _ = locked_logic([(BAND, 16), (CTRL, 1 | 1 << 2 | STEP_ENABLE)])
+    logic, ring, _ = locked_logic([(BAND, 20), (CTRL, 1 | 1 << 2 | STEP_ENABLE)])
+
+    # the enable written while locked waits for the next calibration
+    history = outside(logic, ring, 34, above=1)
+    assert history[-1]["band"] == 17 and history[-1]["steps"] == 1
+
+    logic.write(CTRL, 1 | 1 << 2 | 1 << 4 | STEP_ENABLE)
+    outputs = logic.clock(0, 0)
+    for _ in range(500):
+        outputs = logic.clock(ring.cycle(outputs), 0)
+    assert outputs["band"] == 20 and outputs["lock"] == 1
+    logic.write(CTRL, 1 | 1 << 2 | STEP_ENABLE)
+    logic.clock(ring.cycle(outputs), 0)
     history = outside(logic, ring, 60, above=1)
-    assert {outputs["band"] for outputs in history} == {16}
+    assert {outputs["band"] for outputs in history} == {20}
+    assert not any(outputs["steps"] for outputs in history)
     assert history[59]["step_pending"] == 1 and history[-1]["step_pending"] == 0
 
 
 def test_step_count_saturates_and_clears():
     logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
     logic.registers.steps = 254
-    outside(logic, ring, 32, above=1)
+    outside(logic, ring, 32, above=1, then_inside=INSIDE_RUN + 4)
     assert logic.outputs()["steps"] == 255
     outside(logic, ring, 32, below=1)
     assert logic.outputs()["steps"] == 255 and logic.outputs()["band"] == 16
@@ -230,6 +301,29 @@ def test_step_count_saturates_and_clears():
     logic.write(CTRL, 1 | 1 << 4)
     logic.clock(0, 0)
     assert logic.outputs()["steps"] == 0
+
+
+def test_reversal_waits_for_inside_run():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    history = outside(logic, ring, 34, above=1, then_inside=INSIDE_RUN - 1)
+    assert history[-1]["band"] == 17
+
+    # below too soon after the step up, so the step down is held as pending
+    history = outside(logic, ring, 80, below=1, then_inside=0)
+    assert {outputs["band"] for outputs in history} == {17}
+    assert all(outputs["step_pending"] for outputs in history[33:])
+
+    # a full inside run frees the reversal
+    outside(logic, ring, 0, then_inside=INSIDE_RUN)
+    history = outside(logic, ring, 34, below=1, then_inside=0)
+    assert history[-1]["band"] == 16 and history[-1]["steps"] == 2
+
+
+def test_same_direction_needs_no_inside_run():
+    logic, ring, _ = locked_logic([(CTRL, 1 | STEP_ENABLE)])
+    history = outside(logic, ring, 2 + 32 + 32, below=1, then_inside=0)
+    assert [outputs["band"] for outputs in history][-1] == 14
+    assert not any(outputs["step_pending"] for outputs in history)
 
 
 def test_no_tracking_outside_lock():
@@ -247,6 +341,48 @@ def test_status_fields():
     assert logic.read(STATUS) == 0xA57D
     registers.step_enable, registers.ratio = 1, 2
     assert logic.read(CTRL) == 0x22
+
+
+# case measurements
+
+def bench_cases():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    try:
+        return importlib.import_module("cases")
+    finally:
+        sys.path.remove(str(ROOT / "tests" / "logic"))
+
+
+class LinearRing:
+    """f = 5 GHz + slope (vhold - 0.35 V), with the upper half steeper than the lower one."""
+
+    def __init__(self, lower, upper):
+        self.lower, self.upper = lower, upper
+
+    def frequency(self, band, trim, vhold):
+        slope = self.upper if vhold > 0.35 else self.lower
+        return 5e9 + slope * (vhold - 0.35)
+
+
+def test_trim_error_known_answer():
+    cases = bench_cases()
+    params = SimpleNamespace(vlo=0.25, vref=0.35, vhi=0.45, fref=312.5e6)
+    aim = 27 * 16 * params.fref / 384
+    ring = LinearRing(lower=1.1 * aim / 0.1, upper=0.5 * aim / 0.1)
+    assert cases.trim_error(ring, params, 16, 0, 16, False, 1.0) == pytest.approx(0.1)
+    assert cases.trim_error(ring, params, 16, 0, 16, True, 1.0) == pytest.approx(-0.5)
+    assert cases.trim_error(ring, params, 16, 0, 16, True, 1.02) == pytest.approx(0.51 - 1)
+    assert cases.trim_error(ring, params, 17, 0, 16, False, 1.0) == pytest.approx(1.1 * 16 / 17 - 1)
+
+
+def test_limit_rows():
+    cases = bench_cases()
+    rows = [{"name": "peaking", "max": 2}, {"name": "bandwidth_low", "min": 8}]
+    assert cases.limit(rows, "peaking", "max") == 2
+    assert cases.limit(rows, "bandwidth_low", "min") == 8
+    for name, bound in (("peaking", "min"), ("bandwidth_high", "max")):
+        with pytest.raises(AssertionError):
+            cases.limit(rows, name, bound)
 
 
 # bench readers
