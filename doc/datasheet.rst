@@ -119,18 +119,29 @@ registers.
    * - 3
      - STATUS
      - 3
-     - step pending: 32 cycles outside the window with step enable clear, at band 0 or 31, or with the
-       band overridden
+     - step pending: 32 cycles outside the window with step enable clear, at band 0 or 31, with the
+       band overridden, or in the direction opposite to the last step before 64 cycles inside
    * - 3
      - STATUS
      - 7:4, 15:8
      - sequencer state, band steps since the last calibration (saturating at 255)
 
 A write to CTRL that changes the ratio or sets restart starts the sequence again from the preset
-state. While locked, 32 consecutive reference cycles with ``above`` (or ``below``) set step the band
-by one toward the centre if step enable is set. A step moves the transmit clock's phase by several UI
-(see Drift after calibration), so it should be enabled only while the link is idle. An overridden
-band is never stepped.
+state. The band and trim override enables and values are read on the last cycle of the preset state, so a
+write to them takes effect at the next calibration and nowhere else. A write that only changes step enable
+takes effect at once.
+
+While locked, 32 consecutive reference cycles with ``above`` (or ``below``) set step the band by one toward
+the centre if step enable is set. A step in the direction opposite to the last one is taken only after the
+held node has read inside both taps for 64 consecutive cycles since that step, and until then step pending
+is shown. This keeps a bank with a carry error from hunting between two bands. A step moves the transmit
+clock's phase by several UI (see Drift after calibration), so it should be enabled only while the link is
+idle. A band overridden at the last calibration is never stepped.
+
+``cal_fail`` is set when the kept band's 144-cycle count at vref lies beyond the fine window, when the trim
+result leaves 1 to 31, or when the Johnson code leaves its cycle during calibration. The loop still closes
+on the codes found, but ``lock`` stays low until the next calibration, so a ring short of its range never
+reads locked.
 
 Results
 -------
