@@ -240,3 +240,62 @@ def test_window_kick_over_its_limit_misses_on_either_comparator(kicks):
     assert verdict["figure"] == 0.2 and verdict["missed"] == ["kick_held_mv"]
     pairs[0], pairs[1] = ("kick_upper_held_mv", 0.025), ("kick_lower_held_mv", 0.05)
     assert crossings.judge_deck(result(pairs), crossings.DECK_RULES["window"])["verdict"] == "met"
+
+
+def test_run_all_takes_its_job_count(tmp_path, monkeypatch):
+    class Pool:
+        def __init__(self, max_workers):
+            workers.append(max_workers)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def map(self, function, items):
+            return [function(item) for item in items]
+
+    workers = []
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    monkeypatch.setattr(crossings, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(crossings, "job", lambda crossing, bench: (crossing, bench))
+    monkeypatch.setattr(crossings, "JOBS", 5)
+    assert crossings.run_all(["ss_cold"], ["bias"]) == [("ss_cold", "bias")]
+    assert workers == [5]
+
+
+def test_main_reads_and_reports_the_given_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", crossings.FOLDER)
+    monkeypatch.setattr(crossings, "JOBS", crossings.JOBS)
+    folder = tmp_path / "runs"
+    (folder / "ss_cold").mkdir(parents=True)
+    (folder / "ss_cold" / "sampler.json").write_text(json.dumps(result([("preset_ns", 7.25)])))
+    (folder / "run.json").write_text(json.dumps({"revision": "abc1234", "changed": [], "jobs": 4}))
+    out = tmp_path / "crossings.rst"
+    code = crossings.main(["--report", "--crossings", "ss_cold", "--folder", str(folder), "--out", str(out),
+                           "--jobs", "3"])
+    text = out.read_text()
+    assert code == 1 and "not run" in text
+    assert "7.25 met" in text and str(folder) in text.splitlines()[0]
+    assert "at most 4 ngspice runs at once" in text
+    assert crossings.FOLDER == folder and crossings.JOBS == 3
+
+
+def test_main_refuses_no_jobs(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", crossings.FOLDER)
+    monkeypatch.setattr(crossings, "JOBS", crossings.JOBS)
+    with pytest.raises(SystemExit):
+        crossings.main(["--report", "--jobs", "0", "--folder", str(tmp_path), "--out", str(tmp_path / "x.rst")])
+    assert not (tmp_path / "x.rst").exists()
+
+
+@pytest.mark.parametrize("jobs", [(2, 4), (4, 2)])
+def test_a_resumed_run_records_the_larger_job_count(tmp_path, monkeypatch, jobs):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    (tmp_path / "run.json").write_text(json.dumps({"revision": "abc1234", "changed": ["spice/vtoi.sp"],
+                                                   "jobs": jobs[0]}))
+    monkeypatch.setattr(crossings, "JOBS", jobs[1])
+    crossings.record_resume()
+    run = json.loads((tmp_path / "run.json").read_text())
+    assert run == {"revision": "abc1234", "changed": ["spice/vtoi.sp"], "jobs": 4}
