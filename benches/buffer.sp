@@ -78,8 +78,22 @@ Csinkn sinkn 0 {cwire}
 * known answer for the duty measure, 40% at mid-supply
 Vcheck check 0 PULSE(0 {vdd} 0 10p 10p 70p 200p)
 
-* ring start-up kick, and the prescaler nodes that float at the operating point
-.ic v(ring)=0 v(xprescaler.q1)=0 v(xprescaler.q2)=0 v(xprescaler.a1s)=0 v(xprescaler.b2s)=0
+* power-up state
+* Every run starts from uic, because at ss and -40 C the prescaler's operating point can turn every node to
+* NaN. The ladder taps start at their dc values, since their 2 pF take tens of ns to charge, and the ring
+* starts with out low against its own stages as a kick. The bias and V-to-I settle within the 2 ns before
+* the first measured edge.
+.ic v(vmid)={0.5*vdd} v(vref)={0.5*vdd} v(vlo)={0.325*vdd} v(vhi)={0.675*vdd}
+.ic v(ring)=0 v(xring.ring2)={vdd} v(xring.ring3)=0 v(div)=0 v(xring.dummy)={vdd}
+.ic v(xbuffer.stage1)={vdd} v(xbuffer.stage2)=0 v(xbuffer.split_p)=0 v(xbuffer.split_n)={vdd}
+.ic v(xbuffer.pre_p)={vdd} v(xbuffer.pre_n)=0 v(clk_p)=0 v(clk_n)={vdd} v(sinkp)={vdd} v(sinkn)=0
+
+* prescaler with clk low, mc low and both flip-flops cleared, each node at the level that an on device
+* ties it to, or low between two off devices
+.ic v(xprescaler.a1t)={vdd} v(xprescaler.a1m)={vdd} v(xprescaler.a1)={vdd} v(xprescaler.a1s)=0
+.ic v(xprescaler.b1)={vdd} v(xprescaler.b1s)={vdd} v(xprescaler.q1)=0 v(xprescaler.q1s)=0
+.ic v(xprescaler.q1b)={vdd} v(xprescaler.a2t)=0 v(xprescaler.a2)=0 v(xprescaler.b2)={vdd}
+.ic v(xprescaler.b2s)=0 v(xprescaler.q2)=0 v(xprescaler.q2s)=0 v(prescaled)=0 v(swallow)={vdd}
 
 .control
 set field = "[nfin]"
@@ -120,7 +134,7 @@ foreach dev $devices
       end
 
       save v(check) v(ring) v(clk_p) v(clk_n) i(vbuffer)
-      tran 0.5p $&tstop 0 0.5p
+      tran 0.5p $&tstop 0 0.5p uic
 
       * duty over whole cycles at mid-supply
       foreach node check ring clk_p clk_n

@@ -28,9 +28,18 @@ Nloadp load out vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(
 Nloadn load out 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Cload load 0 {cwire}
 
-* pin the nodes that float at the operating point (clk low)
-* a1s sits between two off devices, and left free it sends the ff operating point to nan
-.ic v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.a1s)=0 v(xdivider.b2s)=0
+* power-up state, clk low and both flip-flops cleared
+* Every transient starts from uic, because at ss and -40 C the operating point with mc high turned every
+* node to NaN in the first Newton iterations. A node starts at the level of the node that an on device
+* ties it to, and a node between two off devices starts low. The sources start at their own level too,
+* which halves the kick that the first step still gives mc and clk.
+.param mcstart=0
+.ic v(vdd)={vdd} v(vblock)={vdd} v(clkin)={vdd} v(mcin)={(1-mcstart)*vdd}
+.ic v(clk)=0 v(mc)={mcstart*vdd} v(out)=0 v(load)={vdd}
+.ic v(xdivider.a1t)={vdd} v(xdivider.a1m)={vdd} v(xdivider.a1)={vdd} v(xdivider.a1s)={mcstart*vdd}
+.ic v(xdivider.b1)={vdd} v(xdivider.b1s)={vdd} v(xdivider.q1)=0 v(xdivider.q1s)=0 v(xdivider.q1b)={vdd}
+.ic v(xdivider.a2t)=0 v(xdivider.a2)=0 v(xdivider.b2)={vdd} v(xdivider.b2s)=0 v(xdivider.q2)=0
+.ic v(xdivider.q2s)=0
 
 .control
 set noaskquit
@@ -67,10 +76,11 @@ foreach f 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 
   foreach mcv 0 1
     let tstop = (2 + $mcv) * 25 * period
     let level = vsupply * (1 - $mcv)
+    alterparam mcstart = $mcv
     reset
     alter @vmc[pulse] = [ $&level $&level 0 15p 15p 1 2 ]
     alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
-    tran $&tmax $&tstop 0 $&tmax
+    tran $&tmax $&tstop 0 $&tmax uic
     let first = -1
     let last = -1
     let low = 1
@@ -168,10 +178,11 @@ foreach start 0 1
   let level = vsupply * (1 - $start)
   let other = vsupply * $start
   let tstop = 30 * period
+  alterparam mcstart = $start
   reset
   alter @vmc[pulse] = [ $&level $&level 0 15p 15p 1 2 ]
   alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
-  tran $&tmax $&tstop 0 $&tmax
+  tran $&tmax $&tstop 0 $&tmax uic
   let tout = -1
   let above = v(out) gt vmid
   let samples = length(above)
@@ -191,7 +202,7 @@ foreach start 0 1
     reset
     alter @vmc[pulse] = [ $&level $&other $&change 15p 15p 1 2 ]
     alter @vclk[pulse] = [ $&vsupply 0 0 15p 15p $&high $&period ]
-    tran $&tmax $&tstop 0 $&tmax
+    tran $&tmax $&tstop 0 $&tmax uic
     let tnext = -1
     let tmc = -1
     let above = v(out) gt vmid
@@ -199,7 +210,7 @@ foreach start 0 1
     let edges = mean(above[1,samples-1] gt above[0,samples-2]) * (samples - 1)
     if $edge gt 0 and edges gt 8.5
       meas tran tnext when v(out)=$&vmid rise=9 > /dev/null
-      meas tran tmc when v(mc)=$&vmid cross=1 > /dev/null
+      meas tran tmc when v(mc)=$&vmid cross=1 td=$edge > /dev/null
     end
     if $edge gt 0 and tnext gt 0 and tmc gt 0
       let taken = tnext - $edge gt 2.5 * period
