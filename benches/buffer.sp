@@ -82,7 +82,8 @@ Vcheck check 0 PULSE(0 {vdd} 0 10p 10p 70p 200p)
 * Every run starts from uic, because at ss and -40 C the prescaler's operating point can turn every node to
 * NaN. The ladder taps start at their dc values, since their 2 pF take tens of ns to charge, and the ring
 * starts with out low against its own stages as a kick. The bias and V-to-I settle within the 2 ns before
-* the first measured edge.
+* the first measured edge, but their power-up leaves vref a little high for tens of ns, which moves the duty
+* by up to 0.1 point (ss).
 .ic v(vmid)={0.5*vdd} v(vref)={0.5*vdd} v(vlo)={0.325*vdd} v(vhi)={0.675*vdd}
 .ic v(ring)=0 v(xring.ring2)={vdd} v(xring.ring3)=0 v(div)=0 v(xring.dummy)={vdd}
 .ic v(xbuffer.stage1)={vdd} v(xbuffer.stage2)=0 v(xbuffer.split_p)=0 v(xbuffer.split_n)={vdd}

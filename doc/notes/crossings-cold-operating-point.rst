@@ -1,49 +1,92 @@
 Operating points at the cold slow crossing
 ==========================================
 
-At ss_cold (ss devices, -40 C, 0.665 V, rfactor 1.2, cfactor 1.1) three block decks lose transients whose
-operating point is solved before the first step. Each failed run ends with "Transient op failed, timestep
-too small" at the initial timepoint, and its last node voltages are NaN on every node that is not tied to
-a source, so the node that ngspice names is not the cause. The runs are in ``build/crossings/ss_cold``
-(schematic, ``make crossings``).
+At ss_cold (ss devices, -40 C, 0.665 V, rfactor 1.2, cfactor 1.1) the prescaler deck lost every run with
+mc high (divide by three). Each run ended with "Transient op failed, timestep too small" at the initial
+timepoint, with NaN on every node that is not tied to a source, so ``ratio_mc1`` and ``fmax_ghz`` were never
+printed. In the crossings run of revision 43a8c53 the buffer and vtoi_ring decks, which place the prescaler
+on the ring's divider tap, stopped in the same way. On revision 777b609 the buffer deck ran through at
+ss_cold with its old start, while the prescaler deck still stopped.
+
+Cause
+-----
+
+The decks solved an operating point before each transient with only four of the prescaler's sixteen
+internal nodes held by ``.ic`` (``q1``, ``q2``, ``a1s`` and ``b2s``). The others are dynamic nodes, defined at
+dc only by leakage, which is least at -40 C on ss devices. With ``set ngdebug`` the divide-by-three run at
+2.5 GHz reports "non-convergence, node clk is nan" from the first Newton iterations. Dynamic gmin stepping
+then stalls at a gmin of 2.28 pS, and true gmin stepping and source stepping (at 0.025% of the supply) fail
+too. The node that ngspice names is only the first in the deck's order. The failure is numerical, since the
+same circuit divides by three when it starts from ``uic``.
+
+Fix
+---
+
+The prescaler and buffer decks now start every transient from ``uic`` with every dynamic node set by
+``.ic``. The prescaler starts with clk low and both flip-flops cleared. Each of its nodes starts at the level
+of the node that an on device ties it to, and a node between two off devices starts low. In the buffer deck
+the ring starts with out low against its own stages as a kick, the buffer's stages, latch and drivers at the
+levels that follow from it, and the ladder taps at their dc values. The prescaler deck also starts its
+sources at their own level, which halves the kick that the first step still gives mc and clk (0.16 V on mc
+at tt, from the devices' own nodes, which start at zero).
+
+That kick made the mc window search take the first step for mc's change when mc started low, and
+``mc_rise_window_ps`` was no longer printed. The search now looks for mc's change after the out edge that it
+is timed from.
+
+The figures before and after, from the schematic (``python3 benches/deck.py``, revision 777b609 before and
+a0974b0 after, and ``benches/crossings.py`` at ss_cold):
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
-     - Runs that fail
-     - Node named by ngspice
-     - What is lost
-   * - buffer
-     - the mismatch run with the second-stage pull-down raised by one sigma, after the nominal run and
-       seven mismatch runs passed
-     - en
-     - the rest of the mismatch sweep and the root-sum-square shift, while the nominal duty cycles are
-       printed (``duty_p_pct`` 50.31, ``duty_n_pct`` 50.27)
+     - Corner
+     - Before
+     - After
    * - prescaler
-     - every run with mc high (divide by three)
-     - clk
-     - ``ratio_mc1`` at every frequency and ``fmax_ghz``, while divide by two and the mc window are
-       printed (``mc_window_cycles`` 1.72)
-   * - vtoi_ring
-     - 6 of the band search and tuning transients
-     - vref
-     - every figure, since the deck prints none after a failed reading
+     - tt, ss, ff
+     - every figure
+     - the same to every printed digit, but for power_mc1_5g_uw at ss (7.01556 and 7.01557 uW)
+   * - prescaler
+     - ss_cold
+     - ratio_mc1 and fmax_ghz missing
+     - ratio_mc0 2, ratio_mc1 3, fmax_ghz 17, mc_window_cycles 1.617
+   * - buffer
+     - tt
+     - duty_p_pct 49.987, duty_n_pct 50.134, f_ghz 4.7314
+     - 49.991, 50.135, 4.7308
+   * - buffer
+     - ss
+     - duty_p_pct 50.004, duty_n_pct 49.717, f_ghz 5.0340, shift_rss_p_pct 0.560
+     - 50.099, 49.632, 5.0267, 0.559
+   * - buffer
+     - ff
+     - duty_p_pct 50.193, duty_n_pct 50.017, f_ghz 4.5168
+     - 50.194, 50.018, 4.5167
+   * - buffer
+     - ss_cold
+     - duty_p_pct 50.284, duty_n_pct 50.166, f_ghz 5.4565
+     - 50.288, 50.168, 5.4541
 
-The three decks have one thing in common. Each places the prescaler (in the buffer and vtoi_ring decks as
-the load on the ring's divider tap) and solves its operating point with only four of the prescaler's
-dynamic nodes held by ``.ic`` (``q1``, ``q2``, ``a1s`` and ``b2s``). The sampler, pfd and bias decks also
-solve their operating points at ss_cold and pass. The ring deck and the blocks bench place the prescaler
-too but start from ``uic``, and both pass, with every specification row met at ss_cold. The likely cause
-is therefore the prescaler's other dynamic nodes, which float at the operating point and are least
-defined at -40 C on ss devices, where leakage is smallest.
+The buffer's duty moves by up to 0.1 point at ss. The buffer deck holds both V-to-I inputs on vref, so
+the V-to-I's power-up described below is the likely cause.
 
-The prescaler deck's divide-by-three run at 2.5 GHz was repeated at ss_cold in two copies of the deck
-(``build/crossings/diag``). With ``set ngdebug`` and the operating point solved, ngspice reports
-"non-convergence, node clk is nan" from the first iterations and stops as before, so a Newton iteration of
-the BSIM-CMG model returns NaN at the prescaler's clock input. Started from ``uic`` with the same ``.ic``,
-the run divides by three (``ratio_mc1_2g5`` = 3).
+V-to-I power-up
+---------------
 
-The fix belongs in the decks, which should start these transients from ``uic`` with the prescaler's
-floating nodes given by ``.ic``, as the blocks bench does. A keeper on the prescaler's dynamic nodes would
-also define them, at a cost in speed that the block's owner has to weigh.
+The same start in the vtoi_ring deck did not give the same figures. At tt its slope deviation at trim 16
+read 24.44% against 27.09% from the operating point, with the counts at out's 4th to 16th rising edge as
+before. Counted from 3 ns after power-up it read 26.07%, while the operating-point start read 27.09% with
+the counts placed either way. A reading held at band 20, trim 16 and vlo (tt, 12 ns) shows the cause. As
+the V-to-I powers up from zero, the gates of its vref-side input devices lift the ladder's vref tap by
+1.6 mV. The tap's 2 pF then take it back with a time constant of about 20 ns (0.9 mV is left at 12 ns),
+and the source nodes s1 and s2 follow it. The held input is built from vref in that deck, so the whole tuning curve
+is read while its common mode drifts.
+
+The vtoi_ring deck therefore keeps its start from an operating point for now. A uic start there needs the
+V-to-I's pair and mirror nodes set near their dc values, which depend on the corner and on the held
+voltage, so they have to come from the circuit itself (an operating point of the V-to-I alone, or a first
+run whose end state starts the next). On revision a0974b0 the deck runs through at ss_cold with its old
+start. It misses the block's 25% window there with 91.1% at trim 16 (band 28, slope 6.52 GHz/V at vlo
+against 3.41 GHz/V at vref), which is the V-to-I tail leaving saturation at vlo on cold ss devices.
