@@ -1,0 +1,119 @@
+V-to-I local slope window
+=========================
+
+The local slope of the chain of bias block, V-to-I converter and ring must stay within ±25% of its value at
+vref across the fine window at trim 16 (``slope_deviation_t16_pct`` of ``benches/vtoi_ring.sp``). With
+rdeg at 4.8 kOhm the present netlist misses it at every sign-off corner and at the fast crossing with slow
+passives (ff_slow_passives: ff devices, -40 C, 0.735 V, rfactor 1.2, cfactor 1.1).
+
+All figures below are from the schematic at revision 777b609, with the changes named for each attempt. The
+corners ran with ``python3 benches/deck.py benches/vtoi_ring.sp --corner X`` and the crossing with
+``--corner ff --rfactor 1.2 --cfactor 1.1``.
+
+.. list-table:: Present netlist, trim 16
+   :header-rows: 1
+
+   * - Condition, band
+     - Slope at vlo / vref / vhi (GHz/V)
+     - Worst deviation
+   * - tt, 20
+     - 4.08 / 3.21 / 2.53
+     - 27.1%
+   * - ss, 29
+     - 2.81 / 2.36 / 1.72
+     - 27.2%
+   * - ff, 5
+     - 5.47 / 4.05 / 2.82
+     - 34.9%
+   * - ff_slow_passives, 14
+     - 7.37 / 7.02 / 4.44
+     - 36.7%
+
+Before rdeg was lowered from 8 kOhm, the crossing gave 30.1% on band 11, and the blocks bench there still
+met bandwidth (16.1 to 18.0 MHz) and peaking (1.09 dB) on the measured curve (model).
+
+Cause
+-----
+
+Across the window the ring's frequency gain per unit of starving current falls by 2.5, 2.9, 3.7 and 4.3
+times at ss, tt, ff and the crossing. The block's output current gain rises from vlo to vhi by only 1.65,
+2.0, 2.2 and 2.9 times (DC transfer into the ring's replica devices, read against the deck's curve).
+The 40 nm expansion devices carry 10.9 uA at vref and 64 uA at vhi at tt, so they leave weak inversion
+just above vref and their transconductance grows ever more slowly toward vhi. At vlo, where s1 falls to
+90 mV at tt, the tail adds its own output conductance to the pair and keeps the slope high where the ring
+is already steepest.
+
+Search
+------
+
+Candidate sizes were screened from the DC transfer of the bias block, the V-to-I and the ring's replica
+devices, mapped through the frequency-versus-current curve of each condition's band from the present
+netlist's deck run (all 33 points of trims 8, 16 and 31). For attempt 1 the screen came within 1.5 points
+of the deck at every condition. In the screen, sram and lvt expansion devices gave 35% or more at one
+condition at their best sizes, and a resistor in each expansion device's source, scaled by rfactor so that
+the term moves with the passives, gave 31% at best. Longer rvt devices stay in weak inversion further up
+the window and helped most. Every size that met 25% at all four conditions lowered the gain at vref at tt
+by 12% or more, because the linear part of the pair must shrink against the expansion term. At the
+present gain the best screen result was about 32%.
+
+Attempts
+--------
+
+.. list-table:: Worst deviation at trim 16, vtoi_ring deck, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+     - ff_slow_passives
+   * - 1: expansion devices 62 fins at 320 nm, rdeg 6 kOhm
+     - 19.2%
+     - 15.0%
+     - 23.0% (one trim 8 reading failed)
+     - 22.0%
+   * - 2: as 1, with both tails 464 fins at 80 nm (74 uA at tt, as before)
+     - not run
+     - not run
+     - one trim 16 reading failed
+     - one trim 16 reading failed
+   * - 3: as 1, with the expansion devices at 64 fins
+     - not run
+     - not run
+     - two readings failed
+     - 22.9%
+
+Attempt 1 meets the window at every condition. The slopes at vlo / vref / vhi are 3.28 / 2.75 / 2.58 GHz/V
+at tt, 2.29 / 2.03 / 1.73 at ss, 4.33 / 3.52 / 3.00 at ff and 5.89 / 6.15 / 4.80 at the crossing. The ff
+figure comes from the deck's trim 16 table, since the deck prints no figures once a reading has failed.
+The frequency at vref is unchanged to 0.1 MHz at every condition. The slope at vref falls to 0.86, 0.86,
+0.87 and 0.88 of its present value, and ``benches/vtoi.sp`` at ss gives 96.4 uS against 112.3 uS. The
+output noise is unchanged (7.98 and 7.97 pA/√Hz at 1 MHz on the vn side, ss, flicker from the model's
+default parameters), and the mismatch figure falls from 2.08% to 1.78%. At ss devices, 0.665 V and -40 C
+with vhold at vlo, s1 falls from 47.9 to 46.0 mV and the tail current from 0.826 to 0.816 of its value at
+vref (operating point of the same transfer with vref at vdd/2). The larger rdeg leaves more current in the
+input device at vlo, which raises its gate-source voltage.
+
+Attempt 2 lengthens the tails to take their output conductance out of the slope at vlo. It holds the tail
+at ss cold at 0.827 of its value at vref (s1 45.8 mV), and the screen gave 15.7, 14.9, 18.8 and 23.2% (tt,
+ss, ff, crossing). Attempt 3 tested whether the failed readings follow one size. They do not, since at
+64 fins the ff run lost two other readings (trim 16 at vref + 0.14·VDD and trim 31 at vref - 0.14·VDD).
+
+None was kept, for two reasons:
+
+- In every attempt one or two of the 39 transients at ff, or at the crossing, stopped on their operating
+  point ("Transient op failed, timestep too small"). Dynamic gmin stepping reached 1e-12 and then failed
+  its last step, and source stepping failed near zero supply. The present netlist solves all 39 at both
+  conditions. The deck solves each operating point from scratch with only four of the prescaler's dynamic
+  nodes set, which the note on operating points at the cold slow crossing gives as the likely cause of
+  the same stop at ss_cold.
+- The gain at vref falls by 12 to 14%, so the trim codes rise by about a sixth. Scaled from the present
+  trims, N = 17 at ss would move from 23 to about 27, close to the end that rdeg was lowered to avoid.
+
+Open
+----
+
+Attempt 1 shows that the window can be met by the expansion devices alone. Keeping it needs the deck to
+start its transients from ``uic`` with the prescaler's floating nodes set, as the blocks bench does, and a
+source of gain that does not dilute the expansion term, such as a larger trim leg ratio, so that the trim
+for N = 17 at ss keeps its margin.
