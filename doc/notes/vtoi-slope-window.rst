@@ -99,6 +99,52 @@ at ss cold at 0.827 of its value at vref (s1 45.8 mV), and the screen gave 15.7,
 ss, ff, crossing). Attempt 3 tested whether the failed readings follow one size. They do not, since at
 64 fins the ff run lost two other readings (trim 16 at vref + 0.14·VDD and trim 31 at vref - 0.14·VDD).
 
+The blocks bench ran attempt 1 at every corner (``signoff sim signoff/sigwren.toml blocks --corner X``,
+schematic, model for the loop figures). It starts its transients from ``uic`` and lost none. The present
+figures are those of the Results table and the datasheet (sign-off run of revision 488f1d2, whose netlists
+and model are those of 777b609). The noise view runs at ss only.
+
+.. list-table:: Attempt 1 on the blocks bench
+   :header-rows: 1
+
+   * - Corner
+     - Band and trim for N = 15, 16, 17
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - jitter_ps
+   * - tt, present
+     - 19/14, 20/15, 22/13
+     - 13.79 to 15.73
+     - 0.17
+     -
+   * - tt, attempt 1
+     - 19/17, 20/17, 22/16
+     - 14.62 to 15.62
+     - 0.22
+     -
+   * - ss, present
+     - 28/18, 29/19, 30/23
+     - 13.25 to 14.97
+     - 0.72
+     - 2.83
+   * - ss, attempt 1
+     - 28/23, 29/23, 30/24
+     - 13.84 to 14.72
+     - 0.68
+     - 2.92
+   * - ff, present
+     - 3/10, 5/12, 7/12
+     - 14.11 to 17.99
+     - 0.019
+     -
+   * - ff, attempt 1
+     - 3/12, 5/13, 7/13
+     - 14.94 to 17.68
+     - 0.017
+     -
+
+The bands are unchanged, and every trim stays inside its range, the highest being 24 for N = 17 at ss.
+
 None was kept, for two reasons:
 
 - In every attempt one or two of the 39 transients at ff, or at the crossing, stopped on their operating
@@ -106,14 +152,15 @@ None was kept, for two reasons:
   its last step, and source stepping failed near zero supply. The present netlist solves all 39 at both
   conditions. The deck solves each operating point from scratch with only four of the prescaler's dynamic
   nodes set, which the note on operating points at the cold slow crossing gives as the likely cause of
-  the same stop at ss_cold.
-- The gain at vref falls by 12 to 14%, so the trim codes rise by about a sixth. Scaled from the present
-  trims, N = 17 at ss would move from 23 to about 27, close to the end that rdeg was lowered to avoid.
+  the same stop at ss_cold. Until the deck starts from ``uic``, it prints no window figure at ff.
+- At ss cold the tail leaves saturation slightly earlier than with the present netlist (s1 46.0 against
+  47.9 mV). The jitter at ss rises from 2.83 to 2.92 ps, and the V-to-I's share of it from 1.86 to
+  1.98 ps, although the block's output noise density is unchanged, because the loop now locks at trim 23
+  instead of 19 and passes more of that noise to the ring.
 
 Open
 ----
 
-Attempt 1 shows that the window can be met by the expansion devices alone. Keeping it needs the deck to
-start its transients from ``uic`` with the prescaler's floating nodes set, as the blocks bench does, and a
-source of gain that does not dilute the expansion term, such as a larger trim leg ratio, so that the trim
-for N = 17 at ss keeps its margin.
+Attempt 1 shows that the window can be met by the expansion devices alone, with every trim inside its
+range. Keeping it needs the vtoi_ring deck to start its transients from ``uic`` with the prescaler's
+floating nodes set, as the blocks bench does, and a rerun of the deck at every corner and the crossing.
