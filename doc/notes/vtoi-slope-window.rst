@@ -155,8 +155,8 @@ None was kept, for two reasons:
   the same stop at ss_cold. Until the deck starts from ``uic``, it prints no window figure at ff.
 - At ss cold the tail leaves saturation slightly earlier than with the present netlist (s1 46.0 against
   47.9 mV). The jitter at ss rises from 2.83 to 2.92 ps, and the V-to-I's share of it from 1.86 to
-  1.98 ps, although the block's output noise density is unchanged, because the loop now locks at trim 23
-  instead of 19 and passes more of that noise to the ring.
+  1.98 ps, although the block's output noise density at trim 16 is unchanged. The likely cause is the trim
+  at lock, 23 instead of 19, which passes more of the pair's noise.
 
 Open
 ----
