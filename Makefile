@@ -65,7 +65,7 @@ crossings: setup
 # trip points of the window comparators under threshold mismatch, outside CI
 window-offset: setup
 	mkdir -p build
-	python3 benches/window_offset.py --corner $(CORNER) --seeds 8 | tee build/window_offset_$(CORNER).txt
+	python3 benches/window_offset.py --corner $(CORNER) --seeds 16 --jobs 3 --record tests/cases/window_offset.json | tee build/window_offset_$(CORNER).txt
 
 # one band step of the closed transistor loop at ss, outside CI
 band-step: setup

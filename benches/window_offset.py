@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Trip points of the window comparators under threshold mismatch, one seed a run, at one corner."""
 import argparse
+import json
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,9 +19,13 @@ from measure import MeasureError  # noqa: E402
 from runs import TREF, RunError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SPAN = 0.07
-CYCLES = 70
+
+# 2 mV a reference cycle, over four sigma either side of a tap at 12 mV one sigma
+SPAN = 0.05
+CYCLES = 50
 START = 1.0e-9
+UPPER = 0.59
+LOWER = 0.41
 
 
 def trip_level(time, ramp, decision, level):
@@ -41,13 +47,13 @@ def body(corner, cell):
     vdd = corner.vdd
     stop = START + CYCLES * TREF
     text = runs.supplies(ramp=False) + runs.clock("ref", START)
-    for name, centre, sign in (("upper", 0.59 * vdd, 1), ("lower", 0.41 * vdd, -1)):
+    for name, centre, sign in (("upper", UPPER * vdd, 1), ("lower", LOWER * vdd, -1)):
         first, last = centre - sign * SPAN, centre + sign * SPAN
         text += f"Vramp_{name} ramp_{name} 0 pwl(0 {first:.5f} {START:.4e} {first:.5f} {stop:.4e} {last:.5f})\n"
         text += f"Rramp_{name} ramp_{name} hold_{name} 1k\nChold_{name} hold_{name} 0 {{100f*cfactor}}\n"
         text += f"Xwindow_{name} ref hold_{name} above_{name} below_{name} vdd 0 {cell}\n"
         text += f"Cabove_{name} above_{name} 0 1f\nCbelow_{name} below_{name} 0 1f\n"
-        text += f".ic v(xwindow_{name}.upper_tap)={0.59 * vdd:.5f} v(xwindow_{name}.lower_tap)={0.41 * vdd:.5f}\n"
+        text += f".ic v(xwindow_{name}.upper_tap)={UPPER * vdd:.5f} v(xwindow_{name}.lower_tap)={LOWER * vdd:.5f}\n"
         text += f".ic v(hold_{name})={first:.5f}\n"
     return text, stop
 
@@ -63,16 +69,69 @@ def one_seed(corner, seed):
     half = corner.vdd / 2
     upper = trip_level(data["time"], data["v(hold_upper)"], data["v(above_upper)"], half)
     lower = trip_level(data["time"], data["v(hold_lower)"], data["v(below_lower)"], half)
-    return 1e3 * (upper - 0.59 * corner.vdd), 1e3 * (lower - 0.41 * corner.vdd)
+    return 1e3 * (upper - UPPER * corner.vdd), 1e3 * (lower - LOWER * corner.vdd)
+
+
+def spread(seeds, offsets):
+    """Mean, sigma and worst seed of one comparator's offsets, the worst having the largest offset either way."""
+    seeds, offsets = list(seeds), np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size != len(seeds):
+        raise MeasureError("need one offset for each of two or more seeds")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("an offset is not finite")
+    return {"mean": float(offsets.mean()), "sigma": float(offsets.std(ddof=1)),
+            "worst_seed": seeds[int(np.argmax(np.abs(offsets)))]}
+
+
+def summary(seeds, upper, lower):
+    """Both comparators' spreads, each with the inward seed, whose trip lies nearest vmid."""
+    result = {"upper": spread(seeds, upper), "lower": spread(seeds, lower)}
+    result["upper"]["inward_seed"] = list(seeds)[int(np.argmin(upper))]
+    result["lower"]["inward_seed"] = list(seeds)[int(np.argmax(lower))]
+    return result
+
+
+def revision():
+    """Short hash of HEAD, marked when the block or this study differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode or not head.stdout.strip():
+        raise RunError("no git revision for the record")
+    status = subprocess.run(["git", "status", "--porcelain", "spice/window.sp", "benches/window_offset.py"],
+                            cwd=ROOT, capture_output=True, text=True)
+    return head.stdout.strip() + ("+changes" if status.stdout.strip() else "")
+
+
+def record(path, corner, entry, seeds, upper, lower, result, cpu):
+    """Writes this corner's trip offsets (in volts) into the record, keeping the other corners'."""
+    data = json.loads(path.read_text()) if path.exists() else {}
+    data["generator"] = "benches/window_offset.py --record (make window-offset), generated"
+    data["sigma_one_fin_v"] = duty.SIGMA_ONE_FIN
+    data["tap_fraction"] = {"upper": UPPER, "lower": LOWER}
+    corners = data.setdefault("corners", {})
+    corners[corner] = {
+        "vdd_v": entry["vdd"], "temp_c": entry["temp"], "revision": revision(), "cpu_s": round(cpu, 1),
+        "seeds": list(seeds),
+        "upper_offset_v": [round(1e-3 * value, 7) for value in upper],
+        "lower_offset_v": [round(1e-3 * value, 7) for value in lower]}
+    for name in ("upper", "lower"):
+        corners[corner][name] = {"mean_v": round(1e-3 * result[name]["mean"], 7),
+                                 "sigma_v": round(1e-3 * result[name]["sigma"], 7),
+                                 "worst_seed": result[name]["worst_seed"],
+                                 "inward_seed": result[name]["inward_seed"]}
+    data["corners"] = dict(sorted(corners.items()))
+    path.write_text(json.dumps(data, indent=1) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--seeds", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--folder", type=Path, default=ROOT / "build/window_offset")
+    parser.add_argument("--record", type=Path, help="json record to update with this corner's offsets")
     args = parser.parse_args()
+    if args.seeds < 2:
+        parser.error("a sigma needs two or more seeds")
     folder = args.folder / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     entry = deck.corner(args.corner)
@@ -87,18 +146,26 @@ def main():
                       SPICE_USERINIT_DIR=str(folder))
     corner = runs.Corner()
     corner.top = ""
+    seeds = list(range(1, args.seeds + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        offsets = list(pool.map(lambda seed: one_seed(corner, seed), range(1, args.seeds + 1)))
-    upper = np.array([pair[0] for pair in offsets])
-    lower = np.array([pair[1] for pair in offsets])
-    for seed, (first, second) in enumerate(offsets, start=1):
+        offsets = list(pool.map(lambda seed: one_seed(corner, seed), seeds))
+    upper = [pair[0] for pair in offsets]
+    lower = [pair[1] for pair in offsets]
+    result = summary(seeds, upper, lower)
+
+    for seed, first, second in zip(seeds, upper, lower):
         print(f"seed{seed:02d}_upper_mv = {first:.3f}")
         print(f"seed{seed:02d}_lower_mv = {second:.3f}")
-    print(f"upper_mean_mv = {upper.mean():.3f}")
-    print(f"upper_sigma_mv = {upper.std(ddof=1):.3f}")
-    print(f"lower_mean_mv = {lower.mean():.3f}")
-    print(f"lower_sigma_mv = {lower.std(ddof=1):.3f}")
-    print(f"cpu_s = {corner.cpu():.1f}")
+    for name in ("upper", "lower"):
+        print(f"{name}_mean_mv = {result[name]['mean']:.3f}")
+        print(f"{name}_sigma_mv = {result[name]['sigma']:.3f}")
+        print(f"{name}_worst_seed = {result[name]['worst_seed']}")
+        print(f"{name}_inward_seed = {result[name]['inward_seed']}")
+    cpu = corner.cpu()
+    print(f"cpu_s = {cpu:.1f}")
+    if args.record:
+        record(args.record, args.corner, entry, seeds, upper, lower, result, cpu)
+        print(f"record {args.record}")
     return 0
 
 
