@@ -464,25 +464,32 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - The window comparators' 2-fin input pairs give 25 to 38 mV of trip offset one sigma, against 63 mV
        from a tap to vmid.
      - high
-     - Open: wider input pairs and latch, the kick onto the held node measured again.
-     - ``signoff/pending`` (``window_offset``).
+     - Wider input pairs and latches, with dummy inputs that cancel the kick onto the held node and a buffered
+       pulse (``doc/notes/window-offset.rst``).
+     - The window-offset study over 16 seeds at tt and ss (``make window-offset``, recorded in
+       ``tests/cases/window_offset.json``), the window deck's held kick at every corner and crossing, and the
+       drift bench, whose cases with band steps run again with the trip points of the worst seeds.
    * - R7
      - A bank with band 20 at 0.997 of band 19 makes drift tracking hunt: 57 steps in 2600 cycles at N = 16.
      - medium
-     - Open: the logic remembers the direction of its last step and answers a reversal with step-pending.
-     - ``signoff/pending`` (``drift_direction``).
+     - The logic keeps the direction of its last step and takes a step the other way only after 64 cycles
+       inside both taps, showing step pending until then.
+     - The logic bench's ``drift_carry_error`` (steps, then waits locked with step pending) and
+       ``drift_reversal`` (a real reversal is still followed).
    * - R8
      - Over the count phase the gain trim is good to -12.3% and +11.0% at ss and N = 17, not ±8%.
      - medium
-     - Open: longer windows or a finer count with lock kept under 2 µs, and a logic case that sweeps the count
-       phase at every corner and ratio.
-     - ``signoff/pending`` (``trim_count_phase``).
+     - 144-cycle trim counts with 16-cycle search counts, and a trim step law per side
+       (``doc/notes/logic-trim-count-phase.rst``).
+     - The logic bench's ``trim_count_phase`` (41 count phases at every corner and ratio) and
+       ``trim_worst_loop`` (bandwidth and peaking of the model at both ends of every sweep).
    * - R9
      - A band just outside the fine window can lock past vlo or vhi with cal_fail clear (tt, evenly spaced
        bands, N = 16: band 0 at +6.87% locks at 0.222 V against vlo at 0.227 V).
      - medium
-     - Open: the fine-window test judges the kept band on its long count.
-     - ``signoff/pending`` (``fine_window_count``).
+     - The fine-window test judges the kept band on its 144-cycle count at vref, and ``lock`` stays low while
+       ``cal_fail`` is set.
+     - The logic bench's ``fine_window_ends`` and the four ``short_ring`` cases, over count phases.
    * - R10
      - Model agreement was divided by the absolute initial error, not by the step, so 3.0 to 4.6% read low.
      - medium
