@@ -507,11 +507,11 @@ The step moved clk_p by 7.86 UI at 10 Gb/s (7.85 UI on the divided clock), again
 gives for the same step, and the loop settled within 58.8 ns. Before the step the loop was still drifting
 by about 0.2% of a period a cycle, inside the bench's 2% lock band.
 
-The window block (``benches/window.sp``, schematic) trips within 0.51 mV of its taps at tt, ss and ff, with
-at most 1.03 mV of hysteresis, decides within 191 ps of the reference edge, and draws 5.9 to 7.7 µA. Under
-threshold mismatch of 25 mV/√nfin its trip points spread by 38 mV (upper) and 25 mV (lower) one sigma over
-8 seeds at tt (``make window-offset``, schematic), against 63 mV from a tap to vmid. The 2-fin input pairs
-are too small, and the fix is listed in ``signoff/pending``.
+The window block (``benches/window.sp``, schematic, revision e5432c4) trips within 2.2 mV of its taps at
+tt, ss and ff, with at most 1.52 mV of hysteresis, decides within 200 ps of the reference edge, leaves at
+most 0.089 mV of kick on the held node, and draws 11.6 to 15.0 µA. Under threshold mismatch of 25 mV/√nfin
+its trip points spread by 8.3 mV (upper) and 7.9 mV (lower) one sigma over seeds 1 to 16 at tt, and by 8.8
+and 9.3 mV at ss (``make window-offset``, schematic, revision e5432c4), against 63 mV from a tap to vmid.
 
 Planted faults
 --------------

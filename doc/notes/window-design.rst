@@ -37,27 +37,66 @@ vmid does.
 
 Each comparator is a StrongARM latch followed by a pair of minimum inverters and an SR latch. The upper
 one has an nmos input pair, since 0.59 VDD leaves an nmos the larger overdrive, and the lower one a
-pmos pair, since 0.41 VDD leaves a pmos the larger overdrive. The input devices are 2-fin slvt
-devices. The inverters give both outputs of the StrongARM the same load whatever the latch holds,
-because a latch loaded straight onto them gave about 5 mV of hysteresis (see "Window comparator
-hysteresis from the latch load").
+pmos pair, since 0.41 VDD leaves a pmos the larger overdrive. The inverters give both outputs of the
+StrongARM the same load whatever the latch holds, because a latch loaded straight onto them gave about
+5 mV of hysteresis (see "Window comparator hysteresis from the latch load").
+
+The devices are sized for threshold mismatch (see "Window comparator offset").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Upper (fins)
+     - Lower (fins)
+   * - Input pair, slvt
+     - 20
+     - 24
+   * - Tail
+     - 16
+     - 16
+   * - Latch pair
+     - 10
+     - 12
+   * - Cross-coupled load
+     - 10
+     - 12
+   * - Resets of outputs and drains
+     - 8
+     - 8
+   * - Tail reset
+     - 4
+     - 4
+   * - Dummy input, slvt
+     - 20
+     - 24
+
+The nor that forms the pulse drives a 4-fin inverter, which drives the upper comparator through a 16-fin
+inverter, and a 24-fin inverter after it drives the lower comparator. The reference input still sees one
+minimum inverter.
 
 Clock edge and kickback
 -----------------------
 
 The hazard is charge that a comparator kicks onto vhold while the sampler holds, because it stays on
 C2 until the next sample and moves the ring's frequency within the cycle. Both comparators therefore
-evaluate and reset within a pulse that opens on the rising edge of ref and closes about 110 ps later
-at tt. The sampler's track window opens about 20 ps after the same edge and lasts 190 to 440 ps (ff to
-ss), so the evaluation starts on the held value and every kick, at evaluation and at reset, lands
+evaluate and reset within a pulse that opens shortly after the rising edge of ref and lasts about 110
+ps at tt. The sampler's track window opens about 20 ps after the same edge and lasts 190 to 440 ps (ff
+to ss), so the evaluation starts near the held value and every kick, at evaluation and at reset, lands
 while C2 is joined to C1 and is sampled again before the hold. The pulse is the nor of the inverted
 reference and a delayed copy whose first stage is a loaded 1-fin slvt inverter, the flavour of the
-sampler's delay line, so the pulse tracks the track window over corners. Its width was set by the
-pmos comparator (see "Window decision pulse too short for the lower comparator").
+sampler's delay line, so the pulse tracks the track window over corners. Its width was set by the pmos
+comparator (see "Window decision pulse too short for the lower comparator"), and the buffers after the
+nor delay both of its edges alike.
 
 The nmos pair pulls vhold down when it evaluates and the pmos pair pushes it up, so the two kicks
-partly cancel. The outputs change once a cycle shortly after the reference edge, as the PFD's early
-output does, and hold for the rest of the cycle.
+partly cancel. The wide pairs take enough channel charge from vhold that the sampler does not sample all
+of it out again, so each comparator has a dummy input device with its drain and source on the
+comparator's pulse. The dummy's channel exists exactly while the input's does not, and it returns at
+each edge what the input takes (see "Held kick of the wide window comparators"). Each tail is held at
+its rail between pulses, so that the input has no channel while the sampler holds. The outputs change
+once a cycle shortly after the reference edge, as the PFD's early output does, and hold for the rest of
+the cycle.
 
 Results
 -------
@@ -71,8 +110,8 @@ when a comparator favours the decision it holds. The delay runs from the referen
 the output's mid-rail crossing at an overdrive under one sweep step. The kickback is the held voltage
 less that of a twin sampler without the window block, over the whole cycle (peak) and from 1 ns after
 the edge to the next edge (held). The V-to-I converter is left off vhold in this bench, so the kick in
-the top level is smaller. The table gives one window bench run at each corner, on the schematic with
-cwire on every local net.
+the top level is smaller. The table gives one window bench run at each corner on the schematic, with
+cwire on every local net (``python3 benches/deck.py benches/window.sp --corner X``, revision e5432c4).
 
 .. list-table::
    :header-rows: 1
@@ -82,68 +121,72 @@ cwire on every local net.
      - ss
      - ff
    * - Upper trip point (V)
-     - 0.4131
-     - 0.3926
-     - 0.4336
+     - 0.4139
+     - 0.3933
+     - 0.4343
    * - Upper offset (mV)
-     - +0.11
-     - +0.24
-     - −0.08
+     - +0.87
+     - +1.00
+     - +0.66
    * - Upper hysteresis (mV)
-     - +0.02
-     - +0.86
-     - −1.03
+     - −1.52
+     - −0.67
+     - +0.41
    * - Upper delay, rising and falling (ps)
-     - 95, 110
-     - 127, 150
-     - 82, 82
+     - 116, 134
+     - 155, 184
+     - 80, 94
    * - Lower trip point (V)
-     - 0.2869
-     - 0.2732
-     - 0.3014
+     - 0.2892
+     - 0.2747
+     - 0.3029
    * - Lower offset (mV)
-     - −0.14
-     - +0.51
-     - +0.01
+     - +2.15
+     - +2.05
+     - +1.58
    * - Lower hysteresis (mV)
-     - +0.16
-     - −0.45
-     - −0.96
+     - −1.37
+     - −0.47
+     - −1.00
    * - Lower delay, rising and falling (ps)
-     - 125, 110
-     - 191, 150
-     - 97, 81
+     - 152, 120
+     - 200, 165
+     - 102, 93
    * - Kickback peak, upper and lower sweep (mV)
-     - 0.251, 0.259
-     - 0.196, 0.207
-     - 0.340, 0.337
+     - 3.44, 3.11
+     - 2.54, 2.60
+     - 4.74, 3.99
    * - Kickback held, upper and lower sweep (mV)
-     - 0.026, 0.029
-     - 0.012, 0.026
-     - 0.045, 0.037
+     - 0.067, 0.071
+     - 0.055, 0.058
+     - 0.081, 0.089
    * - Supply current (uA)
-     - 6.58
-     - 5.89
-     - 7.74
+     - 12.9
+     - 11.6
+     - 15.0
 
-Every offset and hysteresis lies within the sweep's resolution. The peak kick stays under 0.5 mV at
-every corner, and the held kick is under a twentieth of the 1 mV held-node ripple that the spur budget
-allows.
+The held kick stays under 0.1 mV, a tenth of the 1 mV held-node ripple that the spur budget allows, at
+every corner. The peak kick comes at evaluation, while C2 is joined to C1, and is sampled out again. It
+disturbs the comparison itself by a little, which leaves the lower trip about 2 mV above its tap and up to
+1.5 mV of hysteresis, both small against the spread from mismatch.
 
-The offsets above are systematic. ASAP7 has no mismatch models, and no seeded delvtrand run of this
-block has been made. At the 25 mV/√nfin that the duty bench uses, the 2-fin input pairs would give
-about 25 mV of input offset (one sigma, estimate). That moves each trip point by a large part of the
-0.09 VDD between tap and vmid, and larger pairs would raise the kick in proportion to their fins.
+With the 2-fin input pairs of the first design (revision 777b609) the same bench gave offsets within
+0.51 mV, a held kick of 0.015 to 0.057 mV, delays up to 257 ps (lower, rising, ss) and 6.4 to 8.2 uA. The
+wider devices shorten every delay, the slowest from 257 to 200 ps, and draw about 1.8 times the current.
+
+Under threshold mismatch of 25 mV/√nfin the trip points spread by 8.3 mV (upper) and 7.9 mV (lower) one
+sigma over seeds 1 to 16 at tt, and by 8.8 and 9.3 mV at ss (see "Window comparator offset").
 
 Band step in the loop
 ---------------------
 
-The band-step bench (make band-step) runs the whole IP on transistors at ss,
-the worst corner. The phase that one step moves is about the lock point's move over the detector gain,
-and ss has both the largest band step (6.1% against 5.1% at tt and 4.4% at ff) and the lowest detector
-gain (0.046 to 0.054 V/rad between 0.2 and 0.8 of a period, against 0.047 to 0.059 V/rad at tt and
-0.047 to 0.066 V/rad at ff). These figures come from the model on the blocks records. The model gives
-9.4 UI at ss, 5.3 UI at tt and 2.8 UI at ff for a step from a lock point just outside a tap.
+The band-step bench (make band-step) runs the whole IP on transistors at ss, the worst corner. The run
+below was made with the 2-fin comparators. The phase that one step moves is about the lock point's move
+over the detector gain, and ss has both the largest band step (6.1% against 5.1% at tt and 4.4% at ff)
+and the lowest detector gain (0.046 to 0.054 V/rad between 0.2 and 0.8 of a period, against 0.047 to
+0.059 V/rad at tt and 0.047 to 0.066 V/rad at ff). These figures come from the model on the blocks
+records. The model gives 9.4 UI at ss, 5.3 UI at tt and 2.8 UI at ff for a step from a lock point just
+outside a tap.
 
 The bench keeps the calibrated trim (22), starts at band 30 (the fast neighbour of the calibrated
 band 29), and stands in for a drift of the ring by running the reference 2.16% slow (305.9 MHz), which

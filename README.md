@@ -100,7 +100,7 @@ revision 0ceb9f3, whose benches run as long, took 4393 s (`doc/datasheet.rst`, R
 | `make drift` | the drift cases on the model from those records, with and without band steps |
 | `make band-step` | one band step of the closed transistor loop at ss |
 | `make crossings` | every block deck and the blocks bench at the four crossings, written to `doc/crossings.rst` |
-| `make window-offset CORNER=tt` | the window comparators' trip points over eight mismatch seeds |
+| `make window-offset CORNER=tt` | the window comparators' trip points over sixteen mismatch seeds, into tests/cases/window_offset.json |
 | `make results` | the datasheet's results table, `doc/results.rst`, from the last sign-off run |
 
 `make check` is the test command: `pytest` on the measurement code, the model and the logic's twin, then
@@ -122,8 +122,8 @@ One calibration holds only near its own temperature and supply, because the ring
 with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
 of temperature and supply (model on transistor records, comparators at their nominal trip points), but each
 step moves the transmit clock by several UI, so steps are taken only while CTRL's step-enable bit is set.
-Under threshold mismatch the comparators' trip points spread by 25 to 38 mV one sigma against 63 mV from a
-tap to vmid (`make window-offset`), so their input pairs must be made wider.
+Under threshold mismatch the comparators' trip points spread by 7.9 to 9.3 mV one sigma over 16 seeds at tt
+and ss, against 63 mV from a tap to vmid (`make window-offset`, schematic, revision e5432c4).
 
 At the crossings of the specification's ranges every row is met, while three block decks stop on their own
 operating point at ss cold and the V-to-I's local slope leaves its 25% window at ff devices with slow
