@@ -78,16 +78,17 @@ minimum inverter.
 Clock edge and kickback
 -----------------------
 
-The hazard is charge that a comparator kicks onto vhold while the sampler holds, because it stays on
-C2 until the next sample and moves the ring's frequency within the cycle. Both comparators therefore
-evaluate and reset within a pulse that opens shortly after the rising edge of ref and lasts about 110
-ps at tt. The sampler's track window opens about 20 ps after the same edge and lasts 190 to 440 ps (ff
-to ss), so the evaluation starts near the held value and every kick, at evaluation and at reset, lands
-while C2 is joined to C1 and is sampled again before the hold. The pulse is the nor of the inverted
-reference and a delayed copy whose first stage is a loaded 1-fin slvt inverter, the flavour of the
-sampler's delay line, so the pulse tracks the track window over corners. Its width was set by the pmos
-comparator (see "Window decision pulse too short for the lower comparator"), and the buffers after the
-nor delay both of its edges alike.
+The hazard is charge that a comparator kicks onto vhold while the sampler holds, because it stays on C2
+until the next sample and moves the ring's frequency within the cycle. Both comparators therefore
+evaluate and reset within a pulse that opens 40 ps after the rising edge of ref and closes 156 ps after
+it at tt (30 to 105 ps at ff, 56 to 237 ps at ss, and 5 to 9 ps later for the lower comparator). These
+times come from the block alone with vhold at mid-rail (schematic, revision e5432c4). The sampler's track
+window opens about 20 ps after the same edge and lasts 190 to 440 ps (ff to ss), so the evaluation starts
+near the held value and every kick, at evaluation and at reset, lands while C2 is joined to C1 and is
+sampled again before the hold. The pulse is the nor of the inverted reference and a delayed copy whose
+first stage is a loaded 1-fin slvt inverter, the flavour of the sampler's delay line, so the pulse tracks
+the track window over corners. Its width was set by the pmos comparator (see "Window decision pulse too
+short for the lower comparator"), and the buffers after the nor delay both of its edges alike.
 
 The nmos pair pulls vhold down when it evaluates and the pmos pair pushes it up, so the two kicks
 partly cancel. The wide pairs take enough channel charge from vhold that the sampler does not sample all
