@@ -28,8 +28,8 @@ Npb2 opening late3 opening_top vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej
 * pulse buffers
 * The wide comparators load the pulse with about 100 fins, so a taper of two inverters drives the upper
 * comparator and a third drives the lower one, and ref still sees one minimum inverter.
-Nopening_n opening_b opening vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: fan-out of four into npulse
-Nopening_p opening_b opening vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: fan-out of four into npulse
+Nopening_n opening_b opening vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: fan-out of four into the pulse inverter
+Nopening_p opening_b opening vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: fan-out of four into the pulse inverter
 Npulse_n pulse opening_b vss vss nmos_rvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)} $ 16 fins: upper tail, resets and dummy, and the next inverter
 Npulse_p pulse opening_b vdd vdd pmos_rvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)} $ 16 fins: same as pulse_n
 Npulse_b_n pulse_b pulse vss vss nmos_rvt nfin=24 l=20n asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)} $ 24 fins: the lower comparator is the larger load
@@ -39,7 +39,7 @@ Npulse_b_p pulse_b pulse vdd vdd pmos_rvt nfin=24 l=20n asej={fin_area(24)} adej
 * The upper tap leaves an nmos pair the larger overdrive, and the pmos pair of the lower comparator
 * kicks vhold with the opposite sign, so the two kicks partly cancel.
 Nup_tail up_tail pulse vss vss nmos_rvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)} $ 16 fins: four fifths of one input keeps the current modest
-Nup_in_hold up_x_hold vhold up_tail vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)} $ 20 fins: about 6 mV of offset from the pair, slvt for headroom at 0.39 V
+Nup_in_hold up_x_hold vhold up_tail vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)} $ 20 fins: about 8 mV of offset from the pair, slvt for headroom at 0.39 V
 Nup_in_tap up_x_tap upper_tap up_tail vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)} $ matches up_in_hold
 Nup_latch_hold up_hold up_tap up_x_hold vss nmos_rvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)} $ 10 fins: half an input, so its offset referred to the input stays under the pair's
 Nup_latch_tap up_tap up_hold up_x_tap vss nmos_rvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)} $ matches up_latch_hold
