@@ -136,9 +136,9 @@ once for each ratio, in the order 15, 16, 17, and then every figure with its suf
 Results
 -------
 
-The figures below come from the model (``python3 -m model``) on blocks records measured on the
-schematic, at tt and ss by the blocks bench (benches/blocks.py) and at ff by the first stage of the
-loop bench (benches/loop.py), which runs the same measurements.
+The figures below come from the model (``python3 -m model tests/cases/blocks_CORNER.json``) on the
+committed blocks records, measured on the schematic by the blocks bench (``make tables``) at revision
+78196c5.
 
 .. list-table::
    :header-rows: 1
@@ -155,102 +155,98 @@ loop bench (benches/loop.py), which runs the same measurements.
      - Lock (us)
    * - tt
      - 15
-     - 18
-     - 18
-     - 0.325
-     - 0.475
-     - 2.93
-     - 16.5
-     - 0.15
-     - 1.63
-   * - tt
-     - 16
      - 19
-     - 17
+     - 14
+     - 0.336
+     - 0.506
+     - 2.67
+     - 14.9
+     - 0.13
+     - 1.79
+   * - tt
+     - 16
+     - 20
+     - 16
      - 0.375
-     - 0.624
-     - 2.93
-     - 16.0
-     - 0.06
-     - 1.63
+     - 0.621
+     - 3.10
+     - 16.6
+     - 0.29
+     - 1.79
    * - tt
      - 17
-     - 21
-     - 16
-     - 0.355
-     - 0.565
-     - 2.94
+     - 22
+     - 14
+     - 0.338
+     - 0.512
+     - 3.03
      - 14.9
-     - 0.01
-     - 1.63
+     - 0.13
+     - 1.79
    * - ss
      - 15
      - 28
-     - 20
-     - 0.347
-     - 0.581
-     - 2.79
-     - 14.7
-     - 0.34
-     - 1.63
+     - 18
+     - 0.304
+     - 0.440
+     - 2.63
+     - 13.2
+     - 0.38
+     - 1.79
    * - ss
      - 16
      - 29
-     - 22
-     - 0.367
-     - 0.642
-     - 3.09
-     - 15.3
-     - 0.42
-     - 1.63
+     - 18
+     - 0.322
+     - 0.499
+     - 2.66
+     - 12.7
+     - 0.26
+     - 1.79
    * - ss
      - 17
-     - 31
+     - 30
      - 20
-     - 0.292
-     - 0.405
-     - 3.22
-     - 14.6
-     - 0.40
-     - 1.63
+     - 0.327
+     - 0.516
+     - 2.96
+     - 13.3
+     - 0.35
+     - 1.79
    * - ff
      - 15
-     - 0
-     - 15
-     - 0.292
-     - 0.350
-     - 2.47
-     - 13.5
+     - 3
+     - 11
+     - 0.354
+     - 0.531
+     - 2.62
+     - 15.9
      - 0.00
-     - 1.63
+     - 1.79
    * - ff
      - 16
-     - 1
-     - 15
-     - 0.370
-     - 0.577
-     - 2.88
-     - 16.8
+     - 5
+     - 11
+     - 0.382
+     - 0.608
+     - 2.79
+     - 16.4
      - 0.00
-     - 1.63
+     - 1.79
    * - ff
      - 17
-     - 4
-     - 16
-     - 0.362
-     - 0.556
-     - 3.23
-     - 17.7
+     - 7
+     - 11
+     - 0.399
+     - 0.654
+     - 2.95
+     - 16.6
      - 0.00
-     - 1.63
+     - 1.79
 
-Lock always comes 508 reference periods after reset, because the loop has stopped slipping within
-the 32 cycles of loop close and the 64-cycle lock run then starts at once. The smallest bandwidth
-is at ff with N = 15. Band 0 runs 4.4% fast there at vref, so the loop locks at 0.292 V, where the
-local slope is 13% under its value at vref, and at phase 0.35, where the detector's slope is 8% under
-its value at 0.5. The trim sees neither, since it measures the chord of the lower half window. Scaling the trim's target difference in the logic by 0.8
-brings that case down to 7.6 MHz, and scaling it by 1.2 raises the largest bandwidth to 21.5 MHz
-with peaking under 1.1 dB at every corner.
+Lock comes 558 reference periods after reset at every corner and ratio, because the loop has stopped
+slipping within the 32 cycles of loop close and the 64-cycle lock run then starts at once. The smallest
+bandwidth is 12.7 MHz, at ss with N = 16, and the largest peaking 0.38 dB, at ss with N = 17.
 
 At ff, N = 16 (band 1, trim 15), the closed transistor loop of the loop bench settled at a phase
 error of 0.570 of a period against the model's 0.577, and the model's step response from the same
