@@ -178,6 +178,10 @@ wider devices shorten every delay, the slowest from 257 to 200 ps, and draw abou
 Under threshold mismatch of 25 mV/√nfin the trip points spread by 8.3 mV (upper) and 7.9 mV (lower) one
 sigma over seeds 1 to 16 at tt, and by 8.8 and 9.3 mV at ss (see "Window comparator offset").
 
+In the closed loop at tt the sized comparators leave the reference spur at -55.4 dBc, as it was with the
+2-fin ones, and the loop locks (``signoff sim signoff/sigwren.toml loop --corner tt``, revision cc945ad,
+schematic, 1375 s of CPU).
+
 Band step in the loop
 ---------------------
 
