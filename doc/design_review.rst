@@ -342,10 +342,11 @@ changes the architecture.
        part steps the band whenever the lock point sits above vmid, and a step can land past the other
        comparator's trip and step back.
      - high
-     - Open. The input pairs and the latch devices must be wider (16 fins for about a third of the spread),
-       which raises the kick onto the held node about eightfold and needs the window deck and the loop's
-       spur to be run again.
-     - ``signoff/pending`` (``window_offset``).
+     - Input pairs of 20 and 24 fins with latches of 10 and 12, dummy inputs that cancel the kick, and a
+       buffered pulse. Over 16 seeds the spread is 8.3 and 7.9 mV one sigma at tt and 8.8 and 9.3 mV at ss,
+       and the trip nearest vmid lies 45.7 mV from it (``make window-offset``, schematic, revision e5432c4).
+     - ``tests/cases/window_offset.json``, the window deck's held kick (at most 0.089 mV, ff), the loop
+       bench's spur (-55.4 dBc at tt) and the drift bench's cases at the worst seeds' trip points (R6).
    * - L18
      - A clocked comparator on the held node kicks C2. A kick left in the hold phase moves the ring within
        the cycle and raises the spur.
