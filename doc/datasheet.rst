@@ -459,28 +459,35 @@ band by one toward the centre after 32 consecutive cycles outside, if step enabl
 The drift bench (``benches/drift_bench.py``) runs the model from reset at one extreme and moves the
 die to the opposite extreme of both temperature and supply over 100 µs while locked, with every
 parameter on a straight line between the two extremes' records, along both diagonals and in both
-directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The model's comparators trip
-exactly at their taps.
+directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The cases with band steps run once
+with the comparators tripping at their taps and again with the trip points of the window-offset study's
+worst seeds (``tests/cases/window_offset.json``): at tt and at ss, the seeds with the lowest and the highest
+upper trip and with the lowest and the highest lower trip, each seed with both of its comparators.
 
-.. list-table:: Drift cases (``make drift`` at revision 0ceb9f3 on the records of ``make drift-tables`` at that revision, model on schematic records, typical process, N = 16)
+.. list-table:: Drift cases (``make drift`` at revision 83af13c on the records of ``make drift-tables``, which gave records identical to the committed ones at revision 78196c5; model on schematic records, typical process, N = 16)
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
      - Step enable clear
-     - Step enable set
-   * - Cases that hold lock, of four
-     - 1 (three lose lock 29 to 93 µs into the move)
-     - 4
+     - Step enable set, trips at the taps
+     - Step enable set, worst seeds' trips
+   * - Cases that hold lock
+     - 1 of 4 (three lose lock 32 to 93 µs into the move)
+     - 4 of 4
+     - 32 of 32
    * - Steps taken
-     - none (step pending from 13 to 37 µs)
-     - 2 to 9
+     - none (step pending from 15 to 37 µs)
+     - 2 to 7
+     - 2 to 7
    * - Least distance of the held node to vlo or vhi
-     - none (past a tap in every case)
-     - 52.4 mV
+     - none (past a preset in three cases)
+     - 56.1 mV
+     - 34.3 mV
    * - Output phase moved by one step
      -
-     - 4.5 to 11.6 UI at 10 Gb/s
+     - 4.3 to 9.8 UI at 10 Gb/s
+     - 3.6 to 9.9 UI at 10 Gb/s
 
 The band steps were chosen over a steadier bias, because keeping the ring between the taps without
 steps would need about seven times less supply sensitivity, and nothing measured shows such a bias to
