@@ -481,7 +481,7 @@ upper trip and with the lowest and the highest lower trip, each seed with both o
      - 2 to 7
      - 2 to 7
    * - Least distance of the held node to vlo or vhi
-     - none (past a preset in three cases)
+     - none (past vlo or vhi in every case)
      - 56.1 mV
      - 34.3 mV
    * - Output phase moved by one step
