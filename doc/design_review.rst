@@ -454,7 +454,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        (``benches/circuit_values.py``). The model carries vmid as a second node through the tap's Thevenin
        resistance.
      - ``tests/test_circuit_values.py``: C1 changed from 1 to 4 pF in a copy of the netlist moves the model's
-       peaking at N = 16 on the ss record from 0.52 to 4.79 dB, and a missing or unreadable value fails.
+       peaking at N = 16 on the ss record from about 0.26 to about 4.2 dB, and a missing or unreadable value
+       fails.
    * - R5
      - No fault failed a row of the model. The sampler fault fails ``sample_settle``, a schematic row.
      - high
