@@ -140,8 +140,8 @@ idle. A band overridden at the last calibration is never stepped.
 
 ``cal_fail`` is set when the kept band's 144-cycle count at vref lies beyond the fine window, when the trim
 result leaves 1 to 31, or when the Johnson code leaves its cycle during calibration. The loop still closes
-on the codes found, but ``lock`` stays low until the next calibration, so a ring short of its range never
-reads locked.
+on the codes found. When the band's count failed the fine window, ``lock`` also stays low until the next
+calibration, so a ring short of its range never reads locked. A clamped trim alone does not hold lock off.
 
 Results
 -------

@@ -490,7 +490,7 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        bands, N = 16: band 0 at +6.87% locks at 0.222 V against vlo at 0.227 V).
      - medium
      - The fine-window test judges the kept band on its 144-cycle count at vref, and ``lock`` stays low while
-       ``cal_fail`` is set.
+       the band's count is beyond the fine window.
      - The logic bench's ``fine_window_ends`` and the four ``short_ring`` cases, over count phases.
    * - R10
      - Model agreement was divided by the absolute initial error, not by the step, so 3.0 to 4.6% read low.

@@ -94,6 +94,7 @@ class Registers:
         self.trim = 16
         self.lost = 0
         self.cal_fail = 0
+        self.band_fail = 0
         self.above_sync1 = 0
         self.above_sync2 = 0
         self.below_sync1 = 0
@@ -252,6 +253,7 @@ class Logic:
                 n.side_high = int(total < 9 * target)
                 if not r.band_override_active and abs(total - 9 * target) > FINE_WINDOW[number]:
                     n.cal_fail = 1
+                    n.band_fail = 1
                 if r.trim_override_active:
                     state, timer = CLOSE, 0
             elif r.timer == TRIM_COMPUTE:
@@ -292,7 +294,7 @@ class Logic:
             timer = 0
             good = advance == 1 and not early
             n.run = (r.run + 1) & 63 if good else 0
-            if good and r.run == LOCK_RUN - 1 and not r.cal_fail:
+            if good and r.run == LOCK_RUN - 1 and not r.band_fail:
                 state = LOCKED
                 n.quiet = LOSS_SPAN - 1
 
@@ -320,6 +322,7 @@ class Logic:
             n.step = 0
         if state == PRESET and timer == 0:
             n.cal_fail = 0
+            n.band_fail = 0
             n.steps = 0
             n.inside_run = INSIDE_RUN
 

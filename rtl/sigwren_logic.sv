@@ -108,6 +108,7 @@ module sigwren_logic #(
     logic [7:0]  steps;
     logic        last_up;
     logic [6:0]  inside_run;
+    logic        band_fail;
 
     // next values
     logic [3:0]  state_next;
@@ -127,7 +128,7 @@ module sigwren_logic #(
     logic        band_override_active_next, trim_override_active_next;
     logic [4:0]  band_override_next, trim_override_next;
     logic [4:0]  band_next, trim_next;
-    logic        lost_next, cal_fail_next;
+    logic        lost_next, cal_fail_next, band_fail_next;
     logic [4:0]  above_run_next, below_run_next;
     logic        step_enable_next, step_pending_next;
     logic [7:0]  steps_next;
@@ -196,6 +197,7 @@ module sigwren_logic #(
         trim_next = trim;
         lost_next = lost;
         cal_fail_next = cal_fail;
+        band_fail_next = band_fail;
         above_run_next = '0;
         below_run_next = '0;
         step_enable_next = step_enable;
@@ -312,8 +314,10 @@ module sigwren_logic #(
                     side_high_next = total < {1'b0, long_target};
                     error_mid = (total >= {1'b0, long_target}) ? total - {1'b0, long_target}
                                                                : {1'b0, long_target} - total;
-                    if (!band_override_active && error_mid > {5'd0, fine_window})
+                    if (!band_override_active && error_mid > {5'd0, fine_window}) begin
                         cal_fail_next = 1'b1;
+                        band_fail_next = 1'b1;
+                    end
                     if (trim_override_active) begin
                         state_next = CLOSE;
                         timer_next = '0;
@@ -395,7 +399,7 @@ module sigwren_logic #(
                 timer_next = '0;
                 good = (advance == 4'd1) && !early;
                 run_next = good ? run + 6'd1 : '0;
-                if (good && run == LOCK_RUN - 1 && !cal_fail) begin
+                if (good && run == LOCK_RUN - 1 && !band_fail) begin
                     state_next = LOCKED;
                     quiet_next = LOSS_SPAN - 1;
                 end
@@ -429,6 +433,7 @@ module sigwren_logic #(
         end
         if (state_next == PRESET && timer_next == '0) begin
             cal_fail_next = 1'b0;
+            band_fail_next = 1'b0;
             steps_next = '0;
             inside_run_next = INSIDE_RUN;
         end
@@ -510,6 +515,7 @@ module sigwren_logic #(
             trim <= 5'd16;
             lost <= 1'b0;
             cal_fail <= 1'b0;
+            band_fail <= 1'b0;
             div_rst <= 1'b1;
             bias_en <= 1'b0;
             cal <= 1'b1;
@@ -559,6 +565,7 @@ module sigwren_logic #(
             trim <= trim_next;
             lost <= lost_next;
             cal_fail <= cal_fail_next;
+            band_fail <= band_fail_next;
             div_rst <= (state_next == RESET) || (state_next == BIAS);
             bias_en <= state_next != RESET;
             cal <= state_next <= TRIM;

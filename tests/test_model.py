@@ -437,3 +437,16 @@ def test_the_command_fails_on_a_garbled_record(tmp_path):
     path.write_text('{"corner": "tt", "vdd_v": ')
     done = subprocess.run([sys.executable, "-m", "model", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# a trim clamped at the end of its range
+
+def test_a_clamped_trim_flags_cal_fail_and_still_locks():
+    """At ss devices with fast passives the lock-side half window is short, so the trim ends at 31. The band is
+    within its fine window, so the loop is still reported locked."""
+    from model.loop import calibrate
+
+    record = json.loads((ROOT / "tests/cases/blocks_ss_fast_passives.json").read_text())
+    result = calibrate(record, 15)
+    assert (result["trim"], result["cal_fail"], result["locked"]) == (31, 1, 1)
+    assert result["lock_us"] < 2.0

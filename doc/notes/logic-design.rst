@@ -247,7 +247,10 @@ Calibration failure
 * a Johnson code off the cycle at any edge of the search or trim states.
 
 The loop still closes on the codes found, so that the part still has a clock,
-and STATUS shows the flag, but ``lock`` stays low until the next calibration.
+and STATUS shows the flag. When the band's count failed the fine window,
+``lock`` also stays low until the next calibration, because the ring may then
+be short of its range. A trim clamped at 1 or 31 or an off-cycle code leaves
+the band's own check standing, and the loop may still read locked.
 
 Registers
 ---------

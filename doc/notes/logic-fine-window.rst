@@ -18,8 +18,8 @@ behaved as follows.
   under the target locked at every phase, mostly with ``cal_fail`` set.
 
 The fix judges the band on the trim's 144-cycle count at vref, against 0.92 of
-the trimmed half window's aim, and holds ``lock`` low while ``cal_fail`` is
-set. In the logic bench (revision 520fa28), ``fine_window_ends`` sets
+the trimmed half window's aim, and holds ``lock`` low while the band's count
+is beyond that window. In the logic bench (revision 520fa28), ``fine_window_ends`` sets
 ``cal_fail`` and never locks at all 8 phases of both ends, and the four
 ``short_ring`` cases never read locked. The band 0 case at +6.87% now settles
 at 0.233 V, inside vlo, because the new trim leaves a wider half window there.
