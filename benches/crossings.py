@@ -425,7 +425,9 @@ def report(crossings, decks):
                       "cards set none."), "",
             paragraph(f"The run was made on revision {run.get('revision', 'unknown')}",
                       f"with these files changed in the working tree: {', '.join(changed)}." if changed else ".",
-                      f"It took {cpu:.0f} s of CPU{jobs}."), "",
+                      f"It took {cpu:.0f} s of CPU{jobs}.",
+                      *(f"The {', '.join(entry['benches'])} results were run again on revision {entry['revision']}, "
+                        "after their earlier results were removed." for entry in run.get("resumed", []))), "",
             "Rules", "-----", "",
             paragraph("The specification rows are held to their limits at every crossing, although the jitter row",
                       "binds only the slow corner. Every value that a bench prints under a judged name is held to",
@@ -472,14 +474,22 @@ def record_run():
                                                   "changed": changed, "jobs": JOBS}, indent=1) + "\n")
 
 
-def record_resume():
-    """A resumed run keeps the record of the run it completes, with the larger of the two job counts."""
+def revision_now():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def record_resume(benches=None):
+    """A resumed run keeps the record of the run it completes, with the larger of the two job counts, and notes
+    the revision at which the named benches were run again."""
     path = FOLDER / "run.json"
     if not path.exists():
         record_run()
         return
     run = json.loads(path.read_text())
     run["jobs"] = max(run.get("jobs", 0), JOBS)
+    if benches:
+        run.setdefault("resumed", []).append({"revision": revision_now(), "benches": sorted(benches)})
     path.write_text(json.dumps(run, indent=1) + "\n")
 
 
@@ -505,7 +515,7 @@ def main(argv=None):
     if not args.report:
         FOLDER.mkdir(parents=True, exist_ok=True)
         if args.resume:
-            record_resume()
+            record_resume(args.benches.split(",") if args.benches else None)
         else:
             record_run()
         run_all(crossings, args.benches.split(",") if args.benches else ["blocks", *decks], args.resume)

@@ -299,3 +299,17 @@ def test_a_resumed_run_records_the_larger_job_count(tmp_path, monkeypatch, jobs)
     crossings.record_resume()
     run = json.loads((tmp_path / "run.json").read_text())
     assert run == {"revision": "abc1234", "changed": ["spice/vtoi.sp"], "jobs": 4}
+
+
+def test_a_resumed_run_notes_the_benches_and_the_revision_in_the_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    monkeypatch.setattr(crossings, "JOBS", 2)
+    monkeypatch.setattr(crossings, "revision_now", lambda: "def5678")
+    (tmp_path / "run.json").write_text(json.dumps({"revision": "abc1234", "changed": [], "jobs": 2}))
+    crossings.record_resume(["blocks"])
+    run = json.loads((tmp_path / "run.json").read_text())
+    assert run["resumed"] == [{"revision": "def5678", "benches": ["blocks"]}]
+    assert run["revision"] == "abc1234"
+    text = crossings.report(["ss_cold"], [])
+    assert "The blocks results were run again on revision def5678" in " ".join(text.split())
+    assert "made on revision abc1234" in " ".join(text.split())
