@@ -90,3 +90,7 @@ voltage, so they have to come from the circuit itself (an operating point of the
 run whose end state starts the next). On revision a0974b0 the deck runs through at ss_cold with its old
 start. It misses the block's 25% window there with 91.1% at trim 16 (band 28, slope 6.52 GHz/V at vlo
 against 3.41 GHz/V at vref), which is the V-to-I tail leaving saturation at vlo on cold ss devices.
+
+In the full run of every deck and the blocks bench at the four crossings (``make crossings`` with four runs
+at once, revision 78196c5), every deck ran through at every crossing, the vtoi_ring deck from its operating
+point. ``doc/crossings.rst`` gives the figures.
