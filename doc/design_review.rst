@@ -524,9 +524,12 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - Three crossing decks stop on their operating point at ss cold, and the V-to-I's tail leaves saturation
        there (s1 at 45 mV at vlo, tail current ratio 0.815).
      - low
-     - Open: uic starts with every dynamic node set. Three changes to the tail's headroom were run and none
-       kept (``doc/notes/vtoi-tail-cold.rst``).
-     - ``signoff/pending`` (``crossings_deck_start``, ``vtoi_tail_cold``).
+     - The prescaler and buffer decks start from uic with every dynamic node set, and every deck and the
+       blocks bench ran at all four crossings (``doc/notes/crossings-cold-operating-point.rst``). Three changes
+       to the tail's headroom were run and none kept (``doc/notes/vtoi-tail-cold.rst``).
+     - ``doc/crossings.rst`` (``make crossings``, revision 78196c5, blocks again at 4f18abd), and
+       ``signoff/pending`` for what the crossings still miss (``vtoi_tail_cold``, ``vtoi_slope_crossing``,
+       ``crossing_peaking``, ``window_kick_crossing``).
    * - R15
      - The README's diagram is wrong, there is no pin or hook-up table, the datasheet doubles as a verification
        report, and notes and benches are mixed by kind.
