@@ -570,11 +570,12 @@ sign-off to a copy of the project. Each turns a passing row into a failing one.
 Crossings
 ---------
 
-Each block deck and the blocks bench were run once, outside CI, at the four crossings of the
-specification's ranges (``make crossings``, schematic and model on schematic measurements). Every row of
-the specification is met at every crossing. ``doc/crossings.rst`` gives every deck's figures.
+Every block deck and the blocks bench were run once, outside CI, at the four crossings of the
+specification's ranges (``make crossings`` with four runs at once, decks at revision 78196c5 and the blocks
+bench again at revision 4f18abd after the logic's lock hold-off changed; schematic, and model on schematic
+measurements). ``doc/crossings.rst`` gives every deck's figures.
 
-.. list-table:: Rows at the crossings (blocks bench; the worst value where a row has several)
+.. list-table:: Rows at the crossings (blocks bench at revision 4f18abd; the worst value where a row has several)
    :header-rows: 1
    :widths: 22 15 15 15 15 18
 
@@ -585,59 +586,62 @@ the specification is met at every crossing. ``doc/crossings.rst`` gives every de
      - ss, 125 °C, 0.665 V, R×0.8, C×0.9
      - Worst margin
    * - ring_low (GHz)
-     - 1.852
-     - 3.321
-     - 3.485
-     - 2.06
-     - 1.115
+     - 1.623
+     - 3.072
+     - 2.788
+     - 1.988
+     - 1.528
    * - ring_high (GHz)
-     - 6.49
-     - 9.704
-     - 11.75
-     - 6.579
-     - 1.09
+     - 6.634
+     - 9.808
+     - 11.81
+     - 6.689
+     - 1.234
    * - band_overlap (MHz)
-     - 247.2
-     - 331.5
-     - 744.3
-     - 199.6
-     - 199.6
+     - 280.7
+     - 304.8
+     - 1042
+     - 123.6
+     - 123.6
    * - bandwidth (MHz)
-     - 13.08 to 13.96
-     - 15.71 to 16.63
-     - 16.11 to 17.95
-     - 14.28 to 19.56
-     - 5.08
+     - 12.94 to 14.68
+     - 17.08 to 18.84
+     - 11.75 to 19.75
+     - 10.93 to 15.24
+     - 2.93
    * - peaking (dB)
-     - 0.173
+     - 0.526
+     - 0.082
+     - 2.083
      - 0
-     - 1.092
-     - 0.033
-     - 0.908
+     - -0.083 (missed)
    * - lock_time (µs)
-     - 1.626
-     - 1.626
-     - 1.626
-     - 1.626
-     - 0.374
+     - 1.786
+     - 1.786
+     - 1.786
+     - 1.786
+     - 0.214
    * - jitter (ps)
-     - 2.53
-     - 2.06
-     - 3.65
-     - 2.04
-     - 1.35
+     - 2.44
+     - 1.94
+     - 4.51
+     - 2.16
+     - 0.49
    * - band, trim at N = 16
      - 27, 15
-     - 14, 21
-     - 11, 12
-     - 26, 23
+     - 15, 24
+     - 14, 4
+     - 26, 21
      -
 
-At the crossings three block decks stop on their own operating point at ss cold (buffer, prescaler and
-vtoi_ring, with NaN on clk), although the prescaler divides by 3 there from a uic start. At ff devices with
-slow passives the V-to-I's local slope strays 30.1% from its value at vref, against the block's 25%
-window, while bandwidth and peaking still meet their rows. Both are listed in ``signoff/pending``, with the
-decks that were not run.
+Every deck runs at every crossing. The prescaler and buffer decks start from uic with every dynamic node set,
+and the prescaler divides by 2 and 3 at ss cold with a highest working frequency of 17 GHz. Three findings
+stand in ``signoff/pending``. At ff devices with slow passives the model's peaking at N = 17 is 2.08 dB, over
+its 2 dB limit, because the gain trim's upper-side step, fitted at the sign-off corners, ends at trim 9 where
+the V-to-I's local slope is 36.7% off its value at vref (``crossing_peaking``, ``vtoi_slope_crossing``). At ss
+cold the V-to-I's tail leaves saturation at vlo and its local slope departs 91.1% from the value at vref
+(``vtoi_tail_cold``). At ff devices, 125 °C and the low supply the lower window comparator leaves 0.119 mV
+of kick on the held node against the crossing rule's 0.1 mV (``window_kick_crossing``).
 
 Doubled wire load
 -----------------
