@@ -494,14 +494,12 @@ steps would need about seven times less supply sensitivity, and nothing measured
 be reachable in this architecture. Because each step moves the transmit clock by several UI within
 one settling time, a step is taken only while step enable is set, which the link sets while idle.
 
-One band step was run on the closed transistor loop at ss, where the band step is largest (6.1%) and the
-detector gain lowest (``make band-step``, ``benches/band_step.py``, schematic). The loop was locked on band
-30 at trim 22 with the reference 2.16% slow (305.9 MHz), which stands in for a drift and puts the held node
-under the lower tap, and the band pins were stepped to 29 on a reference edge 30 cycles after the loop
-closed. This run was made on the circuits before junction areas, the resized bias and V-to-I and the
-re-placed bands, and was not repeated on the present ones.
+One band step was run on the closed transistor loop at ss, where the band step is largest and the detector
+gain lowest (``make band-step``, ``benches/band_step.py``, schematic, revision c314188). The loop was locked on
+band 28 at trim 18 with the reference 0.89% fast (309.7 MHz), which stands in for a drift and puts the held
+node over the upper tap, and the band pins were stepped to 29 on a reference edge after the loop closed.
 
-.. list-table:: One band step on transistors at ss (band-step bench, schematic, 1720 s of CPU)
+.. list-table:: One band step on transistors at ss (band-step bench, schematic, 928 s of CPU)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -509,21 +507,21 @@ re-placed bands, and was not repeated on the present ones.
      - Before the step
      - After settling
    * - Held node
-     - 0.263 V
-     - 0.337 V
-   * - ``below``, share of cycles high
+     - 0.417 V
+     - 0.304 V
+   * - ``above``, share of cycles high
      - 1
      - 0
-   * - ``above``, share of cycles high
+   * - ``below``, share of cycles high
      - 0
      - 0
    * - Locked
      - 1
      - 1
 
-The step moved clk_p by 7.86 UI at 10 Gb/s (7.85 UI on the divided clock), against 9.4 UI that the model
-gives for the same step, and the loop settled within 58.8 ns. Before the step the loop was still drifting
-by about 0.2% of a period a cycle, inside the bench's 2% lock band.
+The step moved clk_p by 10.40 UI at 10 Gb/s (10.40 UI on the divided clock), against 11.24 UI that the model
+gives for the same step, and the loop settled within 71.0 ns. The held node lands 31.5 mV above the lower tap
+(0.273 V), so the step does not call for a step back.
 
 The window block (``benches/window.sp``, schematic, revision e5432c4) trips within 2.2 mV of its taps at
 tt, ss and ff, with at most 1.52 mV of hysteresis, decides within 200 ps of the reference edge, leaves at

@@ -235,7 +235,7 @@ short single-block runs. The findings and the changes of the plan that followed 
      - Every drift step moves the transmit clock by several UI (about 11.5 UI at 10 Gb/s within 60 ns).
      - high
      - A band step only while CTRL's step-enable bit is set, with step-pending and the count of steps in
-       STATUS. The model moves the output by 3.4 to 7.2 UI a step on the drift records, less than the plan's
+       STATUS. The model moves the output by 3.6 to 9.9 UI a step on the drift records, less than the plan's
        11 UI, because a step moves the lock point from the tap to about vmid rather than past it.
      - The drift bench prints ``step_phase_ui_max`` (model), and the band-step bench (``make band-step``)
        measures one step on transistors at ss. The logic bench's ``drift_pending`` case holds lock with
@@ -331,10 +331,10 @@ changes the architecture.
      - The plan's band step moves the lock point from +0.09·VDD to about -0.06·VDD and the output by about
        11 UI. On the model at tt the lock point moves from +0.094 to +0.006·VDD.
      - low
-     - None. On transistors at ss one step moved the held node from 0.263 to 0.337 V and the output by
-       7.86 UI, and the loop settled in 58.8 ns (``make band-step``, schematic). The smaller move leaves more
-       room to the other tap.
-     - ``make band-step`` and the drift bench's ``step_phase_ui_max`` (7.2 UI, model).
+     - None. On transistors at ss one step moved the held node from 0.417 to 0.304 V and the output by
+       10.40 UI, and the loop settled in 71.0 ns (``make band-step``, schematic, revision c314188). The held
+       node lands 31.5 mV inside the other tap.
+     - ``make band-step`` and the drift bench's ``step_phase_ui_max`` (9.9 UI, model).
    * - L17
      - The window comparators have 2-fin input pairs. With 25 mV/√nfin of threshold mismatch (8 seeds at tt,
        ``make window-offset``, schematic) their trip points spread by 38 mV (upper) and 25 mV (lower) one
