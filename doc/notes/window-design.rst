@@ -185,19 +185,18 @@ schematic, 1375 s of CPU).
 Band step in the loop
 ---------------------
 
-The band-step bench (make band-step) runs the whole IP on transistors at ss, the worst corner. The run
-below was made with the 2-fin comparators. The phase that one step moves is about the lock point's move
+The band-step bench (make band-step) runs the whole IP on transistors at ss, the worst corner. The phase that one step moves is about the lock point's move
 over the detector gain, and ss has both the largest band step (6.1% against 5.1% at tt and 4.4% at ff)
 and the lowest detector gain (0.046 to 0.054 V/rad between 0.2 and 0.8 of a period, against 0.047 to
 0.059 V/rad at tt and 0.047 to 0.066 V/rad at ff). These figures come from the model on the blocks
 records. The model gives 9.4 UI at ss, 5.3 UI at tt and 2.8 UI at ff for a step from a lock point just
 outside a tap.
 
-The bench keeps the calibrated trim (22), starts at band 30 (the fast neighbour of the calibrated
-band 29), and stands in for a drift of the ring by running the reference 2.16% slow (305.9 MHz), which
-puts band 30's lock point under the lower tap.
-After 30 reference cycles the bench steps the band pins to 29 on a reference edge, and the loop settles
-to its new lock point. The window block is the one in the top level, on the top level's vhold.
+On the present circuits (revision c314188, with the sized comparators) the bench keeps the calibrated
+trim (18), starts at band 28 (the slow neighbour of the calibrated band 29), and stands in for a drift of
+the ring by running the reference 0.89% fast (309.7 MHz), which puts band 28's lock point over the upper
+tap. The bench then steps the band pins to 29 on a reference edge, and the loop settles to its new lock
+point. The window block is the one in the top level, on the top level's vhold.
 
 .. list-table::
    :header-rows: 1
@@ -206,24 +205,23 @@ to its new lock point. The window block is the one in the top level, on the top 
      - Before the step
      - After settling
    * - vhold (V)
-     - 0.2630
-     - 0.3370
+     - 0.4173
+     - 0.3042
    * - above, share of cycles high
-     - 0
-     - 0
-   * - below, share of cycles high
      - 1
      - 0
+   * - below, share of cycles high
+     - 0
+     - 0
    * - Divided edge after the reference edge (% of a period)
-     - 30.45
-     - 54.46
+     - 77.86
+     - 45.64
    * - Output clock (GHz)
-     - 4.9016
-     - 4.8900
+     - 4.9552
+     - 4.9478
 
-The output clock's mean edge moves 7.86 UI later (100 ps a UI), and the divided edge 7.85 UI. The
-phase settles within 2% of a reference period 58.8 ns after the step. The figures are from the
-schematic (third band-step run, ss, 1720 s of CPU). The model put the two lock points at 0.248 and
-0.335 V and the move at 9.4 UI, because its lock point for band 30 lies about 15 mV under the
-transistor loop's (see "Band-step bench start point"). Before the step the loop was still settling by
-about 0.2% of a period a cycle, which is within the 2% that the bench takes as locked.
+The output clock's mean edge moves 10.40 UI earlier (100 ps a UI), and the divided edge 10.40 UI. The
+phase settles within 2% of a reference period 71.0 ns after the step. The model puts the two lock points
+at 0.417 and 0.306 V and the move at 11.24 UI. The figures are from the schematic (``make band-step``, ss,
+928 s of CPU). The earlier run with the 2-fin comparators stepped band 30 to 29 from under the lower tap
+and moved the output by 7.86 UI.
