@@ -185,8 +185,9 @@ schematic, 1375 s of CPU).
 Band step in the loop
 ---------------------
 
-The band-step bench (make band-step) runs the whole IP on transistors at ss, the worst corner. The phase that one step moves is about the lock point's move
-over the detector gain, and ss has both the largest band step (6.1% against 5.1% at tt and 4.4% at ff)
+The band-step bench (make band-step) runs the whole IP on transistors at ss, the worst corner. The phase
+that one step moves is about the lock point's move over the detector gain, and ss has both the largest
+band step (5.9% against 5.4% at tt and 4.7% at ff, blocks bench)
 and the lowest detector gain (0.046 to 0.054 V/rad between 0.2 and 0.8 of a period, against 0.047 to
 0.059 V/rad at tt and 0.047 to 0.066 V/rad at ff). These figures come from the model on the blocks
 records. The model gives 9.4 UI at ss, 5.3 UI at tt and 2.8 UI at ff for a step from a lock point just
