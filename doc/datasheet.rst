@@ -646,19 +646,12 @@ Doubled wire load
 
 Nothing analog is drawn on ASAP7, so the layout's part in Sigwren is its wire load. Every local net carries
 0.15 fF in the sign-off run. The table below gives each row's figure and margin at every corner with that load
-and with every wire load doubled to 0.30 fF (``make wireload``, schematic and model on schematic
-measurements, revision 6d2bb0f). That run predates the window block, the settle bench and the drift bench,
-and was not repeated for them. No row is missed with
-doubled wires. The largest moves are the highest band at ss, 22 MHz
-slower because the ring's stage nodes carry more wire, and the spur and step agreement, which move by at most
-0.6 dB and 2.1 points, because calibration picks a slightly different trim and lock voltage with the heavier
-load (trim 21 against 22 at ss). The ring's nodes are loaded mostly by device and bank
-capacitance, so ring_low at ff keeps its 60 MHz margin.
-
-The doubled run's band table at ss reads band 24 at 3.955 GHz against 3.894 GHz in the sign-off run, so its
-largest band step is 7.7% against 6.1%. Band 24 follows a switch of the largest bank in the stepped band run,
-whose open plates settle over about 10 ns, so its reading carries that bias (design review finding L11). The
-band that calibration chooses at ss is 29 in both runs.
+(the sign-off run of revision c314188) and with every wire load doubled to 0.30 fF (``make wireload``, the
+blocks, loop, duty and logic benches; schematic, and model on schematic measurements). No row is missed with
+doubled wires. The largest moves are in the loop at ss, where calibration picks a different trim with the
+heavier load: the largest bandwidth rises by 2.1 MHz to 15.4 MHz and the peaking by 0.41 dB to 0.80 dB. The
+highest band at ss is 31 MHz slower, because the ring's stage nodes carry more wire, and the spur rises by at
+most 0.56 dB. The window, settle, reach and drift benches were not run with doubled wires.
 
 .. include:: wireload.rst
 
