@@ -37,7 +37,7 @@ corner.
 ## Results
 
 Every figure below comes from the whole sign-off run (`make check`) of `.ci/run` on a clean clone of revision
-488f1d2, with an empty HOME, on all eight cores of the build machine. Transistor figures are
+c314188, with an empty HOME, on two cores of the build machine (`taskset -c 0,1`). Transistor figures are
 from the schematic (no block is drawn), with every device's junction areas and BSIM-CMG's default junction
 coefficients. Model figures are from the model on that corner's schematic measurements. For the model rows the
 worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no analog corner (logic, flow, drift)
@@ -50,22 +50,22 @@ stand under tt. `doc/results.rst` gives every row with its margin.
 | Smallest overlap of adjacent bands | 364 MHz | 148 MHz | 817 MHz | at least 0 | blocks bench, schematic |
 | Band 0 at vlo on the fastest of 16 mismatch seeds |  |  | 4.30 GHz | at most 4.6875 GHz at ff (project row) | reach bench, schematic |
 | Band 31 at vhi on the slowest of 16 mismatch seeds |  | 5.78 GHz |  | at least 5.3125 GHz at ss (project row) | reach bench, schematic |
-| Closed-loop bandwidth after gain trim | 13.8 to 15.7 MHz | 13.2 to 15.0 MHz | 14.1 to 18.0 MHz | 8 to 25 MHz | blocks bench, model |
-| Closed-loop peaking | 0.17 dB | 0.72 dB | 0.02 dB | at most 2 dB | blocks bench, model |
-| Lock time from reset, search and trim included | 1.63 µs | 1.63 µs | 1.63 µs | at most 2 µs | blocks bench, model |
+| Closed-loop bandwidth after gain trim | 14.9 to 16.6 MHz | 12.7 to 13.3 MHz | 15.9 to 16.6 MHz | 8 to 25 MHz | blocks bench, model |
+| Closed-loop peaking | 0.29 dB | 0.38 dB | 0.00 dB | at most 2 dB | blocks bench, model |
+| Lock time from reset, search and trim included | 1.79 µs | 1.79 µs | 1.79 µs | at most 2 µs | blocks bench, model |
 | Integrated random jitter, 1 to 100 MHz |  | 2.83 ps |  | at most 5 ps at ss (stretch 4 ps) | blocks bench, model estimate from transistor sensitivities and .noise |
 | Output duty cycle under mismatch, 30 seeds |  | 48.00 to 51.57% |  | 47 to 53% at ss | duty bench, schematic |
 | One sample's share of the step on C2 | 0.81 | 0.83 | 0.80 | at least 0.7 (project row) | settle bench, schematic |
 | Loop locked: settling run, both transistor runs and the logic's lock bit in each | 1 | 1 | 1 | 1 | loop bench, schematic with the RTL through d_cosim |
-| Reference spur | -55.4 dBc | -59.3 dBc | -55.8 dBc | at most -35 dBc | loop bench, transistor hold run, schematic |
-| Power, locked, buffer and loads included | 3.31 mW | 2.21 mW | 5.10 mW | at most 12.5 mW at tt | loop bench, transistor hold run, schematic |
-| Logic power at the typical corner (reported only) | 0.174 mW |  |  | none | flow bench, routed logic, stated activity |
-| Model against transistors, share of a quarter-period phase step | 3.5% | 2.3% | 2.4% | at most 20% | loop bench, transistor step run and model |
+| Reference spur | -55.0 dBc | -59.7 dBc | -56.4 dBc | at most -35 dBc | loop bench, transistor hold run, schematic |
+| Power, locked, buffer and loads included | 3.32 mW | 2.21 mW | 5.10 mW | at most 12.5 mW at tt | loop bench, transistor hold run, schematic |
+| Logic power at the typical corner (reported only) | 0.211 mW |  |  | none | flow bench, routed logic, stated activity |
+| Model against transistors, share of a quarter-period phase step | 3.3% | 1.7% | 2.9% | at most 20% | loop bench, transistor step run and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 |  |  | 0, 0 | logic bench (cocotb and Icarus) |
-| Worst slack with a 5% derate, slow and fast corners | 0.041 ns, 0.019 ns |  |  | at least 0 | flow bench, routed logic with extracted parasitics |
+| Worst slack with a 5% derate, slow and fast corners | 0.054 ns, 0.015 ns |  |  | at least 0 | flow bench, routed logic with extracted parasitics |
 | Routing violations | 0 |  |  | 0 | flow bench, routed logic with extracted parasitics |
 | Lock held through drift from one extreme to the other, with band steps | 1 |  |  | 1 (project row) | drift bench, model on schematic records |
-| Logic area and cells (reported only) | 246.8 µm², 2195 | | | none | flow bench, routed logic |
+| Logic area and cells (reported only) | 346.2 µm², 3055 | | | none | flow bench, routed logic |
 
 The loop bench makes the specification's two runs at each corner. The settling run closes the loop a quarter
 period off the model's lock phase with every block on transistors except the ring, buffer and divider, which a
@@ -74,9 +74,9 @@ lock. Two runs of ten reference cycles on the whole transistor loop then start f
 lock phase, which gives the count, spur and power, and one a quarter period ahead, which gives the count, the
 sign of the correction and the comparison with the model. Random jitter is an estimate from simulated
 sensitivities and device noise, with flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst`
-gives it by source). The doubled wire loads (`doc/wireload.rst`, revision 6d2bb0f) and the four crossings of the
-specification's ranges (`doc/crossings.rst`) were last run on circuits without junction areas, and both are to
-be run again. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
+gives it by source). With every wire load doubled no row is missed (`doc/wireload.rst`). At the four crossings
+of the specification's ranges (`doc/crossings.rst`) every deck runs, and the peaking at ff devices with slow
+passives (2.08 dB) and three block rules miss, which `signoff/pending` lists. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
 flow's constraint, each fail their row in the sign-off. The CI run of revision 488f1d2 took 1982 s of wall time on
 eight cores and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`. The two-core run of
 revision 0ceb9f3, whose benches run as long, took 4393 s (`doc/datasheet.rst`, Run cost).
