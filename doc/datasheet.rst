@@ -178,14 +178,14 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 4.7
      - blocks, schematic
    * - Band and trim for N = 15, 16, 17
-     - 19/14, 20/15, 22/13
-     - 28/18, 29/19, 30/23
-     - 3/10, 5/12, 7/12
+     - 19/14, 20/16, 22/14
+     - 28/18, 29/18, 30/20
+     - 3/11, 5/11, 7/11
      - blocks, model
    * - Oscillator gain at the lock voltage, N = 16 (GHz/V)
-     - 2.93
-     - 2.81
-     - 3.03
+     - 3.10
+     - 2.66
+     - 2.79
      - blocks, model on the measured curve
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
      - 3.92, 3.23, 2.56
@@ -214,13 +214,13 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - loop, settling run's fit to the schematic tuning runs
    * - Settling from a quarter-period error (ns)
      - 51
-     - 71
-     - 26
+     - 74
+     - 29
      - loop, settling run (behavioural ring and divider)
    * - Static phase error at lock (% of a period)
-     - 60.6
-     - 49.8
-     - 58.7
+     - 60.2
+     - 49.7
+     - 58.9
      - loop, settling run
    * - Logic's lock bit at the end of the settling, hold and step runs
      - 1, 1, 1
@@ -228,22 +228,22 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 1, 1, 1
      - loop, RTL through d_cosim
    * - Largest phase error of the hold run from the lock phase (% of a period)
-     - 1.18
-     - 0.61
-     - 1.01
+     - 1.16
+     - 0.60
+     - 1.02
      - loop, hold run, schematic
    * - Power, locked (mW)
-     - 3.31
+     - 3.32
      - 2.21
      - 5.10
      - loop, hold run, schematic
    * - CPU time of the blocks, loop and reach benches (s)
-     - 415, 1402
-     - 504, 1380, 152
-     - 420, 1404, 202
+     - 384, 1317
+     - 492, 1309, 164
+     - 385, 1272, 198
      - ``cpu_s`` of each bench (reach runs at ss and ff only)
 
-The logic's routed area is 246.8 µm² in 2195 cells, taps and fillers excluded (flow bench, reported only).
+The logic's routed area is 346.2 µm² in 3055 cells, taps and fillers excluded (flow bench, reported only).
 The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the last eight cycles of
 the hold run, with a cubic in the edge count fitted beside the tone so that the last of the run's settling is
 taken out.
@@ -255,8 +255,8 @@ The analog power is the supply current of the whole transistor top level, buffer
 last eight cycles of the loop bench's hold run. The calibration logic draws nothing in that run, since it runs
 in Icarus through ``d_cosim``, so its power comes from the flow bench: OpenSTA's power report on the routed
 block with the typical libraries and its extracted parasitics, the reference clock at 3.2 ns, and every net but
-the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the CI run of
-revision 488f1d2.
+the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the two-core
+CI run of revision c314188.
 
 .. list-table:: Power at the typical corner
    :header-rows: 1
@@ -266,13 +266,13 @@ revision 488f1d2.
      - mW
      - Source
    * - Analog, locked at N = 16
-     - 3.31
+     - 3.32
      - loop bench, hold run, schematic
    * - Calibration logic
-     - 0.174
-     - flow bench, routed logic (internal 0.113, switching 0.061, leakage 0.0001)
+     - 0.211
+     - flow bench, routed logic
    * - Sum
-     - 3.48
+     - 3.53
      - against at most 12.5 mW
 
 Random jitter
@@ -294,7 +294,7 @@ Each source is shaped by the sampled linear loop after gain trim and integrated 
 comes from BSIM-CMG's default noise parameters, because the kit's model cards set none
 (``doc/notes/noise-view.rst``).
 
-.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the sign-off run, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 0ceb9f3)
+.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the two-core sign-off run of revision c314188, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 0ceb9f3)
    :header-rows: 1
    :widths: 40 15 15 15
 
@@ -304,7 +304,7 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
      - ff
    * - Ring devices
      - 0.39
-     - 0.60
+     - 0.61
      - 0.25
    * - V-to-I converter
      - 1.44
@@ -312,23 +312,23 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
      - 1.33
    * - Bias mirror
      - 1.44
-     - 1.67
+     - 1.69
      - 1.44
    * - vref tap
      - 0.31
-     - 0.47
+     - 0.46
      - 0.27
    * - R1, R2, PWM driver and vmid tap
      - 0.40
-     - 0.52
+     - 0.51
      - 0.32
    * - kT/C2, sampled
      - 0.81
-     - 0.93
+     - 0.90
      - 0.73
    * - Reference, PFD and divider edges
      - 0.10
-     - 0.11
+     - 0.10
      - 0.10
    * - Output buffer
      - 0.02
@@ -336,14 +336,14 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
      - 0.01
    * - Total (``jitter_ps``)
      - 2.28
-     - 2.83
+     - 2.82
      - 2.15
    * - Phase noise at 1, 10 and 100 MHz (dBc/Hz)
      - -99.4, -99.0, -120.3
-     - -97.0, -96.5, -119.4
+     - -96.7, -96.5, -119.5
      - -100.2, -100.2, -120.0
 
-The total at ss meets the limit of 5 ps by 2.17 ps and the stretch limit of 4 ps by 1.17 ps. It rose from
+The total at ss meets the limit of 5 ps by 2.18 ps and the stretch limit of 4 ps by 1.18 ps. It rose from
 2.31 ps in the run of revision a17519d, although the bias mirror's reference branch now runs at four times the
 output current through a 4:1 mirror and its flicker at 1 MHz fell from 1210 to 20 Hz²/Hz of ring frequency.
 Two changes raised it. The four corrections of the view together add about 0.1 ps (2.31 to 2.43 ps on the
@@ -420,31 +420,34 @@ edge at ss and 200 ps at ff). The Johnson count is asynchronous and only its ske
 folder and times the routed block at the platform's slow and fast corners one at a time, with the
 parasitics extracted from the routing and a 5% derate.
 
-.. list-table:: Routed logic (flow bench of the sign-off run of revision 2787456, routed layout with extracted parasitics)
+.. list-table:: Routed logic (flow bench of the two-core sign-off run of revision c314188, routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 40 20 20
 
    * - Figure
      - Value
      - Limit
-   * - Worst slack, slow corner (setup 0.177 ns, hold 0.041 ns)
-     - 0.041 ns
+   * - Worst slack, slow corner (setup 0.161 ns, hold 0.054 ns)
+     - 0.054 ns
      - at least 0
-   * - Worst slack, fast corner (setup 0.064 ns, hold 0.019 ns)
-     - 0.019 ns
+   * - Worst slack, fast corner (setup 0.050 ns, hold 0.015 ns)
+     - 0.015 ns
      - at least 0
    * - Routing violations
      - 0
      - at most 0
    * - Cell area, taps and fillers excluded
-     - 246.8 µm²
+     - 346.2 µm²
      - reported only
    * - Cells, taps and fillers excluded
-     - 2195
+     - 3055
+     - reported only
+   * - Power at the typical corner, stated activity
+     - 0.211 mW
      - reported only
 
-The worst setup path at both corners ends at ``loop_en`` against the sampler's window, and the worst
-hold check is the removal of ``rst_n``. ``doc/plots/logic_routed.png`` shows the routed block.
+The worst check at both corners is a hold check. ``doc/plots/logic_routed.png`` shows the routed block of an
+earlier revision with 2195 cells; it was not redrawn.
 
 Drift after calibration
 -----------------------
