@@ -78,28 +78,26 @@ the clock by BUFx4.
 Results
 -------
 
-The figures come from the flow bench (``benches/flow.py``) run by ``signoff sim``, on the routed
-layout with extracted parasitics. A run of ``python3 benches/flow.py`` by hand printed the same
-figures.
+The figures come from the flow bench (``benches/flow.py``) of the two-core sign-off run of revision
+c314188, on the routed layout with extracted parasitics.
 
 =====================  ===========  ========
 Figure                 Value        Limit
 =====================  ===========  ========
-slack_slow_ns          0.0411       ≥ 0
-slack_fast_ns          0.0191       ≥ 0
+slack_slow_ns          0.0542       ≥ 0
+slack_fast_ns          0.0152       ≥ 0
 route_violations       0            ≤ 0
-setup slack, slow      0.1773 ns
-hold slack, slow       0.0411 ns
-setup slack, fast      0.0636 ns
-hold slack, fast       0.0191 ns
-logic_area_um2         246.81
-logic_cells            2195
+setup slack, slow      0.1606 ns
+hold slack, slow       0.0542 ns
+setup slack, fast      0.0503 ns
+hold slack, fast       0.0152 ns
+logic_area_um2         346.17
+logic_cells            3055
 =====================  ===========  ========
 
-The worst setup path at both corners ends at ``loop_en``, against the sampler window. The worst
-hold check at both corners is the removal of ``rst_n`` at a register, whose minimum input delay
-is zero. The run took 305 s of wall time and 459 s of CPU on two cores, of which the detailed
-router used 259 s. Runs of the same design on a busier machine took up to 447 s and 594 s.
+The worst check at both corners is a hold check. In an earlier run (revision 2787456, 2195 cells) the worst
+setup path at both corners ended at ``loop_en``, against the sampler window, and the worst hold check was the
+removal of ``rst_n`` at a register, whose minimum input delay is zero.
 
 The layout fault ``tests/faults/layout_window_units.patch`` writes the slow window in ns (0.46
 for 460). Applied to a copy of the project, it makes the flow bench print
