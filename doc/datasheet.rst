@@ -365,7 +365,7 @@ over the root of its fin count, for 30 fixed seeds (1 to 30). The band, trim and
 the model's calibration chooses on the corner's committed blocks record (``tests/cases``), and the bench fails
 when its nominal ring runs more than 3% from 5 GHz, which would show a stale record.
 
-.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the sign-off run of revision 488f1d2, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` of the same circuits at revision 0ceb9f3, since the sign-off runs the bench only where its rows bind)
+.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the two-core sign-off run of revision c314188, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` at revision 0ceb9f3, whose clock path is the same, since the sign-off runs the bench only where its rows bind)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -538,7 +538,7 @@ Planted faults
 Five slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
 sign-off to a copy of the project. Each turns a passing row into a failing one.
 
-.. list-table:: Planted faults (the faults check of the CI run of revision 488f1d2, schematic, model on schematic measurements, and routed layout with extracted parasitics)
+.. list-table:: Planted faults (the faults check of the two-core CI run of revision c314188, schematic, model on schematic measurements, and routed layout with extracted parasitics)
    :header-rows: 1
    :widths: 22 30 18 30
 
@@ -554,7 +554,7 @@ sign-off to a copy of the project. Each turns a passing row into a failing one.
    * - ``sampler_hold_capacitor_slip``
      - the sampler's hold capacitor C2 written as 1 pF for 100 fF, copied from C1's line
      - ``peaking``, blocks bench at every corner
-     - 5.05, 6.46 and 4.74 dB at tt, ss and ff against at most 2 dB (0.17, 0.72 and 0.02 dB without it)
+     - 5.30, 5.80 and 4.31 dB at tt, ss and ff against at most 2 dB (0.29, 0.38 and 0 dB without it)
    * - ``buffer_input_ratio_slip``
      - the buffer's input inverter with its fin counts swapped, 9:6 for 6:9
      - ``duty_low``, duty bench at ss
@@ -562,11 +562,11 @@ sign-off to a copy of the project. Each turns a passing row into a failing one.
    * - ``logic_drift_run_short``
      - the logic's drift run one cycle short, 31 for 32
      - ``logic_bench``, logic bench
-     - 8 failing cases against none
+     - 11 failing cases against none
    * - ``layout_window_units``
      - the slow sampler window written in ns (0.46) in a constraint whose times are in ps
      - ``slack_slow``, flow bench
-     - -0.288 ns against at least 0
+     - -0.293 ns against at least 0
 
 Crossings
 ---------
@@ -761,12 +761,11 @@ corner, two ngspice runs at a time (``SIGWREN_WORKERS``):
      - a 9.6 ns open-loop run that measures the held node's power-up kick, a pre-run for the divider's edges,
        then the hold and step runs of ten reference cycles side by side, logic through d_cosim
 
-The two-core timing comes from the CI run of revision 0ceb9f3, made on a clean clone with an empty HOME under
+The two-core timing comes from the CI run of revision c314188, made on a clean clone with an empty HOME under
 ``taskset -c 0,1`` so that the sign-off had two cores (``.ci/run`` with CI set, a read-only copy of shared/
-beside the clone). Its code differs from the final revision only in the loop bench's check of the step run and
-in the noise view's hold probe, neither of which changes a run's length. Its benches printed these ``cpu_s``:
+beside the clone). Its benches printed these ``cpu_s``:
 
-.. list-table:: CPU of each bench in the two-core CI run of revision 0ceb9f3 (s)
+.. list-table:: CPU of each bench in the two-core CI run of revision c314188 (s)
    :header-rows: 1
    :widths: 30 14 14 14 28
 
@@ -776,46 +775,43 @@ in the noise view's hold probe, neither of which changes a run's length. Its ben
      - ff
      - Runs at
    * - loop
-     - 1501
-     - 1531
-     - 1446
+     - 1317
+     - 1309
+     - 1272
      - every corner
    * - blocks
-     - 424
-     - 536
-     - 414
+     - 384
+     - 492
+     - 385
      - every corner, the noise view at ss alone
    * - reach
      -
-     - 177
-     - 207
+     - 164
+     - 198
      - ss and ff, where its rows bind
    * - duty
      -
-     - 204
+     - 196
      -
      - ss, where its rows bind
    * - settle
-     - 12
-     - 12
-     - 12
+     - 11
+     - 11
+     - 10
      - every corner
    * - flow
-     - 332
+     - 361
      -
      -
      - no analog corner
    * - drift
-     - 12
+     - 61
      -
      -
      - no analog corner
 
-The logic bench prints no ``cpu_s``; its cocotb run and reset test take well under a minute. Each planted
-fault reruns its own row once: the blocks bench at three corners for ``sampler_hold_capacitor_slip``, the
-settle bench at three corners, the duty bench at ss, the logic bench and the flow. The sign-off's spec group
-took 3432 s and its faults check 940 s, and the whole CI run 4393 s of wall time on the two cores, inside the 90
-minutes that a two-core machine allows. That run ended SIGNOFF FAIL: the loop bench's step run at tt read a
-0.10% overshoot of the lock phase as a wrong correction (``doc/notes/loop-step-overshoot.rst``), and the noise
-view stopped on the faulted hold capacitor at ss, so that fault's row gave no value there. Both were mended in
-the bench code, and the final run is named in the results.
+The logic bench prints no ``cpu_s``. Each planted fault reruns its own row once: the blocks bench at three
+corners for ``sampler_hold_capacitor_slip``, the settle bench at three corners, the duty bench at ss, the logic
+bench and the flow. The sign-off's spec group took 3148 s and its faults check 1034 s, and the whole CI run
+4199 s of wall time on the two cores, inside the 90 minutes that a two-core machine allows, and ended SIGNOFF
+PASS.

@@ -77,9 +77,9 @@ sensitivities and device noise, with flicker from BSIM-CMG's default noise param
 gives it by source). With every wire load doubled no row is missed (`doc/wireload.rst`). At the four crossings
 of the specification's ranges (`doc/crossings.rst`) every deck runs, and the peaking at ff devices with slow
 passives (2.08 dB) and three block rules miss, which `signoff/pending` lists. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
-flow's constraint, each fail their row in the sign-off. The CI run of revision 488f1d2 took 1982 s of wall time on
-eight cores and ended SIGNOFF PASS, with the project's own open items in `signoff/pending`. The two-core run of
-revision 0ceb9f3, whose benches run as long, took 4393 s (`doc/datasheet.rst`, Run cost).
+flow's constraint, each fail their row in the sign-off. The two-core CI run of revision c314188 took 4199 s of
+wall time and ended SIGNOFF PASS, with the project's own open items in `signoff/pending` (`doc/datasheet.rst`,
+Run cost).
 
 ![Loop at tt: settling run and the two transistor runs](doc/plots/lock_tt.png)
 
@@ -115,8 +115,8 @@ the loop bench settles the loop on a behavioural ring and divider fitted to the 
 runs the whole transistor loop for ten reference cycles twice from that lock point
 (`doc/notes/loop-bench-cpu.rst`). The transistor loop itself therefore never runs the 64 cycles that the
 logic's lock detector counts, which it does only in the settling run, and the hold run's spur is read over
-eight cycles. The loop bench took 1501, 1531 and 1446 s of CPU at tt, ss and ff in the two-core CI run of
-revision 0ceb9f3, under the 30 minutes a corner by 269 s at the least.
+eight cycles. The loop bench took 1317, 1309 and 1272 s of CPU at tt, ss and ff in the two-core CI run of
+revision c314188, under the 30 minutes a corner by 483 s at the least.
 
 One calibration holds only near its own temperature and supply, because the ring of one band moves 21 to 26%
 with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
