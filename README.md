@@ -120,22 +120,24 @@ revision c314188, under the 30 minutes a corner by 483 s at the least.
 
 One calibration holds only near its own temperature and supply, because the ring of one band moves 21 to 26%
 with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
-of temperature and supply (model on transistor records, comparators at their nominal trip points), but each
-step moves the transmit clock by several UI, so steps are taken only while CTRL's step-enable bit is set.
+of temperature and supply (model on transistor records, with the comparators at their nominal trip points and
+at those of the worst mismatch seeds), but each step moves the transmit clock by several UI, so steps are taken
+only while CTRL's step-enable bit is set. A step against the direction of the last one waits until the held
+voltage has been inside both taps, so a bank with a carry error does not hunt.
 Under threshold mismatch the comparators' trip points spread by 7.9 to 9.3 mV one sigma over 16 seeds at tt
 and ss, against 63 mV from a tap to vmid (`make window-offset`, schematic, revision e5432c4).
 
-At the crossings of the specification's ranges every row is met, while three block decks stop on their own
-operating point at ss cold and the V-to-I's local slope leaves its 25% window at ff devices with slow
-passives (`doc/crossings.rst`).
+At the crossings of the specification's ranges every deck runs. The peaking at ff devices with slow passives
+(2.08 dB at N = 17) misses its row there, the V-to-I's local slope leaves its 25% window at all four, and the
+lower comparator's held kick at ff, 125 °C and the low supply exceeds the crossing rule (`doc/crossings.rst`).
 
 Every device carries its junction areas and perimeters from one per-fin rule, and BSIM-CMG's default junction
 coefficients apply, because the kit's cards set none. The band table is placed for the worst of 16 seeds of
 threshold mismatch at each end (the reach rows). The noise view's end-to-end check finds it 17 to 19% low for a
 current at vn on these circuits, so the jitter at ss is likely about 0.45 ps above `jitter_ps`
-(`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. The gain trim is good
-to about ±12% over the count phase, and a band just outside the fine window can lock with cal_fail clear.
-Each of these stands in `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15).
+(`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. Each of these stands in
+`signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15). The gain trim holds ±8% over the
+count phase at every corner and ratio, and a band outside the fine window never reads locked (logic bench).
 
 ## Sign-off
 
