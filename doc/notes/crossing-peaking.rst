@@ -6,7 +6,7 @@ is 2.08 dB, against at most 2 dB, with a bandwidth of 19.75 MHz (blocks bench at
 crossings``, revision 4f18abd). The gain trim ends at code 9 there. The proportional trim of the earlier logic
 (96-cycle counts) ended at code 6 on the same record and gave 0.64 dB.
 
-The cause is the trim's upper-side step factor. It stretches a rising step by 3/2 to follow a half window that
+The likely cause is the trim's upper-side step factor, which was not isolated by a run. It stretches a rising step by 3/2 to follow a half window that
 grows as about s^0.7 on the blocks records of the sign-off corners. At this crossing the V-to-I's local slope at
 trim 16 departs 36.7% from its value at vref (``vtoi_slope_crossing``), so the half window grows faster with the
 code than the factor assumes, and the step overshoots. At N = 15 and 16 the same record ends at trim 4 with
