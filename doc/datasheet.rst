@@ -204,7 +204,7 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - blocks, schematic
    * - Integrated random jitter, 1 to 100 MHz (ps)
      -
-     - 2.83
+     - 2.82
      -
      - blocks, model estimate (the noise view runs where the row binds)
    * - Largest miss of the behavioural ring's fit to the tuning slots (%)

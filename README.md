@@ -128,16 +128,18 @@ Under threshold mismatch the comparators' trip points spread by 7.9 to 9.3 mV on
 and ss, against 63 mV from a tap to vmid (`make window-offset`, schematic, revision e5432c4).
 
 At the crossings of the specification's ranges every deck runs. The peaking at ff devices with slow passives
-(2.08 dB at N = 17) misses its row there, the V-to-I's local slope leaves its 25% window at all four, and the
-lower comparator's held kick at ff, 125 °C and the low supply exceeds the crossing rule (`doc/crossings.rst`).
+(2.08 dB at N = 17, model on the blocks bench's schematic record at the crossing, revision 4f18abd) misses
+its row there, the V-to-I's local slope leaves its 25% window at all four, and the
+lower comparator's held kick at ff, 125 °C and the low supply exceeds the crossing rule (schematic decks, `make crossings`, revision 78196c5, `doc/crossings.rst`).
 
 Every device carries its junction areas and perimeters from one per-fin rule, and BSIM-CMG's default junction
 coefficients apply, because the kit's cards set none. The band table is placed for the worst of 16 seeds of
 threshold mismatch at each end (the reach rows). The noise view's end-to-end check finds it 17 to 19% low for a
-current at vn on these circuits, so the jitter at ss is likely about 0.45 ps above `jitter_ps`
+current at vn on these circuits (transistor FM tones against the model, revision 0ceb9f3), so the jitter at ss is likely about 0.45 ps above `jitter_ps`
 (`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. Each of these stands in
 `signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15). The gain trim holds ±8% over the
-count phase at every corner and ratio, and a band outside the fine window never reads locked (logic bench).
+count phase at every corner and ratio (worst -7.1% and +7.6%), and a band outside the fine window never reads
+locked (logic bench, RTL and its twin on the model plant of the schematic records, revision c314188).
 
 ## Sign-off
 
