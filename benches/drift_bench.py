@@ -9,9 +9,9 @@ import sys
 import time
 from pathlib import Path
 
+from model import drift
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from model import drift  # noqa: E402
 
 DIAGONALS = (((-40, 0.665), (125, 0.735)), ((-40, 0.735), (125, 0.665)))
 SHOWN = ("held", "locked_end", "steps", "vhold_min_v", "vhold_max_v", "margin_vlo_v", "margin_vhi_v",

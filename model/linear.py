@@ -127,10 +127,3 @@ def figures(loop, points=4000):
             low = middle
     return math.sqrt(low * high), peaking
 
-
-def second_order(gain, pole):
-    """-3 dB bandwidth in Hz of K p / (s^2 + p s + K p), the continuous Type-I loop with one pole."""
-    wn2 = gain * pole
-    zeta2 = pole * pole / (4 * wn2)
-    x = 1 - 2 * zeta2
-    return math.sqrt(wn2 * (x + math.sqrt(x * x + 1))) / (2 * math.pi)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .curve import Curve, solve
+from .curve import Curve
 from .params import BAND_COUNT, MEASURED_TRIMS
 
 TRIM_MID = 16
@@ -87,10 +87,6 @@ class Oscillator:
             return scale(trim) * curve.slope(scale(trim) * (vhold - params.vref))
         reference = self.tuned(trim, vhold)
         return (curve.slope(reference) * reference + curve(reference)) * self.tuned.slope(trim, vhold)
-
-    def lock_voltage(self, band, trim, target_hz):
-        """Held voltage at which the ring runs at target_hz; None outside the rails."""
-        return solve(lambda v: self.frequency(band, trim, v), target_hz, 0.0, self.params.vdd)
 
     def fit_error(self):
         """Largest error of the model against the tuning record, as a fraction of the measured frequency."""

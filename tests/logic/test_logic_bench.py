@@ -1,5 +1,4 @@
 import importlib
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -7,12 +6,10 @@ from types import SimpleNamespace
 
 import pytest
 
+from benches import logic_bench
 from model.logic import BAND, CTRL, INSIDE_RUN, JOHNSON, Logic, STATUS, TRIM_REGISTER
 
 ROOT = Path(__file__).resolve().parents[2]
-SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 
 
 class SteadyRing:
@@ -396,45 +393,45 @@ RESULTS = """<testsuites><testsuite name="all">
 def test_results_and_failures(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(RESULTS)
-    outcomes = bench.read_results(path)
+    outcomes = logic_bench.read_results(path)
     assert outcomes == {"lock_16_tt": True, "ratio_write": False}
-    not_run = len(bench.CASES) - 2
-    assert bench.count_failures(outcomes, {}) == not_run + 1
-    assert bench.count_failures(outcomes, {"ratio_write": "reason"}) == not_run
+    not_run = len(logic_bench.CASES) - 2
+    assert logic_bench.count_failures(outcomes, {}) == not_run + 1
+    assert logic_bench.count_failures(outcomes, {"ratio_write": "reason"}) == not_run
 
 
 def test_garbled_results_fail(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text("<testsuites><testcase name=")
-    with pytest.raises(bench.BenchError):
-        bench.read_results(path)
-    with pytest.raises(bench.BenchError):
-        bench.read_results(tmp_path / "absent.xml")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_results(path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_results(tmp_path / "absent.xml")
 
 
 def test_reset_line():
-    assert bench.read_reset_unknowns("vvp\nreset_unknowns = 3\n") == 3
+    assert logic_bench.read_reset_unknowns("vvp\nreset_unknowns = 3\n") == 3
     for text in ("", "reset_unknowns = x\n", "reset_unknowns = 1\nreset_unknowns = 0\n"):
-        with pytest.raises(bench.BenchError):
-            bench.read_reset_unknowns(text)
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.read_reset_unknowns(text)
 
 
 def test_misses(tmp_path):
     path = tmp_path / "misses.toml"
     path.write_text('[[miss]]\ncase = "ratio_write"\nreason = "relock is late"\n')
-    assert bench.read_misses(path) == {"ratio_write": "relock is late"}
+    assert logic_bench.read_misses(path) == {"ratio_write": "relock is late"}
     path.write_text('[[miss]]\ncase = "no_such_case"\nreason = "x"\n')
-    with pytest.raises(bench.BenchError):
-        bench.read_misses(path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(path)
     path.write_text('[[miss]]\ncase = "ratio_write"\n')
-    with pytest.raises(bench.BenchError):
-        bench.read_misses(path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(path)
 
 
 def test_missing_record_fails(tmp_path):
     for corner in ("tt", "ss"):
         (tmp_path / f"blocks_{corner}.json").write_text("{}")
-    with pytest.raises(bench.BenchError, match="blocks_ff.json"):
-        bench.require_records(tmp_path)
+    with pytest.raises(logic_bench.BenchError, match="blocks_ff.json"):
+        logic_bench.require_records(tmp_path)
     (tmp_path / "blocks_ff.json").write_text("{}")
-    bench.require_records(tmp_path)
+    logic_bench.require_records(tmp_path)
