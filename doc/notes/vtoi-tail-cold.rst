@@ -2,11 +2,11 @@ V-to-I tail at ss cold
 ======================
 
 At ss devices, 0.665 V and -40 °C the tail of the degenerated pair leaves saturation at the bottom of the
-window. With vhold at vlo, s1 sits at 44 mV, and the tail carries 0.81 of its current at vref (operating
-point of ``benches/vtoi.sp`` at trim 16, schematic, revision 339fb4d). The transfer therefore compresses
-toward vlo at that crossing. The sign-off corners are not affected, since ss runs at 125 °C.
+window. With vhold at vlo, s1 sat at 44 mV and the tail carried 0.81 of its current at vref (operating point
+of the V-to-I deck at trim 16, revision 339fb4d with rdeg at 8 kOhm, schematic). The transfer therefore
+compresses toward vlo at that crossing. The sign-off corners are not affected, since ss runs at 125 °C.
 
-Three changes were run, none of them kept:
+Three changes were run on that netlist, and none was kept:
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,11 @@ Three changes were run, none of them kept:
      - 57 mV
      - 0.86
 
-A wider pair lowers its gate-source voltage only by n·UT·ln 2 a doubling and adds its gate to the held
-node, while the 40 nm tail still draws more current as its drain rises well past 3·UT. The lvt tails also
-squeezed vp to 74 mV at vhi. The case stays open in ``signoff/pending``.
+A wider pair lowers its gate-source voltage only by n·UT·ln 2 a doubling and adds its gate to the held node,
+while the 40 nm tail still draws more current as its drain rises well past 3·UT. The lvt tails also squeezed
+vp to 74 mV at vhi.
+
+With rdeg at 4.8 kOhm s1 at vlo is 47.9 mV and the tail current 0.826 of its value at vref (operating point
+of the block's transfer, revision 777b609, schematic). At the ss cold crossing the local slope departs 91.1%
+from its value at vref (``make crossings``, revision 78196c5). The case stays open in ``signoff/pending``
+(``vtoi_tail_cold``).
