@@ -46,8 +46,8 @@ Degenerated pair
 
 The inputs are two 256-fin slvt NMOS at 20 nm (Nin1 on vhold, Nin2 on vref), each on its own 256-fin rvt
 tail at 40 nm gated by nbias, with rdeg between the two sources. Each drain has a 128-fin slvt PMOS load
-diode. The inputs are wide to hold the sources up at vlo. With 128 fins the input's gate-source voltage at
-vlo at ff pulled the sources down to about 60 mV, the tail neared the edge of saturation, and the pair's own
+diode. The inputs are wide to hold the sources up at vlo. With 128 fins, an intermediate size in the work of
+revision 5e73109, the input's gate-source voltage at vlo at ff pulled the sources down to about 60 mV, the tail neared the edge of saturation, and the pair's own
 slope rose at the bottom of the window, where the ring is already steepest.
 
 The pair is only moderately degenerated, so its transconductance follows the corner. rdeg is the gain
