@@ -1,9 +1,9 @@
 Testbenches
 ===========
 
-The sign-off runs eight command benches from ``signoff/sigwren.toml``. Each reads its corner from the
-environment that the sign-off sets, prints its figures as ``name = value`` lines and exits non-zero when a tool
-is missing, a run fails or a result cannot be read.
+The sign-off runs eight command benches from ``signoff/sigwren.toml``. Each prints its figures as
+``name = value`` lines and exits non-zero when a tool is missing, a run fails or a result cannot be read. The
+benches that simulate transistors read their corner from the environment that the sign-off sets.
 
 =======  ==============================  ================================  ==================================================
 Bench    Command                         Corners                           Gives
