@@ -20,8 +20,8 @@ flow     ``benches/flow_bench.py``       none                              route
 drift    ``benches/drift_bench.py``      none                              drift cases on the model (Drift after calibration)
 =======  ==============================  ================================  ==================================================
 
-Transistor runs
----------------
+Run settings
+------------
 
 Every transient of the blocks, loop, duty, settle and reach benches runs with trapezoidal integration and a
 maximum step of 0.993 ps (``STEP`` in ``measure/runs.py``). Longer steps let one failed Newton iteration at ff

@@ -9,7 +9,7 @@ with a maximum step of 0.993 ps ran to its split at 140 ns with the circuit unch
 deck with the behavioural ring at ff stopped at 12.8 ns in the same way (run by hand, schematic).
 
 Every transient of the transistor benches now runs with trapezoidal integration and a maximum step of 0.993 ps
-(``STEP`` in ``measure/runs.py``, Testbenches, Transistor runs). The bench changes that answered the named net
+(``STEP`` in ``measure/runs.py``, Testbenches, Run settings). The bench changes that answered the named net
 were taken out, because the bench's logic inputs stand for the logic's own output cells:
 
 - The 8-fin level drivers with 50 fF on each level net are 2-fin kit inverters again, with no added load.

@@ -9,4 +9,4 @@ every node NaN after gmin and source stepping (schematic).
 
 Every closed-loop and oscillator run therefore starts with ``uic`` and the supply already up, with the ladder
 taps, the held and filter nodes, the ring nodes, the logic inputs and the sampler's pmos gate inverters preset by
-``.ic`` (Testbenches, Transistor runs, and ``measure/runs.py``).
+``.ic`` (Testbenches, Run settings, and ``measure/runs.py``).
