@@ -1,84 +1,345 @@
 Sigwren datasheet
 =================
 
-Sigwren multiplies a 312.5 MHz reference by 15, 16 or 17 to a 4.6875, 5.0 or 5.3125 GHz transmit clock on
-ASAP7 at 0.7 V ±5% from -40 to 125 °C. The loop is a voltage-mode Type-I PLL whose UP-only PWM detector is
-followed by a single-pole RC filter and a sample-and-hold clocked by the reference. The ring oscillator is
-the loop's only integrator, so the loop locks with a static phase offset that absorbs the residual frequency
-error of the band that calibration selects.
+Sigwren is the 5 GHz transmit clock of a 10 Gb/s half-rate serial-link transmitter on the ASAP7 PDK. It
+multiplies a 312.5 MHz reference by 15, 16 or 17 to 4.6875, 5.0 or 5.3125 GHz at 0.7 V ±5% from -40 to
+125 °C. Every analog block is a hand-written SPICE subcircuit in ``spice/``, and ``spice/sigwren.sp`` connects
+them. The calibration logic (``rtl/sigwren_logic.sv``) is SystemVerilog on the reference clock and goes through
+the stock ASAP7 OpenROAD flow. The Python loop model (``model/``) runs the loop edge by edge around a
+cycle-exact twin of the logic.
 
-Every figure below names the run that made it and says whether it comes from the schematic (hand-written
-SPICE, 0.15 fF of wire load on every local net and ideal resistors and capacitors scaled by the corner) or from
-the loop model on that corner's schematic measurements. No block is drawn, so there is no extracted figure.
+The loop is a voltage-mode Type-I PLL. The PFD's UP output drives a rail-to-rail PWM driver into a single-pole
+RC filter, and a sample-and-hold clocked by the reference passes one sample a cycle to the held node (vhold)
+that tunes the oscillator. This synchronous envelope detector is the technique of the design. The oscillator
+sees a held voltage rather than the PWM ripple, so the reference spur falls without narrowing the loop. The
+ring oscillator is the loop's only integrator, and the loop locks with a static phase offset that absorbs the
+residual frequency error of the band that calibration selects.
 
-Every transistor carries its source and drain junction areas and perimeters from one rule per fin
-(``spice/junction.sp``): nfin·27 nm × 40 nm of area and nfin·27 nm + 80 nm of perimeter, the gate edge left
-out. The ASAP7 model cards set no junction coefficients, so BSIM-CMG's defaults apply to every figure (CJS
-5e-4 F/m² and CJSWS 5e-10 F/m, with CJSWGS at zero). Flicker noise likewise comes from BSIM-CMG's default
-noise parameters.
+After reset the logic settles the bias, searches the ring's 32 bands at a divide ratio of 4, trims the
+V-to-I converter's gain from two frequency counts and closes the loop. While the loop is locked, two clocked
+comparators report when the held node leaves vmid ± 0.09·VDD, and the logic can then step the band toward the
+centre.
 
-Ports
------
+Blocks
+------
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 70
+   :widths: 14 66 20
 
-   * - Port
-     - Direction
+   * - Block
      - Function
+     - Design document
+   * - pfd
+     - Two-flop PFD with reset. UP drives the PWM driver, and ``early`` flags a divided edge that came first.
+     - Phase-frequency detector
+   * - pwm, filter
+     - Rail-to-rail PWM driver, enabled by ``loop_en``, into R1 and C1 with R2 returned to vmid.
+     -
+   * - ladder
+     - Resistor taps for vmid, the V-to-I reference vref and the presets vlo and vhi at vmid ∓ 0.175·VDD.
+     -
+   * - sampler
+     - Track switch from vrc onto the hold capacitor C2 during a short window after each reference edge, and
+       the three preset switches.
+     - Sample-and-hold
+   * - window
+     - Two clocked comparators against their own taps, decided on each reference edge.
+     - Window comparators
+   * - bias
+     - Current mirror that sets the ring's bands, enabled by ``bias_en``.
+     - Bias mirror
+   * - vtoi
+     - Converts the held node against vref into the starving biases vn and vp, scaled by the trim code.
+     - V-to-I converter
+   * - ring
+     - Single-ended three-stage inverter ring, starved on both rails and banded by switched capacitors.
+     - Ring oscillator
+   * - buffer
+     - Inverter chain ending in a complementary splitter that drives clk_p and clk_n.
+     - Output buffer
+   * - prescaler
+     - TSPC 2/3 prescaler clocked by the ring.
+     - TSPC 2/3 prescaler
+   * - swallow
+     - Transistor-level swallow counter, N = 2M + S, which divides by 4 while ``cal`` is high.
+     - Swallow counter
+   * - johnson
+     - Self-correcting five-bit Johnson counter of fdiv, read by the logic for its frequency count.
+     - Johnson counter
+   * - logic
+     - Start-up sequencer, band search, gain trim, lock detection, band steps and registers.
+     - Calibration logic
+   * - model
+     - Edge-by-edge loop model, sampled linear model and noise view, built from the benches' measurements.
+     - Loop model, Noise view
+
+Operating conditions and corners
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Reference
+     - 312.5 MHz
+   * - Output
+     - 4.6875, 5.0 or 5.3125 GHz at N = 15, 16 or 17, with 20 fF on each of clk_p and clk_n
+   * - Supply
+     - 0.7 V ±5%
+   * - Temperature
+     - -40 to 125 °C
+   * - Resistors and capacitors
+     - ideal, ±20% and ±10% over corners
+   * - Wire load
+     - 0.15 fF on every local net
+
+The sign-off runs at tt, ss and ff. The crossings are run outside CI with ``make crossings``. Slow is hot and
+fast is cold, because the kit's inverters are slower at 125 °C than at -40 °C at 0.665 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 12 12 12 16
+
+   * - Corner
+     - Devices
+     - Temperature
+     - Supply
+     - R factor
+     - C factor
+     - Run
+   * - tt
+     - tt
+     - 25 °C
+     - 0.70 V
+     - 1.0
+     - 1.0
+     - sign-off
+   * - ss
+     - ss
+     - 125 °C
+     - 0.665 V
+     - 1.2
+     - 1.1
+     - sign-off
+   * - ff
+     - ff
+     - -40 °C
+     - 0.735 V
+     - 0.8
+     - 0.9
+     - sign-off
+   * - ss_cold
+     - ss
+     - -40 °C
+     - 0.665 V
+     - 1.2
+     - 1.1
+     - crossings
+   * - ff_hot_low
+     - ff
+     - 125 °C
+     - 0.665 V
+     - 0.8
+     - 0.9
+     - crossings
+   * - ff_slow_passives
+     - ff
+     - -40 °C
+     - 0.735 V
+     - 1.2
+     - 1.1
+     - crossings
+   * - ss_fast_passives
+     - ss
+     - 125 °C
+     - 0.665 V
+     - 0.8
+     - 0.9
+     - crossings
+
+Pins
+----
+
+The pins are those of the ``sigwren`` subcircuit in ``spice/sigwren.sp``. Digital pins swing between vss and
+vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 18 52
+
+   * - Pin
+     - Direction
+     - Domain
+     - Meaning
    * - ref
      - in
-     - 312.5 MHz reference
+     - reference
+     - 312.5 MHz reference clock
    * - clk_p, clk_n
      - out
+     - output clock
      - complementary transmit clock, 20 fF load each
    * - fdiv
      - out
-     - divided clock, one rising edge per N output cycles
+     - divided clock
+     - one rising edge per N output cycles
    * - phase0 to phase4
      - out
-     - self-correcting Johnson count of fdiv, for the logic's frequency count
+     - divided clock
+     - Johnson count of fdiv, asynchronous to ref
    * - early
      - out
+     - reference
      - 1 after a reference edge at which the divided clock's edge came first
+   * - above
+     - out
+     - reference
+     - held node over vmid + 0.09·VDD at the last reference edge
+   * - below
+     - out
+     - reference
+     - held node under vmid - 0.09·VDD at the last reference edge
    * - band0 to band4
      - in
+     - reference
      - band code, 31 is the fastest band
    * - trim0 to trim4
      - in
+     - reference
      - V-to-I gain scale s/16, 16 is mid-scale
    * - ratio0, ratio1
      - in
-     - 00 gives N = 15, 01 gives 16, 10 gives 17 (11 gives 16)
+     - reference
+     - ratio1 and ratio0 at 00 give N = 15, 01 gives 16, 10 gives 17 and 11 gives 16
    * - cal
      - in
+     - reference
      - 1 forces N = 4 for the frequency count
    * - rst
      - in
+     - reference
      - holds the divider in reset
    * - bias_en
      - in
+     - reference
      - enables the bias mirror and the V-to-I converter
    * - loop_en
      - in
+     - reference
      - enables the PWM driver and the sampler together
    * - sel_lo, sel_mid, sel_hi
      - in
-     - connect the held node to vmid - 0.175 VDD, VDD/2 or vmid + 0.175 VDD
-   * - above, below
-     - out
-     - window comparators, decided on each reference edge: held node over vmid + 0.09 VDD, or under
-       vmid - 0.09 VDD
+     - reference
+     - connect the held node to vlo, vref or vhi
    * - vdd, vss
      - supply
+     -
      - 0.7 V ±5%
+
+Calibration logic hook-up
+-------------------------
+
+In the product every analog control pin is driven by a flop of ``sigwren_logic`` on the reference clock. The
+register bus, the reset and the status outputs go to the host and have no analog net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 10 48
+
+   * - Logic port
+     - Analog net
+     - Direction
+     - Carries
+   * - clk
+     - ref
+     - in
+     - reference clock, rising edge
+   * - phase[4:0]
+     - phase4 to phase0
+     - in
+     - Johnson code of fdiv, through two synchroniser flops
+   * - early
+     - early
+     - in
+     - PFD flag, synchronous to the reference
+   * - above, below
+     - above, below
+     - in
+     - window decisions, through two synchroniser flops
+   * - band[4:0]
+     - band4 to band0
+     - out
+     - band in use
+   * - trim[4:0]
+     - trim4 to trim0
+     - out
+     - trim in use
+   * - ratio[1:0]
+     - ratio1, ratio0
+     - out
+     - divide ratio from CTRL, ratio[0] on ratio0
+   * - cal
+     - cal
+     - out
+     - high from reset to the end of the gain trim
+   * - div_rst
+     - rst
+     - out
+     - high in the reset and bias states
+   * - bias_en
+     - bias_en
+     - out
+     - high from the bias state on
+   * - loop_en
+     - loop_en
+     - out
+     - high from the close state on
+   * - sel_lo, sel_mid, sel_hi
+     - sel_lo, sel_mid, sel_hi
+     - out
+     - held-node presets during calibration
+   * - rst_n
+     -
+     - in
+     - asynchronous reset, active low
+   * - addr, wdata, we, rdata
+     -
+     - in, out
+     - register bus, written on the rising edge while ``we`` is high
+   * - lock, lost, cal_fail, state[3:0]
+     -
+     - out
+     - status, also read in STATUS
+
+Note that ``cal`` forces N = 4 in the swallow counter, whatever ratio0 and ratio1 carry. The loop bench
+(``benches/loop_bench.py``) runs the logic through ``benches/loop_logic.sv``, which connects only ref, early,
+above, below and phase4 to phase0, so that the bench keeps its own codes, ``loop_en`` and presets
+(Testbenches).
+
+The logic's constraint (``flow/``) counts every analog path from the reference edge at the clock pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Signal
+     - Timing
+   * - early
+     - arrives 180 ps after the reference edge, from the PFD's flop
+   * - above, below
+     - arrive 150 ps after the reference edge, from the window comparators
+   * - presets and loop_en
+     - settled before the sampler's window closes, 460 ps after the edge at ss and 200 ps at ff
+   * - phase4 to phase0
+     - asynchronous, only their skew is bound (Logic flow)
 
 Registers
 ---------
 
-The calibration logic (``rtl/sigwren_logic.sv``) runs on the reference clock and has four 16-bit
-registers.
+The logic has four 16-bit registers.
 
 .. list-table::
    :header-rows: 1
@@ -126,44 +387,146 @@ registers.
      - 7:4, 15:8
      - sequencer state, band steps since the last calibration (saturating at 255)
 
-A write to CTRL that changes the ratio or sets restart starts the sequence again from the preset
-state. The band and trim override enables and values are read on the last cycle of the preset state, so a
-write to them takes effect at the next calibration and nowhere else. A write that only changes step enable
-takes effect at once.
+.. list-table:: Register timing
+   :header-rows: 1
+   :widths: 40 60
 
-While locked, 32 consecutive reference cycles with ``above`` (or ``below``) set step the band by one toward
-the centre if step enable is set. A step in the direction opposite to the last one is taken only after the
-held node has read inside both taps for 64 consecutive cycles since that step, and until then step pending
-is shown. This keeps a bank with a carry error from hunting between two bands. A step moves the transmit
-clock's phase by several UI (see Drift after calibration), so it should be enabled only while the link is
-idle. A band overridden at the last calibration is never stepped.
+   * - Write
+     - Takes effect
+   * - CTRL with a new ratio, or with restart set
+     - the sequence starts again from the preset state, unless it is still in reset or bias
+   * - band and trim override enables and values
+     - on the last cycle of the preset state, so at the next calibration and nowhere else
+   * - CTRL changing only step enable
+     - at once, and a pending step is taken on the next edge
+   * - STATUS with bit 1 set
+     - clears ``lost``
 
-``cal_fail`` is set when the kept band's 144-cycle count at vref lies beyond the fine window, when the trim
-result leaves 1 to 31, or when the Johnson code leaves its cycle during calibration. The loop still closes
-on the codes found. When the band's count failed the fine window, ``lock`` also stays low until the next
-calibration, so a ring short of its range never reads locked. A clamped trim alone does not hold lock off.
+With the band override enabled the search is skipped and the override value is used. With the trim override
+enabled the trim state ends after its count at vref and the override value is used.
+
+Normal operation
+----------------
+
+Start-up
+~~~~~~~~
+
+The sequencer leaves reset on the first reference edge after ``rst_n`` rises. The waits of the bias, preset and
+close states are the module parameters ``BIAS_CYCLES``, ``PRESET_CYCLES`` and ``CLOSE_CYCLES``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 60 20
+
+   * - State
+     - Code
+     - Action
+     - Reference cycles
+   * - reset
+     - 0
+     - codes at 16, divider in reset, ``cal`` high
+     - 1
+   * - bias
+     - 1
+     - ``bias_en`` high, divider still in reset
+     - 24
+   * - preset
+     - 2
+     - held node at vref, divider counting at N = 4, overrides read
+     - 16
+   * - search
+     - 3
+     - five binary band steps and one neighbour step, each a 16-cycle count after 4 settle cycles
+     - 120
+   * - trim
+     - 4
+     - 144-cycle count at vref, 144-cycle count at vlo or vhi, then the new trim
+     - 302
+   * - close
+     - 5
+     - ``cal`` and presets off, ``loop_en`` high
+     - 32
+   * - watch
+     - 6
+     - waits for 64 clean cycles
+     - 64 or more
+   * - locked
+     - 7
+     - ``lock`` high
+     - until lost or restart
+
+The band search counts the divided clock against 4N at the calibration ratio and keeps the band with the
+smaller count error. The gain trim chooses the lock side from the count at vref and scales the trim so that the
+count difference between vref and that preset meets its target for the ratio (Calibration logic).
+
+Lock
+~~~~
+
+In the watch state a cycle is clean when the Johnson count advanced by exactly one and ``early`` is low, and
+64 clean cycles in a row set ``lock``. With every watched cycle clean the loop reads locked 559 reference cycles
+after reset is released. The ``lock_time`` row of the results table gives the model's lock time at each corner.
+
+Special cases
+-------------
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+``cal_fail`` is cleared on entry to the preset state and set when the searched band's 144-cycle count at vref
+lies beyond the fine window (34, 37 and 39 counts from 36N at N = 15, 16 and 17), when the trim result leaves 1
+to 31, or when the Johnson code leaves its cycle during the search or the trim. The loop still closes on the
+codes found, so the part still has a clock. When the band's count failed the fine window, ``lock`` also stays
+low until the next calibration, so a ring short of its range never reads locked. A clamped trim or an
+off-cycle code alone does not hold lock off. A band set through the band override is not checked.
+
+Loss of lock
+~~~~~~~~~~~~
+
+While locked, ``lost`` is set by ``early`` reading 1 at any edge, or by a second cycle whose count did not
+advance by one within 64 cycles of the first. A loss clears ``lock`` and restarts the sequence from the
+preset state. ``lost`` stays set until it is cleared through STATUS.
+
+Drift steps and step enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One calibration holds only near its own temperature and supply. While locked, 32 consecutive reference cycles
+with ``above`` (or ``below``) set step the band by one toward the centre if step enable is set. A step clears
+both counters, so the loop settles for at least 32 cycles before the window can cause another. A step in the
+direction opposite to the last one is taken only after the held node has read inside both taps for 64
+consecutive cycles since that step, and until then step pending is shown. This keeps a bank with a carry
+error from hunting between two bands. The band is never stepped past 0 or 31, and a band overridden at the
+last calibration is never stepped. Step pending is shown in both cases.
+
+A step moves the transmit clock's phase by several UI within one settling time (the verification report,
+Drift cases and band step), so step enable should be set only while the link is idle (Drift after
+calibration).
 
 Results
 -------
 
-Seven command benches of ``signoff/sigwren.toml`` make the figures. The blocks bench
-(``benches/blocks.py``) measures the band table, the tuning curve of the chosen band, the detector and the
-sampler on transistors at each corner and runs the loop model on them. The loop bench (``benches/loop.py``)
-makes the same measurements and then the specification's two runs at the model's band and trim. The settling
-run closes the loop a quarter period off the model's lock phase with the ring, buffer and divider replaced by a
-behavioural oscillator fitted to the corner's own tuning runs, and runs 70 reference cycles while the product
-logic watches for lock. Two runs of ten reference cycles on the whole transistor loop then start at its lock
-point: the hold run at its lock phase gives the count, spur and power, and the step run a quarter period ahead
-gives the count, the sign of the correction and the comparison with the model. The duty bench
-(``benches/duty.py``) runs the clock path under mismatch, the settle bench (``benches/settle.py``) one sample
-of the sampler, the logic bench (``benches/logic.py``) the RTL around the model, the flow bench
-(``benches/flow.py``) the logic's OpenROAD flow, and the drift bench (``benches/drift_bench.py``) the drift
-cases on the model. The logic, flow and drift benches simulate no analog corner, and their rows stand under
-tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configuration.
+The table is generated by ``make results`` (``studies/results.py``) from the two-core CI run of revision
+c314188. Schematic figures come from hand-written SPICE with every junction area and perimeter, 0.15 fF of wire
+load on every local net and ideal resistors and capacitors scaled by the corner. Model figures come from the
+loop model on that corner's schematic measurements. No analog block is drawn, so only the routed logic has
+extracted parasitics.
 
-.. include:: results.rst
+.. include:: reports/results.rst
 
-.. list-table:: Other figures of the same run
+The blocks bench (``benches/blocks_bench.py``) measures the band table, the chosen band's tuning curve, the
+detector and the sampler on transistors and runs the loop model on them (Testbenches, Loop model). The loop
+bench (``benches/loop_bench.py``) settles the loop with a behavioural ring and divider and then runs the whole
+transistor loop for ten reference cycles twice from its lock point, once at the lock phase (the hold run) and
+once a quarter period ahead (the step run), with the product logic in every run (Testbenches). The ``lock``
+rows are 1 only when all three runs read locked and the logic shows lock at the end of each. The duty, settle,
+reach, logic, flow and drift benches give the remaining rows, and the benches that simulate no analog corner
+stand under tt. ``sample_settle``, ``reach_band0_vlo``, ``reach_band31_vhi`` and ``drift_lock`` are rows of the
+project's own configuration. How the sign-off judges these rows, and the runs made beyond it, are given in the
+Sigwren verification report.
+
+Other figures
+~~~~~~~~~~~~~
+
+.. list-table:: Figures not judged by the sign-off (blocks and loop benches of the two-core CI run of revision c314188)
    :header-rows: 1
    :widths: 34 14 14 14 24
 
@@ -202,11 +565,6 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 456
      - 195
      - blocks, schematic
-   * - Integrated random jitter, 1 to 100 MHz (ps)
-     -
-     - 2.82
-     -
-     - blocks, model estimate (the noise view runs where the row binds)
    * - Largest miss of the behavioural ring's fit to the tuning slots (%)
      - 0.15
      - 0.13
@@ -232,33 +590,22 @@ tt. ``sample_settle`` and ``drift_lock`` are rows of the project's own configura
      - 0.60
      - 1.02
      - loop, hold run, schematic
-   * - Power, locked (mW)
-     - 3.32
+   * - Power, locked, at the corners the power row does not judge (mW)
+     -
      - 2.21
      - 5.10
      - loop, hold run, schematic
-   * - CPU time of the blocks, loop and reach benches (s)
-     - 384, 1317
-     - 492, 1309, 164
-     - 385, 1272, 198
-     - ``cpu_s`` of each bench (reach runs at ss and ff only)
-
-The logic's routed area is 346.2 µm² in 3055 cells, taps and fillers excluded (flow bench, reported only).
-The spur is read from the phase modulation of clk_p's rising edges at 312.5 MHz over the last eight cycles of
-the hold run, with a cubic in the edge count fitted beside the tone so that the last of the run's settling is
-taken out.
 
 Power
 ~~~~~
 
 The analog power is the supply current of the whole transistor top level, buffer and loads included, over the
-last eight cycles of the loop bench's hold run. The calibration logic draws nothing in that run, since it runs
-in Icarus through ``d_cosim``, so its power comes from the flow bench: OpenSTA's power report on the routed
-block with the typical libraries and its extracted parasitics, the reference clock at 3.2 ns, and every net but
-the clock tree toggling once in ten cycles (a stated activity, not a simulated one). Both are from the two-core
-CI run of revision c314188.
+last eight cycles of the loop bench's hold run. The logic runs in Icarus in that run and draws nothing there,
+so its power comes from OpenSTA's power report on the routed block in the flow bench, with the typical
+libraries, its extracted parasitics, the reference clock at 3.2 ns and every net but the clock tree toggling
+once in ten cycles. That activity is stated, not simulated.
 
-.. list-table:: Power at the typical corner
+.. list-table:: Power at the typical corner (two-core CI run of revision c314188)
    :header-rows: 1
    :widths: 40 15 45
 
@@ -270,31 +617,42 @@ CI run of revision c314188.
      - loop bench, hold run, schematic
    * - Calibration logic
      - 0.211
-     - flow bench, routed logic
+     - flow bench, routed logic, stated activity
    * - Sum
      - 3.53
      - against at most 12.5 mW
 
+Routed logic
+~~~~~~~~~~~~
+
+The flow bench (``benches/flow_bench.py``) runs the logic's OpenROAD flow from an empty folder and times the
+routed block at the platform's slow and fast corners with extracted parasitics and a 5% derate (Logic flow).
+The worst check at both corners is a hold check, so ``slack_slow`` and ``slack_fast`` in the results table are
+hold slacks.
+
+.. list-table:: Routed logic, figures not judged (flow bench of the two-core CI run of revision c314188, routed layout with extracted parasitics)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Setup slack, slow and fast corners
+     - 0.161 ns, 0.050 ns
+   * - Cell area, taps and fillers excluded
+     - 346.2 µm²
+   * - Cells, taps and fillers excluded
+     - 3055
+
 Random jitter
--------------
+~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an
-estimate from simulated sensitivities and device noise, made by the noise view of the blocks bench
-(``benches/noise.py`` on transistors, ``model/noise.py`` for the loop) at the lock point of N = 16. Every
-transient of the view starts its held node so that it sits at the lock voltage during the kicks, within 2 mV.
-The ring's impulse sensitivity comes from 20 charge kicks of 1 fC on each stage node in one transient, spaced
-by the period measured at the lock point so that they walk once through the cycle, and its device noise from
-``.noise`` at 16 instants of one cycle, with n-side and p-side flicker kept as separate processes. The V-to-I
-converter, the bias mirror and the vref tap share one ``.noise`` output weighted by the ring's measured
-frequency sensitivity to vn and vp, scaled onto the tuning slope at the lock voltage and trim, so their
-correlation is kept. The detector path adds R1, R2, the PWM driver and the vmid tap on vrc, folded by the
-sampler, and the held node's own sampled kT/C with the measured settle fraction. The reference is a
--150 dBc/Hz white source, and the PFD and divider edges are an estimate from the kT/C of their switching nodes.
-Each source is shaped by the sampled linear loop after gain trim and integrated from 1 to 100 MHz. Flicker
-comes from BSIM-CMG's default noise parameters, because the kit's model cards set none
-(``doc/notes/noise-view.rst``).
+estimate from simulated sensitivities and device noise. The noise view of the blocks bench
+(``measure/noise_runs.py`` on transistors, ``model/noise.py`` for the loop) takes it at the lock point of
+N = 16, shapes each source by the sampled linear loop after gain trim and integrates it from 1 to 100 MHz
+(Noise view). Flicker comes from BSIM-CMG's default noise parameters, because the PDK's model cards set none.
 
-.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the two-core sign-off run of revision c314188, tt and ff from ``benches/blocks.py --noise-at`` by hand at revision 0ceb9f3)
+.. list-table:: Integrated jitter by source, 1 to 100 MHz (ps, model estimate on schematic measurements; ss from the blocks bench of the two-core CI run of revision c314188, tt and ff from ``benches/blocks_bench.py --noise-at`` run by hand at revision 0ceb9f3)
    :header-rows: 1
    :widths: 40 15 15 15
 
@@ -343,325 +701,71 @@ comes from BSIM-CMG's default noise parameters, because the kit's model cards se
      - -96.7, -96.5, -119.5
      - -100.2, -100.2, -120.0
 
-The total at ss meets the limit of 5 ps by 2.18 ps and the stretch limit of 4 ps by 1.18 ps. It rose from
-2.31 ps in the run of revision a17519d, although the bias mirror's reference branch now runs at four times the
-output current through a 4:1 mirror and its flicker at 1 MHz fell from 1210 to 20 Hz²/Hz of ring frequency.
-Two changes raised it. The four corrections of the view together add about 0.1 ps (2.31 to 2.43 ps on the
-circuits without junction areas). With junction capacitance the ring at band 29 is more starved on its p
-side, so its sensitivity to vp rose from -2.46 to -3.32 GHz/V and every thermal share that reaches vp rose
-with it. The end-to-end check of the view (``doc/noise-check.rst``) drives vn with FM tones on transistors and
-finds the view 17 to 19% low there, so the V-to-I, bias and vref shares are likely that much higher and the
-total at ss about 3.3 ps, still under the stretch limit. That error is open in ``signoff/pending``.
-``doc/plots/phase_noise_ss.png`` shows each source free-running and in the closed loop at ss
-(``make noise-plot``).
+The view's end-to-end check finds it 17 to 19% low for a current at vn, so the V-to-I, bias and vref shares
+are likely that much higher and the total at ss about 3.3 ps, still under the stretch limit (the verification
+report, Noise view check).
 
-Duty cycle under mismatch
--------------------------
+Block decks
+~~~~~~~~~~~
 
-The duty bench (``benches/duty.py``) runs the bias block, the V-to-I converter at the lock voltage of the
-chosen band, the ring and the buffer with 20 fF on each output, with no duty trim. Every device of those four
-blocks gets a threshold offset through ``delvtrand``, drawn with a sigma of 25 mV for one fin and scaled as one
-over the root of its fin count, for 30 fixed seeds (1 to 30). The band, trim and lock voltage are those that
-the model's calibration chooses on the corner's committed blocks record (``tests/cases``), and the bench fails
-when its nominal ring runs more than 3% from 5 GHz, which would show a stale record.
+Each block has its own deck in ``decks/``, run by ``make deck DECK=NAME CORNER=tt``. The decks are not part of
+the sign-off. Their figures are from the schematic with every junction term in place, at tt, ss and ff, on the
+revision that each row names. Where a deck and the results table give a figure for the same thing, the results
+table's row holds.
 
-.. list-table:: Duty of clk_p and clk_n over 30 seeds (schematic; ss from the two-core sign-off run of revision c314188, tt and ff from ``signoff sim signoff/sigwren.toml duty --corner tt`` and ``--corner ff`` at revision 0ceb9f3, whose clock path is the same, since the sign-off runs the bench only where its rows bind)
+.. list-table:: Block decks (figures at tt / ss / ff, schematic)
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 14 70 16
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Lowest duty (%)
-     - 48.34
-     - 48.00
-     - 48.82
-     - at least 47 at ss
-   * - Highest duty (%)
-     - 51.69
-     - 51.57
-     - 51.33
-     - at most 53 at ss
-   * - Without offsets, clk_p and clk_n (%)
-     - 49.94, 50.19
-     - 49.87, 49.87
-     - 50.21, 50.02
-     -
-
-At ss the lowest duty has a margin of 1.00 point and the highest 1.43 points. Seed 29 gives the lowest duty
-and seed 11 the highest at every corner.
-
-Logic in the loop
------------------
-
-The loop bench runs the product logic (``rtl/sigwren_logic.sv``) in the same ngspice run as each of its three
-closed-loop runs, through XSPICE's ``d_cosim`` on Icarus. It reads ``ref``, ``early``, ``above``, ``below`` and
-``phase[4:0]`` through ``adc_bridge`` inputs and drives only nodes of its own, so the bench keeps its codes,
-``loop_en`` and presets. A wrapper (``benches/loop_logic.sv``) writes CTRL with both overrides and the model's
-band and trim, and shortens the sequencer's bias, preset and close waits so that WATCH begins a few cycles
-after the loop closes. In the settling run the lock detector keeps its product settings (64 good cycles to
-lock, two bad cycles within 64 to lose it). The two ten-cycle transistor runs start at the lock point, so the
-wrapper starts the detector's run one good cycle short of lock, and STATUS must then show lock without
-``lost`` to the end. ``locked`` is 1 only when the settling run and both transistor runs read locked and
-the logic shows lock at the end of all three.
-
-Logic implementation
---------------------
-
-The calibration logic goes through the stock ASAP7 flow of the OpenROAD flow scripts with one short
-script (``flow/``, ``make -f flow/Makefile``). The constraint holds the 312.5 MHz reference clock and
-the logic's input and output delays to the analog pins, counted from the reference edge at the clock
-pin: ``early`` at 180 ps from the PFD's flop, ``above`` and ``below`` at 150 ps from the window
-comparators, and the presets and ``loop_en`` due before the sampler's window closes (460 ps after the
-edge at ss and 200 ps at ff). The Johnson count is asynchronous and only its skew is bound
-(``doc/notes/flow-design.rst``). The flow bench (``benches/flow.py``) runs the flow from an empty
-folder and times the routed block at the platform's slow and fast corners one at a time, with the
-parasitics extracted from the routing and a 5% derate.
-
-.. list-table:: Routed logic (flow bench of the two-core sign-off run of revision c314188, routed layout with extracted parasitics)
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - Figure
-     - Value
-     - Limit
-   * - Worst slack, slow corner (setup 0.161 ns, hold 0.054 ns)
-     - 0.054 ns
-     - at least 0
-   * - Worst slack, fast corner (setup 0.050 ns, hold 0.015 ns)
-     - 0.015 ns
-     - at least 0
-   * - Routing violations
-     - 0
-     - at most 0
-   * - Cell area, taps and fillers excluded
-     - 346.2 µm²
-     - reported only
-   * - Cells, taps and fillers excluded
-     - 3055
-     - reported only
-   * - Power at the typical corner, stated activity
-     - 0.211 mW
-     - reported only
-
-The worst check at both corners is a hold check. ``doc/plots/logic_routed.png`` shows the routed block of an
-earlier revision with 2195 cells; it was not redrawn.
-
-Drift after calibration
------------------------
-
-One calibration holds only near its own temperature and supply. On the typical process the ring of
-one band moves 21 to 26% with supply alone and 9 to 13% with temperature alone (schematic records of
-the four extremes, ``make drift-tables``), while the window comparators' taps at vmid ± 0.09·VDD leave
-about ±3 to ±4% of the fine window. While locked, the window block (``spice/window.sp``, two clocked
-comparators against their own taps) reports the held node outside the taps, and the logic steps the
-band by one toward the centre after 32 consecutive cycles outside, if step enable is set.
-
-The drift bench (``benches/drift_bench.py``) runs the model from reset at one extreme and moves the
-die to the opposite extreme of both temperature and supply over 100 µs while locked, with every
-parameter on a straight line between the two extremes' records, along both diagonals and in both
-directions (``doc/notes/drift-tracking.rst``, ``doc/plots/drift.png``). The cases with band steps run once
-with the comparators tripping at their taps and again with the trip points of the window-offset study's
-worst seeds (``tests/cases/window_offset.json``): at tt and at ss, the seeds with the lowest and the highest
-upper trip and with the lowest and the highest lower trip, each seed with both of its comparators.
-
-.. list-table:: Drift cases (``make drift`` at revision 83af13c on the records of ``make drift-tables``, which gave records identical to the committed ones at revision 78196c5; model on schematic records, typical process, N = 16)
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Figure
-     - Step enable clear
-     - Step enable set, trips at the taps
-     - Step enable set, worst seeds' trips
-   * - Cases that hold lock
-     - 1 of 4 (three lose lock 32 to 93 µs into the move)
-     - 4 of 4
-     - 32 of 32
-   * - Steps taken
-     - none (step pending from 15 to 37 µs)
-     - 2 to 7
-     - 2 to 7
-   * - Least distance of the held node to vlo or vhi
-     - none (past vlo or vhi in every case)
-     - 56.1 mV
-     - 34.3 mV
-   * - Output phase moved by one step
-     -
-     - 4.3 to 9.8 UI at 10 Gb/s
-     - 3.6 to 9.9 UI at 10 Gb/s
-
-The band steps were chosen over a steadier bias, because keeping the ring between the taps without
-steps would need about seven times less supply sensitivity, and nothing measured shows such a bias to
-be reachable in this architecture. Because each step moves the transmit clock by several UI within
-one settling time, a step is taken only while step enable is set, which the link sets while idle.
-
-One band step was run on the closed transistor loop at ss, where the band step is largest and the detector
-gain lowest (``make band-step``, ``benches/band_step.py``, schematic, revision c314188). The loop was locked on
-band 28 at trim 18 with the reference 0.89% fast (309.7 MHz), which stands in for a drift and puts the held
-node over the upper tap, and the band pins were stepped to 29 on a reference edge after the loop closed.
-
-.. list-table:: One band step on transistors at ss (band-step bench, schematic, 928 s of CPU)
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - Before the step
-     - After settling
-   * - Held node
-     - 0.417 V
-     - 0.304 V
-   * - ``above``, share of cycles high
-     - 1
-     - 0
-   * - ``below``, share of cycles high
-     - 0
-     - 0
-   * - Locked
-     - 1
-     - 1
-
-The step moved clk_p by 10.40 UI at 10 Gb/s (10.40 UI on the divided clock), against 11.24 UI that the model
-gives for the same step, and the loop settled within 71.0 ns. The held node lands 31.5 mV above the lower tap
-(0.273 V), so the step does not call for a step back.
-
-The window block (``benches/window.sp``, schematic, revision e5432c4) trips within 2.2 mV of its taps at
-tt, ss and ff, with at most 1.52 mV of hysteresis, decides within 200 ps of the reference edge, leaves at
-most 0.089 mV of kick on the held node, and draws 11.6 to 15.0 µA. Under threshold mismatch of 25 mV/√nfin
-its trip points spread by 8.3 mV (upper) and 7.9 mV (lower) one sigma over seeds 1 to 16 at tt, and by 8.8
-and 9.3 mV at ss (``make window-offset``, schematic, revision e5432c4), against 63 mV from a tap to vmid.
-
-Planted faults
---------------
-
-Five slips that a designer could make are kept as patches in ``tests/faults/``, each applied by the
-sign-off to a copy of the project. Each turns a passing row into a failing one.
-
-.. list-table:: Planted faults (the faults check of the two-core CI run of revision c314188, schematic, model on schematic measurements, and routed layout with extracted parasitics)
-   :header-rows: 1
-   :widths: 22 30 18 30
-
-   * - Fault
-     - Slip
-     - Caught by
-     - Figure with the slip
-   * - ``sampler_switch_length_slip``
-     - the sampler's track switch drawn 200 nm long for 20 nm, in both devices
-     - ``sample_settle``, settle bench
-     - 0.33 to 0.37 against at least 0.7 (0.80 to 0.83 without it). In an earlier run the model's peaking
-       rose to 2.87 dB at ss, past its 2 dB limit (``doc/notes/faults-model-row.rst``).
-   * - ``sampler_hold_capacitor_slip``
-     - the sampler's hold capacitor C2 written as 1 pF for 100 fF, copied from C1's line
-     - ``peaking``, blocks bench at every corner
-     - 5.30, 5.80 and 4.31 dB at tt, ss and ff against at most 2 dB (0.29, 0.38 and 0 dB without it)
-   * - ``buffer_input_ratio_slip``
-     - the buffer's input inverter with its fin counts swapped, 9:6 for 6:9
-     - ``duty_low``, duty bench at ss
-     - 43.83% against at least 47% (55.56% against at most 53% on the high side)
-   * - ``logic_drift_run_short``
-     - the logic's drift run one cycle short, 31 for 32
-     - ``logic_bench``, logic bench
-     - 11 failing cases against none
-   * - ``layout_window_units``
-     - the slow sampler window written in ns (0.46) in a constraint whose times are in ps
-     - ``slack_slow``, flow bench
-     - -0.293 ns against at least 0
-
-Crossings
----------
-
-Every block deck and the blocks bench were run once, outside CI, at the four crossings of the
-specification's ranges (``make crossings`` with four runs at once, decks at revision 78196c5 and the blocks
-bench again at revision 4f18abd after the logic's lock hold-off changed; schematic, and model on schematic
-measurements). ``doc/crossings.rst`` gives every deck's figures.
-
-.. list-table:: Rows at the crossings (blocks bench at revision 4f18abd; the worst value where a row has several)
-   :header-rows: 1
-   :widths: 22 15 15 15 15 18
-
-   * - Row
-     - ss, -40 °C, 0.665 V, R×1.2, C×1.1
-     - ff, 125 °C, 0.665 V, R×0.8, C×0.9
-     - ff, -40 °C, 0.735 V, R×1.2, C×1.1
-     - ss, 125 °C, 0.665 V, R×0.8, C×0.9
-     - Worst margin
-   * - ring_low (GHz)
-     - 1.623
-     - 3.072
-     - 2.788
-     - 1.988
-     - 1.528
-   * - ring_high (GHz)
-     - 6.634
-     - 9.808
-     - 11.81
-     - 6.689
-     - 1.234
-   * - band_overlap (MHz)
-     - 280.7
-     - 304.8
-     - 1042
-     - 123.6
-     - 123.6
-   * - bandwidth (MHz)
-     - 12.94 to 14.68
-     - 17.08 to 18.84
-     - 11.75 to 19.75
-     - 10.93 to 15.24
-     - 2.93
-   * - peaking (dB)
-     - 0.526
-     - 0.082
-     - 2.083
-     - 0
-     - -0.083 (missed)
-   * - lock_time (µs)
-     - 1.786
-     - 1.786
-     - 1.786
-     - 1.786
-     - 0.214
-   * - jitter (ps)
-     - 2.44
-     - 1.94
-     - 4.51
-     - 2.16
-     - 0.49
-   * - band, trim at N = 16
-     - 27, 15
-     - 15, 24
-     - 14, 4
-     - 26, 21
-     -
-
-Every deck runs at every crossing. The prescaler and buffer decks start from uic with every dynamic node set,
-and the prescaler divides by 2 and 3 at ss cold with a highest working frequency of 17 GHz. Three findings
-stand in ``signoff/pending``. At ff devices with slow passives the model's peaking at N = 17 is 2.08 dB, over
-its 2 dB limit, because the gain trim's upper-side step, fitted at the sign-off corners, ends at trim 9 where
-the V-to-I's local slope is 36.7% off its value at vref (``crossing_peaking``, ``vtoi_slope_crossing``). At ss
-cold the V-to-I's tail leaves saturation at vlo and its local slope departs 91.1% from the value at vref
-(``vtoi_tail_cold``). At ff devices, 125 °C and the low supply the lower window comparator leaves 0.119 mV
-of kick on the held node against the crossing rule's 0.1 mV (``window_kick_crossing``).
-
-Doubled wire load
------------------
-
-Nothing analog is drawn on ASAP7, so the layout's part in Sigwren is its wire load. Every local net carries
-0.15 fF in the sign-off run. The table below gives each row's figure and margin at every corner with that load
-(the sign-off run of revision c314188) and with every wire load doubled to 0.30 fF (``make wireload``, the
-blocks, loop, duty and logic benches; schematic, and model on schematic measurements). No row is missed with
-doubled wires. The largest moves are in the loop at ss, where calibration picks a different trim with the
-heavier load: the largest bandwidth rises by 2.1 MHz to 15.4 MHz and the peaking by 0.41 dB to 0.80 dB. The
-highest band at ss is 31 MHz slower, because the ring's stage nodes carry more wire, and the spur rises by at
-most 0.56 dB. The window, settle, reach and drift benches were not run with doubled wires.
-
-.. include:: wireload.rst
+   * - Block
+     - Figures
+     - Revision
+   * - pfd
+     - UP duty gain 15.9 %/rad at every corner, linear from 5% to 95% of the period, reset pulse 27 / 37 / 20 ps,
+       ``early`` reads 0 when the reference comes first and 1 when the divided clock does
+     - 5738844
+   * - sampler
+     - pulse 299 / 456 / 195 ps, C2 settles 0.87 / 0.85 / 0.89 of a step within it
+     - 5738844
+   * - bias
+     - 19.5 / 15.3 / 26.3 µA, settled within 1% in 1.07 / 1.17 / 0.97 ns, output noise 2.32 / 2.14 / 2.59
+       pA/√Hz at 1 MHz (flicker from the model's default parameters)
+     - 5738844
+   * - vtoi
+     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 151 / 112 / 216 µS,
+       0.90 / 0.71 / 1.26 mW with the bias. With the ring (``decks/vtoi_ring.sp``), the local slope at trim 16
+       departs from its value at vref by up to 27 / 27 / 35% from vlo to vhi, beyond the block's 25% window
+       (``vtoi_slope_window``)
+     - 0ceb9f3
+   * - ring
+     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.45 / 1.59 / 3.92 GHz at vlo
+       to 8.85 / 5.86 / 13.38 GHz at vhi, largest step 5.6 / 5.6 / 5.2%, adjacent windows overlapping by at least
+       364 / 146 / 817 MHz, 2.03 / 1.23 / 3.45 mW at the band nearest 5 GHz
+     - 0ceb9f3
+   * - buffer
+     - driven by the ring: duty of clk_p 49.99 / 50.00 / 50.19% and of clk_n 50.13 / 49.72 / 50.02%, edges
+       12.6 / 18.7 / 8.9 ps into 20 fF, 0.14 mW
+     - 5738844
+   * - prescaler
+     - divides by 2 and 3 up to 21 / 15 / 26 GHz (the sweep's limit at ff), mc window 1.62 / 1.57 / 1.68 clk
+       cycles at 8 / 6.5 / 9 GHz
+     - 5738844
+   * - swallow
+     - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
+     - 5738844
+   * - johnson
+     - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step, no
+       count error up to 9.6 / 6.5 / 13.5 GHz
+     - 5738844
+   * - window
+     - trips within 2.2 mV of its taps at every corner with at most 1.52 mV of hysteresis, decides within
+       200 ps of the reference edge, leaves at most 0.089 mV of kick on the held node, draws 11.6 to 15.0 µA
+     - e5432c4
 
 Plots
 -----
 
-The plots in ``doc/plots`` are small PNGs, each made by the script named.
+The plots in ``doc/plots`` are small PNGs, each made by the target named.
 
 .. list-table::
    :header-rows: 1
@@ -678,7 +782,7 @@ The plots in ``doc/plots`` are small PNGs, each made by the script named.
        at each corner (schematic)
      - ``make plots``
    * - ``lock_model.png``
-     - the model's lock from reset at tt, N = 16: calibration states, band, trim and lock bit
+     - the model's lock from reset at tt, N = 16, with calibration states, band, trim and lock bit
      - ``make drift-plots``
    * - ``phase_noise_ss.png``
      - phase noise by source, free-running and in the closed loop, at ss (model estimate)
@@ -688,130 +792,25 @@ The plots in ``doc/plots`` are small PNGs, each made by the script named.
        without band steps (model)
      - ``make drift-plots``
    * - ``logic_routed.png``
-     - the routed calibration logic
+     - the routed calibration logic of an earlier revision with 2195 cells, not redrawn
      - ``make -f flow/Makefile image``
 
-Block benches
--------------
+Known limitations
+-----------------
 
-Each block has its own bench in ``benches/``, run by ``make deck BENCH=NAME CORNER=tt``. Their figures are
-from the schematic with every junction term in place, run at tt, ss and ff on the circuits of revision 5738844,
-and for the V-to-I and the ring again at revision 0ceb9f3, after the V-to-I's rdeg changed.
+No analog block is drawn. Every transistor figure is from the schematic, with junction areas and perimeters
+from one per-fin rule and BSIM-CMG's default junction coefficients, because the kit's model cards set none
+(the verification report, Junction estimate). The layout's part is represented by the 0.15 fF wire load.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 82
+The transistor loop runs for ten reference cycles from its lock point, so it never runs the 64 cycles that the
+lock detector counts. Those run only in the settling run with a behavioural ring and divider, and the hold
+run's spur is read over eight cycles.
 
-   * - Block
-     - Figures (tt / ss / ff)
-   * - pfd
-     - UP duty gain 15.9 %/rad at every corner, linear from 5% to 95% of the period, reset pulse 27 / 37 / 20 ps,
-       ``early`` reads 0 when the reference comes first and 1 when the divided clock does
-   * - sampler
-     - pulse 299 / 456 / 195 ps, C2 settles 0.87 / 0.85 / 0.89 of a step within it
-   * - bias
-     - 19.5 / 15.3 / 26.3 µA, settled within 1% in 1.07 / 1.17 / 0.97 ns, output noise 2.32 / 2.14 / 2.59
-       pA/√Hz at 1 MHz (flicker from the model's default parameters)
-   * - vtoi
-     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 151 / 112 / 216 µS,
-       0.90 / 0.71 / 1.26 mW with the bias. With the ring, the local slope at trim 16 departs from its value at
-       vref by up to 27 / 27 / 35% from vlo to vhi (``benches/vtoi_ring.sp``, revision 0ceb9f3), beyond the
-       block's 25% window (``signoff/pending``)
-   * - ring
-     - biased through the bias block and the V-to-I at mid trim: 32 bands from 2.45 / 1.59 / 3.92 GHz at vlo
-       to 8.85 / 5.86 / 13.38 GHz at vhi, largest step 5.6 / 5.6 / 5.2%, adjacent windows overlapping by at least
-       364 / 146 / 817 MHz, 2.03 / 1.23 / 3.45 mW at the band nearest 5 GHz (revision 0ceb9f3)
-   * - buffer
-     - driven by the ring: duty of clk_p 49.99 / 50.00 / 50.19% and of clk_n 50.13 / 49.72 / 50.02%, edges
-       12.6 / 18.7 / 8.9 ps into 20 fF, 0.14 mW
-   * - prescaler
-     - divides by 2 and 3 up to 21 / 15 / 26 GHz (the sweep's limit at ff), mc window 1.62 / 1.57 / 1.68 clk
-       cycles at 8 / 6.5 / 9 GHz
-   * - swallow
-     - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
-   * - johnson
-     - every one of the 32 start states reaches the 10-state cycle within 10 edges, one bit changes a step, no
-       count error up to 9.6 / 6.5 / 13.5 GHz
-   * - window
-     - upper trip 0.4131 / 0.3926 / 0.4336 V and lower trip 0.2868 / 0.2731 / 0.3013 V (0.59 and 0.41 of VDD),
-       decisions within 167 / 257 / 126 ps, peak kick on the held node 0.22 / 0.17 / 0.30 mV, 7.1 / 6.4 /
-       8.2 µA
+Drift is tracked by band steps only while step enable is set, because each step moves the transmit clock by
+several UI.
 
-Run cost
---------
-
-Every transient runs at a 0.993 ps step, since a 3.93 ps step at ff let one failed Newton iteration turn every
-node into NaN, and a 3.97 ps step stopped the settling run at ff. ngspice spends nearly all of its time in the
-BSIM-CMG devices, about 4.9 s of CPU for each nanosecond of the whole top level at ff and 1.7 s with the ring,
-buffer and divider behavioural (``doc/notes/loop-bench-cpu.rst``). The loop bench runs these parts at each
-corner, two ngspice runs at a time (``SIGWREN_WORKERS``):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Part
-     - Length
-   * - block measurements
-     - the blocks bench's band, detector and tuning runs, and the filter values read from the netlist
-   * - settling run
-     - an open-loop pre-run to find the divider's first edges, then 70 reference cycles from a quarter period
-       off the model's lock phase, behavioural ring and divider, logic through d_cosim
-   * - transistor runs
-     - a 9.6 ns open-loop run that measures the held node's power-up kick, a pre-run for the divider's edges,
-       then the hold and step runs of ten reference cycles side by side, logic through d_cosim
-
-The two-core timing comes from the CI run of revision c314188, made on a clean clone with an empty HOME under
-``taskset -c 0,1`` so that the sign-off had two cores (``.ci/run`` with CI set, a read-only copy of shared/
-beside the clone). Its benches printed these ``cpu_s``:
-
-.. list-table:: CPU of each bench in the two-core CI run of revision c314188 (s)
-   :header-rows: 1
-   :widths: 30 14 14 14 28
-
-   * - Bench
-     - tt
-     - ss
-     - ff
-     - Runs at
-   * - loop
-     - 1317
-     - 1309
-     - 1272
-     - every corner
-   * - blocks
-     - 384
-     - 492
-     - 385
-     - every corner, the noise view at ss alone
-   * - reach
-     -
-     - 164
-     - 198
-     - ss and ff, where its rows bind
-   * - duty
-     -
-     - 196
-     -
-     - ss, where its rows bind
-   * - settle
-     - 11
-     - 11
-     - 10
-     - every corner
-   * - flow
-     - 361
-     -
-     -
-     - no analog corner
-   * - drift
-     - 61
-     -
-     -
-     - no analog corner
-
-The logic bench prints no ``cpu_s``. Each planted fault reruns its own row once: the blocks bench at three
-corners for ``sampler_hold_capacitor_slip``, the settle bench at three corners, the duty bench at ss, the logic
-bench and the flow. The sign-off's spec group took 3148 s and its faults check 1034 s, and the whole CI run
-4199 s of wall time on the two cores, inside the 90 minutes that a two-core machine allows, and ended SIGNOFF
-PASS.
+The V-to-I converter's local slope leaves the block's 25% window at every sign-off corner and at all four
+crossings. At ff_slow_passives the model's peaking at N = 17 misses its limit, at ff_hot_low the lower window
+comparator's held kick exceeds the crossing rule, and at ss_cold the V-to-I's tail leaves saturation at vlo.
+These and the noise view's error stand in ``signoff/pending`` (the verification report, Crossings and Open
+items).
