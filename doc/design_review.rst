@@ -31,7 +31,7 @@ Plan review
      - A plain 5-bit Johnson counter has 22 states off its cycle and no way back.
      - high
      - Self-correcting feedback, and the logic flags codes off the cycle.
-     - ``benches/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt, ss and ff,
+     - ``decks/johnson.sp`` starts from all 32 states and prints ``edges_to_legal_max``: 10 at tt, ss and ff,
        with a cycle of 10 states that change one bit a step (schematic). The logic bench's case
        ``johnson_off_cycle`` forces a code off the cycle during calibration and checks that ``cal_fail`` is
        set.
@@ -51,7 +51,7 @@ Plan review
      - Delay-line pulse that tracks process, switch sized for 70% settling at ss, sample taken where vrc is
        flattest.
      - The loop bench's detector runs print ``sample_pulse_ps`` and ``settle_fraction``: 290 ps and 0.76 at
-       tt, 442 ps and 0.76 at ss (schematic). ``benches/sampler.sp`` prints the window, track time constant and
+       tt, 442 ps and 0.76 at ss (schematic). ``decks/sampler.sp`` prints the window, track time constant and
        ripple at every corner. Peaking waits for the model.
    * - 5
      - Lock and loss-of-lock accept a slipping loop (1.1% fast slips once in 91 cycles).
@@ -78,11 +78,11 @@ Plan review
      - The jitter budget's ring line assumes a near-ideal ring, and the filter and sampler line is low.
      - medium
      - Ring at 2 mW, C2 at least 100 fF, budget to be redone from the impulse sensitivity and .noise at ss.
-     - The noise view of the blocks bench (``benches/noise.py``, ``model/noise.py``) gives ``jitter_ps`` with
+     - The noise view of the blocks bench (``measure/noise_runs.py``, ``model/noise.py``) gives ``jitter_ps`` with
        each source beside it. At ss it is 2.27 ps: ring 0.53, V-to-I 1.40, bias mirror 1.21, vref tap 0.33,
        R1, R2, PWM driver and vmid 0.52, kT/C2 sampled 1.02, reference, PFD and divider 0.12, buffer 0.03 ps
        (model estimate from transistor sensitivities and .noise, flicker from the model's default parameters,
-       ``doc/notes/noise-view.rst``). The bias and V-to-I lines exceed their budget of 0.6 and 1.2 ps, and the
+       Noise view). The bias and V-to-I lines exceed their budget of 0.6 and 1.2 ps, and the
        total meets 5 ps and the stretch row's 4 ps.
    * - 9
      - The closed-loop run's CPU time is unproven.
@@ -114,7 +114,7 @@ Second reading
        13% with temperature alone at a fixed band, against taps that leave about ±3 to ±4% of the fine
        window, so a bias steady enough would need about seven times less supply sensitivity. The window block
        (``spice/window.sp``) and the logic now step the band toward the centre after 32 cycles outside
-       vmid ± 0.09·VDD, while CTRL's step-enable bit is set (``doc/notes/drift-tracking.rst``).
+       vmid ± 0.09·VDD, while CTRL's step-enable bit is set (Drift after calibration).
      - The drift bench (``benches/drift_bench.py``, model on the committed schematic records of the four
        extremes) and the project's row ``drift_lock``: with steps every case of both diagonals in both
        directions holds lock (``locked_with_steps`` 1, at most 9 steps), without them three of four lose it
@@ -125,7 +125,7 @@ Second reading
      - high
      - Holds for the plan. The PFD now samples dn on each reference edge and brings it out as ``early``, which
        reads 1 while the divided clock leads. The logic must withhold lock and set lost while it reads 1.
-     - ``benches/pfd.sp`` prints ``early_ref_first = 0`` and ``early_fb_first = 1`` at tt, ss and ff. The logic
+     - ``decks/pfd.sp`` prints ``early_ref_first = 0`` and ``early_fb_first = 1`` at tt, ss and ff. The logic
        bench's case ``too_fast_early`` holds ``early`` high and checks that lock is never reported and that lost
        is set once locked.
    * - 12
@@ -137,7 +137,7 @@ Second reading
        kit's model cards set none. With the ring's sensitivity of 0.23 this is about 2.5 ps by hand. The
        V-to-I now carries four times the output current through replica diodes four times wider, and at ss
        its noise on vn fell from 12.8 to 7.55 pA/√Hz at 1 MHz and from 12.0 to 6.74 pA/√Hz at 10 MHz
-       (``benches/vtoi.sp``, schematic, biased from the bias block, flicker from the model's default
+       (``decks/vtoi.sp``, schematic, biased from the bias block, flicker from the model's default
        parameters). The jitter figure must include the V-to-I, bias and vref sources.
      - The jitter row at ss from the noise view. The V-to-I, the bias block and the vref tap are read from one
        ``.noise`` output, the ring's frequency sensitivity to vn times v(vn) plus that to vp times v(vp), so
@@ -165,15 +165,15 @@ short single-block runs. The findings and the changes of the plan that followed 
        innocent. A two-inverter deck with ff devices showed the same.
      - high
      - Every transistor transient runs at a maximum step of 1 ps or less, and the bench changes aimed at the
-       named net are taken out (``doc/notes/loop-bench-convergence.rst``).
+       named net are taken out (Loop bench time-step aborts at ff).
      - The rows ``lock`` and ``spur`` at ff in the sign-off run: locked, -63.7 dBc (loop bench, schematic).
    * - L2
      - The ring and V-to-I benches ran from ideal 20 µA or 50 µA sources, while the bias mirror gives 13.6,
        19.0 and 27.0 µA at ss, tt and ff. With the real chain at ff, band 0 ran at 4.32, 4.89 and 5.17 GHz at
        vlo, vmid and vhi against 4.40 GHz at vmid in the ring bench.
      - high
-     - Every bench biases from the bias block (``benches/ring.sp``, ``benches/vtoi.sp``,
-       ``benches/vtoi_ring.sp``, ``benches/buffer.sp``, the blocks and loop benches). The blocks bench
+     - Every bench biases from the bias block (``decks/ring.sp``, ``decks/vtoi.sp``,
+       ``decks/vtoi_ring.sp``, ``decks/buffer.sp``, the blocks and loop benches). The blocks bench
        measures the band table on the oscillator path alone, with the real bias chain.
      - ``ring_low``, ``ring_high`` and ``band_overlap`` at every corner in the sign-off run: 2.73, 1.70 and 4.54
        GHz at tt, ss and ff against at most 4.6, 8.76, 5.72 and 13.54 GHz against at least 5.4, overlaps of at
@@ -184,9 +184,9 @@ short single-block runs. The findings and the changes of the plan that followed 
      - high
      - The trim measures on the lock side, the model uses the measured curve at the lock voltage and trim,
        and the V-to-I straightens the curve with an undegenerated device beside each input of its pair
-       (``doc/notes/vtoi-tuning-curve.rst``). The local slope at trim 16 now stays within 13.2, 12.9 and 19.1%
+       (V-to-I converter, Expansion devices). The local slope at trim 16 now stays within 13.2, 12.9 and 19.1%
        of its value at vref over the window at tt, ss and ff, against 106, 74 and 138% before
-       (``benches/vtoi_ring.sp``, schematic).
+       (``decks/vtoi_ring.sp``, schematic).
      - The blocks bench prints the local slope at vlo, vref, vhi and the lock voltage. ``bandwidth_low``,
        ``bandwidth_high`` and ``peaking`` at every corner in the sign-off run: 13.5 to 17.7 MHz and at most
        0.37 dB over the three ratios and corners (model on the measured curve).
@@ -195,30 +195,30 @@ short single-block runs. The findings and the changes of the plan that followed 
        51.6%, and one sigma of one first-stage device moved the duty by 0.7 to 0.8%.
      - high
      - The buffer bench runs the bias block, the V-to-I and the ring, and the first stage is 6:9 fins, its trip
-       point below mid-rail (``doc/notes/buffer-ring-drive.rst``). At ss the duty is 50.00% and 49.84% with no
-       mismatch, and one sigma of a first-stage device moves it 0.36 to 0.37% (``benches/buffer.sp``,
+       point below mid-rail (Duty cycle under ring drive). At ss the duty is 50.00% and 49.84% with no
+       mismatch, and one sigma of a first-stage device moves it 0.36 to 0.37% (``decks/buffer.sp``,
        schematic). The ring's divider and dummy taps match the new first stage.
-     - The duty bench (``benches/duty.py``) runs the bias block, the V-to-I at the lock voltage, the ring and
+     - The duty bench (``benches/duty_bench.py``) runs the bias block, the V-to-I at the lock voltage, the ring and
        the buffer with 20 fF on each output, with a threshold offset on every device (25 mV for one fin, over
        the root of the fin count) for 30 fixed seeds. At ss the duty stays between 48.15% and 51.56% over both
        outputs and every seed, and reads 49.88% and 49.98% without offsets (schematic,
-       ``doc/notes/duty-bench.rst``).
+       Testbenches, Duty bench).
    * - L5
      - The notes said that the kit has no flicker noise. The cards set no noise parameters, so BSIM-CMG's
        defaults apply, and an 8-fin 40 nm rvt nmos at 22 µA has a 1/f corner near 300 kHz.
      - medium
      - The notes and row 12 are corrected, and every noise figure says that its flicker comes from the
        model's default parameters.
-     - ``benches/vtoi.sp`` and ``benches/bias.sp`` print noise at 10 kHz, 1 MHz and 10 MHz
-       (``doc/notes/vtoi-noise.rst``).
+     - ``decks/vtoi.sp`` and ``decks/bias.sp`` print noise at 10 kHz, 1 MHz and 10 MHz
+       (V-to-I converter, Noise).
    * - L6
      - Jitter at ss was led by the V-to-I (2.4 ps) and the bias mirror (1.2 ps), 2.8 ps in all at 14 MHz.
      - medium
      - The V-to-I carries four times the output current at the same gain and centre current, which cuts its
        output noise at ss from 12.8 to 7.55 pA/√Hz at 1 MHz and from 12.0 to 6.74 pA/√Hz at 10 MHz on vn, and
-       its own share to about 1.1 ps by scaling (``doc/notes/vtoi-noise.rst``). An RC on the bias mirror's gate
+       its own share to about 1.1 ps by scaling (V-to-I converter, Noise). An RC on the bias mirror's gate
        was tried and removed, because its resistor's own noise raised the mirror's output noise at 1 MHz
-       (``doc/notes/bias-gate-filter.rst``).
+       (Bias mirror gate filter).
      - The jitter row at ss by source (noise view, model estimate). The V-to-I gives 1.40 ps and the bias
        mirror 1.21 ps at ss, so the V-to-I is still the largest source at ss but no longer dominant, and at tt
        and ff the bias mirror leads (1.37 and 1.36 ps). Doubling every flicker density moves the total at ss
@@ -243,10 +243,11 @@ short single-block runs. The findings and the changes of the plan that followed 
    * - L9
      - CI took about 41 minutes, and the band run on the whole top level 7.5 of the loop bench's.
      - medium
-     - The band table runs on the oscillator path alone, runs ``save`` only what they read, and the loop's
-       settling and tail lengths come from a recorded comparison (``doc/notes/loop-run-length.rst``).
-     - ``.ci/run`` prints its wall time: 1957 s on a clean clone with 8 cores. The loop bench still takes
-       1921 to 2051 s of CPU a corner, over the 25 minutes aimed at.
+     - The band table runs on the oscillator path alone, and runs ``save`` only what they read. The loop bench
+       makes the specification's two runs in place of one long transistor run (Loop bench over its CPU
+       budget).
+     - ``.ci/run`` prints its wall time: 4199 s on two cores in the CI run of revision c314188, where the loop
+       bench took 1317, 1309 and 1272 s of CPU at tt, ss and ff, under the 30 minutes a corner.
 
 Findings while building the noise view, the duty bench and the logic in the loop
 --------------------------------------------------------------------------------
@@ -276,7 +277,7 @@ These were found by reading the runs of the new benches. None changes the archit
        a small bias (0.05% of the period at ss).
      - low
      - None. The bias is far under the band search's 1% resolution. The duty bench starts its plates settled
-       (``doc/notes/duty-bench-startup.rst``). With every wire load doubled, band 24 at ss read 1.6% fast, which
+       (Duty bench start-up). With every wire load doubled, band 24 at ss read 1.6% fast, which
        made the largest band step 7.7% against 6.1% in the sign-off run, and left the chosen band unchanged.
      - The duty bench prints ``plate_drift_mv_per_ns``, and the blocks bench ``band_step_max_pct``.
    * - L12
@@ -285,7 +286,7 @@ These were found by reading the runs of the new benches. None changes the archit
        one edge after the run ended (``logic_lock`` 0 with ``locked`` 1 at tt).
      - medium
      - In the product the counter rejoins its cycle during the preset wait. The loop bench starts it on
-       00000 and runs two edges past the earliest lock (``doc/notes/loop-logic-cosim.rst``).
+       00000 and runs two edges past the earliest lock (Johnson counter off its cycle at the loop bench's start).
      - The loop bench's ``logic_lock`` against ``locked`` at every corner.
    * - L13
      - With the held voltage fixed, threshold mismatch moves the free-running ring by -8.5 to +10.7%, more
@@ -353,27 +354,27 @@ changes the architecture.
      - medium
      - The comparators evaluate and reset in a pulse inside the sampler's track window, so every kick is
        shared with C1 and sampled again. The peak kick is at most 0.34 mV and the held part at most
-       0.045 mV (``benches/window.sp``, ff, schematic).
+       0.045 mV (``decks/window.sp``, ff, schematic).
      - The window deck's kick figures, and the spur row: -60.34 dBc at ss with the window block against
        -60.35 dBc without it (``signoff sim`` loop at ss).
    * - L19
      - A NAND latch loading the comparator outputs gave about 5 mV of hysteresis.
      - low
-     - Minimum inverters buffer both outputs (``doc/notes/window-latch-load.rst``).
+     - Minimum inverters buffer both outputs (Window comparator hysteresis from the latch load).
      - The window deck prints the hysteresis at each corner, within 1.03 mV.
    * - L20
      - After synthesis the flow writes the constraint back without ``set_timing_derate`` and
        ``set_input_transition``, so its repairs saw no derate.
      - medium
      - The derate is applied again at every step that times the design, and driving cells replace the
-       input transitions (``doc/notes/flow-canonical-sdc.rst``).
+       input transitions (Flow constraint after synthesis).
      - The flow bench times the routed block with the derate: 41 ps of slack at the slow corner and 19 ps at
        the fast one.
    * - L21
      - Half the period on each side of the host port left the combinational read path from ``addr`` to
        ``rdata`` 218 ps short.
      - low
-     - A third of the period on each side (``doc/notes/flow-host-budget.rst``).
+     - A third of the period on each side (Register read path budget).
      - The flow bench (setup slack 177 ps at the slow corner).
    * - L22
      - A fault on a row of the blocks bench reruns about 800 s of CPU at each corner. Aimed at the bandwidth or
@@ -393,7 +394,7 @@ changes the architecture.
      - low
      - Open. From uic the prescaler divides by 3 at ss cold, so the decks need a uic start. Every row of the
        specification is met at every crossing.
-     - ``make crossings`` (``doc/crossings.rst``) and ``signoff/pending``.
+     - ``make crossings`` (the crossings report, ``doc/reports/crossings.rst``) and ``signoff/pending``.
    * - L24
      - From uic the window block's own taps charge for about 30 ns, so in the loop bench the comparators read
        wrong taps for the first cycles.
@@ -425,23 +426,23 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - high
      - Every device line carries asej, adej, psej and pdej from one per-fin rule (``spice/junction.sp``),
        BSIM-CMG's default coefficients apply, the bands were placed again (84 fF fixed load, 12 fF unit) and
-       the prescaler was resized. Every block deck was run at tt, ss and ff (``doc/notes/junction-areas.rst``).
-     - ``tests/test_netlists.py`` and every row of the sign-off.
+       the prescaler was resized. Every block deck was run at tt, ss and ff (Junction capacitance left out).
+     - ``tests/spice/test_netlists.py`` and every row of the sign-off.
    * - R2
      - The 8-fin bias mirror's mismatch moves band 0 at vlo at ff from 4.54 GHz to 3.92 to 5.26 GHz over 30
        seeds, beyond what calibration can reach at N = 15 and 16.
      - high
      - The bias mirror's output device has 256 fins and its diode 1024 at 640 nm, the V-to-I's input copy has
        64 fins or more with 100 mV of source degeneration, and the bands are placed for the worst seed
-       (``doc/notes/reach-mismatch.rst``).
-     - The ``reach_band0_vlo`` and ``reach_band31_vhi`` rows (``benches/reach.py``, 16 seeds).
+       (Band table out of reach under mismatch).
+     - The ``reach_band0_vlo`` and ``reach_band31_vhi`` rows (``benches/reach_bench.py``, 16 seeds).
    * - R3
      - The loop bench took 3143, 3055 and 3242 s of CPU at tt, ss and ff, over 30 minutes a corner, and on
        two cores the sign-off's spec group alone took 7219 s.
      - high
      - The specification's two runs replace the single transistor run: the settling on a behavioural ring
        and divider fitted to the corner's own tuning runs, with the logic in it, then ten reference cycles
-       of the whole transistor loop from its lock point, twice (``doc/notes/loop-bench-cpu.rst``).
+       of the whole transistor loop from its lock point, twice (Loop bench over its CPU budget).
      - The loop bench's ``cpu_s`` at every corner, and ``.ci/run``'s wall time under ``taskset -c 0,1``,
        both in the datasheet's run cost: 1518, 1492 and 1422 s at tt, ss and ff, and 4313 s for the whole
        two-core CI run of revision a17519d.
@@ -451,9 +452,9 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - high
      - The blocks and loop benches read R1, R2, C1, C2 and the vmid tap's resistors and capacitor by ngspice
        from the netlist that the sign-off hands them, with the corner's factors applied by the netlist
-       (``benches/circuit_values.py``). The model carries vmid as a second node through the tap's Thevenin
+       (``measure/circuit_values.py``). The model carries vmid as a second node through the tap's Thevenin
        resistance.
-     - ``tests/test_circuit_values.py``: C1 changed from 1 to 4 pF in a copy of the netlist moves the model's
+     - ``tests/measure/test_circuit_values.py``: C1 changed from 1 to 4 pF in a copy of the netlist moves the model's
        peaking at N = 16 on the ss record from about 0.26 to about 4.2 dB, and a missing or unreadable value
        fails.
    * - R5
@@ -467,7 +468,7 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        from a tap to vmid.
      - high
      - Wider input pairs and latches, with dummy inputs that cancel the kick onto the held node and a buffered
-       pulse (``doc/notes/window-offset.rst``).
+       pulse (Window comparators, Offset).
      - The window-offset study over 16 seeds at tt and ss (``make window-offset``, recorded in
        ``tests/cases/window_offset.json``), the window deck's held kick at every corner and crossing, and the
        drift bench, whose cases with band steps run again with the trip points of the worst seeds.
@@ -482,7 +483,7 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - Over the count phase the gain trim is good to -12.3% and +11.0% at ss and N = 17, not ±8%.
      - medium
      - 144-cycle trim counts with 16-cycle search counts, and a trim step law per side
-       (``doc/notes/logic-trim-count-phase.rst``).
+       (Gain trim error over the count phase).
      - The logic bench's ``trim_count_phase`` (41 count phases at every corner and ratio) and
        ``trim_worst_loop`` (bandwidth and peaking of the model at both ends of every sweep).
    * - R9
@@ -503,7 +504,7 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
      - medium
      - ``locked`` reads 0 unless the settling run and both transistor runs read locked and the logic shows lock
        without lost at the end of each of them.
-     - ``tests/test_loop_analysis.py`` and the ``lock`` and ``lock_typical`` rows.
+     - ``tests/benches/test_loop_bench.py`` and the ``lock`` and ``lock_typical`` rows.
    * - R12
      - The jitter estimate has four small errors (the sampler's kT/C on the held node, noise transients 28 mV
        above the lock voltage, the vn and vp gain not anchored to the measured slope, 20 kicks over 1.6
@@ -513,8 +514,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        the tuning slope at the lock point, and kicks spaced by the measured period. The bias mirror's
        reference branch runs at four times the output current through a 4:1 mirror. Open in part: FM tones
        injected at vn on transistors agreed with the view within 3.1% before junction areas, and on the final
-       circuits find it 17 to 19% low (``doc/noise-check.rst``).
-     - The ``jitter`` row, ``tests/test_noise.py`` and ``signoff/pending`` (``jitter_estimate``).
+       circuits find it 17 to 19% low (the verification report, Noise view check).
+     - The ``jitter`` row, ``tests/measure/test_noise_runs.py`` and ``signoff/pending`` (``jitter_estimate``).
    * - R13
      - The logic's 2195 cells drew nothing in the power figure.
      - low
@@ -525,23 +526,27 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        there (s1 at 45 mV at vlo, tail current ratio 0.815).
      - low
      - The prescaler and buffer decks start from uic with every dynamic node set, and every deck and the
-       blocks bench ran at all four crossings (``doc/notes/crossings-cold-operating-point.rst``). Three changes
-       to the tail's headroom were run and none kept (``doc/notes/vtoi-tail-cold.rst``).
-     - ``doc/crossings.rst`` (``make crossings``, revision 78196c5, blocks again at 4f18abd), and
+       blocks bench ran at all four crossings (Prescaler and buffer decks without an operating point at −40 °C). Three changes
+       to the tail's headroom were run and none kept (V-to-I tail at ss cold).
+     - the crossings report, ``doc/reports/crossings.rst`` (``make crossings``, revision 78196c5, blocks again at 4f18abd), and
        ``signoff/pending`` for what the crossings still miss (``vtoi_tail_cold``, ``vtoi_slope_crossing``,
        ``crossing_peaking``, ``window_kick_crossing``).
    * - R15
      - The README's diagram is wrong, there is no pin or hook-up table, the datasheet doubles as a verification
        report, and notes and benches are mixed by kind.
      - low
-     - Open: a reference manual and a verification report, notes folded by block, benches split by kind.
-     - ``signoff/pending`` (``documents_and_tree``).
+     - The datasheet is a reference manual with a verification report beside it, each block's design is one
+       document in ``doc/design/``, ``doc/notes/`` holds only failure notes, and the tree is split by kind
+       (``decks/``, ``benches/``, ``measure/``, ``studies/``) with one shared bench inverter.
+     - ``tests/docs/test_readme.py`` holds the README's pin and hook-up tables to ``spice/sigwren.sp`` and
+       ``rtl/sigwren_logic.sv`` and its diagram to the top level's blocks. ``tests/spice/test_netlists.py``
+       finds one bench inverter in ``decks/``.
    * - P1
      - R2 returning into a weak ladder tap would lift α to 0.63 and add a lag near 9 MHz.
      - high as written
      - The plan was stale: ``spice/ladder.sp`` gives vmid its own 4k/4k string (2 kΩ). The model now reads the
        tap's resistance and capacitor from the netlist as well.
-     - ``tests/test_model.py``: a stiff tap matches an ideal one, and a weaker tap lowers the bandwidth and
+     - ``tests/model/test_model.py``: a stiff tap matches an ideal one, and a weaker tap lowers the bandwidth and
        raises the peaking.
    * - P2
      - D of 20 ± 2 counts gives ±10%, and ±8% needs about 35 counts, which 168-cycle windows give at 2.09 µs.
