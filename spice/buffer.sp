@@ -33,7 +33,7 @@ Nlatch_p_pu pre_p pre_n vdd vdd pmos_slvt nfin=4 l=20n asej={fin_area(4)} adej={
 Nlatch_p_pd pre_p pre_n vss vss nmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 
 * output drivers
-* 24:18 fins drive 20 fF with 12 to 13 ps edges at tt (benches/buffer.sp, schematic)
+* 24:18 fins drive 20 fF with 12 to 13 ps edges at tt (buffer deck, schematic)
 Ndrive_p_pu clk_p pre_p vdd vdd pmos_slvt nfin=24 l=20n asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)}
 Ndrive_p_pd clk_p pre_p vss vss nmos_slvt nfin=18 l=20n asej={fin_area(18)} adej={fin_area(18)} psej={fin_perimeter(18)} pdej={fin_perimeter(18)}
 Ndrive_n_pu clk_n pre_n vdd vdd pmos_slvt nfin=24 l=20n asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)}

@@ -10,7 +10,7 @@ Np4 a1 clk a1m vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} p
 Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: pulls a1 down within the clk high phase
 * q2 is kept off a1 because the q2 node floats while clk is low and a1 swings rail to rail.
 * a1s floats at the operating point when mc and q2 are low, and left free it sent the ff
-* operating point to nan, so a deck should give it an .ic.
+* operating point to nan, so the deck starts from uic with every dynamic node set.
 Nn2 a1 mc a1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: two-high pull-down, same as the pull-up
 Nn3 a1s q2 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: two-high pull-down, same as the pull-up
 Np5 b1 clk vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: precharges b1 in the low phase

@@ -38,7 +38,7 @@ Chead head vss {cwire}
 Nn out in foot vss nmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 Np out in head vdd pmos_rvt nfin=320 l=40n asej={fin_area(320)} adej={fin_area(320)} psej={fin_perimeter(320)} pdej={fin_perimeter(320)}
 * 84 fF: with the junctions of the inverter, the next gate and the open plates, it sets the fastest band,
-* which must clear 5.4 GHz at ss under mismatch
+* which must clear 5.4 GHz at ss, and 5.3125 GHz there on the slowest mismatch seed
 Cfixed out vss {84f*cfactor}
 
 * band bank

@@ -7,7 +7,7 @@
 * The held level sits 11 to 28 mV below the mean of vrc at 50% duty (sampler bench, ss to ff, schematic).
 Nd1n refd1 ref vss vss nmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ slvt: tracks the switch over corners
 Nd1p refd1 ref vdd vdd pmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weakest stage
-Cd1 refd1 vss {7.5f*cfactor} $ three stages give a 290 ps window (sampler bench, tt, schematic)
+Cd1 refd1 vss {7.5f*cfactor} $ three stages give a 299 ps window (sampler deck, tt, schematic)
 Nd2n refd2 refd1 vss vss nmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ slvt: tracks the switch over corners
 Nd2p refd2 refd1 vdd vdd pmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weakest stage
 Cd2 refd2 vss {7.5f*cfactor} $ sets the window with cd1 and cd3

@@ -15,8 +15,8 @@ Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={f
 Cw_nbias nbias vss {cwire}
 
 * degenerated pair
-* The wide slvt inputs hold s1 up at vlo. At ss and -40 C s1 still falls to 44 mV there, and the tail
-* current to 0.81 of its value at vref.
+* The wide slvt inputs hold s1 up at vlo. At ss and -40 C s1 still falls to 48 mV there, and the tail
+* current to 0.83 of its value at vref.
 Ntail1 s1 nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Ntail2 s2 nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nin1 d1 vhold s1 vss nmos_slvt nfin=256 l=20n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}

@@ -15,7 +15,7 @@ Nrefn ref_b ref vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(
 Nrefp ref_b ref vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: loads ref lightly
 Nd1n late1 ref_b vss vss nmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ slvt: tracks the sampler's delay line over corners
 Nd1p late1 ref_b vdd vdd pmos_slvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weakest stage
-Cd1 late1 vss {8f*cfactor} $ 8 fF: long enough for the pmos comparator to resolve 0.5 mV at ss
+Cd1 late1 vss {8f*cfactor} $ 8 fF: long enough for the pmos comparator to resolve 0.5 mV at tt
 Nd2n late2 late1 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ sharpens the slow edge of late1
 Nd2p late2 late1 vdd vdd pmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
 Nd3n late3 late2 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ minimum inverter
@@ -53,7 +53,7 @@ Nup_reset5 up_tail pulse vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={
 
 * upper kick cancellation
 * The dummy has the input's gate, type and size, and its channel forms exactly when the input's goes, so the
-* charge that the wide pair takes from vhold is returned at each edge. Without it the held kick was 0.2 mV at tt.
+* charge that the wide pair takes from vhold is returned at each edge. Without it an eightfold first cut left 0.2 mV at tt.
 Nup_dummy pulse vhold pulse vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)} $ matches up_in_hold, drain and source on pulse
 
 * upper decision latch

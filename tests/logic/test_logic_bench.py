@@ -38,15 +38,17 @@ def calibrate(rate_of, cycles=700, writes=()):
     return outputs, lock_cycle
 
 
-def band_rate(offset, spread=27 / 96 / 16):
-    """At N = 4 the divided clock makes four edges a cycle at the 16 fref target."""
+def band_rate(offset, spread=27 / 96 / 16, table=None):
+    """At N = 4 the divided clock makes four edges a cycle at the 16 fref target. Band b runs at offset + b/20
+    of the target, or at table(b) when a table is given."""
     def rate(outputs):
         if outputs["loop_en"]:
             return 1.0
         if not outputs["cal"] or outputs["div_rst"]:
             return 0.0
         side = outputs["sel_hi"] - outputs["sel_lo"]
-        return 4 * (offset + 0.05 * outputs["band"]) + side * spread * outputs["trim"]
+        band = table(outputs["band"]) if table else offset + 0.05 * outputs["band"]
+        return 4 * band + side * spread * outputs["trim"]
     return rate
 
 
@@ -64,15 +66,7 @@ def test_search_keeps_nearer_band(offset, nearer):
 @pytest.mark.parametrize("error, cal_fail", [(-0.063, 0), (-0.068, 1), (0.063, 0), (0.068, 1)])
 def test_fine_window_on_long_count(error, cal_fail):
     """Band 16 at 6.3 % and 6.8 % off the target, either side of 0.92 of the 7.03 % half window."""
-    def rate(outputs):
-        if outputs["loop_en"]:
-            return 1.0
-        if not outputs["cal"] or outputs["div_rst"]:
-            return 0.0
-        side = outputs["sel_hi"] - outputs["sel_lo"]
-        spacing = 1.2 ** min(max(outputs["band"] - 16, -2), 2)
-        return 4 * (1 + error) * spacing + side * 27 / 96 / 16 * outputs["trim"]
-
+    rate = band_rate(None, table=lambda band: (1 + error) * 1.2 ** min(max(band - 16, -2), 2))
     outputs, lock_cycle = calibrate(rate)
     assert outputs["band"] == 16
     assert outputs["cal_fail"] == cal_fail

@@ -6,153 +6,180 @@ voltage-mode Type-I PLL. The PFD's UP output drives a rail-to-rail PWM driver in
 and a sample-and-hold clocked by the reference passes one sample a cycle to the held node that tunes the
 oscillator. The oscillator therefore sees a held voltage rather than the PWM ripple, so the reference spur
 falls without narrowing the loop. The ring is a single-ended three-stage inverter ring, starved on both
-rails and banded by switched capacitors, divided by a TSPC 2/3 prescaler and a transistor-level swallow
-counter.
+rails by the V-to-I converter and banded by switched capacitors. A TSPC 2/3 prescaler and a transistor-level
+swallow counter divide it, and a self-correcting Johnson counter hands the divided clock's count to the
+calibration logic. The logic calibrates the loop from reset, watches for loss of lock, and steps the band
+toward the centre when the window comparators see the held voltage drift past vmid ± 0.09·VDD.
 
 ```
-ref ─►┌─────┐ up ┌─────┐ vpwm ┌────────┐ vrc ┌──────────┐ vhold ┌──────┐ vn,vp ┌──────┐ ring ┌────────┐ clk_p
-      │ pfd ├───►│ pwm ├─────►│ filter ├────►│ sampler  ├──────►│ vtoi ├──────►│ ring ├──┬──►│ buffer ├─► clk_n
-  ┌──►└─────┘    └─────┘      └────────┘     └──────────┘       └──────┘       └──────┘  │   └────────┘
-  │                               ▲ vmid        ▲ sample (ref)     ▲ trim         ▲ band   │
-  │  fdiv  ┌─────────┐ ┌───────────────┐    ┌────────┐           ┌──────┐                │
-  └────────┤ swallow │◄┤ prescaler 2/3 │◄───┴──────────────────────┤ bias │                │
-           └────┬────┘ └───────────────┘ ◄──────────────────────────────────────────────┘
-                │ fdiv ┌─────────┐ phase[4:0]
-                └─────►│ johnson ├────────────► calibration logic
-                       └─────────┘
+              ┌────────┐ vmid ─► filter
+              │ ladder │ vref ─► sampler, vtoi
+              └────────┘ vlo, vhi ─► sampler
+
+          ┌─────┐ up ┌─────┐ vpwm ┌────────┐ vrc ┌─────────┐ vhold ┌──────┐ vn, vp ┌──────┐ ring_out ┌────────┐ clk_p
+  ref ───►│ pfd ├───►│ pwm ├─────►│ filter ├────►│ sampler ├───┬──►│ vtoi ├───────►│ ring ├─────────►│ buffer ├─► clk_n
+      ┌──►└──┬──┘    └──▲──┘      └───▲────┘     └────▲────┘   │   └──▲───┘        └──▲─┬─┘          └────────┘
+      │ fdiv │ early    │ loop_en     │ vmid          │ ref    │      │ vref, ibias,  │ │ ring_tap
+      │      ▼          │             │               │ sel_*  │      │ trim, bias_en │ │
+      │                                               │ loop_en│   ┌──┴───┐      band │ │
+      │                                                        │   │ bias │◄─ bias_en   │
+      │                                                        │   └──────┘             │
+      │                                                        │   ┌────────┐           │
+      │                                                        └──►│ window ├─► above   │
+      │                                                     ref ──►│        ├─► below   │
+      │                                                            └────────┘           │
+      │  ┌─────────┐ prescaled ┌───────────┐                                            │
+      ├──┤ swallow │◄──────────┤ prescaler │◄────────────────────────────────────────────┘
+      │  │         ├─── mc ───►│           │
+      │  └────▲────┘           └───────────┘
+      │       │ ratio, cal, rst
+      │  ┌─────────┐
+      └─►│ johnson ├─► phase[4:0]
+         └─────────┘
+
+  calibration logic (rtl/sigwren_logic.sv), clocked by ref
+    in:   early (pfd), above and below (window), phase[4:0] (johnson)
+    out:  band (ring), trim and bias_en (vtoi), bias_en (bias), loop_en (pwm, sampler),
+          sel_lo, sel_mid and sel_hi (sampler), ratio, cal and rst (swallow)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/sigwren.sp`
-connects them. The calibration logic (`rtl/sigwren_logic.sv`, SystemVerilog on the reference clock) takes
-the loop from reset through bias settling, a binary band search and a gain trim to lock, and watches for loss
-of lock. While locked, two clocked comparators (the window block) report when the held voltage leaves
-vmid ± 0.09·VDD, and the logic can then step the band toward the centre. The logic goes through the stock
-ASAP7 OpenROAD flow to a routed block (`flow/`). The Python loop model (`model/`) runs the analog part edge by edge around a cycle-exact twin of the
-logic, gives the closed-loop bandwidth and peaking from a sampled linear model at the lock point, and gives
-the phase-step response that is compared with the transistor loop. Every view of the model takes its band
-table, tuning curves and detector gain from the transistor runs of the bench at the same corner, and R1, R2,
-C1, C2 and the vmid tap from the netlist that the sign-off hands that bench, as ngspice evaluates them at the
-corner.
+connects them. The logic is synthesisable SystemVerilog on the reference clock and goes through the stock
+ASAP7 OpenROAD flow (`flow/`). The Python loop model (`model/`) runs the analog part edge by edge around a
+cycle-exact twin of the logic and gives bandwidth, peaking and the phase-step response from the blocks'
+transistor measurements at the same corner.
+
+## Pins
+
+The pins are those of the `sigwren` subcircuit. Digital pins swing between vss and vdd.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 312.5 MHz reference clock |
+| clk_p, clk_n | out | complementary transmit clock, 20 fF load each |
+| fdiv | out | divided clock, one rising edge per N output cycles |
+| phase0 to phase4 | out | Johnson count of fdiv |
+| early | out | the divided clock's edge came before the reference edge |
+| above, below | out | held voltage over vmid + 0.09·VDD or under vmid - 0.09·VDD at the last reference edge |
+| band0 to band4 | in | band code, 31 is the fastest band |
+| trim0 to trim4 | in | V-to-I gain scale, 16 is mid-scale |
+| ratio0, ratio1 | in | divide ratio: 00 gives N = 15, 01 gives 16, 10 gives 17 (ratio1, ratio0) |
+| cal | in | divides by 4 for the frequency count |
+| rst | in | holds the divider in reset |
+| bias_en | in | enables the bias mirror and the V-to-I converter |
+| loop_en | in | enables the PWM driver and the sampler |
+| sel_lo, sel_mid, sel_hi | in | preset the held node to vlo, vref or vhi |
+| vdd, vss | supply | 0.7 V ±5% |
+
+## Hook-up of the calibration logic
+
+Every analog control pin is driven by a flop of `sigwren_logic` on the reference clock. The register bus,
+the reset and the status outputs go to the host.
+
+| Logic port | Analog net | Direction at the logic |
+|---|---|---|
+| clk | ref | in |
+| phase[4:0] | phase4 to phase0 | in, through two synchroniser flops |
+| early | early | in |
+| above, below | above, below | in, through two synchroniser flops |
+| band[4:0] | band4 to band0 | out |
+| trim[4:0] | trim4 to trim0 | out |
+| ratio[1:0] | ratio1, ratio0 | out |
+| cal | cal | out |
+| div_rst | rst | out |
+| bias_en | bias_en | out |
+| loop_en | loop_en | out |
+| sel_lo, sel_mid, sel_hi | sel_lo, sel_mid, sel_hi | out |
+| rst_n | none (host) | in |
+| addr, wdata, we, rdata | none (host) | register bus |
+| lock, lost, cal_fail, state[3:0] | none (host) | out |
+
+The registers and their timing are in the datasheet (Registers).
+
+## The first hour
+
+Set up, run the tests, and read the model on a committed corner record. None of these needs a long run.
+The times are wall times, each measured once on the build machine with all 8 cores and again under
+`taskset -c 0,1`. Each command runs on one core, so the two columns differ only by the machine's other load.
+
+| Command | What it shows | 8 cores | 2 cores |
+|---|---|---|---|
+| `make setup` | installs the Python packages of `requirements.txt` | 3 s, 20 s on a new machine | 3 s, 21 s on a new machine |
+| `make test` | the unit tests of the measurement code, the benches, the model, the logic's twin and the netlists | 54 s | 56 s |
+| `make model CORNER=ss` | the model's calibration, bandwidth, peaking, lock time and jitter at ss, on the committed record `tests/cases/blocks_ss.json` | 3 s | 3 s |
+| `python3 -m studies.plot_noise tests/cases/blocks_ss.json --out build/phase_noise_ss.png` | phase noise by source at ss, from the same record | 3 s | 3 s |
+| `make deck DECK=bias CORNER=tt` | one block deck on transistors: the bias mirror at tt | 8 s | 5 s |
+
+After that, `make blocks CORNER=tt` measures the oscillator path and detector on transistors and runs the
+model on them, and `make loop CORNER=tt` closes the loop. Their CPU times are in the verification report
+(Run cost).
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`make check`) of `.ci/run` on a clean clone of revision
-c314188, with an empty HOME, on two cores of the build machine (`taskset -c 0,1`). Transistor figures are
-from the schematic (no block is drawn), with every device's junction areas and BSIM-CMG's default junction
-coefficients. Model figures are from the model on that corner's schematic measurements. For the model rows the
-worst of ratios 15, 16 and 17 is given. Rows of benches that simulate no analog corner (logic, flow, drift)
-stand under tt. `doc/results.rst` gives every row with its margin.
+The table is written by `make results` from the values of a whole sign-off run. The source says whether a
+figure comes from the model on schematic measurements or from the schematic itself; no block is drawn. The
+datasheet (Results) gives every figure that the sign-off does not judge, each with its run.
 
-| Figure | tt | ss | ff | Limit | Source |
-|---|---|---|---|---|---|
-| Lowest frequency any band reaches, vlo to vhi | 2.43 GHz | 1.58 GHz | 3.92 GHz | at most 4.6 GHz | blocks bench, schematic |
-| Highest frequency any band reaches | 8.89 GHz | 5.88 GHz | 13.57 GHz | at least 5.4 GHz | blocks bench, schematic |
-| Smallest overlap of adjacent bands | 364 MHz | 148 MHz | 817 MHz | at least 0 | blocks bench, schematic |
-| Band 0 at vlo on the fastest of 16 mismatch seeds |  |  | 4.30 GHz | at most 4.6875 GHz at ff (project row) | reach bench, schematic |
-| Band 31 at vhi on the slowest of 16 mismatch seeds |  | 5.78 GHz |  | at least 5.3125 GHz at ss (project row) | reach bench, schematic |
-| Closed-loop bandwidth after gain trim | 14.9 to 16.6 MHz | 12.7 to 13.3 MHz | 15.9 to 16.6 MHz | 8 to 25 MHz | blocks bench, model |
-| Closed-loop peaking | 0.29 dB | 0.38 dB | 0.00 dB | at most 2 dB | blocks bench, model |
-| Lock time from reset, search and trim included | 1.79 µs | 1.79 µs | 1.79 µs | at most 2 µs | blocks bench, model |
-| Integrated random jitter, 1 to 100 MHz |  | 2.83 ps |  | at most 5 ps at ss (stretch 4 ps) | blocks bench, model estimate from transistor sensitivities and .noise |
-| Output duty cycle under mismatch, 30 seeds |  | 48.00 to 51.57% |  | 47 to 53% at ss | duty bench, schematic |
-| One sample's share of the step on C2 | 0.81 | 0.83 | 0.80 | at least 0.7 (project row) | settle bench, schematic |
-| Loop locked: settling run, both transistor runs and the logic's lock bit in each | 1 | 1 | 1 | 1 | loop bench, schematic with the RTL through d_cosim |
-| Reference spur | -55.0 dBc | -59.7 dBc | -56.4 dBc | at most -35 dBc | loop bench, transistor hold run, schematic |
-| Power, locked, buffer and loads included | 3.32 mW | 2.21 mW | 5.10 mW | at most 12.5 mW at tt | loop bench, transistor hold run, schematic |
-| Logic power at the typical corner (reported only) | 0.211 mW |  |  | none | flow bench, routed logic, stated activity |
-| Model against transistors, share of a quarter-period phase step | 3.3% | 1.7% | 2.9% | at most 20% | loop bench, transistor step run and model |
-| Logic bench failures, unknown outputs after reset | 0, 0 |  |  | 0, 0 | logic bench (cocotb and Icarus) |
-| Worst slack with a 5% derate, slow and fast corners | 0.054 ns, 0.015 ns |  |  | at least 0 | flow bench, routed logic with extracted parasitics |
-| Routing violations | 0 |  |  | 0 | flow bench, routed logic with extracted parasitics |
-| Lock held through drift from one extreme to the other, with band steps | 1 |  |  | 1 (project row) | drift bench, model on schematic records |
-| Logic area and cells (reported only) | 346.2 µm², 3055 | | | none | flow bench, routed logic |
-
-The loop bench makes the specification's two runs at each corner. The settling run closes the loop a quarter
-period off the model's lock phase with every block on transistors except the ring, buffer and divider, which a
-behavioural oscillator fitted to the corner's own tuning runs replaces, and runs until the product logic shows
-lock. Two runs of ten reference cycles on the whole transistor loop then start from its lock point: one at the
-lock phase, which gives the count, spur and power, and one a quarter period ahead, which gives the count, the
-sign of the correction and the comparison with the model. Random jitter is an estimate from simulated
-sensitivities and device noise, with flicker from BSIM-CMG's default noise parameters (`doc/datasheet.rst`
-gives it by source). With every wire load doubled no row is missed (`doc/wireload.rst`). At the four crossings
-of the specification's ranges (`doc/crossings.rst`) every deck runs, and the peaking at ff devices with slow
-passives (2.08 dB) and three block rules miss, which `signoff/pending` lists. Five planted faults, two in the sampler, one in the buffer, one in the logic and one in the
-flow's constraint, each fail their row in the sign-off. The two-core CI run of revision c314188 took 4199 s of
-wall time and ended SIGNOFF PASS, with the project's own open items in `signoff/pending` (`doc/datasheet.rst`,
-Run cost).
-
-![Loop at tt: settling run and the two transistor runs](doc/plots/lock_tt.png)
+<!-- results table: generated by make results (studies/results.py) -->
+<!-- end of results table -->
 
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs what the project uses, runs the tests and the whole sign-off (`make check`), and prints its wall time |
+| `make check` | the test command: `make test`, then `signoff run signoff/sigwren.toml` |
 | `make loop CORNER=tt` | the blocks measurements, the settling run and the two transistor runs at one corner |
 | `make blocks CORNER=ss` | the blocks bench (band table, tuning curve, detector) and the model's figures at one corner |
-| `make model CORNER=ss` | the model alone on the last blocks run at that corner |
-| `make tables` | reruns the blocks bench at tt, ss and ff and writes the logic bench's records, `tests/cases/blocks_CORNER.json` |
+| `make reach CORNER=ff` | the end bands of the band table on 16 mismatch seeds at one corner |
 | `make logic` | the logic's cocotb bench on Icarus and its reset test |
-| `make wireload` | every bench at tt, ss and ff with every wire load doubled, beside the last sign-off run, written to `doc/wireload.rst` |
-| `make noise-plot` | phase noise by source at ss (`doc/plots/phase_noise_ss.png`) from a blocks run at ss |
-| `make -f flow/Makefile` | the logic through the stock ASAP7 OpenROAD flow into `build/flow` (the flow bench runs it from an empty folder) |
+| `make model CORNER=ss` | the model alone, on the last blocks run at that corner or on the committed record |
+| `make deck DECK=ring CORNER=ss` | one block deck (`decks/`) at one corner |
+| `make tables` | reruns the blocks bench at tt, ss and ff and writes the logic bench's records, `tests/cases/blocks_CORNER.json` |
 | `make drift-tables` | the transistor records of the four extremes of temperature and supply, `tests/cases/drift_*.json` |
 | `make drift` | the drift cases on the model from those records, with and without band steps |
+| `make crossings` | every block deck and the blocks bench at the four crossings of the specification's ranges |
+| `make window-offset CORNER=tt` | the window comparators' trip points over 16 mismatch seeds, into `tests/cases/window_offset.json` |
 | `make band-step` | one band step of the closed transistor loop at ss |
-| `make crossings` | every block deck and the blocks bench at the four crossings, written to `doc/crossings.rst` |
-| `make window-offset CORNER=tt` | the window comparators' trip points over sixteen mismatch seeds, into tests/cases/window_offset.json |
-| `make results` | the datasheet's results table, `doc/results.rst`, from the last sign-off run |
+| `make noise-check` | the noise view against FM tones injected on transistors at ss |
+| `make wireload` | every bench at tt, ss and ff with every wire load doubled, beside the last sign-off run |
+| `make results` | the results tables of the README and the datasheet from the last sign-off run |
+| `make plots CORNER=tt`, `make drift-plots`, `make noise-plot` | the tuning and lock plots of the last loop run, the drift plots, and phase noise by source at ss |
+| `make -f flow/Makefile` | the logic through the stock ASAP7 OpenROAD flow into `build/flow` |
 
-`make check` is the test command: `pytest` on the measurement code, the model and the logic's twin, then
-`signoff run signoff/sigwren.toml`. `make deck BENCH=ring CORNER=ss` runs one block bench at one corner,
-`make drift` the temperature and supply drift study, and `make plots CORNER=tt` redraws the plots from the
-last loop run. The records in `tests/cases/` are generated by `make tables` and committed with it.
-
-## Known limitations
-
-A single transistor run long enough for the logic's lock detector took about 50 minutes of CPU a corner, so
-the loop bench settles the loop on a behavioural ring and divider fitted to the corner's own tuning runs, and
-runs the whole transistor loop for ten reference cycles twice from that lock point
-(`doc/notes/loop-bench-cpu.rst`). The transistor loop itself therefore never runs the 64 cycles that the
-logic's lock detector counts, which it does only in the settling run, and the hold run's spur is read over
-eight cycles. The loop bench took 1317, 1309 and 1272 s of CPU at tt, ss and ff in the two-core CI run of
-revision c314188, under the 30 minutes a corner by 483 s at the least.
-
-One calibration holds only near its own temperature and supply, because the ring of one band moves 21 to 26%
-with supply alone. The window comparators and the logic's band step keep the loop locked over both diagonals
-of temperature and supply (model on transistor records, with the comparators at their nominal trip points and
-at those of the worst mismatch seeds), but each step moves the transmit clock by several UI, so steps are taken
-only while CTRL's step-enable bit is set. A step against the direction of the last one waits until the held
-voltage has been inside both taps, so a bank with a carry error does not hunt.
-Under threshold mismatch the comparators' trip points spread by 7.9 to 9.3 mV one sigma over 16 seeds at tt
-and ss, against 63 mV from a tap to vmid (`make window-offset`, schematic, revision e5432c4).
-
-At the crossings of the specification's ranges every deck runs. The peaking at ff devices with slow passives
-(2.08 dB at N = 17, model on the blocks bench's schematic record at the crossing, revision 4f18abd) misses
-its row there, the V-to-I's local slope leaves its 25% window at all four, and the
-lower comparator's held kick at ff, 125 °C and the low supply exceeds the crossing rule (schematic decks, `make crossings`, revision 78196c5, `doc/crossings.rst`).
-
-Every device carries its junction areas and perimeters from one per-fin rule, and BSIM-CMG's default junction
-coefficients apply, because the kit's cards set none. The band table is placed for the worst of 16 seeds of
-threshold mismatch at each end (the reach rows). The noise view's end-to-end check finds it 17 to 19% low for a
-current at vn on these circuits (transistor FM tones against the model, revision 0ceb9f3), so the jitter at ss is likely about 0.45 ps above `jitter_ps`
-(`doc/noise-check.rst`). At ss and -40 °C the V-to-I's tail leaves saturation at vlo. Each of these stands in
-`signoff/pending` with its failing case (`doc/design_review.rst`, R1 to R15). The gain trim holds ±8% over the
-count phase at every corner and ratio (worst -7.1% and +7.6%), and a band outside the fine window never reads
-locked (logic bench, RTL and its twin on the model plant of the schematic records, revision c314188).
+The tree is kept by kind. `spice/` holds the blocks, `rtl/` the logic, `model/` the loop model and `flow/`
+the logic's flow. `decks/` holds the ngspice block decks, `benches/` the benches that the sign-off runs,
+`measure/` the measurement code that they share, and `studies/` the longer runs and reports outside CI.
+`tests/` holds the unit tests in folders of the same names, the logic's cocotb bench, the records that the
+tests read (`tests/cases/`) and the planted faults (`tests/faults/`).
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine and judges every figure
-against the limits in `signoff/sigwren.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS`
-is signed off. Every row and part not met or not built yet is listed in `signoff/pending` with its reason,
-and CI prints that list.
+The project needs the `signoff` command, which is installed on the build machine. `signoff run
+signoff/sigwren.toml` runs every bench at tt, ss and ff and judges each figure against the limits in
+`signoff/sigwren.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Every
+row and part not met or not built yet is listed in `signoff/pending` with its reason, and CI prints that
+list.
+
+## Known limitations
+
+No analog block is drawn, so every transistor figure is from the schematic, with junction areas from one
+per-fin rule and BSIM-CMG's default junction coefficients. A whole-transistor run long enough for the logic's
+lock detector took 3055 to 3242 s of CPU a corner in the sign-off run of revision 2787456 (Loop bench over
+its CPU budget), over the 30 minutes allowed, so the loop bench settles the loop on a behavioural ring and
+divider fitted to the corner's own tuning runs and then runs the whole transistor loop for ten reference
+cycles twice from that lock point (Testbenches, Loop bench). One calibration holds only near its own
+temperature and supply, so drift is followed by band steps, and those are taken only while CTRL's
+step-enable bit is set because each moves the transmit clock by several UI. The open items of
+`signoff/pending` are described in the verification report (Open items).
 
 ## Documents
 
-- `doc/datasheet.rst`: ports, figures with their source and corner, and the run cost
-- `doc/design_review.rst`: the review findings with the run that covers each
-- `doc/wireload.rst`: each row's margin at every corner with every wire load doubled, generated by `make wireload`
-- `doc/crossings.rst`: every block deck and row at the four crossings, generated by `make crossings`
-- `doc/results.rst`: every row at every corner with its margin and source, generated by `make results`
-- `doc/notes/`: design failures met on the way, with cause and fix
+| Document | Contents |
+|---|---|
+| `doc/datasheet.rst` | the reference manual: design, corners, pins, hook-up, registers, operation, results and plots |
+| `doc/verification.rst` | the verification report: faults, crossings, doubled wire loads, drift, mismatch runs, noise check and run cost |
+| `doc/design/` | one design document a block or topic, with its sizing and measured figures |
+| `doc/design_review.rst` | the review findings, each with the test or run that covers it |
+| `doc/reports/` | generated reports: the results table, the crossings and the doubled wire loads |
+| `doc/notes/` | design failures met on the way, one short note each with its cause and fix |
