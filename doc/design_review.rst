@@ -118,9 +118,9 @@ Second reading
      - Held. On the drift records of revision 0b30035, band 21, calibrated at -40 °C and 0.665 V on the
        typical process, reached only 4.86 GHz at 125 °C (schematic), and at that fixed band the ring moved 20.7
        to 26.0% with supply alone and 8.8 to 12.7% with temperature alone, against taps that leave about ±3
-       to ±4% of the fine window (Drift after calibration, Band steps against a steadier bias). The committed
-       records of revision 0ceb9f3 move band 21 by 20.8 to 26.1% with supply alone and 6.0 to 9.9% with
-       temperature alone. A bias steady enough would need about seven times less supply sensitivity. The
+       to ±4% of the fine window (Drift after calibration, Band steps against a steadier bias). Read at vmid from the band
+       tables of the committed records (``make drift-tables``, revision 0ceb9f3, schematic), band 21 moves by
+       20.8 to 26.1% with supply alone and falls by 6.0 to 9.9% from -40 to 125 °C. A bias steady enough would need about seven times less supply sensitivity. The
        window block (``spice/window.sp``) and the logic now step the band toward the centre after 32 cycles
        outside vmid ± 0.09·VDD, while CTRL's step-enable bit is set (Drift after calibration).
      - The drift bench (``benches/drift_bench.py``, model on the committed schematic records of the four
