@@ -357,6 +357,26 @@ with it.
 ``make noise-check`` runs the script outside CI on the last blocks record at ss (``RECORD`` names another) and
 writes the runs to ``build/noise_check``.
 
+Tree move
+---------
+
+The testbench folder was split by kind at revision 754a58d (``decks/``, ``benches/``, ``measure/`` and
+``studies/``), and the seven decks that defined bench inverters of their own now share ``decks/inverter.sp``,
+a 3-fin inverter whose fin count an instance can set (the window deck's reference receiver keeps its 2 fins).
+No block, bench setting or limit changed.
+
+Each of the seven decks was run at tt before (revision f417511) and after (revision 754a58d) the move
+(``make deck``, schematic, one ngspice thread a run). The bias, ring, swallow, vtoi, vtoi_ring and window decks
+printed the same figures to the last digit. The sampler deck differed in four of its figures: ``start`` and
+``step_frac`` in the seventh digit (0.8431648 against 0.8431647), and ``swing_tap`` and ``vref_ripple_mv``,
+which sit at the solver's floor of about 1e-11 V, by 0.4%. The inverter's devices now come after the blocks
+in the deck, so the matrix is ordered differently.
+
+The blocks bench at tt was also run on both revisions side by side under ``signoff sim`` (two cores each).
+Both printed the same figures, and they took 1145 and 1148 s of CPU. The blocks bench at tt took 384 s of CPU in
+the CI run of revision c314188, so the machine of these runs is about three times slower than that run's, and
+CPU figures from the two machines are not comparable.
+
 Open items
 ----------
 
@@ -377,19 +397,17 @@ the list. No release is cut while one stands.
        with the same attempts
    * - ``crossing_peaking``
      - the model's peaking of 2.08 dB at N = 17 at ff_slow_passives (blocks bench at the crossing, revision
-       4f18abd), with its likely cause in the gain trim's upper-side step and no attempt at a fix recorded
+       4f18abd), whose cause was not isolated by a run, with no attempt at a fix recorded
    * - ``vtoi_tail_cold``
-     - the V-to-I's tail leaving saturation at vlo at ss_cold (tail current 0.81 of its value at vref), with
-       three recorded attempts that reached 0.86, 0.89 and 0.86
+     - the V-to-I's tail leaving saturation at vlo at ss_cold (tail current 0.826 of its value at vref, revision
+       777b609), with three recorded attempts on the earlier netlist that reached 0.86, 0.89 and 0.86 against
+       0.81 there
    * - ``window_kick_crossing``
      - the lower window comparator's held kick of 0.119 mV at ff_hot_low against the crossing rule's 0.1 mV
        (window deck, revision 78196c5), with the sizings and dummies tried
    * - ``jitter_estimate``
      - the noise view's error for a current at vn (Noise view check, revision 0ceb9f3) and the correction still
        to be made on the vn and vp split
-   * - ``documents_and_tree``
-     - the README's block diagram, the pin and hook-up tables, the datasheet as a reference manual with a
-       separate verification report, the notes folded by block and the benches split by kind
 
 Run cost
 --------
