@@ -14,18 +14,37 @@ Xen nen en vlogic 0 bench_inverter
 
 Xbias en ibias vdd 0 bias
 
-* load: the v-to-i's input diode, current read through a 0 V source
-Vsense vdd sense 0
-Nload ibias ibias sense sense pmos_slvt nfin=64 l=160n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+* load: the v-to-i itself at mid trim with vhold on vref, its current read through a 0 V source
+Vvtoi vddvtoi 0 {vdd}
+Xladder vmid vref vlo vhi vddvtoi 0 ladder
+Vtrim_low trim_low_in 0 {vdd}
+Xtrim_low trim_low_in trim_low vlogic 0 bench_inverter
+Vtrim_high trim_high_in 0 0
+Xtrim_high trim_high_in trim_high vlogic 0 bench_inverter
+Vsense ibias_load ibias 0
+Xvtoi vref vref trim_low trim_low trim_low trim_low trim_high ibias_load en vn vp vddvtoi 0 vtoi
+Cw_load ibias_load 0 {cwire}
 Hnoise noise 0 Vsense 1
 
 .control
 set noaskquit
 set numdgt = 6
-save i(vsense) v(vdd)
+save i(vsense) i(vdd) v(xbias.gate) v(xbias.rtop)
 tran 1p 40n 0 1p
 let current = i(vsense)
 meas tran final avg current from=30n to=40n
+let reference = -i(vdd)
+meas tran branch avg reference from=30n to=40n
+let gate = v(xbias.gate)
+meas tran vgs avg gate from=30n to=40n
+let drop = v(xbias.rtop) - v(xbias.gate)
+meas tran resistor_drop avg drop from=30n to=40n
+let branch_ua = branch*1e6
+let vgs_mv = vgs*1e3
+let resistor_mv = resistor_drop*1e3
+echo "reference_ua = $&branch_ua"
+echo "diode_vgs_mv = $&vgs_mv"
+echo "resistor_drop_mv = $&resistor_mv"
 let error = abs(current/final - 1)
 meas tran settle_time when error=0.01 fall=last
 let final_ua = final*1e6

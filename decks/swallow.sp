@@ -8,57 +8,6 @@ Swallow counter testbench
 .param level0=0 level1=0 levelcal=0 calstart=1 calstop=2
 .param trst=3n
 
-* stand-in 2/3 prescaler, q1 <= not(q1 + q2 & mc) and q2 <= q1
-.subckt bench_divider vco mc clk vdd vss
-Np1 a1t q1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np2 a1m q2 a1t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np3 a1m mc a1t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np4 a1 vco a1m vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn2 a1 q2 a1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn3 a1s mc vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-* 2 more fins on mc: the prescaler's mc input is 4 pmos and 2 nmos fins
-Nmc_load vdd mc vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Np5 b1 vco vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn4 b1 a1 b1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn5 b1s vco vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np6 q1 b1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn6 q1 vco q1s vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
-Nn7 q1s b1 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
-
-Np7 a2t q1b vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np8 a2 vco a2t vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn8 a2 q1b vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np9 b2 vco vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn9 b2 a2 b2s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn10 b2s vco vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np10 q2 b2 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn11 q2 vco q2s vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
-Nn12 q2s b2 vss vss nmos_rvt nfin=1 l=20n asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)} $ 1 fin: weak hold pair keeps the edge dip small
-
-Np11 q1b q1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Nn13 q1b q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: 9 GHz at ff
-Np12 clk q1b vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: drives the counter clock
-Nn14 clk q1b vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: drives the counter clock
-
-Ca1t a1t vss {cwire}
-Ca1m a1m vss {cwire}
-Ca1 a1 vss {cwire}
-Ca1s a1s vss {cwire}
-Cb1 b1 vss {cwire}
-Cb1s b1s vss {cwire}
-Cq1 q1 vss {cwire}
-Cq1s q1s vss {cwire}
-Ca2t a2t vss {cwire}
-Ca2 a2 vss {cwire}
-Cb2 b2 vss {cwire}
-Cb2s b2s vss {cwire}
-Cq2 q2 vss {cwire}
-Cq2s q2s vss {cwire}
-Cq1b q1b vss {cwire}
-Cclk clk vss {cwire}
-.ends bench_divider
-
 * supplies
 Vsupply vdd 0 {vdd}
 Vblock vblock 0 {vdd}
@@ -83,7 +32,7 @@ Ccal cal 0 {cwire}
 Crst rst 0 {cwire}
 
 * prescaler, counter and the fdiv load
-Xdivider vco mc clk vdd 0 bench_divider
+Xdivider vco mc clk vdd 0 prescaler
 Xswallow clk ratio0 ratio1 cal rst mc fdiv vblock 0 swallow
 Nloadn fdivb fdiv 0 0 nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: pfd and johnson input
 Nloadp fdivb fdiv vdd vdd pmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: pfd and johnson input

@@ -2,8 +2,8 @@ Bias mirror
 ===========
 
 The bias mirror (``spice/bias.sp``) sets the one current from which the V-to-I converter builds the ring's
-centre current, so it sets every band of the ring. A resistor sets the current of a reference branch, and a
-4:1 NMOS mirror sinks a quarter of it from the V-to-I's input diode on ``ibias``.
+centre current, so it sets every band of the ring. A resistor and an NMOS diode set the current of a reference
+branch, and a 4:1 NMOS mirror sinks a quarter of it from the V-to-I's input diode on ``ibias``.
 
 Ports
 -----
@@ -20,9 +20,11 @@ Reference branch
 ----------------
 
 While ``en`` is high, a 16-fin rvt PMOS switch connects a 4.1 kOhm resistor from vdd to the gate of a
-1024-fin rvt NMOS diode at 640 nm. The branch carries about 76 uA at tt, four times the output current, so
-its own noise reaches the output divided by four in power. The resistor drops about 0.31 V of the 0.7 V
-supply at that current, so the diode's threshold still moves the current over corners (Results).
+1024-fin rvt NMOS diode at 640 nm. The branch current is (VDD − vgs − switch drop)/R. The diode's vgs is 323,
+348 and 362 mV at ss, tt and ff and the switch drops 36 to 50 mV, so the resistor takes only 44 to 46% of the
+supply and the branch runs 59, 76 and 103 uA (Results). The diode's threshold therefore moves the current over
+corners about as much as the resistor's spread does. The branch runs at four times the output current, so its
+own noise reaches the output divided by four in power.
 
 Output mirror
 -------------
@@ -50,14 +52,15 @@ filter).
 Testbench
 ---------
 
-``decks/bias.sp`` raises ``en`` through a kit inverter at 2 ns and reads the settled current into a 64-fin
-slvt PMOS diode that stands in for the V-to-I's input diode, the time to settle within 1%, and the output
-noise current at 10 kHz, 1 MHz and 10 MHz with ``en`` held high.
+``decks/bias.sp`` raises ``en`` through a kit inverter at 2 ns and loads ``ibias`` with the V-to-I converter
+itself, at mid trim with vhold on the vref tap of the ladder. It reads the settled output current through a
+0 V source, the reference branch's current, the diode's vgs and the resistor's drop, the time to settle within
+1%, and the output noise current at 10 kHz, 1 MHz and 10 MHz with ``en`` held high.
 
 Results
 -------
 
-.. list-table:: ``decks/bias.sp``, revision 5738844, schematic, flicker from BSIM-CMG's default noise parameters
+.. list-table:: ``decks/bias.sp`` by ``make deck DECK=bias``, revision REVISION, schematic, flicker from BSIM-CMG's default noise parameters
    :header-rows: 1
 
    * - Figure
@@ -65,17 +68,29 @@ Results
      - ss
      - ff
    * - Output current (uA)
-     - 19.5
-     - 15.3
-     - 26.3
+     - 19.3
+     - 15.2
+     - 26.0
+   * - Reference branch (uA)
+     - 76.1
+     - 59.3
+     - 102.8
+   * - Diode vgs (mV)
+     - 348
+     - 323
+     - 362
+   * - Resistor drop (mV)
+     - 312
+     - 292
+     - 337
    * - Settled within 1% after enable (ns)
-     - 1.07
-     - 1.17
-     - 0.97
+     - 1.58
+     - 1.69
+     - 1.38
    * - Output noise at 1 MHz (pA/√Hz)
-     - 2.32
-     - 2.14
-     - 2.59
+     - 2.28
+     - 2.11
+     - 2.53
 
 In the noise view at the lock point of N = 16 the bias mirror contributes 1.44, 1.69 and 1.44 ps of the
 integrated jitter at tt, ss and ff (model estimate on schematic measurements, ss from the sign-off run of

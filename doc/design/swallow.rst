@@ -114,11 +114,9 @@ Testbench
 
 ``decks/swallow.sp`` drives the VCO clock at 5 GHz or at the corner's top frequency (8, 6.5 and 9 GHz at
 tt, ss and ff) and the static controls through bench inverters, and loads ``fdiv`` with a 4:4 inverter and
-1 fF for the PFD and Johnson inputs. Note that the deck divides the VCO clock with a stand-in 2/3
-prescaler of its own rather than the block in ``spice/prescaler.sp``. The stand-in has 2-fin pull-ups, a
-4:4 output inverter and the first-cut stack order with ``q2`` next to a1, and 2 extra fins on ``mc`` stand
-for the prescaler's ``mc`` load. Every transient starts from ``uic``, because the operating point of the
-dynamic flops does not converge.
+1 fF for the PFD and Johnson inputs. The VCO clock reaches the counter through the product's prescaler
+(``spice/prescaler.sp``), which also loads ``mc``. Every transient starts from ``uic``, because the operating
+point of the dynamic flops does not converge.
 
 The divide ratio is the count of VCO cycles between ``fdiv`` rising edges over seven periods after reset.
 Delays run from ``clk`` rising to the output rising at the fifth ``fdiv`` edge. The power is the block's
@@ -129,12 +127,10 @@ calibration mode.
 Results
 -------
 
-Every ratio (N = 15, 16, 17 and 4) is exact at 5 GHz and at the top frequency of each corner (``make deck
-DECK=swallow CORNER=X`` at tt, ss and ff, revision 5738844, schematic). No later run records the delays and
-power, which are given below from the run recorded at revision 1a1564d. In that run every count was
-constant to within 0.001.
+Every ratio (N = 15, 16, 17 and 4) is exact to within 0.004 of a VCO period at 5 GHz and at the top frequency
+of each corner, and every count was constant over the seven periods.
 
-.. list-table:: Swallow deck at 5 GHz, schematic (recorded at revision 1a1564d, before junction areas and the stand-in's mc load)
+.. list-table:: ``make deck DECK=swallow`` at 5 GHz, revision REVISION, schematic, through the product's prescaler
    :header-rows: 1
 
    * - Figure
@@ -142,22 +138,23 @@ constant to within 0.001.
      - ss
      - ff
    * - clk to fdiv (ps)
-     - 36.7
-     - 49.8
-     - 27.7
+     - 39.6
+     - 53.9
+     - 29.6
    * - clk to mc (ps)
-     - 36.0
-     - 47.7
-     - 27.9
+     - 48.2
+     - 64.3
+     - 36.8
    * - Power (µW)
-     - 2.70
-     - 2.40
-     - 3.13
+     - 3.67
+     - 3.29
+     - 4.20
    * - Wrong periods after cal falls
      - 1
      - 1
      - 1
 
-At the crossings (``make crossings``, revision 78196c5) the deck met its rules with a top frequency of 6.5,
+At the crossings (``make crossings``, revision 78196c5, with an earlier stand-in prescaler in the deck, not
+rerun since) the deck met its rules with a top frequency of 6.5,
 6.5, 9 and 6.5 GHz at ss_cold, ff_hot_low, ff_slow_passives and ss_fast_passives (verification report,
 Crossings).
