@@ -60,7 +60,7 @@ itself, at mid trim with vhold on the vref tap of the ladder. It reads the settl
 Results
 -------
 
-.. list-table:: ``decks/bias.sp`` by ``make deck DECK=bias``, revision REVISION, schematic, flicker from BSIM-CMG's default noise parameters
+.. list-table:: ``decks/bias.sp`` by ``make deck DECK=bias``, revision 9fb64d5, schematic, flicker from BSIM-CMG's default noise parameters
    :header-rows: 1
 
    * - Figure

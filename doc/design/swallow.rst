@@ -130,7 +130,7 @@ Results
 Every ratio (N = 15, 16, 17 and 4) is exact to within 0.004 of a VCO period at 5 GHz and at the top frequency
 of each corner, and every count was constant over the seven periods.
 
-.. list-table:: ``make deck DECK=swallow`` at 5 GHz, revision REVISION, schematic, through the product's prescaler
+.. list-table:: ``make deck DECK=swallow`` at 5 GHz, revision 9fb64d5, schematic, through the product's prescaler
    :header-rows: 1
 
    * - Figure
