@@ -16,7 +16,7 @@ PYTHON := python3
 
 .PHONY: setup check test signoff \
 	loop blocks reach logic model deck \
-	tables drift-tables drift crossings window-offset band-step noise-check wireload \
+	tables drift-tables drift crossings window-offset band-step noise-check wireload logic-power \
 	results plots drift-plots noise-plot clean
 
 # set-up and the test command
@@ -92,6 +92,13 @@ wireload: setup
 	$(PYTHON) -m studies.wireload --single $(SIGNOFF_RUN) --double $(BUILD)/wireload/spec/values.csv > $(BUILD)/wireload.rst
 	{ cat $(BUILD)/wireload.rst; echo; echo "Lines of the doubled run's log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' $(BUILD)/wireload.log | sed 's/^/    /'; } > doc/reports/wireload.rst
+
+# the routed logic's power, which the loop bench adds at tt: make logic-power RUN="the flow bench at revision X"
+logic-power: setup
+	signoff sim $(CONFIG) flow
+	$(PYTHON) -m studies.logic_power $(BUILD)/signoff/sigwren.sim.flow/spec/flow/tt/command.log --run "$(RUN)" \
+	  > $(BUILD)/logic_power.json
+	mv $(BUILD)/logic_power.json tests/cases/logic_power.json
 
 # reports and plots: make results RUN="the sign-off run of revision X"
 results:

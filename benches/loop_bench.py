@@ -39,6 +39,7 @@ OSCILLATOR_BLOCKS = ("ring", "buffer", "prescaler", "swallow", "johnson")
 
 # logic in the loop
 LOGIC_SOURCES = [ROOT / "benches/loop_logic.sv", ROOT / "rtl/sigwren_logic.sv"]
+LOGIC_POWER = ROOT / "tests/cases/logic_power.json"
 LOCK_RUN = 64
 WATCH_EDGE = 4
 RESET_LEAD = 150e-12
@@ -434,6 +435,18 @@ def transistor_figures(corner, record, calibration, start, hold_run, step_run):
     return figures
 
 
+def logic_power(path=LOGIC_POWER):
+    """The routed logic's power at the typical corner in mW, and the flow run that gave it (make logic-power)."""
+    try:
+        data = json.loads(Path(path).read_text())
+        value, run = float(data["logic_power_mw"]), str(data["run"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no logic power in {path}: {error}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the logic power in {path} is not a positive power: {value}")
+    return value, run
+
+
 def verdict(figures):
     """Locked only when every run agrees: the settling run and the logic in it, and both transistor runs with
     the logic still locked at their ends."""
@@ -474,6 +487,11 @@ def main():
     kick, hold_run, step_run = check_runs(corner, calibration, start)
     figures["start_kick_mv"] = 1e3 * kick
     figures.update(transistor_figures(corner, record, calibration, start, hold_run, step_run))
+    # The routed logic's power is known at the typical corner only.
+    if corner.name == "tt":
+        logic_mw, logic_run = logic_power()
+        figures["power_with_logic_mw"] = figures["power_mw"] + logic_mw
+        print(f"loop bench: power_with_logic_mw adds {logic_mw:.4g} mW of routed logic from {logic_run}")
     figures["locked"], failed = verdict(figures)
     if failed:
         print(f"loop bench: not locked, since {', '.join(failed)} failed", file=sys.stderr)

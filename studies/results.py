@@ -23,9 +23,11 @@ SOURCE = {
     "reach": "schematic, 16 mismatch seeds",
 }
 # rows of the loop bench that come from one of its runs
-LOOP_ROWS = {"spur": "schematic, transistor hold run", "power": "schematic, transistor hold run"}
+LOOP_ROWS = {"spur": "schematic, transistor hold run", "power": "schematic, transistor hold run",
+             "power_goal": "schematic, transistor hold run, and routed logic from make logic-power"}
 # rows of the blocks bench that the loop model gives from the schematic measurements
-MODEL_ROWS = {"bandwidth_low", "bandwidth_high", "peaking", "lock_time", "jitter", "jitter_stretch", "drift_lock"}
+MODEL_ROWS = {"bandwidth_low", "bandwidth_high", "peaking", "lock_time", "jitter", "jitter_stretch", "jitter_goal",
+              "drift_lock"}
 
 
 def spec_rows(paths):

@@ -273,3 +273,24 @@ def test_logic_that_never_ran_fails():
     with pytest.raises(loop_bench.BenchError):
         loop_bench.logic_log_check("Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 7/0.")
     loop_bench.logic_log_check("Operating point simulation skipped by 'uic',")
+
+
+def test_the_logic_power_is_read_with_its_run(tmp_path):
+    path = tmp_path / "logic_power.json"
+    path.write_text('{"logic_power_mw": 0.211, "run": "flow bench at revision x"}')
+    assert loop_bench.logic_power(path) == (pytest.approx(0.211), "flow bench at revision x")
+
+
+@pytest.mark.parametrize("text", [None, "", "{}", '{"logic_power_mw": "none", "run": "x"}',
+                                  '{"logic_power_mw": -0.2, "run": "x"}', '{"logic_power_mw": 0.2}'])
+def test_a_missing_or_garbled_logic_power_fails(tmp_path, text):
+    path = tmp_path / "logic_power.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.logic_power(path)
+
+
+def test_the_committed_logic_power_reads():
+    value, run = loop_bench.logic_power()
+    assert 0 < value < 1 and "make logic-power" in run
