@@ -38,7 +38,11 @@ def slope_figures(record, vlock):
     points = {"vlo": taps["vlo"], "vref": taps["vref"], "vhi": taps["vhi"]}
     if vlock is not None:
         points["vlock"] = vlock
-    return {f"kvco_{name}_ghz_per_v": waves.local_slope(volts, hz, at) / 1e9 for name, at in points.items()}
+    figures = {f"kvco_{name}_ghz_per_v": waves.local_slope(volts, hz, at) / 1e9 for name, at in points.items()}
+    for name in ("vlo", "vhi"):
+        ratio = figures[f"kvco_{name}_ghz_per_v"] / figures["kvco_vref_ghz_per_v"]
+        figures[f"slope_departure_{name}_pct"] = 100 * (ratio - 1)
+    return figures
 
 
 def noise_figures(corner, record, evaluated):
@@ -106,7 +110,7 @@ def main():
               "and jitter_ps is not given", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for line in model.lines(evaluated):
+    for line in model.lines(evaluated) + model.point_lines(evaluated):
         print(line)
     print(f"cpu_s = {corner.cpu():.6g}")
     return 0

@@ -3,7 +3,7 @@ import json
 import sys
 
 from . import noise
-from .loop import evaluate, lines
+from .loop import evaluate, lines, point_lines
 
 
 def main():
@@ -18,7 +18,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    for line in lines(figures):
+    for line in lines(figures) + point_lines(figures):
         print(line)
     if noise_figures:
         print(noise.CAVEAT)

@@ -14,6 +14,8 @@ SETTLE_AFTER_LOCK = 256
 AVERAGE_CYCLES = 64
 JUDGED = ("bandwidth_mhz", "peaking_db", "lock_us")
 EXTRAS = ("band", "trim", "vlock_v", "lock_phase", "kvco_ghz_per_v", "cal_fail", "locked")
+POINT_GROUPS = {"tap": ("tap_low", "tap_high"), "rail": ("vlo", "vhi")}
+POINT_FIGURES = ("vhold_v", "lock_phase", "kd_v_per_rad", "kvco_ghz_per_v", "bandwidth_mhz", "peaking_db")
 
 
 def errors_per_cycle(edges, period, first, count):
@@ -77,6 +79,61 @@ def small_signal(params, plant, ratio, band, trim, vlock, lock_phase):
                        share=params.c2 / params.c1, tap=(into_vrc, into_vmid, -vmid_rate))
 
 
+def lock_points(params):
+    """Held voltages where a locked part can sit after drift: the two drift taps, and vlo and vhi while a band
+    step waits with step-enable clear."""
+    return {"tap_low": params.window_low, "tap_high": params.window_high, "vlo": params.vlo, "vhi": params.vhi}
+
+
+def moved_lock(params, plant, ratio, band, trim, vhold):
+    """The small-signal loop at fixed codes with its lock point moved to vhold.
+
+    The detector's static curve is the measured one, so the lock phase is the phase at which it gives vhold,
+    and the detector gain is its slope there. The ring's gain is the local slope of the tuning curve at vhold.
+    """
+    phase = plant.detector.lock_phase(vhold)
+    if phase is None:
+        raise ValueError(f"the detector curve never reaches {vhold:.4f} V")
+    if not 0 < phase < 1:
+        raise ValueError(f"the detector curve reaches {vhold:.4f} V only at phase {phase:.3f}, outside one period")
+    loop = small_signal(params, plant, ratio, band, trim, vhold, phase)
+    figures = {"vhold_v": vhold, "lock_phase": phase, "kd_v_per_rad": loop.kd, "kvco_ghz_per_v": loop.kvco / 1e9}
+    bandwidth, peaking = linear.figures(loop)
+    figures.update(bandwidth_mhz=bandwidth / 1e6, peaking_db=peaking)
+    return figures
+
+
+def point_figures(params, plant, ratio, band, trim):
+    """name_POINT_N figures at every lock point; a point whose loop cannot be read has no bandwidth or peaking."""
+    figures = {}
+    for point, vhold in lock_points(params).items():
+        try:
+            found = moved_lock(params, plant, ratio, band, trim, vhold)
+        except ValueError as error:
+            print(f"model: no bandwidth at {point} for ratio {ratio}: {error}", file=sys.stderr)
+            found = {"vhold_v": vhold}
+        figures.update({f"{name}_{point}_{ratio}": value for name, value in found.items()})
+    return figures
+
+
+def worst_over_points(figures):
+    """Lowest and highest bandwidth and highest peaking of each group of lock points over every ratio.
+
+    A group is left out when a ratio did not lock or one of its points has no figure, so its rows fail.
+    """
+    worst = {}
+    for group, points in POINT_GROUPS.items():
+        keys = [f"{point}_{ratio}" for point in points for ratio in RATIOS]
+        bandwidths = [figures.get(f"bandwidth_mhz_{key}") for key in keys]
+        peakings = [figures.get(f"peaking_db_{key}") for key in keys]
+        if None in bandwidths or None in peakings:
+            continue
+        worst[f"{group}_bandwidth_low_mhz"] = min(bandwidths)
+        worst[f"{group}_bandwidth_high_mhz"] = max(bandwidths)
+        worst[f"{group}_peaking_db"] = max(peakings)
+    return worst
+
+
 def evaluate(record):
     """Every model figure, name_N -> number for N in 15, 16 and 17; lines() prints them."""
     params = load(record)
@@ -106,21 +163,49 @@ def evaluate(record):
             continue
         figures[f"bandwidth_mhz_{ratio}"] = bandwidth / 1e6
         figures[f"peaking_db_{ratio}"] = peaking
+    for ratio in RATIOS:
+        if figures[f"locked_{ratio}"]:
+            figures.update(point_figures(params, plant, ratio, figures[f"band_{ratio}"], figures[f"trim_{ratio}"]))
+    figures.update(worst_over_points(figures))
     return figures
 
 
 def lines(figures):
-    """name = value lines, the judged figures under their bare names once for each ratio."""
+    """name = value lines, the judged figures under their bare names once for each ratio, then the worst over
+    the lock points."""
     text = []
     for name in JUDGED:
         for ratio in RATIOS:
             if f"{name}_{ratio}" in figures:
                 text.append(f"{name} = {figures[f'{name}_{ratio}']:.6g}")
+    for group in POINT_GROUPS:
+        for name in ("bandwidth_low_mhz", "bandwidth_high_mhz", "peaking_db"):
+            if f"{group}_{name}" in figures:
+                text.append(f"{group}_{name} = {figures[f'{group}_{name}']:.6g}")
     for ratio in RATIOS:
         for name in JUDGED + EXTRAS:
             key = f"{name}_{ratio}"
             if key in figures:
                 text.append(f"{key} = {figures[key]:.6g}")
+    return text
+
+
+def point_lines(figures):
+    """One line for each lock point and ratio, with no equals sign, so that nothing reads it as a figure."""
+    text = []
+    for ratio in RATIOS:
+        for points in POINT_GROUPS.values():
+            for point in points:
+                values = {name: figures.get(f"{name}_{point}_{ratio}") for name in POINT_FIGURES}
+                if values["vhold_v"] is None:
+                    continue
+                where = f"lock point {point}, N {ratio}: vhold {values['vhold_v']:.4f} V"
+                if values["bandwidth_mhz"] is None:
+                    text.append(f"{where}, no loop figures")
+                    continue
+                text.append(f"{where}, lock phase {values['lock_phase']:.3f}, kd {values['kd_v_per_rad']:.4f} V/rad, "
+                            f"kvco {values['kvco_ghz_per_v']:.3f} GHz/V, bandwidth {values['bandwidth_mhz']:.2f} MHz, "
+                            f"peaking {values['peaking_db']:.2f} dB")
     return text
 
 

@@ -33,6 +33,19 @@ def test_slopes_at_the_taps_and_the_lock_voltage():
     assert figures["kvco_vlock_ghz_per_v"] == pytest.approx(3 - 12 * 0.05, rel=1e-6)
 
 
+def test_the_slope_window_is_read_against_vref_with_its_sign():
+    figures = blocks_bench.slope_figures(record(), None)
+    assert figures["slope_departure_vlo_pct"] == pytest.approx(100 * 12 * 0.1225 / 3, rel=1e-6)
+    assert figures["slope_departure_vhi_pct"] == pytest.approx(-100 * 12 * 0.1225 / 3, rel=1e-6)
+    assert "kvco_vlock_ghz_per_v" not in figures
+
+
+def test_a_record_without_its_tuning_curve_has_no_slope_window():
+    bare = {key: value for key, value in record().items() if key != "tuning"}
+    with pytest.raises(KeyError):
+        blocks_bench.slope_figures(bare, 0.4)
+
+
 def test_tuning_points_hold_the_presets_and_charges_between():
     taps = {"vlo": 0.2275, "vmid": 0.35, "vref": 0.351, "vhi": 0.4725}
     points = runs.tuning_points(taps)
