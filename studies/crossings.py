@@ -13,6 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import model
 from measure import deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,6 +124,8 @@ def run_all(crossings, benches, resume=False):
 # figures and limits
 
 SPEC_ROWS = ("ring_low", "ring_high", "band_overlap", "bandwidth_low", "bandwidth_high", "peaking", "lock_time", "jitter")
+POINT_ROWS = ("tap_bandwidth_low", "tap_bandwidth_high", "tap_peaking", "rail_bandwidth_low", "rail_bandwidth_high",
+              "rail_peaking")
 MODEL_ROWS = (("band_16", "Model band at N = 16", None), ("trim_16", "Model trim at N = 16", None),
               ("locked_16", "Model locks at N = 16", 1))
 PRESET_NS = 16 * 3.2
@@ -259,6 +262,42 @@ def spec_limits(path=ROOT / "signoff/sigwren.limits.toml"):
     return {name: rows[name] for name in SPEC_ROWS}
 
 
+def project_rows(path=ROOT / "signoff/sigwren.toml"):
+    rows = {entry["name"]: entry for entry in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    missing = [name for name in POINT_ROWS if name not in rows]
+    if missing:
+        raise ValueError(f"{shown(path)} lacks the rows {', '.join(missing)}")
+    return {name: rows[name] for name in POINT_ROWS}
+
+
+def lock_point_result(crossing):
+    """The loop model on the blocks record of the crossing, as a bench result whose figures include the worst
+    bandwidth and peaking at the drift taps and at vlo and vhi."""
+    if load(crossing, "blocks") is None:
+        return None
+    path = FOLDER / crossing / "blocks" / "blocks.json"
+    try:
+        figures = model.evaluate(json.loads(path.read_text()))
+    except (OSError, ValueError) as error:
+        return {"figures": [], "failures": [f"model on {shown(path)}: {error}"]}
+    return {"figures": [(name, f"{value:.6g}") for name, value in figures.items()], "failures": []}
+
+
+def worst_point(result, row):
+    """Where the worst figure of a lock-point row lies, as 'POINT, N RATIO'; None if no point gives it."""
+    group, quantity = row["name"].split("_", 1)
+    quantity = "peaking_db" if quantity == "peaking" else "bandwidth_mhz"
+    values = numbers(result["figures"])
+    figure = judge_spec(result, row)["figure"]
+    points = model.loop.POINT_GROUPS[group]
+    for name, items in values.items():
+        for point in points:
+            for ratio in model.loop.RATIOS:
+                if name == f"{quantity}_{point}_{ratio}" and figure in items:
+                    return f"{point}, N {ratio}"
+    return None
+
+
 def judge_spec(result, row):
     """A specification row on the blocks bench's figures, every printed value judged."""
     if result is None:
@@ -366,6 +405,15 @@ def table(crossings, decks):
         row = limits[name]
         rows.append([f"{row['about']} ({row['figure'].split('.')[1]})", limit_text(row=row)]
                     + [cell(judge_spec(blocks[crossing], row), notes, f"{crossing}, {name}") for crossing in crossings])
+    points = {crossing: lock_point_result(crossing) for crossing in crossings}
+    for name, row in project_rows().items():
+        cells = []
+        for crossing in crossings:
+            verdict = judge_spec(points[crossing], row)
+            if verdict["verdict"] == "missed":
+                verdict["missed"] = [f"{name} at {worst_point(points[crossing], row)}"]
+            cells.append(cell(verdict, notes, f"{crossing}, {name}"))
+        rows.append([f"{row['about']} ({row['figure'].split('.')[1]})", limit_text(row=row)] + cells)
     for name, about, low in MODEL_ROWS:
         row = {"figure": f"blocks.{name}", "min": low}
         cells = []
@@ -419,6 +467,9 @@ def report(crossings, decks):
             list_table(rows, ["Row", "Limit", *crossings]),
             paragraph("Ring, band and deck figures are from the schematic. Bandwidth, peaking, lock time, band,",
                       "trim and lock are from the loop model on the record of the blocks run at the same crossing.",
+                      "The rows at the drift taps and at vlo and vhi are from the same model and record at the",
+                      "band and trim that calibration leaves at each ratio, with the lock point moved along the",
+                      "measured tuning and detector curves, and give the worst over N = 15, 16 and 17.",
                       "The jitter is the model's estimate from simulated sensitivities and device noise, and its",
                       "flicker noise comes from the BSIM-CMG model's default noise parameters, since the PDK's",
                       "cards set none."), "",
@@ -442,9 +493,15 @@ def report(crossings, decks):
                       "within 0.05 of its value, far less than the VCO cycle that a lost edge takes away. The window",
                       "comparators' held kick must stay under a tenth of the 1 mV held-node ripple, and each",
                       "decision must be made within the reference cycle (3.2 ns).")]
-    if notes or any(load(crossing, bench) is None for crossing in crossings for bench in ["blocks", *decks]):
+    absent = [bench for bench in decks if all(load(crossing, bench) is None for crossing in crossings)]
+    stopped = any(load(crossing, bench) is None for crossing in crossings
+                  for bench in ["blocks", *decks] if bench not in absent)
+    if notes or absent or stopped:
         text += ["", "Failures", "--------", ""]
-    if any(load(crossing, bench) is None for crossing in crossings for bench in ["blocks", *decks]):
+    if absent:
+        text += [paragraph(f"The {', '.join(absent)} {'deck was' if len(absent) == 1 else 'decks were'} not part of",
+                           "this run, so their cells say not run."), ""]
+    if stopped:
         text += [paragraph("The blocks runs were queued first and the decks a crossing at a time after them.",
                            "The ring deck came after the other decks, because the blocks bench measures the same",
                            "band table at every crossing. Last came the decks of blocks without a scaled resistor",

@@ -148,7 +148,8 @@ def test_the_worst_at_the_taps_is_picked_in_either_order(low_at, high_at):
     assert worst["tap_bandwidth_low_mhz"] == 7.5
     assert worst["tap_bandwidth_high_mhz"] == 26.0
     assert worst["tap_peaking_db"] == 1.5
-    assert (worst["rail_bandwidth_low_mhz"], worst["rail_bandwidth_high_mhz"], worst["rail_peaking_db"]) == (14, 14, 0.2)
+    rails = (worst["rail_bandwidth_low_mhz"], worst["rail_bandwidth_high_mhz"], worst["rail_peaking_db"])
+    assert rails == (14, 14, 0.2)
 
 
 @pytest.mark.parametrize("first, second", [(("vlo", 16), ("vhi", 16)), (("vhi", 16), ("vlo", 16))])
@@ -158,7 +159,8 @@ def test_the_worst_at_the_rails_is_picked_in_either_order(first, second):
     bandwidths[first], bandwidths[second] = 4.9, 29.3
     peakings[first], peakings[second] = 3.2, 0.0
     worst = worst_over_points(point_set(bandwidths, peakings))
-    assert (worst["rail_bandwidth_low_mhz"], worst["rail_bandwidth_high_mhz"], worst["rail_peaking_db"]) == (4.9, 29.3, 3.2)
+    rails = (worst["rail_bandwidth_low_mhz"], worst["rail_bandwidth_high_mhz"], worst["rail_peaking_db"])
+    assert rails == (4.9, 29.3, 3.2)
     assert worst["tap_bandwidth_low_mhz"] == 14.0
 
 

@@ -310,3 +310,88 @@ def test_a_resumed_run_notes_the_benches_and_the_revision_in_the_report(tmp_path
     text = crossings.report(["ss_cold"], [])
     assert "The blocks results were run again on revision def5678" in " ".join(text.split())
     assert "made on revision abc1234" in " ".join(text.split())
+
+
+# bandwidth and peaking at the drift taps and at vlo and vhi
+
+POINT_ROWS = crossings.project_rows()
+ROOT = crossings.ROOT
+
+
+def stored_blocks(folder, record_text):
+    (folder / "ss_cold" / "blocks").mkdir(parents=True)
+    (folder / "ss_cold" / "blocks.json").write_text(json.dumps(result([("band_16", 20)])))
+    (folder / "ss_cold" / "blocks" / "blocks.json").write_text(record_text)
+
+
+def test_lock_point_rows_come_from_the_model_on_the_stored_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    assert crossings.lock_point_result("ss_cold") is None
+    stored_blocks(tmp_path, (ROOT / "tests/cases/blocks_tt.json").read_text())
+    data = crossings.lock_point_result("ss_cold")
+    values = crossings.numbers(data["figures"])
+    assert values["tap_bandwidth_low_mhz"][0] == min(values[f"bandwidth_mhz_{point}_{ratio}"][0]
+                                                     for point in ("tap_low", "tap_high") for ratio in (15, 16, 17))
+    for name, row in POINT_ROWS.items():
+        assert crossings.judge_spec(data, row)["verdict"] == "met", name
+    assert 10 < values["rail_bandwidth_low_mhz"][0] < values["rail_bandwidth_high_mhz"][0] < 20
+
+
+@pytest.mark.parametrize("change", ["garbled", "no tuning"])
+def test_lock_point_rows_fail_on_a_garbled_record_or_one_without_its_tuning_curve(tmp_path, monkeypatch, change):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    record = json.loads((ROOT / "tests/cases/blocks_tt.json").read_text())
+    del record["tuning"]
+    stored_blocks(tmp_path, '{"corner": "tt", ' if change == "garbled" else json.dumps(record))
+    data = crossings.lock_point_result("ss_cold")
+    assert data["failures"] and data["failures"][0].startswith("model on ")
+    assert crossings.judge_spec(data, POINT_ROWS["tap_peaking"])["verdict"] == "failed"
+
+
+def point_result(low_at, high_at):
+    pairs = []
+    for point in ("tap_low", "tap_high", "vlo", "vhi"):
+        for ratio in (15, 16, 17):
+            value = 7.4 if (point, ratio) == low_at else 26.1 if (point, ratio) == high_at else 14.0
+            pairs += [(f"bandwidth_mhz_{point}_{ratio}", value), (f"peaking_db_{point}_{ratio}", 0.1)]
+    rails = [value for name, value in pairs if name.startswith(("bandwidth_mhz_vlo", "bandwidth_mhz_vhi"))]
+    taps = [value for name, value in pairs if name.startswith("bandwidth_mhz_tap")]
+    pairs += [("tap_bandwidth_low_mhz", min(taps)), ("tap_bandwidth_high_mhz", max(taps)), ("tap_peaking_db", 0.1),
+              ("rail_bandwidth_low_mhz", min(rails)), ("rail_bandwidth_high_mhz", max(rails)),
+              ("rail_peaking_db", 0.1)]
+    return result(pairs)
+
+
+@pytest.mark.parametrize("low_at, high_at", [(("vhi", 16), ("vlo", 17)), (("vlo", 17), ("vhi", 16))])
+def test_a_missed_lock_point_row_names_its_point_and_ratio(low_at, high_at):
+    data = point_result(low_at, high_at)
+    low, high = POINT_ROWS["rail_bandwidth_low"], POINT_ROWS["rail_bandwidth_high"]
+    assert crossings.judge_spec(data, low) == {"figure": 7.4, "unit": "MHz", "verdict": "missed"}
+    assert crossings.worst_point(data, low) == f"{low_at[0]}, N {low_at[1]}"
+    assert crossings.worst_point(data, high) == f"{high_at[0]}, N {high_at[1]}"
+    assert crossings.judge_spec(data, POINT_ROWS["tap_bandwidth_low"])["verdict"] == "met"
+
+
+def test_the_report_lists_a_missed_lock_point_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    monkeypatch.setattr(crossings, "lock_point_result", lambda crossing: point_result(("vhi", 16), ("vlo", 17)))
+    (tmp_path / "ss_cold").mkdir()
+    text = crossings.report(["ss_cold"], [])
+    assert "(rail_bandwidth_low_mhz)" in text and "7.4 missed [" in text and "26.1 missed [" in text
+    assert "ss_cold, rail_bandwidth_low: missed rail_bandwidth_low at vhi, N 16" in text
+
+
+def test_the_rows_must_be_in_the_configuration(tmp_path):
+    row = '[[spec]]\nname = "tap_peaking"\nfigure = "blocks.tap_peaking_db"\nmax = 2\n'
+    (tmp_path / "sigwren.toml").write_text(row)
+    with pytest.raises(ValueError, match="rail_peaking"):
+        crossings.project_rows(tmp_path / "sigwren.toml")
+
+
+def test_decks_left_out_of_a_run_are_named(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    (tmp_path / "ss_cold").mkdir()
+    (tmp_path / "ss_cold" / "sampler.json").write_text(json.dumps(result([("preset_ns", 7.25)])))
+    text = " ".join(crossings.report(["ss_cold"], ["bias", "sampler"]).split())
+    assert "The bias deck was not part of this run" in text
+    assert "The run was stopped before its queue was empty" in text
