@@ -395,3 +395,12 @@ def test_decks_left_out_of_a_run_are_named(tmp_path, monkeypatch):
     text = " ".join(crossings.report(["ss_cold"], ["bias", "sampler"]).split())
     assert "The bias deck was not part of this run" in text
     assert "The run was stopped before its queue was empty" in text
+
+
+def test_a_run_without_changes_or_decks_reads_plainly(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    (tmp_path / "ss_cold").mkdir()
+    (tmp_path / "run.json").write_text(json.dumps({"revision": "abc1234", "changed": [], "jobs": 1}))
+    text = " ".join(crossings.report(["ss_cold"], ["bias", "pfd", "window"]).split())
+    assert "made on revision abc1234. It took 0 s of CPU, one ngspice run at a time." in text
+    assert "The bias, pfd and window decks were not part of this run" in text
