@@ -99,6 +99,29 @@ closed-loop bandwidth is the −3 dB point of the output phase's response to the
 fref/2, and the peaking is the largest gain of that response. The linear loop follows a 1% step of the
 edge-by-edge plant within 2% of the step over 20 cycles (model tests).
 
+Lock points after drift
+-----------------------
+
+Once calibrated, a locked part can sit anywhere between the drift taps (vmid ± 0.09·VDD), and at vlo or vhi
+while a band step waits with step-enable clear. ``model.loop.moved_lock`` therefore builds the small-signal loop
+again at the band and trim that calibration leaves at each ratio, with the lock point moved to each drift tap and
+to vlo and vhi. The codes stay fixed and only the held voltage moves, as it does when temperature or supply pulls
+the ring. Three quantities follow the held voltage:
+
+- The ring's gain is the local slope of the oscillator model at that voltage, band and trim, so it comes from
+  the corner's measured tuning curve.
+- The lock phase is the phase at which the measured detector curve gives that held voltage. The plant's static
+  detector curve is the measured one, so this is where the edge-by-edge plant settles. At calibration's own lock
+  point the two agree within 0.005 of a period on the tt record.
+- The detector gain is the slope of the measured curve at that phase, over 2π.
+
+The lock phase enters the sampled loop twice, through the detector gain and through the time that the ring runs
+on the new held voltage in each cycle (lock − sample). The filter, the tap and the sampler do not depend on the
+lock point. The detector is measured at phases 0.2 to 0.8, while vlo and vhi lie near 0.15 and 0.89 on every
+record so far, so the figures at vlo and vhi use the curve's straight continuation with its end slope. A point whose phase falls
+outside one period or before the sample instant, or whose loop is unstable, has no figures, and neither has the
+worst of its group, so the rows on that group fail.
+
 Step response
 -------------
 
@@ -130,6 +153,15 @@ ratio, in the order 15, 16, 17, and then every figure with its suffix.
      - held voltage and phase error, averaged over 64 cycles after 256 cycles of lock
    * - kvco_ghz_per_v_N
      - local slope at ``vlock_v_N`` and ``trim_N``
+   * - tap_bandwidth_low_mhz, tap_bandwidth_high_mhz, tap_peaking_db
+     - lowest and highest bandwidth and highest peaking over N = 15, 16 and 17 with the lock point at either
+       drift tap
+   * - rail_bandwidth_low_mhz, rail_bandwidth_high_mhz, rail_peaking_db
+     - the same with the lock point at vlo and at vhi
+
+``model.point_lines`` adds one diagnostic line for each lock point and ratio (``lock point vhi, N 16: ...``) with
+its held voltage, lock phase, detector gain, ring gain, bandwidth and peaking. The lines hold no equals sign, so
+nothing reads them as figures. The blocks bench prints them after the figures.
 
 Results
 -------
@@ -246,6 +278,89 @@ lock time.
 Lock comes 558 reference periods after reset at every corner and ratio, because the loop has stopped slipping
 within the 32 cycles of loop close and the 64-cycle lock run then starts at once. The smallest bandwidth is
 12.7 MHz, at ss with N = 16, and the largest peaking 0.38 dB, at ss with N = 15.
+
+The figures with the lock point moved to the drift taps and to vlo and vhi on the same records follow, each the
+worst over N = 15, 16 and 17 (model, ``python3 -m model tests/cases/blocks_CORNER.json`` on revision 9866a6b).
+The records of tt, ss and ff were measured before the ring was halved, and the ss record with fast passives is
+the blocks run at that crossing (revision 4f18abd), so this is a first reading. The crossings report gives the
+same figures on the present circuits at the four crossings.
+
+.. list-table:: Loop at the drift taps and at vlo and vhi (model on schematic measurements)
+   :header-rows: 1
+
+   * - Record
+     - Bandwidth at the taps (MHz)
+     - Peaking at the taps (dB)
+     - Bandwidth at vlo and vhi (MHz)
+     - Peaking at vlo and vhi (dB)
+   * - tt
+     - 14.4 to 16.9
+     - 0.52
+     - 13.9 to 17.3
+     - 0.77
+   * - ss
+     - 11.3 to 13.6
+     - 0.52
+     - 9.30 to 14.2
+     - 0.81
+   * - ff
+     - 13.2 to 17.6
+     - 0.00
+     - 9.88 to 16.4
+     - 0.00
+   * - ss, fast passives
+     - 7.50 to 22.6
+     - 0.77
+     - 4.78 to 29.2
+     - 3.16
+
+Every row holds at tt, ss and ff on these records. The narrowest loop there is 9.30 MHz, at vhi at ss with
+N = 16, where the ring's local slope is 1.91 GHz/V against 2.66 GHz/V at calibration's lock point. At ss with
+fast passives the upper drift tap gives 7.50 MHz with N = 16 (trim 21). With N = 15 and 17 the trim is clamped
+at 31, and the steep lower end of the curve gives 29.2 MHz and 3.16 dB at vlo with N = 17 while vhi gives
+4.78 MHz, so four of the six rows miss at that crossing.
+
+On the present circuits the blocks bench gives the figures below (``signoff sim signoff/sigwren.toml blocks
+--corner CORNER``, tt on revision 56772cc, ss and ff on revision c8cb85c, model on schematic measurements). The
+slope window is the bench's diagnostic of the V-to-I and ring together, the local slope at vlo and at vhi against
+the slope at vref at trim 16.
+
+.. list-table:: Loop at the drift taps and at vlo and vhi on the present circuits (blocks bench)
+   :header-rows: 1
+
+   * - Corner
+     - Trims (N = 15, 16, 17)
+     - Bandwidth at the taps (MHz)
+     - Peaking at the taps (dB)
+     - Bandwidth at vlo and vhi (MHz)
+     - Peaking at vlo and vhi (dB)
+     - Slope at vlo, vhi against vref
+   * - tt
+     - 14, 14, 14
+     - 14.4 to 15.5
+     - 0.16
+     - 13.8 to 14.8
+     - 0.16
+     - +21.7%, −21.1%
+   * - ss
+     - 18, 27, 28
+     - 11.4 to 21.1
+     - 3.04
+     - 9.48 to 24.5
+     - 5.36
+     - +15.7%, −27.5%
+   * - ff
+     - 12, 11, 12
+     - 13.3 to 18.8
+     - 0.02
+     - 9.92 to 17.2
+     - 0.00
+     - +27.5%, −29.7%
+
+Both peaking rows miss at ss. Calibration there leaves trims 27 and 28 for N = 16 and 17, where the earlier
+record gave 18 and 20, so the steep lower half of the curve carries the loop gain up. At the lower drift tap the
+ring's slope is 5.47 GHz/V with N = 17 against 3.94 GHz/V at calibration's lock point, for 3.04 dB, and at vlo
+it is 6.98 GHz/V, for 5.36 dB at 24.5 MHz. Calibration's own lock points give at most 1.23 dB there.
 
 The model's step response from the start of the transistor step run stays within 3.267, 1.718 and 2.94% of the
 step of the measured one at tt, ss and ff over the ten cycles (``model_agreement`` row of the two-core sign-off
