@@ -209,3 +209,14 @@ def test_a_record_without_a_tuning_curve_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "model", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "tap_bandwidth_low_mhz" not in done.stdout
+
+
+def test_a_point_without_a_loop_says_so_in_its_line():
+    figures = {"vhold_v_vhi_16": 0.4725, "vhold_v_vlo_16": 0.2275, "lock_phase_vlo_16": 0.2,
+               "kd_v_per_rad_vlo_16": 0.05, "kvco_ghz_per_v_vlo_16": 2.8, "bandwidth_mhz_vlo_16": 14.0,
+               "peaking_db_vlo_16": 0.1}
+    assert point_lines(figures) == [
+        "lock point vlo, N 16: vhold 0.2275 V, lock phase 0.200, kd 0.0500 V/rad, kvco 2.800 GHz/V, "
+        "bandwidth 14.00 MHz, peaking 0.10 dB",
+        "lock point vhi, N 16: vhold 0.4725 V, no loop figures"]
+    assert "rail_bandwidth_low_mhz" not in worst_over_points(figures)
