@@ -403,8 +403,13 @@ def table(crossings, decks):
                for crossing in crossings}
     for name in SPEC_ROWS:
         row = limits[name]
-        rows.append([f"{row['about']} ({row['figure'].split('.')[1]})", limit_text(row=row)]
-                    + [cell(judge_spec(blocks[crossing], row), notes, f"{crossing}, {name}") for crossing in crossings])
+        cells = []
+        for crossing in crossings:
+            verdict = judge_spec(blocks[crossing], row)
+            if verdict["verdict"] == "missed":
+                verdict["missed"] = [name]
+            cells.append(cell(verdict, notes, f"{crossing}, {name}"))
+        rows.append([f"{row['about']} ({row['figure'].split('.')[1]})", limit_text(row=row)] + cells)
     points = {crossing: lock_point_result(crossing) for crossing in crossings}
     for name, row in project_rows().items():
         cells = []

@@ -404,3 +404,11 @@ def test_a_run_without_changes_or_decks_reads_plainly(tmp_path, monkeypatch):
     text = " ".join(crossings.report(["ss_cold"], ["bias", "pfd", "window"]).split())
     assert "made on revision abc1234. It took 0 s of CPU, one ngspice run at a time." in text
     assert "The bias, pfd and window decks were not part of this run" in text
+
+
+def test_a_missed_specification_row_is_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    (tmp_path / "ss_cold").mkdir()
+    (tmp_path / "ss_cold" / "blocks.json").write_text(json.dumps(result([("peaking_db", 0.1), ("peaking_db", 2.07)])))
+    text = crossings.report(["ss_cold"], [])
+    assert "2.07 missed [" in text and "ss_cold, peaking: missed peaking" in text
