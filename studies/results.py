@@ -27,7 +27,8 @@ LOOP_ROWS = {"spur": "schematic, transistor hold run", "power": "schematic, tran
              "power_goal": "schematic, transistor hold run, and routed logic from make logic-power"}
 # rows of the blocks bench that the loop model gives from the schematic measurements
 MODEL_ROWS = {"bandwidth_low", "bandwidth_high", "peaking", "lock_time", "jitter", "jitter_stretch", "jitter_goal",
-              "drift_lock"}
+              "drift_lock", "tap_bandwidth_low", "tap_bandwidth_high", "tap_peaking", "rail_bandwidth_low",
+              "rail_bandwidth_high", "rail_peaking"}
 
 
 def spec_rows(paths):
