@@ -588,7 +588,8 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        (``decks/``, ``benches/``, ``measure/``, ``studies/``) with one shared bench inverter.
      - ``tests/docs/test_readme.py`` holds the README's pin and hook-up tables to ``spice/sigwren.sp`` and
        ``rtl/sigwren_logic.sv`` and its diagram to the top level's blocks. ``tests/spice/test_netlists.py``
-       finds one bench inverter in ``decks/``.
+       finds one bench inverter in ``decks/``. After the move the two-core CI run of revision 75cfdc6 gave
+       SIGNOFF PASS with every figure the same as the run of revision c314188 before it.
    * - P1
      - R2 returning into a weak ladder tap would lift α to 0.63 and add a lag near 9 MHz.
      - high as written

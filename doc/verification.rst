@@ -408,6 +408,8 @@ the list. No release is cut while one stands.
    * - ``jitter_estimate``
      - the noise view's error for a current at vn (Noise view check, revision 0ceb9f3) and the correction still
        to be made on the vn and vp split
+   * - ``ci_two_core_time``
+     - the two-core CI run of revision 75cfdc6 took 5625 s of wall time against 90 minutes (Run cost)
 
 Run cost
 --------
@@ -420,59 +422,86 @@ the behavioural ring and divider and runs the whole transistor loop for only two
 after a 9.6 ns open-loop run that measures the held node's power-up kick. It runs two ngspice runs at a time
 (``SIGWREN_WORKERS``).
 
-The two-core timing comes from the CI run of revision c314188, made on a clean clone with an empty HOME under
-``taskset -c 0,1`` (``.ci/run`` with CI set, a read-only copy of shared/ beside the clone). Its benches printed
-these ``cpu_s``:
-
-.. list-table:: CPU of each bench in the two-core CI run of revision c314188 (s)
+.. list-table:: CPU of each bench in the two-core CI runs of revisions 75cfdc6 and c314188 (s)
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 22 10 10 10 10 10 10 18
 
    * - Bench
      - tt
      - ss
      - ff
+     - tt, c314188
+     - ss, c314188
+     - ff, c314188
      - Runs at
    * - loop
+     - 1742
+     - 1752
+     - 1783
      - 1317
      - 1309
      - 1272
      - every corner
    * - blocks
+     - 484
+     - 614
+     - 510
      - 384
      - 492
      - 385
      - every corner, the noise view at ss alone
    * - reach
      -
+     - 210
+     - 248
+     -
      - 164
      - 198
      - ss and ff, where its rows bind
    * - duty
      -
+     - 265
+     -
+     -
      - 196
      -
      - ss, where its rows bind
    * - settle
+     - 19
+     - 15
+     - 14
      - 11
      - 11
      - 10
      - every corner
    * - flow
+     - 497
+     -
+     -
      - 361
      -
      -
      - no analog corner
    * - drift
+     - 93
+     -
+     -
      - 61
      -
      -
      - no analog corner
 
-The logic bench prints no ``cpu_s``. Each planted fault reruns its own row once: the blocks bench at three
-corners for ``sampler_hold_capacitor_slip``, the settle bench at three corners, the duty bench at ss, the logic
-bench and the flow. The sign-off's spec group took 3148 s and its faults check 1034 s, and the whole CI run
-4199 s of wall time on the two cores, inside the 90 minutes that a two-core machine allows.
+Both runs were made by ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``, with CI set and
+a read-only copy of shared/ beside the clone, on different machines. The logic bench prints no ``cpu_s``. Each
+planted fault reruns its own row once: the blocks bench at three corners for ``sampler_hold_capacitor_slip``,
+the settle bench at three corners, the duty bench at ss, the logic bench and the flow.
+
+In the run of revision 75cfdc6 the sign-off's spec group took 4199 s and its faults check 1392 s, and the whole
+run 5625 s of wall time. That is over the 90 minutes that a two-core machine allows. The six other cores of the
+machine ran other simulations throughout, and the same benches ran about a third faster in the run of revision
+c314188 on another machine, whose spec group took 3148 s, faults check 1034 s and whole run 4199 s. A run of
+revision 754a58d on a machine about three times slower than that one stopped when the drift bench passed its
+5-minute time-out (Drift bench time-out), and the drift bench now has 20 minutes.
 
 No eight-core run of revision c314188 is recorded. The last eight-core CI run recorded, of revision 2787456,
 took 3920 s of wall time, with the loop bench still running a single transistor run at each corner, so it does
