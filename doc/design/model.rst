@@ -281,9 +281,9 @@ within the 32 cycles of loop close and the 64-cycle lock run then starts at once
 
 The figures with the lock point moved to the drift taps and to vlo and vhi on the same records follow, each the
 worst over N = 15, 16 and 17 (model, ``python3 -m model tests/cases/blocks_CORNER.json`` on revision 9866a6b).
-The records of tt, ss and ff were measured before the ring was halved, and the ss record with fast passives is
-the blocks run at that crossing (revision 4f18abd), so this is a first reading. The crossings report gives the
-same figures on the present circuits at the four crossings.
+The records of tt, ss and ff are the blocks runs of the sign-off run of revision c314188, and the ss record with
+fast passives is the blocks run at that crossing (revision 4f18abd). The crossings report gives the same
+figures at the four crossings.
 
 .. list-table:: Loop at the drift taps and at vlo and vhi (model on schematic measurements)
    :header-rows: 1
@@ -319,48 +319,6 @@ N = 16, where the ring's local slope is 1.91 GHz/V against 2.66 GHz/V at calibra
 fast passives the upper drift tap gives 7.50 MHz with N = 16 (trim 21). With N = 15 and 17 the trim is clamped
 at 31, and the steep lower end of the curve gives 29.2 MHz and 3.16 dB at vlo with N = 17 while vhi gives
 4.78 MHz, so four of the six rows miss at that crossing.
-
-On the present circuits the blocks bench gives the figures below (``signoff sim signoff/sigwren.toml blocks
---corner CORNER``, tt on revision 56772cc, ss and ff on revision c8cb85c, model on schematic measurements). The
-slope window is the bench's diagnostic of the V-to-I and ring together, the local slope at vlo and at vhi against
-the slope at vref at trim 16.
-
-.. list-table:: Loop at the drift taps and at vlo and vhi on the present circuits (blocks bench)
-   :header-rows: 1
-
-   * - Corner
-     - Trims (N = 15, 16, 17)
-     - Bandwidth at the taps (MHz)
-     - Peaking at the taps (dB)
-     - Bandwidth at vlo and vhi (MHz)
-     - Peaking at vlo and vhi (dB)
-     - Slope at vlo, vhi against vref
-   * - tt
-     - 14, 14, 14
-     - 14.4 to 15.5
-     - 0.16
-     - 13.8 to 14.8
-     - 0.16
-     - +21.7%, −21.1%
-   * - ss
-     - 18, 27, 28
-     - 11.4 to 21.1
-     - 3.04
-     - 9.48 to 24.5
-     - 5.36
-     - +15.7%, −27.5%
-   * - ff
-     - 12, 11, 12
-     - 13.3 to 18.8
-     - 0.02
-     - 9.92 to 17.2
-     - 0.00
-     - +27.5%, −29.7%
-
-Both peaking rows miss at ss. Calibration there leaves trims 27 and 28 for N = 16 and 17, where the earlier
-record gave 18 and 20, so the steep lower half of the curve carries the loop gain up. At the lower drift tap the
-ring's slope is 5.47 GHz/V with N = 17 against 3.94 GHz/V at calibration's lock point, for 3.04 dB, and at vlo
-it is 6.98 GHz/V, for 5.36 dB at 24.5 MHz. Calibration's own lock points give at most 1.23 dB there.
 
 The model's step response from the start of the transistor step run stays within 3.267, 1.718 and 2.94% of the
 step of the measured one at tt, ss and ff over the ten cycles (``model_agreement`` row of the two-core sign-off
