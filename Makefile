@@ -16,7 +16,7 @@ PYTHON := python3
 
 .PHONY: setup check test signoff \
 	loop blocks reach logic model deck \
-	tables drift-tables drift crossings window-offset band-step noise-check wireload logic-power \
+	tables drift-tables drift crossings window-offset band-step noise-check wireload junctions logic-power \
 	results plots drift-plots noise-plot clean
 
 # set-up and the test command
@@ -92,6 +92,23 @@ wireload: setup
 	$(PYTHON) -m studies.wireload --single $(SIGNOFF_RUN) --double $(BUILD)/wireload/spec/values.csv > $(BUILD)/wireload.rst
 	{ cat $(BUILD)/wireload.rst; echo; echo "Lines of the doubled run's log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' $(BUILD)/wireload.log | sed 's/^/    /'; } > doc/reports/wireload.rst
+
+# The junction estimate at 1x and 2x: the ring and prescaler decks at every corner, then the reach and duty
+# benches. A failed run is a result, so the report lists it.
+JUNCTIONS := $(BUILD)/junctions
+junctions: setup
+	rm -rf $(JUNCTIONS)
+	for scale in 1 2; do for deck in ring prescaler; do for corner in tt ss ff; do echo $$scale $$deck $$corner; done; done; done \
+	  | xargs -P $$(nproc) -L 1 bash -c 'out=$(JUNCTIONS)/x$$0; mkdir -p $$out; status=0; \
+	    $(PYTHON) -m measure.deck decks/$$1.sp --corner $$2 --param junction_scale=$$0 --dir $$out/$$1/$$2 \
+	    > $$out/$$1_$$2.txt 2>&1 || status=$$?; echo "exit status $$status" >> $$out/$$1_$$2.txt'
+	for scale in 1 2; do status=0; signoff sim $(CONFIG) reach duty --at junction_scale=$$scale \
+	  --out $(JUNCTIONS)/x$$scale/signoff > $(JUNCTIONS)/x$$scale/signoff.log 2>&1 || status=$$?; \
+	  echo "signoff sim exit status $$status" >> $(JUNCTIONS)/x$$scale/signoff.log; done
+	$(PYTHON) -m studies.junctions --single $(JUNCTIONS)/x1 --double $(JUNCTIONS)/x2 \
+	  --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(JUNCTIONS)/junctions.rst
+	{ cat $(JUNCTIONS)/junctions.rst; for scale in 1 2; do echo; echo "Lines of the $${scale}x sign-off log that name a row, a failure or the exit status::"; echo; \
+	  grep -E '^row |failed|exit status' $(JUNCTIONS)/x$$scale/signoff.log | sed 's/^/    /'; done; } > doc/reports/junctions.rst
 
 # the routed logic's power, which the loop bench adds at tt: make logic-power RUN="the flow bench at revision X"
 logic-power: setup

@@ -32,7 +32,7 @@ def corner(name):
     raise SystemExit(f"deck: no corner {name}")
 
 
-def header(entry, temp=None, vdd=None, rfactor=None, cfactor=None):
+def header(entry, temp=None, vdd=None, rfactor=None, cfactor=None, extra=None):
     models = Path(os.environ["PDK_ROOT"]) / f"asap7/models/ngspice/7nm_{entry['process'].upper()}.pm"
     lines = [f".include {models}", f".temp {entry['temp'] if temp is None else temp}",
              f".param vdd={entry['vdd'] if vdd is None else vdd}"]
@@ -41,6 +41,7 @@ def header(entry, temp=None, vdd=None, rfactor=None, cfactor=None):
         params["rfactor"] = rfactor
     if cfactor is not None:
         params["cfactor"] = cfactor
+    params.update(extra or {})
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -58,13 +59,14 @@ def run(path, folder, head, blocks=None):
     spiceinit(folder)
     body = Path(path).read_text().split("\n", 1)
     rule = ROOT / "spice/junction.sp"
-    paths = [rule] + sorted(set((ROOT / "spice").glob("*.sp")) - {rule})
+    paths = sorted(set((ROOT / "spice").glob("*.sp")) - {rule})
     if blocks is not None:
-        paths = [rule] + [ROOT / "spice" / f"{name}.sp" for name in blocks]
+        paths = [ROOT / "spice" / f"{name}.sp" for name in blocks]
     paths.append(INVERTER)
     included = "".join(f".include {block}\n" for block in paths)
     deck = folder / "run.sp"
-    deck.write_text(f"{body[0]}\n{head}{included}{body[1] if len(body) > 1 else ''}")
+    # the rule goes ahead of the header, so that a junction_scale given there wins over its default
+    deck.write_text(f"{body[0]}\n.include {rule}\n{head}{included}{body[1] if len(body) > 1 else ''}")
     out, err = folder / "run.out", folder / "run.err"
     with open(out, "w") as stdout, open(err, "w") as stderr:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stdout, stderr=stderr,
@@ -92,11 +94,19 @@ def main():
     parser.add_argument("--cfactor", type=float, help="override the corner's capacitor scale")
     parser.add_argument("--dir", type=Path, help="run folder (default build/deck/NAME/CORNER)")
     parser.add_argument("--blocks", help="comma-separated blocks to include (default every spice/*.sp)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="one more parameter, for example junction_scale=2")
     args = parser.parse_args()
+    extra = {}
+    for item in args.param:
+        name, _, value = item.partition("=")
+        if not name or not value:
+            raise SystemExit(f"deck: --param wants NAME=VALUE, not {item!r}")
+        extra[name] = value
 
     entry = corner(args.corner)
     folder = args.dir or ROOT / "build/deck" / args.deck.stem / args.corner
-    head = header(entry, args.temp, args.vdd, args.rfactor, args.cfactor)
+    head = header(entry, args.temp, args.vdd, args.rfactor, args.cfactor, extra)
     figures, failures, _ = run(args.deck, folder, head, args.blocks.split(",") if args.blocks else None)
     for name, value in figures:
         print(f"{name} = {value}")

@@ -57,8 +57,9 @@ class Corner:
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise RunError(f"environment lacks {', '.join(missing)}")
-        # the junction rule is shared by every block, so it goes with the corner's header
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text() + (ROOT / "spice/junction.sp").read_text()
+        # The junction rule is shared by every block, so it goes with the corner's header. It goes first,
+        # because the last .param wins and a junction_scale given in the header must override its default.
+        self.header = (ROOT / "spice/junction.sp").read_text() + Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.name = os.environ.get("SIGNOFF_CORNER", "corner")
