@@ -519,8 +519,12 @@ transistor loop for ten reference cycles twice from its lock point, once at the 
 once a quarter period ahead (the step run), with the product logic in every run (Testbenches). The ``lock``
 rows are 1 only when all three runs read locked and the logic shows lock at the end of each. The duty, settle,
 reach, logic, flow and drift benches give the remaining rows, and the benches that simulate no analog corner
-stand under tt. ``sample_settle``, ``reach_band0_vlo``, ``reach_band31_vhi`` and ``drift_lock`` are rows of the
-project's own configuration. How the sign-off judges these rows, and the runs made beyond it, are given in the
+stand under tt. ``sample_settle``, ``reach_band0_vlo``, ``reach_band31_vhi``, ``drift_lock`` and the drift-tap
+rows are rows of the project's own configuration. A locked part can sit anywhere between the drift taps, and at
+vlo or vhi while a step waits with step enable clear, so the drift-tap rows judge the bandwidth and peaking at
+the calibrated trim with the lock point moved to each tap (``tap_``) and to vlo and vhi (``rail_``), the worst
+over N = 15, 16 and 17 (Loop model). ``power_goal`` and ``jitter_goal`` are goals of 2.5 mW with the routed logic
+and 2.5 ps, printed and never judged. How the sign-off judges these rows, and the runs made beyond it, are given in the
 Sigwren verification report.
 
 Other figures

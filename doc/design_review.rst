@@ -631,3 +631,144 @@ No limit was eased. Findings that are still open stand in ``signoff/pending`` un
        the logic bench's ``drift_carry_error`` (step pending held with ``below`` high, no step back), the drift
        bench's cases at the worst seeds' trips (32 of 32 hold lock, ``make drift`` at revision 83af13c), and
        ``make band-step``, whose step lands 31.5 mV above the lower tap (revision c314188).
+
+Review after the sixth landing
+------------------------------
+
+The landings that made the loop bench's two runs, put junction capacitance and mismatch into the circuits,
+and sized the window comparators and the calibration for their limits were read by five reviewers side by
+side, with held-out corners, band tables and junction coefficients. The plan's changes that followed were
+read once more by a reviewer given only the specification and the plan (Q1 to Q5). No limit was eased.
+Findings that are still open stand in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The transistor runs do not start in lock. With the PWM driver off before the close, C1 discharges
+       through R2 toward vmid (at ss, −40 °C, 0.665 V vrc falls from 0.382 to 0.370 V by the close at
+       4.7 ns), so the hold run reads its spur during a recovery.
+     - high
+     - Start vrc at the value it decays from, read from the kick run, and check vrc at the close. Not done
+       yet.
+     - ``signoff/pending`` (``loop_start_in_lock``).
+   * - S2
+     - Bandwidth and peaking are judged only at calibration's lock point. At ss with fast passives, N = 16,
+       the first cut's curve gives 6.5 MHz with the lock point at the upper drift tap and 4.2 MHz at vhi.
+     - high
+     - Project rows judge the bandwidth and peaking at the calibrated trim with the lock point moved to each
+       drift tap, the worst over N = 15, 16 and 17 at tt, ss and ff. The model takes the local slope of the
+       corner's measured curve and the detector's gain at the matching duty (Loop model).
+     - The rows ``tap_bandwidth_low``, ``tap_bandwidth_high`` and ``tap_peaking`` of the sign-off,
+       ``tests/model/test_lock_points.py``, and the generated report Crossings for the four crossings, with
+       what they miss in ``signoff/pending`` (``tap_rows_crossing``).
+   * - S3
+     - The V-to-I's input stack has no headroom at vlo at ss and −40 °C: s1 sits at 48 mV against the tail's
+       72 mV vdsat and the tail carries 0.83 of its current.
+     - high
+     - Open. A resistor-tailed pair held the chain's slope at ss cold within 12.8% in the half-power trial
+       and was not kept with it (Half-power ring and resistor-tailed V-to-I at the drift taps).
+     - ``signoff/pending`` (``vtoi_tail_cold``).
+   * - S4
+     - The sum chain's cascodes leave saturation at ss (Nsum_ref vds 54 to 112 mV against vdsat 113 to
+       121 mV).
+     - medium
+     - Open.
+     - ``signoff/pending`` (``vtoi_cascodes``).
+   * - S5
+     - The ring takes 61% of the power (2.03 of 3.32 mW at tt) for under 5% of the jitter's variance.
+     - medium
+     - Open. A ring with every width halved met every specification row of the blocks bench but failed the
+       drift-tap rows at ss, because the trim's fitted factors set codes near the top of the scale there
+       (Half-power ring and resistor-tailed V-to-I at the drift taps).
+     - The goal rows ``power_goal`` (2.5 mW with the routed logic) and ``jitter_goal`` (2.5 ps), and
+       ``signoff/pending`` (``ring_half_power``, ``jitter_goal``).
+   * - S6
+     - With CJS and CJSWS doubled, band 31 at vhi at ss falls from 5.86 to 5.43 GHz (5.36 GHz on the worst
+       of 16 seeds), and the prescaler's mc window to 1.48 cycles.
+     - medium
+     - ``make junctions`` runs the ring, prescaler, reach and duty benches with the junction estimate doubled.
+       The placement and the mc margin are open.
+     - ``make junctions`` (the generated report Junction report, revision 77da0ac): band 31 at vhi at ss
+       5.431 GHz and 5.356 GHz on the worst seed at 2x, mc window 1.483 cycles; ``signoff/pending``
+       (``junction_margin``).
+   * - S7
+     - The band search keeps the farther band on a tie (ff table with bands 3 and 4 equal, N = 15, ring 1%
+       fast: band 1 at −2.7% at vref is kept over band 2 at −0.4%).
+     - medium
+     - Settle a tie on the long count at vref. Not done yet.
+     - ``signoff/pending`` (``band_tie``).
+   * - S8
+     - The gain trim's step factors are fitted to the sign-off corners. At ss with fast passives they ask
+       for codes 41 to 46, clamp at 31 and set cal_fail on a loop of 13.0 and 15.2 MHz.
+     - medium
+     - Take both trim counts at the drift taps, with no fitted factor (Q2). Not done yet.
+     - ``signoff/pending`` (``trim_at_taps``, ``crossing_peaking``).
+   * - S9
+     - Every model run locks at exactly 559 cycles, and one bad detector cycle gives up to 623 cycles, so
+       the lock time is one glitch from the 2 µs row.
+     - medium
+     - A shorter schedule (Q1). Not done yet.
+     - ``signoff/pending`` (``lock_worst_path``).
+   * - S10
+     - The noise view reads its vn and vp sensitivities over different windows while the ring's frequency
+       still drifts at fixed vn and vp, so the split between them is wrong (the total moves little).
+     - low
+     - Difference each probe against the unprobed run over the same window, and inject a tone at vp in the
+       end-to-end check. Not done yet.
+     - ``signoff/pending`` (``jitter_estimate``).
+   * - S11
+     - Decks test circuits that are not the design: the swallow deck divided with a stand-in prescaler, and
+       the V-to-I deck loaded vn and vp with 8-fin replicas, whose current the datasheet gave as I_center.
+     - low
+     - The swallow deck divides through ``spice/prescaler.sp``. The V-to-I deck's load is still open.
+     - ``decks/swallow.sp`` at tt, ss and ff (Swallow counter, Results), and ``signoff/pending``
+       (``vtoi_deck_load``).
+   * - S12
+     - The loop bench passes the logic program to ngspice by an absolute path, which ngspice lowercases, and
+       the bias comment said the resistor sets the current while it drops 45% of the supply.
+     - low
+     - The bias comments and design section give the current as (VDD − vgs − switch drop)/R with its
+       measured spread (59, 76 and 103 µA in the reference branch at ss, tt and ff). The relative path is not
+       done yet.
+     - ``decks/bias.sp`` at tt, ss and ff (Bias mirror, Results), and ``signoff/pending``
+       (``loop_start_in_lock``) for the path.
+   * - Q1
+     - Two bad detector cycles and a tie cannot fit inside 2 µs (559 + 2 × 64 = 687 cycles; a tie's extra
+       count adds 148 more).
+     - high
+     - The worst path is a tie and one bad cycle inside 625 cycles, by shorter trim counts, the bias settled
+       during the preset and the lock count started at the close. Not done yet.
+     - ``signoff/pending`` (``lock_worst_path``).
+   * - Q2
+     - A trim count a small step from vref holds about 9 counts of difference, so one count of phase error is
+       ±22%.
+     - high
+     - Both trim counts at the drift taps, about 40 counts apart. Not done yet.
+     - ``signoff/pending`` (``trim_at_taps``).
+   * - Q3
+     - A part can sit at vlo or vhi while a step waits with step enable clear, where nothing is judged.
+     - high
+     - The ``rail_`` rows judge the bandwidth and peaking with the lock point at vlo and at vhi, as S2 does at
+       the taps. Shaping the V-to-I's curve for the extreme slopes is open with the V-to-I's redesign.
+     - The rows ``rail_bandwidth_low``, ``rail_bandwidth_high`` and ``rail_peaking`` of the sign-off, and
+       ``signoff/pending`` (``tap_rows_crossing``) for the crossings.
+   * - Q4
+     - A ratio write restarts calibration, so a same-band relock row for the saturated PFD would time a
+       recalibration, and inside the fine window the three-state loop never slips.
+     - medium
+     - In the saturated mode a ratio write keeps band and trim, and the mode is judged on steps beyond where
+       the three-state detector slips. Not built yet.
+     - ``signoff/pending`` (``saturated_pfd``).
+   * - Q5
+     - Halving the V-to-I's output copies at the same gm/ID raises their relative noise by √2, taking the
+       V-to-I's share from 1.9 to about 2.5 ps.
+     - medium
+     - Open with the half-power ring.
+     - ``signoff/pending`` (``ring_half_power``).

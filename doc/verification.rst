@@ -55,12 +55,12 @@ Crossings
 ---------
 
 Every block deck and the blocks bench were run once, outside CI, at the four crossings of the specification's
-ranges (``make crossings``, ``studies/crossings.py``, four runs at once). The decks ran at revision 78196c5, and
-the blocks bench ran again at revision 4f18abd after the logic's lock hold-off changed. Deck figures are from
-the schematic and the loop rows from the model on schematic measurements. The generated report Crossings
+ranges (``make crossings``, ``studies/crossings.py``, seven runs at once, revision 108bc84). Deck figures are from
+the schematic and the loop rows from the model on schematic measurements. The blocks bench gave the same
+figures as its run at revision 4f18abd, since no block it measures has changed. The generated report Crossings
 (``make crossings``) gives every deck's figures and rules.
 
-.. list-table:: Rows at the crossings (blocks bench at revision 4f18abd; the worst value where a row has several)
+.. list-table:: Rows at the crossings (blocks bench at revision 108bc84; the worst value where a row has several)
    :header-rows: 1
    :widths: 22 15 15 15 15 18
 
@@ -112,6 +112,30 @@ the schematic and the loop rows from the model on schematic measurements. The ge
      - 4.51
      - 2.16
      - 0.49
+   * - tap_bandwidth (MHz)
+     - 13.37 to 16.26
+     - 15.31 to 21.92
+     - 7.107 to 21.19
+     - 7.496 to 22.56
+     - -0.893 (missed)
+   * - tap_peaking (dB)
+     - 1.249
+     - 0.650
+     - 2.151
+     - 0.766
+     - -0.151 (missed)
+   * - rail_bandwidth (MHz)
+     - 15.75 to 19.77
+     - 10.98 to 23.93
+     - 4.94 to 20.83
+     - 4.781 to 29.25
+     - -4.25 (missed)
+   * - rail_peaking (dB)
+     - 2.889
+     - 1.393
+     - 1.730
+     - 3.164
+     - -1.164 (missed)
    * - band, trim at N = 16
      - 27, 15
      - 15, 24
@@ -119,15 +143,19 @@ the schematic and the loop rows from the model on schematic measurements. The ge
      - 26, 21
      -
 
-Every deck runs at every crossing. The prescaler and buffer decks start from uic with every dynamic node set,
-and the prescaler divides by 2 and 3 at ss_cold with a highest working frequency of 17 GHz. The misses stand in
-``signoff/pending``:
+Every deck but one runs at every crossing. The prescaler and buffer decks start from uic with every dynamic
+node set, and the swallow deck, which now divides through the product's prescaler, counts every ratio exactly
+at each crossing's top frequency. The misses stand in ``signoff/pending``:
 
 - At ff_slow_passives the model's peaking at N = 17 is 2.08 dB, over its 2 dB limit, because the gain trim's
   upper-side step, fitted at the sign-off corners, ends at trim 9 where the V-to-I's local slope is 36.7% off
   its value at vref (``crossing_peaking``, ``vtoi_slope_crossing``).
-- At ss_cold the V-to-I's tail leaves saturation at vlo and its local slope departs 91.1% from the value at
-  vref (``vtoi_tail_cold``).
+- The drift-tap rows miss at three crossings: the rails peak 2.89 dB at ss_cold, the taps give 7.11 MHz and
+  2.15 dB and the rails 4.94 MHz at ff_slow_passives, and at ss_fast_passives, where the trim clamps at 31 for
+  N = 15 and 17, the taps give 7.50 MHz and the rails 4.78 to 29.2 MHz and 3.16 dB (``tap_rows_crossing``).
+- At ss_cold the V-to-I's tail leaves saturation at vlo (``vtoi_tail_cold``), and the chain deck of the V-to-I
+  and ring now stops there on its transient operating point, with NaN node voltages, where it gave a 91.1%
+  slope departure at revision 78196c5 (``vtoi_slope_crossing``).
 - At ff_hot_low the lower window comparator leaves 0.119 mV of kick on the held node against the crossing
   rule's 0.1 mV (``window_kick_crossing``).
 
@@ -157,6 +185,15 @@ from one rule per fin (``spice/junction.sp``): nfin·27 nm × 40 nm of area and 
 the gate edge left out. The ASAP7 model cards set no junction coefficients, so BSIM-CMG's defaults apply to
 every figure of the datasheet and of this report (CJS 5e-4 F/m² and CJSWS 5e-10 F/m, with CJSWGS at zero).
 Flicker noise likewise comes from BSIM-CMG's default noise parameters.
+
+``make junctions`` (``studies/junctions.py``) runs the ring and prescaler decks at tt, ss and ff and the reach
+and duty benches with the rule's ``junction_scale`` at 1 and at 2. Doubling every area and perimeter gives
+exactly the capacitance of CJS 1e-3 F/m² and CJSWS 1e-9 F/m. In its run at revision 77da0ac (the generated
+report Junction report, schematic) the top end moves most: band 31 at vhi at ss falls from 5.86 to 5.43 GHz,
+31 MHz over the 5.4 GHz row, and to 5.36 GHz on the worst of 16 seeds, 43 MHz over 5.3125 GHz. Band 0 at vlo
+at ff moves 1.7%. The prescaler's mc window at ss falls from 1.571 to 1.483 cycles, under its 1.5, and the duty
+bench cannot run at 2x, because it takes its band and lock voltage from the committed ss record and the ring
+then runs at 4.65 GHz. Both stand in ``signoff/pending`` (``junction_margin``).
 
 Drift cases and band step
 -------------------------
@@ -410,6 +447,31 @@ the list. No release is cut while one stands.
        to be made on the vn and vp split
    * - ``ci_two_core_time``
      - the two-core CI run of revision 75cfdc6 took 5625 s of wall time against 90 minutes (Run cost)
+   * - ``tap_rows_crossing``
+     - the drift-tap rows that the crossings miss (the generated report Crossings)
+   * - ``ring_half_power``
+     - power with the routed logic of 3.53 mW at tt against the goal of 2.5 mW, and a half-power trial that
+       failed the drift-tap rows at ss (Half-power ring and resistor-tailed V-to-I at the drift taps)
+   * - ``jitter_goal``
+     - jitter at ss of 2.82 ps against the goal of 2.5 ps
+   * - ``junction_margin``
+     - the prescaler's mc window of 1.483 cycles at ss with the junction estimate doubled, the small margin of
+       band 31 at vhi there, and the duty bench that cannot run at 2x (Junction estimate)
+   * - ``vtoi_cascodes``
+     - the V-to-I's sum-chain cascodes out of saturation at ss
+   * - ``vtoi_deck_load``
+     - the V-to-I deck's replica load on vn and vp
+   * - ``loop_start_in_lock``
+     - vrc started at its value at the close rather than where it decays from, and the logic program's
+       absolute path
+   * - ``band_tie``
+     - a tie between the final band and its neighbour, which keeps the farther band
+   * - ``trim_at_taps``
+     - the gain trim's step factors fitted to the sign-off corners
+   * - ``lock_worst_path``
+     - the worst lock path, a tie and one bad detector cycle, not yet shown inside 2 µs
+   * - ``saturated_pfd``
+     - the saturated PFD mode, not built
 
 Run cost
 --------

@@ -520,7 +520,7 @@ def report(crossings, decks):
                            "not run was not reached."), ""]
     if notes:
         text += ["The numbered cells failed or missed as follows:", ""]
-        text += [textwrap.fill(f"{index}. {note}", width=110, subsequent_indent="   ")
+        text += [textwrap.fill(f"{index}. {note}", width=110, subsequent_indent=" " * len(f"{index}. "))
                  for index, note in enumerate(notes, 1)]
     return re.sub(r"\n{3,}", "\n\n", "\n".join(text)).rstrip("\n") + "\n"
 

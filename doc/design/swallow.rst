@@ -154,7 +154,6 @@ of each corner, and every count was constant over the seven periods.
      - 1
      - 1
 
-At the crossings (``make crossings``, revision 78196c5, with an earlier stand-in prescaler in the deck, not
-rerun since) the deck met its rules with a top frequency of 6.5,
+At the crossings (``make crossings``, revision 108bc84, through the product's prescaler) the deck met its rules with a top frequency of 6.5,
 6.5, 9 and 6.5 GHz at ss_cold, ff_hot_low, ff_slow_passives and ss_fast_passives (verification report,
 Crossings).
