@@ -565,6 +565,10 @@ c314188 on another machine, whose spec group took 3148 s, faults check 1034 s an
 revision 754a58d on a machine about three times slower than that one stopped when the drift bench passed its
 5-minute time-out (Drift bench time-out), and the drift bench now has 20 minutes.
 
+The eight-core CI run of revision 8ec26f2, on a clean clone of the same machine as the run of revision 75cfdc6
+with no other load, took 2633 s of wall time: 1596 s for the spec group with its 30 rows and 999 s for the
+faults check. That is inside CI's 120 minutes and over its aim of 30.
+
 No eight-core run of revision c314188 is recorded. The last eight-core CI run recorded, of revision 2787456,
 took 3920 s of wall time, with the loop bench still running a single transistor run at each corner, so it does
 not stand for the present benches.
