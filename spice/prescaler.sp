@@ -2,10 +2,11 @@
 * first flop, q1 becomes not (q1 or q2 and mc)
 * mc is sampled on the second rising clk edge after the one that raises out. It may change
 * from the rising edge of out on and must settle within 1.5 clk cycles of it. The slower
-* direction is mc falling, which has 242 ps at ss and 6.5 GHz (prescaler bench, schematic).
+* direction is mc falling, which has 249 ps at ss and 6.5 GHz, and 238 ps with the junction
+* estimate doubled (prescaler bench, schematic).
 Np1 a1t q2 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: top of the three-high pull-up that sets the mc setup time
-Np2 a1t mc vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 4 fins: with np3, charges the junctions of a1t, a1m and a1 in time for a late falling mc
-Np3 a1m q1 a1t vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 4 fins: middle of the three-high pull-up, widened with np2 for the mc window
+Np2 a1t mc vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 6 fins: with np3, charges the junctions of a1t, a1m and a1 in time for a late falling mc
+Np3 a1m q1 a1t vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 6 fins: middle of the three-high pull-up, widened with np2 for the mc window
 Np4 a1 clk a1m vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: eight such clk gates load clk with at most 0.80 fF (ff, prescaler bench, schematic)
 Nn1 a1 q1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: pulls a1 down within the clk high phase
 * q2 is kept off a1 because the q2 node floats while clk is low and a1 swings rail to rail.
@@ -16,7 +17,7 @@ Nn3 a1s q2 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} p
 Np5 b1 clk vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: precharges b1 in the low phase
 Nn4 b1 a1 b1s vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)} $ 3 fins: two-high discharge of b1 starts the clk-to-out delay, which the mc window loses
 Nn5 b1s clk vss vss nmos_rvt nfin=3 l=20n asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)} $ 3 fins: matches nn4, for one more fin of clk load
-Np6 q1 b1 vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 4 fins: raises q1 into the buffer and four feedback gates, on the clk-to-out path
+Np6 q1 b1 vdd vdd pmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 6 fins: raises q1 into the buffer and four feedback gates, on the clk-to-out path
 Nn6 q1 clk q1s vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: two-high pull-down balanced against np6
 Nn7 q1s b1 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: two-high pull-down balanced against np6
 
@@ -33,9 +34,9 @@ Nn12 q2s b2 vss vss nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} 
 
 * output buffer
 Np11 q1b q1 vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)} $ 2 fins: only the falling out edge waits on it, so it stays small to spare q1
-Nn13 q1b q1 vss vss nmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 4 fins: pulls q1b down for the rising out edge, which starts the mc window
-Np12 out q1b vdd vdd pmos_rvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)} $ 6 fins: its rising edge starts the mc window, 13 ps into 2 fF and the counter inverter (ss, prescaler bench, schematic)
-Nn14 out q1b vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: 16 ps fall into the same load (ss, prescaler bench, schematic)
+Nn13 q1b q1 vss vss nmos_rvt nfin=6 l=20n asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)} $ 6 fins: pulls q1b down for the rising out edge, which starts the mc window
+Np12 out q1b vdd vdd pmos_rvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)} $ 10 fins: its rising edge starts the mc window, 8.4 ps into 2 fF and the counter inverter (ss, prescaler bench, schematic)
+Nn14 out q1b vss vss nmos_rvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)} $ 4 fins: 17 ps fall into the same load (ss, prescaler bench, schematic)
 
 * wire load
 Ca1t a1t vss {cwire}

@@ -65,8 +65,9 @@ Sizing
 ------
 
 Most devices have 2 fins. The devices that set the mc window are wider, because junction capacitance
-lengthened both the clk-to-out delay and the first stage's setup (note "Prescaler mc window with junction
-capacitance").
+lengthens both the clk-to-out delay and the first stage's setup. They are sized for a window of 1.5 cycles
+at ss with the junction estimate doubled (notes "Prescaler mc window with junction capacitance" and
+"Prescaler mc window with the junction estimate doubled").
 
 .. list-table::
    :header-rows: 1
@@ -78,19 +79,19 @@ capacitance").
      - 3
      - two-high discharge of b1, which starts the clk-to-out delay
    * - np6
-     - 4
+     - 6
      - raises q1 into the buffer and four feedback gates
    * - nn13
-     - 4
+     - 6
      - pulls q1b down for the rising ``out`` edge
    * - np12
-     - 6
+     - 10
      - rising ``out`` edge into 2 fF and the swallow counter's input
    * - nn14
      - 4
      - falling ``out`` edge into the same load
    * - np2, np3
-     - 4
+     - 6
      - upper devices of the three-high pull-up that a late falling ``mc`` charges through
    * - np11
      - 2
@@ -137,68 +138,88 @@ timed from that edge. Seven steps over two periods resolve the window to 1/64 of
 Results
 -------
 
-.. list-table:: Prescaler deck, schematic (``make deck DECK=prescaler CORNER=X``, revision 886223b)
+.. list-table:: Prescaler deck, schematic (``python3 -m measure.deck decks/prescaler.sp --corner X``, revision 6ff9f00)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
+     - ss, junctions doubled
    * - top_ghz
      - 8
      - 6.5
      - 9
+     - 6.5
    * - ratio_mc0 and ratio_mc1 at 2.5 GHz, 5 GHz and top_ghz
      - 2, 3
      - 2, 3
      - 2, 3
+     - 2, 3
    * - fmax_ghz
-     - 21
-     - 15
-     - 26
+     - 19
+     - 14
+     - 25
+     - 12
    * - delay_ps
-     - 30.8
-     - 43.5
-     - 22.3
+     - 27.3
+     - 38.1
+     - 19.9
+     - 44.1
    * - mc_rise_window_ps
-     - 222.6
-     - 267.1
-     - 201.9
+     - 225.3
+     - 272.9
+     - 204.3
+     - 266.9
    * - mc_fall_window_ps
-     - 202.0
-     - 241.7
-     - 187.0
+     - 206.2
+     - 249.3
+     - 190.7
+     - 238.2
    * - mc_window_ps
-     - 202.0
-     - 241.7
-     - 187.0
+     - 206.2
+     - 249.3
+     - 190.7
+     - 238.2
    * - mc_window_cycles
+     - 1.65
      - 1.62
-     - 1.57
-     - 1.68
+     - 1.72
+     - 1.55
    * - power_mc0_5g_uw
-     - 11.19
-     - 9.82
-     - 12.97
+     - 12.16
+     - 10.65
+     - 14.14
+     - 12.69
    * - power_mc1_5g_uw
-     - 7.95
-     - 7.02
-     - 9.18
+     - 8.59
+     - 7.56
+     - 9.96
+     - 9.09
    * - out_rise_ps
-     - 8.5
-     - 13.0
-     - 5.8
+     - 5.5
+     - 8.4
+     - 3.8
+     - 9.1
    * - out_fall_ps
-     - 11.1
-     - 16.1
-     - 7.9
+     - 11.9
+     - 17.3
+     - 8.4
+     - 19.0
    * - clk_load_ff
      - 0.68
      - 0.61
      - 0.80
+     - 0.61
+
+The last column was run with ``--param junction_scale=2``. The window meets its 1.5 cycles there by 0.048
+cycles, and by 0.12 cycles at ss with the estimate as it stands. The wider devices cost about 9% more power
+than the sizes of revision 886223b (11.19, 9.82 and 12.97 µW with ``mc`` low at tt, ss and ff), and lower
+``fmax_ghz`` by 1 or 2 GHz, still well above the top frequency of every corner. The ``clk`` gates are
+unchanged, and so is ``clk_load_ff``.
 
 The ``uic`` start of revision a0974b0 left every figure of the deck at tt, ss and ff as revision 777b609
-printed it, to every digit but one (power_mc1_5g_uw at ss, 7.01556 against 7.01557 µW). The sweep ends at 26 GHz, so ``fmax_ghz`` is a lower bound at ff. Above about 20 GHz the 15 ps edges
+printed it, to every digit but one (power_mc1_5g_uw at ss, 7.01556 against 7.01557 µW). The sweep ends at 26 GHz. Above about 20 GHz the 15 ps edges
 of the bench clock take up most of each half period.
 
 At the crossings (``make crossings``, revision 78196c5) ``fmax_ghz`` is 17, 22, 26 and 15 GHz at ss_cold,

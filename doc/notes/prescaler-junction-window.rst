@@ -15,5 +15,6 @@ waveform dump of the same deck at ss, 6.5 GHz and mc low (schematic, revision 33
 The devices on the path of the rising out edge were widened (nn4 and nn5 to 3 fins, np6 and nn13 to 4,
 np12 to 6), and so were the two upper devices of the three-high pull-up that a falling mc must charge
 through (np2 and np3 to 4 fins). Only nn5 adds clk load. At revision 886223b the same deck gives 1.62
-cycles at tt, 1.57 at ss and 1.68 at ff (schematic). The sizes are in ``spice/prescaler.sp`` and TSPC 2/3
-prescaler (Sizing), and the other figures in TSPC 2/3 prescaler (Results).
+cycles at tt, 1.57 at ss and 1.68 at ff (schematic). np2, np3, np6, nn13 and np12 were
+widened again later for the doubled junction estimate (note "Prescaler mc window with the junction estimate
+doubled"), and the present sizes are in TSPC 2/3 prescaler (Sizing).
