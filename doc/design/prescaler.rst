@@ -222,6 +222,35 @@ The ``uic`` start of revision a0974b0 left every figure of the deck at tt, ss an
 printed it, to every digit but one (power_mc1_5g_uw at ss, 7.01556 against 7.01557 µW). The sweep ends at 26 GHz. Above about 20 GHz the 15 ps edges
 of the bench clock take up most of each half period.
 
-At the crossings (``make crossings``, revision 78196c5) ``fmax_ghz`` is 17, 22, 26 and 15 GHz at ss_cold,
-ff_hot_low, ff_slow_passives and ss_fast_passives, each at least the fastest ring that calibration counts
-there (verification report, Crossings).
+The whole deck was run at ss_cold and ff_hot_low with each crossing's temperature, supply and passive
+scales on ``measure.deck`` (schematic, revision 6ff9f00). The prescaler contains no passive device and its
+wire loads are fixed, so ff_slow_passives and ss_fast_passives repeat ff and ss exactly, as the window part of
+the deck run alone at all four crossings confirmed. Every ratio is right at every crossing.
+
+.. list-table:: Prescaler deck at the crossings, schematic (revision 6ff9f00)
+   :header-rows: 1
+
+   * - Crossing
+     - fmax_ghz
+     - mc_fall_window_ps
+     - mc_window_cycles
+   * - ss_cold
+     - 16
+     - 253.9
+     - 1.65
+   * - ff_hot_low
+     - 19
+     - 266.9
+     - 1.74
+   * - ff_slow_passives
+     - 25
+     - 190.7
+     - 1.72
+   * - ss_fast_passives
+     - 14
+     - 249.3
+     - 1.62
+
+Each ``fmax_ghz`` stays above the fastest ring that calibration counts at the same crossing (6.64, 9.69, 11.62
+and 6.68 GHz in the verification report, Crossings, revision 78196c5), where ``make crossings`` gave 17, 22,
+26 and 15 GHz with the earlier sizes.

@@ -46,3 +46,6 @@ at 6.5 GHz.
 Steps 4 and 5 moved the window by less than one bisection step and cost power, so the sizes of step 3 were
 kept. No device on ``clk`` was widened, because the ring's bands are set with the prescaler's ``clk`` load.
 The whole deck with these sizes (revision 6ff9f00) gives the figures in TSPC 2/3 prescaler (Results).
+
+The swallow deck, which divides through this prescaler, counts exactly 15, 16 and 17 at 5 GHz and at the top
+frequency of tt and ss with these sizes.
