@@ -251,6 +251,6 @@ the deck run alone at all four crossings confirmed. Every ratio is right at ever
      - 249.3
      - 1.62
 
-Each ``fmax_ghz`` stays above the fastest ring that calibration counts at the same crossing (6.64, 9.69, 11.62
-and 6.68 GHz in the verification report, Crossings, revision 78196c5), where ``make crossings`` gave 17, 22,
-26 and 15 GHz with the earlier sizes.
+Each ``fmax_ghz`` is well above the fastest ring that calibration counts at the same crossing (5.228, 5.169,
+5.762 and 5.57 GHz in the generated report Crossings, run on revision 108bc84), where ``make crossings`` gave
+17, 22, 26 and 15 GHz with the earlier sizes.
