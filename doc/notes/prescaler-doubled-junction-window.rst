@@ -48,4 +48,4 @@ kept. No device on ``clk`` was widened, because the ring's bands are set with th
 The whole deck with these sizes (revision 6ff9f00) gives the figures in TSPC 2/3 prescaler (Results).
 
 The swallow deck, which divides through this prescaler, counts exactly 15, 16 and 17 at 5 GHz and at the top
-frequency of tt and ss with these sizes.
+frequency of tt, ss and ff with these sizes (revision 6ff9f00).
