@@ -9,5 +9,5 @@ recorded at revision 1a1564d).
 
 The first-flop stacks were reordered so that the mc devices connect to a1 and the q2 devices sit at the
 supply ends. In the same dump q2 then stays between −0.06 V and 0.77 V. The order is in
-``spice/prescaler.sp`` and TSPC 2/3 prescaler (Sizing). The swallow deck's stand-in prescaler still has
-the first-cut order (Swallow counter, Testbench).
+``spice/prescaler.sp`` and TSPC 2/3 prescaler (Sizing). The swallow deck now divides through the same
+prescaler (Swallow counter, Testbench).
