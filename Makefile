@@ -16,7 +16,7 @@ PYTHON := python3
 
 .PHONY: setup check test signoff \
 	loop blocks reach logic model deck \
-	tables drift-tables drift crossings window-offset band-step noise-check wireload junctions logic-power \
+	tables drift-tables drift crossings window-offset band-step noise-check wireload junctions logic-power vtoi-saturation \
 	results plots drift-plots noise-plot clean
 
 # set-up and the test command
@@ -109,6 +109,14 @@ junctions: setup
 	  --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(JUNCTIONS)/junctions.rst
 	{ cat $(JUNCTIONS)/junctions.rst; for scale in 1 2; do echo; echo "Lines of the $${scale}x sign-off log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' $(JUNCTIONS)/x$$scale/signoff.log | sed 's/^/    /'; done; } > doc/reports/junctions.rst
+
+# every V-to-I device's vds against vdsat at tt, ss, ff and ss cold, from the V-to-I testbench's circuit
+vtoi-saturation: setup
+	mkdir -p $(BUILD)
+	$(PYTHON) -m studies.vtoi_saturation --dir $(BUILD)/vtoi_saturation \
+	  --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
+	  > $(BUILD)/vtoi_saturation.rst
+	mv $(BUILD)/vtoi_saturation.rst doc/reports/vtoi_saturation.rst
 
 # the routed logic's power, which the loop bench adds at tt: make logic-power RUN="the flow bench at revision X"
 logic-power: setup

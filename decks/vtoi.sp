@@ -1,15 +1,15 @@
-vtoi testbench: transfer, trim, mismatch, power and output noise, biased from the bias block
+vtoi testbench: transfer, trim, mismatch, power and output noise into the product ring, biased from the bias block
 
 * Sparse 1.3 rather than KLU, because KLU breaks .noise.
-.options method=trap sparse
+* At ff the ring's mid-rail dc point needs more Newton iterations than the defaults, in op and in dc sweeps.
+.options method=trap sparse itl1=1000 itl2=1000
 
 * supplies
-* The block and the bias mirror have supplies of their own, so that power_mw counts only the block.
+* The block, the bias mirror and the ring have supplies of their own, so that power_mw counts only the block.
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vring vring 0 {vdd}
-Vmid mid 0 {vdd/2}
 
 * inputs
 * vhold sits x*vdd away from vref, so the window follows the supply.
@@ -17,7 +17,7 @@ Vref vref 0 {vdd/2}
 Vx x 0 0
 Bhold vhold 0 V={vdd}*(0.5+v(x))
 
-* trim and enable levels, each inverted by a kit inverter
+* trim, band and enable levels, each inverted by a kit inverter
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
@@ -36,25 +36,43 @@ Xinv2 l2 trim2 vlogic 0 bench_inverter
 Xinv3 l3 trim3 vlogic 0 bench_inverter
 Xinv4 l4 trim4 vlogic 0 bench_inverter
 Xinven len en vlogic 0 bench_inverter
+* band 16
+Xband0 vlogic band0 vlogic 0 bench_inverter
+Xband1 vlogic band1 vlogic 0 bench_inverter
+Xband2 vlogic band2 vlogic 0 bench_inverter
+Xband3 vlogic band3 vlogic 0 bench_inverter
+Xband4 0 band4 vlogic 0 bench_inverter
+Xmc vlogic mc vlogic 0 bench_inverter
 
 Xbias en ibias vbias 0 bias
 Xvtoi vhold vref trim0 trim1 trim2 trim3 trim4 ibias en vn vp vdd 0 vtoi
 
-* ring load replicas, drains held at vdd/2
-Vsense_n mid drain_n 0
-Nring_n drain_n vn 0 0 nmos_rvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Vsense_p drain_p mid 0
-Nring_p drain_p vp vring vring pmos_rvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+* load: the product ring on vn and vp, its buffer on out and the prescaler on div
+Xring vn vp band0 band1 band2 band3 band4 out div vring 0 ring
+Xbuffer out clk_p clk_n vring 0 buffer
+Xprescaler div mc prescaled vring 0 prescaler
+Ncounter_n counter prescaled 0 0 nmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Ncounter_p counter prescaled vring vring pmos_rvt nfin=2 l=20n asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Cprescaled prescaled 0 {cwire}
+Ccounter counter 0 {1f*cfactor}
 
-* noiseless transimpedance of 1 V/A, so .noise can read the replica currents
-Hnoise_n noise_n 0 Vsense_n 1
-Hnoise_p noise_p 0 Vsense_p 1
+* The ring's dc solution is its unstable mid-rail point, which Newton misses at ff from a cold start. The
+* nodeset guesses it, while the .ic kicks the running ring off it.
+.nodeset v(out)={vdd/2} v(xring.ring2)={vdd/2} v(xring.ring3)={vdd/2}
+
+* start-up kick for the running ring, and the nodes that float once the ring stops
+.ic v(out)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
+.ic v(xring.xstage1.foot)=0 v(xring.xstage2.foot)=0 v(xring.xstage3.foot)=0
+.ic v(xring.xstage1.head)={vdd} v(xring.xstage2.head)={vdd} v(xring.xstage3.head)={vdd}
+.ic v(xprescaler.q1)=0 v(xprescaler.q2)=0 v(xprescaler.a1s)=0 v(xprescaler.b2s)=0
 
 .control
 set noaskquit
 set passed = 0
+save v(x) v(vhold) v(vdd) v(vbias) v(vn) v(vp) v(out) i(vdd) i(vbias) @n.xvtoi.nout_n[ids] @n.xvtoi.nout_p[ids] @n.xvtoi.ncentre[ids]
 
 * transfer at three trim codes
+* The output current is the drain current of the block's own diodes, Nout_n on vn and Nout_p on vp.
 foreach trim 0 16 31
   let code = $trim
   alter vc0 dc = code % 2
@@ -64,8 +82,9 @@ foreach trim 0 16 31
   alter vc4 dc = floor(code / 16) % 2
   destroy all
   dc vx -0.175 0.175 0.005
-  let in = i(vsense_n)
-  let ip = i(vsense_p)
+  let in = abs(@n.xvtoi.nout_n[ids])
+  let ip = abs(@n.xvtoi.nout_p[ids])
+  let icentre = abs(@n.xvtoi.ncentre[ids])
   if length(in) = 71
     let low = in[0]
     let high = in[70]
@@ -77,17 +96,21 @@ foreach trim 0 16 31
     end
     let mismatch = 100 * vecmax(abs(ip - in) / in)
     let slope = 1e6 * (in[36] - in[34]) / (v(vhold)[36] - v(vhold)[34])
+    let supply = -1e6 * i(vdd)[35]
     let power = -1e3 * i(vdd)[35] * v(vdd)[35]
     let power_bias = -1e3 * i(vbias)[35] * v(vbias)[35]
     let low = 1e6 * low
     let high = 1e6 * high
-    let centre = 1e6 * in[35]
+    let output = 1e6 * in[35]
+    let centre = 1e6 * icentre[35]
     set low_$trim = $&low
     set high_$trim = $&high
+    set output_$trim = $&output
     set centre_$trim = $&centre
     set linearity_$trim = $&linearity
     set mismatch_$trim = $&mismatch
     set slope_$trim = $&slope
+    set supply_$trim = $&supply
     set power_$trim = $&power
     set power_bias_$trim = $&power_bias
     let passed = $passed + 1
@@ -95,7 +118,7 @@ foreach trim 0 16 31
   end
 end
 
-* small-signal bandwidth at mid-scale, vhold = vref
+* small-signal bandwidth of vn at mid-scale, vhold = vref
 alter vc4 dc = 1
 alter vc3 dc = 0
 alter vc2 dc = 0
@@ -105,24 +128,27 @@ alter vx dc = 0
 alter vx ac = 1
 destroy all
 ac dec 20 1meg 100g
-let gain = abs(i(vsense_n))
+let gain = abs(v(vn))
 let threshold = 0.7071 * gain[0]
+let bandwidth_hz = 0
 meas ac bandwidth_hz when gain=$&threshold fall=1
 if bandwidth_hz > 1meg
   let passed = $passed + 1
   set passed = $&passed
 end
 
-* output current noise of each replica
+* output voltage noise on vn and vp
+* .noise keeps its spectrum only when no save list is set
+delete all
 foreach side n p
   destroy all
-  noise v(noise_$side) vx dec 1 10k 10meg
+  noise v(v$side) vx dec 1 10k 10meg
   setplot previous
   let density = onoise_spectrum
   if length(density) = 4
-    let flicker = density[0]
-    let low = density[2]
-    let high = density[3]
+    let flicker = 1e9 * density[0]
+    let low = 1e9 * density[2]
+    let high = 1e9 * density[3]
     set noise_{$side}_10k = $&flicker
     set noise_{$side}_1m = $&low
     set noise_{$side}_10m = $&high
@@ -131,16 +157,56 @@ foreach side n p
   end
 end
 
+* running ring at mid-scale, vhold = vref
+* The ring's edges kick vn and vp through the starving gates, so currents and power are averaged over
+* eight whole ring periods after three of start-up.
+alter vx ac = 0
+save v(x) v(vhold) v(vdd) v(vbias) v(vn) v(vp) v(out) i(vdd) i(vbias) @n.xvtoi.nout_n[ids] @n.xvtoi.nout_p[ids] @n.xvtoi.ncentre[ids]
+destroy all
+tran 1p 4n 0 1p
+let reached = time[length(time) - 1]
+let half = v(vdd)[0] / 2
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when v(out)=$&half rise=3 > /dev/null
+meas tran tlast when v(out)=$&half rise=11 > /dev/null
+if reached > 3.99e-9 and tfirst > 0 and tlast > tfirst
+  let centre_wave = abs(@n.xvtoi.ncentre[ids])
+  let supply_wave = -i(vdd)
+  meas tran centre_run avg centre_wave from=$&tfirst to=$&tlast > /dev/null
+  meas tran supply_run avg supply_wave from=$&tfirst to=$&tlast > /dev/null
+  meas tran vn_top max v(vn) from=$&tfirst to=$&tlast > /dev/null
+  meas tran vn_bottom min v(vn) from=$&tfirst to=$&tlast > /dev/null
+  meas tran vp_top max v(vp) from=$&tfirst to=$&tlast > /dev/null
+  meas tran vp_bottom min v(vp) from=$&tfirst to=$&tlast > /dev/null
+  let ring_ghz = 8e-9 / (tlast - tfirst)
+  let centre_run = 1e6 * centre_run
+  let power_run = 1e3 * supply_run * v(vdd)[0]
+  let supply_run = 1e6 * supply_run
+  let vn_ripple = 1e3 * (vn_top - vn_bottom)
+  let vp_ripple = 1e3 * (vp_top - vp_bottom)
+  set ring_ghz = $&ring_ghz
+  set centre_run = $&centre_run
+  set supply_run = $&supply_run
+  set power_run = $&power_run
+  set vn_ripple = $&vn_ripple
+  set vp_ripple = $&vp_ripple
+  let passed = $passed + 1
+  set passed = $&passed
+end
+
 * disabled, bias block included
+* The stopped ring leaves the prescaler's dynamic nodes with no dc path, and op fails on them. The disabled
+* state is therefore the transient's initial solution, which holds those nodes at their .ic values.
 alter vcen dc = 0
 destroy all
-op
-let off_n = 1e9 * abs(i(vsense_n))
-if length(off_n) = 1
-  let off_p = 1e9 * abs(i(vsense_p))
-  let off_supply = -1e9 * (i(vdd) + i(vbias))
-  let vn_off = 1e3 * v(vn)
-  let vp_off = 1e3 * (v(vdd) - v(vp))
+tran 1p 10p 0 1p
+let off_n = 1e9 * abs(@n.xvtoi.nout_n[ids][0])
+if length(time) > 1
+  let off_p = 1e9 * abs(@n.xvtoi.nout_p[ids][0])
+  let off_supply = -1e9 * (i(vdd)[0] + i(vbias)[0])
+  let vn_off = 1e3 * v(vn)[0]
+  let vp_off = 1e3 * (v(vdd)[0] - v(vp)[0])
   set off_n = $&off_n
   set off_p = $&off_p
   set off_supply = $&off_supply
@@ -150,10 +216,13 @@ if length(off_n) = 1
   set passed = $&passed
 end
 
-if $passed = 7
+if $passed = 8
   echo i_center_ua = $centre_16
   echo i_center_t0_ua = $centre_0
   echo i_center_t31_ua = $centre_31
+  echo i_out_ua = $output_16
+  echo i_out_t0_ua = $output_0
+  echo i_out_t31_ua = $output_31
   echo i_lo_t0_ua = $low_0
   echo i_hi_t0_ua = $high_0
   echo i_lo_t16_ua = $low_16
@@ -166,22 +235,29 @@ if $passed = 7
   echo linearity_t31_pct = $linearity_31
   echo mismatch_pct = $mismatch_16
   echo mismatch_t31_pct = $mismatch_31
+  echo supply_ua = $supply_16
   echo power_mw = $power_16
   echo power_t31_mw = $power_31
   echo power_bias_mw = $power_bias_16
-  echo noise_n_10k = $noise_n_10k
-  echo noise_n_1m = $noise_n_1m
-  echo noise_n_10m = $noise_n_10m
-  echo noise_p_10k = $noise_p_10k
-  echo noise_p_1m = $noise_p_1m
-  echo noise_p_10m = $noise_p_10m
+  echo noise_vn_10k_nv = $noise_n_10k
+  echo noise_vn_1m_nv = $noise_n_1m
+  echo noise_vn_10m_nv = $noise_n_10m
+  echo noise_vp_10k_nv = $noise_p_10k
+  echo noise_vp_1m_nv = $noise_p_1m
+  echo noise_vp_10m_nv = $noise_p_10m
+  echo ring_ghz = $ring_ghz
+  echo i_center_run_ua = $centre_run
+  echo supply_run_ua = $supply_run
+  echo power_run_mw = $power_run
+  echo vn_ripple_mv = $vn_ripple
+  echo vp_ripple_mv = $vp_ripple
   echo off_n_na = $off_n
   echo off_p_na = $off_p
   echo off_supply_na = $off_supply
   echo vn_off_mv = $vn_off
   echo vp_off_mv = $vp_off
 else
-  echo error: only $passed of 7 analyses passed, no figures printed
+  echo error: only $passed of 8 analyses passed, no figures printed
 end
 .endc
 .end
