@@ -110,13 +110,14 @@ junctions: setup
 	{ cat $(JUNCTIONS)/junctions.rst; for scale in 1 2; do echo; echo "Lines of the $${scale}x sign-off log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' $(JUNCTIONS)/x$$scale/signoff.log | sed 's/^/    /'; done; } > doc/reports/junctions.rst
 
-# every V-to-I device's vds against vdsat at tt, ss, ff and ss cold, from the V-to-I testbench's circuit
+# Every V-to-I device's vds against vdsat at tt, ss, ff and ss cold, from the V-to-I testbench's circuit. A
+# corner that fails is a result, so the report lists it and the target still fails.
 vtoi-saturation: setup
 	mkdir -p $(BUILD)
-	$(PYTHON) -m studies.vtoi_saturation --dir $(BUILD)/vtoi_saturation \
+	status=0; $(PYTHON) -m studies.vtoi_saturation --dir $(BUILD)/vtoi_saturation \
 	  --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
-	  > $(BUILD)/vtoi_saturation.rst
-	mv $(BUILD)/vtoi_saturation.rst doc/reports/vtoi_saturation.rst
+	  > $(BUILD)/vtoi_saturation.rst || status=$$?; \
+	test -s $(BUILD)/vtoi_saturation.rst && mv $(BUILD)/vtoi_saturation.rst doc/reports/vtoi_saturation.rst; exit $$status
 
 # the routed logic's power, which the loop bench adds at tt: make logic-power RUN="the flow bench at revision X"
 logic-power: setup

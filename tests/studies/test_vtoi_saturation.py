@@ -132,3 +132,11 @@ def test_netlist_or_bench_without_the_block_fails():
         study.bench_deck(BENCH.replace("Xvtoi", "Xother"), NETLIST)
     with pytest.raises(StudyError):
         study.bench_deck(BENCH.replace(".control\nop\n.endc\n", ""), NETLIST)
+
+
+def test_failed_corner_is_listed_and_the_rest_tabled():
+    rows = study.parse(lines({}), FOUND, 0.7)
+    text = study.report([("tt", rows)], [("ff", "timestep too small")], FOUND, "abc1234", "make vtoi-saturation")
+    assert "   * - ff\n     - timestep too small" in text
+    assert "Corner tt" in text and "Corner ff" not in text
+    assert "revision abc1234" in text
