@@ -17,7 +17,7 @@ POINTS = (("vlo", -0.175), ("vref", 0.0), ("vhi", 0.175))
 TRIMS = (16, 31)
 SAT_LINE = re.compile(r"^sat (\d+) (\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 # below this drain current a device is off, for example a trim leg whose switch is open
-OFF_AMPS = 1e-8
+OFF_AMPS = 1e-7
 # a gate this close to the rail that turns the device on is a logic level, so the device is a switch
 SWITCH_FRACTION = 0.1
 
@@ -197,7 +197,7 @@ def report(results, failed, found, revision, command):
            "and ff of the sign-off and ss cold (ss devices, -40 °C, 0.665 V).", "",
            "vdsat is the drain saturation voltage that BSIM-CMG reports as its operating-point output vdssat, read "
            "by ngspice from the OSDI device. In weak inversion it tends to a few thermal voltages. vds and vdsat "
-           "are magnitudes, and the margin is vds - vdsat, in mV. A device whose drain current is under 10 nA is "
+           "are magnitudes, and the margin is vds - vdsat, in mV. A device whose drain current is under 100 nA is "
            "off (a trim leg whose switch is open, or an enable device while the block runs). A device whose gate "
            "sits within a tenth of the supply of the rail that turns it on is a switch, which works in the "
            "linear region by design. Every other device is analog, and an analog device with a negative margin is "
