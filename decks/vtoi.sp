@@ -56,9 +56,14 @@ Ncounter_p counter prescaled vring vring pmos_rvt nfin=2 l=20n asej={fin_area(2)
 Cprescaled prescaled 0 {cwire}
 Ccounter counter 0 {1f*cfactor}
 
-* The ring's dc solution is its unstable mid-rail point, which Newton misses at ff from a cold start. The
-* nodeset guesses it, while the .ic kicks the running ring off it.
+* The ring's dc solution is its unstable mid-rail point, which Newton misses at ff from a cold start, and
+* at -40 C the prescaler's dynamic nodes have no dc definition. The nodesets guess both, while the .ic
+* kicks the running ring off its mid-rail point.
 .nodeset v(out)={vdd/2} v(xring.ring2)={vdd/2} v(xring.ring3)={vdd/2}
+.nodeset v(xprescaler.a1t)={vdd} v(xprescaler.a1m)={vdd} v(xprescaler.a1)={vdd} v(xprescaler.a1s)=0
+.nodeset v(xprescaler.b1)={vdd} v(xprescaler.b1s)={vdd} v(xprescaler.q1)=0 v(xprescaler.q1s)=0
+.nodeset v(xprescaler.q1b)={vdd} v(xprescaler.a2t)=0 v(xprescaler.a2)=0 v(xprescaler.b2)={vdd}
+.nodeset v(xprescaler.b2s)=0 v(xprescaler.q2)=0 v(xprescaler.q2s)=0
 
 * start-up kick for the running ring, and the nodes that float once the ring stops
 .ic v(out)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
