@@ -167,11 +167,59 @@ Testbenches
 -----------
 
 ``decks/vtoi.sp`` biases the block from the bias mirror on a supply of its own, so ``power_mw`` counts the
-V-to-I alone and ``power_bias_mw`` adds the mirror. vn and vp drive 8-fin rvt replicas of the ring's starving
-devices with their drains at vdd/2, and the replica currents are the block's output (``i_center_ua`` is the
-replica current at vref). The deck reads the transfer at trims 0, 16 and 31, the gain at vref, the
-linearity and the n/p mismatch at trims 16 and 31 (the codes with gain), the power, the disabled currents,
-and the output noise at 10 kHz, 1 MHz and 10 MHz.
+V-to-I alone and ``power_bias_mw`` adds the mirror. vn and vp drive the product ring (``spice/ring.sp``, band
+16) on a third supply, with the output buffer on out and the prescaler on div, so the block is loaded by the
+ring's starving gates. The output current is the drain current of the block's own diodes, Nout_n on vn and
+Nout_p on vp. ``i_out_ua`` is that current at vref and the transfer figures (``i_lo_*``, ``i_hi_*``,
+``gm_us``, ``linearity_pct``) are read from Nout_n, while ``mismatch_pct`` compares Nout_p with Nout_n.
+``i_center_ua`` is the drain current of Ncentre at vref, the centre current of the block. Each diode is four
+8-fin replicas wide, so the currents and the gain are about four times the replica figures that the deck
+printed before revision 87563ed.
+
+The dc transfer, the bandwidth of vn and the noise hold the ring at its mid-rail dc point, where its gates
+draw no current. Noise is given as voltage density on vn and vp (``noise_vn_1m_nv`` and the like). A
+transient at trim 16 and vhold = vref then runs the ring and averages Ncentre's current, the block's supply
+current and its power over eight whole ring periods after three periods of start-up (``i_center_run_ua``,
+``supply_run_ua``, ``power_run_mw``). The same window gives the ring's frequency (``ring_ghz``) and the ripple
+that the ring's edges put on vn and vp. The disabled state is the initial solution of a short transient,
+because the stopped ring leaves the prescaler's dynamic nodes with no dc path. At ff the ring's mid-rail point
+needs a raised Newton iteration limit (``itl1`` and ``itl2`` of 1000) and a nodeset near mid-rail.
+
+.. list-table:: V-to-I deck at trim 16 and vhold = vref (``python3 -m measure.deck decks/vtoi.sp --corner C``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Centre current, Ncentre (uA)
+     - 203
+     - 164
+   * - Output current, Nout_n (uA)
+     - 207
+     - 176
+   * - Gain of Nout_n at vref (uS)
+     - 637
+     - 483
+   * - Supply current of the block (uA)
+     - 1289
+     - 1074
+   * - Power, block alone (mW)
+     - 0.90
+     - 0.71
+   * - Centre current with the ring running (uA)
+     - 203
+     - 164
+   * - Ring frequency, band 16 (GHz)
+     - 4.23
+     - 2.74
+   * - Ripple on vn, ring running (mV)
+     - 6.3
+     - 4.7
+
+The tt column is from revision 87563ed and the ss column from revision d2f4d61, with the same deck and
+netlist. Running the ring moves none of the currents by more than 0.1%. At ff the deck prints no figures,
+because the dc sweep at trim 31 loses the ring's mid-rail point at vx = 0.05 (open in V-to-I deck at ff).
+SSCOLD_SENTENCE
 
 ``decks/vtoi_ring.sp`` runs the chain of bias mirror, V-to-I and ring, with the ladder's vref tap, the
 buffer's input inverter on ``out`` and the prescaler on ``div``. The band is chosen at vref and trim 16 as
@@ -228,6 +276,48 @@ Results
 In the noise view at the lock point of N = 16 the V-to-I contributes 1.44, 1.86 and 1.33 ps of the
 integrated jitter at tt, ss and ff (model estimate on schematic measurements, ss from the sign-off run of
 revision c314188, tt and ff from the blocks bench by hand at revision 0ceb9f3).
+
+Saturation
+----------
+
+The generated report V-to-I saturation tables vds against vdsat for every device of the block at vlo, vref
+and vhi, trims 16 and 31, at tt, ss, ff and ss cold (``make vtoi-saturation``, schematic). vdsat is the
+saturation voltage that BSIM-CMG reports (vdssat). At revision d2f4d61 the sum chain leaves
+saturation at every corner that ran. Nsum_ref, its cascode, runs out at vlo and Nsum_n, Nsum_copy and
+Nsink_p at vhi, worst at trim 31.
+
+.. list-table:: Smallest margin of each device out of saturation, trim 31 (mV, vds against vdsat)
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+     - ff
+   * - Nsum_ref (vlo)
+     - 45 against 86
+     - 33 against 112
+     - 59 against 69
+   * - Nsum_n (vhi)
+     - 66 against 95
+     - 56 against 118
+     - 72 against 81
+   * - Nsum_copy (vhi)
+     - 70 against 95
+     - 61 against 118
+     - 75 against 81
+   * - Nsink_p (vhi)
+     - 93 against 95
+     - 60 against 118
+     - in saturation
+   * - Nsource_n (vhi)
+     - in saturation
+     - 132 against 150
+     - in saturation
+
+At trim 16 and ss Nsum_ref has 54, 78 and 112 mV against 113 to 121 mV from vlo to vhi, and Nsink_p 94
+against 112 mV at vhi. The diodes Nsum_p and Nbias are flagged at ss by 2 to 13 mV, since they sit at
+vds = vgs in weak inversion, where the model's vdssat spans several thermal voltages. ss cold has no table,
+because its operating points did not converge. This is open in ``signoff/pending`` (V-to-I cascodes).
 
 Special cases
 -------------
