@@ -182,8 +182,9 @@ transient at trim 16 and vhold = vref then runs the ring and averages Ncentre's 
 current and its power over eight whole ring periods after three periods of start-up (``i_center_run_ua``,
 ``supply_run_ua``, ``power_run_mw``). The same window gives the ring's frequency (``ring_ghz``) and the ripple
 that the ring's edges put on vn and vp. The disabled state is the initial solution of a short transient,
-because the stopped ring leaves the prescaler's dynamic nodes with no dc path. At ff the ring's mid-rail point
-needs a raised Newton iteration limit (``itl1`` and ``itl2`` of 1000) and a nodeset near mid-rail.
+because the stopped ring leaves the prescaler's dynamic nodes with no dc path. At −40 °C the dc analyses
+need nodesets on the ring's mid-rail point and the prescaler's dynamic nodes, and a Newton iteration limit
+of 1000 (V-to-I deck at −40 °C).
 
 .. list-table:: V-to-I deck at trim 16 and vhold = vref (``python3 -m measure.deck decks/vtoi.sp --corner C``, schematic)
    :header-rows: 1
@@ -191,35 +192,44 @@ needs a raised Newton iteration limit (``itl1`` and ``itl2`` of 1000) and a node
    * - Figure
      - tt
      - ss
+     - ff
    * - Centre current, Ncentre (uA)
      - 203
      - 164
+     - 270
    * - Output current, Nout_n (uA)
      - 207
      - 176
+     - 274
    * - Gain of Nout_n at vref (uS)
      - 637
      - 483
+     - 902
    * - Supply current of the block (uA)
      - 1289
      - 1074
+     - 1715
    * - Power, block alone (mW)
      - 0.90
      - 0.71
+     - 1.26
    * - Centre current with the ring running (uA)
      - 203
      - 164
+     - 270
    * - Ring frequency, band 16 (GHz)
      - 4.23
      - 2.74
+     - 6.83
    * - Ripple on vn, ring running (mV)
      - 6.3
      - 4.7
+     - 7.3
 
-The tt column is from revision 87563ed and the ss column from revision d2f4d61, with the same deck and
-netlist. Running the ring moves none of the currents by more than 0.1%. At ff the deck prints no figures,
-because the dc sweep at trim 31 loses the ring's mid-rail point at vx = 0.05 (open in V-to-I deck at ff).
-SSCOLD_SENTENCE
+The ff column is from revision 6b92b51 and the tt and ss columns from revision d7469ce, which has the same
+deck and netlist. Running the ring moves none of the currents by more than 0.1%. At ss cold (ss devices, −40 °C, 0.665 V)
+the deck prints no figures, because the dc sweep at trim 0 loses its operating point at vx = −0.165 (V-to-I
+deck at −40 °C).
 
 ``decks/vtoi_ring.sp`` runs the chain of bias mirror, V-to-I and ring, with the ladder's vref tap, the
 buffer's input inverter on ``out`` and the prescaler on ``div``. The band is chosen at vref and trim 16 as
@@ -282,7 +292,7 @@ Saturation
 
 The generated report V-to-I saturation tables vds against vdsat for every device of the block at vlo, vref
 and vhi, trims 16 and 31, at tt, ss, ff and ss cold (``make vtoi-saturation``, schematic). vdsat is the
-saturation voltage that BSIM-CMG reports (vdssat). At revision d2f4d61 the sum chain leaves
+saturation voltage that BSIM-CMG reports (vdssat). At revision d7469ce the sum chain leaves
 saturation at every corner that ran. Nsum_ref, its cascode, runs out at vlo and Nsum_n, Nsum_copy and
 Nsink_p at vhi, worst at trim 31.
 
