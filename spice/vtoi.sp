@@ -98,10 +98,11 @@ Cw_sum_p sum_p vss {cwire}
 
 * outputs
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
-Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+* The diodes and their copies carry half the sum, so vn and vp keep their voltages for the half-width ring.
+Nsink_p vp sum_n vss vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nout_p vp vp vdd vdd pmos_rvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nsource_n vn sum_p vdd vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nout_n vn vn vss vss nmos_rvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 
