@@ -96,11 +96,17 @@ inversion, which keeps the knee of the output copies low.
 Outputs
 -------
 
-The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 512-fin copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 512-fin copy of sum_p. Each output copy
+The vp diode (Nout_p, rvt PMOS, 16 fins, 40 nm) is sunk by Nsink_p, a 256-fin copy of sum_n, and the vn
+diode (Nout_n, rvt NMOS, 16 fins, 40 nm) is sourced by Nsource_n, a 256-fin copy of sum_p. Each output copy
 works near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
-ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
-carries four times a replica's current.
+ring's starving devices, so vn and vp track them over corners. Each diode is two 8-fin replicas wide and
+carries twice a replica's current.
+
+The ring's starving devices are 625 fins, half their former width, for the power goal. The diodes and their
+copies were halved with them, so each output branch carries half the sum at the current density it had at
+full width. vn and vp therefore keep their voltages at every vhold and trim code, and the ring runs at half
+its former current on the same curve shape, which the gain trim's step factors were fitted to. The sum
+chain, the pair and the trim bank are unchanged.
 
 While en is low, 2-fin switches pull ibias, vp and sum_p to vdd and vn, nbias and sum_n to vss, and the
 expansion devices' source switches open.
@@ -113,11 +119,13 @@ ring's input up to its bandwidth, so the V-to-I's output noise from 1 MHz to bey
 the jitter. A mirror in weak inversion carries close to the full shot noise of its current, so each mirror
 in the chain adds about as much noise power as the output current's own shot noise.
 
-The block therefore runs at four times the replica current. The output diodes are four replicas wide, the
-branches that feed them are scaled with them, and the sum runs at full scale. The ring sees the same gate
-voltages and so the same current, while the noise power at its starving devices falls about as the inverse
-of the branch current. The former netlist (revision 805b448) had output diodes of one replica (8 fins) and a
-sum at half scale that was doubled at the outputs.
+The sum therefore runs at four times the replica current and the output branches at twice. The ring sees
+the same gate voltages and so the same current, while the noise power at its starving devices falls about as
+the inverse of the branch current. The output copies run at the gm/ID of the sum devices, so at half the sum's
+current they carry about √2 more relative noise than the sum. Lowering their gm/ID would need the sum devices
+several times narrower, which the sum's headroom at vhi and trim 31 at ss does not allow. The netlist of
+revision 805b448 had output diodes of one replica (8 fins) and a sum at half scale that was doubled at the
+outputs, and the netlists up to revision aad419c had output diodes of four replicas.
 
 .. list-table:: Output noise current at the ring replicas, trim 16, vhold = vref (``decks/vtoi.sp`` biased from the bias block, netlists of revisions 805b448 and 5e73109, schematic before junction areas, flicker from BSIM-CMG's default noise parameters)
    :header-rows: 1
@@ -158,7 +166,10 @@ sum at half scale that was doubled at the outputs.
      - 15.9 pA/√Hz
      - 9.30 pA/√Hz
 
-The present netlist gives 7.98 pA/√Hz at 1 MHz on vn at ss (V-to-I deck, revision 777b609, schematic). The
+The netlist of revision 777b609, with four-replica outputs, gave 7.98 pA/√Hz at 1 MHz on vn at ss (V-to-I
+deck, schematic). With two-replica outputs the figure is 8.25, 8.98 and 10.0 pA/√Hz at ss, tt and ff (revision
+4f0d852, same deck), so the halved output branches raise the noise at the replica by about 3%. Most of it
+comes from the sum chain and the bias current, which are unchanged. The
 block passes the bias current's relative noise on to the centre current unchanged. Filtering it inside the
 block would need a capacitance of tens of picofarads on ibias to put the input diode's pole below 1 MHz,
 which would also slow the start-up beyond the bias settle step.
@@ -198,36 +209,47 @@ Results
      - 50.3
      - 42.4
      - 66.9
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
+     - ``decks/vtoi.sp``, revision 4f0d852, schematic
    * - Gain at vref, trim 16 (uS)
      - 151
      - 112
      - 216
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Power with the bias mirror (mW)
+     - ``decks/vtoi.sp``, revision 4f0d852, schematic
+   * - Power, V-to-I alone (mW)
+     - 0.752
+     - 0.594
+     - 1.05
+     - ``decks/vtoi.sp``, revision 4f0d852, schematic
+   * - Power with the bias mirror, four-replica outputs (mW)
      - 0.90
      - 0.71
      - 1.26
      - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
    * - Band of N = 16
      - 20
-     - 29
-     - 5
-     - blocks bench, sign-off run of revision c314188, model
+     - 28
+     - 4
+     - blocks bench, revision 4f0d852, model
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
-     - 3.92, 3.23, 2.56
-     - 2.74, 2.37, 1.73
-     - 5.14, 4.03, 2.84
-     - blocks bench, sign-off run of revision c314188, schematic
+     - 4.20, 3.31, 2.60
+     - 2.77, 2.33, 1.70
+     - 5.50, 4.08, 2.83
+     - ``decks/vtoi_ring.sp``, revision 4f0d852, schematic
    * - Worst slope deviation, trim 16 (%)
      - 27.1
-     - 27.2
-     - 34.9
-     - ``decks/vtoi_ring.sp``, revision 777b609, schematic
+     - 27.0
+     - 35.0
+     - ``decks/vtoi_ring.sp``, revision 4f0d852, schematic
 
-In the noise view at the lock point of N = 16 the V-to-I contributes 1.44, 1.86 and 1.33 ps of the
-integrated jitter at tt, ss and ff (model estimate on schematic measurements, ss from the sign-off run of
-revision c314188, tt and ff from the blocks bench by hand at revision 0ceb9f3).
+The slopes with the half-width ring and two-replica outputs are within 4% of those of the full-width ring
+with four-replica outputs at every corner (3.21, 2.36 and 4.05 GHz/V at vref at tt, ss and ff on revision
+aad419c, same deck), so the curve keeps its shape.
+
+In the noise view at the lock point of N = 16 at ss the V-to-I contributes 1.58 ps of the integrated jitter
+of 2.50 ps with the half-width ring (blocks bench, revision 4f0d852, model estimate on schematic
+measurements). With the full-width ring and four-replica outputs it contributed 1.44, 1.86 and 1.33 ps at tt,
+ss and ff (ss from the sign-off run of revision c314188, tt and ff from the blocks bench by hand at revision
+0ceb9f3).
 
 Special cases
 -------------
