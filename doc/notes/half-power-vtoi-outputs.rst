@@ -161,12 +161,24 @@ the window toward the target, so on the half-power ring it counts toward vhi, wh
 lower tap lies on the steep part of the curve. The resistor-tailed V-to-I of the earlier trial failed the same
 rows with the same codes, so the codes follow the band placement and the trim rule, not the V-to-I's shape.
 
+One attempt within the V-to-I was run as a test of this cause. With the centre current raised by about 14%
+(Ncentre 808 fins on 447 Ohm, a copy of revision 476a8ae, blocks bench at ss), N = 15, 16 and 17 took bands
+27, 28 and 29 with trims 24, 22 and 31. The lower tap at N = 16 fell to 0.49 dB, but N = 17 reached the
+end code and peaked 2.26 dB, vlo and vhi peaked 4.06 dB with 6.82 MHz, and the jitter rose to 2.66 ps, so
+the change was not kept. The codes move with the placement of the bands against the target, and no centre
+current places all three ratios well.
+
 No mend was found within the V-to-I. A steeper vhi side would need larger expansion devices and change the
-curve shape at every corner, and a shifted centre current would only move the band placement, which the
+curve shape at every corner, and a shifted centre current only moves the band placement, which the
 crossings of supply and temperature move again. The mend lies in the gain trim, which should take its
 counts at the drift taps on both sides with no fitted factor (``trim_at_taps`` in ``signoff/pending``).
 
 Power
 -----
 
-POWERTEXT
+The V-to-I alone draws 0.752, 0.594 and 1.05 mW at tt, ss and ff, and the bias mirror 0.053 mW at tt
+(``decks/vtoi.sp``, revision 4f0d852, schematic). The centre current (50.3 uA in the replica at tt) and the
+gain at vref (151 uS) are those of the four-replica outputs.
+
+The loop bench at tt (``signoff sim signoff/sigwren.toml loop --corner tt``, revision 4f0d852) had not finished
+when this note was written, so ``power_mw`` and ``power_with_logic_mw`` are not given here.
