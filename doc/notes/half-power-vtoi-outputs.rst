@@ -180,5 +180,8 @@ The V-to-I alone draws 0.752, 0.594 and 1.05 mW at tt, ss and ff, and the bias m
 (``decks/vtoi.sp``, revision 4f0d852, schematic). The centre current (50.3 uA in the replica at tt) and the
 gain at vref (151 uS) are those of the four-replica outputs.
 
-The loop bench at tt (``signoff sim signoff/sigwren.toml loop --corner tt``, revision 4f0d852) had not finished
-when this note was written, so ``power_mw`` and ``power_with_logic_mw`` are not given here.
+The loop bench at tt (``signoff sim signoff/sigwren.toml loop --corner tt``, revision 4f0d852, schematic,
+transistor hold run) gave 2.02 mW locked and 2.23 mW with the routed logic, against the goal of 2.5 mW and
+3.32 and 3.53 mW for the main tree (CI run of revision 8ec26f2). The loop locked at band 20 and trim 14, the
+reference spur was -59.6 dBc and the model agreed with the step run within 5.6%. The loop bench was not run at
+ss or ff.
