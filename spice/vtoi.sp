@@ -8,10 +8,10 @@
 Rbias_deg vdd bias_deg {5.1k*rfactor}
 Cw_bias_deg bias_deg vss {cwire}
 Nbias ibias ibias bias_deg vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Rbias_copy_deg vdd bias_copy_deg {1.28k*rfactor}
+Rbias_copy_deg vdd bias_copy_deg {2.56k*rfactor}
 Cw_bias_copy_deg bias_copy_deg vss {cwire}
-Nbias_copy nbias ibias bias_copy_deg vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-Nbias_n nbias nbias vss vss nmos_rvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nbias_copy nbias ibias bias_copy_deg vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nbias_n nbias nbias vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Cw_nbias nbias vss {cwire}
 
 * degenerated pair
@@ -43,16 +43,16 @@ Cw_exp2 exp2 vss {cwire}
 
 * trim legs on the vhold side
 * The bank passes trim/16 of the drain current, so the sum runs at full scale.
-Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
 Cw_plus0 plus0 vss {cwire}
 Cw_plus1 plus1 vss {cwire}
 Cw_plus2 plus2 vss {cwire}
@@ -60,18 +60,18 @@ Cw_plus3 plus3 vss {cwire}
 Cw_plus4 plus4 vss {cwire}
 
 * trim legs on the vref side
-Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nswm0 fold trim0 minus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nswm1 fold trim1 minus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nswm2 fold trim2 minus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nswm3 fold trim3 minus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nswm4 fold trim4 minus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nfold fold fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nfold_copy sum_n fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=64 l=40n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nswm0 fold trim0 minus0 vss nmos_slvt nfin=4 l=20n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nswm1 fold trim1 minus1 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nswm2 fold trim2 minus2 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nswm3 fold trim3 minus3 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nswm4 fold trim4 minus4 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
+Nfold fold fold vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nfold_copy sum_n fold vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Cw_minus0 minus0 vss {cwire}
 Cw_minus1 minus1 vss {cwire}
 Cw_minus2 minus2 vss {cwire}
@@ -83,14 +83,14 @@ Cw_fold fold vss {cwire}
 * The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
 * nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
 * 708 fins and 510 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
-Rcentre_deg vdd centre_deg {510*rfactor}
+Rcentre_deg vdd centre_deg {1.02k*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
-Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=40n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
-Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nsum_cascode sum_p nbias sum_cascode vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-Nsum_p sum_p sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=354 l=40n asej={fin_area(354)} adej={fin_area(354)} psej={fin_perimeter(354)} pdej={fin_perimeter(354)}
+Nsum_n sum_ref sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_copy sum_cascode sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nsum_cascode sum_p nbias sum_cascode vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_p sum_p sum_p vdd vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_sum_n sum_n vss {cwire}
 Cw_sum_ref sum_ref vss {cwire}
 Cw_sum_cascode sum_cascode vss {cwire}
@@ -98,10 +98,10 @@ Cw_sum_p sum_p vss {cwire}
 
 * outputs
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
-Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
+Nsink_p vp sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nout_p vp vp vdd vdd pmos_rvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nsource_n vn sum_p vdd vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
+Nout_n vn vn vss vss nmos_rvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 
