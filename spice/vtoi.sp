@@ -42,7 +42,7 @@ Cw_exp1 exp1 vss {cwire}
 Cw_exp2 exp2 vss {cwire}
 
 * trim legs on the vhold side
-* The bank passes trim/16 of the drain current, so the sum runs at full scale.
+* The bank passes trim/32 of the drain current, so the sum runs at the half scale of the outputs.
 Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=4 l=40n asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=8 l=40n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
 Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
@@ -80,12 +80,12 @@ Cw_minus4 minus4 vss {cwire}
 Cw_fold fold vss {cwire}
 
 * sum
-* The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
-* nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-* 708 fins and 510 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
-Rcentre_deg vdd centre_deg {1.02k*rfactor}
+* The references are rvt, so sum_n sits high enough for nsum_ref and nsum_n both to keep their drain
+* voltage at ss. The cascodes are wide to lift sum_ref and sum_cascode toward the top of that room.
+* 364 fins and 990 ohm: 5.7 times the input diode, for 50 uA in the bench's ring replica at tt
+Rcentre_deg vdd centre_deg {990*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
-Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=354 l=40n asej={fin_area(354)} adej={fin_area(354)} psej={fin_perimeter(354)} pdej={fin_perimeter(354)}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=364 l=40n asej={fin_area(364)} adej={fin_area(364)} psej={fin_perimeter(364)} pdej={fin_perimeter(364)}
 Nsum_n sum_ref sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_copy sum_cascode sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
@@ -98,6 +98,7 @@ Cw_sum_p sum_p vss {cwire}
 
 * outputs
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
+* Each is two 8-fin replicas wide and carries 1/39 of the starving devices' current.
 Nsink_p vp sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Nout_p vp vp vdd vdd pmos_rvt nfin=16 l=40n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Nsource_n vn sum_p vdd vdd pmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}

@@ -28,11 +28,12 @@ The subcircuit parameter ``rdeg`` (4.8 kOhm by default) is the pair's degenerati
 Input copy
 ----------
 
-ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (708 fins) feed
-the nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All three
-devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and
-510 Ohm). Ncentre is about eleven times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
-ring replica at tt.
+ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (128 fins) and Ncentre (354 fins) feed
+the 128-fin rvt nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All
+three devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 2.56 kOhm and
+1.02 kOhm). Ncentre is about 5.5 times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
+ring replica at tt. The nbias diode and its feed are half their former width, which keeps the nbias voltage
+and halves the branch's current to 39 uA.
 
 The centre current sets every band of the ring, so this mirror is sized for matching. With 64 fins or more
 each device's threshold spread is about 3 mV one sigma, and the degeneration cuts the current error of the
@@ -83,27 +84,99 @@ the measured curve at the trim code in use.
 Trim and sum
 ------------
 
-Five PMOS legs mirror each load diode (8, 16, 32, 64 and 128 fins against the 128-fin load, slvt, 40 nm), so
-the bank passes trim/16 of that side's drain current through its NMOS switches. The vhold side's legs feed
-sum_n directly. The vref side's legs feed a 512-fin diode (Nfold), whose 512-fin copy takes that side's
-current back out of sum_n. The sum runs at full scale, and no mirror gains it up.
+Five PMOS legs mirror each load diode (4, 8, 16, 32 and 64 fins against the 128-fin load, slvt, 40 nm), so
+the bank passes trim/32 of that side's drain current through its NMOS switches, which are as wide as their
+legs. The vhold side's legs feed sum_n directly. The vref side's legs feed a 128-fin rvt diode (Nfold),
+whose 128-fin copy takes that side's current back out of sum_n. The input pair and the expansion devices
+are those of the full-current block, so the curve of the output current against vhold keeps its shape at
+every trim code, and the sum, the centre current and the gain are all half of their former values.
 
-sum_n is a 512-fin slvt diode (Nsum_n) under a 256-fin cascode (Nsum_ref). Its copy Nsum_copy, under
-Nsum_cascode, which is sized and biased exactly as Nsum_ref, feeds the 512-fin PMOS diode sum_p, so the
-reference and its copy share a drain voltage (V-to-I sum reference). The slvt sum devices work in deep weak
-inversion, which keeps the knee of the output copies low.
+sum_n is a 128-fin rvt diode (Nsum_n) under a 512-fin slvt cascode (Nsum_ref). Its copy Nsum_copy, under
+Nsum_cascode, which is sized and biased exactly as Nsum_ref, feeds the 256-fin slvt PMOS diode sum_p, so the
+reference and its copy share a drain voltage (V-to-I sum reference). Both cascodes are gated by nbias. The
+rvt references raise sum_n by about 0.13 V against slvt ones, which gives the cascode the drain voltage it
+lacked at ss, and the wide cascodes run at a low gate-source voltage, which lifts sum_ref and so the
+reference's own drain voltage (Drain voltages). The fold is rvt for the same reason as the reference. An
+slvt fold sat about 0.13 V below sum_n, and its copy then took 10% more than its diode at ss, which moved the
+centre current with the trim code.
 
 Outputs
 -------
 
-The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 512-fin copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 512-fin copy of sum_p. Each output copy
-works near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
-ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
-carries four times a replica's current.
+The vp diode (Nout_p, rvt PMOS, 16 fins, 40 nm) is sunk by Nsink_p, a 128-fin rvt copy of sum_n, and the vn
+diode (Nout_n, rvt NMOS, 16 fins, 40 nm) is sourced by Nsource_n, a 256-fin slvt copy of sum_p. Each output
+copy works near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like
+the ring's starving devices, so vn and vp track them over corners. Each diode is two 8-fin replicas wide and
+carries twice a replica's current. Against the ring's 625-fin starving devices this is the same current
+density as the former 32-fin diodes had against 1250 fins, so vn and vp follow vhold as before while the
+ring and the block run at half current.
 
 While en is low, 2-fin switches pull ibias, vp and sum_p to vdd and vn, nbias and sum_n to vss, and the
 expansion devices' source switches open.
+
+Drain voltages
+--------------
+
+The table gives each current-carrying device's drain-source voltage against BSIM-CMG's saturation voltage
+(vdssat) at trim 16, at the worst of vlo, vref and vhi (operating points of the block on the bias mirror with
+8-fin ring replicas, revision 4ff383c, schematic). Diodes and the trim switches are left out.
+
+.. list-table:: vds / vdssat in mV at trim 16, and the point where the margin is least
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+     - ff
+   * - Ntail1
+     - 90 / 87 (vlo)
+     - 120 / 109 (vlo)
+     - 75 / 71 (vlo)
+   * - Nin1
+     - 146 / 72 (vhi)
+     - 143 / 89 (vhi)
+     - 149 / 60 (vhi)
+   * - Ncentre
+     - 238 / 92 (vhi)
+     - 229 / 123 (vhi)
+     - 253 / 72 (vhi)
+   * - Nplus4
+     - 328 / 129 (vhi)
+     - 314 / 169 (vhi)
+     - 349 / 105 (vhi)
+   * - Nfold_copy
+     - 328 / 90 (vlo)
+     - 301 / 113 (vlo)
+     - 344 / 74 (vlo)
+   * - Nsum_n
+     - 131 / 107 (vhi)
+     - 135 / 130 (vhi)
+     - 129 / 91 (vhi)
+   * - Nsum_ref
+     - 175 / 78 (vlo)
+     - 141 / 99 (vlo)
+     - 195 / 64 (vlo)
+   * - Nsum_copy
+     - 132 / 107 (vhi)
+     - 137 / 130 (vhi)
+     - 130 / 91 (vhi)
+   * - Nsum_cascode
+     - 358 / 82 (vhi)
+     - 373 / 102 (vhi)
+     - 361 / 68 (vhi)
+   * - Nsource_n
+     - 202 / 106 (vhi)
+     - 166 / 140 (vhi)
+     - 235 / 84 (vhi)
+   * - Nsink_p
+     - 151 / 107 (vhi)
+     - 122 / 130 (vhi)
+     - 182 / 91 (vhi)
+
+The full-current block had Nsum_ref at 54 to 112 mV against 113 to 121 mV at ss and Nsink_p at 94 mV against
+112 mV at vhi (the same operating points on revision ddb75e6). Nsink_p still sits 8 mV short at vhi at ss, because its drain is vp, which is fixed by the
+ring's starving devices. At trim 31 and vhi at ss the sum reference and its copy fall 11 and 9 mV short,
+Nsource_n 8 mV and Nsink_p 44 mV. Every other device keeps at least 3 mV at every trim and corner.
 
 Noise
 -----
@@ -113,11 +186,14 @@ ring's input up to its bandwidth, so the V-to-I's output noise from 1 MHz to bey
 the jitter. A mirror in weak inversion carries close to the full shot noise of its current, so each mirror
 in the chain adds about as much noise power as the output current's own shot noise.
 
-The block therefore runs at four times the replica current. The output diodes are four replicas wide, the
-branches that feed them are scaled with them, and the sum runs at full scale. The ring sees the same gate
-voltages and so the same current, while the noise power at its starving devices falls about as the inverse
-of the branch current. The former netlist (revision 805b448) had output diodes of one replica (8 fins) and a
-sum at half scale that was doubled at the outputs.
+The block runs at twice the replica current. The output diodes are two replicas wide, and the branches
+that feed them are scaled with them. The noise power at the ring's starving devices falls about as the
+inverse of the branch current, so the relative noise of the half-current chain is about √2 that of the
+former full-current block. The rvt sum references and the fold run at twice their former current density,
+which lowers their gm/id, and this takes back part of that rise. The output copies Nsink_p and Nsource_n stay
+in weak inversion, because a lower gm/id would raise their saturation voltage, and vp at vhi at ss already
+leaves Nsink_p at the edge of saturation (Drain voltages). The former netlist (revision 805b448) had output
+diodes of one replica (8 fins) and a sum at half scale that was doubled at the outputs.
 
 .. list-table:: Output noise current at the ring replicas, trim 16, vhold = vref (``decks/vtoi.sp`` biased from the bias block, netlists of revisions 805b448 and 5e73109, schematic before junction areas, flicker from BSIM-CMG's default noise parameters)
    :header-rows: 1
