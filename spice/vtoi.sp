@@ -82,10 +82,10 @@ Cw_fold fold vss {cwire}
 * sum
 * The references are rvt, so sum_n sits high enough for nsum_ref and nsum_n both to keep their drain
 * voltage at ss. The cascodes are wide to lift sum_ref and sum_cascode toward the top of that room.
-* 364 fins and 990 ohm: 5.7 times the input diode, for 50 uA in the bench's ring replica at tt
-Rcentre_deg vdd centre_deg {990*rfactor}
+* 354 fins and 1.02 kohm: 5.5 times the input diode, for 50 uA in the bench's ring replica at tt
+Rcentre_deg vdd centre_deg {1.02k*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
-Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=364 l=40n asej={fin_area(364)} adej={fin_area(364)} psej={fin_perimeter(364)} pdej={fin_perimeter(364)}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=354 l=40n asej={fin_area(354)} adej={fin_area(354)} psej={fin_perimeter(354)} pdej={fin_perimeter(354)}
 Nsum_n sum_ref sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_copy sum_cascode sum_n vss vss nmos_rvt nfin=128 l=40n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}

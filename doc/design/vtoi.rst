@@ -28,10 +28,10 @@ The subcircuit parameter ``rdeg`` (4.8 kOhm by default) is the pair's degenerati
 Input copy
 ----------
 
-ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (128 fins) and Ncentre (354 fins) feed
+ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (128 fins) and Ncentre (364 fins) feed
 the 128-fin rvt nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All
 three devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 2.56 kOhm and
-1.02 kOhm). Ncentre is about 5.5 times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
+990 Ohm). Ncentre is about 5.7 times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
 ring replica at tt. The nbias diode and its feed are half their former width, which keeps the nbias voltage
 and halves the branch's current to 39 uA.
 
@@ -119,7 +119,8 @@ Drain voltages
 
 The table gives each current-carrying device's drain-source voltage against BSIM-CMG's saturation voltage
 (vdssat) at trim 16, at the worst of vlo, vref and vhi (operating points of the block on the bias mirror with
-8-fin ring replicas, revision 4ff383c, schematic). Diodes and the trim switches are left out.
+8-fin ring replicas, revision 4ff383c, schematic, whose centre copy was 354 fins on 1.02 kOhm and so carried
+2.8% less current). Diodes and the trim switches are left out.
 
 .. list-table:: vds / vdssat in mV at trim 16, and the point where the margin is least
    :header-rows: 1
