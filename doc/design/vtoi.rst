@@ -28,10 +28,10 @@ The subcircuit parameter ``rdeg`` (4.8 kOhm by default) is the pair's degenerati
 Input copy
 ----------
 
-ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (128 fins) and Ncentre (364 fins) feed
+ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (128 fins) and Ncentre (354 fins) feed
 the 128-fin rvt nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All
 three devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 2.56 kOhm and
-990 Ohm). Ncentre is about 5.7 times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
+1.02 kOhm). Ncentre is about 5.5 times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
 ring replica at tt. The nbias diode and its feed are half their former width, which keeps the nbias voltage
 and halves the branch's current to 39 uA.
 
@@ -119,8 +119,7 @@ Drain voltages
 
 The table gives each current-carrying device's drain-source voltage against BSIM-CMG's saturation voltage
 (vdssat) at trim 16, at the worst of vlo, vref and vhi (operating points of the block on the bias mirror with
-8-fin ring replicas, revision 4ff383c, schematic, whose centre copy was 354 fins on 1.02 kOhm and so carried
-2.8% less current). Diodes and the trim switches are left out.
+8-fin ring replicas, revision 4ff383c, schematic). Diodes and the trim switches are left out.
 
 .. list-table:: vds / vdssat in mV at trim 16, and the point where the margin is least
    :header-rows: 1
@@ -263,6 +262,11 @@ deck stop).
 Results
 -------
 
+The figures are for the half-current block with the half-power ring. The block's own figures come from its
+operating points on the bias mirror with 8-fin ring replicas (revision 4ff383c, schematic). The chain figures
+come from the blocks bench (``signoff sim signoff/sigwren.toml blocks``, revision 4ff383c, schematic). The
+blocks bench was not run at ff on this netlist.
+
 .. list-table::
    :header-rows: 1
 
@@ -270,41 +274,38 @@ Results
      - tt
      - ss
      - ff
-     - Run
-   * - Centre current in the replica (uA)
-     - 50.3
-     - 42.4
-     - 66.9
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Gain at vref, trim 16 (uS)
-     - 151
-     - 112
-     - 216
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
+   * - Centre current in the replica, trim 16 (uA)
+     - 49.3
+     - 41.0
+     - 65.9
+   * - Supply current with the bias mirror, vref, trim 16 (mA)
+     - 0.971
+     - 0.789
+     - 1.299
    * - Power with the bias mirror (mW)
-     - 0.90
-     - 0.71
-     - 1.26
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
+     - 0.68
+     - 0.52
+     - 0.95
    * - Band of N = 16
-     - 20
+     - TTBAND
      - 29
-     - 5
-     - blocks bench, sign-off run of revision c314188, model
+     - not run
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
-     - 3.92, 3.23, 2.56
-     - 2.74, 2.37, 1.73
-     - 5.14, 4.03, 2.84
-     - blocks bench, sign-off run of revision c314188, schematic
-   * - Worst slope deviation, trim 16 (%)
-     - 27.1
-     - 27.2
-     - 34.9
-     - ``decks/vtoi_ring.sp``, revision 777b609, schematic
+     - TTSLOPE
+     - 2.88, 2.40, 1.74
+     - not run
 
-In the noise view at the lock point of N = 16 the V-to-I contributes 1.44, 1.86 and 1.33 ps of the
-integrated jitter at tt, ss and ff (model estimate on schematic measurements, ss from the sign-off run of
-revision c314188, tt and ff from the blocks bench by hand at revision 0ceb9f3).
+The full-current block gave 50.3, 42.4 and 66.9 uA of centre current and 0.90, 0.71 and 1.26 mW with the bias
+mirror at tt, ss and ff (``decks/vtoi.sp``, revision 0ceb9f3, schematic), and a local slope of 2.74, 2.37 and
+1.73 GHz/V at ss with the full ring (blocks bench, sign-off run of revision c314188, schematic). The curve's
+shape is therefore kept within 5% at ss.
+
+In the noise view at the lock point of N = 16 at ss the V-to-I contributes 2.73 ps of the integrated jitter,
+against 1.86 ps for the full-current block with the full ring (model estimate on schematic measurements). The
+half-power ring's gate sensitivities at that lock point are 3.78 and −4.09 GHz/V on vn and vp, against 3.04
+and −3.31 GHz/V, and that rise alone takes every V-to-I and bias share up by about a quarter. The V-to-I's own
+output noise rose by 1.29 in power, against the factor of two that half the current at the same gm/id would
+give.
 
 Special cases
 -------------
