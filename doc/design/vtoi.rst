@@ -264,8 +264,8 @@ Results
 
 The figures are for the half-current block with the half-power ring. The block's own figures come from its
 operating points on the bias mirror with 8-fin ring replicas (revision 4ff383c, schematic). The chain figures
-come from the blocks bench (``signoff sim signoff/sigwren.toml blocks``, revision 4ff383c, schematic). The
-blocks bench was not run at ff on this netlist.
+come from the blocks bench (``signoff sim signoff/sigwren.toml blocks``, revision 4ff383c at ss and 3eb754a at
+tt, the same netlist, schematic). The blocks bench was not run at ff on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -287,18 +287,18 @@ blocks bench was not run at ff on this netlist.
      - 0.52
      - 0.95
    * - Band of N = 16
-     - TTBAND
+     - 20
      - 29
      - not run
    * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
-     - TTSLOPE
+     - 3.99, 3.27, 2.53
      - 2.88, 2.40, 1.74
      - not run
 
 The full-current block gave 50.3, 42.4 and 66.9 uA of centre current and 0.90, 0.71 and 1.26 mW with the bias
-mirror at tt, ss and ff (``decks/vtoi.sp``, revision 0ceb9f3, schematic), and a local slope of 2.74, 2.37 and
-1.73 GHz/V at ss with the full ring (blocks bench, sign-off run of revision c314188, schematic). The curve's
-shape is therefore kept within 5% at ss.
+mirror at tt, ss and ff (``decks/vtoi.sp``, revision 0ceb9f3, schematic), and local slopes of 3.92, 3.23 and
+2.56 GHz/V at tt and 2.74, 2.37 and 1.73 GHz/V at ss with the full ring (blocks bench, sign-off run of
+revision c314188, schematic). The curve's shape is therefore kept to within about 5%.
 
 In the noise view at the lock point of N = 16 at ss the V-to-I contributes 2.73 ps of the integrated jitter,
 against 1.86 ps for the full-current block with the full ring (model estimate on schematic measurements). The

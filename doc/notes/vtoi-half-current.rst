@@ -27,13 +27,14 @@ Operating points
 The block's operating points on the bias mirror (8-fin ring replicas, vlo, vref and vhi, trims 0, 16 and 31)
 give 0.971 mA from the supply at tt for the V-to-I and the bias block together, or 0.68 mW, against
 0.90 mW for the full-current block. The drain voltages are tabulated in V-to-I converter
-(Drain voltages). At trim 16 every device but Nsink_p keeps its saturation voltage at every corner, with the
-least margin 5 mV (Nsum_n at vhi at ss). Nsink_p is 8 mV short at vhi at ss, against 18 mV short for the
+(Drain voltages). At trim 16 every device but Nsink_p keeps its saturation voltage at every corner. The
+least margins are 3 mV for the unchanged tail Ntail1 at vlo at tt and 5 mV for Nsum_n at vhi at ss. Nsink_p is 8 mV short at vhi at ss, against 18 mV short for the
 full-current block, because its drain is vp. At trim 31 and vhi at ss the sum reference is 11 mV short and
 Nsink_p 44 mV.
 
-The 0.5 mW aim for the V-to-I and bias is not met. Of the 0.971 mA, the bias block's reference branch takes 76 uA and the input pair
-with its expansion devices 171 uA, which this attempt keeps so that the curve keeps its shape.
+The aim of about 0.5 mW for the V-to-I and bias is not met. Of the 0.971 mA, the bias block's reference
+branch takes 76 uA and the input pair with its expansion devices 171 uA, which this attempt keeps so that the
+curve keeps its shape.
 
 Blocks bench
 ------------
@@ -99,7 +100,13 @@ A second attempt restored the full-current block's centre current, with Ncentre 
 and 30, since N = 17 now also locked above vref, and gave 3.73 dB at the drift taps and 7.19 dB at vlo, with
 jitter 3.92 ps. That attempt was reverted.
 
-TTRESULTS
+At tt the blocks bench (same command with ``--corner tt``, revision 3eb754a, the same netlist) met every row
+it judges there. Calibration chose bands 18, 20 and 21 and trims 15, 14 and 16 for N = 15, 16 and 17. The
+drift taps gave 14.36 to 16.82 MHz and 0.50 dB (product 14.44 to 16.92 MHz and 0.52 dB), vlo and vhi 13.70 to
+17.23 MHz and 0.75 dB (product 13.94 to 17.31 MHz and 0.77 dB), and the local slope at trim 16 was 3.99, 3.27
+and 2.53 GHz/V at vlo, vref and vhi. The noise view runs at ss alone.
+
+The blocks bench was not run at ff on this netlist.
 
 Loop bench
 ----------
