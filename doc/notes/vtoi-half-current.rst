@@ -7,7 +7,7 @@ input pair, expansion devices and degeneration, so the curve of the output curre
 shape at every trim code, and every branch after the pair was scaled to half its current:
 
 - output diodes Nout_p and Nout_n from 32 to 16 fins, and their copies Nsink_p and Nsource_n to half width;
-- Ncentre from 708 fins on 510 Ohm to 364 fins on 990 Ohm, and Nbias_copy and the nbias diode to 128 fins;
+- Ncentre from 708 fins on 510 Ohm to 354 fins on 1.02 kOhm, and Nbias_copy and the nbias diode to 128 fins;
 - trim legs of 4 to 64 fins against the unchanged 128-fin load diodes, so the bank passes trim/32 of the
   drain current, with switches as wide as their legs;
 - the fold, Nsum_n, Nsum_copy and Nsink_p as 128-fin rvt devices, Nsum_p and Nsource_n as 256-fin slvt
