@@ -96,9 +96,9 @@ Nsum_cascode, which is sized and biased exactly as Nsum_ref, feeds the 256-fin s
 reference and its copy share a drain voltage (V-to-I sum reference). Both cascodes are gated by nbias. The
 rvt references raise sum_n by about 0.13 V against slvt ones, which gives the cascode the drain voltage it
 lacked at ss, and the wide cascodes run at a low gate-source voltage, which lifts sum_ref and so the
-reference's own drain voltage (Drain voltages). The fold is rvt for the same reason as the reference. An
-slvt fold sat about 0.13 V below sum_n, and its copy then took 10% more than its diode at ss, which moved the
-centre current with the trim code.
+reference's own drain voltage (Drain voltages). The fold is rvt as well, so that its diode sits close to
+sum_n, where its copy's drain is. An slvt fold sat about 0.13 V below sum_n, and its copy then took 10% more
+than its diode at ss, which moved the centre current with the trim code.
 
 Outputs
 -------
