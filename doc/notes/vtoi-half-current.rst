@@ -106,7 +106,7 @@ drift taps gave 14.36 to 16.82 MHz and 0.50 dB (product 14.44 to 16.92 MHz and 0
 17.23 MHz and 0.75 dB (product 13.94 to 17.31 MHz and 0.77 dB), and the local slope at trim 16 was 3.99, 3.27
 and 2.53 GHz/V at vlo, vref and vhi. The noise view runs at ss alone.
 
-At ff (revision 7fd1f4c and later, the same netlist) every row the bench judges there was met. Calibration
+At ff (revision 0d45626, the same netlist) every row the bench judges there was met. Calibration
 chose bands 1, 4 and 7 and trims 11, 11 and 12. Band 0 at vlo gave 4.020 GHz, the drift taps 13.18 to
 18.66 MHz and 0.02 dB, and vlo and vhi 9.75 to 17.03 MHz and 0 dB.
 
