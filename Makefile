@@ -16,7 +16,7 @@ PYTHON := python3
 
 .PHONY: setup check test signoff \
 	loop blocks reach logic model deck \
-	tables drift-tables drift crossings window-offset band-step noise-check wireload \
+	tables drift-tables drift crossings window-offset band-step noise-check wireload junctions \
 	results plots drift-plots noise-plot clean
 
 # set-up and the test command
@@ -92,6 +92,33 @@ wireload: setup
 	$(PYTHON) -m studies.wireload --single $(SIGNOFF_RUN) --double $(BUILD)/wireload/spec/values.csv > $(BUILD)/wireload.rst
 	{ cat $(BUILD)/wireload.rst; echo; echo "Lines of the doubled run's log that name a row, a failure or the exit status::"; echo; \
 	  grep -E '^row |failed|exit status' $(BUILD)/wireload.log | sed 's/^/    /'; } > doc/reports/wireload.rst
+
+# The doubled runs use a copy of the tree whose junction rule has junction_scale 2, because the benches'
+# header appends the rule after signoff's parameters and its default would win over --at.
+JUNCTIONS := $(BUILD)/junctions
+JUNCTION_RUNS := $(foreach deck,ring prescaler,$(foreach corner,tt ss ff,$(deck):$(corner)))
+
+junctions: setup
+	rm -rf $(JUNCTIONS)
+	mkdir -p $(JUNCTIONS)/x1 $(JUNCTIONS)/x2 $(JUNCTIONS)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(JUNCTIONS)/tree
+	sed -i 's/^\.param junction_scale=1$$/.param junction_scale=2/' $(JUNCTIONS)/tree/spice/junction.sp
+	cp spice/junction.sp $(JUNCTIONS)/x1/junction.sp
+	cp $(JUNCTIONS)/tree/spice/junction.sp $(JUNCTIONS)/x2/junction.sp
+	root=$$PWD; for scale in 1 2; do \
+	  tree=$$root; [ $$scale = 1 ] || tree=$$root/$(JUNCTIONS)/tree; out=$$root/$(JUNCTIONS)/x$$scale; \
+	  for run in $(JUNCTION_RUNS); do echo "$$tree $$out $${run%:*} $${run#*:}"; done; \
+	done | xargs -P $$(nproc) -L 1 bash -c 'cd $$0 && { status=0; $(PYTHON) -m measure.deck decks/$$2.sp --corner $$3 \
+	  --dir $$1/$$2/$$3 > $$1/$$2_$$3.txt 2>&1 || status=$$?; echo "exit status $$status" >> $$1/$$2_$$3.txt; }'
+	root=$$PWD; for scale in 1 2; do \
+	  tree=$$root; [ $$scale = 1 ] || tree=$$root/$(JUNCTIONS)/tree; out=$$root/$(JUNCTIONS)/x$$scale; \
+	  status=0; (cd $$tree && signoff sim $(CONFIG) reach duty --out $$out/signoff) > $$out/signoff.log 2>&1 || status=$$?; \
+	  echo "signoff sim exit status $$status" >> $$out/signoff.log; \
+	done
+	$(PYTHON) -m studies.junctions --single $(JUNCTIONS)/x1 --double $(JUNCTIONS)/x2 \
+	  --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(JUNCTIONS)/junctions.rst
+	{ cat $(JUNCTIONS)/junctions.rst; for scale in 1 2; do echo; echo "Lines of the $${scale}x sign-off log that name a row, a failure or the exit status::"; echo; \
+	  grep -E '^row |failed|exit status' $(JUNCTIONS)/x$$scale/signoff.log | sed 's/^/    /'; done; } > doc/reports/junctions.rst
 
 # reports and plots: make results RUN="the sign-off run of revision X"
 results:

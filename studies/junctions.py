@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Each row of the ring, prescaler, reach and duty benches with the junction estimate at 1x and at 2x."""
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from studies import wireload
+from studies.wireload import ReportError
+
+HEADER = ("Row", "Bench", "Corner", "Limit", "Figure at 1x", "Margin at 1x", "Figure at 2x", "Margin at 2x", "Move")
+DECKS = ("ring", "prescaler")
+CORNERS = ("tt", "ss", "ff")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+STATUS_LINE = re.compile(r"^exit status (\d+)$")
+SCALE_LINE = re.compile(r"^\.param junction_scale\s*=\s*(\S+)\s*$", re.M)
+
+# The ring deck prints the blocks bench's band-table figures under the same names.
+DECK_STANDS_FOR = {"ring": "blocks", "prescaler": "prescaler"}
+
+# design rules of the blocks, judged beside the specification's rows
+RULES = [
+    {"name": "band_step", "figure": "blocks.step_max_pct", "max": 6.0, "unit": "%"},
+    {"name": "mc_window", "figure": "prescaler.mc_window_cycles", "min": 1.5, "unit": "cycles"},
+]
+BENCHES = ("blocks", "prescaler", "reach", "duty")
+
+
+def read_rows(paths):
+    """Rows of the configuration and its limits whose figure comes from one of BENCHES, and the design rules,
+    as name -> (bench, figure, min, max, unit, corners), in file order."""
+    entries = []
+    for path in paths:
+        try:
+            entries += tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ReportError(f"cannot read {path}: {error}") from None
+    rows = {}
+    for entry in entries + RULES:
+        name, figure = entry.get("name"), entry.get("figure", "")
+        if not name or "." not in figure or ("min" not in entry and "max" not in entry):
+            raise ReportError(f"row {name!r} has no name, figure or limit")
+        bench, quantity = figure.split(".", 1)
+        if bench in BENCHES:
+            rows[name] = (bench, quantity, entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                          tuple(entry.get("corners", CORNERS)))
+    return rows
+
+
+def read_deck(path):
+    """Figures of one deck run as name -> value; None when the run failed or left no exit status."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return None
+    statuses = [int(match.group(1)) for match in map(STATUS_LINE.match, lines) if match]
+    if not statuses or statuses[-1] != 0:
+        return None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ReportError(f"{path}: unreadable figure {line!r}") from None
+            if not math.isfinite(value):
+                raise ReportError(f"{path}: unreadable figure {line!r}")
+            figures[match.group(1)] = value
+    return figures
+
+
+def tree_scale(folder):
+    """The junction scale that the tree in this run folder used, from the copy of its rule."""
+    try:
+        text = (Path(folder) / "junction.sp").read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read the junction rule of {folder}: {error}") from None
+    found = SCALE_LINE.findall(text)
+    if not found:
+        raise ReportError(f"{folder}/junction.sp sets no junction_scale")
+    return float(found[-1])
+
+
+def read_run(folder):
+    """Every figure of one scale's runs as (bench, figure, corner) -> [values], and the runs that failed."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"no run folder {folder}")
+    figures, failed = {}, []
+    for deck in DECKS:
+        for corner in CORNERS:
+            path = folder / f"{deck}_{corner}.txt"
+            if not path.exists():
+                continue
+            values = read_deck(path)
+            if values is None:
+                failed.append(f"{deck} deck at {corner}")
+                continue
+            for name, value in values.items():
+                figures[(DECK_STANDS_FOR[deck], name, corner)] = [value]
+    csv = folder / "signoff" / "spec" / "values.csv"
+    if csv.exists():
+        for (row, corner), values in wireload.read_values(csv).items():
+            figures[("row", row, corner)] = values
+    if not figures:
+        raise ReportError(f"{folder}: no figures from any run")
+    return figures, failed
+
+
+def lookup(figures, name, bench, quantity, corner):
+    """A row's values: signoff's own for the row, or else the deck figure of the same name."""
+    return figures.get(("row", name, corner)) or figures.get((bench, quantity, corner))
+
+
+def table(rows, single, double):
+    """Table lines, and the rows with a negative margin or no figure at 2x."""
+    lines, lost = [], []
+    for name, (bench, quantity, low, high, unit, corners) in rows.items():
+        for corner in corners:
+            first, second = lookup(single, name, bench, quantity, corner), lookup(double, name, bench, quantity, corner)
+            if first is None and second is None:
+                continue
+            cells = [name, bench, corner, wireload.limit_text(low, high, unit)]
+            picked = []
+            for values in (first, second):
+                if values is None:
+                    cells += ["no figure", ""]
+                    picked.append(None)
+                else:
+                    value = wireload.worst(values, low, high)
+                    cells += [f"{value:.4g}", f"{wireload.margin(value, low, high):.3g}"]
+                    picked.append(value)
+            cells.append("" if None in picked else f"{picked[1] - picked[0]:+.3g}")
+            if picked[1] is None or wireload.margin(picked[1], low, high) < 0:
+                lost.append(f"{name} at {corner}")
+            lines.append(cells)
+    return lines, lost
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--single", required=True, help="run folder with the junction estimate as drawn")
+    parser.add_argument("--double", required=True, help="run folder with every junction area and perimeter doubled")
+    parser.add_argument("--revision", required=True, help="revision of the tree that was run")
+    parser.add_argument("--limits", action="append", default=None,
+                        help="limits and configuration files (default the locked limits and the configuration)")
+    args = parser.parse_args(argv)
+    limits = args.limits or ["signoff/sigwren.limits.toml", "signoff/sigwren.toml"]
+    scales = (tree_scale(args.single), tree_scale(args.double))
+    if scales != (1.0, 2.0):
+        raise ReportError(f"the runs used junction scales {scales[0]:g} and {scales[1]:g}, not 1 and 2")
+    rows = read_rows(limits)
+    (single, single_failed), (double, double_failed) = read_run(args.single), read_run(args.double)
+    lines, lost = table(rows, single, double)
+    if not lines:
+        raise ReportError("no row has a figure in either run")
+
+    print(".. generated by studies/junctions.py (make junctions)")
+    print()
+    print("Junction report")
+    print("===============")
+    print()
+    print(f"Every figure is from the schematic at revision {args.revision}, run by ``make junctions``. The ring and")
+    print("prescaler rows come from their block decks (``decks/ring.sp`` and ``decks/prescaler.sp`` through")
+    print("``measure.deck``), and the reach and duty rows from ``signoff sim signoff/sigwren.toml reach duty``.")
+    print("At 1x every device carries the areas and perimeters of the per-fin rule with BSIM-CMG's default")
+    print("coefficients (CJS 5e-4 F/m², CJSWS 5e-10 F/m). At 2x the rule's junction_scale is 2 in a copy of the")
+    print("tree, which doubles every area and perimeter, so the capacitance equals that of CJS 1e-3 F/m² and")
+    print("CJSWS 1e-9 F/m, and the area and sidewall junction leakage doubles too. The band step and the mc window")
+    print("are design rules of the ring and the prescaler, the rest are rows of the sign-off. Where a row has")
+    print("several values at a corner, the one nearest its limit is given. A margin is the distance from the")
+    print("limit, positive when the row is met.")
+    print()
+    print(wireload.render(lines, HEADER))
+    print()
+    print("Rows with a negative margin or no figure at 2x: " + (", ".join(lost) if lost else "none") + ".")
+    for scale, failed in (("1x", single_failed), ("2x", double_failed)):
+        if failed:
+            print(f"Runs that failed at {scale}: {', '.join(failed)}.")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ReportError as error:
+        print(f"junctions: {error}", file=sys.stderr)
+        sys.exit(1)
