@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reach bench: the two end bands of the table on transistors under threshold mismatch of the bias mirror,
 the V-to-I converter and the ring."""
+import re
 import sys
 
 import numpy as np
@@ -34,6 +35,15 @@ SLOWEST_SHARE = 0.6
 # A high band bit opens its switch, and the open plate settles over 10 ns through its resistor and the
 # switch's leakage. Two nominal runs and one secant step find plate starts that leave them settled.
 PLATE_GUESSES = (0.0, 0.6)
+
+
+def junction_scale(text):
+    """The scale of the junction rule that a deck of this text uses: its last definition, since the last .param
+    wins."""
+    found = re.findall(r"(?im)^\s*\.param\s+junction_scale\s*=\s*([0-9.eE+-]+)\s*$", text)
+    if not found:
+        raise RunError("the deck sets no junction_scale")
+    return float(found[-1])
 
 
 def stop_time(frequency):
@@ -125,6 +135,7 @@ def main():
             figures.update(end_figures(corner, name, band, preset, worst))
     else:
         raise RunError(f"no band-table end is judged at corner {corner.name}")
+    figures["junction_scale"] = junction_scale(corner.header + corner.netlist)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"cpu_s = {corner.cpu():.6g}")

@@ -101,10 +101,9 @@ def read_run(folder):
                 continue
             for name, value in values.items():
                 figures[(DECK_STANDS_FOR[deck], name, corner)] = [value]
-    csv = folder / "signoff" / "spec" / "values.csv"
-    if csv.exists():
+    for csv in sorted(folder.glob("signoff*/spec/values.csv")):
         for (row, corner), values in wireload.read_values(csv).items():
-            figures[("row", row, corner)] = values
+            figures.setdefault(("row", row, corner), []).extend(values)
     if not figures:
         raise ReportError(f"{folder}: no figures from any run")
     return figures, failed

@@ -10,4 +10,4 @@ the ring at tt and ff (schematic, first cut).
 
 A resistor from every plate to vss fixed both. It is scaled inversely to the capacitor, so every open plate
 settles in the same time and holds near vss, where its switch cannot clamp the plate's swing. The resistor
-is now 1 MOhm per 12 fF unit (``spice/ring.sp``, Ring oscillator, Band bank).
+is now 2 MOhm per 5.8 fF unit (``spice/ring.sp``, Ring oscillator, Band bank).

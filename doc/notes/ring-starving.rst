@@ -8,5 +8,6 @@ sensitivity (df/f)/(dI/I) was 0.40 at tt, well above the 0.24 that a 7% fine ran
 needs (scratch deck of the ring, schematic).
 
 The starving devices were widened to about four times the inverter, 1250 fins under a 320-fin inverter,
-which gave 0.23 at tt (ring deck, revision cf2546a, schematic before junction areas). The sizing is in
-``spice/ring.sp`` and Ring oscillator (Stage).
+which gave 0.23 at tt (ring deck, revision cf2546a, schematic before junction areas). The half-power ring
+keeps the ratio with 625 fins under a 160-fin inverter. The sizing is in ``spice/ring.sp`` and Ring
+oscillator (Stage).

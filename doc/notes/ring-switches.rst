@@ -8,5 +8,5 @@ schematic, first cut).
 
 The switches were changed to 15 slvt fins per 10 fF unit (about 5 ps), after which the steps followed the
 capacitance and the largest step fell at the fast end. After junction areas were added they were narrowed
-to 12 slvt fins per 12 fF (about 7.5 ps) on purpose, to trim the steps at the fast end (Ring oscillator,
-Band bank).
+to 12 slvt fins per 12 fF (about 7.5 ps) on purpose, to trim the steps at the fast end. The half-power ring
+keeps that time constant with 6 fins per 5.8 fF unit (Ring oscillator, Band bank).

@@ -82,3 +82,16 @@ def test_every_binding_end_has_its_corner():
     assert reach_bench.ENDS["ff"][0][:4] == ("band0_vlo", 0, "lo", "highest")
     assert reach_bench.ENDS["ss"][0][:4] == ("band31_vhi", 31, "hi", "lowest")
     assert "tt" not in reach_bench.ENDS and "tt" in reach_bench.NOMINAL_ONLY
+
+
+# junction scale
+
+def test_the_last_junction_scale_is_the_one_used():
+    text = ".param junction_scale=2\n.param cwire=1e-16\n.param junction_scale=1\n"
+    assert reach_bench.junction_scale(text) == 1.0
+    assert reach_bench.junction_scale(".param junction_scale=1\n* x\n.param junction_scale=2\n") == 2.0
+
+
+def test_a_deck_without_a_junction_scale_fails():
+    with pytest.raises(reach_bench.RunError):
+        reach_bench.junction_scale(".param cwire=1e-16\n.func fin_area(fins) {fins*27n*40n}\n")
