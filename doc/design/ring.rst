@@ -25,34 +25,37 @@ The block contains 31 transistors, 15 resistors and 19 design capacitors besides
 Stage
 -----
 
-Each stage is an rvt inverter of 320 fins at 40 nm between an NMOS starving device gated by vn and a PMOS
-starving device gated by vp, both rvt, 1250 fins and 40 nm. The starving devices are about 39 times the
-V-to-I's 32-fin output diodes and about four times the inverter. At that width they trim the stage delay
-rather than set it, which holds the tuning sensitivity (df/f)/(dI/I) low enough for the fine range (Ring
-starving devices too narrow).
+Each stage is an rvt inverter of 160 fins at 40 nm between an NMOS starving device gated by vn and a PMOS
+starving device gated by vp, both rvt, 625 fins and 40 nm. The starving devices are four times the inverter.
+At that width they trim the stage delay rather than set it, which holds the tuning sensitivity (df/f)/(dI/I)
+low enough for the fine range (Ring starving devices too narrow). The widths are half those of the first cut,
+so the ring draws about 1.0 mW at tt near 5 GHz. Its own noise is a small share of the jitter, so halving its
+power costs little there.
 
-The starving gates load vn with about 0.33 pF and vp with about 0.36 pF at the tt operating point (first
-cut, revision cf2546a, before junction areas).
+The starving gates are the V-to-I's load, and their current follows the mirror ratio from the V-to-I's output
+diodes. With the 32-fin diodes the ring runs at half the first cut's current for the same vn and vp, and
+with 16-fin diodes it runs at the first cut's vn and vp. The first cut's gates loaded vn with about 0.33 pF
+and vp with about 0.36 pF at the tt operating point (revision cf2546a, before junction areas), and the
+half-width gates load about half that, which was not measured.
 
 Band bank
 ---------
 
-Every stage node carries an 84 fF fixed capacitor and five binary-weighted capacitors of 12, 24, 48, 96 and
-192 fF. Each bank capacitor runs from the stage node to a plate, and a PMOS switch (slvt, 20 nm, 12 fins per
-12 fF) ties the plate to vdd. A low band bit closes the switch and adds the capacitor, so code 31 is the
-fastest band and the frequency rises with the code without any inversion of the bits.
+Every stage node carries a 39 fF fixed capacitor and five binary-weighted capacitors of 5.8, 11.6, 23.2, 46.4
+and 92.8 fF. Each bank capacitor runs from the stage node to a plate, and a PMOS switch (slvt, 20 nm, 6, 12,
+24, 48 and 96 fins) ties the plate to vdd. A low band bit closes the switch and adds the capacitor, so code 31
+is the fastest band and the frequency rises with the code without any inversion of the bits.
 
-A resistor from every plate to vss (1 MOhm per 12 fF) gives an open plate a dc path and holds it near vss,
-where its switch cannot clamp the plate's swing. An open plate settles in about 12 ns after a band change
-(Floating band capacitor plates).
+A resistor from every plate to vss (2 MOhm for the 5.8 fF unit, scaled inversely to the capacitor) gives an
+open plate a dc path and holds it near vss, where its switch cannot clamp the plate's swing. An open plate
+settles in about 12 ns after a band change (Floating band capacitor plates).
 
 The switches are slow on purpose. Their time constant of about 7.5 ps lets a closed bank add a little less
 than its full capacitance when the ring runs fast, so the steps at the fast end shrink while they still grow
 steadily toward it, and an open plate loads the stage less. With 12 instead of 15 switch fins per unit the
-largest step at ss fell from 5.5% to 4.9% for nearly the same unit (11 fF against 11.25 fF, scratch runs of
-the ring deck's tuning chain between revisions 791b9b3 and b8215e8, schematic), and that headroom was spent
-on the 12 fF unit. Much smaller switches load the stage only partly and waste the codes at the fast end (Band
-switches too small).
+largest step at ss fell from 5.5% to 4.9% for nearly the same unit (scratch runs of the ring deck's tuning
+chain between revisions 791b9b3 and b8215e8, schematic), and that headroom was spent on a wider unit. Much
+smaller switches load the stage only partly and waste the codes at the fast end (Band switches too small).
 
 Band placement
 --------------
@@ -62,13 +65,20 @@ The table is placed for these conditions, with junction capacitance on every dev
 - the specification's ``ring_low`` and ``ring_high`` at every corner, with adjacent bands overlapping
 - ``reach_band0_vlo`` and ``reach_band31_vhi`` on the worst of 16 mismatch seeds (band 0 at vlo at ff, band
   31 at vhi at ss)
-- every step between adjacent bands under 6%, so that the band search always ends inside the fine range
+- band 31 at vhi at ss at or over 5.4 GHz with every junction area and perimeter doubled
+- every step between adjacent bands under 6% at every corner, so that the band search always ends inside the
+  fine range
+
+The top of the table depends on the junction estimate far more than its bottom, because the device and plate
+junctions are the largest share of the stage load when every switch is open. With the areas and perimeters
+doubled, band 31 at vhi at ss falls by about 7.5%, while band 0 at ff moves under 2%. The 39 fF fixed load
+sets the top for that case, and the 5.8 fF unit keeps the largest step, which falls between bands 27 and 28 at
+ss, under 6% (Fastest band with the junction estimate doubled).
 
 Every band shares the V-to-I's centre current, so threshold mismatch in the bias mirror and the V-to-I
-moves the whole table at once. The spread is about ten times wider at ff (cold) than at ss (hot), 6.79%
-against 0.68% one sigma (reach bench, revision 488f1d2, schematic), so the ff end binds. The 84 fF fixed
-load therefore places the table lower than a placement that balances the nominal ends, and the 12 fF unit is
-the widest whose largest step stays under 6% at ss (Band table out of reach under mismatch).
+moves the whole table at once. The spread is about ten times wider at ff (cold) than at ss (hot), so the ff
+end of the table binds under mismatch and the ss end binds on the junction estimate (Band table out of reach
+under mismatch).
 
 Loads and taps
 --------------
@@ -93,84 +103,109 @@ band n+1 at vlo.
 Results
 -------
 
-.. list-table:: Band table rows (blocks bench of the sign-off run of revision c314188, schematic)
+.. list-table:: Band table and power (ring deck, ``make deck DECK=ring``, revision 0a14c5e, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - ``ring_low`` (GHz)
-     - 2.435
-     - 1.58
-     - 3.916
-   * - ``ring_high`` (GHz)
-     - 8.891
-     - 5.882
-     - 13.57
+   * - ``ring_low``, band 0 at vlo (GHz)
+     - 2.530
+     - 1.648
+     - 4.049
+   * - ``ring_high``, band 31 at vhi (GHz)
+     - 9.073
+     - 6.041
+     - 13.69
    * - ``band_overlap`` (MHz)
-     - 363.6
-     - 147.6
-     - 816.7
+     - 378.4
+     - 152.3
+     - 846.9
    * - Largest step between adjacent bands (%)
-     - 5.4
-     - 5.9
-     - 4.7
-
-.. list-table:: Other figures of the ring deck (``decks/ring.sp``, revision 0ceb9f3, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
+     - 5.61
+     - 5.71
+     - 4.75
    * - Band 0 at vref (GHz)
-     - 2.671
-     - 1.692
-     - 4.417
+     - 2.778
+     - 1.752
+     - 4.559
    * - Band 31 at vref (GHz)
-     - 8.230
-     - 5.573
-     - 12.189
+     - 8.417
+     - 5.751
+     - 12.47
    * - Band nearest 5 GHz at vref
      - 20
-     - 29
-     - 5
+     - 28
+     - 4
    * - Frequency there (GHz)
-     - 4.916
-     - 5.003
-     - 4.967
+     - 5.076
+     - 4.908
+     - 5.000
    * - Ring power at that band (mW)
-     - 2.03
-     - 1.23
-     - 3.45
+     - 1.017
+     - 0.624
+     - 1.730
    * - Duty cycle at ``out`` (%)
-     - 49.3
-     - 50.0
+     - 49.2
+     - 49.8
      - 48.8
 
 The frequency rises monotonically with the band code at every corner, and the steps grow toward the fast
-end. The local slope of the chosen band is given in V-to-I converter (Results).
+end. The ring's power is read from its own supply, so it leaves out the bias, the V-to-I and the loads. The
+local slope of the chosen band is given in V-to-I converter (Results). These figures are from the ring deck,
+and the sign-off's ``ring_low``, ``ring_high`` and ``band_overlap`` rows come from the blocks bench, which
+was not run on this table.
 
 The ends of the table under threshold mismatch (25 mV for one fin, scaled as one over the root of the fin
 count, on every device of the bias mirror, the V-to-I and the ring, seeds 101 to 116 at trim 16) are read
 by the reach bench (``benches/reach_bench.py``, schematic).
 
-.. list-table:: Table ends under mismatch (worst seed from the sign-off run of revision c314188, nominal and sigma from the reach bench of revision 488f1d2)
+.. list-table:: Table ends under mismatch (``signoff sim signoff/sigwren.toml reach --corner X``, revision 0a14c5e, schematic)
    :header-rows: 1
 
    * - End
      - Worst seed (GHz)
      - Nominal (GHz)
      - One sigma
+     - Limit (GHz)
    * - Band 0 at vlo, ff
-     - 4.300
-     - 3.922
-     - 6.79%
+     - 4.443
+     - 4.048
+     - 6.81%
+     - at most 4.6875
    * - Band 31 at vhi, ss
-     - 5.778
-     - 5.868
-     - 0.68%
+     - 5.947
+     - 6.047
+     - 0.71%
+     - at least 5.3125
+
+With every junction area and perimeter doubled (``make junctions``, Junction report) the ends move as
+below. The prescaler's mc window, which the same report gives, does not depend on the ring.
+
+.. list-table:: Table ends with the junction estimate doubled (reach bench, revision 0a14c5e, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 1x
+     - 2x
+     - Limit
+   * - Band 31 at vhi, ss, nominal (GHz)
+     - 6.047
+     - 5.586
+     - at least 5.4
+   * - Band 31 at vhi, ss, worst of 16 seeds (GHz)
+     - 5.947
+     - 5.493
+     - at least 5.3125
+   * - Band 0 at vlo, ff, nominal (GHz)
+     - 4.048
+     - LOW_FF_2X
+     - at most 4.6
+   * - Band 0 at vlo, ff, worst of 16 seeds (GHz)
+     - 4.443
+     - REACH_FF_2X
+     - at most 4.6875
 
 Start-up and band changes
 -------------------------
