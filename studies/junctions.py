@@ -10,7 +10,7 @@ from pathlib import Path
 from studies import wireload
 from studies.wireload import ReportError
 
-HEADER = ("Row", "Bench", "Corner", "Limit", "Figure at 1x", "Margin at 1x", "Figure at 2x", "Margin at 2x", "Move")
+HEADER = ("Row", "Source", "Corner", "Limit", "Figure at 1x", "Margin at 1x", "Figure at 2x", "Margin at 2x", "Move")
 DECKS = ("ring", "prescaler")
 CORNERS = ("tt", "ss", "ff")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
@@ -18,7 +18,7 @@ STATUS_LINE = re.compile(r"^exit status (\d+)$")
 SCALE_LINE = re.compile(r"^\.param junction_scale\s*=\s*(\S+)\s*$", re.M)
 
 # The ring deck prints the blocks bench's band-table figures under the same names.
-DECK_STANDS_FOR = {"ring": "blocks", "prescaler": "prescaler"}
+DECK_FOR_BENCH = {"blocks": "ring", "prescaler": "prescaler"}
 
 # design rules of the blocks, judged beside the specification's rows
 RULES = [
@@ -100,7 +100,7 @@ def read_run(folder):
                 failed.append(f"{deck} deck at {corner}")
                 continue
             for name, value in values.items():
-                figures[(DECK_STANDS_FOR[deck], name, corner)] = [value]
+                figures[(deck, name, corner)] = [value]
     for csv in sorted(folder.glob("signoff*/spec/values.csv")):
         for (row, corner), values in wireload.read_values(csv).items():
             figures.setdefault(("row", row, corner), []).extend(values)
@@ -110,8 +110,14 @@ def read_run(folder):
 
 
 def lookup(figures, name, bench, quantity, corner):
-    """A row's values: signoff's own for the row, or else the deck figure of the same name."""
-    return figures.get(("row", name, corner)) or figures.get((bench, quantity, corner))
+    """A row's values and where they come from: signoff's own for the row, or else the figure of the same name
+    from the block deck that stands for its bench."""
+    if ("row", name, corner) in figures:
+        return figures[("row", name, corner)], f"{bench} bench"
+    deck = DECK_FOR_BENCH.get(bench)
+    if (deck, quantity, corner) in figures:
+        return figures[(deck, quantity, corner)], f"{deck} deck"
+    return None, None
 
 
 def table(rows, single, double):
@@ -119,10 +125,11 @@ def table(rows, single, double):
     lines, lost = [], []
     for name, (bench, quantity, low, high, unit, corners) in rows.items():
         for corner in corners:
-            first, second = lookup(single, name, bench, quantity, corner), lookup(double, name, bench, quantity, corner)
+            (first, source), (second, other) = (lookup(single, name, bench, quantity, corner),
+                                                lookup(double, name, bench, quantity, corner))
             if first is None and second is None:
                 continue
-            cells = [name, bench, corner, wireload.limit_text(low, high, unit)]
+            cells = [name, source or other, corner, wireload.limit_text(low, high, unit)]
             picked = []
             for values in (first, second):
                 if values is None:

@@ -60,6 +60,7 @@ def test_margins_and_moves_have_the_right_sign(tmp_path, limits):
     assert by_name["ring_high"][4:] == ["5.8", "0.4", "5.35", "-0.05", "-0.45"]
     assert by_name["reach_band0_vlo"][4:] == ["4.3", "0.388", "4.25", "0.438", "-0.05"]
     assert by_name["band_step"][4:] == ["5.1", "0.9", "6.2", "-0.2", "+1.1"]
+    assert by_name["ring_high"][1] == "ring deck" and by_name["reach_band0_vlo"][1] == "reach bench"
     assert lost == ["ring_high at ss", "band_step at ss"]
 
 
@@ -121,3 +122,13 @@ def test_the_scales_are_read_from_the_rule_and_checked(tmp_path, limits, capsys)
     assert junctions.main(["--single", str(single), "--double", str(double), "--revision", "abc",
                            "--limits", limits[0]]) == 0
     assert "ring_high at ss" in capsys.readouterr().out
+
+
+def test_values_of_several_signoff_runs_are_joined(tmp_path, limits):
+    folder = run_folder(tmp_path, "x1", 1)
+    for name, value in (("signoff_reach_ff", 4.44), ("signoff_reach_ff_again", 4.60)):
+        (folder / name / "spec").mkdir(parents=True)
+        (folder / name / "spec/values.csv").write_text(
+            f"row,where,value,unit,netlist\nreach_band0_vlo,ff,{value},GHz,schematic\n")
+    figures, _ = junctions.read_run(folder)
+    assert sorted(figures[("row", "reach_band0_vlo", "ff")]) == [4.44, 4.60]
