@@ -98,7 +98,8 @@ out the bias and the loads. Every run starts with ``uic`` from a power-up state 
 ladder taps and held node at their dc values, ``out`` low) and reads the frequency over 8 cycles after 6
 cycles of start-up, at a step of at most 1 ps (Ring bench start-up). The lowest figure is band 0 at vlo and
 the highest is band 31 at vhi. Steps are read at vref, and the overlap is the smallest of band n at vhi less
-band n+1 at vlo.
+band n+1 at vlo. A line ``.param junction_scale=2`` after the deck's title doubles every junction area and
+perimeter for a run by hand, because the last ``.param`` of a deck wins.
 
 Results
 -------
@@ -180,8 +181,9 @@ by the reach bench (``benches/reach_bench.py``, schematic).
      - 0.71%
      - at least 5.3125
 
-With every junction area and perimeter doubled (``make junctions``, Junction report) the ends move as
-below. The prescaler's mc window, which the same report gives, does not depend on the ring.
+With every junction area and perimeter doubled (junction_scale 2 in a copy of the tree, as ``make junctions``
+runs it, Junction report) the ends move as below. Band 31 at vhi at ss falls 7.6% and band 0 at vlo at ff
+1.7%, so every end still holds its limit.
 
 .. list-table:: Table ends with the junction estimate doubled (reach bench, revision 0a14c5e, schematic)
    :header-rows: 1
@@ -200,11 +202,11 @@ below. The prescaler's mc window, which the same report gives, does not depend o
      - at least 5.3125
    * - Band 0 at vlo, ff, nominal (GHz)
      - 4.048
-     - LOW_FF_2X
+     - 3.978
      - at most 4.6
    * - Band 0 at vlo, ff, worst of 16 seeds (GHz)
      - 4.443
-     - REACH_FF_2X
+     - 4.363
      - at most 4.6875
 
 Start-up and band changes
