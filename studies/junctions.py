@@ -26,6 +26,8 @@ RULES = [
     {"name": "mc_window", "figure": "prescaler.mc_window_cycles", "min": 1.5, "unit": "cycles"},
 ]
 BENCHES = ("blocks", "prescaler", "reach", "duty")
+# the blocks bench's figures that the ring deck prints too
+RING_FIGURES = ("ring_low_ghz", "ring_high_ghz", "band_overlap_mhz", "step_max_pct")
 
 
 def read_rows(paths):
@@ -43,7 +45,7 @@ def read_rows(paths):
         if not name or "." not in figure or ("min" not in entry and "max" not in entry):
             raise ReportError(f"row {name!r} has no name, figure or limit")
         bench, quantity = figure.split(".", 1)
-        if bench in BENCHES:
+        if bench in BENCHES and (bench != "blocks" or quantity in RING_FIGURES):
             rows[name] = (bench, quantity, entry.get("min"), entry.get("max"), entry.get("unit", ""),
                           tuple(entry.get("corners", CORNERS)))
     return rows
@@ -89,11 +91,12 @@ def read_run(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise ReportError(f"no run folder {folder}")
-    figures, failed = {}, []
+    figures, failed, missing = {}, [], []
     for deck in DECKS:
         for corner in CORNERS:
             path = folder / f"{deck}_{corner}.txt"
             if not path.exists():
+                missing.append(f"{deck} deck at {corner}")
                 continue
             values = read_deck(path)
             if values is None:
@@ -102,11 +105,15 @@ def read_run(folder):
             for name, value in values.items():
                 figures[(deck, name, corner)] = [value]
     for csv in sorted(folder.glob("signoff*/spec/values.csv")):
+        # a bench that failed leaves the header alone, and its log says why
+        if len(csv.read_text().strip().splitlines()) == 1:
+            failed.append(f"{csv.parent.parent.name} (no figures)")
+            continue
         for (row, corner), values in wireload.read_values(csv).items():
             figures.setdefault(("row", row, corner), []).extend(values)
     if not figures:
         raise ReportError(f"{folder}: no figures from any run")
-    return figures, failed
+    return figures, failed, missing
 
 
 def lookup(figures, name, bench, quantity, corner):
@@ -121,13 +128,14 @@ def lookup(figures, name, bench, quantity, corner):
 
 
 def table(rows, single, double):
-    """Table lines, and the rows with a negative margin or no figure at 2x."""
-    lines, lost = [], []
+    """Table lines, the rows with a negative margin or no figure at 2x, and the rows with no figure at all."""
+    lines, lost, absent = [], [], []
     for name, (bench, quantity, low, high, unit, corners) in rows.items():
         for corner in corners:
             (first, source), (second, other) = (lookup(single, name, bench, quantity, corner),
                                                 lookup(double, name, bench, quantity, corner))
             if first is None and second is None:
+                absent.append(f"{name} at {corner}")
                 continue
             cells = [name, source or other, corner, wireload.limit_text(low, high, unit)]
             picked = []
@@ -143,7 +151,7 @@ def table(rows, single, double):
             if picked[1] is None or wireload.margin(picked[1], low, high) < 0:
                 lost.append(f"{name} at {corner}")
             lines.append(cells)
-    return lines, lost
+    return lines, lost, absent
 
 
 def main(argv=None):
@@ -151,6 +159,7 @@ def main(argv=None):
     parser.add_argument("--single", required=True, help="run folder with the junction estimate as drawn")
     parser.add_argument("--double", required=True, help="run folder with every junction area and perimeter doubled")
     parser.add_argument("--revision", required=True, help="revision of the tree that was run")
+    parser.add_argument("--how", default="run by ``make junctions``", help="how the runs were made, for the report")
     parser.add_argument("--limits", action="append", default=None,
                         help="limits and configuration files (default the locked limits and the configuration)")
     args = parser.parse_args(argv)
@@ -159,8 +168,9 @@ def main(argv=None):
     if scales != (1.0, 2.0):
         raise ReportError(f"the runs used junction scales {scales[0]:g} and {scales[1]:g}, not 1 and 2")
     rows = read_rows(limits)
-    (single, single_failed), (double, double_failed) = read_run(args.single), read_run(args.double)
-    lines, lost = table(rows, single, double)
+    (single, single_failed, single_missing), (double, double_failed, double_missing) = (read_run(args.single),
+                                                                                         read_run(args.double))
+    lines, lost, absent = table(rows, single, double)
     if not lines:
         raise ReportError("no row has a figure in either run")
 
@@ -169,7 +179,7 @@ def main(argv=None):
     print("Junction report")
     print("===============")
     print()
-    print(f"Every figure is from the schematic at revision {args.revision}, run by ``make junctions``. The ring and")
+    print(f"Every figure is from the schematic at revision {args.revision}, {args.how}. The ring and")
     print("prescaler rows come from their block decks (``decks/ring.sp`` and ``decks/prescaler.sp`` through")
     print("``measure.deck``), and the reach and duty rows from ``signoff sim signoff/sigwren.toml reach duty``.")
     print("At 1x every device carries the areas and perimeters of the per-fin rule with BSIM-CMG's default")
@@ -183,9 +193,13 @@ def main(argv=None):
     print(wireload.render(lines, HEADER))
     print()
     print("Rows with a negative margin or no figure at 2x: " + (", ".join(lost) if lost else "none") + ".")
-    for scale, failed in (("1x", single_failed), ("2x", double_failed)):
+    for scale, failed, missing in (("1x", single_failed, single_missing), ("2x", double_failed, double_missing)):
         if failed:
             print(f"Runs that failed at {scale}: {', '.join(failed)}.")
+        if missing:
+            print(f"Deck runs not made at {scale}: {', '.join(missing)}.")
+    if absent:
+        print(f"Rows with no figure at either scale: {', '.join(absent)}.")
     return 0
 
 

@@ -55,7 +55,7 @@ def test_margins_and_moves_have_the_right_sign(tmp_path, limits):
     double = run_folder(tmp_path, "x2", 2, [(("ring", "ss"), deck({"ring_high_ghz": 5.35, "step_max_pct": 6.2}))],
                         [("reach_band0_vlo", "ff", 4.25)])
     rows = junctions.read_rows(limits)
-    lines, lost = junctions.table(rows, junctions.read_run(single)[0], junctions.read_run(double)[0])
+    lines, lost, _ = junctions.table(rows, junctions.read_run(single)[0], junctions.read_run(double)[0])
     by_name = {line[0]: line for line in lines}
     assert by_name["ring_high"][4:] == ["5.8", "0.4", "5.35", "-0.05", "-0.45"]
     assert by_name["reach_band0_vlo"][4:] == ["4.3", "0.388", "4.25", "0.438", "-0.05"]
@@ -67,7 +67,7 @@ def test_margins_and_moves_have_the_right_sign(tmp_path, limits):
 def test_the_deck_figure_stands_for_its_row_only_at_its_own_corner(tmp_path, limits):
     single = run_folder(tmp_path, "x1", 1, [(("ring", "tt"), deck({"ring_high_ghz": 8.1}))])
     double = run_folder(tmp_path, "x2", 2, [(("ring", "tt"), deck({"ring_high_ghz": 7.9}))])
-    lines, _ = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], junctions.read_run(double)[0])
+    lines, _, _ = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], junctions.read_run(double)[0])
     assert [(line[0], line[2]) for line in lines] == [("ring_high", "tt")]
 
 
@@ -76,7 +76,7 @@ def test_the_seed_nearest_the_limit_is_taken_in_either_order(tmp_path, limits, o
     rows = [("reach_band0_vlo", "ff", value) for value in order]
     single = run_folder(tmp_path, "x1", 1, rows=rows)
     double = run_folder(tmp_path, "x2", 2, rows=rows)
-    lines, _ = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], junctions.read_run(double)[0])
+    lines, _, _ = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], junctions.read_run(double)[0])
     assert lines[0][4] == "4.5"
 
 
@@ -84,9 +84,10 @@ def test_a_failed_deck_is_listed_and_leaves_no_figure(tmp_path, limits):
     single = run_folder(tmp_path, "x1", 1, [(("ring", "ss"), deck({"ring_high_ghz": 5.8}))])
     double = run_folder(tmp_path, "x2", 2, [(("ring", "ss"), deck({"ring_high_ghz": 5.3}, status=1)),
                                             (("ring", "tt"), deck({"ring_high_ghz": 7.9}))])
-    figures, failed = junctions.read_run(double)
+    figures, failed, missing = junctions.read_run(double)
     assert failed == ["ring deck at ss"]
-    lines, lost = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], figures)
+    assert "ring deck at ff" in missing and "ring deck at tt" not in missing
+    lines, lost, _ = junctions.table(junctions.read_rows(limits), junctions.read_run(single)[0], figures)
     ss = [line for line in lines if line[2] == "ss"][0]
     assert ss[6] == "no figure" and "ring_high at ss" in lost
 
@@ -130,5 +131,18 @@ def test_values_of_several_signoff_runs_are_joined(tmp_path, limits):
         (folder / name / "spec").mkdir(parents=True)
         (folder / name / "spec/values.csv").write_text(
             f"row,where,value,unit,netlist\nreach_band0_vlo,ff,{value},GHz,schematic\n")
-    figures, _ = junctions.read_run(folder)
+    figures, _, _ = junctions.read_run(folder)
     assert sorted(figures[("row", "reach_band0_vlo", "ff")]) == [4.44, 4.60]
+
+
+def test_a_signoff_run_without_figures_is_listed_as_failed(tmp_path):
+    folder = run_folder(tmp_path, "x1", 1, [(("ring", "ss"), deck({"ring_high_ghz": 5.8}))])
+    (folder / "signoff_duty/spec").mkdir(parents=True)
+    (folder / "signoff_duty/spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    _, failed, _ = junctions.read_run(folder)
+    assert failed == ["signoff_duty (no figures)"]
+
+
+def test_only_the_blocks_rows_of_the_ring_deck_are_read(limits):
+    rows = junctions.read_rows(limits)
+    assert "ring_high" in rows and "reach_band0_vlo" in rows and "peaking" not in rows
