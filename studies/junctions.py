@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -179,16 +180,17 @@ def main(argv=None):
     print("Junction report")
     print("===============")
     print()
-    print(f"Every figure is from the schematic at revision {args.revision}, {args.how}. The ring and")
-    print("prescaler rows come from their block decks (``decks/ring.sp`` and ``decks/prescaler.sp`` through")
-    print("``measure.deck``), and the reach and duty rows from ``signoff sim signoff/sigwren.toml reach duty``.")
-    print("At 1x every device carries the areas and perimeters of the per-fin rule with BSIM-CMG's default")
-    print("coefficients (CJS 5e-4 F/m², CJSWS 5e-10 F/m). At 2x the rule's junction_scale is 2 in a copy of the")
-    print("tree, which doubles every area and perimeter, so the capacitance equals that of CJS 1e-3 F/m² and")
-    print("CJSWS 1e-9 F/m, and the area and sidewall junction leakage doubles too. The band step and the mc window")
-    print("are design rules of the ring and the prescaler, the rest are rows of the sign-off. Where a row has")
-    print("several values at a corner, the one nearest its limit is given. A margin is the distance from the")
-    print("limit, positive when the row is met.")
+    print(textwrap.fill(
+        f"Every figure is from the schematic at revision {args.revision}, {args.how}. The ring and prescaler rows "
+        "come from their block decks (``decks/ring.sp`` and ``decks/prescaler.sp`` through ``measure.deck``), and "
+        "the reach and duty rows from the sign-off's reach and duty benches. At 1x every device carries the areas "
+        "and perimeters of the per-fin rule with BSIM-CMG's default coefficients (CJS 5e-4 F/m², CJSWS 5e-10 "
+        "F/m). At 2x the rule's junction_scale is 2 in a copy of the tree, which doubles every area and "
+        "perimeter, so the capacitance equals that of CJS 1e-3 F/m² and CJSWS 1e-9 F/m, and the area and "
+        "sidewall junction leakage doubles too. The band step and the mc window are design rules of the ring and "
+        "the prescaler, the rest are rows of the sign-off. Where a row has several values at a corner, the one "
+        "nearest its limit is given. A margin is the distance from the limit, positive when the row is met.",
+        width=110, break_long_words=False, break_on_hyphens=False))
     print()
     print(wireload.render(lines, HEADER))
     print()
