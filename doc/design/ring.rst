@@ -32,11 +32,12 @@ low enough for the fine range (Ring starving devices too narrow). The widths are
 so the ring draws about 1.0 mW at tt near 5 GHz. Its own noise is a small share of the jitter, so halving its
 power costs little there.
 
-The starving gates are the V-to-I's load, and their current follows the mirror ratio from the V-to-I's output
-diodes. With the 32-fin diodes the ring runs at half the first cut's current for the same vn and vp, and
-with 16-fin diodes it runs at the first cut's vn and vp. The first cut's gates loaded vn with about 0.33 pF
-and vp with about 0.36 pF at the tt operating point (revision cf2546a, before junction areas), and the
-half-width gates load about half that, which was not measured.
+The starving devices mirror the V-to-I's output diodes, so at the first cut's vn and vp the half-width ring
+draws half the first cut's current. The figures below were taken with the V-to-I's 32-fin output diodes,
+which hold vn and vp where they were for the first cut, as 16-fin diodes under halved output copies will.
+The first cut's gates loaded vn with about 0.33 pF and vp with about 0.36 pF at the tt operating point
+(revision cf2546a, before junction areas). The half-width gates load about half that, which was not
+measured.
 
 Band bank
 ---------
