@@ -61,8 +61,12 @@ Ncounter_p counter prescaled vdd vdd pmos_rvt nfin=2 l=20n asej={fin_area(2)} ad
 Cprescaled prescaled 0 {cwire}
 Ccounter counter 0 {1f*cfactor}
 
-* start-up kick, and the prescaler's floating nodes
-.ic v(out)=0 v(xprescaler.q1)=0 v(xprescaler.q2)=0 v(xprescaler.a1s)=0 v(xprescaler.b2s)=0
+* start from uic
+* The operating point of the whole chain failed at some crossings, so every transient starts from uic: the
+* ring kicked, the ladder taps at their dc values, every other node at zero. The count begins 1.5 ns in,
+* once the centre current has settled.
+.ic v(out)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
+.ic v(vmid)={vdd/2} v(vref)={vdd/2} v(vlo)={13*vdd/40} v(vhi)={27*vdd/40}
 
 .control
 set noaskquit
@@ -89,7 +93,8 @@ let last = points - 1
 let middle = (points - 1) / 2
 let centre = 0
 let deviation = 0
-let tstop = 6e-9
+let start = 1.5e-9
+let tstop = 7e-9
 let reached = 0
 
 * band search at vref and mid trim, then the faster neighbour, keeping the nearer
@@ -108,7 +113,7 @@ while weight >= 0.5
       let bit = bit + 1
     end
     destroy all
-    tran 1p $&tstop 0 1p
+    tran 1p $&tstop 0 1p uic
     let reached = time[length(time) - 1]
     if reached < 0.999 * tstop
       let failures = failures + 1
@@ -116,8 +121,8 @@ while weight >= 0.5
     let half = v(vdd)[0] / 2
     let tfirst = -1
     let tlast = -1
-    meas tran tfirst when v(out)=$&half rise=4 > /dev/null
-    meas tran tlast when v(out)=$&half rise=16 > /dev/null
+    meas tran tfirst when v(out)=$&half td=$&start rise=1 > /dev/null
+    meas tran tlast when v(out)=$&half td=$&start rise=13 > /dev/null
     if tfirst > 0 and tlast > tfirst
       let freq[trial] = 12 / (tlast - tfirst)
     else
@@ -143,8 +148,8 @@ foreach pin vb0 vb1 vb2 vb3 vb4
 end
 set band = $&chosen
 
-* tuning curve at three trim codes, 12 cycles after 4 of start-up at a 1 ps step
-* Each point after the first runs for 19 cycles of the point below it, which is the slower one. The stop
+* tuning curve at three trim codes, 12 cycles after the start at a 1 ps step
+* Each point after the first runs for the start and 14 cycles of the point below it, which is the slower one. The stop
 * time is rounded to a whole picosecond, because a stop a hair off the step grid ended one tt run with
 * "timestep too small" in its last step.
 foreach trim 8 16 31
@@ -155,15 +160,15 @@ foreach trim 8 16 31
     let bit = bit + 1
   end
   let index = 0
-  let tstop = 6e-9
+  let tstop = 7e-9
   while index < points
     if index > 0 and curve[index - 1] > 0
-      let tstop = 1e-12 * ceil(19e12 / curve[index - 1])
+      let tstop = 1e-12 * ceil(1e12 * (start + 14 / curve[index - 1]))
     end
     let offset = spacing * (index - middle)
     alter vx dc = offset
     destroy all
-    tran 1p $&tstop 0 1p
+    tran 1p $&tstop 0 1p uic
     let reached = time[length(time) - 1]
     if reached < 0.999 * tstop
       let failures = failures + 1
@@ -171,8 +176,8 @@ foreach trim 8 16 31
     let half = v(vdd)[0] / 2
     let tfirst = -1
     let tlast = -1
-    meas tran tfirst when v(out)=$&half rise=4 > /dev/null
-    meas tran tlast when v(out)=$&half rise=16 > /dev/null
+    meas tran tfirst when v(out)=$&half td=$&start rise=1 > /dev/null
+    meas tran tlast when v(out)=$&half td=$&start rise=13 > /dev/null
     let curve[index] = 0
     if tfirst > 0 and tlast > tfirst
       let curve[index] = 12 / (tlast - tfirst)
