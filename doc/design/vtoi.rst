@@ -2,10 +2,11 @@ V-to-I converter
 ================
 
 The V-to-I converter (``spice/vtoi.sp``) turns the held voltage into the ring's starving bias. A
-degenerated NMOS pair compares vhold with vref, and its current difference, scaled by the trim code, is
-added to a centre current copied from the bias mirror. The sum drives two output diodes, an rvt NMOS on vn
-and an rvt PMOS on vp, which the ring's starving devices mirror. At vhold = vref the output is the centre
-current alone, so the trim scales the gain without moving the centre frequency of a band.
+resistor-tailed NMOS pair compares vhold with vref, and the difference of its drain currents, scaled by the
+trim code, is added to a centre current copied from the bias mirror. The sum drives two 16-fin rvt output
+diodes, an NMOS on vn and a PMOS on vp, which the ring's 625-fin starving devices mirror at about 39 to 1.
+At vhold = vref the output is the centre current alone, so the trim scales the gain without moving the
+centre frequency of a band.
 
 Ports
 -----
@@ -15,7 +16,7 @@ Port                    Direction  Function
 ======================  =========  ==================================================
 vhold                   input      held voltage from the sample-and-hold
 vref                    input      reference tap of the ladder
-trim0 ... trim4         input      gain scale trim/16, LSB first, 16 is mid-scale
+trim0 ... trim4         input      gain scale, LSB first, 16 is mid-scale
 ibias                   input      bias current from the bias mirror
 en                      input      enable, high to run
 vn                      output     NMOS starving gate of the ring
@@ -23,216 +24,251 @@ vp                      output     PMOS starving gate of the ring
 vdd, vss                supply
 ======================  =========  ==================================================
 
-The subcircuit parameter ``rdeg`` (4.8 kOhm by default) is the pair's degeneration resistor.
-
 Input copy
 ----------
 
-ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (708 fins) feed
-the nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All three
-devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and
-510 Ohm). Ncentre is about eleven times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
-ring replica at tt.
+ibias enters a 64-fin slvt PMOS diode (Nbias) with 150 mV of source degeneration (7.7 kOhm). Its copy
+Ncentre (368 fins, 1.34 kOhm) gives the centre current into sum_n, about 107 uA at tt, half that of the
+former full-scale block. With 64 fins or more each device's threshold spread is about 3 mV one sigma. The
+degeneration was raised from 100 to 150 mV because the input diode's resistor was the V-to-I's largest
+noise source at ss, and a larger resistor carries less current noise.
 
-The centre current sets every band of the ring, so this mirror is sized for matching. With 64 fins or more
-each device's threshold spread is about 3 mV one sigma, and the degeneration cuts the current error of the
-bare weak-inversion mirror, whose gm/id is near 38/V at -40 °C, by about three. The sum chain and the fold
-carry no degeneration, because their headroom at vhi and trim 31 is already used at ss. The gates are kept
-at 40 nm, because their capacitance on ibias sets how fast the centre current settles after enable (V-to-I
-start-up after the input copy grew).
+Resistor-tailed pair
+--------------------
 
-Degenerated pair
-----------------
+Nin1 (vhold) and Nin2 (vref) are 32-fin slvt NMOS at 40 nm, each with 8 kOhm from its source to a 32-fin
+enable switch. No current source sits under the pair, so nothing leaves saturation at vlo at ss and
+-40 °C. Each side's gain is gm/(1 + gm·Rtail). It falls as the current of the vhold side falls toward vlo,
+where the ring is steepest, and rises toward vhi, where the ring compresses. Each drain has a 64-fin slvt
+PMOS load diode at 80 nm, in moderate inversion, so that its noise through the trim legs stays low.
 
-The inputs are two 256-fin slvt NMOS at 20 nm (Nin1 on vhold, Nin2 on vref), each on its own 256-fin rvt
-tail at 40 nm gated by nbias, with rdeg between the two sources. Each drain has a 128-fin slvt PMOS load
-diode. The inputs are wide to hold the sources up at vlo. With 128 fins, an intermediate size in the work of
-revision 5e73109, the input's gate-source voltage at vlo at ff pulled the sources down to about 60 mV, the tail neared the edge of saturation, and the pair's own
-slope rose at the bottom of the window, where the ring is already steepest.
-
-The pair is only moderately degenerated, so its transconductance follows the corner. rdeg is the gain
-setting of the block. At 4.8 kOhm the gain at vref and trim 16 is about a quarter higher than at the former
-8 kOhm, and the trim codes at lock fall by about a fifth at every corner, which keeps the trim for N = 17 at
-ss off its end code (Gain trim at its end code at ss).
-
-Expansion devices
------------------
-
-The ring's frequency compresses with its starving current. The starving devices are wide, so at high
-current they leave the stage delay to the inverter, while at low current they set it. Through a linear
-V-to-I the local slope of a band fell by more than three to one across the fine window, and the worst
-departure from the slope at vref was 106, 74 and 138% at tt, ss and ff (vtoi and ring chain deck on the
-netlist of revision 805b448, schematic, before junction areas).
-
-Each input of the pair therefore has an undegenerated rvt NMOS beside it (Nexp1 and Nexp2, 11 fins, 40 nm),
-with its gate on the same input and its drain on the same load diode. Its current rises close to
-exponentially below vref and more slowly above, so the difference of the two sides grows faster toward vhi
-and the transfer expands where the ring compresses. The added term is zero at vhold = vref and passes the
-trim legs together with the linear part, so the centre frequency stays independent of the trim code.
-
-The expansion devices draw current from vhold whether the block runs or not, so each has a 16-fin slvt
-enable switch in its source. Without the switches the disabled block drew 39.8 uA at tt, and with them
-1.0 uA (``off_supply_na`` of ``decks/vtoi.sp``, revision 5e73109, schematic).
-
-The expansion devices were sized against the pair at 8 kOhm. At 4.8 kOhm they no longer offset the ring's
-compression toward vhi, and the local slope at trim 16 leaves the ±25% window (Results). This is open in
-``signoff/pending`` (V-to-I local slope window). The expansion depends on vhold − vref alone, while the
-ring's compression depends on the current, so the match holds only near trim 16, and the loop model takes
-the measured curve at the trim code in use.
+An undegenerated 32-fin rvt NMOS at 640 nm (Nexp1, Nexp2) sits beside each input with its drain on the same
+load. Its current grows close to exponentially toward vhi and the long gate keeps it in weak inversion up
+to vhi, which adds the expansion that the pair alone lacks there. The term is zero at vhold = vref. A
+16-fin switch in each source stops the devices drawing current while the block is disabled.
 
 Trim and sum
 ------------
 
-Five PMOS legs mirror each load diode (8, 16, 32, 64 and 128 fins against the 128-fin load, slvt, 40 nm), so
-the bank passes trim/16 of that side's drain current through its NMOS switches. The vhold side's legs feed
-sum_n directly. The vref side's legs feed a 512-fin diode (Nfold), whose 512-fin copy takes that side's
-current back out of sum_n. The sum runs at full scale, and no mirror gains it up.
+Five PMOS legs at 80 nm mirror each load diode (8 to 128 fins against 64), so the bank passes trim/8 of
+each side's drain current, twice that current at trim 16. The vhold side's legs feed sum_n and the vref
+side's legs feed a 256-fin fold diode whose copy takes that current back out of sum_n.
 
-sum_n is a 512-fin slvt diode (Nsum_n) under a 256-fin cascode (Nsum_ref). Its copy Nsum_copy, under
-Nsum_cascode, which is sized and biased exactly as Nsum_ref, feeds the 512-fin PMOS diode sum_p, so the
-reference and its copy share a drain voltage (V-to-I sum reference). The slvt sum devices work in deep weak
-inversion, which keeps the knee of the output copies low.
+sum_n is a 256-fin slvt NMOS diode at 80 nm. The long gate keeps the output conductance of its copies low,
+so the chain needs no cascodes on nbias, whose former bias held them out of saturation at ss. A 512-fin copy
+(Nsum_copy) feeds the 512-fin PMOS diode sum_p at twice the sum, through a 256-fin cascode whose gate is on
+vref. The cascode draws no current from the tap and sets the copy's drain near the drain of sum_n, which
+keeps vn and vp within 4% of each other at tt (``mismatch_pct``).
 
 Outputs
 -------
 
-The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 512-fin copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 512-fin copy of sum_p. Each output copy
-works near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
-ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
-carries four times a replica's current.
+Nsink_p, a 256-fin copy of sum_n, sinks the vp diode (Nout_p, 16-fin pmos_rvt, 40 nm), and Nsource_n, a
+256-fin copy of sum_p at half its current, sources the vn diode (Nout_n, 16-fin nmos_rvt, 40 nm). The diodes
+are the ring's device type and length, so vn and vp follow vhold as they did with the 32-fin diodes at twice
+the current. The sum devices stay in weak inversion, because at ss vp falls to about 120 mV at vhi and
+leaves no room for a lower gm/ID in the sink. Noise is taken down instead by the doubled copy into sum_p,
+the moderate-inversion loads and the larger input degeneration.
 
-While en is low, 2-fin switches pull ibias, vp and sum_p to vdd and vn, nbias and sum_n to vss, and the
-expansion devices' source switches open.
-
-Noise
------
-
-Noise that enters after the sample-and-hold reaches the ring unfiltered, and the loop leaves it flat at the
-ring's input up to its bandwidth, so the V-to-I's output noise from 1 MHz to beyond 14 MHz sets its share of
-the jitter. A mirror in weak inversion carries close to the full shot noise of its current, so each mirror
-in the chain adds about as much noise power as the output current's own shot noise.
-
-The block therefore runs at four times the replica current. The output diodes are four replicas wide, the
-branches that feed them are scaled with them, and the sum runs at full scale. The ring sees the same gate
-voltages and so the same current, while the noise power at its starving devices falls about as the inverse
-of the branch current. The former netlist (revision 805b448) had output diodes of one replica (8 fins) and a
-sum at half scale that was doubled at the outputs.
-
-.. list-table:: Output noise current at the ring replicas, trim 16, vhold = vref (``decks/vtoi.sp`` biased from the bias block, netlists of revisions 805b448 and 5e73109, schematic before junction areas, flicker from BSIM-CMG's default noise parameters)
-   :header-rows: 1
-
-   * - Corner, output
-     - 10 kHz, 805b448
-     - 10 kHz, 5e73109
-     - 1 MHz, 805b448
-     - 1 MHz, 5e73109
-     - 10 MHz, 805b448
-     - 10 MHz, 5e73109
-   * - ss, vn
-     - 47.9 pA/√Hz
-     - 36.4 pA/√Hz
-     - 12.8 pA/√Hz
-     - 7.55 pA/√Hz
-     - 12.0 pA/√Hz
-     - 6.74 pA/√Hz
-   * - ss, vp
-     - 45.5 pA/√Hz
-     - 34.9 pA/√Hz
-     - 11.6 pA/√Hz
-     - 7.11 pA/√Hz
-     - 10.8 pA/√Hz
-     - 6.32 pA/√Hz
-   * - tt, vn
-     - 58.9 pA/√Hz
-     - 47.2 pA/√Hz
-     - 14.7 pA/√Hz
-     - 9.03 pA/√Hz
-     - 13.6 pA/√Hz
-     - 7.88 pA/√Hz
-   * - ff, vn
-     - 71.2 pA/√Hz
-     - 58.8 pA/√Hz
-     - 17.2 pA/√Hz
-     - 10.8 pA/√Hz
-     - 15.9 pA/√Hz
-     - 9.30 pA/√Hz
-
-The present netlist gives 7.98 pA/√Hz at 1 MHz on vn at ss (V-to-I deck, revision 777b609, schematic). The
-block passes the bias current's relative noise on to the centre current unchanged. Filtering it inside the
-block would need a capacitance of tens of picofarads on ibias to put the input diode's pole below 1 MHz,
-which would also slow the start-up beyond the bias settle step.
+While en is low, 2-fin switches pull ibias, vp and sum_p to vdd and vn and sum_n to vss, and the pair's and
+the expansion devices' source switches open.
 
 Testbenches
 -----------
 
-``decks/vtoi.sp`` biases the block from the bias mirror on a supply of its own, so ``power_mw`` counts the
-V-to-I alone and ``power_bias_mw`` adds the mirror. vn and vp drive 8-fin rvt replicas of the ring's starving
-devices with their drains at vdd/2, and the replica currents are the block's output (``i_center_ua`` is the
-replica current at vref). The deck reads the transfer at trims 0, 16 and 31, the gain at vref, the
-linearity and the n/p mismatch at trims 16 and 31 (the codes with gain), the power, the disabled currents,
-and the output noise at 10 kHz, 1 MHz and 10 MHz.
+``decks/vtoi.sp`` biases the block from the bias mirror and loads vn and vp with the product's ring
+(``spice/ring.sp``, band 16), which rests at its balance point at dc. The block, the mirror and the ring have
+supplies of their own. It prints the centre device's current (``i_center_ua``), the block's supply current
+(``i_block_ua``), the output diode current at trims 0, 16 and 31 across the window, the gain at vref, the
+n/p mismatch, the power, s1 and s2, each tail's current at vlo and vref with their ratio, vds against vdsat of
+every device at vlo, vref and vhi at trim 16, the bandwidth into the ring's gates and the noise voltage on
+vn and vp.
 
 ``decks/vtoi_ring.sp`` runs the chain of bias mirror, V-to-I and ring, with the ladder's vref tap, the
-buffer's input inverter on ``out`` and the prescaler on ``div``. The band is chosen at vref and trim 16 as
-the calibration chooses it (binary search toward 5 GHz, then the faster neighbour if nearer). At trims 8, 16
-and 31 the deck reads the frequency at 11 points of the window (vref ± 0.175·VDD, spacing 0.035·VDD), each
-over 12 cycles after 4 of start-up at a 1 ps step, and takes the local slope from a parabola through each
-point and its neighbours, one-sided at the ends. ``slope_deviation_t16_pct`` is the largest departure of any
-point's slope from the slope at vref, and the block's window is ±25% at trim 16. A reading whose transient
-ends short of its stop time counts as failed, and the deck then prints no figures (V-to-I and ring chain
-deck stop).
+buffer's input inverter on ``out`` and the prescaler on ``div``. Every transient starts from ``uic`` with the
+ring kicked and the ladder taps at their dc values, and the count starts 1.5 ns in, after the centre current
+has settled. The band is chosen at vref and trim 16 as the calibration chooses it. At trims 8, 16 and 31 the
+deck reads the frequency at 11 points of the window (vref ± 0.175·VDD) over 12 cycles and takes the local
+slope from a parabola through each point and its neighbours. ``slope_deviation_t16_pct`` is the largest
+departure of any point's slope from the slope at vref, and the block's window is ±25% at trim 16.
 
 Results
 -------
 
-.. list-table::
+.. list-table:: ``decks/vtoi.sp``, revision 799ee14, schematic, trim 16, flicker from BSIM-CMG's default noise parameters
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-     - Run
-   * - Centre current in the replica (uA)
-     - 50.3
-     - 42.4
-     - 66.9
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Gain at vref, trim 16 (uS)
-     - 151
-     - 112
-     - 216
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Power with the bias mirror (mW)
-     - 0.90
-     - 0.71
-     - 1.26
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Band of N = 16
-     - 20
-     - 29
-     - 5
-     - blocks bench, sign-off run of revision c314188, model
-   * - Local slope at vlo, vref, vhi, trim 16 (GHz/V)
-     - 3.92, 3.23, 2.56
-     - 2.74, 2.37, 1.73
-     - 5.14, 4.03, 2.84
-     - blocks bench, sign-off run of revision c314188, schematic
-   * - Worst slope deviation, trim 16 (%)
-     - 27.1
-     - 27.2
-     - 34.9
-     - ``decks/vtoi_ring.sp``, revision 777b609, schematic
+     - ss cold
+   * - Centre device current (uA)
+     - 111
+     - 89.2
+     - 149
+     - 77.1
+   * - Block supply current (uA)
+     - 688
+     - 566
+     - 915
+     - 450
+   * - Power, block alone (mW)
+     - 0.48
+     - 0.38
+     - 0.67
+     - 0.30
+   * - Gain at vref (uS)
+     - 286
+     - 211
+     - 423
+     - 172
+   * - s1 at vlo (mV)
+     - 61
+     - 78
+     - 54
+     - 31
+   * - vhold-side tail at vlo over vref
+     - 0.40
+     - 0.48
+     - 0.35
+     - 0.27
+   * - Noise on vn at 1 MHz (nV/√Hz)
+     - 15.9
+     - 20.8
+     - 12.1
+     - 14.7
 
-In the noise view at the lock point of N = 16 the V-to-I contributes 1.44, 1.86 and 1.33 ps of the
-integrated jitter at tt, ss and ff (model estimate on schematic measurements, ss from the sign-off run of
-revision c314188, tt and ff from the blocks bench by hand at revision 0ceb9f3).
+The vref side's tail holds its current (ratio 1.00) everywhere. The vhold side's falls toward vlo by design,
+because the resistor tail sets the pair's compression there. With the bias mirror the block and mirror
+draw 0.54 mW at tt. At ff with slow passives the deck printed no figures, because one of its ten analyses
+failed, and the cause was not found.
 
-Special cases
--------------
+The chain deck at tt chose band 20, as before, and gave slopes of 2.44, 2.81 and 2.56 GHz/V at vlo, vref and
+vhi at trim 16, a worst departure of 13.4% against 27.2% for the former block (``decks/vtoi_ring.sp``,
+revision 799ee14, schematic). ss, ff and the crossings were screened from the block's dc transfer through
+each condition's measured frequency-against-current curve (11.9, 15.7 and 17.4% at tt, ss and ff), but the
+chain deck itself was run at tt only.
 
-At ss devices, 0.665 V and -40 °C the tail leaves saturation at vlo, and the transfer compresses toward vlo
-at that crossing. With vhold at vlo, s1 falls to 47.9 mV and the tail current to 0.826 of its value at vref
-(operating point of the block's transfer, revision 777b609, schematic). The sign-off corners are not affected, since ss runs at 125 °C. This is open
-in ``signoff/pending`` (V-to-I tail at ss cold).
+vds against vdsat
+-----------------
+
+Each cell gives vds/vdsat in mV at vlo, vref and vhi, trim 16 (``decks/vtoi.sp``, revision 799ee14,
+schematic, the ``saturation`` lines of its log). Legs that trim 16 switches off and the enable switches are
+left out. A diode's vds is its own vgs, so a diode in weak inversion at 125 °C can read below BSIM-CMG's
+vdssat (Nbias, Nload1 at ss) while it still carries its current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+     - ff
+     - ss cold
+   * - Nbias
+     - 183/93, 183/93, 183/93
+     - 122/125, 122/125, 122/125
+     - 221/73, 221/73, 221/73
+     - 214/75, 214/75, 214/75
+   * - Ncentre
+     - 354/93, 343/93, 327/93
+     - 354/123, 341/123, 323/123
+     - 361/73, 352/73, 335/73
+     - 320/74, 312/74, 299/74
+   * - Nin1
+     - 467/80, 335/88, 192/96
+     - 467/103, 339/110, 202/117
+     - 473/65, 337/73, 185/80
+     - 441/64, 320/73, 188/81
+   * - Nin2
+     - 335/88, 335/88, 335/88
+     - 339/110, 339/110, 339/110
+     - 337/73, 337/73, 337/73
+     - 320/73, 320/73, 320/73
+   * - Nload1
+     - 172/92, 211/111, 254/139
+     - 121/129, 164/152, 209/182
+     - 207/70, 244/86, 285/113
+     - 193/69, 230/86, 266/109
+   * - Nload2
+     - 211/111, 211/111, 211/111
+     - 164/152, 164/152, 164/152
+     - 244/86, 244/86, 244/86
+     - 230/86, 230/86, 230/86
+   * - Nexp1
+     - 528/101, 488/138, 441/257
+     - 544/137, 500/180, 451/286
+     - 528/79, 491/116, 442/247
+     - 472/79, 434/92, 396/198
+   * - Nexp2
+     - 488/138, 488/138, 488/138
+     - 500/180, 500/180, 500/180
+     - 491/116, 491/116, 491/116
+     - 434/92, 434/92, 434/92
+   * - Nplus4
+     - 502/92, 490/111, 470/139
+     - 496/129, 481/152, 461/182
+     - 520/70, 509/86, 489/113
+     - 443/69, 434/86, 419/109
+   * - Nminus4
+     - 537/111, 537/111, 537/111
+     - 535/152, 535/152, 535/152
+     - 550/86, 550/86, 550/86
+     - 477/86, 477/86, 477/86
+   * - Nfold
+     - 161/80, 161/80, 161/80
+     - 128/101, 128/101, 128/101
+     - 183/65, 183/65, 183/65
+     - 187/65, 187/65, 187/65
+   * - Nfold_copy
+     - 197/80, 208/80, 225/80
+     - 168/101, 181/101, 198/101
+     - 215/65, 224/65, 241/65
+     - 222/65, 229/65, 242/65
+   * - Nsum_n
+     - 197/99, 208/104, 225/111
+     - 168/125, 181/129, 198/137
+     - 215/82, 224/86, 241/95
+     - 222/83, 229/87, 242/94
+   * - Nsum_copy
+     - 152/99, 141/104, 125/111
+     - 163/125, 150/129, 134/137
+     - 152/82, 143/86, 125/95
+     - 111/83, 103/87, 91/94
+   * - Nsum_cascode
+     - 340/88, 338/92, 335/99
+     - 346/109, 343/113, 339/119
+     - 341/74, 340/77, 337/85
+     - 320/74, 319/77, 317/83
+   * - Nsum_p
+     - 208/109, 221/117, 240/129
+     - 155/147, 171/156, 193/170
+     - 242/85, 253/92, 272/104
+     - 234/88, 243/93, 257/103
+   * - Nsink_p
+     - 225/99, 194/104, 144/111
+     - 201/125, 164/129, 116/137
+     - 252/82, 225/86, 172/95
+     - 192/83, 170/87, 131/94
+   * - Nout_p
+     - 475/213, 506/237, 556/278
+     - 464/281, 501/310, 549/349
+     - 483/171, 510/193, 563/237
+     - 473/176, 495/194, 534/225
+   * - Nsource_n
+     - 260/109, 237/117, 198/129
+     - 227/147, 201/156, 166/170
+     - 294/85, 271/92, 226/104
+     - 225/88, 207/93, 178/103
+   * - Nout_n
+     - 440/154, 463/170, 502/198
+     - 438/184, 464/200, 499/223
+     - 441/135, 464/152, 509/188
+     - 440/131, 458/144, 487/165
+
+Three devices sit below vdsat at vhi at ss: Nsink_p (116 against 137 mV), Nsum_copy (134 against 137) and
+Nsource_n (166 against 170), and Nsum_copy at ss cold (91 against 94). vp at vhi at ss is set by the ring's
+starving devices, which need about 0.55 V of vsg there, so no sink on vp can reach BSIM-CMG's weak-inversion
+vdssat at 125 °C. The n/p mismatch at ss stays at 1.9%. ``saturation_margin_min_mv`` still counts the trim
+legs that are switched off, so it reads their zero vds, and the table above is read from the log instead.
