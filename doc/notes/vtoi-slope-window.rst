@@ -162,3 +162,12 @@ Attempt 1 shows that the expansion devices alone can meet the window with every 
 Keeping it needs ``decks/vtoi_ring.sp`` to start its transients from ``uic`` with the prescaler's floating
 nodes set, as the blocks bench does, and a rerun of the deck at every corner and the crossing. The case is
 open in ``signoff/pending`` (``vtoi_slope_window``, ``vtoi_slope_crossing``).
+
+Resistor-tailed pair
+--------------------
+
+With the resistor-tailed pair, 32-fin 640 nm expansion devices and trim legs at twice the load current at
+trim 16, the chain deck at tt gives a worst departure of 13.4% at trim 16 (slopes 2.44, 2.81 and 2.56 GHz/V
+at vlo, vref and vhi, band 20, ``decks/vtoi_ring.sp``, revision 799ee14, schematic). The sizes came from a
+screen of the block's dc transfer mapped through each condition's frequency-against-current curve, which
+gave 11.9, 15.7 and 17.4% at tt, ss and ff. The deck has not yet been run at ss, ff or the crossings.

@@ -35,3 +35,12 @@ With rdeg at 4.8 kOhm s1 at vlo is 47.9 mV and the tail current 0.826 of its val
 of the block's transfer, revision 777b609, schematic). At the ss cold crossing the local slope departs 91.1%
 from its value at vref (``make crossings``, revision 78196c5). The case stays open in ``signoff/pending``
 (``vtoi_tail_cold``).
+
+Fix
+---
+
+The current-source tails are gone. Each input now has an 8 kOhm resistor from its source to an enable
+switch, so nothing under the pair can leave saturation (V-to-I converter, Resistor-tailed pair). At ss cold
+with vhold at vlo, s1 is 31 mV and the vhold side carries 0.27 of its current at vref, by design, while the
+vref side keeps 1.00 (``decks/vtoi.sp``, revision 799ee14, schematic). The chain deck was not yet run at the
+ss cold crossing, so the slope there is open.
