@@ -53,12 +53,13 @@ let offsets = vector(3) * 0.175 - 0.175
 let offset = 0
 let step = 0
 let index = 0
-let margin_min = 1
+let margin_min = 1e6
 let vd = 0
 let vs = 0
 let vds = 0
 let vdsat = 0
 let conducting = 0
+let leg = 0
 
 * transfer at three trim codes, output diode currents
 foreach trim 0 16 31
@@ -107,15 +108,18 @@ foreach trim 0 16 31
 end
 
 * tails and saturation at vlo, vref and vhi, trim 16
-* Legs switched off at trim 16 carry no current and are left out of the smallest margin.
-alter vc4 dc = 1
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
+* A leg switched off still leaks a few hundred nA through its switch at zero vds, so conduction is taken from
+* the trim code (the leg's bit, -1 for a device that is always on), never from the device's current.
+set code = 16
+alter vc0 dc = $code % 2
+alter vc1 dc = floor($code / 2) % 2
+alter vc2 dc = floor($code / 4) % 2
+alter vc3 dc = floor($code / 8) % 2
+alter vc4 dc = floor($code / 16) % 2
 set devices = ( nbias ncentre nin1 nin2 nload1 nload2 nexp1 nexp2 nplus0 nplus1 nplus2 nplus3 nplus4 nminus0 nminus1 nminus2 nminus3 nminus4 nfold nfold_copy nsum_n nsum_copy nsum_cascode nsum_p nsink_p nout_p nsource_n nout_n )
 set drains = ( ibias xvtoi.sum_n xvtoi.d1 xvtoi.d2 xvtoi.d1 xvtoi.d2 xvtoi.d1 xvtoi.d2 xvtoi.plus0 xvtoi.plus1 xvtoi.plus2 xvtoi.plus3 xvtoi.plus4 xvtoi.minus0 xvtoi.minus1 xvtoi.minus2 xvtoi.minus3 xvtoi.minus4 xvtoi.fold xvtoi.sum_n xvtoi.sum_n xvtoi.sum_x xvtoi.sum_p xvtoi.sum_p vp vp vn vn )
 set sources = ( xvtoi.bias_deg xvtoi.centre_deg xvtoi.s1 xvtoi.s2 vdd vdd xvtoi.exp1 xvtoi.exp2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 xvtoi.sum_x vdd 0 vdd vdd 0 )
+set legs = ( -1 -1 -1 -1 -1 -1 -1 -1 0 1 2 3 4 0 1 2 3 4 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 )
 set margin_device = none
 set points = ( lo ref hi )
 while step < 3
@@ -152,8 +156,12 @@ while step < 3
     end
     let vds = 1e3 * abs(vd - vs)
     let vdsat = 1e3 * @n.xvtoi.{$device}[vdssat]
-    let conducting = abs(@n.xvtoi.{$device}[ids]) > 1e-7
-    echo saturation $device v$point vds $&vds mV vdsat $&vdsat mV
+    let leg = $legs[$&index]
+    let conducting = 1
+    if leg >= 0
+      let conducting = floor($code / 2^leg) % 2
+    end
+    echo saturation $device v$point vds $&vds mV vdsat $&vdsat mV conducting $&conducting
     if conducting
       if vds - vdsat < margin_min
         let margin_min = vds - vdsat
@@ -196,6 +204,10 @@ foreach side n p
 end
 
 * disabled, bias block included
+* With both starving devices off, the ring's stage, foot and head nodes are held only by leakage, which at ff
+* and -40 C is too small for Newton: the operating point turned to NaN there on some netlists and not on
+* others. A 1 TOhm shunt on every node fixes them and adds under 1 pA a node to the supply figure.
+option rshunt=1e12
 alter vcen dc = 0
 destroy all
 op
