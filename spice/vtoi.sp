@@ -46,17 +46,18 @@ Cw_exp1 exp1 vss {cwire}
 Cw_exp2 exp2 vss {cwire}
 
 * trim legs on the vhold side
-* 8 to 128 fins against the 64-fin load: the bank passes trim/8 of the drain current, twice of it at trim 16
-Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=8 l=80n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=16 l=80n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=32 l=80n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=64 l=80n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=128 l=80n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+* 10 to 160 fins against the 64-fin load pass 10/64 of the drain current a code, 2.5 times it at trim 16.
+* The step is 10 fins, not 8, so that calibration at ss with N = 17 lands near 25 instead of past 31.
+Nplus0 plus0 d1 vdd vdd pmos_slvt nfin=10 l=80n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nplus1 plus1 d1 vdd vdd pmos_slvt nfin=20 l=80n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nplus2 plus2 d1 vdd vdd pmos_slvt nfin=40 l=80n asej={fin_area(40)} adej={fin_area(40)} psej={fin_perimeter(40)} pdej={fin_perimeter(40)}
+Nplus3 plus3 d1 vdd vdd pmos_slvt nfin=80 l=80n asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
+Nplus4 plus4 d1 vdd vdd pmos_slvt nfin=160 l=80n asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
+Nswp0 sum_n trim0 plus0 vss nmos_slvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nswp1 sum_n trim1 plus1 vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nswp2 sum_n trim2 plus2 vss nmos_slvt nfin=40 l=20n asej={fin_area(40)} adej={fin_area(40)} psej={fin_perimeter(40)} pdej={fin_perimeter(40)}
+Nswp3 sum_n trim3 plus3 vss nmos_slvt nfin=80 l=20n asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
+Nswp4 sum_n trim4 plus4 vss nmos_slvt nfin=160 l=20n asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
 Cw_plus0 plus0 vss {cwire}
 Cw_plus1 plus1 vss {cwire}
 Cw_plus2 plus2 vss {cwire}
@@ -64,16 +65,16 @@ Cw_plus3 plus3 vss {cwire}
 Cw_plus4 plus4 vss {cwire}
 
 * trim legs on the vref side
-Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=8 l=80n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=16 l=80n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=32 l=80n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=64 l=80n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=128 l=80n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nswm0 fold trim0 minus0 vss nmos_slvt nfin=8 l=20n asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nswm1 fold trim1 minus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nswm2 fold trim2 minus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nswm3 fold trim3 minus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nswm4 fold trim4 minus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Nminus0 minus0 d2 vdd vdd pmos_slvt nfin=10 l=80n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nminus1 minus1 d2 vdd vdd pmos_slvt nfin=20 l=80n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nminus2 minus2 d2 vdd vdd pmos_slvt nfin=40 l=80n asej={fin_area(40)} adej={fin_area(40)} psej={fin_perimeter(40)} pdej={fin_perimeter(40)}
+Nminus3 minus3 d2 vdd vdd pmos_slvt nfin=80 l=80n asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
+Nminus4 minus4 d2 vdd vdd pmos_slvt nfin=160 l=80n asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
+Nswm0 fold trim0 minus0 vss nmos_slvt nfin=10 l=20n asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nswm1 fold trim1 minus1 vss nmos_slvt nfin=20 l=20n asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nswm2 fold trim2 minus2 vss nmos_slvt nfin=40 l=20n asej={fin_area(40)} adej={fin_area(40)} psej={fin_perimeter(40)} pdej={fin_perimeter(40)}
+Nswm3 fold trim3 minus3 vss nmos_slvt nfin=80 l=20n asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
+Nswm4 fold trim4 minus4 vss nmos_slvt nfin=160 l=20n asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
 Nfold fold fold vss vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Nfold_copy sum_n fold vss vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
 Cw_minus0 minus0 vss {cwire}
