@@ -214,6 +214,39 @@ foreach trim 8 16 31
   set deviation_$trim = $&deviation
 end
 
+* centre frequency at vref, trim 24
+let bit = 0
+foreach pin vt0 vt1 vt2 vt3 vt4
+  let level = floor(24 / 2^bit) % 2
+  alter $pin dc = level
+  let bit = bit + 1
+end
+alter vx dc = 0
+let tstop = 7e-9
+destroy all
+tran 1p $&tstop 0 1p uic
+let reached = time[length(time) - 1]
+if reached < 0.999 * tstop
+  let failures = failures + 1
+end
+let half = v(vdd)[0] / 2
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when v(out)=$&half td=$&start rise=1 > /dev/null
+meas tran tlast when v(out)=$&half td=$&start rise=13 > /dev/null
+let f_mid_24 = 0
+if tfirst > 0 and tlast > tfirst
+  let f_mid_24 = 12 / (tlast - tfirst) / 1e9
+else
+  let failures = failures + 1
+end
+let centres = vector(4)
+let centres[0] = $f_mid_8
+let centres[1] = $f_mid_16
+let centres[2] = f_mid_24
+let centres[3] = $f_mid_31
+let centre_spread = 100 * (vecmax(centres) - vecmin(centres)) / $f_mid_16
+
 if failures = 0
   echo band = $band
   echo f_lo_t8_ghz = $f_lo_8
@@ -237,6 +270,8 @@ if failures = 0
   echo slope_mid_t31_ghz_per_v = $s_mid_31
   echo slope_hi_t31_ghz_per_v = $s_hi_31
   echo slope_deviation_t31_pct = $deviation_31
+  echo f_mid_t24_ghz = $&f_mid_24
+  echo centre_spread_pct = $&centre_spread
 else
   echo error: $&failures frequency readings failed, no figures printed
 end
