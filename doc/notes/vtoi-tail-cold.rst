@@ -42,5 +42,11 @@ Fix
 The current-source tails are gone. Each input now has an 8 kOhm resistor from its source to an enable
 switch, so nothing under the pair can leave saturation (V-to-I converter, Resistor-tailed pair). At ss cold
 with vhold at vlo, s1 is 31 mV and the vhold side carries 0.27 of its current at vref, by design, while the
-vref side keeps 1.00 (``decks/vtoi.sp``, revision 799ee14, schematic). The chain deck was not yet run at the
-ss cold crossing, so the slope there is open.
+vref side keeps 1.00 (``decks/vtoi.sp``, revision 799ee14, schematic). With the trim legs at 10 fins a code
+the same figures hold (31 mV, 0.27 and 1.00, revision 7a73074).
+
+The chain deck at the crossing (ss devices, -40 °C, 0.665 V, rfactor 1.2, cfactor 1.1, band 28) gives slopes
+of 3.91, 3.69 and 3.64 GHz/V at vlo, vref and vhi at trim 16, a worst departure of 12.8% against 91.1%
+before (``taskset -c 5 python3 -m measure.deck decks/vtoi_ring.sp --corner ss --temp -40 --vdd 0.665
+--rfactor 1.2 --cfactor 1.1``, revision 7a40f72, schematic). Nothing in the pair leaves saturation at vlo
+at this crossing any more, and the slope there is inside the window.
