@@ -322,11 +322,47 @@ calibration ends with ``cal_fail`` clear and locks in 1.786 us.
 
 At ss the 8-fin bank had given 28/22, 29/28 and 30/31 with ``cal_fail`` at N = 17, 13.5 to 15.7 MHz,
 0.86 dB and 2.85 ps (revision c334244). N = 17 now reaches its full gain, which is why its peaking rose from
-0.86 to 1.09 dB. At ss with fast passives N = 16 and 17 still clamp at 31 on a healthy loop (V-to-I local
-slope window). The jitter at ss splits into 2.10 ps from the V-to-I converter, 1.26 from the bias mirror,
+0.86 to 1.09 dB. The jitter at ss splits into 2.10 ps from the V-to-I converter, 1.26 from the bias mirror,
 1.04 from the sampler, 0.79 from the ring, 0.57 from the filter, 0.39 from vref, 0.12 from the edges and
 0.03 from the buffer (estimates from simulated sensitivities and .noise on transistors, flicker from
 BSIM-CMG's default noise parameters).
+
+The same bench ran at the four crossings (``taskset -c 5 python3 -m studies.crossings --crossings X
+--benches blocks --jobs 1``, revision 7a40f72, schematic for the blocks, model for the loop figures).
+
+.. list-table:: Blocks bench at the crossings, N = 15, 16 and 17
+   :header-rows: 1
+
+   * - Crossing
+     - Band and trim
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - ``jitter_ps``
+   * - ss_cold
+     - 27/14, 27/13, 29/14
+     - 14.59 to 15.37
+     - 0.63 to 0.73
+     - 2.53
+   * - ff_hot_low
+     - 14/16, 16/16, 18/16
+     - 14.47 to 14.54
+     - 0
+     - 2.54
+   * - ff_slow_passives
+     - 12/9, 14/9, 16/9
+     - 20.47 to 21.09
+     - 2.40 to 2.53
+     - 4.28
+   * - ss_fast_passives
+     - 25/20, 26/31, 27/31
+     - 11.51 to 15.21
+     - 0
+     - not computed
+
+At ss_fast_passives the bench stopped in its noise view, and the calibration figures come from the model
+run on the record that it had written. There N = 16 and 17 clamp at 31 with ``cal_fail`` set on a healthy
+loop, and at ff_slow_passives the peaking is over the specification's 2 dB at every N (V-to-I local slope
+window).
 
 vds against vdsat
 -----------------

@@ -250,7 +250,17 @@ scaled by 1.4 calibrates both to 26 and 25. The step factors of the trim law, fi
 corners, ask for more than the loop needs there, and the block would need about 1.4 times its upper-half
 slope at that crossing to satisfy them.
 
+At ff_slow_passives the same bench calibrates every N to code 9 and gives 20.5 to 21.1 MHz with 2.40 to
+2.53 dB of peaking, over the specification's 2 dB (revision 7a40f72, model). The 8-fin bank of revision
+4f18abd gave 2.08 dB at N = 17 there. The slope at vref at trim 16 is 8.0 GHz/V at that crossing and the
+window 35.8%, so the two counts of the trim law, taken with the bank at 16, straddle a curve that is bent
+more than at any other condition. The cause was not isolated by a run.
+
+At ss_cold and ff_hot_low every code lies between 13 and 16 with ``cal_fail`` clear, 14.5 to 15.4 MHz and
+at most 0.73 dB (same command and revision).
+
 Status: the window at trim 16 stays missed at ss (29.5%) and ff (27.8%) with the headroom kept at the
 sign-off corners, and the row ``vtoi_slope_window`` holds the best figures. The clamp at ss_fast_passives
-stays open until the trim is measured where the loop locks, without fitted factors. A ring starved harder at its top end, or a supply that
+stays open until the trim is measured where the loop locks, without fitted factors, and the peaking at
+ff_slow_passives is open with it. A ring starved harder at its top end, or a supply that
 leaves vp more room, would lift the slope at vhi. Neither is in the V-to-I converter.
