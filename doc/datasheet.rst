@@ -737,8 +737,8 @@ table's row holds.
        pA/√Hz at 1 MHz (flicker from the model's default parameters)
      - 5738844
    * - vtoi
-     - biased from the bias block: I_center 50.3 / 42.4 / 66.9 µA, gain at vref and mid trim 151 / 112 / 216 µS,
-       0.90 / 0.71 / 1.26 mW with the bias. With the ring (``decks/vtoi_ring.sp``), the local slope at trim 16
+     - biased from the bias block and loaded by the ring: I_center (Ncentre) 203 / 164 / 270 µA, gain of the vn
+       diode at vref and mid trim 637 / 483 / 902 µS, 0.90 / 0.71 / 1.26 mW (revisions d7469ce and 6b92b51). With the ring (``decks/vtoi_ring.sp``), the local slope at trim 16
        departs from its value at vref by up to 27 / 27 / 35% from vlo to vhi, beyond the block's 25% window
        (``vtoi_slope_window``)
      - 0ceb9f3
@@ -752,9 +752,9 @@ table's row holds.
        12.6 / 18.7 / 8.9 ps into 20 fF, 0.14 mW
      - 5738844
    * - prescaler
-     - divides by 2 and 3 up to 21 / 15 / 26 GHz (the sweep's limit at ff), mc window 1.62 / 1.57 / 1.68 clk
-       cycles at 8 / 6.5 / 9 GHz
-     - 5738844
+     - divides by 2 and 3 up to 19 / 14 / 25 GHz, mc window 1.65 / 1.62 / 1.72 clk cycles at 8 / 6.5 / 9 GHz,
+       and 1.55 at ss with the junction estimate doubled
+     - 6ff9f00
    * - swallow
      - N = 15, 16, 17 and 4 exact at 5 GHz and at 8 / 6.5 / 9 GHz
      - 5738844

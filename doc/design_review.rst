@@ -680,14 +680,20 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
      - The sum chain's cascodes leave saturation at ss (Nsum_ref vds 54 to 112 mV against vdsat 113 to
        121 mV).
      - medium
-     - Open.
-     - ``signoff/pending`` (``vtoi_cascodes``).
+     - Open. ``make vtoi-saturation`` tables every device's vds against vdsat at vlo, vref and vhi, trims 16
+       and 31, at tt, ss and ff. rvt sum references with wide cascodes gave room to every device but Nsink_p
+       at trim 16 in the half-current trial (Half-power ring with the V-to-I at half current), not kept.
+     - The generated report V-to-I saturation (revision d7469ce), and ``signoff/pending``
+       (``vtoi_cascodes``).
    * - S5
      - The ring takes 61% of the power (2.03 of 3.32 mW at tt) for under 5% of the jitter's variance.
      - medium
-     - Open. A ring with every width halved met every specification row of the blocks bench but failed the
-       drift-tap rows at ss, because the trim's fitted factors set codes near the top of the scale there
-       (Half-power ring and resistor-tailed V-to-I at the drift taps).
+     - Open. Three half-power attempts were recorded: a resistor-tailed V-to-I, the product's V-to-I with
+       half-current outputs (2.23 mW with the logic, 2.50 ps at ss) and the V-to-I at half current
+       (2.02 mW, 3.83 ps). Each met every specification row of the blocks bench and failed the drift-tap rows
+       at ss, since the chosen band sits below the target there and the trim's fitted upper-side factor sets
+       a code near the top of the scale (Half-power ring on the product's V-to-I). The half-power ring waits
+       for the trim at the drift taps.
      - The goal rows ``power_goal`` (2.5 mW with the routed logic) and ``jitter_goal`` (2.5 ps), and
        ``signoff/pending`` (``ring_half_power``, ``jitter_goal``).
    * - S6
@@ -695,10 +701,10 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
        of 16 seeds), and the prescaler's mc window to 1.48 cycles.
      - medium
      - ``make junctions`` runs the ring, prescaler, reach and duty benches with the junction estimate doubled.
-       The placement and the mc margin are open.
-     - ``make junctions`` (the generated report Junction report, revision 77da0ac): band 31 at vhi at ss
-       5.431 GHz and 5.356 GHz on the worst seed at 2x, mc window 1.483 cycles; ``signoff/pending``
-       (``junction_margin``).
+       The prescaler's output buffer, q1 pull-up and mc pull-up were widened, with no added load on clk
+       (Prescaler mc window with the junction estimate doubled). The band placement stays with the ring.
+     - ``make junctions`` (the generated report Junction report): band 31 at vhi at ss and the mc window at
+       2x, and ``signoff/pending`` (``junction_margin``).
    * - S7
      - The band search keeps the farther band on a tie (ff table with bands 3 and 4 equal, N = 15, ring 1%
        fast: band 1 at −2.7% at vref is kept over band 2 at −0.4%).
@@ -728,9 +734,11 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
      - Decks test circuits that are not the design: the swallow deck divided with a stand-in prescaler, and
        the V-to-I deck loaded vn and vp with 8-fin replicas, whose current the datasheet gave as I_center.
      - low
-     - The swallow deck divides through ``spice/prescaler.sp``. The V-to-I deck's load is still open.
-     - ``decks/swallow.sp`` at tt, ss and ff (Swallow counter, Results), and ``signoff/pending``
-       (``vtoi_deck_load``).
+     - The swallow deck divides through ``spice/prescaler.sp``. The V-to-I deck loads vn and vp with the
+       product ring, buffer and prescaler, and I_center is the drain current of Ncentre (203 µA at tt).
+     - ``decks/swallow.sp`` at tt, ss and ff (Swallow counter, Results), ``decks/vtoi.sp`` at tt, ss and ff
+       (V-to-I converter, Testbenches), and ``signoff/pending`` (``vtoi_off_current``) for its disabled-state
+       reading and (``vtoi_cascodes``) for ss cold, where the deck finds no operating point.
    * - S12
      - The loop bench passes the logic program to ngspice by an absolute path, which ngspice lowercases, and
        the bias comment said the resistor sets the current while it drops 45% of the supply.
@@ -772,5 +780,7 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
      - Halving the V-to-I's output copies at the same gm/ID raises their relative noise by √2, taking the
        V-to-I's share from 1.9 to about 2.5 ps.
      - medium
-     - Open with the half-power ring.
+     - The output copies stay at their references' gm/ID, since their gate voltage comes from the sum devices,
+       whose headroom at vhi and trim 31 at ss is spent. With half-current outputs the V-to-I's share at ss
+       was 1.58 ps and the total 2.50 ps (Half-power ring on the product's V-to-I), not kept.
      - ``signoff/pending`` (``ring_half_power``).

@@ -450,17 +450,19 @@ the list. No release is cut while one stands.
    * - ``tap_rows_crossing``
      - the drift-tap rows that the crossings miss (the generated report Crossings)
    * - ``ring_half_power``
-     - power with the routed logic of 3.53 mW at tt against the goal of 2.5 mW, and a half-power trial that
-       failed the drift-tap rows at ss (Half-power ring and resistor-tailed V-to-I at the drift taps)
+     - power with the routed logic of 3.53 mW at tt against the goal of 2.5 mW, and three half-power attempts,
+       the best at 2.23 mW, that failed the drift-tap rows at ss through the gain trim's fitted factors
+       (Half-power ring on the product's V-to-I)
    * - ``jitter_goal``
-     - jitter at ss of 2.82 ps against the goal of 2.5 ps
+     - jitter at ss of 2.82 ps against the goal of 2.5 ps, and 2.50 ps in the half-power attempt not kept
    * - ``junction_margin``
      - the prescaler's mc window of 1.483 cycles at ss with the junction estimate doubled, the small margin of
        band 31 at vhi there, and the duty bench that cannot run at 2x (Junction estimate)
    * - ``vtoi_cascodes``
-     - the V-to-I's sum-chain cascodes out of saturation at ss
-   * - ``vtoi_deck_load``
-     - the V-to-I deck's replica load on vn and vp
+     - the V-to-I's sum chain out of saturation at ss and trim 31, and no operating point at ss cold (the
+       generated report V-to-I saturation)
+   * - ``vtoi_off_current``
+     - the V-to-I deck's disabled-state supply, 33.3 µA at ss against 1.57 µA at tt, not yet explained
    * - ``loop_start_in_lock``
      - vrc started at its value at the close rather than where it decays from, and the logic program's
        absolute path

@@ -31,8 +31,8 @@ Input copy
 ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (708 fins) feed
 the nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All three
 devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and
-510 Ohm). Ncentre is about eleven times the input diode, which gives about 50 uA in the V-to-I deck's 8-fin
-ring replica at tt.
+510 Ohm). Ncentre is about eleven times the input diode and carries 203 uA at tt (V-to-I deck, revision
+d7469ce, schematic).
 
 The centre current sets every band of the ring, so this mirror is sized for matching. With 64 fins or more
 each device's threshold spread is about 3 mV one sigma, and the degeneration cuts the current error of the
@@ -72,7 +72,9 @@ trim legs together with the linear part, so the centre frequency stays independe
 
 The expansion devices draw current from vhold whether the block runs or not, so each has a 16-fin slvt
 enable switch in its source. Without the switches the disabled block drew 39.8 uA at tt, and with them
-1.0 uA (``off_supply_na`` of ``decks/vtoi.sp``, revision 5e73109, schematic).
+1.0 uA (``off_supply_na`` of ``decks/vtoi.sp``, revision 5e73109, schematic). The deck loaded by the ring reads 1.57 uA at
+tt, 33.3 uA at ss and 0.088 uA at ff (revisions d7469ce and 6b92b51, schematic). Leakage does not order the
+corners that way, so that reading is open (``vtoi_off_current`` in ``signoff/pending``).
 
 The expansion devices were sized against the pair at 8 kOhm. At 4.8 kOhm they no longer offset the ring's
 compression toward vhi, and the local slope at trim 16 leaves the ±25% window (Results). This is open in
@@ -252,16 +254,16 @@ Results
      - ss
      - ff
      - Run
-   * - Centre current in the replica (uA)
-     - 50.3
-     - 42.4
-     - 66.9
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
-   * - Gain at vref, trim 16 (uS)
-     - 151
-     - 112
-     - 216
-     - ``decks/vtoi.sp``, revision 0ceb9f3, schematic
+   * - Centre current, Ncentre (uA)
+     - 203
+     - 164
+     - 270
+     - ``decks/vtoi.sp`` loaded by the ring, revisions d7469ce (tt, ss) and 6b92b51 (ff), schematic
+   * - Gain of the vn diode at vref, trim 16 (uS)
+     - 637
+     - 483
+     - 902
+     - ``decks/vtoi.sp`` loaded by the ring, revisions d7469ce (tt, ss) and 6b92b51 (ff), schematic
    * - Power with the bias mirror (mW)
      - 0.90
      - 0.71

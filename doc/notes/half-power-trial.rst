@@ -21,7 +21,12 @@ there, and at such a code the current swing carries the starved ring at vlo into
 region. With N = 15 at ss the ring's local slope was 7.6 GHz/V at vlo, 5.8 GHz/V at the lower tap and
 2.6 GHz/V at the upper tap. At ff with a low code the curve droops instead, to 1.2 GHz/V at vlo.
 
-The trial was not kept. The ring and V-to-I of the product are unchanged, and the drift-tap rows are judged
+The trial was not kept. Its commits are in the history up to revision d7320e6, and it stands as the first
+of three recorded attempts at the power goal. The ring and V-to-I of the product are unchanged, and the drift-tap rows are judged
 on them. A half-power design needs the gain trim to take its counts at the drift taps, with no fitted factor,
 and a V-to-I gain at ss close enough to its value at tt that the codes there stay near mid-scale
 (``ring_half_power`` and ``trim_at_taps`` in ``signoff/pending``).
+
+The two later attempts kept the product's V-to-I curve (Half-power ring on the product's V-to-I, and
+Half-power ring with the V-to-I at half current) and gave the same codes at ss, so the codes follow the
+placement of the chosen band against the target and the trim's fitted factors, not the V-to-I's gain.
