@@ -703,8 +703,9 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
      - ``make junctions`` runs the ring, prescaler, reach and duty benches with the junction estimate doubled.
        The prescaler's output buffer, q1 pull-up and mc pull-up were widened, with no added load on clk
        (Prescaler mc window with the junction estimate doubled). The band placement stays with the ring.
-     - ``make junctions`` (the generated report Junction report): band 31 at vhi at ss and the mc window at
-       2x, and ``signoff/pending`` (``junction_margin``).
+     - ``make junctions`` (the generated report Junction report, revision fffa6a3): band 31 at vhi at ss
+       5.431 GHz and 5.356 GHz on the worst seed at 2x, mc window 1.548 cycles, and ``signoff/pending``
+       (``junction_margin``) for the duty bench at 2x.
    * - S7
      - The band search keeps the farther band on a tie (ff table with bands 3 and 4 equal, N = 15, ring 1%
        fast: band 1 at −2.7% at vref is kept over band 2 at −0.4%).

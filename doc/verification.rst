@@ -188,12 +188,13 @@ Flicker noise likewise comes from BSIM-CMG's default noise parameters.
 
 ``make junctions`` (``studies/junctions.py``) runs the ring and prescaler decks at tt, ss and ff and the reach
 and duty benches with the rule's ``junction_scale`` at 1 and at 2. Doubling every area and perimeter gives
-exactly the capacitance of CJS 1e-3 F/m² and CJSWS 1e-9 F/m. In its run at revision 77da0ac (the generated
+exactly the capacitance of CJS 1e-3 F/m² and CJSWS 1e-9 F/m. In its run at revision fffa6a3 (the generated
 report Junction report, schematic) the top end moves most: band 31 at vhi at ss falls from 5.86 to 5.43 GHz,
 31 MHz over the 5.4 GHz row, and to 5.36 GHz on the worst of 16 seeds, 43 MHz over 5.3125 GHz. Band 0 at vlo
-at ff moves 1.7%. The prescaler's mc window at ss falls from 1.571 to 1.483 cycles, under its 1.5, and the duty
-bench cannot run at 2x, because it takes its band and lock voltage from the committed ss record and the ring
-then runs at 4.65 GHz. Both stand in ``signoff/pending`` (``junction_margin``).
+at ff moves 1.7%. The prescaler's mc window at ss falls from 1.620 to 1.548 cycles, over its 1.5 since its
+output buffer and pull-ups were widened (it read 1.483 at revision 77da0ac). The duty bench cannot run at 2x,
+because it takes its band and lock voltage from the committed ss record and the ring then runs at 4.65 GHz.
+That stands in ``signoff/pending`` (``junction_margin``).
 
 Drift cases and band step
 -------------------------
@@ -456,8 +457,8 @@ the list. No release is cut while one stands.
    * - ``jitter_goal``
      - jitter at ss of 2.82 ps against the goal of 2.5 ps, and 2.50 ps in the half-power attempt not kept
    * - ``junction_margin``
-     - the prescaler's mc window of 1.483 cycles at ss with the junction estimate doubled, the small margin of
-       band 31 at vhi there, and the duty bench that cannot run at 2x (Junction estimate)
+     - the duty bench that cannot run with the junction estimate doubled, and the small margin of band 31 at
+       vhi at ss there (Junction estimate)
    * - ``vtoi_cascodes``
      - the V-to-I's sum chain out of saturation at ss and trim 31, and no operating point at ss cold (the
        generated report V-to-I saturation)
