@@ -2,7 +2,9 @@ vtoi testbench: transfer, trim, mismatch, power and output noise into the produc
 
 * Sparse 1.3 rather than KLU, because KLU breaks .noise.
 * At ff the ring's mid-rail dc point needs more Newton iterations than the defaults, in op and in dc sweeps.
-.options method=trap sparse itl1=1000 itl2=1000
+* With the default gmin of 1e-12 S the trim-16 sweep at ff lost its point at vx = 0.015. It holds every point
+* with 1e-13 to 1e-16 S, and no figure at tt or ss moves with gmin.
+.options method=trap sparse itl1=1000 itl2=1000 gmin=1e-14
 
 * supplies
 * The block, the bias mirror and the ring have supplies of their own, so that power_mw counts only the block.
@@ -201,8 +203,10 @@ if reached > 3.99e-9 and tfirst > 0 and tlast > tfirst
 end
 
 * disabled, bias block included
-* The stopped ring leaves the prescaler's dynamic nodes with no dc path, and op fails on them. The disabled
-* state is therefore the transient's initial solution, which holds those nodes at their .ic values.
+* The stopped ring leaves the prescaler's dynamic nodes with no dc path, and op fails on them at ff. The
+* disabled state is therefore the transient's initial solution, which holds those nodes at their .ic values.
+* The block's own nodes carry no .ic, so this is its dc state, the same as op on the block alone. It is read
+* at time zero because the released ring nodes then kick vp through the starving gates for tens of ns.
 alter vcen dc = 0
 destroy all
 tran 1p 10p 0 1p
