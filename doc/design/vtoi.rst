@@ -70,11 +70,20 @@ exponentially below vref and more slowly above, so the difference of the two sid
 and the transfer expands where the ring compresses. The added term is zero at vhold = vref and passes the
 trim legs together with the linear part, so the centre frequency stays independent of the trim code.
 
-The expansion devices draw current from vhold whether the block runs or not, so each has a 16-fin slvt
-enable switch in its source. Without the switches the disabled block drew 39.8 uA at tt, and with them
-1.0 uA (``off_supply_na`` of ``decks/vtoi.sp``, revision 5e73109, schematic). The deck loaded by the ring reads 1.57 uA at
-tt, 33.3 uA at ss and 0.088 uA at ff (revisions d7469ce and 6b92b51, schematic). Leakage does not order the
-corners that way, so that reading is open (``vtoi_off_current`` in ``signoff/pending``).
+The expansion devices have no tail, so they conduct from the load diodes whenever vhold and vref are up,
+and each has a 16-fin slvt enable switch in its source. Without the switches the disabled block drew
+39.8 uA at tt, and with them 1.0 uA (``off_supply_na`` of the V-to-I deck on 8-fin replicas, revision
+5e73109, schematic).
+
+What the disabled block still draws is the subthreshold leakage of its wide slvt devices, whose gates the
+enable switches hold at their own source rail. Ncentre (708 fins), Nsource_n and Nsink_p (512 fins each) and
+Nbias_copy (256 fins) carry 71% of it at tt and 78% at ss, and the trim legs at code 16 most of the rest.
+Leakage follows the corner's temperature far more than its process, so the disabled supply is 33.3 uA at ss
+(125 °C), 1.57 uA at tt (25 °C) and 0.088 uA at ff (−40 °C) (Testbenches). At ff gate-induced drain leakage,
+which hardly depends on temperature, adds about an eighth. The rise at tt from 1.0 uA came with the input
+copy, when Ncentre grew from 20 fins at 60 nm to 708 fins at 40 nm and Nbias_copy from 8 to 256 fins (V-to-I
+disabled supply). At ss the 2-fin switches Noff_n and Noff_p carry the leakage of Nsource_n and Nsink_p, 7.9
+and 6.7 uA, and hold vn 34 mV above vss and vp 45 mV below vdd.
 
 The expansion devices were sized against the pair at 8 kOhm. At 4.8 kOhm they no longer offset the ring's
 compression toward vhi, and the local slope at trim 16 leaves the ±25% window (Results). This is open in
@@ -183,10 +192,21 @@ draw no current. Noise is given as voltage density on vn and vp (``noise_vn_1m_n
 transient at trim 16 and vhold = vref then runs the ring and averages Ncentre's current, the block's supply
 current and its power over eight whole ring periods after three periods of start-up (``i_center_run_ua``,
 ``supply_run_ua``, ``power_run_mw``). The same window gives the ring's frequency (``ring_ghz``) and the ripple
-that the ring's edges put on vn and vp. The disabled state is the initial solution of a short transient,
-because the stopped ring leaves the prescaler's dynamic nodes with no dc path. At −40 °C the dc analyses
-need nodesets on the ring's mid-rail point and the prescaler's dynamic nodes, and a Newton iteration limit
-of 1000 (V-to-I deck at −40 °C).
+that the ring's edges put on vn and vp.
+
+The disabled state is the initial solution of a short transient with en low, because the stopped ring
+leaves the prescaler's dynamic nodes with no dc path and op fails on them at ff. The transient holds the
+ring's and the prescaler's nodes at their initial conditions, while the block's own nodes carry none, so
+that solution is the block's dc state. It equals the operating point of the block on the former 8-fin
+replica load to four digits at tt, ss and ff, and the operating point with the ring at tt and ss (V-to-I
+disabled supply). The reading is taken at time zero, because the released ring nodes then kick vp through
+the starving gates and the supply carries the recharge for tens of nanoseconds. ``off_supply_na`` is the
+supply of the block and the bias mirror together, ``off_n_na`` and ``off_p_na`` are the drain currents of
+Nout_n and Nout_p, and ``vn_off_mv`` and ``vp_off_mv`` give how far vn and vp sit from their rails.
+
+At −40 °C the dc analyses need nodesets on the ring's mid-rail point and the prescaler's dynamic nodes, and
+a Newton iteration limit of 1000 (V-to-I deck at −40 °C). With the prescaler's present sizes the trim-16
+sweep at ff also needs gmin lowered from 1e-12 to 1e-14 S (V-to-I deck sweep at ff).
 
 .. list-table:: V-to-I deck at trim 16 and vhold = vref (``python3 -m measure.deck decks/vtoi.sp --corner C``, schematic)
    :header-rows: 1
@@ -227,11 +247,24 @@ of 1000 (V-to-I deck at −40 °C).
      - 6.3
      - 4.7
      - 7.3
+   * - Supply current disabled, with the bias mirror (uA)
+     - 1.57
+     - 33.3
+     - 0.088
+   * - vn above vss, disabled (mV)
+     - 0.87
+     - 34.4
+     - 0.020
+   * - vp below vdd, disabled (mV)
+     - 1.02
+     - 44.7
+     - 0.061
 
-The ff column is from revision 6b92b51 and the tt and ss columns from revision d7469ce, which has the same
-deck and netlist. Running the ring moves none of the currents by more than 0.1%. At ss cold (ss devices, −40 °C, 0.665 V)
-the deck prints no figures, because the dc sweep at trim 0 loses its operating point at vx = −0.165 (V-to-I
-deck at −40 °C).
+Every figure in the table is from revision 2481b88, and none differs to the digits shown from the figures
+recorded for revisions d7469ce (tt, ss) and 6b92b51 (ff). Running the ring moves none of the currents by more
+than 0.1%. At ss cold (ss devices, −40 °C, 0.665 V) the deck prints no figures, because the three dc sweeps
+lose their operating point at their first points (vx = −0.175 or −0.17) with either gmin (revisions 2214210
+and 2481b88).
 
 ``decks/vtoi_ring.sp`` runs the chain of bias mirror, V-to-I and ring, with the ladder's vref tap, the
 buffer's input inverter on ``out`` and the prescaler on ``div``. The band is chosen at vref and trim 16 as
