@@ -738,8 +738,8 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
      - The swallow deck divides through ``spice/prescaler.sp``. The V-to-I deck loads vn and vp with the
        product ring, buffer and prescaler, and I_center is the drain current of Ncentre (203 µA at tt).
      - ``decks/swallow.sp`` at tt, ss and ff (Swallow counter, Results), ``decks/vtoi.sp`` at tt, ss and ff
-       (V-to-I converter, Testbenches), and ``signoff/pending`` (``vtoi_off_current``) for its disabled-state
-       reading and (``vtoi_cascodes``) for ss cold, where the deck finds no operating point.
+       (V-to-I converter, Testbenches), and ``signoff/pending`` (``vtoi_cascodes``) for ss cold, where the deck
+       finds no operating point.
    * - S12
      - The loop bench passes the logic program to ngspice by an absolute path, which ngspice lowercases, and
        the bias comment said the resistor sets the current while it drops 45% of the supply.

@@ -462,8 +462,6 @@ the list. No release is cut while one stands.
    * - ``vtoi_cascodes``
      - the V-to-I's sum chain out of saturation at ss and trim 31, and no operating point at ss cold (the
        generated report V-to-I saturation)
-   * - ``vtoi_off_current``
-     - the V-to-I deck's disabled-state supply, 33.3 µA at ss against 1.57 µA at tt, not yet explained
    * - ``loop_start_in_lock``
      - vrc started at its value at the close rather than where it decays from, and the logic program's
        absolute path

@@ -29,3 +29,7 @@ The deck now gives a nodeset to each of the prescaler's fifteen dynamic nodes, i
 prescaler deck starts from. The trim-31 sweep at ff then converged, and the deck printed every figure at ff
 (revision 6b92b51, schematic). At ss cold the dc sweep at trim 0 still loses its operating point at
 vx = −0.165, and the saturation study's operating points fail there too. This is open.
+
+With the wider prescaler (revision 501e896) the trim-16 sweep at ff lost its point again, and a gmin of
+1e-14 S mends it (V-to-I deck sweep at ff). At ss cold all three dc sweeps now fail at their first points,
+vx = −0.175 or −0.17 (revision 2481b88, schematic), so that corner is still open.
