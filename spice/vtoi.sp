@@ -70,8 +70,9 @@ Nswm1 fold trim1 minus1 vss nmos_slvt nfin=16 l=20n asej={fin_area(16)} adej={fi
 Nswm2 fold trim2 minus2 vss nmos_slvt nfin=32 l=20n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Nswm3 fold trim3 minus3 vss nmos_slvt nfin=64 l=20n asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
 Nswm4 fold trim4 minus4 vss nmos_slvt nfin=128 l=20n asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
-Nfold fold fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nfold_copy sum_n fold vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+* the fold is rvt like sum_n, so its diode and its copy work at about the same drain voltage
+Nfold fold fold vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nfold_copy sum_n fold vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Cw_minus0 minus0 vss {cwire}
 Cw_minus1 minus1 vss {cwire}
 Cw_minus2 minus2 vss {cwire}
@@ -80,17 +81,19 @@ Cw_minus4 minus4 vss {cwire}
 Cw_fold fold vss {cwire}
 
 * sum
-* The slvt sum devices work in deep weak inversion, which keeps the knee of the output copies low.
-* nsum_ref copies the cascode of the pmos branch, so nsum_n and nsum_copy share a drain voltage.
-* 708 fins and 510 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
-Rcentre_deg vdd centre_deg {510*rfactor}
+* The references are rvt under slvt cascodes whose gates are on sum_n, so each reference's drain sits at
+* the threshold difference of the two flavours, about 0.13 V, at every current. Cascodes gated from nbias
+* held that drain at a fixed gate voltage and left the chain out of saturation at ss.
+* 715 fins and 505 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
+Rcentre_deg vdd centre_deg {505*rfactor}
 Cw_centre_deg centre_deg vss {cwire}
-Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=708 l=40n asej={fin_area(708)} adej={fin_area(708)} psej={fin_perimeter(708)} pdej={fin_perimeter(708)}
-Nsum_n sum_ref sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nsum_ref sum_n nbias sum_ref vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-Nsum_copy sum_cascode sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-Nsum_cascode sum_p nbias sum_cascode vss nmos_slvt nfin=256 l=40n asej={fin_area(256)} adej={fin_area(256)} psej={fin_perimeter(256)} pdej={fin_perimeter(256)}
-Nsum_p sum_p sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Ncentre sum_n ibias centre_deg vdd pmos_slvt nfin=715 l=40n asej={fin_area(715)} adej={fin_area(715)} psej={fin_perimeter(715)} pdej={fin_perimeter(715)}
+Nsum_n sum_ref sum_n vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_ref sum_n sum_n sum_ref vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_copy sum_cascode sum_n vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsum_cascode sum_p sum_n sum_cascode vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+* rvt, so the diode stays above its knee in weak inversion at 125 C, and 1024 fins to lower Nsource_n's knee
+Nsum_p sum_p sum_p vdd vdd pmos_rvt nfin=1024 l=40n asej={fin_area(1024)} adej={fin_area(1024)} psej={fin_perimeter(1024)} pdej={fin_perimeter(1024)}
 Cw_sum_n sum_n vss {cwire}
 Cw_sum_ref sum_ref vss {cwire}
 Cw_sum_cascode sum_cascode vss {cwire}
@@ -98,9 +101,11 @@ Cw_sum_p sum_p vss {cwire}
 
 * outputs
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
-Nsink_p vp sum_n vss vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+* The copies are 5% wider than their references, which holds the outputs at the current that the ring's
+* bands are set for (221 uA on vp and 207 uA on vn at vref and trim 16, tt).
+Nsink_p vp sum_n vss vss nmos_rvt nfin=538 l=40n asej={fin_area(538)} adej={fin_area(538)} psej={fin_perimeter(538)} pdej={fin_perimeter(538)}
 Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nsource_n vn sum_p vdd vdd pmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
+Nsource_n vn sum_p vdd vdd pmos_rvt nfin=1070 l=40n asej={fin_area(1070)} adej={fin_area(1070)} psej={fin_perimeter(1070)} pdej={fin_perimeter(1070)}
 Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
