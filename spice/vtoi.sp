@@ -103,9 +103,9 @@ Cw_sum_p sum_p vss {cwire}
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
 * The copies are 5% wider than their references, which holds the outputs at the current that the ring's
 * bands are set for (221 uA on vp and 207 uA on vn at vref and trim 16, tt).
-Nsink_p vp sum_n vss vss nmos_rvt nfin=538 l=40n asej={fin_area(538)} adej={fin_area(538)} psej={fin_perimeter(538)} pdej={fin_perimeter(538)}
+Nsink_p vp sum_n vss vss nmos_rvt nfin=565 l=40n asej={fin_area(565)} adej={fin_area(565)} psej={fin_perimeter(565)} pdej={fin_perimeter(565)}
 Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nsource_n vn sum_p vdd vdd pmos_rvt nfin=1070 l=40n asej={fin_area(1070)} adej={fin_area(1070)} psej={fin_perimeter(1070)} pdej={fin_perimeter(1070)}
+Nsource_n vn sum_p vdd vdd pmos_rvt nfin=1118 l=40n asej={fin_area(1118)} adej={fin_area(1118)} psej={fin_perimeter(1118)} pdej={fin_perimeter(1118)}
 Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}

@@ -28,10 +28,9 @@ The subcircuit parameter ``rdeg`` (4.8 kOhm by default) is the pair's degenerati
 Input copy
 ----------
 
-ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (708 fins) feed
-the nbias diode, which biases the tails and the cascodes, and the centre current into sum_n. All three
-devices are 40 nm and carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and
-510 Ohm). Ncentre is about eleven times the input diode and carries 203 uA at tt (V-to-I deck, revision
+ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (715 fins) feed
+the nbias diode, which biases the tails, and the centre current into sum_n. All three devices are 40 nm and
+carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and 505 Ohm). Ncentre is about eleven times the input diode and carries 203 uA at tt (V-to-I deck, revision
 d7469ce, schematic).
 
 The centre current sets every band of the ring, so this mirror is sized for matching. With 64 fins or more
@@ -90,17 +89,24 @@ the bank passes trim/16 of that side's drain current through its NMOS switches. 
 sum_n directly. The vref side's legs feed a 512-fin diode (Nfold), whose 512-fin copy takes that side's
 current back out of sum_n. The sum runs at full scale, and no mirror gains it up.
 
-sum_n is a 512-fin slvt diode (Nsum_n) under a 256-fin cascode (Nsum_ref). Its copy Nsum_copy, under
-Nsum_cascode, which is sized and biased exactly as Nsum_ref, feeds the 512-fin PMOS diode sum_p, so the
-reference and its copy share a drain voltage (V-to-I sum reference). The slvt sum devices work in deep weak
-inversion, which keeps the knee of the output copies low.
+sum_n is a 512-fin rvt diode (Nsum_n) under a 512-fin slvt cascode (Nsum_ref) whose gate is also on sum_n.
+The cascode is then a diode in series with the reference, and the reference's drain (sum_ref) sits at the
+threshold difference of the two flavours, 131 to 136 mV at ss across the window. A cascode on a fixed gate
+lets that drain fall as the current rises, and at ss no gate voltage kept both devices in saturation from
+vlo to vhi (V-to-I sum cascodes). Its copy Nsum_copy, under Nsum_cascode, which is sized and connected
+exactly as Nsum_ref, feeds the 1024-fin rvt PMOS diode sum_p, so the reference and its copy share a drain
+voltage (V-to-I sum reference). sum_p is rvt because an slvt diode in weak inversion at 125 °C sits below
+its saturation voltage. The fold is rvt like sum_n, so Nfold_copy's drain on sum_n stays near that of its
+diode.
 
 Outputs
 -------
 
-The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 512-fin copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 512-fin copy of sum_p. Each output copy
-works near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
+The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 538-fin rvt copy of sum_n, and the vn
+diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1070-fin rvt copy of sum_p. The copies
+are 5% wider than their references, which holds the outputs at vref and trim 16 at tt at the current that
+the ring's bands are set for, 221 uA on vp and 207 uA on vn (V-to-I sum cascodes). Each output copy works
+near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
 ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
 carries four times a replica's current.
 
