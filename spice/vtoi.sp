@@ -92,8 +92,8 @@ Nsum_n sum_ref sum_n vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={
 Nsum_ref sum_n sum_n sum_ref vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_copy sum_cascode sum_n vss vss nmos_rvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
 Nsum_cascode sum_p sum_n sum_cascode vss nmos_slvt nfin=512 l=40n asej={fin_area(512)} adej={fin_area(512)} psej={fin_perimeter(512)} pdej={fin_perimeter(512)}
-* rvt, so the diode stays above its knee in weak inversion at 125 C, and 1024 fins to lower Nsource_n's knee
-Nsum_p sum_p sum_p vdd vdd pmos_rvt nfin=1024 l=40n asej={fin_area(1024)} adej={fin_area(1024)} psej={fin_perimeter(1024)} pdej={fin_perimeter(1024)}
+* rvt, so the diode stays above its knee in weak inversion at 125 C, and 1536 fins to lower Nsource_n's knee
+Nsum_p sum_p sum_p vdd vdd pmos_rvt nfin=1536 l=40n asej={fin_area(1536)} adej={fin_area(1536)} psej={fin_perimeter(1536)} pdej={fin_perimeter(1536)}
 Cw_sum_n sum_n vss {cwire}
 Cw_sum_ref sum_ref vss {cwire}
 Cw_sum_cascode sum_cascode vss {cwire}
@@ -101,11 +101,11 @@ Cw_sum_p sum_p vss {cwire}
 
 * outputs
 * The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them over corners.
-* The copies are 5% wider than their references, which holds the outputs at the current that the ring's
-* bands are set for (221 uA on vp and 207 uA on vn at vref and trim 16, tt).
+* The copies are 10% wider than their references, which holds the outputs at ss at the current that the
+* ring's bands are set for (183 uA on vp and 177 uA on vn at vref and trim 16).
 Nsink_p vp sum_n vss vss nmos_rvt nfin=565 l=40n asej={fin_area(565)} adej={fin_area(565)} psej={fin_perimeter(565)} pdej={fin_perimeter(565)}
 Nout_p vp vp vdd vdd pmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
-Nsource_n vn sum_p vdd vdd pmos_rvt nfin=1118 l=40n asej={fin_area(1118)} adej={fin_area(1118)} psej={fin_perimeter(1118)} pdej={fin_perimeter(1118)}
+Nsource_n vn sum_p vdd vdd pmos_rvt nfin=1677 l=40n asej={fin_area(1677)} adej={fin_area(1677)} psej={fin_perimeter(1677)} pdej={fin_perimeter(1677)}
 Nout_n vn vn vss vss nmos_rvt nfin=32 l=40n asej={fin_area(32)} adej={fin_area(32)} psej={fin_perimeter(32)} pdej={fin_perimeter(32)}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
