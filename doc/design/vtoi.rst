@@ -94,7 +94,7 @@ The cascode is then a diode in series with the reference, and the reference's dr
 threshold difference of the two flavours, 131 to 136 mV at ss across the window. A cascode on a fixed gate
 lets that drain fall as the current rises, and at ss no gate voltage kept both devices in saturation from
 vlo to vhi (V-to-I sum cascodes). Its copy Nsum_copy, under Nsum_cascode, which is sized and connected
-exactly as Nsum_ref, feeds the 1024-fin rvt PMOS diode sum_p, so the reference and its copy share a drain
+exactly as Nsum_ref, feeds the 1536-fin rvt PMOS diode sum_p, so the reference and its copy share a drain
 voltage (V-to-I sum reference). sum_p is rvt because an slvt diode in weak inversion at 125 °C sits below
 its saturation voltage. The fold is rvt like sum_n, so Nfold_copy's drain on sum_n stays near that of its
 diode.
@@ -102,10 +102,11 @@ diode.
 Outputs
 -------
 
-The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 538-fin rvt copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1070-fin rvt copy of sum_p. The copies
-are 5% wider than their references, which holds the outputs at vref and trim 16 at tt at the current that
-the ring's bands are set for, 221 uA on vp and 207 uA on vn (V-to-I sum cascodes). Each output copy works
+The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 565-fin rvt copy of sum_n, and the vn
+diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1677-fin rvt copy of sum_p. The copies
+are 10% wider than their references, which holds the outputs at vref and trim 16 at ss at the current that
+the ring's bands are set for, 183 uA on vp and 177 uA on vn (V-to-I sum cascodes). At tt and ff the outputs
+are then 4 to 6% above those of the former chain. Each output copy works
 near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
 ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
 carries four times a replica's current.
@@ -300,42 +301,47 @@ Saturation
 
 The generated report V-to-I saturation tables vds against vdsat for every device of the block at vlo, vref
 and vhi, trims 16 and 31, at tt, ss, ff and ss cold (``make vtoi-saturation``, schematic). vdsat is the
-saturation voltage that BSIM-CMG reports (vdssat). At revision d7469ce the sum chain leaves
-saturation at every corner that ran. Nsum_ref, its cascode, runs out at vlo and Nsum_n, Nsum_copy and
-Nsink_p at vhi, worst at trim 31.
+saturation voltage that BSIM-CMG reports (vdssat). At revision 3142a8d every device of the sum chain is in
+saturation at tt, ss and ff, and at ss the least margins are 6 mV (Nsource_n at vhi) and 15 mV (Nsum_n at
+vhi), both at trim 31. Nsink_p, whose drain is vp, is the exception at ss (V-to-I sum cascodes).
 
-.. list-table:: Smallest margin of each device out of saturation, trim 31 (mV, vds against vdsat)
+.. list-table:: Least margin of the sum chain's devices over vlo, vref and vhi and trims 16 and 31 (mV, vds against vdsat, revision 3142a8d)
    :header-rows: 1
 
    * - Device
      - tt
      - ss
      - ff
-   * - Nsum_ref (vlo)
-     - 45 against 86
-     - 33 against 112
-     - 59 against 69
-   * - Nsum_n (vhi)
-     - 66 against 95
-     - 56 against 118
-     - 72 against 81
-   * - Nsum_copy (vhi)
-     - 70 against 95
-     - 61 against 118
-     - 75 against 81
-   * - Nsink_p (vhi)
-     - 93 against 95
-     - 60 against 118
-     - in saturation
-   * - Nsource_n (vhi)
-     - in saturation
-     - 132 against 150
-     - in saturation
+   * - Nsum_ref
+     - 160 against 79
+     - 124 against 101
+     - 182 against 65
+   * - Nsum_n
+     - 134 against 99
+     - 136 against 121
+     - 132 against 83
+   * - Nsum_copy
+     - 135 against 99
+     - 138 against 121
+     - 133 against 83
+   * - Nsum_p
+     - 249 against 79
+     - 175 against 107
+     - 295 against 62
+   * - Nsource_n
+     - 162 against 93
+     - 129 against 123
+     - 195 against 73
+   * - Nsink_p
+     - 103 against 99
+     - 79 against 121
+     - 133 against 83
 
-At trim 16 and ss Nsum_ref has 54, 78 and 112 mV against 113 to 121 mV from vlo to vhi, and Nsink_p 94
-against 112 mV at vhi. The diodes Nsum_p and Nbias are flagged at ss by 2 to 13 mV, since they sit at
-vds = vgs in weak inversion, where the model's vdssat spans several thermal voltages. ss cold has no table,
-because its operating points did not converge. This is open in ``signoff/pending`` (V-to-I cascodes).
+Nsink_p is 10 mV short at vhi and trim 16 at ss and 42 mV short at trim 31. vp is set by the vp diode at the
+output current, and at trim 31 it lies below the smallest vdssat that the model gives at 125 °C, about
+100 mV, so the copy's size cannot mend it. This is open in ``signoff/pending`` (V-to-I cascodes). The input
+diode Nbias is flagged at ss by 2 mV, since it sits at vds = vgs in weak inversion, where the model's vdssat
+spans several thermal voltages. ss cold has no table, because its operating points did not converge.
 
 Special cases
 -------------
