@@ -106,7 +106,7 @@ The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 565-fin rv
 diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1677-fin rvt copy of sum_p. The copies
 are 10% wider than their references, which holds the outputs at vref and trim 16 at ss at the current that
 the ring's bands are set for, 183 uA on vp and 177 uA on vn (V-to-I sum cascodes). At tt and ff the outputs
-are then 4 to 6% above those of the former chain. Each output copy works
+are then 4 to 7% above those of the former chain. Each output copy works
 near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
 ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
 carries four times a replica's current.

@@ -158,6 +158,9 @@ revision 2214210, three on 9a48246).
      - 27.2
      - 27.6
 
+Revision 3142a8d, which differs only in the sum diode and vn copy widths, gave at ss 4.768, 5.043 and
+5.268 GHz and 2.73, 2.18 and 1.58 GHz/V at vlo, vref and vhi, and 1.10 and 4.13 GHz/V at trims 8 and 31.
+
 The centre frequency holds within 0.9% at tt and 0.1% at ss, and the trim scale keeps its ratio (slope at
 trim 31 over trim 16 of 1.90 and 1.91 at tt, 1.85 and 1.90 at ss). The slope at vref falls by 9% at tt and
 7% at ss. The former chain's gain was raised by its fault: toward vhi its reference's drain fell with the
@@ -169,10 +172,60 @@ vlo to vhi at trim 16 fell by 12% at tt and the vn swing by 2%.
 Blocks bench
 ------------
 
-At revision db64a50 the blocks bench at ss chose bands 28, 29 and 30 and trims 19, 19 and 20 (18, 18 and 20
-on revision 2214210) and met every row that revision 2214210 meets but one, rail_bandwidth_low, at
-7.71 MHz against at least 8 (N = 17 at vhi, kvco 1.73 against 2.37 GHz/V). Revision 3142a8d differs only in
-the sum diode and vn copy widths. Its run is in the table below.
+At revision db64a50 the blocks bench at ss chose trims 19, 19 and 20 and met every row that the former
+netlist meets but one, rail_bandwidth_low, at 7.71 MHz against at least 8 (N = 17 at vhi). Revision
+3142a8d, with the wider sum diode and vn copy, meets it. The table compares the run of revision 29c4e25,
+whose netlist is that of 3142a8d (``taskset -c 4,5 signoff sim signoff/sigwren.toml blocks --corner ss``,
+model on schematic measurements), with the record of the former netlist in ``tests/cases/blocks_ss.json``
+read by the same model.
+
+.. list-table:: Blocks bench at ss
+   :header-rows: 1
+
+   * - Row
+     - Former netlist
+     - 29c4e25
+     - Limit
+   * - ring_low_ghz, ring_high_ghz
+     - 1.58, 5.882
+     - 1.585, 5.859
+     - at most 4.6, at least 5.4
+   * - bands and trims for N = 15, 16, 17
+     - 28, 29, 30 and 18, 18, 20
+     - 28, 29, 30 and 19, 19, 20
+     -
+   * - bandwidth over N (MHz)
+     - 12.71 to 13.29
+     - 12.55 to 13.31
+     - 8 to 25
+   * - peaking_db
+     - 0.38
+     - 0.40
+     - at most 2
+   * - tap_bandwidth_low_mhz, tap_bandwidth_high_mhz
+     - 11.27, 13.61
+     - 10.55, 14.07
+     - 8 to 25
+   * - tap_peaking_db
+     - 0.52
+     - 0.63
+     - at most 2
+   * - rail_bandwidth_low_mhz, rail_bandwidth_high_mhz
+     - 9.30, 14.23
+     - 8.55, 15.60
+     - 8 to 25
+   * - rail_peaking_db
+     - 0.81
+     - 1.25
+     - at most 2
+   * - lock_us
+     - 1.786
+     - 1.786
+     - at most 2
+   * - jitter_ps (V-to-I share)
+     - 2.82 (1.86)
+     - 2.84 (1.85)
+     - at most 5, goal 2.5
 
 Status
 ------
@@ -180,5 +233,6 @@ Status
 Every device of the sum chain is in saturation at tt, ss and ff, trims 16 and 31, except Nsink_p at ss and
 vhi, whose drain is vp (10 mV short at trim 16, 42 mV at trim 31). The mend lies in the headroom of vp, the
 vp diode's width against the ring's starving devices. The slope of the curve is 7 to 9% below the former
-chain's, beyond the 1% that the curve was to keep, and the rail row at ss misses by 0.29 MHz. Restoring the
-slope needs gain ahead of the sum (rdeg, the pair's setting), which was not tried.
+chain's, beyond the 1% that the curve was to keep. The blocks bench at ss meets every row that the former
+netlist meets, with less room on the vlo and vhi rows (8.55 MHz against at least 8). Restoring the slope
+needs gain ahead of the sum (rdeg, the pair's setting), which was not tried.
