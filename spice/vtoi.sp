@@ -82,8 +82,8 @@ Cw_fold fold vss {cwire}
 
 * sum
 * The references are rvt under slvt cascodes whose gates are on sum_n, so each reference's drain sits at
-* the threshold difference of the two flavours, about 0.13 V, at every current. Cascodes gated from nbias
-* held that drain at a fixed gate voltage and left the chain out of saturation at ss.
+* the threshold difference of the two flavours, about 0.13 V, at every current. A cascode on a fixed gate
+* such as nbias lets that drain fall with the current, and at ss it leaves no room for both devices.
 * 715 fins and 505 ohm: eleven times the input diode, for 50 uA in the bench's ring replica at tt
 Rcentre_deg vdd centre_deg {505*rfactor}
 Cw_centre_deg centre_deg vss {cwire}

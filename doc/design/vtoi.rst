@@ -30,8 +30,8 @@ Input copy
 
 ibias enters a 64-fin slvt PMOS diode (Nbias). Its copies Nbias_copy (256 fins) and Ncentre (715 fins) feed
 the nbias diode, which biases the tails, and the centre current into sum_n. All three devices are 40 nm and
-carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and 505 Ohm). Ncentre is about eleven times the input diode and carries 203 uA at tt (V-to-I deck, revision
-d7469ce, schematic).
+carry 100 mV of source degeneration at 19.5 uA of bias (5.1 kOhm, 1.28 kOhm and 505 Ohm). Ncentre is about
+eleven times the input diode and carries 203 uA at tt (V-to-I deck, revision d7469ce, schematic).
 
 The centre current sets every band of the ring, so this mirror is sized for matching. With 64 fins or more
 each device's threshold spread is about 3 mV one sigma, and the degeneration cuts the current error of the
@@ -103,13 +103,12 @@ Outputs
 -------
 
 The vp diode (Nout_p, rvt PMOS, 32 fins, 40 nm) is sunk by Nsink_p, a 565-fin rvt copy of sum_n, and the vn
-diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1677-fin rvt copy of sum_p. The copies
-are 10% wider than their references, which holds the outputs at vref and trim 16 at ss at the current that
-the ring's bands are set for, 183 uA on vp and 177 uA on vn (V-to-I sum cascodes). At tt and ff the outputs
-are then 4 to 7% above those of the former chain. Each output copy works
-near the drain voltage of its reference (V-to-I output copy). The diodes are rvt at 40 nm like the
-ring's starving devices, so vn and vp track them over corners. Each diode is four 8-fin replicas wide and
-carries four times a replica's current.
+diode (Nout_n, rvt NMOS, 32 fins, 40 nm) is sourced by Nsource_n, a 1677-fin rvt copy of sum_p. The copies are
+10% wider than their references, which holds the outputs at vref and trim 16 at ss at the current that the
+ring's bands are set for, 183 uA on vp and 177 uA on vn (V-to-I sum cascodes). At tt and ff the outputs are
+then 4 to 7% above those of the former chain. Each output copy works near the drain voltage of its reference
+(V-to-I output copy). The diodes are rvt at 40 nm like the ring's starving devices, so vn and vp track them
+over corners. Each diode is four 8-fin replicas wide and carries four times a replica's current.
 
 While en is low, 2-fin switches pull ibias, vp and sum_p to vdd and vn, nbias and sum_n to vss, and the
 expansion devices' source switches open.
@@ -342,6 +341,11 @@ output current, and at trim 31 it lies below the smallest vdssat that the model 
 100 mV, so the copy's size cannot mend it. This is open in ``signoff/pending`` (V-to-I cascodes). The input
 diode Nbias is flagged at ss by 2 mV, since it sits at vds = vgs in weak inversion, where the model's vdssat
 spans several thermal voltages. ss cold has no table, because its operating points did not converge.
+
+In saturation the chain passes less of the pair's swing to vp toward vhi, because vp falls toward the
+copy's knee while the reference's drain stays put. The local slope at vref and trim 16 is 9% lower at tt
+and 7% lower at ss than with the former chain (V-to-I and ring chain deck, revisions db64a50 and 3142a8d,
+schematic), whose reference lost saturation at vhi and so raised its copies' share.
 
 Special cases
 -------------

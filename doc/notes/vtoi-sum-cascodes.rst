@@ -227,6 +227,13 @@ read by the same model.
      - 2.84 (1.85)
      - at most 5, goal 2.5
 
+At tt the same netlist (``taskset -c 4,5 signoff sim signoff/sigwren.toml blocks --corner tt``, revision
+29c4e25) met every row that the bench judges there. Calibration chose bands 19, 20 and 21 and trims 15, 18
+and 18 (19, 20 and 22 and 14, 16 and 14 on ``tests/cases/blocks_tt.json``). The drift taps gave 14.43 to
+18.09 MHz and 0.77 dB (former netlist 14.44 to 16.92 MHz and 0.52 dB), vlo and vhi 13.62 to 19.60 MHz and
+1.40 dB (13.94 to 17.31 MHz and 0.77 dB), and the ring reached 2.473 to 8.907 GHz (2.435 to 8.891 GHz). The
+noise view runs at ss alone. ff was not run.
+
 Status
 ------
 
