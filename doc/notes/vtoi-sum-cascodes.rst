@@ -160,6 +160,8 @@ revision 2214210, three on 9a48246).
 
 Revision 3142a8d, which differs only in the sum diode and vn copy widths, gave at ss 4.768, 5.043 and
 5.268 GHz and 2.73, 2.18 and 1.58 GHz/V at vlo, vref and vhi, and 1.10 and 4.13 GHz/V at trims 8 and 31.
+At tt (revision 02efbfa, the same netlist) it gave 4.597, 4.972 and 5.301 GHz and 3.70, 2.91 and
+2.26 GHz/V, and 1.47 and 5.58 GHz/V at trims 8 and 31.
 
 The centre frequency holds within 0.9% at tt and 0.1% at ss, and the trim scale keeps its ratio (slope at
 trim 31 over trim 16 of 1.90 and 1.91 at tt, 1.85 and 1.90 at ss). The slope at vref falls by 9% at tt and
