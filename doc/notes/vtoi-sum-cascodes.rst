@@ -234,7 +234,11 @@ At tt the same netlist (``taskset -c 4,5 signoff sim signoff/sigwren.toml blocks
 and 18 (19, 20 and 22 and 14, 16 and 14 on ``tests/cases/blocks_tt.json``). The drift taps gave 14.43 to
 18.09 MHz and 0.77 dB (former netlist 14.44 to 16.92 MHz and 0.52 dB), vlo and vhi 13.62 to 19.60 MHz and
 1.40 dB (13.94 to 17.31 MHz and 0.77 dB), and the ring reached 2.473 to 8.907 GHz (2.435 to 8.891 GHz). The
-noise view runs at ss alone. ff was not run.
+noise view runs at ss alone. At ff (the same command with ``--corner ff``, one worker) every row that the
+bench judges there was met. Calibration chose bands 2, 5 and 7 and trims 13, 12 and 13 (3, 5 and 7 and
+11, 11 and 11 on ``tests/cases/blocks_ff.json``), the drift taps gave 13.42 to 17.67 MHz and vlo and vhi
+10.34 to 15.85 MHz with no peaking over 0.01 dB, and the ring reached 4.022 to 13.62 GHz (3.916 to
+13.57 GHz).
 
 Status
 ------
