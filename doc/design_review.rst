@@ -681,8 +681,9 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
        121 mV).
      - medium
      - Open. ``make vtoi-saturation`` tables every device's vds against vdsat at vlo, vref and vhi, trims 16
-       and 31, at tt, ss and ff. rvt sum references with wide cascodes gave room to every device but Nsink_p
-       at trim 16 in the half-current trial (Half-power ring with the V-to-I at half current), not kept.
+       and 31, at tt, ss and ff. rvt sum references under cascodes gated from sum_n put every sum-chain
+       device but Nsink_p in saturation at every corner, at 7 to 9% less slope (V-to-I sum cascodes), and
+       are not yet in the product.
      - The generated report V-to-I saturation (revision d7469ce), and ``signoff/pending``
        (``vtoi_cascodes``).
    * - S5
