@@ -447,7 +447,7 @@ the list. No release is cut while one stands.
      - the noise view's error for a current at vn (Noise view check, revision 0ceb9f3) and the correction still
        to be made on the vn and vp split
    * - ``ci_two_core_time``
-     - the two-core CI run of revision 75cfdc6 took 5625 s of wall time against 90 minutes (Run cost)
+     - the two-core CI run of revision 2214210 took 6191 s of wall time against 90 minutes (Run cost)
    * - ``tap_rows_crossing``
      - the drift-tap rows that the crossings miss (the generated report Crossings)
    * - ``ring_half_power``
@@ -565,6 +565,16 @@ machine ran other simulations throughout, and the same benches ran about a third
 c314188 on another machine, whose spec group took 3148 s, faults check 1034 s and whole run 4199 s. A run of
 revision 754a58d on a machine about three times slower than that one stopped when the drift bench passed its
 5-minute time-out (Drift bench time-out), and the drift bench now has 20 minutes.
+
+The two-core CI run of revision 2214210, on a clean clone of the same machine with other simulations on up to three
+of its other six cores, took 6191 s of wall time: 4674 s for the spec group and 1471 s for the faults check.
+Its benches took, in s of CPU, 1893, 1931 and 2025 for the loop bench at tt, ss and ff, 529, 666 and 545 for
+the blocks bench, 232 and 320 for the reach bench at ss and ff, 278 for the duty bench, 549 for the flow,
+112 for the drift bench and 16 to 17 for the settle bench at each corner. The loop bench spends about 500 s
+of each corner remeasuring the blocks record that the blocks bench also measures, and it runs two ngspice
+runs at a time while the sign-off runs two benches at a time, so each corner of the loop bench took 6 to 11% more CPU
+on two cores than in the eight-core run below. That is over the 90 minutes, and stands in ``signoff/pending``
+(``ci_two_core_time``).
 
 The eight-core CI run of revision 8ec26f2, on a clean clone of the same machine as the run of revision 75cfdc6
 with no other load, took 2633 s of wall time: 1596 s for the spec group with its 30 rows and 999 s for the
