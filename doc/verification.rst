@@ -571,9 +571,9 @@ of its other six cores, took 6191 s of wall time: 4674 s for the spec group and 
 Its benches took, in s of CPU, 1893, 1931 and 2025 for the loop bench at tt, ss and ff, 529, 666 and 545 for
 the blocks bench, 232 and 320 for the reach bench at ss and ff, 278 for the duty bench, 549 for the flow,
 112 for the drift bench and 16 to 17 for the settle bench at each corner. The loop bench spends about 500 s
-of each corner remeasuring the blocks record that the blocks bench also measures, and it runs two ngspice
-runs at a time while the sign-off runs two benches at a time, so each corner of the loop bench took 6 to 11% more CPU
-on two cores than in the eight-core run below. That is over the 90 minutes, and stands in ``signoff/pending``
+of each corner remeasuring the blocks record that the blocks bench also measures. Its corners took 6 to 11%
+more CPU than in the eight-core run below, where two benches of two ngspice runs each did not share two
+cores; that cause was not isolated by a run (CI over 90 minutes on two cores). That is over the 90 minutes, and stands in ``signoff/pending``
 (``ci_two_core_time``).
 
 The eight-core CI run of revision 8ec26f2, on a clean clone of the same machine as the run of revision 75cfdc6
