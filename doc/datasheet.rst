@@ -510,8 +510,9 @@ allows (the verification report, Run cost). Its figures for the specification's 
 revisions 8ec26f2, 75cfdc6 and c314188, which other tables name, only in the fourth digit of the spur at ff,
 the power and the model agreement, since the prescaler was widened. Schematic figures come from hand-written SPICE with every junction area and perimeter, 0.15 fF of wire
 load on every local net and ideal resistors and capacitors scaled by the corner. Model figures come from the
-loop model on that corner's schematic measurements. No analog block is drawn, so only the routed logic has
-extracted parasitics.
+loop model on that corner's schematic measurements. Bandwidth and peaking are those of the count phase at which
+that run's calibration started. The gain trim, and with it both figures, moves with the divider's count phase at
+reset. No analog block is drawn, so only the routed logic has extracted parasitics.
 
 .. include:: reports/results.rst
 

@@ -786,3 +786,9 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
        whose headroom at vhi and trim 31 at ss is spent. With half-current outputs the V-to-I's share at ss
        was 1.58 ps and the total 2.50 ps (Half-power ring on the product's V-to-I), not kept.
      - ``signoff/pending`` (``ring_half_power``).
+   * - S13
+     - The Results tables' bandwidth and peaking hold at one count phase, and nothing said that the gain trim
+       moves them with the divider's count phase at reset.
+     - low
+     - Both Results sections say so.
+     - The datasheet and README, Results.
