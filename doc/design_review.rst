@@ -787,8 +787,8 @@ Findings that are still open stand in ``signoff/pending`` under the key named.
        was 1.58 ps and the total 2.50 ps (Half-power ring on the product's V-to-I), not kept.
      - ``signoff/pending`` (``ring_half_power``).
    * - S13
-     - The Results tables' bandwidth and peaking hold at one count phase, and nothing said that the gain trim
-       moves them with the divider's count phase at reset.
+     - A later count-phase sweep of the model shows the Results tables' bandwidth and peaking hold at one
+       count phase; nothing said the gain trim moves them with it.
      - low
      - Both Results sections say so.
      - The datasheet and README, Results.

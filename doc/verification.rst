@@ -580,6 +580,13 @@ The eight-core CI run of revision 8ec26f2, on a clean clone of the same machine 
 with no other load, took 2633 s of wall time: 1596 s for the spec group with its 30 rows and 999 s for the
 faults check. That is inside CI's 120 minutes and over its aim of 30.
 
-No eight-core run of revision c314188 is recorded. The last eight-core CI run recorded, of revision 2787456,
+The eight-core CI run of revision 875ab8c, which changed documents only, took 5351 s of wall time on a clean
+clone with an empty HOME: 3044 s for the spec group and 2221 s for the faults check, with SIGNOFF PASS. Every
+bench took 1.5 to 2.2 times the CPU of the two-core run of revision 2214210: 3519, 3508 and 3595 s for the loop
+bench at tt, ss and ff, 973, 1221 and 1011 s for the blocks bench, and 1052 s for the flow, which runs no
+ngspice. With no circuit, bench or logic changed between the two, that points to a slower machine; the cause was
+not isolated by a run.
+
+No eight-core run of revision c314188 is recorded. An earlier eight-core CI run, of revision 2787456,
 took 3920 s of wall time, with the loop bench still running a single transistor run at each corner, so it does
 not stand for the present benches.
